@@ -1,0 +1,46 @@
+# ============================================================================
+# Makefile   tandem-sizer build, tests and sign-off
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := rect_stage_p rect_stage_n div_seg div_seg_stack mim_unit
+DRAWN := $(CELLS:%=build/cells/%.mag)
+
+.PHONY: all cells views test signoff clean
+.DELETE_ON_ERROR:
+
+# ---------------------------------------------------------------- main job
+all: cells
+
+# ---------------------------------------------------------------- leaf cells
+cells: $(DRAWN)
+
+build/cells/%.mag: cells/%.tcl cells/draw.tcl
+	@mkdir -p build/cells
+	@SCRIPT=$< OUT=build/cells $(MAGIC) cells/draw.tcl </dev/null >build/cells/$*.log 2>&1 \
+	    || { grep '^draw:' build/cells/$*.log || tail -n 20 build/cells/$*.log; exit 1; }
+	@grep '^draw:' build/cells/$*.log
+
+views: cells
+	cp $(DRAWN) cells/
+
+# ---------------------------------------------------------------- tests
+# Own tests, then the sign-off whole; both are run before either fails.
+test: cells
+	@status=0; \
+	tclsh tests/all.tcl -summary build/tests/summary.txt || status=1; \
+	signoff run signoff/rectifier.toml || status=1; \
+	echo "---------------------------------------------- signoff/pending"; \
+	grep -v -e '^#' -e '^ *$$' signoff/pending || true; \
+	echo "---------------------------------------------- own tests"; \
+	cat build/tests/summary.txt || status=1; \
+	exit $$status
+
+signoff: cells
+	signoff run signoff/rectifier.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+# tandem-sizer
+
+tandem-sizer is a Tcl 8.6 tool that sizes a threshold-compensated 915 MHz RF-to-DC rectifier on SKY130 low-threshold devices. The rectifier is the 4-stage single-ended Dickson chain of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II), with diode-connected PMOS dividers that hold each main gate below its drain by a compensation voltage. The tool writes the SPICE netlist from hand-written leaf subcircuits and tiles the layout in Magic from hand-drawn leaf cells. An 8-bit SAR ADC follows as the second block.
+
+## 1 Set-up
+
+On a fresh machine two commands do all the set-up and checking.
+
+| command | what it does |
+|---|---|
+| `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/` |
+| `make test` | the project's own tests, then `signoff run signoff/rectifier.toml` whole, then prints `signoff/pending` |
+
+`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells over the committed `.mag` files after a drawing script has changed.
+
+## 2 Tools
+
+The project needs the tools below. The Debian packages are installed by `.ci/run`; the others come with the machine and are only checked by `bin/need-tools`.
+
+| tool | used for | source |
+|---|---|---|
+| signoff | the project's sign-off: lock, DRC, LVS, extraction, rebuilt views, specification rows, faults | the machine |
+| Magic 8.3 | drawing the leaf cells, extraction | the machine |
+| netgen | LVS, through signoff | the machine |
+| KLayout | the kit's DRC deck, through signoff | the machine |
+| ngspice 45 | operating points and benches | the machine |
+| SKY130 (`$PDK_ROOT/sky130A`) | devices, models and rules | the machine |
+| tcl, tcllib, make, rsync, git, patch | the sizer, tests and build | Debian packages |
+
+`signoff` is the sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that fails is listed in `signoff/pending` with its reason, so the design is not signed off yet.
+
+## 3 State
+
+The five leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer, the netlist, the top-level layout and every bench are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+
+| cell | contents |
+|---|---|
+| `rect_stage_p` | one rectifying pfet_01v8_lvt unit, W 5 um, L 0.35 um, in its own n-well with its tap |
+| `rect_stage_n` | one rectifying nfet_01v8_lvt unit for M1, W 2.25 um, L 0.35 um, with a substrate tap |
+| `div_seg` | one diode-connected pfet_01v8_lvt divider segment, W 0.42 um, L 1 um, n-well tied to its source |
+| `div_seg_stack` | the same segment with its gate brought out, for shared-gate series stacks |
+| `mim_unit` | one cap_mim_m3_1 unit of 11.03 um by 11.03 um (0.25 pF) |
+
+The unit sizes and the reasons for them are in `docs/cells.md`. `docs/review.md` lists each design-review finding with the test or run that answers it.
+
+## 4 Repository
+
+The folders are listed below.
+
+| path | contents |
+|---|---|
+| `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, the locked specification copy and the pending list |
+| `tests/` | tcltest suites run by `tests/all.tcl`, with their inputs in `tests/cases/` |
+| `bin/` | `need-tools` |
+| `docs/` | cell sizes and the review table |
+
+The `.mag` files are written by their drawing scripts with a fixed timestamp, and the `rebuilt` check of signoff compares them with a fresh drawing on every run.
