@@ -41,7 +41,7 @@ The five leaf cells are drawn and pass DRC, LVS and extraction through signoff. 
 | `div_seg_stack` | the same segment with its gate brought out, for shared-gate series stacks |
 | `mim_unit` | one cap_mim_m3_1 unit of 11.03 um by 11.03 um (0.25 pF) |
 
-The unit sizes and the reasons for them are in `docs/cells.md`. `docs/review.md` lists each design-review finding with the test or run that answers it.
+The unit sizes and the reasons for them are in `docs/cells.md`. The own row `stack_drift_ratio` holds a stack of four `div_seg_stack` segments to at most 1.5 times the drift of one `div_seg` from 1 to 100 nA, at every corner on the extracted cells, and the planted fault `stack_gate_on_drain` (`tests/faults/`) must fail it. `docs/review.md` lists each design-review finding with the test or run that answers it.
 
 ## 4 Repository
 
@@ -50,9 +50,9 @@ The folders are listed below.
 | path | contents |
 |---|---|
 | `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks: `seg_drift.sp` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases |
 | `signoff/` | sign-off configuration, the locked specification copy and the pending list |
-| `tests/` | tcltest suites run by `tests/all.tcl`, with their inputs in `tests/cases/` |
+| `tests/` | tcltest suites run by `tests/all.tcl`, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `bin/` | `need-tools` |
 | `docs/` | cell sizes and the review table |
 
