@@ -18,6 +18,8 @@ all: cells
 # ---------------------------------------------------------------- leaf cells
 cells: $(DRAWN)
 
+build/cells/div_seg.mag build/cells/div_seg_stack.mag: cells/segment.tcl
+
 build/cells/%.mag: cells/%.tcl cells/draw.tcl
 	@mkdir -p build/cells
 	@SCRIPT=$< OUT=build/cells $(MAGIC) cells/draw.tcl </dev/null >build/cells/$*.log 2>&1 \

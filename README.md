@@ -49,7 +49,7 @@ The folders are listed below.
 
 | path | contents |
 |---|---|
-| `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
+| `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`, the two segments sharing `segment.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
 | `benches/` | ngspice decks: `seg_drift.sp` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases |
 | `signoff/` | sign-off configuration, the locked specification copy and the pending list |
 | `tests/` | tcltest suites run by `tests/all.tcl`, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
