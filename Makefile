@@ -6,14 +6,21 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := rect_stage_p rect_stage_n div_seg div_seg_stack mim_unit
-DRAWN := $(CELLS:%=build/cells/%.mag)
+CELLS  := rect_stage_p rect_stage_n div_seg div_seg_stack mim_unit
+DRAWN  := $(CELLS:%=build/cells/%.mag)
+DESIGN ?= designs/rect915_1meg.tcl
+JOBS   ?= $(shell nproc)
+SIZER  := bin/tandem-sizer
 
-.PHONY: all cells views test signoff clean
+.PHONY: all cells fit views test signoff clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
-all: cells
+all: cells fit
+
+# ---------------------------------------------------------------- sizer steps
+fit:
+	$(SIZER) fit --corner all --design $(DESIGN) -j $(JOBS)
 
 # ---------------------------------------------------------------- leaf cells
 cells: $(DRAWN)

@@ -1,0 +1,186 @@
+# ============================================================================
+# design.tcl   reads a design file as data
+# ============================================================================
+# A design file is a list of lines, each a key and its words. It is parsed
+# as Tcl lists and never evaluated, so a bracket or dollar sign is just text
+# and then fails the check of its value.
+
+namespace eval tandem::design {
+    variable scalars {
+        kit          name
+        band_hz      positive
+        rload_ohm    positive
+        pin_low_dbm  number
+        pin_high_dbm number
+    }
+    variable corner_fields {process temp res cap}
+    variable processes {tt ss ff sf fs}
+    variable rescap {typical high low}
+    variable unit_fields {w l}
+    variable cells {rect_stage_p rect_stage_n div_seg div_seg_stack mim_unit}
+}
+
+proc tandem::design::number {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+          && ![string match -nocase *inf* $value]}
+}
+
+proc tandem::design::check_value {where kind value} {
+    switch -- $kind {
+        name {
+            if {![regexp {^[A-Za-z0-9_.-]+$} $value]} {
+                tandem::fail "$where: $value is not a name"
+            }
+        }
+        number {
+            if {![number $value]} {
+                tandem::fail "$where: $value is not a number"
+            }
+        }
+        positive {
+            if {![number $value]} {
+                tandem::fail "$where: $value is not a number"
+            }
+            if {$value <= 0} {
+                tandem::fail "$where: $value is not above zero"
+            }
+        }
+    }
+}
+
+# Reads FIELD VALUE pairs that must name each field once.
+proc tandem::design::fields {where words names kinds} {
+    if {[llength $words] % 2} {
+        tandem::fail "$where: fields come in pairs ([join $names {, }])"
+    }
+    set result [dict create]
+    foreach {field value} $words {
+        set index [lsearch -exact $names $field]
+        if {$index < 0} {
+            tandem::fail "$where: unknown field $field"
+        }
+        if {[dict exists $result $field]} {
+            tandem::fail "$where: field $field is given twice"
+        }
+        check_value "$where $field" [lindex $kinds $index] $value
+        dict set result $field $value
+    }
+    foreach field $names {
+        if {![dict exists $result $field]} {
+            tandem::fail "$where: field $field is missing"
+        }
+    }
+    return $result
+}
+
+proc tandem::design::read {path} {
+    variable scalars
+    variable corner_fields
+    variable processes
+    variable rescap
+    variable unit_fields
+    variable cells
+
+    set file $path
+    set path [tandem::shown $file]
+    if {![file isfile $file] || ![file readable $file]} {
+        tandem::fail "$path: cannot read the design file"
+    }
+    set design [dict create path $path name [file rootname [file tail $path]] \
+                    corners [dict create] units [dict create]]
+
+    set number 0
+    foreach line [split [tandem::read_file $file] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![string is list $line]} {
+            tandem::fail "$path:$number: the line is not a list of words"
+        }
+        set key [lindex $line 0]
+        set words [lrange $line 1 end]
+        set where "$path:$number: key $key"
+
+        if {[dict exists $scalars $key]} {
+            if {[dict exists $design $key]} {
+                tandem::fail "$where: given twice"
+            }
+            if {[llength $words] != 1} {
+                tandem::fail "$where: needs one value"
+            }
+            check_value $where [dict get $scalars $key] [lindex $words 0]
+            dict set design $key [lindex $words 0]
+            continue
+        }
+        switch -- $key {
+            corner {
+                set name [lindex $words 0]
+                check_value $where name $name
+                set where "$where $name"
+                if {[dict exists $design corners $name]} {
+                    tandem::fail "$where: given twice"
+                }
+                set corner [fields $where [lrange $words 1 end] $corner_fields \
+                                {name number name name}]
+                if {[dict get $corner process] ni $processes} {
+                    tandem::fail "$where process: [dict get $corner process] is not one of $processes"
+                }
+                foreach field {res cap} {
+                    if {[dict get $corner $field] ni $rescap} {
+                        tandem::fail "$where $field: [dict get $corner $field] is not one of $rescap"
+                    }
+                }
+                dict set design corners $name $corner
+            }
+            unit {
+                set name [lindex $words 0]
+                if {$name ni $cells} {
+                    tandem::fail "$where: $name is not a leaf cell ([join $cells {, }])"
+                }
+                set where "$where $name"
+                if {[dict exists $design units $name]} {
+                    tandem::fail "$where: given twice"
+                }
+                dict set design units $name \
+                    [fields $where [lrange $words 1 end] $unit_fields {positive positive}]
+            }
+            default {
+                tandem::fail "$path:$number: unknown key $key"
+            }
+        }
+    }
+
+    # missing keys
+    foreach key [dict keys $scalars] {
+        if {![dict exists $design $key]} {
+            tandem::fail "$path: key $key is missing"
+        }
+    }
+    if {[dict size [dict get $design corners]] == 0} {
+        tandem::fail "$path: key corner is missing"
+    }
+    foreach cell $cells {
+        if {![dict exists $design units $cell]} {
+            tandem::fail "$path: key unit $cell is missing"
+        }
+    }
+    if {[dict get $design pin_low_dbm] >= [dict get $design pin_high_dbm]} {
+        tandem::fail "$path: key pin_low_dbm: [dict get $design pin_low_dbm] is not below\
+                      pin_high_dbm [dict get $design pin_high_dbm]"
+    }
+
+    # kit on this machine
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        tandem::fail "$path: key kit: PDK_ROOT is not set"
+    }
+    set kit [dict get $design kit]
+    set library [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        tandem::fail "$path: key kit: $kit is not under PDK_ROOT ($::env(PDK_ROOT)),\
+                      no libs.tech/combined/sky130.lib.spice"
+    }
+    dict set design library $library
+    return $design
+}

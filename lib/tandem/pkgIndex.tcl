@@ -1,0 +1,9 @@
+# ============================================================================
+# pkgIndex.tcl   package index of the sizer
+# ============================================================================
+package ifneeded tandem 0.1 [list apply {{dir} {
+    foreach file {tandem.tcl design.tcl ngspice.tcl equation1.tcl fit.tcl} {
+        source [file join $dir $file]
+    }
+    package provide tandem 0.1
+}} $dir]

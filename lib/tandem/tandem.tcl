@@ -1,0 +1,106 @@
+# ============================================================================
+# tandem.tcl   command line and shared helpers of the sizer
+# ============================================================================
+
+namespace eval tandem {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# An error the user can act on: one line, no stack.
+proc tandem::fail {message} {
+    return -code error -errorcode TANDEM $message
+}
+
+# Paths under the project are shown relative to it.
+proc tandem::shown {path} {
+    variable root
+    set path [file normalize $path]
+    set prefix $root/
+    if {[string first $prefix $path] == 0} {
+        return [string range $path [string length $prefix] end]
+    }
+    return $path
+}
+
+proc tandem::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc tandem::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Four significant digits, so that a rebuild on another host writes the same text.
+proc tandem::sig4 {value} {
+    return [format %.4g $value]
+}
+
+# ---------------------------------------------------------------- commands
+proc tandem::usage {} {
+    return [join {
+        "usage: tandem-sizer COMMAND ?options?"
+        ""
+        "  fit --corner NAME ?--corner NAME ...? ?--design FILE? ?-j N? ?--build DIR?"
+        "      n and Vth of pfet_01v8_lvt and nfet_01v8_lvt at each corner"
+        "      (--corner all for every corner of the design)"
+        "  help"
+    } \n]
+}
+
+proc tandem::options {words allowed} {
+    set options [dict create]
+    for {set index 0} {$index < [llength $words]} {incr index} {
+        set word [lindex $words $index]
+        if {$word ni $allowed} {
+            fail "unknown option $word"
+        }
+        if {$index + 1 >= [llength $words]} {
+            fail "$word needs a value"
+        }
+        dict lappend options $word [lindex $words [incr index]]
+    }
+    return $options
+}
+
+proc tandem::main {argv} {
+    variable root
+    set command [lindex $argv 0]
+    set words [lrange $argv 1 end]
+    switch -- $command {
+        fit {
+            set options [options $words {--corner --design -j --build}]
+            set design [file join $root designs rect915_1meg.tcl]
+            set build [file join $root build]
+            set jobs 1
+            foreach {name values} $options {
+                set value [lindex $values end]
+                switch -- $name {
+                    --design { set design $value }
+                    --build  { set build $value }
+                    -j {
+                        if {![string is integer -strict $value] || $value < 1} {
+                            fail "-j needs a whole number of at least 1, not $value"
+                        }
+                        set jobs $value
+                    }
+                }
+            }
+            if {![dict exists $options --corner]} {
+                fail "fit needs --corner NAME"
+            }
+            fit::main [design::read $design] [dict get $options --corner] $build $jobs
+        }
+        help - "" {
+            puts [usage]
+        }
+        default {
+            fail "unknown command $command (tandem-sizer help)"
+        }
+    }
+}

@@ -1,0 +1,73 @@
+# ============================================================================
+# sizer.test   the tandem-sizer command and its fit step
+# ============================================================================
+package require tcltest
+namespace import ::tcltest::*
+source tests/common.tcl
+
+set folder [scratch sizer]
+
+proc sizer {args} {
+    return [run [concat [list [info nameofexecutable] bin/tandem-sizer] $args]]
+}
+
+proc printed {output} {
+    set names {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# ---------------------------------------------------------------- fit
+test sizer-1 {fit at one corner prints four figures and writes its record} -body {
+    lassign [sizer fit --corner ss_cold --build $folder/one] code output
+    list $code [printed $output] [file exists $folder/one/fit/rect915_1meg/ss_cold.tcl] \
+        [file exists $folder/one/runs/fit/ss_cold/pfet/deck.sp]
+} -result {0 {pfet_n pfet_vth nfet_n nfet_vth} 1 1}
+
+test sizer-2 {fit at every corner in parallel names each figure by its corner} -body {
+    lassign [sizer fit --corner all -j 3 --build $folder/all] code output
+    set done [regexp -all -line {^run \d/6 fit/\S+: done$} $output]
+    list $code [llength [printed $output]] [lrange [printed $output] 0 4] $done
+} -result {0 12 {tt.pfet_n tt.pfet_vth tt.nfet_n tt.nfet_vth ss_cold.pfet_n} 6}
+
+test sizer-3 {the record holds n and Vth at four significant digits} -body {
+    set handle [open $folder/one/fit/rect915_1meg/ss_cold.tcl r]
+    set text [read $handle]
+    close $handle
+    list [regexp -line {^pfet_n\s+\d\.\d{3}$} $text] [regexp -line {^nfet_vth\s+0\.\d{4}$} $text] \
+        [regexp -line {^pfet_mu\s+\S+$} $text] [regexp -line {^pfet_cox\s+\S+$} $text]
+} -result {1 1 1 1}
+
+# ---------------------------------------------------------------- errors
+test sizer-4 {an unknown corner stops the sizer} -body {
+    sizer fit --corner ss_hot --build $folder/bad
+} -result {1 {tandem-sizer: designs/rect915_1meg.tcl: no corner ss_hot (tt, ss_cold, ff_hot)}}
+
+test sizer-5 {a missing ngspice fails the run with its folder} -body {
+    file mkdir $folder/empty
+    lassign [run [list [info nameofexecutable] bin/tandem-sizer fit --corner tt --build $folder/bare] \
+                 [list PATH [file normalize $folder/empty]]] code output
+    list $code [last_line $output]
+} -result [list 1 "tandem-sizer: run fit/tt/pfet failed: ngspice is not on PATH ($folder/bare/runs/fit/tt/pfet)"]
+
+test sizer-6 {fit without a corner stops the sizer} -body {
+    sizer fit
+} -result {1 {tandem-sizer: fit needs --corner NAME}}
+
+test sizer-7 {a job count of zero stops the sizer} -body {
+    sizer fit --corner tt -j 0
+} -result {1 {tandem-sizer: -j needs a whole number of at least 1, not 0}}
+
+test sizer-8 {an unknown option stops the sizer} -body {
+    sizer fit --corner tt --corners tt
+} -result {1 {tandem-sizer: unknown option --corners}}
+
+test sizer-9 {an unknown command stops the sizer} -body {
+    sizer size
+} -result {1 {tandem-sizer: unknown command size (tandem-sizer help)}}
+
+cleanupTests

@@ -8,7 +8,7 @@ On a fresh machine two commands do all the set-up and checking.
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/` |
+| `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/` and fits the devices at every corner into `build/fit/` |
 | `make test` | the project's own tests, then `signoff run signoff/rectifier.toml` whole, then prints `signoff/pending` |
 
 `make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells over the committed `.mag` files after a drawing script has changed.
@@ -31,7 +31,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The five leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer, the netlist, the top-level layout and every bench are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The five leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs) and its first step, the device fit, described in `docs/sizer.md`. The later sizer steps, the netlist, the top-level layout and every bench are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|
@@ -49,11 +49,13 @@ The folders are listed below.
 
 | path | contents |
 |---|---|
+| `bin/` | `tandem-sizer`, the sizer's command, and `need-tools` |
+| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs, equation (1), device fit |
+| `designs/` | design files; `rect915_1meg.tcl` is the default |
 | `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`, the two segments sharing `segment.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
 | `benches/` | ngspice decks: `seg_drift.sp` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases |
 | `signoff/` | sign-off configuration, the locked specification copy and the pending list |
 | `tests/` | tcltest suites run by `tests/all.tcl`, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `bin/` | `need-tools` |
-| `docs/` | cell sizes and the review table |
+| `docs/` | cell sizes, the sizer and the review table |
 
 The `.mag` files are written by their drawing scripts with a fixed timestamp, and the `rebuilt` check of signoff compares them with a fresh drawing on every run.
