@@ -157,7 +157,7 @@ test fit-16 {mobility and oxide capacitance by hand} -body {
 } -result {1 1}
 
 proc showmod {name} {
-    set handle [open $::cases/$name.log r]
+    set handle [open $::cases/$name.txt r]
     set log [read $handle]
     close $handle
     list [catch {tandem::fit::model_parameters $log} result] $result
