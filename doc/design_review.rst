@@ -1,0 +1,186 @@
+=====================
+Design review table
+=====================
+
+1 Cases
+=======
+
+Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second and T1 to T6 from the third. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
+
+.. list-table:: Design-review cases
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, or the pending row
+   * - R1
+     - The study bench placed the ideal source between gate and cathode for M1 as for M2 to M6. The cathode of M1 is its source, so M1 conducted in its blocking half-cycle and spoiled the whole PCE map.
+     - serious
+     - For M1 the source sits between gate and ``vss``, with the gate higher. The study bench at 0 V must reproduce the uncompensated chain, which is a test.
+     - ``unbuilt:sizer:vcomp_study``
+   * - R2
+     - With equal segments and a wider top segment, divider A drifted 250 to 280 mV from -20 to -5 dBm for every mix tried, and M1's gate moved from 57 to 416 mV.
+     - serious
+     - Elements of several segments in series or in parallel, a sized element for M1, the drift as the sizing objective with its floor printed, and design changes as the attempts of the out-of-reach rule. The divider A sweep is kept as a test case.
+     - Leaf cells ``div_seg`` and ``div_seg_stack`` with the row ``stack_drift_ratio`` (section 2.3). The sizing is ``unbuilt:sizer:divider``.
+   * - R3
+     - A match tuned on the schematic loses 16 % of the power to 30 fF of wiring at ``rf``, so the PCE rows would read low for a reason outside the rectifier.
+     - serious
+     - The sign-off match comes from the extracted netlist at tt and is committed with the design.
+     - ``unbuilt:sizer:match``
+   * - R4
+     - The fault m3_gate_on_drain patches both views, so LVS passes, and divider B is untouched. A proof that reads V(n3) minus V(tap) is unchanged by it.
+     - serious
+     - The proof bench finds each main device by its anode and cathode nets and reads its gate net.
+     - ``rectifier:spec:vcomp_prediction``, ``unbuilt:rectifier:fault_m3``
+   * - R5
+     - The fault n_doubled changed the sizer's prediction but nothing that signoff reads.
+     - serious
+     - The proof computes its prediction at run time, and n_doubled also runs as a command fault on the equation (1) test against its hand calculation.
+     - The equation (1) test exists (``tests/equation1.test``, case equation1-2). The fault is ``unbuilt:rectifier:fault_n``.
+   * - R6
+     - ngspice recomputes the operating point at the start of a transient, so a node forced with ``alter`` starts cold.
+     - serious
+     - ``.ic`` without ``uic``, with values from parameters set by ``alterparam`` and ``reset``.
+     - ``unbuilt:sizer:steady_state``
+   * - R7
+     - Two windows within 0.2 % pass a slow tail, so a true 0.95 V at -18 dBm could pass sensitivity_1v as 1 V.
+     - serious
+     - Windows of twice the slowest time constant and an extrapolated residual, later replaced by shooting (S4).
+     - ``unbuilt:sizer:steady_state``
+   * - R8
+     - n_doubled aimed at a row that fails for lack of a layout cannot turn a passing item into a failing one, and Release 1 could not be cut.
+     - serious
+     - Each fault is aimed at an item that passes when it lands and is moved later. Releases 1 and 2 are milestones cut by ``signoff run --release``.
+     - ``signoff/pending``: the ``rectifier:faults:`` rows are dropped until their faults exist, and the ``unbuilt:rectifier:fault_*`` rows hold the patches open.
+   * - R9
+     - Counted bench by bench, the specification line alone took at least 94 core-minutes against 50, and the pce sweep had no bound.
+     - serious
+     - The budget is counted in timepoints per bench, a cost check fails a bench over its count, the pce grid is bounded and Monte Carlo samples start warm.
+     - ``unbuilt:sizer:steady_state``
+   * - R10
+     - A cold start with taps that settle in milliseconds takes hours of one core and cannot run in CI.
+     - serious
+     - Four cold-start runs outside CI in a committed report, and a bounded in-CI check that a settled point stays settled.
+     - ``unbuilt:sizer:steady_state``
+   * - R11
+     - The study and chain sweeps are hundreds of steady-state points and do not fit CI.
+     - serious
+     - Their tables are committed beside their generator, and CI rebuilds the record from them and the quick steps.
+     - ``unbuilt:sizer:vcomp_study``, ``unbuilt:sizer:chain``
+   * - R12
+     - Three faults rebuild the layout and rerun LVS and extraction, and each re-ran nine steady-state points, which the budget counted at half their cost.
+     - serious
+     - The proof is a set of operating points with forced chain nodes, which costs seconds, and the faults are budgeted anew.
+     - ``rectifier:spec:vcomp_prediction``
+   * - R13
+     - A PCE window touching the end of the sweep, in two pieces, or with its peak at the end was undefined.
+     - not serious
+     - The widest contiguous window, reported at the grid end as a lower bound with a note, and a peak at the end reported as the end value, with a test for each case.
+     - ``rectifier:spec:pce15_range``
+   * - R14
+     - ``[[rebuilt]]`` compared a file with itself, because ``make`` wrote the record and netlist in place.
+     - not serious
+     - Every step writes under ``build/``, ``make views`` copies to the committed places and ``[[rebuilt]]`` compares the two.
+     - In place for the leaf cells (``cells/*.mag`` against ``build/cells/*.mag`` in every ``make test``). The device fit writes under ``build/fit/``. The record and netlist are not built yet.
+   * - R15
+     - After RF is applied the taps charge through nanoampere dividers, so startup was judged against a final value that they reach much later.
+     - not serious
+     - The startup bench is a true cold start including the taps. T2 replaced its tap time-constant target.
+     - ``rectifier:spec:startup_90pct``
+   * - R16
+     - The converter's rows are all stretch, so the swapped MSB weight had nothing to fail.
+     - not serious
+     - A command fault on an own test of the DAC weights.
+     - ``unbuilt:sar_adc:fault_msb``
+   * - R17
+     - The taps of dividers B and D carry the RF of n3 and n5, so an operating point without RF misses a shift of the tap.
+     - not serious
+     - A correction of the taps from their average current, later replaced by the inner divider nodes as states of the shooting (T4).
+     - ``unbuilt:sizer:steady_state``
+   * - S1
+     - With tap capacitors to ``vss``, a step from -5 to -18 dBm leaves the tap of divider E 0.6 to 0.76 V above its drain for over 20 ms, and a stage unit with its gate 0.4 V above its cathode carries 1 nA where it should carry 18 uA.
+     - serious
+     - Every PMOS tap capacitor goes across the top element to the cathode, and the own row ``power_step`` holds every compensated gate below its cathode 5 us after the step.
+     - Runs ``tap_hold`` and ``stage_forward`` (section 2.1). The row and the tap capacitors are ``unbuilt:sizer:divider``.
+   * - S2
+     - At -5 dBm into 1 MOhm the output reaches about 9.7 V, every device sees 2.2 to 3.0 V against 1.95 V, and C5 to C7 exceed the 5 V of the MIM capacitor.
+     - serious
+     - An output limiter sized before the dividers, and the binding rows stress_1v8 and stress_mim in the locked specification. A passive diode stack cannot both stay off at the sensitivity point and clamp below the rating.
+     - Hand calculation (section 2.2). ``rectifier:spec:stress_1v8``, ``rectifier:spec:stress_mim``, ``unbuilt:sizer:limiter``
+   * - S3
+     - Diode-connected segments in series drift as many times as they have segments, so they cannot form a weak top element.
+     - serious
+     - The cell ``div_seg_stack`` with its gate brought out, the own row ``stack_drift_ratio`` and the fault ``stack_gate_on_drain``.
+     - Run ``div_drift`` (section 2.3). Row ``stack_drift_ratio`` and fault ``stack_gate_on_drain`` in ``signoff/rectifier.toml``, run by every ``make test``. The sizing is ``unbuilt:sizer:divider``.
+   * - S4
+     - Three settling windows at a 3 us time constant take 494,000 timepoints against 120,000 for a point, and taps fed by picoamperes never settle by waiting.
+     - serious
+     - Steady state by shooting on the period-averaged charge balance of every capacitor node and tap, with Newton steps as the error estimate, and a recounted budget.
+     - Hand count (section 2.4). ``unbuilt:sizer:steady_state``
+   * - T1
+     - At -20 dBm n2 sits near 0.43 V, and the compensation of M2 (near 0.2 V) and of M1 (near 0.39 V) add to 0.59 V on divider A. No middle section gives less than 134 mV of drift on M1.
+     - serious
+     - M1 takes its gate from its own string, divider F, from an even node with its tap capacitor to ``vss``.
+     - ``unbuilt:sizer:divider``
+   * - T2
+     - One segment at 0.2 V carries 471 pA at tt, 0.27 pA at ss_cold and 38 nA at ff_hot, so a 10 us tap time constant at ss_cold draws over 1 uA at ff_hot.
+     - serious
+     - The tap time constant is printed at every corner and is not a constraint, the current limit is taken at ff_hot, and the startup row is met by the limiter's design, shown by a startup run at ss_cold on the chain and limiter.
+     - ``unbuilt:sizer:divider``, ``unbuilt:sizer:limiter``, ``rectifier:spec:startup_90pct``. The device fit shows the same spread, a pfet Vth of 0.098 V at ff_hot and 0.529 V at ss_cold (``doc/sizer.md``, section 4.2).
+   * - T3
+     - Rerunning each bench for its cost, cold first points of Monte Carlo samples, about 70 library loads and the in-CI repeat were not counted.
+     - serious
+     - The cost check reads the timepoint counts from signoff's logs of the same run, and the budget counts the other items, 105 core-minutes in all.
+     - ``unbuilt:sizer:steady_state``
+   * - T4
+     - The element below an RF-carrying tap rectifies part of the RF, so the inner divider nodes sit at other DC levels under RF, and each shooting trial restarted them at the wrong level.
+     - serious
+     - Every inner node of every divider is a state, with its Jacobian block from the operating point's conductances, and the long-run check includes -5 dBm.
+     - ``unbuilt:sizer:steady_state``
+   * - T5
+     - The stress bench took the extracted capacitance from ``out`` to ``vss`` for a MIM capacitor, so stress_mim would fail with no MIM overstressed.
+     - serious
+     - The bench selects transistors and ``cap_mim_m3_1`` instances by model name, and a test puts a parasitic capacitor at 5.5 V that must leave the figure unchanged.
+     - ``rectifier:spec:stress_mim``, ``unbuilt:sizer:limiter``
+   * - T6
+     - ngspice adds 1e-12 S across every junction and converges currents to 1 pA, while a divider at ss_cold carries 0.03 to 0.3 pA a segment, so the simulated divider would be set by ``gmin``.
+     - serious
+     - Every bench that contains a divider lowers ``gmin`` and ``abstol`` below its currents, and a test shows the divider's operating point unchanged when both are lowered by another decade.
+     - The device fit sets both to 1e-18 (``doc/sizer.md``, section 4.1). The divider benches and the test are ``unbuilt:sizer:divider``.
+
+2 Runs of the second review
+===========================
+
+Each case of the second review was run as the shortest simulation that could show it, at tt and 27 C with the leaf cells in stand-in circuits, or worked by hand where no block exists yet. The decks are in ``benches/review/``. Each is run from an empty folder under ``build/runs/`` whose ``.spiceinit`` holds ``set ngbehavior=hsa``, ``set ng_nomodcheck`` and ``set num_threads=1``, as follows.
+
+.. code-block:: sh
+
+   NGSPICE_INPUT_DIR=$PDK_ROOT/sky130A/libs.tech/combined ngspice -b ../../../benches/review/NAME.sp
+
+2.1 Tap hold (S1)
+-----------------
+
+Run ``tap_hold.sp`` (transient to 20 ms, 2,022 timepoints) drives a stand-in divider E of 36 div_seg segments, tap one segment below its drain, with the drain falling from 7.3 V to 1.5 V in 20 us. With the tap capacitor to ``vss``, the tap stays above its drain for the whole 20 ms with 1 pF and for 5.6 ms with 0.25 pF, by 0.50 V at 100 us and 0.34 V at 1 ms with 1 pF. The top segment conducts backwards through its well junction, which caps the excess at 0.6 to 0.76 V within about 8 us. With the capacitor returned to the drain, the tap stays 0.18 to 0.20 V below the drain through the whole fall.
+
+Run ``stage_forward.sp`` (DC sweeps) gives the cost of a gate above the cathode. At 0.3 V forward one rect_stage_p unit carries 18.3 uA with its gate 0.2 V below the cathode, 98 nA with it 0.2 V above and 1.0 nA with it 0.4 V above. The collapse of the output needs the chain and was not run.
+
+2.2 Stress (S2)
+---------------
+
+Worked by hand. At -5 dBm and 30 % PCE the output into 1 MOhm is 9.74 V, 1.22 V for each of the eight devices, and the peak RF at the chain input is at most 1.78 V for an input resistance of 5 kOhm. Every device then sees 2.2 to 3.0 V between its gate and a diffusion, against the 1.95 V of the 1.8 V devices (*SkyWater SKY130 PDK documentation*, device details), and C5 (6.1 V), C6 (7.3 V) and C7 (8.5 V) exceed the 5.0 V of cap_mim_m3_1. The overstress starts near -10 to -8 dBm.
+
+2.3 Segment drift (S3)
+----------------------
+
+Run ``div_drift.sp`` (operating points and one DC sweep) forces current through one div_seg, four div_seg in series and four div_seg_stack segments on one gate. From 1 to 100 nA their drops move by 247.5 mV, 990.1 mV (4.00 times) and 312.3 mV (1.26 times). A stand-in divider E with a 64-segment stack over 60 single segments drifts 143 mV from a drain of 1.3 V to 7.3 V, and over 120 single segments 98 mV. The 120-segment stand-in carries 3.97 pA at 4.3 V, which gives a tap time constant near 2.3 ms with a 0.25 pF capacitor.
+
+The row ``stack_drift_ratio`` holds the drop change of four shared-gate segments from 1 to 100 nA over that of one div_seg to at most 1.5 on the extracted cells. ``signoff sim signoff/rectifier.toml segdrift`` gave 1.262 at tt, 1.222 at ss_cold and 1.397 at ff_hot. The tt figure agrees with the 312.3 mV over 247.5 mV (1.262) of ``div_drift.sp`` on the schematic cells, a second simulation of the same measurement. The fault ``stack_gate_on_drain`` ties the poly of each segment to its drain in both views, which passes LVS and gives 4 at every corner.
+
+2.4 Budget (S4)
+---------------
+
+Worked by hand against the budget of the plan as it then stood. The 500 kOhm and 300 kOhm drift rows added 7.2 core-minutes, and a cost check that reran every bench took about 2,020,000 timepoints. Three settling windows of 6 us take 494,000 timepoints against 120,000 for a point. ``signoff help spec`` says that mismatch samples run at the typical corner, so vcomp_drift_mc stays at tt. A chain node between two compensated devices has a time constant near 0.6 us (4 pF over two devices of two units each, at a zero-bias conductance of 1.60 uS a unit from ``stage_forward.sp``), and n7 between the uncompensated M7 and M8 near 71 us at zero bias.

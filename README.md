@@ -31,7 +31,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The five leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs) and its first step, the device fit, described in `docs/sizer.md`. The later sizer steps, the netlist, the top-level layout and every bench are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The five leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs) and its first step, the device fit, described in `doc/sizer.md`. The later sizer steps, the netlist, the top-level layout and every bench are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|
@@ -41,7 +41,7 @@ The five leaf cells are drawn and pass DRC, LVS and extraction through signoff. 
 | `div_seg_stack` | the same segment with its gate brought out, for shared-gate series stacks |
 | `mim_unit` | one cap_mim_m3_1 unit of 11.03 um by 11.03 um (0.25 pF) |
 
-The unit sizes and the reasons for them are in `docs/cells.md`. The own row `stack_drift_ratio` holds a stack of four `div_seg_stack` segments to at most 1.5 times the drift of one `div_seg` from 1 to 100 nA, at every corner on the extracted cells, and the planted fault `stack_gate_on_drain` (`tests/faults/`) must fail it. `docs/review.md` lists each design-review finding with the test or run that answers it.
+The unit sizes and the reasons for them are in `doc/cells.md`. The own row `stack_drift_ratio` holds a stack of four `div_seg_stack` segments to at most 1.5 times the drift of one `div_seg` from 1 to 100 nA, at every corner on the extracted cells, and the planted fault `stack_gate_on_drain` (`tests/faults/`) must fail it. `doc/design_review.rst` lists every design-review case with its fix and the test, run or pending row that covers it.
 
 ## 4 Repository
 
@@ -56,6 +56,6 @@ The folders are listed below.
 | `benches/` | ngspice decks: `seg_drift.sp` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases |
 | `signoff/` | sign-off configuration, the locked specification copy and the pending list |
 | `tests/` | tcltest suites run by `tests/all.tcl`, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `docs/` | cell sizes, the sizer and the review table |
+| `doc/` | cell sizes, the sizer, and the design-review table `design_review.rst` |
 
 The `.mag` files are written by their drawing scripts with a fixed timestamp, and the `rebuilt` check of signoff compares them with a fresh drawing on every run.
