@@ -20,11 +20,6 @@ namespace eval tandem::design {
     variable cells {rect_stage_p rect_stage_n div_seg div_seg_stack mim_unit}
 }
 
-proc tandem::design::number {value} {
-    expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
-          && ![string match -nocase *inf* $value]}
-}
-
 proc tandem::design::check_value {where kind value} {
     switch -- $kind {
         name {
@@ -33,12 +28,12 @@ proc tandem::design::check_value {where kind value} {
             }
         }
         number {
-            if {![number $value]} {
+            if {![tandem::number $value]} {
                 tandem::fail "$where: $value is not a number"
             }
         }
         positive {
-            if {![number $value]} {
+            if {![tandem::number $value]} {
                 tandem::fail "$where: $value is not a number"
             }
             if {$value <= 0} {

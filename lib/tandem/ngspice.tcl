@@ -7,11 +7,6 @@ namespace eval tandem::ngspice {
     variable pool
 }
 
-proc tandem::number {value} {
-    expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
-          && ![string match -nocase *inf* $value]}
-}
-
 # ---------------------------------------------------------------- kit header
 # The kit's library section for the process, with the resistor and capacitor
 # parameters of the corner put in. The kit has no section for a slow or fast

@@ -36,6 +36,12 @@ proc tandem::read_file {path} {
     return $text
 }
 
+# A finite number as text, never NaN or Inf.
+proc tandem::number {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
+          && ![string match -nocase *inf* $value]}
+}
+
 # Four significant digits, so that a rebuild on another host writes the same text.
 proc tandem::sig4 {value} {
     return [format %.4g $value]
