@@ -6,21 +6,37 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS  := rect_stage_p rect_stage_n div_seg div_seg_stack mim_unit
-DRAWN  := $(CELLS:%=build/cells/%.mag)
-DESIGN ?= designs/rect915_1meg.tcl
-JOBS   ?= $(shell nproc)
-SIZER  := bin/tandem-sizer
+CELLS   := rect_stage_p rect_stage_n div_seg div_seg_stack mim_unit
+DRAWN   := $(CELLS:%=build/cells/%.mag)
+DESIGN  ?= designs/rect915_1meg.tcl
+NAME    := $(basename $(notdir $(DESIGN)))
+DATA    := designs/$(NAME)
+CORNERS := tt ss_cold ff_hot
+PLOTS   := $(CORNERS:%=build/plots/study_%.svg)
+JOBS    ?= $(shell nproc)
+SIZER   := bin/tandem-sizer
 
-.PHONY: all cells fit views test signoff clean
+.PHONY: all cells fit study record plots views test signoff clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
-all: cells fit
+all: cells fit record plots
 
 # ---------------------------------------------------------------- sizer steps
 fit:
 	$(SIZER) fit --corner all --design $(DESIGN) -j $(JOBS)
+
+# The study sweep runs outside CI; its table is committed beside the design.
+study:
+	$(SIZER) study --design $(DESIGN) -j $(JOBS)
+	cp build/study/$(NAME)/study.tsv $(DATA)/study.tsv
+
+# The record and the plot scripts are rebuilt from the committed table.
+record:
+	$(SIZER) study --table $(DATA)/study.tsv --design $(DESIGN) -j $(JOBS)
+
+plots: record
+	@for corner in $(CORNERS); do gnuplot build/plots/study_$$corner.gp || exit 1; done
 
 # ---------------------------------------------------------------- leaf cells
 cells: $(DRAWN)
@@ -33,12 +49,14 @@ build/cells/%.mag: cells/%.tcl cells/draw.tcl
 	    || { grep '^draw:' build/cells/$*.log || tail -n 20 build/cells/$*.log; exit 1; }
 	@grep '^draw:' build/cells/$*.log
 
-views: cells
+views: cells record plots
 	cp $(DRAWN) cells/
+	cp build/record/$(NAME).tcl $(DATA)/record.tcl
+	cp $(PLOTS) doc/
 
 # ---------------------------------------------------------------- tests
 # Own tests, then the sign-off whole; both are run before either fails.
-test: cells
+test: cells record plots
 	@status=0; \
 	tclsh tests/all.tcl -summary build/tests/summary.txt || status=1; \
 	signoff run signoff/rectifier.toml || status=1; \
@@ -48,7 +66,7 @@ test: cells
 	cat build/tests/summary.txt || status=1; \
 	exit $$status
 
-signoff: cells
+signoff: cells record plots
 	signoff run signoff/rectifier.toml
 
 clean:

@@ -20,7 +20,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - The study bench placed the ideal source between gate and cathode for M1 as for M2 to M6. The cathode of M1 is its source, so M1 conducted in its blocking half-cycle and spoiled the whole PCE map.
      - serious
      - For M1 the source sits between gate and ``vss``, with the gate higher. The study bench at 0 V must reproduce the uncompensated chain, which is a test.
-     - ``unbuilt:sizer:vcomp_study``
+     - Test steady-3 (``tests/steady.test``): the study bench with every source at 0 V against the chain with every gate on its cathode, within 0.5 point of PCE at -20 dBm at tt.
    * - R2
      - With equal segments and a wider top segment, divider A drifted 250 to 280 mV from -20 to -5 dBm for every mix tried, and M1's gate moved from 57 to 416 mV.
      - serious
@@ -49,8 +49,8 @@ Every case of the design review of the plan is listed below with its failing cas
    * - R7
      - Two windows within 0.2 % pass a slow tail, so a true 0.95 V at -18 dBm could pass sensitivity_1v as 1 V.
      - serious
-     - Windows of twice the slowest time constant and an extrapolated residual, later replaced by shooting (S4).
-     - ``unbuilt:sizer:steady_state``
+     - Windows of twice the slowest time constant and an extrapolated residual, later replaced by shooting (S4), whose Newton step is the estimate of the remaining error.
+     - Tests newton-3 to newton-6 (each convergence limit from both sides), steady-1 (a 1 ms node found within 1 mV) and steady-4 (a settled point held for 1,000 periods within 0.1 %), and the cold-start runs of ``doc/steady_state.md``.
    * - R8
      - n_doubled aimed at a row that fails for lack of a layout cannot turn a passing item into a failing one, and Release 1 could not be cut.
      - serious
@@ -65,7 +65,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - A cold start with taps that settle in milliseconds takes hours of one core and cannot run in CI.
      - serious
      - Four cold-start runs outside CI in a committed report, and a bounded in-CI check that a settled point stays settled.
-     - ``unbuilt:sizer:steady_state``
+     - The four cold-start runs of the study chain in ``doc/steady_state.md`` and test steady-4. The runs with dividers are ``unbuilt:sizer:steady_state``.
    * - R11
      - The study and chain sweeps are hundreds of steady-state points and do not fit CI.
      - serious
@@ -120,7 +120,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - Three settling windows at a 3 us time constant take 494,000 timepoints against 120,000 for a point, and taps fed by picoamperes never settle by waiting.
      - serious
      - Steady state by shooting on the period-averaged charge balance of every capacitor node and tap, with Newton steps as the error estimate, and a recounted budget.
-     - Hand count (section 2.4). ``unbuilt:sizer:steady_state``
+     - Hand count (section 2.4). The shooting method on the chain nodes (``doc/steady_state.md``), with tests newton-1 to newton-9 and steady-1 to steady-9, and the study's timepoints (``doc/sizer.md``, section 6.3). The divider nodes as states are ``unbuilt:sizer:steady_state``.
    * - T1
      - At -20 dBm n2 sits near 0.43 V, and the compensation of M2 (near 0.2 V) and of M1 (near 0.39 V) add to 0.59 V on divider A. No middle section gives less than 134 mV of drift on M1.
      - serious

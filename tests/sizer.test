@@ -70,4 +70,15 @@ test sizer-9 {an unknown command stops the sizer} -body {
     sizer size
 } -result {1 {tandem-sizer: unknown command size (tandem-sizer help)}}
 
+# ---------------------------------------------------------------- study
+test sizer-10 {the study optimum from the committed table, with its record and plot scripts} -body {
+    lassign [sizer study --table designs/rect915_1meg/study.tsv --build $folder/study] code output
+    list $code [file exists $folder/study/record/rect915_1meg.tcl] \
+        [llength [glob -nocomplain $folder/study/plots/study_*.gp]] [lsort [printed $output]]
+} -result {0 1 3 {ff_hot.peak_pct ff_hot.vcomp ff_hot.vcomp1 ff_hot.window_db ss_cold.peak_pct ss_cold.vcomp ss_cold.vcomp1 ss_cold.window_db tt.peak_pct tt.vcomp tt.vcomp1 tt.window_db}}
+
+test sizer-11 {a garbled study table stops the sizer with its line} -body {
+    sizer study --table tests/cases/study/garbled.tsv --build $folder/study
+} -result {1 {tandem-sizer: tests/cases/study/garbled.tsv:4: pce_pct 'forty' is not a number}}
+
 cleanupTests

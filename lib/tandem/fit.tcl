@@ -235,21 +235,17 @@ proc tandem::fit::record {design corner devices} {
     return [join $lines \n]\n
 }
 
-proc tandem::fit::main {design corners build jobs} {
+# Fits every flavour at each corner, writes each corner's record, and
+# returns the devices as a dict by corner and flavour.
+proc tandem::fit::devices {design corners build jobs} {
     variable flavours
-    if {$corners eq "all"} {
-        set corners [dict keys [dict get $design corners]]
-    }
     set runs {}
     foreach corner $corners {
-        if {![dict exists $design corners $corner]} {
-            tandem::fail "[dict get $design path]: no corner $corner\
-                          ([join [dict keys [dict get $design corners]] {, }])"
-        }
         lappend runs {*}[runs $design $corner $build]
     }
     set results [tandem::ngspice::run_all $runs $jobs]
 
+    set fitted [dict create]
     foreach corner $corners {
         set devices [dict create]
         foreach flavour [dict keys $flavours] {
@@ -259,10 +255,20 @@ proc tandem::fit::main {design corners build jobs} {
         set path [file join $build fit [dict get $design name] $corner.tcl]
         tandem::write_file $path [record $design $corner $devices]
         puts stderr "fit $corner: [tandem::shown $path]"
+        dict set fitted $corner $devices
+    }
+    return $fitted
+}
+
+proc tandem::fit::main {design corners build jobs} {
+    variable flavours
+    set corners [tandem::corners $design $corners]
+    set fitted [devices $design $corners $build $jobs]
+    foreach corner $corners {
         set prefix [expr {[llength $corners] > 1 ? "$corner." : ""}]
         foreach flavour [dict keys $flavours] {
             foreach field {n vth} {
-                puts "$prefix${flavour}_$field = [tandem::sig4 [dict get $devices $flavour $field]]"
+                puts "$prefix${flavour}_$field = [tandem::sig4 [dict get $fitted $corner $flavour $field]]"
             }
         }
     }

@@ -4,7 +4,6 @@
 
 namespace eval tandem::ngspice {
     variable seed 1
-    variable pool
 }
 
 # ---------------------------------------------------------------- kit header
@@ -126,16 +125,20 @@ proc tandem::ngspice::table {path} {
 }
 
 # ---------------------------------------------------------------- one run
-proc tandem::ngspice::prepare {run} {
+# An emptied run folder whose .spiceinit holds the kit's two settings, one
+# thread, the fixed seed and any EXTRA lines.
+proc tandem::ngspice::folder {folder {extra {}}} {
     variable seed
-    set folder [dict get $run folder]
     file delete -force $folder
     file mkdir $folder
-    tandem::write_file [file join $folder .spiceinit] [join [list \
-        "set ngbehavior=hsa" \
-        "set ng_nomodcheck" \
-        "set num_threads=1" \
-        "set rndseed=$seed" ""] \n]
+    set lines [list "set ngbehavior=hsa" "set ng_nomodcheck" "set num_threads=1" \
+                   "set rndseed=$seed" {*}$extra]
+    tandem::write_file [file join $folder .spiceinit] [join $lines \n]\n
+}
+
+proc tandem::ngspice::prepare {run} {
+    set folder [dict get $run folder]
+    folder $folder
     tandem::write_file [file join $folder deck.sp] [join [list \
         "* [dict get $run title]" \
         [dict get $run header] \
@@ -164,106 +167,50 @@ proc tandem::ngspice::judge {run log status} {
 
 # ---------------------------------------------------------------- pool
 # Runs every run, up to JOBS at once, and prints a line as each ends. The
-# first failure stops new runs, lets those under way end, and fails the
-# whole set with its folder named.
+# first failure starts no further run and fails the whole set, with its
+# folder named, once the runs under way have ended.
 proc tandem::ngspice::run_all {runs jobs} {
-    variable pool
     set names {}
+    set work {}
     foreach run $runs {
-        if {[dict get $run name] in $names} {
-            tandem::fail "run [dict get $run name] is named twice"
+        set name [dict get $run name]
+        if {$name in $names} {
+            tandem::fail "run $name is named twice"
         }
-        lappend names [dict get $run name]
+        lappend names $name
+        lappend work [list $name [list tandem::ngspice::execute $run]]
     }
-    array unset pool
-    set pool(waiting) $runs
-    set pool(running) 0
-    set pool(done) 0
-    set pool(total) [llength $runs]
-    set pool(results) [dict create]
-    set pool(failure) ""
-
-    while {1} {
-        while {$pool(running) < $jobs && [llength $pool(waiting)] > 0 && $pool(failure) eq ""} {
-            set run [lindex $pool(waiting) 0]
-            set pool(waiting) [lrange $pool(waiting) 1 end]
-            start $run
-        }
-        if {$pool(running) == 0} {
-            break
-        }
-        vwait [namespace current]::pool(done)
-    }
-    if {$pool(failure) ne ""} {
-        tandem::fail $pool(failure)
-    }
-    return $pool(results)
+    return [tandem::spice::pool $work $jobs run]
 }
 
-proc tandem::ngspice::start {run} {
-    variable pool
-    set name [dict get $run name]
+proc tandem::ngspice::execute {run} {
     set folder [dict get $run folder]
+    set shown [tandem::shown $folder]
     if {[catch {prepare $run} message]} {
-        finish $run "" "" $message
-        return
+        tandem::fail "$message ($shown)"
     }
     set binary [auto_execok ngspice]
     if {$binary eq ""} {
-        finish $run "" "" "ngspice is not on PATH"
-        return
+        tandem::fail "ngspice is not on PATH ($shown)"
     }
     set here [pwd]
     cd $folder
     set code [catch {open |[list {*}$binary -b deck.sp </dev/null 2>@1] r} channel]
     cd $here
     if {$code} {
-        finish $run "" "" "ngspice did not start: $channel"
-        return
+        tandem::fail "ngspice did not start: $channel ($shown)"
     }
-    incr pool(running)
-    fconfigure $channel -blocking 0
-    set pool(log,$name) ""
-    fileevent $channel readable [list [namespace current]::collect $run $channel]
-}
-
-proc tandem::ngspice::collect {run channel} {
-    variable pool
-    set name [dict get $run name]
-    append pool(log,$name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
+    set log [tandem::spice::drain $channel]
     set status 0
     if {[catch {close $channel} message options]} {
         set errorcode [dict get $options -errorcode]
         set status [expr {[lindex $errorcode 0] eq "CHILDSTATUS" ? [lindex $errorcode 2] : -1}]
     }
-    incr pool(running) -1
-    set log $pool(log,$name)
-    unset pool(log,$name)
-    finish $run $log $status ""
-}
-
-proc tandem::ngspice::finish {run log status problem} {
-    variable pool
-    set name [dict get $run name]
-    if {$problem eq "" && [catch {judge $run $log $status} result options]} {
-        set problem $result
+    if {[catch {judge $run $log $status} result options]} {
         if {[dict get $options -errorcode] ne "TANDEM"} {
-            set problem "internal error: $result"
+            return -options $options $result
         }
+        tandem::fail "$result ($shown)"
     }
-    incr pool(done)
-    if {$problem eq ""} {
-        dict set pool(results) $name $result
-        puts stderr "run $pool(done)/$pool(total) $name: done"
-    } else {
-        set line "run $name failed: $problem ([tandem::shown [dict get $run folder]])"
-        puts stderr "run $pool(done)/$pool(total) $name: failed"
-        if {$pool(failure) eq ""} {
-            set pool(failure) $line
-        }
-    }
+    return $result
 }

@@ -47,6 +47,19 @@ proc tandem::sig4 {value} {
     return [format %.4g $value]
 }
 
+proc tandem::corners {design corners} {
+    if {$corners eq "all"} {
+        return [dict keys [dict get $design corners]]
+    }
+    foreach corner $corners {
+        if {![dict exists $design corners $corner]} {
+            tandem::fail "[dict get $design path]: no corner $corner\
+                          ([join [dict keys [dict get $design corners]] {, }])"
+        }
+    }
+    return $corners
+}
+
 # ---------------------------------------------------------------- commands
 proc tandem::usage {} {
     return [join {
@@ -55,6 +68,8 @@ proc tandem::usage {} {
         "  fit --corner NAME ?--corner NAME ...? ?--design FILE? ?-j N? ?--build DIR?"
         "      n and Vth of pfet_01v8_lvt and nfet_01v8_lvt at each corner"
         "      (--corner all for every corner of the design)"
+        "  study ?--design FILE? ?-j N? ?--build DIR? ?--table FILE?"
+        "      compensation study at every corner, or its optimum from a table"
         "  help"
     } \n]
 }
@@ -74,6 +89,13 @@ proc tandem::options {words allowed} {
     return $options
 }
 
+proc tandem::job_count {value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        fail "-j needs a whole number of at least 1, not $value"
+    }
+    return $value
+}
+
 proc tandem::main {argv} {
     variable root
     set command [lindex $argv 0]
@@ -89,18 +111,31 @@ proc tandem::main {argv} {
                 switch -- $name {
                     --design { set design $value }
                     --build  { set build $value }
-                    -j {
-                        if {![string is integer -strict $value] || $value < 1} {
-                            fail "-j needs a whole number of at least 1, not $value"
-                        }
-                        set jobs $value
-                    }
+                    -j { set jobs [job_count $value] }
                 }
             }
             if {![dict exists $options --corner]} {
                 fail "fit needs --corner NAME"
             }
             fit::main [design::read $design] [dict get $options --corner] $build $jobs
+        }
+        study {
+            set options [options $words {--design -j --build --table}]
+            set design [file join $root designs rect915_1meg.tcl]
+            set build [file join $root build]
+            set jobs 1
+            set table ""
+            foreach {name values} $options {
+                set value [lindex $values end]
+                switch -- $name {
+                    --design { set design $value }
+                    --build  { set build $value }
+                    --table  { set table $value }
+                    -j       { set jobs [job_count $value] }
+                }
+            }
+            study::main [design::read $design] $build $jobs $table \
+                "tandem-sizer study [join $words]"
         }
         help - "" {
             puts [usage]

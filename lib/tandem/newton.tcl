@@ -1,0 +1,250 @@
+# ============================================================================
+# newton.tcl   damped Newton steps with a reused Jacobian
+# ============================================================================
+# RESIDUAL is a command prefix that takes a state list and returns a
+# residual list of the same length. Each state has a tolerance, either
+# {abs A} or {rel R} of the solution's magnitude, and the point has converged
+# when every Newton step is inside its tolerance, because the step is the
+# estimate of the remaining error.
+
+namespace eval tandem::newton {}
+
+# ---------------------------------------------------------------- linear algebra
+# Gaussian elimination with partial pivoting.
+proc tandem::newton::solve_linear {matrix vector} {
+    set size [llength $vector]
+    set rows {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend rows [concat [lindex $matrix $i] [list [lindex $vector $i]]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i [expr {$column + 1}]} {$i < $size} {incr i} {
+            if {abs([lindex $rows $i $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {[lindex $rows $pivot $column] == 0.0} {
+            tandem::fail "newton: the Jacobian is singular in state [expr {$column + 1}]"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $rows $pivot]
+            lset rows $pivot [lindex $rows $column]
+            lset rows $column $swap
+        }
+        set top [lindex $rows $column]
+        set lead [lindex $top $column]
+        for {set i [expr {$column + 1}]} {$i < $size} {incr i} {
+            set row [lindex $rows $i]
+            set factor [expr {[lindex $row $column] / $lead}]
+            if {$factor == 0.0} {
+                continue
+            }
+            for {set j $column} {$j <= $size} {incr j} {
+                lset row $j [expr {[lindex $row $j] - $factor * [lindex $top $j]}]
+            }
+            lset rows $i $row
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set row [lindex $rows $i]
+        set sum [lindex $row $size]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $row $j] * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / [lindex $row $i]}]
+    }
+    return $solution
+}
+
+# ---------------------------------------------------------------- helpers
+proc tandem::newton::add {a b {scale 1.0}} {
+    set result {}
+    foreach x $a y $b {
+        lappend result [expr {$x + $scale * $y}]
+    }
+    return $result
+}
+
+proc tandem::newton::dot {a b} {
+    set sum 0.0
+    foreach x $a y $b {
+        set sum [expr {$sum + $x * $y}]
+    }
+    return $sum
+}
+
+proc tandem::newton::negate {a} {
+    set result {}
+    foreach x $a {
+        lappend result [expr {-$x}]
+    }
+    return $result
+}
+
+# The largest step in units of its own tolerance.
+proc tandem::newton::ratio {state step tolerances} {
+    set worst 0.0
+    foreach x $state s $step tolerance $tolerances {
+        lassign $tolerance kind value
+        set allowed [expr {$kind eq "rel" ? $value * abs($x + $s) : $value}]
+        if {$allowed <= 0.0} {
+            set allowed 1e-300
+        }
+        set worst [expr {max($worst, abs($s) / $allowed)}]
+    }
+    return $worst
+}
+
+# Forward differences, one residual call a state.
+proc tandem::newton::jacobian {residual state base deltas} {
+    set columns {}
+    for {set index 0} {$index < [llength $state]} {incr index} {
+        set delta [lindex $deltas $index]
+        set moved $state
+        lset moved $index [expr {[lindex $state $index] + $delta}]
+        set shifted [{*}$residual $moved]
+        set column {}
+        foreach high $shifted low $base {
+            lappend column [expr {($high - $low) / $delta}]
+        }
+        lappend columns $column
+    }
+    set matrix {}
+    for {set i 0} {$i < [llength $state]} {incr i} {
+        set row {}
+        foreach column $columns {
+            lappend row [lindex $column $i]
+        }
+        lappend matrix $row
+    }
+    return $matrix
+}
+
+# Broyden's rank-one update for the step S that changed the residual by CHANGE.
+proc tandem::newton::broyden {matrix step change} {
+    set norm [dot $step $step]
+    if {$norm == 0.0} {
+        return $matrix
+    }
+    set updated {}
+    foreach row $matrix delta $change {
+        set miss [expr {($delta - [dot $row $step]) / $norm}]
+        set new {}
+        foreach value $row s $step {
+            lappend new [expr {$value + $miss * $s}]
+        }
+        lappend updated $new
+    }
+    return $updated
+}
+
+# ---------------------------------------------------------------- solver
+# A weighted residual norm, each residual scaled by its own diagonal
+# Jacobian entry, so that a node with a long time constant counts in volts
+# like the others. The Newton step descends on any such norm.
+proc tandem::newton::weights {matrix} {
+    set weights {}
+    for {set i 0} {$i < [llength $matrix]} {incr i} {
+        set diagonal [expr {abs([lindex $matrix $i $i])}]
+        lappend weights [expr {$diagonal > 0.0 ? 1.0 / $diagonal : 1.0}]
+    }
+    return $weights
+}
+
+proc tandem::newton::norm {value weights} {
+    set sum 0.0
+    foreach r $value w $weights {
+        set sum [expr {$sum + ($w * $r) ** 2}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# OPTIONS: iterations (the count), deltas (finite-difference steps), caps
+# (largest step of each state), jacobian (one to start from, or empty).
+proc tandem::newton::solve {residual state tolerances options} {
+    variable last $state
+    set iterations [dict get $options iterations]
+    set deltas [dict get $options deltas]
+    set caps [dict get $options caps]
+    set matrix [expr {[dict exists $options jacobian] ? [dict get $options jacobian] : ""}]
+
+    set evaluations 0
+    set value [{*}$residual $state]
+    incr evaluations
+    set fresh 0
+    if {$matrix eq ""} {
+        set matrix [jacobian $residual $state $value $deltas]
+        incr evaluations [llength $state]
+        set fresh 1
+    }
+    set weights [weights $matrix]
+
+    set previous Inf
+    set iteration 0
+    while {1} {
+        set step [solve_linear $matrix [negate $value]]
+        set size [ratio $state $step $tolerances]
+        if {$size <= 1.0} {
+            return [dict create state $state residual $value iterations $iteration \
+                        evaluations $evaluations jacobian $matrix]
+        }
+        if {$iteration >= $iterations} {
+            break
+        }
+        incr iteration
+
+        # A reused Jacobian is renewed when its steps stop shrinking.
+        if {!$fresh && $size > 0.5 * $previous} {
+            set matrix [jacobian $residual $state $value $deltas]
+            incr evaluations [llength $state]
+            set fresh 1
+            set step [solve_linear $matrix [negate $value]]
+            set size [ratio $state $step $tolerances]
+        }
+
+        # Steps are capped state by state, then halved until the weighted
+        # residual falls. A step that never makes it fall renews a reused
+        # Jacobian, and with a fresh one the smallest step is taken.
+        set scale 1.0
+        foreach s $step cap $caps {
+            if {abs($s) > $cap} {
+                set scale [expr {min($scale, $cap / abs($s))}]
+            }
+        }
+        set before [norm $value $weights]
+        set accepted 0
+        for {set tried 0} {$tried < 4} {incr tried} {
+            set trial [add $state $step $scale]
+            set trial_value [{*}$residual $trial]
+            incr evaluations
+            if {[norm $trial_value $weights] < $before} {
+                set accepted 1
+                break
+            }
+            set scale [expr {$scale / 2.0}]
+        }
+        if {!$accepted && !$fresh} {
+            set matrix [jacobian $residual $state $value $deltas]
+            incr evaluations [llength $state]
+            set fresh 1
+            set previous Inf
+            continue
+        }
+
+        set taken {}
+        foreach s $step {
+            lappend taken [expr {$scale * $s}]
+        }
+        set matrix [broyden $matrix $taken [add $trial_value $value -1.0]]
+        set fresh 0
+        set previous $size
+        set state $trial
+        set last $state
+        set value $trial_value
+    }
+    variable last $state
+    tandem::fail "newton: no convergence in $iterations iterations, the last step\
+                  [format %.3g $size] times its tolerance"
+}

@@ -1,0 +1,254 @@
+# ============================================================================
+# steady.tcl   periodic steady state by shooting on the charge balance
+# ============================================================================
+# A trial holds every state node at its .ic value for the initial operating
+# point, runs a few RF periods on a fixed step of a thirtieth of a period,
+# and reads each node's change over the last period. A linear capacitor's
+# average current over a period is C times that change, so the change is the
+# charge balance in volts, free of the large displacement current that an
+# averaged current would have to cancel. A drive state, when the bench has
+# one, sets the source amplitude so that the chain takes a given power.
+
+namespace eval tandem::steady {
+    variable periods    3
+    variable steps      30
+    variable iterations 30
+    variable accuracy   {reltol=1e-4 vntol=1e-9 abstol=1e-15 trtol=1000}
+}
+
+# Options for the bench deck. The truncation tolerance is raised so that
+# every step is the largest allowed one, which keeps the trial a smooth
+# function of its start and its last period on a uniform grid.
+proc tandem::steady::options {} {
+    variable accuracy
+    return [join $accuracy]
+}
+
+# ---------------------------------------------------------------- trial
+proc tandem::steady::vectors {bench} {
+    set vectors {}
+    foreach spec [dict get $bench states] {
+        if {[dict get $spec kind] ne "drive"} {
+            lappend vectors v([dict get $spec node])
+        }
+    }
+    lappend vectors v([dict get $bench input]) i([dict get $bench source]) \
+        v([dict get $bench output])
+    return $vectors
+}
+
+proc tandem::steady::commands {bench state periods} {
+    variable steps
+    set period [dict get $bench period]
+    set step [format %.12e [expr {$period / $steps}]]
+    set stop [format %.12e [expr {$periods * $period}]]
+    # A long run keeps only its last two periods.
+    set keep [format %.12e [expr {max(0, $periods - 2) * $period}]]
+    set lines {}
+    foreach spec [dict get $bench states] value $state {
+        lappend lines "alterparam [dict get $spec param]=[format %.12g $value]"
+    }
+    lappend lines reset "tran $step $stop $keep $step" "rusage tranpoints" \
+        "wrdata trial.dat [join [vectors $bench]]" \
+        "destroy all"
+    return [join $lines \n]
+}
+
+# The last period of a trial: the last 31 samples a uniform step apart, the
+# run's own shortened final step left out.
+proc tandem::steady::last_period {rows period} {
+    variable steps
+    set step [expr {$period / $steps}]
+    set count [llength $rows]
+    foreach last [list [expr {$count - 1}] [expr {$count - 2}]] {
+        set first [expr {$last - $steps}]
+        if {$first < 0} {
+            break
+        }
+        set uniform 1
+        for {set k [expr {$first + 1}]} {$k <= $last} {incr k} {
+            set gap [expr {[lindex $rows $k 0] - [lindex $rows $k-1 0]}]
+            if {abs($gap - $step) > 1e-6 * $step} {
+                set uniform 0
+                break
+            }
+        }
+        if {$uniform} {
+            return [lrange $rows $first $last]
+        }
+    }
+    tandem::fail "the last period of the trial is not on a uniform time grid"
+}
+
+# Residuals and figures from the samples of the last period. Over a whole
+# period of uniform samples the trapezoid rule is exact for a periodic wave.
+proc tandem::steady::figures {bench samples} {
+    set nodes 0
+    foreach spec [dict get $bench states] {
+        if {[dict get $spec kind] ne "drive"} {
+            incr nodes
+        }
+    }
+    set first [lindex $samples 0]
+    set last [lindex $samples end]
+    set changes {}
+    set ends {}
+    for {set k 1} {$k <= $nodes} {incr k} {
+        lappend changes [expr {[lindex $last $k] - [lindex $first $k]}]
+        lappend ends [lindex $last $k]
+    }
+    set rload [dict get $bench rload]
+    set input 0.0
+    set load 0.0
+    set output 0.0
+    set weight [expr {1.0 / ([llength $samples] - 1)}]
+    foreach sample [lrange $samples 1 end] {
+        lassign [lrange $sample [expr {$nodes + 1}] end] vin iin vout
+        set input [expr {$input - $weight * $vin * $iin}]
+        set load [expr {$load + $weight * $vout * $vout / $rload}]
+        set output [expr {$output + $weight * $vout}]
+    }
+    return [dict create changes $changes ends $ends pin $input pload $load vout $output]
+}
+
+# Runs PERIODS from STATE, a trial's count unless given, and returns the
+# figures of the last period and the run's timepoint count.
+proc tandem::steady::measure {id bench state {count ""}} {
+    variable periods
+    if {$count eq ""} {
+        set count $periods
+    }
+    set output [tandem::spice::exchange $id [commands $bench $state $count]]
+    if {![regexp {Transient timepoints = (\d+)} $output -> timepoints]} {
+        tandem::fail "trial: no timepoint count in the output"
+    }
+    set path [file join [tandem::spice::path $id] trial.dat]
+    if {[catch {tandem::ngspice::table $path} table]} {
+        tandem::fail "trial: $table"
+    }
+    set values [figures $bench [last_period [dict get $table rows] [dict get $bench period]]]
+    dict set values timepoints $timepoints
+    return $values
+}
+
+proc tandem::steady::trial {id bench state} {
+    variable cache
+    variable timepoints
+    set values [measure $id $bench $state]
+
+    set residual {}
+    set index 0
+    foreach spec [dict get $bench states] {
+        if {[dict get $spec kind] eq "drive"} {
+            # The chain's power grows steeply with the amplitude, so the
+            # residual is its logarithm, floored where a far start gives
+            # back power instead of taking it.
+            set target [dict get $bench target]
+            set power [expr {max([dict get $values pin], 1e-6 * $target)}]
+            lappend residual [expr {log($power / $target)}]
+        } else {
+            lappend residual [lindex [dict get $values changes] $index]
+            incr index
+        }
+    }
+    dict set cache($id) $state $values
+    incr timepoints($id) [dict get $values timepoints]
+    return $residual
+}
+
+# ---------------------------------------------------------------- point
+namespace eval tandem::steady {
+    variable fallbacks 3
+    variable relax     300
+}
+
+# Solves one point from START, a state list, and returns the state, the
+# figures of the last trial, and the point's iterations and timepoints.
+# Where Newton stalls far from the solution, as it can when every device is
+# nearly off, the chain is run for RELAX periods from Newton's last state
+# and Newton starts again from where the run ends, up to FALLBACKS times.
+proc tandem::steady::point {id bench start {jacobian ""}} {
+    variable iterations
+    variable timepoints
+    variable cache
+    variable fallbacks
+    variable relax
+    set timepoints($id) 0
+    set cache($id) [dict create]
+
+    set state $start
+    set runs 0
+    set total 0
+    while {1} {
+        set tolerances {}
+        set deltas {}
+        set caps {}
+        foreach spec [dict get $bench states] value $state {
+            switch -- [dict get $spec kind] {
+                node {
+                    lappend tolerances {abs 1e-3}
+                    lappend deltas 1e-4
+                    lappend caps [expr {max(0.5, 0.25 * abs($value))}]
+                }
+                output {
+                    lappend tolerances {rel 0.002}
+                    lappend deltas 1e-4
+                    lappend caps [expr {max(0.5, 0.25 * abs($value))}]
+                }
+                drive {
+                    lappend tolerances {rel 0.001}
+                    lappend deltas [expr {1e-4 * $value}]
+                    lappend caps [expr {0.3 * $value}]
+                }
+            }
+        }
+        set options [dict create iterations $iterations deltas $deltas caps $caps]
+        if {$jacobian ne ""} {
+            dict set options jacobian $jacobian
+        }
+        set code [catch {tandem::newton::solve [list tandem::steady::trial $id $bench] \
+                             $state $tolerances $options} result options]
+        if {!$code} {
+            incr total [dict get $result iterations]
+            break
+        }
+        if {[dict get $options -errorcode] ne "TANDEM"} {
+            return -options $options $result
+        }
+        if {![string match newton:* $result] || $runs >= $fallbacks} {
+            tandem::fail "$result ([tandem::spice::folder $id])"
+        }
+        incr runs
+        incr total $iterations
+        set state [relaxed $id $bench $tandem::newton::last]
+        set jacobian ""
+    }
+
+    set values [dict get $cache($id) [dict get $result state]]
+    unset cache($id)
+    return [dict create state [dict get $result state] \
+                iterations $total fallbacks $runs \
+                timepoints $timepoints($id) \
+                jacobian [dict get $result jacobian] \
+                vout [dict get $values vout] pin [dict get $values pin] \
+                pload [dict get $values pload]]
+}
+
+# The state at the end of RELAX periods run from STATE, the drive held.
+proc tandem::steady::relaxed {id bench state} {
+    variable relax
+    variable timepoints
+    set values [measure $id $bench $state $relax]
+    incr timepoints($id) [dict get $values timepoints]
+    set result {}
+    set index 0
+    foreach spec [dict get $bench states] value $state {
+        if {[dict get $spec kind] eq "drive"} {
+            lappend result $value
+        } else {
+            lappend result [lindex [dict get $values ends] $index]
+            incr index
+        }
+    }
+    return $result
+}

@@ -1,0 +1,1 @@
+study tt vcomp

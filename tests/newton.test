@@ -1,0 +1,104 @@
+# ============================================================================
+# newton.test   the Newton core on residual functions written in Tcl
+# ============================================================================
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path lib
+package require tandem
+
+proc solve {residual start tolerances {iterations 20}} {
+    set size [llength $start]
+    set options [dict create iterations $iterations deltas [lrepeat $size 1e-3] \
+                     caps [lrepeat $size 10.0]]
+    if {[catch {tandem::newton::solve $residual $start $tolerances $options} result]} {
+        return $result
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- solutions
+# 2a + b = 1, a - 3b + c = 2, b + 4c = 3 has a = 0.6, b = -0.2, c = 0.8.
+proc linear {state} {
+    lassign $state a b c
+    list [expr {2*$a + $b - 1}] [expr {$a - 3*$b + $c - 2}] [expr {$b + 4*$c - 3}]
+}
+
+test newton-1 {a linear system reaches its known solution} -body {
+    set result [solve linear {0 0 0} {{abs 1e-9} {abs 1e-9} {abs 1e-9}}]
+    set error 0.0
+    foreach x [dict get $result state] expected {0.6 -0.2 0.8} {
+        set error [expr {max($error, abs($x - $expected))}]
+    }
+    list [expr {$error < 1e-9}] [expr {[dict get $result iterations] <= 2}]
+} -result {1 1}
+
+# Each state drifts per period by its error over a time constant, one of
+# them a thousand times slower, with a weak coupling between them.
+proc slow_and_fast {state} {
+    lassign $state fast slow
+    list [expr {-1e-3 * ($fast - 1.0) - 1e-4 * ($slow - 2.0)**2}] \
+         [expr {-1e-6 * ($slow - 2.0) + 1e-7 * sin($fast)}]
+}
+
+test newton-2 {two time constants a thousand apart} -body {
+    set result [solve slow_and_fast {0 0} {{abs 1e-6} {rel 0.002}}]
+    lassign [dict get $result state] fast slow
+    set expected_slow [expr {2.0 + 0.1 * sin($fast)}]
+    set expected_fast [expr {1.0 - 0.1 * ($slow - 2.0)**2}]
+    list [expr {abs($slow - $expected_slow) < 0.002 * 2.0}] [expr {abs($fast - $expected_fast) < 1e-6}]
+} -result {1 1}
+
+# ---------------------------------------------------------------- limits
+# With r = x - 1 the first Newton step is exactly the start's error, so a
+# start just inside the tolerance converges at once and one just outside
+# takes a step.
+proc offset {state} {
+    list [expr {[lindex $state 0] - 1.0}]
+}
+proc output {state} {
+    list [expr {[lindex $state 0] - 5.0}]
+}
+
+test newton-3 {an absolute step just inside 1 mV converges, from above and below} -body {
+    list [dict get [solve offset {1.000999} {{abs 1e-3}}] iterations] \
+        [dict get [solve offset {0.999001} {{abs 1e-3}}] iterations]
+} -result {0 0}
+
+test newton-4 {an absolute step just past 1 mV takes a step, from above and below} -body {
+    list [dict get [solve offset {1.001001} {{abs 1e-3}}] iterations] \
+        [dict get [solve offset {0.998999} {{abs 1e-3}}] iterations]
+} -result {1 1}
+
+test newton-5 {a relative step just inside 0.2 % converges, from above and below} -body {
+    list [dict get [solve output {5.00999} {{rel 0.002}}] iterations] \
+        [dict get [solve output {4.99001} {{rel 0.002}}] iterations]
+} -result {0 0}
+
+test newton-6 {a relative step just past 0.2 % takes a step, from above and below} -body {
+    list [dict get [solve output {5.01001} {{rel 0.002}}] iterations] \
+        [dict get [solve output {4.98999} {{rel 0.002}}] iterations]
+} -result {1 1}
+
+# ---------------------------------------------------------------- failures
+proc rootless {state} {
+    list [expr {[lindex $state 0]**2 + 1.0}]
+}
+
+test newton-7 {a residual that never converges fails after its count} -body {
+    solve rootless {0.5} {{abs 1e-3}} 8
+} -match glob -result {newton: no convergence in 8 iterations, the last step * times its tolerance}
+
+proc flat {state} {
+    list [expr {[lindex $state 0] - 1.0}] 0.0
+}
+
+test newton-8 {a state the residual does not see fails as singular} -body {
+    solve flat {0 0} {{abs 1e-3} {abs 1e-3}}
+} -result {newton: the Jacobian is singular in state 2}
+
+test newton-9 {a residual that fails stops the solver with its own line} -body {
+    proc broken {state} { tandem::fail "trial failed" }
+    solve broken {0} {{abs 1e-3}}
+} -result {trial failed}
+
+cleanupTests

@@ -8,10 +8,10 @@ On a fresh machine two commands do all the set-up and checking.
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/` and fits the devices at every corner into `build/fit/` |
+| `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, fits the devices at every corner into `build/fit/`, and rebuilds the sizing record and the study plots from the committed study table into `build/record/` and `build/plots/` |
 | `make test` | the project's own tests, then `signoff run signoff/rectifier.toml` whole, then prints `signoff/pending` |
 
-`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells over the committed `.mag` files after a drawing script has changed.
+`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record and the study plots over their committed copies after a generator has changed. `make study` reruns the compensation study, which takes about two minutes on eight cores and is not run by CI, and copies its table to `designs/rect915_1meg/study.tsv`.
 
 ## 2 Tools
 
@@ -26,12 +26,13 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 | ngspice 45 | operating points and benches | the machine |
 | SKY130 (`$PDK_ROOT/sky130A`) | devices, models and rules | the machine |
 | tcl, tcllib, make, rsync, git, patch | the sizer, tests and build | Debian packages |
+| gnuplot (`gnuplot-nox`) | the study plots in `doc/` | Debian package |
 
 `signoff` is the sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that fails is listed in `signoff/pending` with its reason, so the design is not signed off yet.
 
 ## 3 State
 
-The five leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs) and its first step, the device fit, described in `doc/sizer.md`. The later sizer steps, the netlist, the top-level layout and every bench are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The five leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting and the compensation study, described in `doc/sizer.md` and `doc/steady_state.md`. The later sizer steps, the netlist, the top-level layout and every bench are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|
@@ -50,12 +51,12 @@ The folders are listed below.
 | path | contents |
 |---|---|
 | `bin/` | `tandem-sizer`, the sizer's command, and `need-tools` |
-| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs, equation (1), device fit |
-| `designs/` | design files; `rect915_1meg.tcl` is the default |
+| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs and pipes, equation (1), device fit, Newton core, steady state, power, compensation study |
+| `designs/` | design files; `rect915_1meg.tcl` is the default, and `rect915_1meg/` holds its study table and sizing record |
 | `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`, the two segments sharing `segment.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
-| `benches/` | ngspice decks: `seg_drift.sp` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases |
+| `benches/` | ngspice decks: `seg_drift.sp` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases, and `steady/` for the checks of the steady-state method run outside CI |
 | `signoff/` | sign-off configuration, the locked specification copy and the pending list |
 | `tests/` | tcltest suites run by `tests/all.tcl`, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | cell sizes, the sizer, and the design-review table `design_review.rst` |
+| `doc/` | cell sizes, the sizer, the steady-state method, the study plots, and the design-review table `design_review.rst` |
 
 The `.mag` files are written by their drawing scripts with a fixed timestamp, and the `rebuilt` check of signoff compares them with a fresh drawing on every run.

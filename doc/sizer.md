@@ -11,8 +11,12 @@ The commands are listed below.
 | `tandem-sizer fit --corner NAME [--corner NAME ...] [--design FILE] [-j N] [--build DIR]` | n and Vth of pfet_01v8_lvt and nfet_01v8_lvt, printed and written to `build/fit/DESIGN/CORNER.tcl` |
 | `tandem-sizer fit --corner all` | the same at every corner of the design |
 | `make fit` | the fit of the default design at every corner, `-j` set to the number of cores |
+| `tandem-sizer study [--design FILE] [-j N] [--build DIR]` | the compensation study at every corner, written to `build/study/DESIGN/study.tsv`, then its optimum as below |
+| `tandem-sizer study --table FILE` | the optimum and band of each corner from a study table, written to the sizing record `build/record/DESIGN.tcl`, with a gnuplot script for each corner in `build/plots/` |
+| `make study` | the study of the default design, its table copied to `designs/rect915_1meg/study.tsv` |
+| `make record plots` | the record and the plots rebuilt from the committed table, as CI does |
 
-With one corner the figures are printed as `pfet_n = 1.416`, and with several as `tt.pfet_n = 1.416`. Each ngspice run prints a progress line on stderr as it ends.
+With one corner the figures are printed as `pfet_n = 1.416`, and with several as `tt.pfet_n = 1.416`. Each ngspice run prints a progress line on stderr as it ends, and so does each study column.
 
 ## 2 Design file
 
@@ -73,7 +77,53 @@ The test holds both within 2 %. The pair agrees within 0.1 %.
 
 The fit reads the current at the source because at the drain the junction's leakage to the bulk sets a floor that bends the low end of the curve at ss_cold and raises the fitted n.
 
-## 5 Tests
+## 5 Steady state
+
+Every figure of the study is a periodic steady state found by shooting on the period-averaged charge balance, in one `ngspice -p` process a study column, which reads the kit library once and takes commands up to a sentinel line. The method, its limits and its checks against cold-start transients are described in `doc/steady_state.md`.
+
+## 6 Compensation study
+
+### 6.1 Bench
+
+The study repeats the method of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II) on the chain of the plan. Every device is one leaf cell unit (rect_stage_p, W 5 um and L 0.35 um, for M2 to M8, and rect_stage_n, W 2.25 um and L 0.35 um, for M1), and every coupling capacitor is 16 mim_unit cells (4 pF). The load is 1 MOhm with a 10 pF hold capacitor. An ideal source sits between cathode and gate of M2 to M6 with the gate lower, and between gate and `vss` of M1 with the gate higher. M7 and M8 are diode-connected. The chain is driven by an ideal sine at `rf` whose amplitude is a state of the shooting, so that the chain takes the target power at the fundamental. PCE is therefore the delivered form, DC load power over the power the chain takes, which an ideal lossless match retuned at each point would deliver in full. The paper's 200 mV is not assumed.
+
+Each column of the study is one pair of compensation values over input power in 1 dB steps. It starts cold at -14 dBm, rises to -2 dBm, and falls from -15 dBm to -26 dBm and on until PCE is below 15 %, because on these devices the lower edge of the window lies below -26 dBm. The PMOS value is swept from 0 V in 50 mV steps to the fitted pfet Vth of the corner (at least 0.15 V), then in 12.5 mV steps around the best. During the PMOS sweep M1's source follows the PMOS value plus the fitted Vth gap between the flavours (0.24 V at tt), and at the PMOS optimum M1's own value is swept 0.2 V either side of that in 50 mV steps, then in 12.5 mV steps around its best.
+
+The window is the widest contiguous stretch of PCE at 15 % or more, its edges interpolated in dB, and an edge on the end of the grid is reported at that end as a lower bound. The optimum is the value with the widest window, the higher peak PCE breaking a tie. The band is the stretch of values around the best peak PCE that keeps the peak within 2 points of it, interpolated between columns.
+
+### 6.2 Results
+
+The study was run by `tandem-sizer study -j 7` (2,069 points at three corners, 1 min 41 s on 7 cores), and the figures below are those of the record that `make record` rebuilds from its committed table, `designs/rect915_1meg/study.tsv`. Values marked end lie on the end of their sweep or grid.
+
+| corner | PMOS optimum (V) | PMOS band (V) | M1 optimum (V) | M1 band (V) | window (dBm) | width (dB) | peak PCE (%) at (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 | 0 (end) to 0.097 | 0.390 | 0.190 (end) to 0.332 | -33.15 to -2 (end) | 31.15 | 72.9 at -4 |
+| ss_cold | 0.3875 | 0 (end) to 0.367 | 0.486 | 0.261 (end) to 0.442 | -30.98 to -2 (end) | 28.98 | 75.9 at -4 |
+| ff_hot | 0 (end) | 0 (end) to 0.022 | 0.341 | 0.191 (end) to 0.270 | -33.61 to -2 (end) | 31.61 | 66.8 at -5 |
+
+The PCE curves of the PMOS sweep are plotted in `doc/study_tt.svg`, `doc/study_ss_cold.svg` and `doc/study_ff_hot.svg`, drawn by gnuplot from the same table.
+
+The optimum moves with the threshold. It sits 0.15 V below the fitted pfet Vth at tt (0.304 V) and 0.14 V below it at ss_cold (0.529 V), and at ff_hot (0.098 V) any compensation narrows the window, so the optimum is 0 V. M1 takes 0.34 to 0.49 V over the corners, near the 0.39 V at which one NMOS unit matches the forward current of one compensated PMOS unit (`doc/cells.md`, section 4.5).
+
+Three findings bear on the later steps.
+
+1. The top of the window is the end of the grid at every corner and every value. Without the limiter the chain's PCE goes on rising to -5 or -4 dBm, where the output is 15 to 17 V, far above the stress rows. The width of the window is therefore set by its lower edge alone, and the optimum is the value that reaches 15 % at the lowest power.
+2. At tt and ss_cold the PMOS optimum lies above its band. Compensation lowers the lower edge of the window but raises the blocking current, which costs PCE at the top of the grid, where the peak lies. The limiter will hold the output near its onset, so the peak and the band must be read again with the limiter in place. The divider sizing needs that band, so this is held in `unbuilt:sizer:limiter`.
+3. The M1 band reaches the low end of its sweep at every corner, so its lower edge is a bound.
+
+### 6.3 Cost
+
+The study's points and the cold starts of `doc/steady_state.md` are compared below in timepoints. Each study column starts cold at -14 dBm, and every later point starts warm from its neighbours.
+
+| run | points | median timepoints | largest timepoints | largest iterations |
+|---|---|---|---|---|
+| study, warm points | 2,000 | 294 | 3,822 | 8 |
+| study, cold points at -14 dBm | 69 | 2,352 | 4,508 | 8 |
+| cold-start transient to 50,000 periods, settled | 4 | 1,500,008 | 1,500,008 | |
+
+Every warm point is within the 8,000 timepoints and every cold point within the 20,000 that the budget counts, and no point needed a fall-back run.
+
+## 7 Tests
 
 The sizer's tests are tcltest files under `tests/` run by `make test`. Their inputs are in `tests/cases/`. The files are listed below.
 
@@ -84,3 +134,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | equation1.test | equation (1) and its inverse against a hand calculation at one bias, a round trip and bad currents |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
 | sizer.test | the command at one corner and at all three in parallel, the record, and its error lines, among them a missing ngspice |
+| newton.test | the Newton core on residuals written in Tcl: a linear system, two time constants a thousand apart, each convergence limit from both sides, a residual with no root, a singular Jacobian |
+| steady.test | a slow node of 1 ms time constant from below and above, a point that does not converge, the study bench at 0 V against the uncompensated chain (design review R1), a settled point held for 1,000 periods, and a dead ngspice process, a garbled value, an ngspice error and a last period off the grid |
+| power.test | available and delivered power of a resistive load on the 50 ohm source against a hand calculation |
+| study.test | the window on a tabulated curve in both sweep directions, the 15 % limit from both sides, grid ends, two pieces in both orders, the optimum pick with two unequal windows and with a tie in both orders, the band in both orders, and bad tables |
