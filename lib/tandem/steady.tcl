@@ -42,7 +42,7 @@ proc tandem::steady::commands {bench state periods} {
     set period [dict get $bench period]
     set step [format %.12e [expr {$period / $steps}]]
     set stop [format %.12e [expr {$periods * $period}]]
-    # A long run keeps only its last two periods.
+    # Only the last two periods are kept, which matters for a long run.
     set keep [format %.12e [expr {max(0, $periods - 2) * $period}]]
     set lines {}
     foreach spec [dict get $bench states] value $state {

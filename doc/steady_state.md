@@ -8,7 +8,7 @@ The state is the voltage of every capacitor node of the chain (n1 to n7 and `out
 
 Every trial runs on a fixed step of a thirtieth of the RF period. The truncation tolerance (`trtol`) is raised so that the step never falls below that, which keeps the trial a smooth function of its start and puts the last period on a uniform grid. Over a whole period of uniform samples the trapezoid rule is exact for a periodic wave, so the node changes, the input power, the load power and the average output are read from the samples of the last period (`wrdata`), not from `meas`, which keeps seven digits and interpolates at the ends. A last period that is not on the uniform grid fails the trial.
 
-Newton steps use a forward-difference Jacobian (0.1 mV a node, 0.01 % of the amplitude), reused with Broyden's rank-one updates while the steps shrink to half, and renewed when they do not. Each step is capped at 0.5 V or a quarter of a node's voltage and at 30 % of the amplitude, and halved until a residual norm weighted by the Jacobian's diagonal falls. A point has converged when the Newton step of the output is below 0.2 % of the output, that of every other node below 1 mV and that of the amplitude below 0.1 %, because the step is the estimate of the remaining error. A point that has not converged in 30 iterations runs the chain for 300 periods from Newton's last state and starts again from there, up to three times, and then fails with its folder named. Every fall-back is counted in the point's timepoints.
+Newton steps use a forward-difference Jacobian (0.1 mV a node, 0.01 % of the amplitude), reused with Broyden's rank-one updates while the steps shrink to half, and renewed when they do not. Each step is capped at the larger of 0.5 V and a quarter of a node's voltage, and at 30 % of the amplitude, and halved until a residual norm weighted by the Jacobian's diagonal falls. A point has converged when the Newton step of the output is below 0.2 % of the output, that of every other node below 1 mV and that of the amplitude below 0.1 %, because the step is the estimate of the remaining error. A point that has not converged in 30 iterations runs the chain for 300 periods from Newton's last state and starts again from there, up to three times, and then fails with its folder named. Every fall-back is counted in the point's timepoints.
 
 The first point of a study column starts from a Dickson estimate at -14 dBm: the output of a 30 % PCE shared evenly over the eight devices, and an amplitude of one device's share plus 0.5 V. Every later point starts from a straight line through its two neighbours in dB. Each column keeps one `ngspice -p` process, so the kit library is read once.
 
