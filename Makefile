@@ -6,17 +6,17 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS   := rect_stage_p rect_stage_n div_seg div_seg_stack mim_unit
+CELLS   := rect_stage_p rect_stage_p_l050 rect_stage_n div_seg div_seg_stack mim_unit
 DRAWN   := $(CELLS:%=build/cells/%.mag)
 DESIGN  ?= designs/rect915_1meg.tcl
 NAME    := $(basename $(notdir $(DESIGN)))
 DATA    := designs/$(NAME)
 CORNERS := tt ss_cold ff_hot
-PLOTS   := $(CORNERS:%=build/plots/study_%.svg)
+PLOTS   := $(CORNERS:%=build/plots/study_%.svg) build/plots/chain_pce.svg
 JOBS    ?= $(shell nproc)
 SIZER   := bin/tandem-sizer
 
-.PHONY: all cells fit study record plots views test signoff clean
+.PHONY: all cells fit study chain record plots views test signoff clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
@@ -26,22 +26,28 @@ all: cells fit record plots
 fit:
 	$(SIZER) fit --corner all --design $(DESIGN) -j $(JOBS)
 
-# The study sweep runs outside CI; its table is committed beside the design.
+# The study and chain sweeps run outside CI; their tables are committed
+# beside the design.
 study:
 	$(SIZER) study --design $(DESIGN) -j $(JOBS)
 	cp build/study/$(NAME)/study.tsv $(DATA)/study.tsv
 
-# The record and the plot scripts are rebuilt from the committed table.
+chain:
+	$(SIZER) size --step chain --design $(DESIGN) -j $(JOBS)
+	cp build/chain/$(NAME)/chain.tsv build/chain/$(NAME)/nodes.tsv build/chain/$(NAME)/currents.tsv $(DATA)/
+
+# The record and the plot scripts are rebuilt from the committed tables.
 record:
-	$(SIZER) study --table $(DATA)/study.tsv --design $(DESIGN) -j $(JOBS)
+	$(SIZER) record --design $(DESIGN)
 
 plots: record
-	@for corner in $(CORNERS); do gnuplot build/plots/study_$$corner.gp || exit 1; done
+	@for script in build/plots/*.gp; do gnuplot $$script || exit 1; done
 
 # ---------------------------------------------------------------- leaf cells
 cells: $(DRAWN)
 
 build/cells/div_seg.mag build/cells/div_seg_stack.mag: cells/segment.tcl
+build/cells/rect_stage_p.mag build/cells/rect_stage_p_l050.mag: cells/stage_p.tcl
 
 build/cells/%.mag: cells/%.tcl cells/draw.tcl
 	@mkdir -p build/cells

@@ -70,7 +70,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - The study and chain sweeps are hundreds of steady-state points and do not fit CI.
      - serious
      - Their tables are committed beside their generator, and CI rebuilds the record from them and the quick steps.
-     - ``unbuilt:sizer:vcomp_study``, ``unbuilt:sizer:chain``
+     - ``designs/rect915_1meg/study.tsv``, ``chain.tsv``, ``nodes.tsv`` and ``currents.tsv``, written by ``tandem-sizer study`` and ``tandem-sizer size --step chain``. ``make test`` rebuilds ``record.tcl`` and the plots from them, and the ``[[rebuilt]]`` entries of ``signoff/rectifier.toml`` compare them with the committed copies.
    * - R12
      - Three faults rebuild the layout and rerun LVS and extraction, and each re-ran nine steady-state points, which the budget counted at half their cost.
      - serious

@@ -67,18 +67,22 @@ test sizer-8 {an unknown option stops the sizer} -body {
 } -result {1 {tandem-sizer: unknown option --corners}}
 
 test sizer-9 {an unknown command stops the sizer} -body {
-    sizer size
-} -result {1 {tandem-sizer: unknown command size (tandem-sizer help)}}
+    sizer tune
+} -result {1 {tandem-sizer: unknown command tune (tandem-sizer help)}}
 
-# ---------------------------------------------------------------- study
-test sizer-10 {the study optimum from the committed table, with its record and plot scripts} -body {
-    lassign [sizer study --table designs/rect915_1meg/study.tsv --build $folder/study] code output
-    list $code [file exists $folder/study/record/rect915_1meg.tcl] \
-        [llength [glob -nocomplain $folder/study/plots/study_*.gp]] [lsort [printed $output]]
-} -result {0 1 3 {ff_hot.peak_pct ff_hot.vcomp ff_hot.vcomp1 ff_hot.window_db ss_cold.peak_pct ss_cold.vcomp ss_cold.vcomp1 ss_cold.window_db tt.peak_pct tt.vcomp tt.vcomp1 tt.window_db}}
+test sizer-12 {size without a step, and with an unknown one, stops the sizer} -body {
+    list [sizer size] [sizer size --step limiter]
+} -result {{1 {tandem-sizer: size needs --step chain}} {1 {tandem-sizer: size: unknown step limiter (chain)}}}
 
-test sizer-11 {a garbled study table stops the sizer with its line} -body {
-    sizer study --table tests/cases/study/garbled.tsv --build $folder/study
-} -result {1 {tandem-sizer: tests/cases/study/garbled.tsv:4: pce_pct 'forty' is not a number}}
+# ---------------------------------------------------------------- record
+test sizer-10 {the record and its plot scripts rebuilt from the committed tables} -body {
+    lassign [sizer record --build $folder/record] code output
+    list $code [file exists $folder/record/record/rect915_1meg.tcl] \
+        [llength [glob -nocomplain $folder/record/plots/*.gp]] [lsort [printed $output]]
+} -result {0 1 4 {chain.area_um2 ff_hot.peak_pct ff_hot.vcomp ff_hot.vcomp1 ff_hot.window_db ss_cold.peak_pct ss_cold.vcomp ss_cold.vcomp1 ss_cold.window_db tt.peak_pct tt.vcomp tt.vcomp1 tt.window_db}}
+
+test sizer-11 {a study table with a short row stops the record with its line} -body {
+    sizer record --data tests/cases/record --build $folder/record
+} -result {1 {tandem-sizer: tests/cases/record/study.tsv:3: 9 fields, 10 needed}}
 
 cleanupTests

@@ -80,9 +80,9 @@ test steady-3 {the study bench at 0 V equals the uncompensated chain} -body {
 # The tt optimum of the committed record, solved at -18 dBm, then held for
 # 1,000 periods (about 30,000 timepoints) from the method's solution.
 test steady-4 {a settled point stays settled for 1,000 periods} -body {
-    set record [tandem::study::recorded designs/rect915_1meg/record.tcl]
+    set record [tandem::record::parse designs/rect915_1meg/record.tcl]
     lassign [chain_point hold [tandem::study::netlist $design tt] -18 \
-                 [dict get $record tt vcomp] [dict get $record tt vcomp1]] id point
+                 [dict get $record study tt vcomp] [dict get $record study tt vcomp1]] id point
     set bench [tandem::study::bench $design [tandem::power::watts -18]]
     set held [tandem::steady::measure $id $bench [dict get $point state] 1000]
     tandem::spice::stop $id

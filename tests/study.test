@@ -143,14 +143,14 @@ test study-18 {a missing table fails} -body {
 } -result "$cases/nothere.tsv: cannot read the study table"
 
 # ---------------------------------------------------------------- record
-test study-19 {the committed record is read by corner and field} -body {
-    set record [tandem::study::recorded designs/rect915_1meg/record.tcl]
-    list [lsort [dict keys $record]] [llength [dict get $record tt vcomp_band]] \
-        [tandem::number [dict get $record ss_cold vcomp]]
+test study-19 {the committed record is read by section, corner and field} -body {
+    set record [tandem::record::parse designs/rect915_1meg/record.tcl]
+    list [lsort [dict keys [dict get $record study]]] [llength [dict get $record study tt vcomp_band]] \
+        [tandem::number [lindex [dict get $record study ss_cold vcomp] 0]]
 } -result {{ff_hot ss_cold tt} 3 1}
 
 test study-20 {a record line without a value fails with its line} -body {
-    failure {tandem::study::recorded $cases/record_short.tcl}
-} -result "$cases/record_short.tcl:1: not a study line"
+    failure {tandem::record::parse $cases/record_short.tcl}
+} -result "$cases/record_short.tcl:1: not a record line"
 
 cleanupTests

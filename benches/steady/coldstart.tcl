@@ -26,9 +26,9 @@ proc report {name values} {
 }
 
 set design [tandem::design::read designs/rect915_1meg.tcl]
-set record [tandem::study::recorded designs/rect915_1meg/record.tcl]
-set vcomp [dict get $record $corner vcomp]
-set vcomp1 [dict get $record $corner vcomp1]
+set record [tandem::record::parse designs/rect915_1meg/record.tcl]
+set vcomp [dict get $record study $corner vcomp]
+set vcomp1 [dict get $record study $corner vcomp1]
 set target [tandem::power::watts $level]
 set bench [tandem::study::bench $design $target]
 set folder [file join build runs coldstart ${corner}_$level]

@@ -17,7 +17,7 @@ if {[llength $argv] != 2} {
 }
 lassign $argv corner level
 
-set values [dict get [tandem::study::recorded designs/rect915_1meg/record.tcl] $corner]
+set values [dict get [tandem::record::parse designs/rect915_1meg/record.tcl] study $corner]
 set design [tandem::design::read designs/rect915_1meg.tcl]
 set target [tandem::power::watts $level]
 foreach steps {30 100} {

@@ -101,14 +101,19 @@ proc tandem::steady::figures {bench samples} {
     set input 0.0
     set load 0.0
     set output 0.0
+    set means [lrepeat $nodes 0.0]
     set weight [expr {1.0 / ([llength $samples] - 1)}]
     foreach sample [lrange $samples 1 end] {
         lassign [lrange $sample [expr {$nodes + 1}] end] vin iin vout
         set input [expr {$input - $weight * $vin * $iin}]
         set load [expr {$load + $weight * $vout * $vout / $rload}]
         set output [expr {$output + $weight * $vout}]
+        for {set k 0} {$k < $nodes} {incr k} {
+            lset means $k [expr {[lindex $means $k] + $weight * [lindex $sample $k+1]}]
+        }
     }
-    return [dict create changes $changes ends $ends pin $input pload $load vout $output]
+    return [dict create changes $changes ends $ends means $means pin $input pload $load \
+                vout $output]
 }
 
 # Runs PERIODS from STATE, a trial's count unless given, and returns the
@@ -231,7 +236,7 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
                 timepoints $timepoints($id) \
                 jacobian [dict get $result jacobian] \
                 vout [dict get $values vout] pin [dict get $values pin] \
-                pload [dict get $values pload]]
+                pload [dict get $values pload] means [dict get $values means]]
 }
 
 # The state at the end of RELAX periods run from STATE, the drive held.

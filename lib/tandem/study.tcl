@@ -118,20 +118,21 @@ proc tandem::study::value {number} {
 }
 
 # ---------------------------------------------------------------- column
-# One compensation setting over the power grid in one ngspice process. The
+# One compensation setting over the power grid in one ngspice process, on
+# DECK, a bench whose states are those of tandem::study::bench. The
 # sweep starts cold at START, where every corner conducts well enough for
 # the estimate to converge, rises to TOP, then falls to BOTTOM and on until
 # PCE drops below the threshold, because on these devices the lower edge of
 # the window lies below BOTTOM. Each point starts from a straight line
 # through its two neighbours in dB, or from the one neighbour scaled by the
 # square root of the power step.
-proc tandem::study::column {design corner folder vcomp vcomp1} {
+proc tandem::study::column {design deck folder vcomp vcomp1} {
     variable start
     variable bottom
     variable top
     variable floor
     variable threshold
-    set id [tandem::spice::start $folder [netlist $design $corner]]
+    set id [tandem::spice::start $folder $deck]
     try {
         tandem::spice::exchange $id "alterparam vcomp=$vcomp\nalterparam vcomp1=$vcomp1"
         set rows {}
@@ -174,7 +175,8 @@ proc tandem::study::column {design corner folder vcomp vcomp1} {
                 }
                 set pce [tandem::power::pce [dict get $point pload] [dict get $point pin]]
                 lappend rows [list $level [dict get $point vout] $pce [lindex $state end] \
-                                  [dict get $point iterations] [dict get $point timepoints]]
+                                  [dict get $point iterations] [dict get $point timepoints] \
+                                  [dict get $point means]]
                 if {$direction < 0 && $level <= $bottom && $pce < $threshold} {
                     break
                 }
@@ -410,7 +412,8 @@ proc tandem::study::columns {design build jobs table wanted} {
         }
         set name $corner/p${vcomp}_m$vcomp1
         set folder [file join $build runs study $corner p${vcomp}_m$vcomp1]
-        lappend work [list $name [list tandem::study::column $design $corner $folder $vcomp $vcomp1]]
+        lappend work [list $name [list tandem::study::column $design [netlist $design $corner] \
+                                      $folder $vcomp $vcomp1]]
         dict set pending $name $key
     }
     if {[llength $work] == 0} {
@@ -458,63 +461,28 @@ namespace eval tandem::study {
 
 proc tandem::study::write_table {path design table command} {
     variable fields
-    set lines [list \
-        "# [string repeat = 76]" \
-        "# study.tsv   compensation study of [dict get $design name]" \
-        "# [string repeat = 76]" \
-        "# Written by: $command" \
-        "# PCE is the delivered form, DC load power over the power the chain takes" \
-        "# at the fundamental. vcomp is the PMOS compensation of M2 to M6, vcomp1" \
-        "# M1's, both in V. iterations and timepoints are those of each point." \
-        [join $fields \t]]
+    set rows {}
     foreach key [lsort [dict keys $table]] {
         foreach row [dict get $table $key] {
-            lassign $row level vout pce amplitude iterations timepoints
-            lappend lines [join [list {*}$key $level [tandem::sig4 $vout] [tandem::sig4 $pce] \
-                                     [tandem::sig4 $amplitude] $iterations $timepoints] \t]
+            lappend rows [concat $key [lrange $row 0 5]]
         }
     }
-    tandem::write_file $path [join $lines \n]\n
+    tandem::table::write $path "compensation study of [dict get $design name]" $command {
+        "PCE is the delivered form, DC load power over the power the chain takes"
+        "at the fundamental. vcomp is the PMOS compensation of M2 to M6, vcomp1"
+        "M1's, both in V. iterations and timepoints are those of each point."
+    } $fields $rows 4 {pin_dbm iterations timepoints}
 }
 
 proc tandem::study::read_table {path} {
     variable fields
-    set shown [tandem::shown $path]
-    if {![file isfile $path]} {
-        tandem::fail "$shown: cannot read the study table"
-    }
     set table [dict create]
-    set header 0
-    set number 0
-    foreach line [split [tandem::read_file $path] \n] {
-        incr number
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [split $line \t]
-        if {!$header} {
-            if {$words ne $fields} {
-                tandem::fail "$shown:$number: the header is not [join $fields {, }]"
-            }
-            set header 1
-            continue
-        }
-        if {[llength $words] != [llength $fields]} {
-            tandem::fail "$shown:$number: [llength $words] fields, [llength $fields] needed"
-        }
-        lassign $words corner stage vcomp vcomp1
+    foreach row [tandem::table::read $path $fields 2 "study table"] {
+        lassign $row corner stage vcomp vcomp1
         if {$stage ni {pmos m1}} {
-            tandem::fail "$shown:$number: stage $stage is not pmos or m1"
+            tandem::fail "[tandem::shown $path]:[lindex $row end]: stage $stage is not pmos or m1"
         }
-        foreach field [lrange $fields 2 end] value [lrange $words 2 end] {
-            if {![tandem::number $value]} {
-                tandem::fail "$shown:$number: $field '$value' is not a number"
-            }
-        }
-        dict lappend table [list $corner $stage $vcomp $vcomp1] [lrange $words 4 end]
-    }
-    if {!$header} {
-        tandem::fail "$shown: no header line"
+        dict lappend table [list $corner $stage $vcomp $vcomp1] [lrange $row 4 end-1]
     }
     return $table
 }
@@ -533,20 +501,15 @@ proc tandem::study::optimum {table corner} {
                 vcomp1 [dict get $chosen value] vcomp1_band [band $m1] window $chosen]
 }
 
-proc tandem::study::record {design table source} {
-    set lines [list \
-        "# [string repeat = 76]" \
-        "# record.tcl   sizing record of [dict get $design name]" \
-        "# [string repeat = 76]" \
-        "# Written by tandem-sizer study from $source. Read as data." \
-        "# study lines: compensation in V, PCE in % (delivered form), power in dBm." \
-        "# A window edge or peak marked end lies on the end of the power grid."]
+# The study lines of the sizing record.
+proc tandem::study::record {design table} {
     set corners {}
     foreach key [dict keys $table] {
         if {[lindex $key 0] ni $corners} {
             lappend corners [lindex $key 0]
         }
     }
+    set lines {}
     foreach corner [dict keys [dict get $design corners]] {
         if {$corner ni $corners} {
             tandem::fail "study: the table has no column at corner $corner"
@@ -573,7 +536,7 @@ proc tandem::study::record {design table source} {
             lappend lines [format "study %-8s %-13s %s" $corner window_db 0]
         }
     }
-    return [join $lines \n]\n
+    return $lines
 }
 
 proc tandem::study::ends {low high} {
@@ -618,22 +581,13 @@ proc tandem::study::plot {table corner data output} {
 }
 
 # ---------------------------------------------------------------- step
-proc tandem::study::main {design build jobs table_path command} {
-    set name [dict get $design name]
-    if {$table_path eq ""} {
-        set table [sweep $design $build $jobs]
-        set table_path [file join $build study $name study.tsv]
-        write_table $table_path $design $table $command
-        puts stderr "study: [tandem::shown $table_path]"
-    }
-    set table [read_table $table_path]
-    set path [file join $build record $name.tcl]
-    tandem::write_file $path [record $design $table [tandem::shown $table_path]]
+proc tandem::study::main {design build jobs command} {
+    set table [sweep $design $build $jobs]
+    set path [file join $build study [dict get $design name] study.tsv]
+    write_table $path $design $table $command
     puts stderr "study: [tandem::shown $path]"
+    set table [read_table $path]
     foreach corner [dict keys [dict get $design corners]] {
-        set script [file join $build plots study_$corner.gp]
-        tandem::write_file $script [plot $table $corner [file normalize $table_path] \
-                                        [file normalize [file join $build plots study_$corner.svg]]]
         set result [optimum $table $corner]
         puts "$corner.vcomp = [dict get $result vcomp]"
         puts "$corner.vcomp1 = [dict get $result vcomp1]"
@@ -642,24 +596,3 @@ proc tandem::study::main {design build jobs table_path command} {
     }
 }
 
-# ---------------------------------------------------------------- record
-# The study lines of a sizing record as a dict by corner and field.
-proc tandem::study::recorded {path} {
-    set shown [tandem::shown $path]
-    if {![file isfile $path]} {
-        tandem::fail "$shown: cannot read the sizing record"
-    }
-    set result [dict create]
-    set number 0
-    foreach line [split [tandem::read_file $path] \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![string is list $line] || [llength $line] < 4 || [lindex $line 0] ne "study"} {
-            tandem::fail "$shown:$number: not a study line"
-        }
-        dict set result [lindex $line 1] [lindex $line 2] [lrange $line 3 end]
-    }
-    return $result
-}

@@ -68,8 +68,12 @@ proc tandem::usage {} {
         "  fit --corner NAME ?--corner NAME ...? ?--design FILE? ?-j N? ?--build DIR?"
         "      n and Vth of pfet_01v8_lvt and nfet_01v8_lvt at each corner"
         "      (--corner all for every corner of the design)"
-        "  study ?--design FILE? ?-j N? ?--build DIR? ?--table FILE?"
-        "      compensation study at every corner, or its optimum from a table"
+        "  study ?--design FILE? ?-j N? ?--build DIR?"
+        "      compensation study at every corner, written as a table"
+        "  size --step chain ?--design FILE? ?-j N? ?--build DIR?"
+        "      chain sweep at tt, then the chosen chain at every corner"
+        "  record ?--design FILE? ?--build DIR? ?--data DIR?"
+        "      sizing record and plot scripts from the committed tables"
         "  help"
     } \n]
 }
@@ -96,46 +100,67 @@ proc tandem::job_count {value} {
     return $value
 }
 
+# The options every step takes, --design, --build and -j, and EXTRA ones,
+# returned as the design file, the build folder, the job count and a dict
+# of the extra options.
+proc tandem::common {words extra} {
+    variable root
+    set options [options $words [concat {--design --build -j} $extra]]
+    set design [file join $root designs rect915_1meg.tcl]
+    set build [file join $root build]
+    set jobs 1
+    set others [dict create]
+    foreach {name values} $options {
+        set value [lindex $values end]
+        switch -- $name {
+            --design { set design $value }
+            --build  { set build $value }
+            -j       { set jobs [job_count $value] }
+            default  { dict set others $name $values }
+        }
+    }
+    return [list $design $build $jobs $others]
+}
+
 proc tandem::main {argv} {
     variable root
     set command [lindex $argv 0]
     set words [lrange $argv 1 end]
     switch -- $command {
         fit {
-            set options [options $words {--corner --design -j --build}]
-            set design [file join $root designs rect915_1meg.tcl]
-            set build [file join $root build]
-            set jobs 1
-            foreach {name values} $options {
-                set value [lindex $values end]
-                switch -- $name {
-                    --design { set design $value }
-                    --build  { set build $value }
-                    -j { set jobs [job_count $value] }
-                }
-            }
-            if {![dict exists $options --corner]} {
+            lassign [common $words {--corner}] design build jobs extra
+            if {![dict exists $extra --corner]} {
                 fail "fit needs --corner NAME"
             }
-            fit::main [design::read $design] [dict get $options --corner] $build $jobs
+            fit::main [design::read $design] [dict get $extra --corner] $build $jobs
         }
         study {
-            set options [options $words {--design -j --build --table}]
-            set design [file join $root designs rect915_1meg.tcl]
-            set build [file join $root build]
-            set jobs 1
-            set table ""
-            foreach {name values} $options {
-                set value [lindex $values end]
-                switch -- $name {
-                    --design { set design $value }
-                    --build  { set build $value }
-                    --table  { set table $value }
-                    -j       { set jobs [job_count $value] }
+            lassign [common $words {}] design build jobs
+            study::main [design::read $design] $build $jobs "tandem-sizer study [join $words]"
+        }
+        size {
+            lassign [common $words {--step}] design build jobs extra
+            if {![dict exists $extra --step]} {
+                fail "size needs --step chain"
+            }
+            set step [lindex [dict get $extra --step] end]
+            switch -- $step {
+                chain {
+                    chain::main [design::read $design] $build $jobs "tandem-sizer size [join $words]"
+                }
+                default {
+                    fail "size: unknown step $step (chain)"
                 }
             }
-            study::main [design::read $design] $build $jobs $table \
-                "tandem-sizer study [join $words]"
+        }
+        record {
+            lassign [common $words {--data}] design build jobs extra
+            set design [design::read $design]
+            set data [file join $root designs [dict get $design name]]
+            if {[dict exists $extra --data]} {
+                set data [lindex [dict get $extra --data] end]
+            }
+            record::main $design $build $data
         }
         help - "" {
             puts [usage]

@@ -1,0 +1,68 @@
+# ============================================================================
+# table.tcl   tab-separated sweep tables with their header
+# ============================================================================
+
+namespace eval tandem::table {}
+
+# A ruled banner, the command that wrote the table and NOTES as comment
+# lines, then the header of FIELDS and one line a row. Numbers after the
+# first TEXT fields are rounded to four significant digits, except counts.
+proc tandem::table::write {path title command notes fields rows {text 0} {counts {}}} {
+    set lines [list "# [string repeat = 76]" "# [file tail $path]   $title" \
+                   "# [string repeat = 76]" "# Written by: $command"]
+    foreach note $notes {
+        lappend lines "# $note"
+    }
+    lappend lines [join $fields \t]
+    foreach row $rows {
+        set words {}
+        foreach field $fields value $row {
+            if {[llength $words] < $text || $field in $counts} {
+                lappend words $value
+            } else {
+                lappend words [tandem::sig4 $value]
+            }
+        }
+        lappend lines [join $words \t]
+    }
+    tandem::write_file $path [join $lines \n]\n
+}
+
+# The rows of a table whose header is FIELDS, each a list of words. The
+# first TEXT fields are words and the others must be numbers.
+proc tandem::table::read {path fields text label} {
+    set shown [tandem::shown $path]
+    if {![file isfile $path]} {
+        tandem::fail "$shown: cannot read the $label"
+    }
+    set rows {}
+    set header 0
+    set number 0
+    foreach line [split [tandem::read_file $path] \n] {
+        incr number
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [split $line \t]
+        if {!$header} {
+            if {$words ne [list {*}$fields]} {
+                tandem::fail "$shown:$number: the header is not [join $fields {, }]"
+            }
+            set header 1
+            continue
+        }
+        if {[llength $words] != [llength $fields]} {
+            tandem::fail "$shown:$number: [llength $words] fields, [llength $fields] needed"
+        }
+        foreach field [lrange $fields $text end] value [lrange $words $text end] {
+            if {![tandem::number $value]} {
+                tandem::fail "$shown:$number: $field '$value' is not a number"
+            }
+        }
+        lappend rows [concat $words [list $number]]
+    }
+    if {!$header} {
+        tandem::fail "$shown: no header line"
+    }
+    return $rows
+}

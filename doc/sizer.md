@@ -11,10 +11,11 @@ The commands are listed below.
 | `tandem-sizer fit --corner NAME [--corner NAME ...] [--design FILE] [-j N] [--build DIR]` | n and Vth of pfet_01v8_lvt and nfet_01v8_lvt, printed and written to `build/fit/DESIGN/CORNER.tcl` |
 | `tandem-sizer fit --corner all` | the same at every corner of the design |
 | `make fit` | the fit of the default design at every corner, `-j` set to the number of cores |
-| `tandem-sizer study [--design FILE] [-j N] [--build DIR]` | the compensation study at every corner, written to `build/study/DESIGN/study.tsv`, then its optimum as below |
-| `tandem-sizer study --table FILE` | the optimum and band of each corner from a study table, written to the sizing record `build/record/DESIGN.tcl`, with a gnuplot script for each corner in `build/plots/` |
-| `make study` | the study of the default design, its table copied to `designs/rect915_1meg/study.tsv` |
-| `make record plots` | the record and the plots rebuilt from the committed table, as CI does |
+| `tandem-sizer study [--design FILE] [-j N] [--build DIR]` | the compensation study at every corner, written to `build/study/DESIGN/study.tsv`, with the optimum of each corner printed |
+| `tandem-sizer size --step chain [--design FILE] [-j N] [--build DIR]` | the chain sweep at tt, then the chosen chain at every corner and its device currents, written to `build/chain/DESIGN/` |
+| `tandem-sizer record [--design FILE] [--build DIR] [--data DIR]` | the sizing record `build/record/DESIGN.tcl` and the gnuplot scripts in `build/plots/`, from the tables in `designs/DESIGN/` |
+| `make study`, `make chain` | the study or the chain sweep of the default design, its tables copied to `designs/rect915_1meg/` |
+| `make record plots` | the record and the plots rebuilt from the committed tables, as CI does |
 
 With one corner the figures are printed as `pfet_n = 1.416`, and with several as `tt.pfet_n = 1.416`. Each ngspice run prints a progress line on stderr as it ends, and so does each study column.
 
@@ -123,7 +124,71 @@ The study's points and the cold starts of `doc/steady_state.md` are compared bel
 
 Every warm point is within the 8,000 timepoints and every cold point within the 20,000 that the budget counts, and no point needed a fall-back run.
 
-## 7 Tests
+## 7 Chain
+
+### 7.1 Netlist and bench
+
+The chain is written by `tandem::chain::netlist` as the subcircuit `chain`, with the ports `rf`, `out`, `vss`, the chain nodes n1 to n7 and the gates g1 to g6, so that a bench puts ideal sources on the gates and the rectifier later puts its dividers there. Every device is a number of parallel `rect_stage_p` (or `rect_stage_p_l050`) or `rect_stage_n` instances, and every capacitor a number of `mim_unit` instances, each unit its own instance with no m=. M7 and M8 are diode-connected. A unit count of 0, a fractional count or a length below 0.35 um stops the writer with one line. The sizing bench adds the study's ideal sources at the corner's study optimum, the drive, the 1 MOhm load and the 10 pF hold capacitor, and is solved by the same shooting as the study.
+
+### 7.2 Sweep and pick
+
+`tandem-sizer size --step chain -j 7` swept every combination of the grid below at tt with the study's tt optimum (PMOS 0.15 V, M1 0.3901 V), over the study's power grid, 198 candidates and 6,391 points in 12 min 13 s on 7 cores. Its table is `designs/rect915_1meg/chain.tsv`.
+
+| variable | values |
+|---|---|
+| PMOS units a device (M2 to M8) | 1, 2, 3, 4, 6, 8, 10, 12, 16, 20, 24 |
+| PMOS length (um) | 0.35, 0.5 |
+| NMOS units (M1) | 1, 2, 4 |
+| MIM units a capacitor (C1 to C7) | 8, 16, 24 |
+
+The best candidate has the widest 15 % window, the higher peak breaking a tie. A candidate is within 1 point of the best when its PCE is no more than 1 point below the best's at every power inside the best's window, and of those the smallest layout is chosen. The layout area is seven PMOS devices, M1 and seven capacitors, each unit taken at the bounding box of its drawn cell (11.69 um2 for rect_stage_p, 12.69 um2 for rect_stage_p_l050, 5.21 um2 for rect_stage_n and 139.2 um2 for mim_unit). A stage unit not drawn yet is estimated as the drawn one widened by its extra length, which is the width the 0.5 um cell has as drawn.
+
+### 7.3 Choice
+
+The chain below was chosen, and the figures are those of the record rebuilt from the committed tables.
+
+| part | chosen | best | runner-up |
+|---|---|---|---|
+| PMOS units and length | 16 x rect_stage_p_l050 (W 80 um, L 0.5 um) | 20 x rect_stage_p_l050 | 20 x rect_stage_p_l050 |
+| NMOS units | 2 x rect_stage_n (W 4.5 um, L 0.35 um) | 2 | 1 |
+| MIM units a capacitor | 8 (2 pF) | 8 | 8 |
+| layout area (um2) | 9,229 | 9,584 | 9,579 |
+
+The runner-up is within 1 point of the best but 350 um2 larger. The reasons for the choice are read from the table as follows.
+
+1. The 0.5 um length wins. At 0.35 um the window's lower edge is lowest at 3 units (-33.89 dBm) and rises with more units (-32.08 dBm at 10, -30.57 dBm at 16, 1 NMOS unit, 8 MIM units), because the blocking current of a compensated 0.35 um unit is half its forward current at 100 mV (`doc/cells.md`, section 4.4). At 0.5 um the edge falls with units up to 20 (-34.88 dBm with 2 NMOS units) and rises again at 24 (-34.86 dBm), so the best lies inside the grid.
+2. The capacitor barely matters before extraction. At every PMOS and NMOS count and every power, PCE from 8 to 24 MIM units differs by at most 1.0 point, and by at most 0.62 point below -6 dBm, so the smallest count of the grid wins. The grid keeps to 8 units and more, around the plan's 4 pF start, because the cells' schematics carry no diffusion areas. The node capacitance that divides a small coupling capacitor appears only in the extracted netlist, which is where a smaller capacitor must be judged.
+3. At 16 units of 0.5 um, one NMOS unit against two moves the lower edge of the window by 0.007 dB. The pick takes two because the chain with one falls 1.17 points below the best at -19 dBm.
+
+The PCE of a point is known to about 0.4 % of its value, because the output has converged to 0.2 %, which is about 0.3 point at 75 %. Neighbouring points of one candidate scatter by that much against the best, so a candidate that falls within or outside 1 point by less than 0.3 point is decided by that scatter.
+
+### 7.4 Chosen chain at three corners
+
+The chosen chain was solved at every corner with that corner's study optimum (`designs/rect915_1meg/nodes.tsv`, from the same command). The figures below are those of the record, in the delivered form of PCE. Sensitivity is the input power at which the output reaches 1 V, interpolated in dB. Its curves are plotted in `doc/chain_pce.svg`, and the DC average of every chain node at every power is in the record's `nodes` lines.
+
+| corner | window (dBm) | peak PCE (%) at (dBm) | sensitivity for 1 V (dBm) |
+|---|---|---|---|
+| tt | -34.85 to -2 (end) | 79.45 at -6 | -25.76 |
+| ss_cold | -32.32 to -2 (end) | 80.1 at -5 | -25.29 |
+| ff_hot | -33.49 to -2 (end) | 72.44 at -6 | -25.44 |
+
+With the limiter still missing, the window reaches the top of the grid at every corner, and the pick's 1-point test reaches up to -2 dBm, where the output is near 20 V. Both must be read again with the limiter in place, which `unbuilt:sizer:limiter` holds.
+
+### 7.5 Device currents
+
+The forward and blocking currents of the chosen device groups at their corner's compensation are given below (`designs/rect915_1meg/currents.tsv`, from the same command, at `gmin` and `abstol` of 1e-18). The PMOS group is 16 units with its gate below its cathode by the PMOS optimum, and the NMOS group is 2 units with its gate above `vss` by M1's optimum. Forward is at 50 and 100 mV from anode to cathode, and blocking at 1 V the other way.
+
+| corner | PMOS forward 50 mV | PMOS forward 100 mV | PMOS blocking 1 V | NMOS forward 50 mV | NMOS forward 100 mV | NMOS blocking 1 V |
+|---|---|---|---|---|---|---|
+| tt | 175.6 nA | 964.9 nA | 173.8 nA | 335.9 nA | 1.563 uA | 140.2 nA |
+| ss_cold | 114.2 nA | 758.2 nA | 91.26 nA | 435.1 nA | 2.512 uA | 135.6 nA |
+| ff_hot | 769.3 nA | 3.301 uA | 979.6 nA | 596.8 nA | 2.293 uA | 321.5 nA |
+
+### 7.6 Cost
+
+The chain sweep's 6,193 warm points took a median of 294 and at most 4,312 timepoints, and its 198 cold points at -14 dBm a median of 6,272 and at most 11,074. Both are within the 8,000 and 20,000 of the budget.
+
+## 8 Tests
 
 The sizer's tests are tcltest files under `tests/` run by `make test`. Their inputs are in `tests/cases/`. The files are listed below.
 
@@ -137,4 +202,5 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | newton.test | the Newton core on residuals written in Tcl: a linear system, two time constants a thousand apart, each convergence limit from both sides, a residual with no root, a singular Jacobian |
 | steady.test | a slow node of 1 ms time constant from below and above, a point that does not converge, the study bench at 0 V against the uncompensated chain (design review R1), a settled point held for 1,000 periods, and a dead ngspice process, a garbled value, an ngspice error and a last period off the grid |
 | power.test | available and delivered power of a resistive load on the 50 ohm source against a hand calculation |
-| study.test | the window on a tabulated curve in both sweep directions, the 15 % limit from both sides, grid ends, two pieces in both orders, the optimum pick with two unequal windows and with a tie in both orders, the band in both orders, and bad tables |
+| study.test | the window on a tabulated curve in both sweep directions, the 15 % limit from both sides, grid ends, two pieces in both orders, the optimum pick with two unequal windows and with a tie in both orders, the band in both orders, bad tables, and the record reader |
+| chain.test | the netlist writer's instance counts, no m=, 0 and fractional units, the cell area against signoff's figure, the pick with two candidates within 1 point in both orders, 0.99 and 1.01 points below the best, a tie broken by peak, a table of another chain, the sensitivity, and the chain at the study's sizes against the study bench at -20 dBm (second simulation) |
