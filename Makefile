@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS   := rect_stage_p rect_stage_p_l050 rect_stage_n div_seg div_seg_stack mim_unit
+CELLS   := rect_stage_p rect_stage_p_l050 lim_stage_p rect_stage_n div_seg div_seg_stack mim_unit
 DRAWN   := $(CELLS:%=build/cells/%.mag)
 DESIGN  ?= designs/rect915_1meg.tcl
 NAME    := $(basename $(notdir $(DESIGN)))
@@ -16,7 +16,7 @@ PLOTS   := $(CORNERS:%=build/plots/study_%.svg) build/plots/chain_pce.svg
 JOBS    ?= $(shell nproc)
 SIZER   := bin/tandem-sizer
 
-.PHONY: all cells fit study chain record plots views test signoff clean
+.PHONY: all cells fit study chain limiter record plots views test signoff clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
@@ -36,6 +36,10 @@ chain:
 	$(SIZER) size --step chain --design $(DESIGN) -j $(JOBS)
 	cp build/chain/$(NAME)/chain.tsv build/chain/$(NAME)/nodes.tsv build/chain/$(NAME)/currents.tsv $(DATA)/
 
+limiter:
+	$(SIZER) size --step limiter --design $(DESIGN) -j $(JOBS)
+	cp build/limiter/$(NAME)/limiter_*.tsv $(DATA)/
+
 # The record and the plot scripts are rebuilt from the committed tables.
 record:
 	$(SIZER) record --design $(DESIGN)
@@ -47,7 +51,7 @@ plots: record
 cells: $(DRAWN)
 
 build/cells/div_seg.mag build/cells/div_seg_stack.mag: cells/segment.tcl
-build/cells/rect_stage_p.mag build/cells/rect_stage_p_l050.mag: cells/stage_p.tcl
+build/cells/rect_stage_p.mag build/cells/rect_stage_p_l050.mag build/cells/lim_stage_p.mag: cells/stage_p.tcl
 
 build/cells/%.mag: cells/%.tcl cells/draw.tcl
 	@mkdir -p build/cells

@@ -1,9 +1,13 @@
 # ============================================================================
 # stage_p.tcl   rectifying pfet_01v8_lvt unit of any gate length
 # ============================================================================
-# Sourced by rect_stage_p.tcl and rect_stage_p_l050.tcl, which set length.
-# The drain side moves out with the gate, and the gate contact stays centred
-# on the gate.
+# Sourced by rect_stage_p.tcl, rect_stage_p_l050.tcl and lim_stage_p.tcl,
+# which set length and may set the device layer. The drain side moves out
+# with the gate, and the gate contact stays centred on the gate.
+
+if {![info exists device]} {
+    set device pfetlvt
+}
 
 proc right {x} { expr {$x + $::length - 0.35} }
 set centre [expr {0.52 + $length / 2.0}]
@@ -14,7 +18,7 @@ rect nwell        -0.18  -1.03   [right 1.57]  5.18
 
 # device
 rect pdiff         0.00   0.00   0.52          5.00
-rect pfetlvt       0.52   0.00   [right 0.87]  5.00
+rect $device       0.52   0.00   [right 0.87]  5.00
 rect pdiff  [right 0.87]  0.00   [right 1.39]  5.00
 rect poly          0.52  -0.13   [right 0.87]  0.00
 rect poly          0.52   5.00   [right 0.87]  5.65

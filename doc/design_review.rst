@@ -110,7 +110,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - At -5 dBm into 1 MOhm the output reaches about 9.7 V, every device sees 2.2 to 3.0 V against 1.95 V, and C5 to C7 exceed the 5 V of the MIM capacitor.
      - serious
      - An output limiter sized before the dividers, and the binding rows stress_1v8 and stress_mim in the locked specification. A passive diode stack cannot both stay off at the sensitivity point and clamp below the rating.
-     - Hand calculation (section 2.2). ``rectifier:spec:stress_1v8``, ``rectifier:spec:stress_mim``, ``unbuilt:sizer:limiter``
+     - Hand calculation (section 2.2). The limiter of ``doc/limiter.md`` and its stress figures on the schematic at -5 dBm from ``tandem-sizer size --step limiter``. The rows on the extracted rectifier are ``rectifier:spec:stress_1v8`` and ``rectifier:spec:stress_mim``.
    * - S3
      - Diode-connected segments in series drift as many times as they have segments, so they cannot form a weak top element.
      - serious
@@ -145,7 +145,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - The stress bench took the extracted capacitance from ``out`` to ``vss`` for a MIM capacitor, so stress_mim would fail with no MIM overstressed.
      - serious
      - The bench selects transistors and ``cap_mim_m3_1`` instances by model name, and a test puts a parasitic capacitor at 5.5 V that must leave the figure unchanged.
-     - ``rectifier:spec:stress_mim``, ``unbuilt:sizer:limiter``
+     - Tests stress-1 (devices by model name through subcircuits), stress-2 (an unknown kind fails) and stress-5 (a wiring capacitor at 5.5 V leaves ``stress.mim_v`` unchanged). The stress bench on the extracted rectifier is ``rectifier:spec:stress_mim``.
    * - T6
      - ngspice adds 1e-12 S across every junction and converges currents to 1 pA, while a divider at ss_cold carries 0.03 to 0.3 pA a segment, so the simulated divider would be set by ``gmin``.
      - serious

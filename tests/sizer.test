@@ -71,8 +71,8 @@ test sizer-9 {an unknown command stops the sizer} -body {
 } -result {1 {tandem-sizer: unknown command tune (tandem-sizer help)}}
 
 test sizer-12 {size without a step, and with an unknown one, stops the sizer} -body {
-    list [sizer size] [sizer size --step limiter]
-} -result {{1 {tandem-sizer: size needs --step chain}} {1 {tandem-sizer: size: unknown step limiter (chain)}}}
+    list [sizer size] [sizer size --step divider]
+} -result {{1 {tandem-sizer: size needs --step chain or --step limiter}} {1 {tandem-sizer: size: unknown step divider (chain, limiter)}}}
 
 # ---------------------------------------------------------------- record
 test sizer-10 {the record and its plot scripts rebuilt from the committed tables} -body {

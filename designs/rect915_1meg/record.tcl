@@ -151,6 +151,39 @@ nodes ss_cold  -4   2.276 4.554 6.822 9.09 11.36 13.63 15.69 17.77 79.35
 nodes ss_cold  -3   2.494 5.015 7.525 10.04 12.55 15.06 17.37 19.7 77.47
 nodes ss_cold  -2   2.71 5.48 8.239 11 13.76 16.52 19.08 21.68 74.49
 
+limiter levels                   3
+limiter units                    2
+limiter bounds_v_tt              1.245 5.608
+limiter onset_v_tt               2.941
+limiter current_1v_a_tt          1.186e-12
+limiter held_v_sink_a_tt         3.806 6.6e-05
+limiter stress_unlimited_tt      15.85 4.456 13.97
+limiter stress_tt                3.6 1.419 3.249
+limiter window_dbm_tt            -34.86 -11.79
+limiter peak_tt                  51.63 -20
+limiter sensitivity_dbm_tt       -25.76
+limiter t90_us_timepoints_tt     0.6068 16665
+limiter bounds_v_ss_cold         1.668 5.482
+limiter onset_v_ss_cold          3.388
+limiter current_1v_a_ss_cold     6.867e-13
+limiter held_v_sink_a_ss_cold    4.092 6.189e-05
+limiter stress_unlimited_ss_cold 15.92 4.496 14.1
+limiter stress_ss_cold           3.92 1.497 3.582
+limiter window_dbm_ss_cold       -32.32 -10.69
+limiter peak_ss_cold             53.48 -18
+limiter sensitivity_dbm_ss_cold  -25.29
+limiter t90_us_timepoints_ss_cold 0.2035 5596
+limiter bounds_v_ff_hot          1.458 5.705
+limiter onset_v_ff_hot           2.528
+limiter current_1v_a_ff_hot      8.649e-11
+limiter held_v_sink_a_ff_hot     3.501 6.511e-05
+limiter stress_unlimited_ff_hot  15.1 4.2 13.22
+limiter stress_ff_hot            3.324 1.316 2.921
+limiter window_dbm_ff_hot        -33.49 -12.96
+limiter peak_ff_hot              44.29 -21
+limiter sensitivity_dbm_ff_hot   -25.44
+limiter t90_us_timepoints_ff_hot 0.6035 16575
+
 currents tt       pmos_forward_50m   1.756e-07
 currents tt       pmos_forward_100m  9.649e-07
 currents tt       pmos_blocking_1v   1.738e-07

@@ -96,7 +96,7 @@ proc tandem::chain::stage_schematic {length} {
 # ---------------------------------------------------------------- bench
 # The sizing bench: the chain, the ideal compensation sources of the study,
 # the drive, the load and the hold capacitor.
-proc tandem::chain::deck {design corner sizes} {
+proc tandem::chain::deck {design corner sizes {limiter ""}} {
     set settings [dict get $design corners $corner]
     set root $tandem::root
     set length [dict get $sizes pmos_l]
@@ -124,6 +124,10 @@ proc tandem::chain::deck {design corner sizes} {
     set conditions {}
     foreach node {n1 n2 n3 n4 n5 n6 n7 out} {
         lappend conditions "v($node)={v$node}"
+    }
+    if {$limiter ne ""} {
+        lappend lines ".include $root/cells/lim_stage_p.spice" \
+            [tandem::limiter::netlist {*}$limiter] "Xlim out 0 limiter"
     }
     lappend lines "Rload out 0 [dict get $design rload_ohm]" \
         "Chold out 0 $tandem::study::hold" ".ic [join $conditions]" ".end"
@@ -538,4 +542,28 @@ proc tandem::chain::sensitivity {pairs {level 1.0}} {
         }
     }
     tandem::fail "chain: the output never reaches $level V on the grid"
+}
+
+# ---------------------------------------------------------------- circuit
+# The chain as a flat text of its cells and its top instance, for the
+# stress measurement, which reads devices by model name.
+proc tandem::chain::circuit {sizes {limiter ""}} {
+    set root $tandem::root
+    set stage [cell [dict get $sizes pmos_l]]
+    set parts {}
+    foreach name {rect_stage_n mim_unit} {
+        lappend parts [tandem::read_file [file join $root cells $name.spice]]
+    }
+    if {[file exists [file join $root cells $stage.spice]]} {
+        lappend parts [tandem::read_file [file join $root cells $stage.spice]]
+    } else {
+        lappend parts [stage_schematic [dict get $sizes pmos_l]]
+    }
+    lappend parts [netlist $sizes] \
+        "Xchain rf out 0 n1 n2 n3 n4 n5 n6 n7 g1 g2 g3 g4 g5 g6 chain"
+    if {$limiter ne ""} {
+        lappend parts [tandem::read_file [file join $root cells lim_stage_p.spice]] \
+            [tandem::limiter::netlist {*}$limiter] "Xlim out 0 limiter"
+    }
+    return [join $parts \n]\n
 }

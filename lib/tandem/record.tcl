@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval tandem::record {
-    variable depth {study 2 chain 1 nodes 2 currents 2}
+    variable depth {study 2 chain 1 nodes 2 currents 2 limiter 1}
 }
 
 proc tandem::record::build {design data} {
@@ -49,15 +49,7 @@ proc tandem::record::build {design data} {
         if {[llength $curve] == 0} {
             tandem::fail "record: the node table has no row at corner $corner"
         }
-        set window [tandem::study::window $curve]
-        lassign [tandem::chain::sensitivity $outputs] level end
-        lappend lines [format "chain %-22s %s %s%s" window_dbm_$corner [tandem::sig4 [dict get $window low]] \
-                           [tandem::sig4 [dict get $window high]] \
-                           [tandem::study::ends [dict get $window low_end] [dict get $window high_end]]]
-        lappend lines [format "chain %-22s %s %s%s" peak_$corner [tandem::sig4 [dict get $window peak]] \
-                           [dict get $window peak_dbm] [expr {[dict get $window peak_end] ? " end" : ""}]]
-        lappend lines [format "chain %-22s %s%s" sensitivity_dbm_$corner [tandem::sig4 $level] \
-                           [expr {$end ? " end" : ""}]]
+        lappend lines {*}[performance chain 22 $corner $curve $outputs]
     }
 
     # node voltages against power
@@ -65,6 +57,8 @@ proc tandem::record::build {design data} {
     foreach row $nodes {
         lappend lines [format "nodes %-8s %-4s %s" [lindex $row 0] [lindex $row 7] [lrange $row 8 16]]
     }
+
+    lappend lines {*}[limiter $design $data]
 
     # currents
     lappend lines ""
@@ -75,6 +69,81 @@ proc tandem::record::build {design data} {
         }
     }
     return [join $lines \n]\n
+}
+
+# The window, peak and sensitivity lines of a corner, from CURVE pairs
+# {pin pce} and OUTPUTS pairs {pin vout}.
+proc tandem::record::performance {section width corner curve outputs} {
+    set window [tandem::study::window $curve]
+    lassign [tandem::chain::sensitivity $outputs] level end
+    set field "$section %-${width}s %s"
+    return [list \
+        [format "$field %s%s" window_dbm_$corner [tandem::sig4 [dict get $window low]] \
+             [tandem::sig4 [dict get $window high]] \
+             [tandem::study::ends [dict get $window low_end] [dict get $window high_end]]] \
+        [format "$field %s%s" peak_$corner [tandem::sig4 [dict get $window peak]] \
+             [dict get $window peak_dbm] [expr {[dict get $window peak_end] ? " end" : ""}]] \
+        [format "$field%s" sensitivity_dbm_$corner [tandem::sig4 $level] [expr {$end ? " end" : ""}]]]
+}
+
+# The limiter lines: the stack chosen from the stack and bound tables, and
+# its figures at every corner from the stress, node and startup tables.
+proc tandem::record::limiter {design data} {
+    set rload [dict get $design rload_ohm]
+    set bounds [dict create]
+    foreach row [tandem::table::read [file join $data limiter_bounds.tsv] \
+                     $tandem::limiter::bound_fields 1 "limiter bound table"] {
+        dict set bounds [lindex $row 0] [lrange $row 1 2]
+    }
+    set stack [lmap row [tandem::table::read [file join $data limiter_stack.tsv] \
+                             $tandem::limiter::stack_fields 3 "limiter stack table"] {lrange $row 0 end-1}]
+    set candidates [tandem::limiter::evaluate $stack $bounds $rload]
+    set chosen [tandem::limiter::choose $candidates $bounds]
+    set lines [list "" [format "limiter %-24s %s" levels [lindex $chosen 0]] \
+                   [format "limiter %-24s %s" units [lindex $chosen 1]]]
+    set stress [tandem::table::read [file join $data limiter_stress.tsv] \
+                    $tandem::limiter::stress_fields 2 "limiter stress table" {fet_device mim_device}]
+    set nodes [tandem::table::read [file join $data limiter_nodes.tsv] \
+                   {corner levels units pin_dbm vout_v pce_pct amp_v iterations timepoints} 1 \
+                   "limiter node table"]
+    set startup [tandem::table::read [file join $data limiter_startup.tsv] \
+                     $tandem::limiter::startup_fields 1 "limiter startup table"]
+    foreach corner [dict keys [dict get $design corners]] {
+        lassign [dict get $candidates $chosen corners $corner] onset current hold sink
+        lappend lines [format "limiter %-24s %s %s" bounds_v_$corner {*}[lmap v [dict get $bounds $corner] {tandem::sig4 $v}]]
+        lappend lines [format "limiter %-24s %s" onset_v_$corner [tandem::sig4 $onset]]
+        lappend lines [format "limiter %-24s %s" current_1v_a_$corner [tandem::sig4 $current]]
+        lappend lines [format "limiter %-24s %s %s" held_v_sink_a_$corner [tandem::sig4 $hold] [tandem::sig4 $sink]]
+        foreach row $stress {
+            lassign $row label other level vout fet fet_device mim mim_device
+            if {$other eq $corner && $level == $tandem::limiter::top} {
+                set name [expr {$label eq "none" ? "stress_unlimited_$corner" : "stress_$corner"}]
+                lappend lines [format "limiter %-24s %s %s %s" $name [tandem::sig4 $vout] \
+                                   [tandem::sig4 $fet] [tandem::sig4 $mim]]
+            }
+        }
+        set curve {}
+        set outputs {}
+        foreach row $nodes {
+            lassign $row other levels units level vout pce
+            if {$other ne $corner} {
+                continue
+            }
+            if {[list $levels $units] ne $chosen} {
+                tandem::fail "record: the limiter node table is of the stack [list $levels $units], not $chosen"
+            }
+            lappend curve [list $level $pce]
+            lappend outputs [list $level $vout]
+        }
+        lappend lines {*}[performance limiter 24 $corner $curve $outputs]
+        foreach row $startup {
+            if {[lindex $row 0] eq $corner} {
+                lappend lines [format "limiter %-24s %s %s" t90_us_timepoints_$corner \
+                                   [tandem::sig4 [lindex $row 2]] [lindex $row 3]]
+            }
+        }
+    }
+    return $lines
 }
 
 proc tandem::record::main {design build data} {

@@ -51,7 +51,8 @@ proc tandem::spice::path {id} {
 }
 
 # Sends COMMANDS and returns what ngspice printed before the sentinel.
-proc tandem::spice::exchange {id commands} {
+# Lines that match one of the EXPECTED patterns are not read as errors.
+proc tandem::spice::exchange {id commands {expected {}}} {
     variable process
     set channel $process($id,channel)
     set sentinel "@@tandem [incr process($id,sentinel)]@@"
@@ -98,7 +99,16 @@ proc tandem::spice::exchange {id commands} {
 
     set printed {}
     foreach line $lines {
-        if {![regexp {^ngspice \d+ -> } $line]} {
+        if {[regexp {^ngspice \d+ -> } $line]} {
+            continue
+        }
+        set known 0
+        foreach pattern $expected {
+            if {[regexp $pattern $line]} {
+                set known 1
+            }
+        }
+        if {!$known} {
             lappend printed $line
         }
     }

@@ -34,11 +34,25 @@ proc tandem::steady::vectors {bench} {
     }
     lappend vectors v([dict get $bench input]) i([dict get $bench source]) \
         v([dict get $bench output])
+    if {[dict exists $bench probes]} {
+        foreach net [dict get $bench probes] {
+            lappend vectors v($net)
+        }
+    }
     return $vectors
 }
 
-proc tandem::steady::commands {bench state periods} {
+# Steps a period: the bench's own count, or the trial's.
+proc tandem::steady::step_count {bench} {
     variable steps
+    if {[dict exists $bench steps]} {
+        return [dict get $bench steps]
+    }
+    return $steps
+}
+
+proc tandem::steady::commands {bench state periods} {
+    set steps [step_count $bench]
     set period [dict get $bench period]
     set step [format %.12e [expr {$period / $steps}]]
     set stop [format %.12e [expr {$periods * $period}]]
@@ -56,8 +70,10 @@ proc tandem::steady::commands {bench state periods} {
 
 # The last period of a trial: the last 31 samples a uniform step apart, the
 # run's own shortened final step left out.
-proc tandem::steady::last_period {rows period} {
-    variable steps
+proc tandem::steady::last_period {rows period {steps ""}} {
+    if {$steps eq ""} {
+        set steps $tandem::steady::steps
+    }
     set step [expr {$period / $steps}]
     set count [llength $rows]
     foreach last [list [expr {$count - 1}] [expr {$count - 2}]] {
@@ -112,8 +128,12 @@ proc tandem::steady::figures {bench samples} {
             lset means $k [expr {[lindex $means $k] + $weight * [lindex $sample $k+1]}]
         }
     }
+    set probes {}
+    foreach sample $samples {
+        lappend probes [lrange $sample [expr {$nodes + 4}] end]
+    }
     return [dict create changes $changes ends $ends means $means pin $input pload $load \
-                vout $output]
+                vout $output probes $probes]
 }
 
 # Runs PERIODS from STATE, a trial's count unless given, and returns the
@@ -131,7 +151,8 @@ proc tandem::steady::measure {id bench state {count ""}} {
     if {[catch {tandem::ngspice::table $path} table]} {
         tandem::fail "trial: $table"
     }
-    set values [figures $bench [last_period [dict get $table rows] [dict get $bench period]]]
+    set values [figures $bench [last_period [dict get $table rows] [dict get $bench period] \
+                                    [step_count $bench]]]
     dict set values timepoints $timepoints
     return $values
 }

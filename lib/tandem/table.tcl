@@ -29,8 +29,9 @@ proc tandem::table::write {path title command notes fields rows {text 0} {counts
 }
 
 # The rows of a table whose header is FIELDS, each a list of words. The
-# first TEXT fields are words and the others must be numbers.
-proc tandem::table::read {path fields text label} {
+# first TEXT fields and those named in WORDS are words, and the others must
+# be numbers.
+proc tandem::table::read {path fields text label {words {}}} {
     set shown [tandem::shown $path]
     if {![file isfile $path]} {
         tandem::fail "$shown: cannot read the $label"
@@ -43,23 +44,23 @@ proc tandem::table::read {path fields text label} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        set words [split $line \t]
+        set cells [split $line \t]
         if {!$header} {
-            if {$words ne [list {*}$fields]} {
+            if {$cells ne [list {*}$fields]} {
                 tandem::fail "$shown:$number: the header is not [join $fields {, }]"
             }
             set header 1
             continue
         }
-        if {[llength $words] != [llength $fields]} {
-            tandem::fail "$shown:$number: [llength $words] fields, [llength $fields] needed"
+        if {[llength $cells] != [llength $fields]} {
+            tandem::fail "$shown:$number: [llength $cells] fields, [llength $fields] needed"
         }
-        foreach field [lrange $fields $text end] value [lrange $words $text end] {
-            if {![tandem::number $value]} {
+        foreach field [lrange $fields $text end] value [lrange $cells $text end] {
+            if {$field ni $words && ![tandem::number $value]} {
                 tandem::fail "$shown:$number: $field '$value' is not a number"
             }
         }
-        lappend rows [concat $words [list $number]]
+        lappend rows [concat $cells [list $number]]
     }
     if {!$header} {
         tandem::fail "$shown: no header line"

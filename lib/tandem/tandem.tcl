@@ -70,8 +70,9 @@ proc tandem::usage {} {
         "      (--corner all for every corner of the design)"
         "  study ?--design FILE? ?-j N? ?--build DIR?"
         "      compensation study at every corner, written as a table"
-        "  size --step chain ?--design FILE? ?-j N? ?--build DIR?"
-        "      chain sweep at tt, then the chosen chain at every corner"
+        "  size --step chain|limiter ?--design FILE? ?-j N? ?--build DIR?"
+        "      chain sweep at tt, then the chosen chain at every corner, or"
+        "      the limiter's bounds, stack, stress and startup"
         "  record ?--design FILE? ?--build DIR? ?--data DIR?"
         "      sizing record and plot scripts from the committed tables"
         "  help"
@@ -141,15 +142,18 @@ proc tandem::main {argv} {
         size {
             lassign [common $words {--step}] design build jobs extra
             if {![dict exists $extra --step]} {
-                fail "size needs --step chain"
+                fail "size needs --step chain or --step limiter"
             }
             set step [lindex [dict get $extra --step] end]
             switch -- $step {
                 chain {
                     chain::main [design::read $design] $build $jobs "tandem-sizer size [join $words]"
                 }
+                limiter {
+                    limiter::main [design::read $design] $build $jobs "tandem-sizer size [join $words]"
+                }
                 default {
-                    fail "size: unknown step $step (chain)"
+                    fail "size: unknown step $step (chain, limiter)"
                 }
             }
         }

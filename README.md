@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up and checking.
 | `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, fits the devices at every corner into `build/fit/`, and rebuilds the sizing record and the study plots from the committed study table into `build/record/` and `build/plots/` |
 | `make test` | the project's own tests, then `signoff run signoff/rectifier.toml` whole, then prints `signoff/pending` |
 
-`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record and the study plots over their committed copies after a generator has changed. `make study` reruns the compensation study and `make chain` the chain sweep. Each takes a few minutes on eight cores, is not run by CI, and copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record.
+`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record and the study plots over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep and `make limiter` the limiter step. Each takes a few minutes on eight cores, is not run by CI, and copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record.
 
 ## 2 Tools
 
@@ -32,12 +32,13 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The six leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study and the chain sizing, described in `doc/sizer.md` and `doc/steady_state.md`. The later sizer steps, the netlist, the top-level layout and every bench are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing and the output limiter, described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. The later sizer steps, the netlist, the top-level layout and every bench are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|
 | `rect_stage_p` | one rectifying pfet_01v8_lvt unit, W 5 um, L 0.35 um, in its own n-well with its tap |
 | `rect_stage_p_l050` | the same unit at L 0.5 um, the length the chain sweep chose |
+| `lim_stage_p` | one pfet_01v8 unit, W 5 um, L 0.5 um, of the output limiter's stack |
 | `rect_stage_n` | one rectifying nfet_01v8_lvt unit for M1, W 2.25 um, L 0.35 um, with a substrate tap |
 | `div_seg` | one diode-connected pfet_01v8_lvt divider segment, W 0.42 um, L 1 um, n-well tied to its source |
 | `div_seg_stack` | the same segment with its gate brought out, for shared-gate series stacks |
@@ -52,12 +53,12 @@ The folders are listed below.
 | path | contents |
 |---|---|
 | `bin/` | `tandem-sizer`, the sizer's command, and `need-tools` |
-| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs and pipes, equation (1), device fit, Newton core, steady state, power, compensation study, chain netlist and sweep, tables, sizing record |
+| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs and pipes, equation (1), device fit, Newton core, steady state, power, compensation study, chain netlist and sweep, tables, sizing record, stress measurement, limiter |
 | `designs/` | design files; `rect915_1meg.tcl` is the default, and `rect915_1meg/` holds its sweep tables and sizing record |
 | `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`, the two segments sharing `segment.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
 | `benches/` | ngspice decks: `seg_drift.sp` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases, and `steady/` for the checks of the steady-state method run outside CI |
 | `signoff/` | sign-off configuration, the locked specification copy and the pending list |
 | `tests/` | tcltest suites run by `tests/all.tcl`, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | cell sizes, the sizer, the steady-state method, the study plots, and the design-review table `design_review.rst` |
+| `doc/` | cell sizes, the sizer, the steady-state method, the limiter, the study and chain plots, and the design-review table `design_review.rst` |
 
 The `.mag` files are written by their drawing scripts with a fixed timestamp, and the `rebuilt` check of signoff compares them with a fresh drawing on every run.

@@ -2,12 +2,13 @@
 
 ## 1 Design
 
-The rectifier is tiled from six hand-drawn leaf cells. Each rectifying device of the chain is a group of parallel stage units, each divider element is a series or parallel group of segments, and each capacitor is an array of MIM units. The unit sizes are listed below.
+The rectifier is tiled from seven hand-drawn leaf cells. Each rectifying device of the chain is a group of parallel stage units, each divider element is a series or parallel group of segments, and each capacitor is an array of MIM units. The unit sizes are listed below.
 
 | cell | device | W (um) | L (um) | tiled as |
 |---|---|---|---|---|
 | rect_stage_p | sky130_fd_pr__pfet_01v8_lvt, one finger, own n-well on the cathode | 5 | 0.35 | parallel units for M2 to M8, two units for the paper's 10 um |
 | rect_stage_p_l050 | the rect_stage_p device at the longer length the chain sweep chose (`doc/sizer.md`, section 7), its drain side drawn 0.15 um further out | 5 | 0.5 | parallel units for M2 to M8 |
+| lim_stage_p | sky130_fd_pr__pfet_01v8 (standard threshold), drawn like rect_stage_p_l050 | 5 | 0.5 | parallel units for each level of the output limiter (`doc/limiter.md`) |
 | rect_stage_n | sky130_fd_pr__nfet_01v8_lvt, one finger, drawn like rect_stage_p | 2.25 | 0.35 | parallel units for M1, two units for the paper's 4.5 um |
 | div_seg | diode-connected pfet_01v8_lvt, n-well tied to its source | 0.42 | 1 | series and parallel groups per divider element |
 | div_seg_stack | the div_seg device with its gate as a port | 0.42 | 1 | series stacks on one gate, acting as one long-channel device |
