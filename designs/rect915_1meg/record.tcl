@@ -157,8 +157,8 @@ limiter bounds_v_tt              1.245 5.608
 limiter onset_v_tt               2.941
 limiter current_1v_a_tt          1.186e-12
 limiter held_v_sink_a_tt         3.806 6.6e-05
-limiter stress_unlimited_tt      15.85 4.456 13.97
-limiter stress_tt                3.6 1.419 3.249
+limiter stress_unlimited_tt      15.85 4.456 xchain.xm1_1.xm1 0/n1 13.97 xchain.xc7_1.xc1 n7/rf
+limiter stress_tt                3.6 1.419 xchain.xm2_1.xm1 n2/n1 3.249 xchain.xc7_1.xc1 n7/rf
 limiter window_dbm_tt            -34.86 -11.79
 limiter peak_tt                  51.63 -20
 limiter sensitivity_dbm_tt       -25.76
@@ -167,8 +167,8 @@ limiter bounds_v_ss_cold         1.668 5.482
 limiter onset_v_ss_cold          3.388
 limiter current_1v_a_ss_cold     6.867e-13
 limiter held_v_sink_a_ss_cold    4.092 6.189e-05
-limiter stress_unlimited_ss_cold 15.92 4.496 14.1
-limiter stress_ss_cold           3.92 1.497 3.582
+limiter stress_unlimited_ss_cold 15.92 4.496 xchain.xm1_1.xm1 0/n1 14.1 xchain.xc7_1.xc1 n7/rf
+limiter stress_ss_cold           3.92 1.497 xchain.xm1_1.xm1 0/n1 3.582 xchain.xc7_1.xc1 n7/rf
 limiter window_dbm_ss_cold       -32.32 -10.69
 limiter peak_ss_cold             53.48 -18
 limiter sensitivity_dbm_ss_cold  -25.29
@@ -177,8 +177,8 @@ limiter bounds_v_ff_hot          1.458 5.705
 limiter onset_v_ff_hot           2.528
 limiter current_1v_a_ff_hot      8.649e-11
 limiter held_v_sink_a_ff_hot     3.501 6.511e-05
-limiter stress_unlimited_ff_hot  15.1 4.2 13.22
-limiter stress_ff_hot            3.324 1.316 2.921
+limiter stress_unlimited_ff_hot  15.1 4.2 xchain.xm8_1.xm1 out/n7 13.22 xchain.xc7_1.xc1 n7/rf
+limiter stress_ff_hot            3.324 1.316 xchain.xm8_1.xm1 out/n7 2.921 xchain.xc7_1.xc1 n7/rf
 limiter window_dbm_ff_hot        -33.49 -12.96
 limiter peak_ff_hot              44.29 -21
 limiter sensitivity_dbm_ff_hot   -25.44

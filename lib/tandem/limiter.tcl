@@ -212,8 +212,8 @@ proc tandem::limiter::t90 {id bench amplitude final periods} {
 namespace eval tandem::limiter {
     variable startup_level -10
     variable startup_periods 60000
-    variable stress_fields {limiter corner pin_dbm vout_v fet_1v8_v fet_device mim_v mim_device
-                            iterations timepoints}
+    variable stress_fields {limiter corner pin_dbm vout_v fet_1v8_v fet_device fet_pair mim_v
+                            mim_device mim_pair iterations timepoints}
     variable stack_fields {levels units corner onset_v sens_v sens_current_a hold_v sink_current_a}
     variable bound_fields {corner lower_v upper_v sens_v sink_power_w}
     variable startup_fields {corner final_v t90_us timepoints}
@@ -248,7 +248,9 @@ proc tandem::limiter::stress_job {design corner sizes limiter build level compen
     set point [dict get $result point]
     return [list $label $corner $level [dict get $point vout] \
                 [dict get $worst fet_1v8 value] [dict get $worst fet_1v8 device] \
+                [join [dict get $worst fet_1v8 pair] /] \
                 [dict get $worst mim value] [dict get $worst mim device] \
+                [join [dict get $worst mim pair] /] \
                 [dict get $point iterations] [dict get $point timepoints]]
 }
 
@@ -361,7 +363,7 @@ proc tandem::limiter::main {design build jobs command} {
         set nodes [dict get $in nodes $corner]
         set points {}
         foreach row $stress {
-            lassign $row label other level vout fet device mim
+            lassign $row label other level vout fet device pair mim
             if {$other eq $corner && $level in $stress_levels} {
                 lappend points [list $vout $fet $mim]
             }
@@ -433,7 +435,7 @@ proc tandem::limiter::main {design build jobs command} {
     tandem::table::write [file join $folder limiter_stress.tsv] "device stress of $name" $command \
         {"Largest peak voltage over the last period, in V, of any 1.8 V transistor and"
          "any cap_mim_m3_1, without the limiter (none) and with the chosen one."} \
-        $stress_fields $stress 2 {pin_dbm iterations timepoints fet_device mim_device}
+        $stress_fields $stress 2 {pin_dbm iterations timepoints fet_device fet_pair mim_device mim_pair}
     tandem::table::write [file join $folder limiter_nodes.tsv] "chain and limiter over power" \
         $command {"The chosen chain and limiter with each corner's study optimum, PCE in"
                   "the delivered form."} \
@@ -446,6 +448,13 @@ proc tandem::limiter::main {design build jobs command} {
     puts stderr "limiter: [tandem::shown $folder]/limiter_stress.tsv, limiter_nodes.tsv, limiter_startup.tsv"
 
     puts "limiter = [lindex $limiter 0] levels of [lindex $limiter 1] lim_stage_p units"
+    foreach row $stress {
+        lassign $row label corner level vout fet fet_device fet_pair mim mim_device mim_pair
+        if {$label ne "none" && $level == $top} {
+            puts "$corner.stress.fet_1v8_v = [tandem::sig4 $fet] ($fet_device, $fet_pair)"
+            puts "$corner.stress.mim_v = [tandem::sig4 $mim] ($mim_device, $mim_pair)"
+        }
+    }
     foreach corner $corners {
         lassign [dict get $bounds $corner] lower upper sens sink
         foreach row $stack {

@@ -102,7 +102,8 @@ proc tandem::record::limiter {design data} {
     set lines [list "" [format "limiter %-24s %s" levels [lindex $chosen 0]] \
                    [format "limiter %-24s %s" units [lindex $chosen 1]]]
     set stress [tandem::table::read [file join $data limiter_stress.tsv] \
-                    $tandem::limiter::stress_fields 2 "limiter stress table" {fet_device mim_device}]
+                    $tandem::limiter::stress_fields 2 "limiter stress table" \
+                    {fet_device fet_pair mim_device mim_pair}]
     set nodes [tandem::table::read [file join $data limiter_nodes.tsv] \
                    {corner levels units pin_dbm vout_v pce_pct amp_v iterations timepoints} 1 \
                    "limiter node table"]
@@ -115,11 +116,12 @@ proc tandem::record::limiter {design data} {
         lappend lines [format "limiter %-24s %s" current_1v_a_$corner [tandem::sig4 $current]]
         lappend lines [format "limiter %-24s %s %s" held_v_sink_a_$corner [tandem::sig4 $hold] [tandem::sig4 $sink]]
         foreach row $stress {
-            lassign $row label other level vout fet fet_device mim mim_device
+            lassign $row label other level vout fet fet_device fet_pair mim mim_device mim_pair
             if {$other eq $corner && $level == $tandem::limiter::top} {
                 set name [expr {$label eq "none" ? "stress_unlimited_$corner" : "stress_$corner"}]
-                lappend lines [format "limiter %-24s %s %s %s" $name [tandem::sig4 $vout] \
-                                   [tandem::sig4 $fet] [tandem::sig4 $mim]]
+                lappend lines [format "limiter %-24s %s %s %s %s %s %s %s" $name [tandem::sig4 $vout] \
+                                   [tandem::sig4 $fet] $fet_device $fet_pair \
+                                   [tandem::sig4 $mim] $mim_device $mim_pair]
             }
         }
         set curve {}

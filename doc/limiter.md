@@ -13,19 +13,19 @@ The limiter's ports are listed below.
 
 The cell `lim_stage_p` is drawn by `cells/lim_stage_p.tcl` through the shared stage drawing `cells/stage_p.tcl`, which also draws `rect_stage_p` and `rect_stage_p_l050`. It passes drc, lvs and pex in signoff as a member of `[library]`. The stack is written by `tandem::limiter::netlist` as the subcircuit `limiter`, every unit its own instance.
 
-All figures below come from one run of `tandem-sizer size --step limiter -j 7` (1 min 30 s on 7 cores), whose tables are committed in `designs/rect915_1meg/` as `limiter_bounds.tsv`, `limiter_stack.tsv`, `limiter_stress.tsv`, `limiter_nodes.tsv` and `limiter_startup.tsv`, and of the record that `make record` rebuilds from them. The chain is the chosen chain of `doc/sizer.md` (section 7) at each corner's study optimum, driven in the delivered form, so the chain takes the whole input power at the fundamental.
+All figures below come from one run of `tandem-sizer size --step limiter -j 7` (1 min 41 s on 7 cores), whose tables are committed in `designs/rect915_1meg/` as `limiter_bounds.tsv`, `limiter_stack.tsv`, `limiter_stress.tsv`, `limiter_nodes.tsv` and `limiter_startup.tsv`, and of the record that `make record` rebuilds from them. The chain is the chosen chain of `doc/sizer.md` (section 7) at each corner's study optimum, driven in the delivered form, so the chain takes the whole input power at the fundamental.
 
 ## 2 The case
 
 Without a limiter the chain's output at -5 dBm reaches 15 to 16 V, and the largest peak voltage across any 1.8 V transistor and any MIM capacitor exceeds both ratings at every corner, as listed below.
 
-| corner | output (V) | 1.8 V transistor (V) | device | MIM capacitor (V) | device |
+| corner | output (V) | 1.8 V transistor (V) | device, terminal pair | MIM capacitor (V) | device, terminal pair |
 |---|---|---|---|---|---|
-| tt | 15.85 | 4.456 | M1 | 13.97 | C7 |
-| ss_cold | 15.92 | 4.496 | M1 | 14.10 | C7 |
-| ff_hot | 15.10 | 4.200 | M8 | 13.22 | C7 |
+| tt | 15.85 | 4.456 | M1, vss and n1 | 13.97 | C7, n7 and rf |
+| ss_cold | 15.92 | 4.496 | M1, vss and n1 | 14.10 | C7, n7 and rf |
+| ff_hot | 15.10 | 4.200 | M8, out and n7 | 13.22 | C7, n7 and rf |
 
-The ratings are 1.95 V and 5.0 V. M1 takes the full swing of n1 in blocking, and C7 holds nearly the whole output.
+The ratings are 1.95 V and 5.0 V. M1 takes the full swing of n1 in blocking, and C7 holds nearly the whole output. The step prints each figure as `CORNER.stress.fet_1v8_v` and `CORNER.stress.mim_v` with its device and terminal pair, and the stress table holds both.
 
 ## 3 Bounds
 
@@ -59,11 +59,11 @@ The onset spreads by 0.86 V over the corners, inside a gap of at least 3.8 V bet
 
 The chain with the limiter was solved at -5 dBm at each corner for the stress figures. Both stay inside their ratings on the schematic at every corner.
 
-| corner | output (V) | 1.8 V transistor (V) | device | MIM capacitor (V) | device |
+| corner | output (V) | 1.8 V transistor (V) | device, terminal pair | MIM capacitor (V) | device, terminal pair |
 |---|---|---|---|---|---|
-| tt | 3.600 | 1.419 | M2 | 3.249 | C7 |
-| ss_cold | 3.920 | 1.497 | M1 | 3.582 | C7 |
-| ff_hot | 3.324 | 1.316 | M8 | 2.921 | C7 |
+| tt | 3.600 | 1.419 | M2, n2 and n1 | 3.249 | C7, n7 and rf |
+| ss_cold | 3.920 | 1.497 | M1, vss and n1 | 3.582 | C7, n7 and rf |
+| ff_hot | 3.324 | 1.316 | M8, out and n7 | 2.921 | C7, n7 and rf |
 
 The chain and limiter were also swept over the power grid at each corner. The window now ends below the top of the grid, where the held output makes PCE fall 1 dB for each dB of input power, and the peak lies near the onset. Sensitivity is the input power at which the output reaches 1 V.
 
