@@ -13,8 +13,9 @@ The commands are listed below.
 | `make fit` | the fit of the default design at every corner, `-j` set to the number of cores |
 | `tandem-sizer study [--design FILE] [-j N] [--build DIR]` | the compensation study at every corner, written to `build/study/DESIGN/study.tsv`, with the optimum of each corner printed |
 | `tandem-sizer size --step chain [--design FILE] [-j N] [--build DIR]` | the chain sweep at tt, then the chosen chain at every corner and its device currents, written to `build/chain/DESIGN/` |
+| `tandem-sizer size --step limiter [--design FILE] [-j N] [--build DIR]` | the limiter's bounds, stack sweep, choice, stress, sweep with the limiter and startup, written to `build/limiter/DESIGN/` and described in `doc/limiter.md` |
 | `tandem-sizer record [--design FILE] [--build DIR] [--data DIR]` | the sizing record `build/record/DESIGN.tcl` and the gnuplot scripts in `build/plots/`, from the tables in `designs/DESIGN/` |
-| `make study`, `make chain` | the study or the chain sweep of the default design, its tables copied to `designs/rect915_1meg/` |
+| `make study`, `make chain`, `make limiter` | the study, the chain sweep or the limiter step of the default design, its tables copied to `designs/rect915_1meg/` |
 | `make record plots` | the record and the plots rebuilt from the committed tables, as CI does |
 
 With one corner the figures are printed as `pfet_n = 1.416`, and with several as `tt.pfet_n = 1.416`. Each ngspice run prints a progress line on stderr as it ends, and so does each study column.
@@ -203,4 +204,6 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | steady.test | a slow node of 1 ms time constant from below and above, a point that does not converge, the study bench at 0 V against the uncompensated chain (design review R1), a settled point held for 1,000 periods, and a dead ngspice process, a garbled value, an ngspice error and a last period off the grid |
 | power.test | available and delivered power of a resistive load on the 50 ohm source against a hand calculation |
 | study.test | the window on a tabulated curve in both sweep directions, the 15 % limit from both sides, grid ends, two pieces in both orders, the optimum pick with two unequal windows and with a tie in both orders, the band in both orders, bad tables, and the record reader |
+| stress.test | devices found by model name through subcircuits, an unknown kind, sines across a capacitor and a device against a hand reading, the larger of two unequal devices in both orders, a wiring capacitor at 5.5 V, no MIM capacitor |
+| limiter.test | the limiter netlist, bad counts, an onset just inside and just outside each bound, the onset, upper and lower bounds against hand calculations, the choice in both orders, validity, and the 90 % crossing of an RC step against a hand calculation |
 | chain.test | the netlist writer's instance counts, no m=, 0 and fractional units, the cell area against signoff's figure, the pick with two candidates within 1 point in both orders, 0.99 and 1.01 points below the best, a tie broken by peak, a table of another chain, the sensitivity, and the chain at the study's sizes against the study bench at -20 dBm (second simulation) |
