@@ -11,8 +11,6 @@ DRAWN   := $(CELLS:%=build/cells/%.mag)
 DESIGN  ?= designs/rect915_1meg.tcl
 NAME    := $(basename $(notdir $(DESIGN)))
 DATA    := designs/$(NAME)
-CORNERS := tt ss_cold ff_hot
-PLOTS   := $(CORNERS:%=build/plots/study_%.svg) build/plots/chain_pce.svg
 JOBS    ?= $(shell nproc)
 SIZER   := bin/tandem-sizer
 
@@ -62,7 +60,7 @@ build/cells/%.mag: cells/%.tcl cells/draw.tcl
 views: cells record plots
 	cp $(DRAWN) cells/
 	cp build/record/$(NAME).tcl $(DATA)/record.tcl
-	cp $(PLOTS) doc/
+	cp build/plots/*.svg doc/
 
 # ---------------------------------------------------------------- tests
 # Own tests, then the sign-off whole; both are run before either fails.

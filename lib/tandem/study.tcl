@@ -407,7 +407,7 @@ proc tandem::study::columns {design build jobs table wanted} {
     set pending [dict create]
     foreach key $wanted {
         lassign $key corner stage vcomp vcomp1
-        if {[dict exists $table $key] || [seen $table $corner $vcomp $vcomp1]} {
+        if {[seen $table $corner $vcomp $vcomp1]} {
             continue
         }
         set name $corner/p${vcomp}_m$vcomp1
