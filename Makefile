@@ -14,11 +14,12 @@ DATA    := designs/$(NAME)
 JOBS    ?= $(shell nproc)
 SIZER   := bin/tandem-sizer
 
-.PHONY: all cells fit study chain limiter record plots views test signoff clean
+.PHONY: all cells fit study chain limiter divider record plots netlist views test signoff clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
-all: cells fit record plots
+all: cells record plots
+	@$(MAKE) --no-print-directory netlist
 
 # ---------------------------------------------------------------- sizer steps
 fit:
@@ -38,9 +39,17 @@ limiter:
 	$(SIZER) size --step limiter --design $(DESIGN) -j $(JOBS)
 	cp build/limiter/$(NAME)/limiter_*.tsv $(DATA)/
 
-# The record and the plot scripts are rebuilt from the committed tables.
+# The record and the plot scripts are rebuilt from the committed tables,
+# the device fit and the divider sizing.
 record:
-	$(SIZER) record --design $(DESIGN)
+	$(SIZER) record --design $(DESIGN) -j $(JOBS)
+
+divider:
+	$(SIZER) size --step divider --design $(DESIGN) -j $(JOBS)
+
+# The netlist is written from the record under build/, which must exist.
+netlist:
+	$(SIZER) netlist --design $(DESIGN)
 
 plots: record
 	@for script in build/plots/*.gp; do gnuplot $$script || exit 1; done
@@ -58,13 +67,16 @@ build/cells/%.mag: cells/%.tcl cells/draw.tcl
 	@grep '^draw:' build/cells/$*.log
 
 views: cells record plots
+	@$(MAKE) --no-print-directory netlist
 	cp $(DRAWN) cells/
 	cp build/record/$(NAME).tcl $(DATA)/record.tcl
 	cp build/plots/*.svg doc/
+	cp build/netlist/rectifier.spice netlists/rectifier.spice
 
 # ---------------------------------------------------------------- tests
 # Own tests, then the sign-off whole; both are run before either fails.
 test: cells record plots
+	@$(MAKE) --no-print-directory netlist
 	@status=0; \
 	tclsh tests/all.tcl -summary build/tests/summary.txt || status=1; \
 	signoff run signoff/rectifier.toml || status=1; \
@@ -75,6 +87,7 @@ test: cells record plots
 	exit $$status
 
 signoff: cells record plots
+	@$(MAKE) --no-print-directory netlist
 	signoff run signoff/rectifier.toml
 
 clean:

@@ -25,7 +25,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - With equal segments and a wider top segment, divider A drifted 250 to 280 mV from -20 to -5 dBm for every mix tried, and M1's gate moved from 57 to 416 mV.
      - serious
      - Elements of several segments in series or in parallel, a sized element for M1, the drift as the sizing objective with its floor printed, and design changes as the attempts of the out-of-reach rule. The divider A sweep is kept as a test case.
-     - Leaf cells ``div_seg`` and ``div_seg_stack`` with the row ``stack_drift_ratio`` (section 2.3). The sizing is ``unbuilt:sizer:divider``.
+     - Leaf cells ``div_seg`` and ``div_seg_stack`` with the row ``stack_drift_ratio`` (section 2.3). The divider step of ``doc/sizer.md`` (section 8) sizes parallel and stacked elements and M1's divider F, prints its drift floor (128.1 mV) and writes it into the record. The drift row on the extracted rectifier is ``rectifier:spec:vcomp_drift``.
    * - R3
      - A match tuned on the schematic loses 16 % of the power to 30 fF of wiring at ``rf``, so the PCE rows would read low for a reason outside the rectifier.
      - serious
@@ -35,12 +35,12 @@ Every case of the design review of the plan is listed below with its failing cas
      - The fault m3_gate_on_drain patches both views, so LVS passes, and divider B is untouched. A proof that reads V(n3) minus V(tap) is unchanged by it.
      - serious
      - The proof bench finds each main device by its anode and cathode nets and reads its gate net.
-     - ``rectifier:spec:vcomp_prediction``, ``unbuilt:rectifier:fault_m3``
+     - Fault m3_gate_on_drain in ``signoff/rectifier.toml`` fails ``spec:vcomp_prediction/schematic`` with 100 % at every corner (``doc/sizer.md``, section 9.4), and test proof-2 finds the gates of M2 and M3 swapped. The tiler's half of the patch comes with the tiler (``unbuilt:rectifier:layout``).
    * - R5
      - The fault n_doubled changed the sizer's prediction but nothing that signoff reads.
      - serious
      - The proof computes its prediction at run time, and n_doubled also runs as a command fault on the equation (1) test against its hand calculation.
-     - The equation (1) test exists (``tests/equation1.test``, case equation1-2). The fault is ``unbuilt:rectifier:fault_n``.
+     - Faults n_doubled (``spec:vcomp_prediction/schematic``, 8.7 to 50.6 %) and n_doubled_equation (``tests/equation1.test`` fails at case equation1-2) in ``signoff/rectifier.toml`` (``doc/sizer.md``, section 9.4).
    * - R6
      - ngspice recomputes the operating point at the start of a transient, so a node forced with ``alter`` starts cold.
      - serious
@@ -55,7 +55,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - n_doubled aimed at a row that fails for lack of a layout cannot turn a passing item into a failing one, and Release 1 could not be cut.
      - serious
      - Each fault is aimed at an item that passes when it lands and is moved later. Releases 1 and 2 are milestones cut by ``signoff run --release``.
-     - ``signoff/pending``: the ``rectifier:faults:`` rows are dropped until their faults exist, and the ``unbuilt:rectifier:fault_*`` rows hold the patches open.
+     - ``signoff/pending``: the ``rectifier:faults:`` rows are dropped until their faults exist, and the ``unbuilt:rectifier:fault_*`` rows hold the patches open. n_doubled, ma0_widened and m3_gate_on_drain are aimed at ``spec:vcomp_prediction/schematic``, which passes on the schematic, and are caught there.
    * - R9
      - Counted bench by bench, the specification line alone took at least 94 core-minutes against 50, and the pce sweep had no bound.
      - serious
@@ -75,7 +75,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - Three faults rebuild the layout and rerun LVS and extraction, and each re-ran nine steady-state points, which the budget counted at half their cost.
      - serious
      - The proof is a set of operating points with forced chain nodes, which costs seconds, and the faults are budgeted anew.
-     - ``rectifier:spec:vcomp_prediction``
+     - The command bench ``proof`` (``benches/proof.tcl``) runs three operating points a corner. ``rectifier:spec:vcomp_prediction`` waits for the extracted rectifier.
    * - R13
      - A PCE window touching the end of the sweep, in two pieces, or with its peak at the end was undefined.
      - not serious
@@ -85,7 +85,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - ``[[rebuilt]]`` compared a file with itself, because ``make`` wrote the record and netlist in place.
      - not serious
      - Every step writes under ``build/``, ``make views`` copies to the committed places and ``[[rebuilt]]`` compares the two.
-     - In place for the leaf cells (``cells/*.mag`` against ``build/cells/*.mag`` in every ``make test``). The device fit writes under ``build/fit/``. The record and netlist are not built yet.
+     - ``[[rebuilt]]`` entries for the leaf cells, the record, the plots and ``netlists/rectifier.spice`` against ``build/``, checked in every ``make test``.
    * - R15
      - After RF is applied the taps charge through nanoampere dividers, so startup was judged against a final value that they reach much later.
      - not serious
@@ -105,7 +105,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - With tap capacitors to ``vss``, a step from -5 to -18 dBm leaves the tap of divider E 0.6 to 0.76 V above its drain for over 20 ms, and a stage unit with its gate 0.4 V above its cathode carries 1 nA where it should carry 18 uA.
      - serious
      - Every PMOS tap capacitor goes across the top element to the cathode, and the own row ``power_step`` holds every compensated gate below its cathode 5 us after the step.
-     - Runs ``tap_hold`` and ``stage_forward`` (section 2.1). The row and the tap capacitors are ``unbuilt:sizer:divider``.
+     - Runs ``tap_hold`` and ``stage_forward`` (section 2.1). The netlist writer puts every PMOS tap capacitor across its top element (test netlist-4). The row ``power_step`` waits for the divider nodes as states of the shooting, ``unbuilt:sizer:steady_state``.
    * - S2
      - At -5 dBm into 1 MOhm the output reaches about 9.7 V, every device sees 2.2 to 3.0 V against 1.95 V, and C5 to C7 exceed the 5 V of the MIM capacitor.
      - serious
@@ -115,7 +115,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - Diode-connected segments in series drift as many times as they have segments, so they cannot form a weak top element.
      - serious
      - The cell ``div_seg_stack`` with its gate brought out, the own row ``stack_drift_ratio`` and the fault ``stack_gate_on_drain``.
-     - Run ``div_drift`` (section 2.3). Row ``stack_drift_ratio`` and fault ``stack_gate_on_drain`` in ``signoff/rectifier.toml``, run by every ``make test``. The sizing is ``unbuilt:sizer:divider``.
+     - Run ``div_drift`` (section 2.3). Row ``stack_drift_ratio`` and fault ``stack_gate_on_drain`` in ``signoff/rectifier.toml``, run by every ``make test``. The divider step builds weak elements as ``div_seg_stack`` stacks only.
    * - S4
      - Three settling windows at a 3 us time constant take 494,000 timepoints against 120,000 for a point, and taps fed by picoamperes never settle by waiting.
      - serious
@@ -125,12 +125,12 @@ Every case of the design review of the plan is listed below with its failing cas
      - At -20 dBm n2 sits near 0.43 V, and the compensation of M2 (near 0.2 V) and of M1 (near 0.39 V) add to 0.59 V on divider A. No middle section gives less than 134 mV of drift on M1.
      - serious
      - M1 takes its gate from its own string, divider F, from an even node with its tap capacitor to ``vss``.
-     - ``unbuilt:sizer:divider``
+     - Divider F of the divider step, from n2, n4 or n6 (the search chose n2), its compensating element last (``doc/sizer.md``, section 8.3), and test netlist-3.
    * - T2
      - One segment at 0.2 V carries 471 pA at tt, 0.27 pA at ss_cold and 38 nA at ff_hot, so a 10 us tap time constant at ss_cold draws over 1 uA at ff_hot.
      - serious
      - The tap time constant is printed at every corner and is not a constraint, the current limit is taken at ff_hot, and the startup row is met by the limiter's design, shown by a startup run at ss_cold on the chain and limiter.
-     - ``unbuilt:sizer:divider``, ``unbuilt:sizer:limiter``, ``rectifier:spec:startup_90pct``. The device fit shows the same spread, a pfet Vth of 0.098 V at ff_hot and 0.529 V at ss_cold (``doc/sizer.md``, section 4.2).
+     - The divider step holds the current at ff_hot and prints the tap time constant at every corner, 89.6 to 137 us at tt, 13 to 45 ms at ss_cold and 12.5 to 16.7 us at ff_hot (``doc/sizer.md``, section 8.3). The startup run at ss_cold is in ``doc/limiter.md`` (section 6), and the row on the extracted rectifier is ``rectifier:spec:startup_90pct``.
    * - T3
      - Rerunning each bench for its cost, cold first points of Monte Carlo samples, about 70 library loads and the in-CI repeat were not counted.
      - serious
@@ -150,7 +150,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - ngspice adds 1e-12 S across every junction and converges currents to 1 pA, while a divider at ss_cold carries 0.03 to 0.3 pA a segment, so the simulated divider would be set by ``gmin``.
      - serious
      - Every bench that contains a divider lowers ``gmin`` and ``abstol`` below its currents, and a test shows the divider's operating point unchanged when both are lowered by another decade.
-     - The device fit sets both to 1e-18 (``doc/sizer.md``, section 4.1). The divider benches and the test are ``unbuilt:sizer:divider``.
+     - The device fit sets both to 1e-18 (``doc/sizer.md``, section 4.1). The record holds both for every corner from the least divider current, the proof bench takes them, and test divider_sim-2 moves divider A's operating point at ss_cold by 17 uV with both a decade lower (``doc/sizer.md``, section 8.5).
 
 2 Runs of the second review
 ===========================

@@ -71,15 +71,18 @@ test sizer-9 {an unknown command stops the sizer} -body {
 } -result {1 {tandem-sizer: unknown command tune (tandem-sizer help)}}
 
 test sizer-12 {size without a step, and with an unknown one, stops the sizer} -body {
-    list [sizer size] [sizer size --step divider]
-} -result {{1 {tandem-sizer: size needs --step chain or --step limiter}} {1 {tandem-sizer: size: unknown step divider (chain, limiter)}}}
+    list [sizer size] [sizer size --step match]
+} -result {{1 {tandem-sizer: size needs --step chain, limiter or divider}} {1 {tandem-sizer: size: unknown step match (chain, limiter, divider)}}}
 
 # ---------------------------------------------------------------- record
-test sizer-10 {the record and its plot scripts rebuilt from the committed tables} -body {
-    lassign [sizer record --build $folder/record] code output
+test sizer-10 {the divider step rebuilds the record and its plot scripts and prints its figures} -body {
+    lassign [sizer size --step divider -j 3 --build $folder/record] code output
+    set names [printed $output]
     list $code [file exists $folder/record/record/rect915_1meg.tcl] \
-        [llength [glob -nocomplain $folder/record/plots/*.gp]] [lsort [printed $output]]
-} -result {0 1 4 {chain.area_um2 ff_hot.peak_pct ff_hot.vcomp ff_hot.vcomp1 ff_hot.window_db ss_cold.peak_pct ss_cold.vcomp ss_cold.vcomp1 ss_cold.window_db tt.peak_pct tt.vcomp tt.vcomp1 tt.window_db}}
+        [llength [glob -nocomplain $folder/record/plots/*.gp]] \
+        [lsearch -all -inline $names divider.*] [llength [lsearch -all -inline $names *.tau_us_*]] \
+        [lsearch -all -inline $names *.divider_current_a]
+} -result {0 1 4 {divider.drift_floor_mv divider.band_excess_mv divider.segments} 18 {tt.divider_current_a ss_cold.divider_current_a ff_hot.divider_current_a}}
 
 test sizer-11 {a study table with a short row stops the record with its line} -body {
     sizer record --data tests/cases/record --build $folder/record

@@ -145,7 +145,7 @@ test study-18 {a missing table fails} -body {
 # ---------------------------------------------------------------- record
 test study-19 {the committed record is read by section, corner and field} -body {
     set record [tandem::record::parse designs/rect915_1meg/record.tcl]
-    list [lsort [dict keys [dict get $record study]]] [llength [dict get $record study tt vcomp_band]] \
+    list [lsort [dict keys [dict get $record study]]] [llength [dict get $record study ff_hot vcomp_band]] \
         [tandem::number [lindex [dict get $record study ss_cold vcomp] 0]]
 } -result {{ff_hot ss_cold tt} 3 1}
 

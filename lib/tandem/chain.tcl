@@ -294,13 +294,14 @@ proc tandem::chain::label {sizes} {
                 [dict get $sizes nmos_units] [dict get $sizes mim_units]]
 }
 
-# Every candidate at tt with the study's tt optimum, one column a job.
-proc tandem::chain::sweep {design build jobs optimum} {
+# Every candidate at tt with the study's tt optimum and LIMITER, one column
+# a job.
+proc tandem::chain::sweep {design build jobs optimum {limiter ""}} {
     set work {}
     foreach sizes [candidates] {
         set name [label $sizes]
         lappend work [list $name [list tandem::study::column $design \
-            [deck $design tt $sizes] [file join $build runs chain $name] \
+            [deck $design tt $sizes $limiter] [file join $build runs chain $name] \
             [dict get $optimum tt vcomp] [dict get $optimum tt vcomp1]]]
         dict set keys $name $sizes
     }
@@ -449,8 +450,9 @@ proc tandem::chain::main {design build jobs command} {
     set folder [file join $build chain $name]
 
     # sweep at tt
+    set limiter [tandem::record::stack $design]
     set rows {}
-    foreach candidate [sweep $design $build $jobs $optimum] {
+    foreach candidate [sweep $design $build $jobs $optimum $limiter] {
         lassign $candidate sizes points
         foreach point $points {
             lappend rows [concat [dict values $sizes] [lrange $point 0 5]]
@@ -459,6 +461,10 @@ proc tandem::chain::main {design build jobs command} {
     set notes {
         "Every candidate at tt with the study's tt optimum. PCE is the delivered"
         "form. pmos_l is in um, and iterations and timepoints are each point's."
+    }
+    if {$limiter ne ""} {
+        lappend notes "The output carries the record's limiter,\
+                       [lindex $limiter 0] levels of [lindex $limiter 1] lim_stage_p units."
     }
     tandem::table::write [file join $folder chain.tsv] "chain sweep of $name" $command \
         $notes $sweep_fields [lsort -dictionary $rows] 0 $counts

@@ -25,11 +25,43 @@ proc tandem::equation1::prefactor {device temp} {
     }
 }
 
+# The slope factor of the exponent.
+proc tandem::equation1::slope {device} {
+    return [dict get $device n]
+}
+
 proc tandem::equation1::current {device temp vgs} {
     set vt [thermal_voltage $temp]
-    set n [dict get $device n]
+    set n [slope $device]
     set vth [dict get $device vth]
     return [expr {[prefactor $device $temp] * exp(($vgs - $vth) / ($n * $vt))}]
+}
+
+# ---------------------------------------------------------------- all regions
+# The interpolation of the EKV model with the prefactor and slope of
+# equation (1): I = I0 (F(xf) - F(xr)) with F(x) = ln(1 + e^x)^2, xf =
+# (|Vgs| - Vth) / (2 n Vt) and xr = xf - |Vds| / (2 Vt), for a device whose
+# bulk sits on its source. In weak inversion F(x) is e^(2x), which gives
+# equation (1) times (1 - exp(-|Vds| / Vt)).
+proc tandem::equation1::all_region {device temp vgs vds} {
+    set vt [thermal_voltage $temp]
+    set forward [expr {($vgs - [dict get $device vth]) / (2.0 * [slope $device] * $vt)}]
+    set reverse [expr {$forward - $vds / (2.0 * $vt)}]
+    return [expr {[prefactor $device $temp] * ([softplus_squared $forward] - [softplus_squared $reverse])}]
+}
+
+# ln(1 + e^x) loses its digits in the 1 for x far below 0, so a series
+# stands in there.
+proc tandem::equation1::softplus_squared {x} {
+    if {$x > 30.0} {
+        set value [expr {$x + exp(-$x)}]
+    } elseif {$x < -15.0} {
+        set small [expr {exp($x)}]
+        set value [expr {$small * (1.0 - 0.5 * $small)}]
+    } else {
+        set value [expr {log(1.0 + exp($x))}]
+    }
+    return [expr {$value * $value}]
 }
 
 proc tandem::equation1::gate_voltage {device temp current} {
@@ -37,7 +69,7 @@ proc tandem::equation1::gate_voltage {device temp current} {
         tandem::fail "equation (1): no gate voltage for a current of $current A"
     }
     set vt [thermal_voltage $temp]
-    set n [dict get $device n]
+    set n [slope $device]
     set vth [dict get $device vth]
     return [expr {$vth + $n * $vt * log($current / [prefactor $device $temp])}]
 }

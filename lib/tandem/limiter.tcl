@@ -217,6 +217,8 @@ namespace eval tandem::limiter {
     variable stack_fields {levels units corner onset_v sens_v sens_current_a hold_v sink_current_a}
     variable bound_fields {corner lower_v upper_v sens_v sink_power_w}
     variable startup_fields {corner final_v t90_us timepoints}
+    variable node_fields {corner levels units pin_dbm n1 n2 n3 n4 n5 n6 n7 out pce_pct amp_v
+                          iterations timepoints}
 }
 
 # The record's study, chain and node lines, which the limiter is sized from.
@@ -334,6 +336,7 @@ proc tandem::limiter::main {design build jobs command} {
     variable stack_fields
     variable bound_fields
     variable startup_fields
+    variable node_fields
     set name [dict get $design name]
     set folder [file join $build limiter $name]
     set rload [dict get $design rload_ohm]
@@ -428,7 +431,9 @@ proc tandem::limiter::main {design build jobs command} {
     foreach corner $corners {
         lappend stress [dict get $results limited/$corner/$top]
         foreach point [dict get $results sweep/$corner] {
-            lappend node_rows [concat [list $corner] $limiter [lrange $point 0 5]]
+            lassign $point level vout pce amplitude iterations timepoints means
+            lappend node_rows [concat [list $corner] $limiter [list $level] $means \
+                                   [list $pce $amplitude $iterations $timepoints]]
         }
         lappend startup_rows [dict get $results startup/$corner]
     }
@@ -437,10 +442,10 @@ proc tandem::limiter::main {design build jobs command} {
          "any cap_mim_m3_1, without the limiter (none) and with the chosen one."} \
         $stress_fields $stress 2 {pin_dbm iterations timepoints fet_device fet_pair mim_device mim_pair}
     tandem::table::write [file join $folder limiter_nodes.tsv] "chain and limiter over power" \
-        $command {"The chosen chain and limiter with each corner's study optimum, PCE in"
-                  "the delivered form."} \
-        {corner levels units pin_dbm vout_v pce_pct amp_v iterations timepoints} $node_rows 1 \
-        {levels units pin_dbm iterations timepoints}
+        $command {"The chosen chain and limiter with each corner's study optimum. The DC"
+                  "average of every chain node over the last period, in V, and PCE in the"
+                  "delivered form."} \
+        $node_fields $node_rows 1 {levels units pin_dbm iterations timepoints}
     tandem::table::write [file join $folder limiter_startup.tsv] "startup of $name" $command \
         {"Cold start at -10 dBm with every compensated gate on its cathode, 10 pF hold,"
          "to 90 % of the same bench's steady output."} \

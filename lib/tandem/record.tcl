@@ -3,17 +3,21 @@
 # ============================================================================
 
 namespace eval tandem::record {
-    variable depth {study 2 chain 1 nodes 2 currents 2 limiter 1}
+    variable depth {study 2 chain 1 nodes 2 currents 2 limiter 1 limited 2 divider 2}
+    variable proof_levels {-20 -12.5 -5}
 }
 
-proc tandem::record::build {design data} {
+# The record's lines from the tables in DATA.
+proc tandem::record::tables {design data} {
     set name [dict get $design name]
     set lines [list "# [string repeat = 76]" "# record.tcl   sizing record of $name" \
         "# [string repeat = 76]" \
         "# Written by tandem-sizer record from the tables in [tandem::shown $data]." \
         "# Read as data. Compensation in V, PCE in % (delivered form), power in" \
         "# dBm, node voltages in V, currents in A, area in um2. A window edge, band" \
-        "# edge or peak marked end lies on the end of its grid or sweep."]
+        "# edge or peak marked end lies on the end of its grid or sweep. The limited" \
+        "# node voltages at -12.5 dBm are interpolated in dB from -13 and -12 dBm." \
+        "# The divider lines come from the device fit and the divider sizing."]
     set study [tandem::study::read_table [file join $data study.tsv]]
     lappend lines {*}[tandem::study::record $design $study]
 
@@ -59,6 +63,7 @@ proc tandem::record::build {design data} {
     }
 
     lappend lines {*}[limiter $design $data]
+    lappend lines {*}[limited $design $data]
 
     # currents
     lappend lines ""
@@ -68,7 +73,7 @@ proc tandem::record::build {design data} {
             lappend lines [format "currents %-8s %-18s %s" [lindex $row 0] $field $value]
         }
     }
-    return [join $lines \n]\n
+    return $lines
 }
 
 # The window, peak and sensitivity lines of a corner, from CURVE pairs
@@ -105,8 +110,7 @@ proc tandem::record::limiter {design data} {
                     $tandem::limiter::stress_fields 2 "limiter stress table" \
                     {fet_device fet_pair mim_device mim_pair}]
     set nodes [tandem::table::read [file join $data limiter_nodes.tsv] \
-                   {corner levels units pin_dbm vout_v pce_pct amp_v iterations timepoints} 1 \
-                   "limiter node table"]
+                   $tandem::limiter::node_fields 1 "limiter node table"]
     set startup [tandem::table::read [file join $data limiter_startup.tsv] \
                      $tandem::limiter::startup_fields 1 "limiter startup table"]
     foreach corner [dict keys [dict get $design corners]] {
@@ -127,7 +131,8 @@ proc tandem::record::limiter {design data} {
         set curve {}
         set outputs {}
         foreach row $nodes {
-            lassign $row other levels units level vout pce
+            lassign $row other levels units level
+            lassign [lrange $row 11 12] vout pce
             if {$other ne $corner} {
                 continue
             }
@@ -148,10 +153,52 @@ proc tandem::record::limiter {design data} {
     return $lines
 }
 
-proc tandem::record::main {design build data} {
+# The chain node voltages with the limiter at every whole dBm of its sweep,
+# and at each proof power between two of them, interpolated in dB.
+proc tandem::record::limited {design data} {
+    variable proof_levels
+    set rows [tandem::table::read [file join $data limiter_nodes.tsv] \
+                  $tandem::limiter::node_fields 1 "limiter node table"]
+    set lines [list ""]
+    foreach corner [dict keys [dict get $design corners]] {
+        set points {}
+        foreach row $rows {
+            if {[lindex $row 0] eq $corner} {
+                lappend points [list [lindex $row 3] [lrange $row 4 11]]
+            }
+        }
+        set points [lsort -real -index 0 $points]
+        foreach level $proof_levels {
+            if {[lsearch -exact -index 0 -real $points $level] >= 0} {
+                continue
+            }
+            set previous ""
+            foreach point $points {
+                if {$previous ne "" && [lindex $previous 0] < $level && [lindex $point 0] > $level} {
+                    lassign $previous x0 v0
+                    lassign $point x1 v1
+                    set t [expr {($level - $x0) / double($x1 - $x0)}]
+                    lappend points [list $level [lmap a $v0 b $v1 {tandem::sig4 [expr {$a + $t * ($b - $a)}]}]]
+                }
+                set previous $point
+            }
+        }
+        foreach point [lsort -real -index 0 $points] {
+            lappend lines [format "limited %-8s %-5s %s" $corner [lindex $point 0] [lindex $point 1]]
+        }
+    }
+    return $lines
+}
+
+proc tandem::record::main {design build data jobs} {
     set name [dict get $design name]
     set path [file join $build record $name.tcl]
-    tandem::write_file $path [build $design $data]
+    # the tables first, so that a bad table stops the step before the fit
+    set lines [tables $design $data]
+    set fitted [tandem::fit::devices $design [dict keys [dict get $design corners]] $build $jobs]
+    set partial [parse_text [join $lines \n] "the record of $name"]
+    lappend lines {*}[tandem::divider::record_lines $design $partial $fitted]
+    tandem::write_file $path [join $lines \n]\n
     puts stderr "record: [tandem::shown $path]"
 
     set study [tandem::study::read_table [file join $data study.tsv]]
@@ -173,17 +220,35 @@ proc tandem::record::main {design build data} {
     puts "chain.area_um2 = [lindex [dict get $record chain area_um2] 0]"
 }
 
+# The limiter stack {levels units} of the design's committed record, or an
+# empty list when the record has none yet.
+proc tandem::record::stack {design} {
+    set path [file join $tandem::root designs [dict get $design name] record.tcl]
+    if {![file isfile $path]} {
+        return {}
+    }
+    set record [parse $path]
+    if {![dict exists $record limiter levels]} {
+        return {}
+    }
+    return [list [lindex [dict get $record limiter levels] 0] [lindex [dict get $record limiter units] 0]]
+}
+
 # A record as a dict: study and currents by corner and field, chain by
 # field, nodes by corner and input power.
 proc tandem::record::parse {path} {
-    variable depth
     set shown [tandem::shown $path]
     if {![file isfile $path]} {
         tandem::fail "$shown: cannot read the sizing record"
     }
+    return [parse_text [tandem::read_file $path] $shown]
+}
+
+proc tandem::record::parse_text {text shown} {
+    variable depth
     set result [dict create]
     set number 0
-    foreach line [split [tandem::read_file $path] \n] {
+    foreach line [split $text \n] {
         incr number
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
             continue

@@ -13,7 +13,8 @@ namespace eval tandem::study {
 # between cathode and gate of M2 to M6 (gate lower) and between gate and vss
 # of M1 (gate higher). M7 and M8 are diode-connected. With COMPENSATED 0 the
 # sources are left out and every gate sits on its cathode, M1's on vss.
-proc tandem::study::netlist {design corner {compensated 1}} {
+# LIMITER, a list of levels and units, puts that limiter on the output.
+proc tandem::study::netlist {design corner {compensated 1} {limiter ""}} {
     variable mim_units
     variable hold
     variable nodes
@@ -62,6 +63,10 @@ proc tandem::study::netlist {design corner {compensated 1}} {
     set conditions {}
     foreach node [concat $nodes out] {
         lappend conditions "v($node)={v$node}"
+    }
+    if {$limiter ne ""} {
+        lappend lines "" "* limiter" ".include $root/cells/lim_stage_p.spice" \
+            [tandem::limiter::netlist {*}$limiter] "Xlim out 0 limiter"
     }
     lappend lines "" "* load and hold capacitor" \
         "Rload out 0 [dict get $design rload_ohm]" \
@@ -352,7 +357,7 @@ proc tandem::study::around {center step count} {
     return $values
 }
 
-proc tandem::study::sweep {design build jobs} {
+proc tandem::study::sweep {design build jobs {limiter ""}} {
     variable coarse
     variable fine
     variable reach
@@ -370,7 +375,7 @@ proc tandem::study::sweep {design build jobs} {
             lappend wanted [list $corner pmos $vcomp [tracked $vcomp $devices]]
         }
     }
-    set table [columns $design $build $jobs $table $wanted]
+    set table [columns $design $build $jobs $table $wanted $limiter]
     set wanted {}
     foreach corner $corners {
         set best [dict get [pick [select $table $corner pmos]] value]
@@ -378,7 +383,7 @@ proc tandem::study::sweep {design build jobs} {
             lappend wanted [list $corner pmos $vcomp [tracked $vcomp [dict get $fitted $corner]]]
         }
     }
-    set table [columns $design $build $jobs $table $wanted]
+    set table [columns $design $build $jobs $table $wanted $limiter]
 
     # M1 around its tracked value at the PMOS optimum, coarse then fine
     set wanted {}
@@ -389,7 +394,7 @@ proc tandem::study::sweep {design build jobs} {
             lappend wanted [list $corner m1 $optimum $vcomp1]
         }
     }
-    set table [columns $design $build $jobs $table $wanted]
+    set table [columns $design $build $jobs $table $wanted $limiter]
     set wanted {}
     foreach corner $corners {
         set optimum [dict get [pick [select $table $corner pmos]] value]
@@ -398,11 +403,11 @@ proc tandem::study::sweep {design build jobs} {
             lappend wanted [list $corner m1 $optimum $vcomp1]
         }
     }
-    return [columns $design $build $jobs $table $wanted]
+    return [columns $design $build $jobs $table $wanted $limiter]
 }
 
 # Runs the columns of WANTED that TABLE lacks, one job a column.
-proc tandem::study::columns {design build jobs table wanted} {
+proc tandem::study::columns {design build jobs table wanted {limiter ""}} {
     set work {}
     set pending [dict create]
     foreach key $wanted {
@@ -412,7 +417,7 @@ proc tandem::study::columns {design build jobs table wanted} {
         }
         set name $corner/p${vcomp}_m$vcomp1
         set folder [file join $build runs study $corner p${vcomp}_m$vcomp1]
-        lappend work [list $name [list tandem::study::column $design [netlist $design $corner] \
+        lappend work [list $name [list tandem::study::column $design [netlist $design $corner 1 $limiter] \
                                       $folder $vcomp $vcomp1]]
         dict set pending $name $key
     }
@@ -459,7 +464,7 @@ namespace eval tandem::study {
     variable fields {corner stage vcomp vcomp1 pin_dbm vout_v pce_pct amp_v iterations timepoints}
 }
 
-proc tandem::study::write_table {path design table command} {
+proc tandem::study::write_table {path design table command {limiter ""}} {
     variable fields
     set rows {}
     foreach key [lsort [dict keys $table]] {
@@ -467,11 +472,17 @@ proc tandem::study::write_table {path design table command} {
             lappend rows [concat $key [lrange $row 0 5]]
         }
     }
-    tandem::table::write $path "compensation study of [dict get $design name]" $command {
+    set notes {
         "PCE is the delivered form, DC load power over the power the chain takes"
         "at the fundamental. vcomp is the PMOS compensation of M2 to M6, vcomp1"
         "M1's, both in V. iterations and timepoints are those of each point."
-    } $fields $rows 4 {pin_dbm iterations timepoints}
+    }
+    if {$limiter ne ""} {
+        lappend notes "The output carries the record's limiter,\
+                       [lindex $limiter 0] levels of [lindex $limiter 1] lim_stage_p units."
+    }
+    tandem::table::write $path "compensation study of [dict get $design name]" $command \
+        $notes $fields $rows 4 {pin_dbm iterations timepoints}
 }
 
 proc tandem::study::read_table {path} {
@@ -582,9 +593,10 @@ proc tandem::study::plot {table corner data output} {
 
 # ---------------------------------------------------------------- step
 proc tandem::study::main {design build jobs command} {
-    set table [sweep $design $build $jobs]
+    set limiter [tandem::record::stack $design]
+    set table [sweep $design $build $jobs $limiter]
     set path [file join $build study [dict get $design name] study.tsv]
-    write_table $path $design $table $command
+    write_table $path $design $table $command $limiter
     puts stderr "study: [tandem::shown $path]"
     set table [read_table $path]
     foreach corner [dict keys [dict get $design corners]] {

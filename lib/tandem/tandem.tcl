@@ -70,11 +70,15 @@ proc tandem::usage {} {
         "      (--corner all for every corner of the design)"
         "  study ?--design FILE? ?-j N? ?--build DIR?"
         "      compensation study at every corner, written as a table"
-        "  size --step chain|limiter ?--design FILE? ?-j N? ?--build DIR?"
-        "      chain sweep at tt, then the chosen chain at every corner, or"
-        "      the limiter's bounds, stack, stress and startup"
-        "  record ?--design FILE? ?--build DIR? ?--data DIR?"
-        "      sizing record and plot scripts from the committed tables"
+        "  size --step chain|limiter|divider ?--design FILE? ?-j N? ?--build DIR?"
+        "      chain sweep at tt, then the chosen chain at every corner, the"
+        "      limiter's bounds, stack, stress and startup, or the dividers"
+        "      sized from equation (1), written into the record"
+        "  record ?--design FILE? ?-j N? ?--build DIR? ?--data DIR?"
+        "      sizing record and plot scripts from the committed tables, the"
+        "      device fit and the divider sizing"
+        "  netlist ?--design FILE? ?--build DIR?"
+        "      the rectifier netlist from the record under the build folder"
         "  help"
     } \n]
 }
@@ -142,7 +146,7 @@ proc tandem::main {argv} {
         size {
             lassign [common $words {--step}] design build jobs extra
             if {![dict exists $extra --step]} {
-                fail "size needs --step chain or --step limiter"
+                fail "size needs --step chain, limiter or divider"
             }
             set step [lindex [dict get $extra --step] end]
             switch -- $step {
@@ -152,8 +156,13 @@ proc tandem::main {argv} {
                 limiter {
                     limiter::main [design::read $design] $build $jobs "tandem-sizer size [join $words]"
                 }
+                divider {
+                    set design [design::read $design]
+                    record::main $design $build [file join $root designs [dict get $design name]] $jobs
+                    divider::report [record::parse [file join $build record [dict get $design name].tcl]]
+                }
                 default {
-                    fail "size: unknown step $step (chain, limiter)"
+                    fail "size: unknown step $step (chain, limiter, divider)"
                 }
             }
         }
@@ -164,7 +173,11 @@ proc tandem::main {argv} {
             if {[dict exists $extra --data]} {
                 set data [lindex [dict get $extra --data] end]
             }
-            record::main $design $build $data
+            record::main $design $build $data $jobs
+        }
+        netlist {
+            lassign [common $words {}] design build
+            netlist::main [design::read $design] $build
         }
         help - "" {
             puts [usage]

@@ -1,0 +1,104 @@
+# ============================================================================
+# divider_sim.test   divider model against ngspice, tolerances, limits
+# ============================================================================
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path lib
+package require tandem
+
+set design [tandem::design::read designs/rect915_1meg.tcl]
+set record [tandem::record::parse designs/rect915_1meg/record.tcl]
+set folder build/tests/divider_sim
+file delete -force $folder
+set fitted [tandem::fit::devices $design [dict keys [dict get $design corners]] $folder 3]
+
+proc failure {script} {
+    list [catch {uplevel 1 $script} message] $message
+}
+
+# One ngspice run of the divider ELEMENTS from node d to vss, its tap on g,
+# at CORNER with TOLERANCE {gmin abstol}; BODY holds the analysis and prints.
+proc divider_run {name corner elements tolerance body values} {
+    global design folder
+    set settings [dict get $design corners $corner]
+    set root [file normalize .]
+    set lines [list ".include $root/cells/div_seg.spice" ".include $root/cells/div_seg_stack.spice" \
+                   ".option gmin=[lindex $tolerance 0] abstol=[lindex $tolerance 1] itl1=$tandem::proof::iterations" "Vd d 0 1"]
+    lappend lines ".subckt divider d g vss" {*}[tandem::netlist::divider A $elements d g] ".ends divider" \
+        "Xdivider d g 0 divider" $body
+    set run [dict create name $name folder [file normalize [file join $folder $name]] title $name \
+                 header [tandem::ngspice::header [dict get $design library] $settings] \
+                 temp [dict get $settings temp] body [join $lines \n] values $values tables {}]
+    dict get [tandem::ngspice::run_all [list $run] 1] $name values
+}
+
+# ---------------------------------------------------------------- model against ngspice
+# A divider of the search's kind: one segment on top of three stacks of
+# sixteen, from 0.6 to 1.4 V of drain at tt.
+test divider_sim-1 {the model's drift of one divider within 10 mV of an ngspice sweep} -body {
+    set elements [concat {{par 1}} [lrepeat 3 {stack 16}]]
+    set device [tandem::divider::segment_device $fitted tt]
+    set temp [dict get $design corners tt temp]
+    set model [expr {[tandem::divider::predict $device $temp A $elements 1.4]
+                     - [tandem::divider::predict $device $temp A $elements 0.6]}]
+    set values [divider_run sweep tt $elements {1e-15 1e-14} \
+        [join {".control" "alter vd 0.6" "op" "let low = v(d) - v(g)" "print low" "alter vd 1.4" "op"
+               "let high = v(d) - v(g)" "print high" ".endc"} \n] {low high}]
+    set simulated [expr {[dict get $values high] - [dict get $values low]}]
+    puts "divider_sim-1: drift from 0.6 to 1.4 V, model [format %.4f $model] V, ngspice [format %.4f $simulated] V"
+    list [expr {abs($model - $simulated) < 0.010}] [expr {$model > 0.02}]
+} -result {1 1}
+
+# ---------------------------------------------------------------- tolerances
+test divider_sim-2 {divider A's operating point at ss_cold moves by less than 1 mV a decade lower} -body {
+    set elements [tandem::netlist::record_elements A [dict get $record divider A]]
+    lassign [dict get $record divider ss_cold gmin_abstol] gmin abstol
+    set drain [lindex [dict get $record limited ss_cold -20] 1]
+    set body [join [list ".control" "alter vd $drain" "op" "let tap = v(d) - v(g)" "print tap" ".endc"] \n]
+    set first [dict get [divider_run record_tolerance ss_cold $elements [list $gmin $abstol] $body tap] tap]
+    set second [dict get [divider_run decade_lower ss_cold $elements \
+                              [list [expr {$gmin / 10}] [expr {$abstol / 10}]] $body tap] tap]
+    puts "divider_sim-2: tap of A at $drain V, gmin $gmin abstol $abstol: [format %.6f $first] V,\
+          a decade lower: [format %.6f $second] V"
+    expr {abs($first - $second) < 1e-3}
+} -result 1
+
+test divider_sim-3 {the record's tolerances lie a decade below the least divider current at every corner} -body {
+    set result {}
+    foreach corner [dict keys [dict get $design corners]] {
+        lassign [dict get $record divider $corner gmin_abstol] gmin abstol
+        set least [lindex [dict get $record divider $corner least_current_a] 0]
+        set highest 0.0
+        dict for {level values} [dict get $record limited $corner] {
+            set highest [expr {max($highest, [tcl::mathfunc::max {*}[lrange $values 0 6]])}]
+        }
+        lappend result [expr {$abstol <= $least / 10 && $gmin * $highest <= $least / 10}]
+    }
+    set result
+} -result {1 1 1}
+
+# A diode-connected segment at ss_cold leaks near 9 fA at low bias, which
+# the element model leaves out; the current floor of the search stays at
+# least three times above it.
+test divider_sim-4 {the search's current floor lies three times above a segment's leakage at ss_cold} -body {
+    set values [divider_run leakage ss_cold {{par 1}} {1e-20 1e-20} \
+        [join {".control" "alter vd 0.05" "op" "let leak = -i(vd)" "print leak" ".endc"} \n] leak]
+    set leak [dict get $values leak]
+    puts "divider_sim-4: one div_seg at 50 mV at ss_cold carries [format %.4g $leak] A"
+    expr {$leak > 0 && 3 * $leak <= $tandem::divider::floor}
+} -result 1
+
+# ---------------------------------------------------------------- limits
+test divider_sim-5 {a segment limit of 10 stops the sizing with one line naming it} -body {
+    failure {tandem::divider::run $design $record $fitted {segments 10}}
+} -result {1 {divider: the dividers need at least 12 segments, more than the limit of 10}}
+
+test divider_sim-6 {a current floor no divider reaches stops the sizing with one line naming it} -body {
+    failure {tandem::divider::run $design $record $fitted {floor 1e-6}}
+} -result {1 {divider: no divider A of the search carries at least 1e-06 A at every corner and power}}
+
+test divider_sim-7 {the record without node voltages with the limiter stops the sizing} -body {
+    failure {tandem::divider::run $design [dict remove $record limited] $fitted}
+} -result {1 {divider: the record has no node voltages with the limiter at tt}}
+
+cleanupTests

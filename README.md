@@ -8,10 +8,10 @@ On a fresh machine two commands do all the set-up and checking.
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, fits the devices at every corner into `build/fit/`, and rebuilds the sizing record and the study plots from the committed study table into `build/record/` and `build/plots/` |
+| `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, rebuilds the sizing record from the committed tables, the device fit at every corner and the divider sizing into `build/record/`, draws the plots into `build/plots/`, and writes the rectifier netlist into `build/netlist/` |
 | `make test` | the project's own tests, then `signoff run signoff/rectifier.toml` whole, then prints `signoff/pending` |
 
-`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record and the study plots over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep and `make limiter` the limiter step. Each takes a few minutes on eight cores, is not run by CI, and copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record.
+`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots and the rectifier netlist over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep and `make limiter` the limiter step. Each takes a few minutes on eight cores, is not run by CI, and copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record.
 
 ## 2 Tools
 
@@ -32,7 +32,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing and the output limiter, described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. The later sizer steps, the netlist, the top-level layout and every bench are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), and the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, which passes on the schematic at every corner. The match, the top-level layout and the other benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|
@@ -53,12 +53,13 @@ The folders are listed below.
 | path | contents |
 |---|---|
 | `bin/` | `tandem-sizer`, the sizer's command, and `need-tools` |
-| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs and pipes, equation (1), device fit, Newton core, steady state, power, compensation study, chain netlist and sweep, tables, sizing record, stress measurement, limiter |
+| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs and pipes, equation (1) and its all-region form, device fit, Newton core, steady state, power, compensation study, chain netlist and sweep, tables, sizing record, stress measurement, limiter, divider sizing, rectifier netlist and the proof bench's parts |
 | `designs/` | design files; `rect915_1meg.tcl` is the default, and `rect915_1meg/` holds its sweep tables and sizing record |
 | `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`, the two segments sharing `segment.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
-| `benches/` | ngspice decks: `seg_drift.sp` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases, and `steady/` for the checks of the steady-state method run outside CI |
+| `netlists/` | `rectifier.spice`, the committed copy of the netlist that `tandem-sizer netlist` writes |
+| `benches/` | ngspice decks and command benches: `seg_drift.sp` and `proof.tcl` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases, and `steady/` for the checks of the steady-state method run outside CI |
 | `signoff/` | sign-off configuration, the locked specification copy and the pending list |
-| `tests/` | tcltest suites run by `tests/all.tcl`, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | tcltest suites run by `tests/all.tcl`, their inputs in `tests/cases/`, and planted faults in `tests/faults/` (stack_gate_on_drain, n_doubled, ma0_widened, m3_gate_on_drain) |
 | `doc/` | cell sizes, the sizer, the steady-state method, the limiter, the study and chain plots, and the design-review table `design_review.rst` |
 
 The `.mag` files are written by their drawing scripts with a fixed timestamp, and the `rebuilt` check of signoff compares them with a fresh drawing on every run.

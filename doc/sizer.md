@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-tandem-sizer is a Tcl 8.6 package under `lib/tandem/` with the command `bin/tandem-sizer`. It reads one design file, runs ngspice in folders of its own under `build/runs/`, and writes each step's result under `build/`. The device fit is the first step. It gives the subthreshold slope factor n and the threshold Vth of each device flavour at each corner, which equation (1) of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II) needs for the divider sizing.
+tandem-sizer is a Tcl 8.6 package under `lib/tandem/` with the command `bin/tandem-sizer`. It reads one design file, runs ngspice in folders of its own under `build/runs/`, and writes each step's result under `build/`. The device fit is the first step. It gives the subthreshold slope factor n and the threshold Vth of each device flavour at each corner, which equation (1) of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II) needs for the divider sizing. The last steps size the dividers from equation (1), write the rectifier netlist from the sizing record, and hold the prediction against the dividers' operating points in signoff.
 
 The commands are listed below.
 
@@ -14,9 +14,12 @@ The commands are listed below.
 | `tandem-sizer study [--design FILE] [-j N] [--build DIR]` | the compensation study at every corner, written to `build/study/DESIGN/study.tsv`, with the optimum of each corner printed |
 | `tandem-sizer size --step chain [--design FILE] [-j N] [--build DIR]` | the chain sweep at tt, then the chosen chain at every corner and its device currents, written to `build/chain/DESIGN/` |
 | `tandem-sizer size --step limiter [--design FILE] [-j N] [--build DIR]` | the limiter's bounds, stack sweep, choice, stress, sweep with the limiter and startup, written to `build/limiter/DESIGN/` and described in `doc/limiter.md` |
-| `tandem-sizer record [--design FILE] [--build DIR] [--data DIR]` | the sizing record `build/record/DESIGN.tcl` and the gnuplot scripts in `build/plots/`, from the tables in `designs/DESIGN/` |
+| `tandem-sizer record [--design FILE] [-j N] [--build DIR] [--data DIR]` | the sizing record `build/record/DESIGN.tcl` and the gnuplot scripts in `build/plots/`, from the tables in `designs/DESIGN/`, the device fit at every corner and the divider sizing |
+| `tandem-sizer size --step divider [--design FILE] [-j N] [--build DIR]` | the record as above, with the divider step's figures printed (section 8) |
+| `tandem-sizer netlist [--design FILE] [--build DIR]` | the rectifier netlist `build/netlist/rectifier.spice` from the record under the build folder (section 9) |
 | `make study`, `make chain`, `make limiter` | the study, the chain sweep or the limiter step of the default design, its tables copied to `designs/rect915_1meg/` |
-| `make record plots` | the record and the plots rebuilt from the committed tables, as CI does |
+| `make record plots netlist` | the record, the plots and the netlist rebuilt from the committed tables, as CI does |
+| `make views` | the same, copied to `designs/rect915_1meg/record.tcl`, `doc/*.svg` and `netlists/rectifier.spice` |
 
 With one corner the figures are printed as `pfet_n = 1.416`, and with several as `tt.pfet_n = 1.416`. Each ngspice run prints a progress line on stderr as it ends, and so does each study column.
 
@@ -87,7 +90,7 @@ Every figure of the study is a periodic steady state found by shooting on the pe
 
 ### 6.1 Bench
 
-The study repeats the method of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II) on the chain of the plan. Every device is one leaf cell unit (rect_stage_p, W 5 um and L 0.35 um, for M2 to M8, and rect_stage_n, W 2.25 um and L 0.35 um, for M1), and every coupling capacitor is 16 mim_unit cells (4 pF). The load is 1 MOhm with a 10 pF hold capacitor. An ideal source sits between cathode and gate of M2 to M6 with the gate lower, and between gate and `vss` of M1 with the gate higher. M7 and M8 are diode-connected. The chain is driven by an ideal sine at `rf` whose amplitude is a state of the shooting, so that the chain takes the target power at the fundamental. PCE is therefore the delivered form, DC load power over the power the chain takes, which an ideal lossless match retuned at each point would deliver in full. The paper's 200 mV is not assumed.
+The study repeats the method of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II) on the chain of the plan. Every device is one leaf cell unit (rect_stage_p, W 5 um and L 0.35 um, for M2 to M8, and rect_stage_n, W 2.25 um and L 0.35 um, for M1), and every coupling capacitor is 16 mim_unit cells (4 pF). The load is 1 MOhm with a 10 pF hold capacitor, and the output carries the limiter of the record (3 levels of 2 lim_stage_p units, `doc/limiter.md`), which `tandem-sizer study` reads from `designs/DESIGN/record.tcl` when the record has one. An ideal source sits between cathode and gate of M2 to M6 with the gate lower, and between gate and `vss` of M1 with the gate higher. M7 and M8 are diode-connected. The chain is driven by an ideal sine at `rf` whose amplitude is a state of the shooting, so that the chain takes the target power at the fundamental. PCE is therefore the delivered form, DC load power over the power the chain takes, which an ideal lossless match retuned at each point would deliver in full. The paper's 200 mV is not assumed.
 
 Each column of the study is one pair of compensation values over input power in 1 dB steps. It starts cold at -14 dBm, rises to -2 dBm, and falls from -15 dBm to -26 dBm and on until PCE is below 15 %, because on these devices the lower edge of the window lies below -26 dBm. The PMOS value is swept from 0 V in 50 mV steps to the fitted pfet Vth of the corner (at least 0.15 V), then in 12.5 mV steps around the best. During the PMOS sweep M1's source follows the PMOS value plus the fitted Vth gap between the flavours (0.24 V at tt), and at the PMOS optimum M1's own value is swept 0.2 V either side of that in 50 mV steps, then in 12.5 mV steps around its best.
 
@@ -95,22 +98,22 @@ The window is the widest contiguous stretch of PCE at 15 % or more, its edges in
 
 ### 6.2 Results
 
-The study was run by `tandem-sizer study -j 7` (2,069 points at three corners, 1 min 41 s on 7 cores), and the figures below are those of the record that `make record` rebuilds from its committed table, `designs/rect915_1meg/study.tsv`. Values marked end lie on the end of their sweep or grid.
+The study was run by `tandem-sizer study -j 7` with the limiter in place (2,069 points at three corners, 1 min 52 s on 7 cores), and the figures below are those of the record that `make record` rebuilds from its committed table, `designs/rect915_1meg/study.tsv`. Values marked end lie on the end of their sweep or grid.
 
 | corner | PMOS optimum (V) | PMOS band (V) | M1 optimum (V) | M1 band (V) | window (dBm) | width (dB) | peak PCE (%) at (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.15 | 0 (end) to 0.097 | 0.390 | 0.190 (end) to 0.332 | -33.15 to -2 (end) | 31.15 | 72.9 at -4 |
-| ss_cold | 0.3875 | 0 (end) to 0.367 | 0.486 | 0.261 (end) to 0.442 | -30.98 to -2 (end) | 28.98 | 75.9 at -4 |
-| ff_hot | 0 (end) | 0 (end) to 0.022 | 0.341 | 0.191 (end) to 0.270 | -33.61 to -2 (end) | 31.61 | 66.8 at -5 |
+| tt | 0.15 | 0.074 to 0.227 | 0.390 | 0.190 (end) to 0.515 | -33.16 to -11.97 | 21.19 | 44.95 at -19 |
+| ss_cold | 0.3875 | 0.330 to 0.465 | 0.474 | 0.261 (end) to 0.582 | -30.95 to -10.79 | 20.16 | 48.2 at -18 |
+| ff_hot | 0 (end) | 0 (end) to 0.030 | 0.341 | 0.191 (end) to 0.454 | -33.64 to -13.19 | 20.46 | 40.66 at -21 |
 
 The PCE curves of the PMOS sweep are plotted in `doc/study_tt.svg`, `doc/study_ss_cold.svg` and `doc/study_ff_hot.svg`, drawn by gnuplot from the same table.
 
-The optimum moves with the threshold. It sits 0.15 V below the fitted pfet Vth at tt (0.304 V) and 0.14 V below it at ss_cold (0.529 V), and at ff_hot (0.098 V) any compensation narrows the window, so the optimum is 0 V. M1 takes 0.34 to 0.49 V over the corners, near the 0.39 V at which one NMOS unit matches the forward current of one compensated PMOS unit (`doc/cells.md`, section 4.5).
+The optimum moves with the threshold. It sits 0.15 V below the fitted pfet Vth at tt (0.304 V) and 0.14 V below it at ss_cold (0.529 V), and at ff_hot (0.098 V) any compensation narrows the window, so the optimum is 0 V. M1 takes 0.34 to 0.47 V over the corners, near the 0.39 V at which one NMOS unit matches the forward current of one compensated PMOS unit (`doc/cells.md`, section 4.5).
 
 Three findings bear on the later steps.
 
-1. The top of the window is the end of the grid at every corner and every value. Without the limiter the chain's PCE goes on rising to -5 or -4 dBm, where the output is 15 to 17 V, far above the stress rows. The width of the window is therefore set by its lower edge alone, and the optimum is the value that reaches 15 % at the lowest power.
-2. At tt and ss_cold the PMOS optimum lies above its band. Compensation lowers the lower edge of the window but raises the blocking current, which costs PCE at the top of the grid, where the peak lies. The limiter will hold the output near its onset, so the peak and the band must be read again with the limiter in place. The divider sizing needs that band, so this is held in `unbuilt:sizer:limiter`.
+1. The limiter holds the output near its onset, so the window ends near -12 dBm, where PCE read as V²/(R P) falls to 15 %, and the peak lies near -20 dBm, where the output reaches the onset. The optima are those of the study without the limiter, except M1's at ss_cold (0.486 V before), because the window's lower edge, which the limiter does not touch, still decides them.
+2. With the peak moved to low power, where compensation helps, every PMOS band now holds its corner's optimum. The bands of the three corners do not overlap: tt wants 0.074 to 0.227 V, ss_cold at least 0.330 V and ff_hot at most 0.030 V. The divider step reads them (section 8).
 3. The M1 band reaches the low end of its sweep at every corner, so its lower edge is a bound.
 
 ### 6.3 Cost
@@ -119,11 +122,11 @@ The study's points and the cold starts of `doc/steady_state.md` are compared bel
 
 | run | points | median timepoints | largest timepoints | largest iterations |
 |---|---|---|---|---|
-| study, warm points | 2,000 | 294 | 3,822 | 8 |
-| study, cold points at -14 dBm | 69 | 2,352 | 4,508 | 8 |
+| study, warm points | 2,000 | 294 | 3,724 | 10 |
+| study, cold points at -14 dBm | 69 | 2,450 | 6,566 | 10 |
 | cold-start transient to 50,000 periods, settled | 4 | 1,500,008 | 1,500,008 | |
 
-Every warm point is within the 8,000 timepoints and every cold point within the 20,000 that the budget counts, and no point needed a fall-back run.
+Every warm point is within the 8,000 timepoints and every cold point within the 20,000 that the budget counts.
 
 ## 7 Chain
 
@@ -133,7 +136,7 @@ The chain is written by `tandem::chain::netlist` as the subcircuit `chain`, with
 
 ### 7.2 Sweep and pick
 
-`tandem-sizer size --step chain -j 7` swept every combination of the grid below at tt with the study's tt optimum (PMOS 0.15 V, M1 0.3901 V), over the study's power grid, 198 candidates and 6,391 points in 12 min 13 s on 7 cores. Its table is `designs/rect915_1meg/chain.tsv`.
+`tandem-sizer size --step chain -j 7` swept every combination of the grid below at tt with the study's tt optimum (PMOS 0.15 V, M1 0.3901 V) and the record's limiter on the output, over the study's power grid, 198 candidates and 6,389 points in 15 min 41 s on 7 cores. Its table is `designs/rect915_1meg/chain.tsv`.
 
 | variable | values |
 |---|---|
@@ -150,46 +153,159 @@ The chain below was chosen, and the figures are those of the record rebuilt from
 
 | part | chosen | best | runner-up |
 |---|---|---|---|
-| PMOS units and length | 16 x rect_stage_p_l050 (W 80 um, L 0.5 um) | 20 x rect_stage_p_l050 | 20 x rect_stage_p_l050 |
-| NMOS units | 2 x rect_stage_n (W 4.5 um, L 0.35 um) | 2 | 1 |
-| MIM units a capacitor | 8 (2 pF) | 8 | 8 |
-| layout area (um2) | 9,229 | 9,584 | 9,579 |
+| PMOS units and length | 16 x rect_stage_p_l050 (W 80 um, L 0.5 um) | 20 x rect_stage_p_l050 | 16 x rect_stage_p_l050 |
+| NMOS units | 1 x rect_stage_n (W 2.25 um, L 0.35 um) | 2 | 2 |
+| MIM units a capacitor | 8 (2 pF) | 16 | 8 |
+| layout area (um2) | 9,223 | 17,381 | 9,228 |
 
-The runner-up is within 1 point of the best but 350 um2 larger. The reasons for the choice are read from the table as follows.
+The runner-up is within 1 point of the best but 5.2 um2 larger. It is the chain that the sweep without the limiter chose, so the limiter changed the pick by one NMOS unit. The reasons for the choice are read from the table as follows.
 
-1. The 0.5 um length wins. At 0.35 um the window's lower edge is lowest at 3 units (-33.89 dBm) and rises with more units (-32.08 dBm at 10, -30.57 dBm at 16, 1 NMOS unit, 8 MIM units), because the blocking current of a compensated 0.35 um unit is half its forward current at 100 mV (`doc/cells.md`, section 4.4). At 0.5 um the edge falls with units up to 20 (-34.88 dBm with 2 NMOS units) and rises again at 24 (-34.86 dBm), so the best lies inside the grid.
-2. The capacitor barely matters before extraction. At every PMOS and NMOS count and every power, PCE from 8 to 24 MIM units differs by at most 1.0 point, and by at most 0.62 point below -6 dBm, so the smallest count of the grid wins. The grid keeps to 8 units and more, around the plan's 4 pF start, because the cells' schematics carry no diffusion areas. The node capacitance that divides a small coupling capacitor appears only in the extracted netlist, which is where a smaller capacitor must be judged.
-3. At 16 units of 0.5 um, one NMOS unit against two moves the lower edge of the window by 0.007 dB. The pick takes two because the chain with one falls 1.17 points below the best at -19 dBm.
+1. The 0.5 um length wins. At 0.35 um the window's lower edge is lowest at 3 units (-33.92 dBm with 2 NMOS units) and rises with more units (-32.09 dBm at 10, -30.58 dBm at 16, 1 NMOS unit, 8 MIM units), because the blocking current of a compensated 0.35 um unit is half its forward current at 100 mV (`doc/cells.md`, section 4.4). At 0.5 um the edge falls with units up to 20 (-34.88 dBm with 2 NMOS units) and rises again at 24 (-34.84 dBm), so the best lies inside the grid.
+2. The capacitor barely matters before extraction. At every PMOS and NMOS count and every power, PCE from 8 to 24 MIM units differs by at most 0.91 point, so the smallest count of the grid wins. The grid keeps to 8 units and more, around the plan's 4 pF start, because the cells' schematics carry no diffusion areas. The node capacitance that divides a small coupling capacitor appears only in the extracted netlist, which is where a smaller capacitor must be judged.
+3. With the limiter the window ends near -11.8 dBm for every candidate at 0.5 um, so the pick's 1-point test now runs from the lower edge to there. At 16 units of 0.5 um the chain with one NMOS unit falls 1.00 point below the best at -21 dBm and the chain with two 0.76 point at -28 dBm. One unit passes the test with no margin, and the pick takes it as the smaller layout.
 
-The PCE of a point is known to about 0.4 % of its value, because the output has converged to 0.2 %, which is about 0.3 point at 75 %. Neighbouring points of one candidate scatter by that much against the best, so a candidate that falls within or outside 1 point by less than 0.3 point is decided by that scatter.
+The PCE of a point is known to about 0.4 % of its value, because the output has converged to 0.2 %, which is about 0.2 point at 50 %. Neighbouring points of one candidate scatter by that much against the best, so a candidate that falls within or outside 1 point by less than that is decided by the scatter, as the choice of one NMOS unit is.
 
 ### 7.4 Chosen chain at three corners
 
-The chosen chain was solved at every corner with that corner's study optimum (`designs/rect915_1meg/nodes.tsv`, from the same command). The figures below are those of the record, in the delivered form of PCE. Sensitivity is the input power at which the output reaches 1 V, interpolated in dB. Its curves are plotted in `doc/chain_pce.svg`, and the DC average of every chain node at every power is in the record's `nodes` lines.
+The chosen chain was solved without the limiter at every corner with that corner's study optimum (`designs/rect915_1meg/nodes.tsv`, from the same command), because the limiter's bounds are read from the chain alone (`doc/limiter.md`, section 3). The figures below are those of the record, in the delivered form of PCE. Sensitivity is the input power at which the output reaches 1 V, interpolated in dB. Its curves are plotted in `doc/chain_pce.svg`, and the DC average of every chain node at every power is in the record's `nodes` lines.
 
 | corner | window (dBm) | peak PCE (%) at (dBm) | sensitivity for 1 V (dBm) |
 |---|---|---|---|
-| tt | -34.85 to -2 (end) | 79.45 at -6 | -25.76 |
-| ss_cold | -32.32 to -2 (end) | 80.1 at -5 | -25.29 |
-| ff_hot | -33.49 to -2 (end) | 72.44 at -6 | -25.44 |
+| tt | -34.85 to -2 (end) | 80.26 at -4 | -25.73 |
+| ss_cold | -32.41 to -2 (end) | 81.99 at -4 | -25.27 |
+| ff_hot | -33.23 to -2 (end) | 73.07 at -5 | -25.40 |
 
-With the limiter still missing, the window reaches the top of the grid at every corner, and the pick's 1-point test reaches up to -2 dBm, where the output is near 20 V. Both must be read again with the limiter in place, which `unbuilt:sizer:limiter` holds.
+The same chain with the limiter is in `doc/limiter.md` (section 5), and its node voltages are the record's `limited` lines, from which the dividers are sized.
 
 ### 7.5 Device currents
 
-The forward and blocking currents of the chosen device groups at their corner's compensation are given below (`designs/rect915_1meg/currents.tsv`, from the same command, at `gmin` and `abstol` of 1e-18). The PMOS group is 16 units with its gate below its cathode by the PMOS optimum, and the NMOS group is 2 units with its gate above `vss` by M1's optimum. Forward is at 50 and 100 mV from anode to cathode, and blocking at 1 V the other way.
+The forward and blocking currents of the chosen device groups at their corner's compensation are given below (`designs/rect915_1meg/currents.tsv`, from the same command, at `gmin` and `abstol` of 1e-18). The PMOS group is 16 units with its gate below its cathode by the PMOS optimum, and the NMOS group is one unit with its gate above `vss` by M1's optimum. Forward is at 50 and 100 mV from anode to cathode, and blocking at 1 V the other way.
 
 | corner | PMOS forward 50 mV | PMOS forward 100 mV | PMOS blocking 1 V | NMOS forward 50 mV | NMOS forward 100 mV | NMOS blocking 1 V |
 |---|---|---|---|---|---|---|
-| tt | 175.6 nA | 964.9 nA | 173.8 nA | 335.9 nA | 1.563 uA | 140.2 nA |
-| ss_cold | 114.2 nA | 758.2 nA | 91.26 nA | 435.1 nA | 2.512 uA | 135.6 nA |
-| ff_hot | 769.3 nA | 3.301 uA | 979.6 nA | 596.8 nA | 2.293 uA | 321.5 nA |
+| tt | 175.6 nA | 964.9 nA | 173.8 nA | 167.9 nA | 781.6 nA | 70.1 nA |
+| ss_cold | 114.2 nA | 758.2 nA | 91.26 nA | 151.3 nA | 910.9 nA | 45.38 nA |
+| ff_hot | 769.3 nA | 3.301 uA | 979.6 nA | 298.4 nA | 1.146 uA | 160.7 nA |
 
 ### 7.6 Cost
 
-The chain sweep's 6,193 warm points took a median of 294 and at most 4,312 timepoints, and its 198 cold points at -14 dBm a median of 6,272 and at most 11,074. Both are within the 8,000 and 20,000 of the budget.
+The chain sweep's 6,191 warm points took a median of 294 and at most 2,940 timepoints, and its 198 cold points at -14 dBm a median of 2,450 and at most 6,174. Both are within the 8,000 and 20,000 of the budget.
 
-## 8 Tests
+## 8 Divider sizing
+
+### 8.1 Element model
+
+A divider is a string of elements from its drain node to `vss`, and every element is a group of leaf cells. A parallel element is N `div_seg` cells side by side (a stronger element), and a stack element is N `div_seg_stack` cells in series whose gates all sit on the element's lower node, so that the stack acts as one long device (a weaker element). Each segment is a pfet_01v8_lvt of W 0.42 um and L 1 um with its own n-well on its source. Diode-connected cells in series are never used for one element.
+
+Every segment is modelled by the interpolation of the EKV model with the prefactor and the slope factor of equation (1) of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II), I = I0 (F(xf) - F(xr)), where I0 = 2 n mu Cox (W/L) Vt², F(x) = ln(1 + e^x)², xf = (|Vgs| - Vth) / (2 n Vt) and xr = xf - |Vds| / (2 Vt). In weak inversion F(x) becomes e^(2x), and the form becomes equation (1) times (1 - e^(-|Vds|/Vt)). n, Vth, mu and Cox are those of the fit at the corner (section 4), rounded to four digits as the fit file holds them. A parallel element shares its current evenly. A stack is solved from its lowest segment up, each segment's gate on the element's lower node, so the lowest segment is diode-connected and each one above runs at the gate voltage of all those below it. A divider's current is found by bisection in ln(I) until its element drops add up to the drain voltage.
+
+The compensating element is the first element of dividers A to E, from the cathode of M2 to M6 to its tap, and the last of divider F, from M1's tap to `vss`. Divider F runs from n2, n4 or n6, whichever the search finds best.
+
+### 8.2 Search and choice
+
+`tandem::divider::search` tries, for each divider, every compensating element of the shapes below with 1 to 64 equal lower elements of one shape (20 counts), within the segment limit. Its figures come from each shape's drop tabulated against ln(I) at 10 points a decade from 1e-24 to 1e-5 A at every corner, and the chosen dividers are solved again exactly for every figure of the record.
+
+| element | shapes |
+|---|---|
+| parallel `div_seg` | 1, 2, 3, 4, 6, 8, 12, 16 |
+| stack of `div_seg_stack` | 2, 3, 4, 6, 8, 12, 16, 24, 32 |
+
+Each candidate is read at every whole dBm from -20 to -5 dBm over the chain node voltages with the limiter (the record's `limited` lines) at every corner. Its drift is the largest spread of its compensation over that range at any corner. The constraints are listed below.
+
+| constraint | value |
+|---|---|
+| compensation at the band power, at each corner | inside that corner's band of the study (section 6.2), the PMOS band for A to E and M1's band for F |
+| divider current at -20 dBm at ff_hot, all dividers together | at most 1 % of the load current, 20.8 nA |
+| segments of all dividers | at most 300 |
+| divider area | at most the 60,000 um2 of the area row less the chain with its capacitors, the limiter and the tap capacitors |
+| divider current at every corner and power | at least 30 fA |
+
+The match power is fixed by the match step, which is not built yet, so the band is read at the power of each corner's peak PCE with the limiter, inside the range: -20 dBm at tt, -18 dBm at ss_cold and -20 dBm at ff_hot (whose peak lies at -21 dBm). The least current is the project's own limit on the model. At ss_cold one diode-connected `div_seg` at 50 mV carries 8.6 fA of leakage that the element model leaves out (test divider_sim-4), so a divider must carry at least three times that for the prediction to hold.
+
+The choice (`tandem::divider::choose`) keeps first the candidates of least band excess, the largest distance of any compensation outside its corner's band. Where a set of dividers holds every band this is zero. Where none does, the candidates within 10 mV of the least excess are kept, and the excess is printed and written into the record. Of those, the set with the least largest drift that holds the current, segment and area limits together is found by bisection over the drifts, and of the sets of that drift the one of least current. A divider step that cannot meet the current, segment, area or least-current limit stops with one line that names it, for example `divider: the dividers need at least 12 segments, more than the limit of 10` (test divider_sim-5).
+
+### 8.3 Chosen dividers
+
+The dividers below were chosen by `tandem-sizer size --step divider -j 3` (41 s), whose figures are those of the record that `make record` rebuilds. The tap capacitors take the coupling capacitors' count, 8 mim_unit cells (2 pF), and the tap time constant is that capacitor over the conductance at the tap at -10 dBm.
+
+| divider | drain | compensating element | lower elements | segments | tap time constant at tt, ss_cold, ff_hot (us) |
+|---|---|---|---|---|---|
+| A (M2) | n2 | stack of 2 | 2 stacks of 16 | 34 | 135.7, 44,620, 15.84 |
+| B (M3) | n3 | stack of 3 | 3 stacks of 16 | 51 | 89.58, 13,220, 15.77 |
+| C (M4) | n4 | stack of 2 | 5 stacks of 8 | 42 | 106.6, 34,450, 12.50 |
+| D (M5) | n5 | stack of 2 | 6 stacks of 12 | 74 | 101.7, 21,190, 14.56 |
+| E (M6) | n6 | stack of 2 | 8 stacks of 8 | 66 | 112.9, 36,370, 13.15 |
+| F (M1) | n2 | stack of 4, last | 2 stacks of 12 | 28 | 137.2, 45,490, 16.68 |
+
+The dividers take 295 segments and 1,124 um2. At -20 dBm they draw 662 pA together at tt, 0.242 pA at ss_cold and 20.74 nA at ff_hot, against the 20.8 nA limit, and the least current of any divider at any power is 91 pA at tt, 31 fA at ss_cold and 2.84 nA at ff_hot. The tap time constant spans more than two decades over the corners, as the design review's T2 foresaw, and is printed but not held.
+
+The predicted compensation voltages and the drift over -20 to -5 dBm are given below, in V and mV.
+
+| divider | tt at -20, -12.5, -5 dBm | drift tt | ss_cold at -20, -12.5, -5 dBm | drift ss_cold | ff_hot at -20, -12.5, -5 dBm | drift ff_hot |
+|---|---|---|---|---|---|---|
+| A (M2) | 0.1545, 0.2109, 0.2242 | 69.7 | 0.1964, 0.2881, 0.2903 | 95.1 | 0.0824, 0.1160, 0.1276 | 45.2 |
+| B (M3) | 0.1833, 0.2489, 0.2742 | 90.9 | 0.2268, 0.3336, 0.3484 | 121.6 | 0.1081, 0.1501, 0.1722 | 64.1 |
+| C (M4) | 0.1643, 0.2268, 0.2555 | 91.2 | 0.2009, 0.2979, 0.3165 | 115.6 | 0.1022, 0.1435, 0.1689 | 66.6 |
+| D (M5) | 0.1641, 0.2295, 0.2616 | 97.5 | 0.2066, 0.3115, 0.3347 | 128.1 | 0.0921, 0.1327, 0.1593 | 67.2 |
+| E (M6) | 0.1618, 0.2256, 0.2591 | 97.4 | 0.1982, 0.2970, 0.3210 | 122.8 | 0.1003, 0.1423, 0.1715 | 71.2 |
+| F (M1) | 0.1782, 0.2369, 0.2510 | 72.9 | 0.2132, 0.3051, 0.3073 | 95.3 | 0.1183, 0.1586, 0.1726 | 54.3 |
+
+The drift floor that the model allows under these limits is 128.1 mV, set by divider D at ss_cold, above the 100 mV of the vcomp_drift row. The row is judged on the extracted rectifier and stays pending, and its attempts under the out-of-reach rule are design changes.
+
+### 8.4 Bands
+
+No set of dividers within the limits holds every band. The least band excess is 78.8 mV, and the compensations at the band power stand as follows: 0.155 to 0.183 V at tt inside 0.074 to 0.227 V, 0.251 to 0.289 V at ss_cold below the 0.330 V that the band starts at, and 0.082 to 0.108 V at ff_hot above the 0.030 V that it ends at. M1 sits at 0.178 V at tt, 12 mV below its band, and inside it at the other corners. The own test divider-19 holds the excess to zero, fails, and is listed as `misses:divider-19`.
+
+The reason is the divider itself. In weak inversion every element of a string of one flavour drops Vth + n Vt ln(I / I0), so the threshold cancels between the compensating element and the rest, and the compensation follows the drain voltage, not the threshold. The bands ask for the opposite. From ff_hot to ss_cold the fitted Vth rises by 0.43 V, and the bands ask the compensation to rise by at least 0.30 V. Only lower elements driven into strong inversion, whose current depends far less on Vth, make the compensation track, and such elements carry more current at ff_hot than the 1 % limit and the 300 segments leave room for.
+
+### 8.5 Tolerances
+
+Every bench that contains a divider sets `gmin` and `abstol` from the record's `gmin_abstol` line of its corner. `abstol` is the decade at or below a tenth of the least divider current at that corner, and `gmin` the decade at or below `abstol` over the highest chain node voltage, so both stay a decade below the divider current. The record holds 1e-13 S and 1e-12 A at tt, 1e-16 S and 1e-15 A at ss_cold and 1e-11 S and 1e-10 A at ff_hot. Test divider_sim-2 solves divider A at ss_cold at -20 dBm (0.6977 V of drain) with these and with both a decade lower, and the compensation moves from 0.186382 V to 0.186399 V, against 1 mV allowed. Test divider_sim-3 checks the record's values against its least currents.
+
+### 8.6 Model against ngspice
+
+Test divider_sim-1 solves one divider of one `div_seg` over three stacks of sixteen at tt from 0.6 to 1.4 V of drain, by the model and by two ngspice operating points. The model's compensation moves by 171.4 mV and ngspice's by 172.8 mV, within the 10 mV that the test allows. Test divider-1 holds the all-region form at one bias against a hand calculation, and divider-2 holds it within 1 % of equation (1) at 0.35 and 0.4 V below Vth, while divider-3 shows that it leaves equation (1) by more than 1 % at 0.25 V below Vth.
+
+## 9 Netlist and proof
+
+### 9.1 Rectifier netlist
+
+`tandem-sizer netlist` writes the subcircuit `rectifier` with the ports `rf`, `out` and `vss` from the record under the build folder. It holds the chain of section 7, the limiter of `doc/limiter.md`, dividers A to F and their tap capacitors, every unit its own instance of a leaf cell with no m=. Element k of divider A is `MAk`, with its units `XMAk_1` and on, the node below it `a(k+1)` unless it is the tap, and the nodes inside a stack `ak_1` and on. The tap capacitors of A to E sit across the top element, their top plate on the tap (`XCA_1 g2 n2 mim_unit`), and that of F from `g1` to `vss`. `make views` copies the netlist to `netlists/rectifier.spice`, and a `[[rebuilt]]` entry compares it with the one that CI builds. In `signoff/rectifier.toml` the cell `rectifier` takes it as its schematic.
+
+### 9.2 Proof bench
+
+The command bench `proof` (`benches/proof.tcl`) serves the row vcomp_prediction. On the netlist that signoff gives it, it finds M1 to M6 by their model and their anode and cathode nets in either order on drain and source, and reads the one gate net that all units of each share. It runs the fit at the corner as the sizer does, then one ngspice run on signoff's header with the rectifier, `rf` on 0 V, and n1 to n7 and `out` forced to the record's voltages with the limiter at -20, -12.5 and -5 dBm, an operating point at each. The run takes the corner's `gmin` and `abstol` from the record, a `.nodeset` for every divider node from the model, and up to 5,000 Newton iterations (`itl1`), because at ss_cold ngspice's first operating point at femtoampere currents needs more than the default 100 and its gmin and source stepping then fail. The prediction is made in the same run from the record's elements, the fit and the forced drain voltages. The figure `proof.error_pct` is the largest difference over the six devices and three powers, in percent of the prediction.
+
+### 9.3 Results
+
+The figures below come from `signoff run signoff/rectifier.toml` after `make views`, in `build/signoff/rectifier/spec/proof/`. `spec:vcomp_prediction/schematic` passes at every corner, with 3.147 % at tt, 5.105 % at ss_cold and 8.047 % at ff_hot against 15 %. The row itself stays pending until the extracted rectifier exists.
+
+| device | tt predicted, simulated at -20 / -12.5 / -5 dBm (V) | ss_cold predicted, simulated (V) | ff_hot predicted, simulated (V) |
+|---|---|---|---|
+| M1 | 0.1782, 0.1761 / 0.2369, 0.2351 / 0.2510, 0.2495 | 0.2132, 0.2083 / 0.3051, 0.3024 / 0.3073, 0.3046 | 0.1183, 0.1217 / 0.1586, 0.1644 / 0.1726, 0.1793 |
+| M2 | 0.1545, 0.1502 / 0.2109, 0.2068 / 0.2242, 0.2205 | 0.1964, 0.1864 / 0.2881, 0.2821 / 0.2903, 0.2843 | 0.0824, 0.0873 / 0.1160, 0.1247 / 0.1276, 0.1377 |
+| M3 | 0.1833, 0.1797 / 0.2489, 0.2467 / 0.2742, 0.2737 | 0.2268, 0.2207 / 0.3336, 0.3286 / 0.3484, 0.3431 | 0.1081, 0.1142 / 0.1501, 0.1607 / 0.1722, 0.1851 |
+| M4 | 0.1643, 0.1600 / 0.2268, 0.2226 / 0.2555, 0.2522 | 0.2009, 0.1919 / 0.2979, 0.2919 / 0.3165, 0.3102 | 0.1022, 0.1061 / 0.1435, 0.1506 / 0.1689, 0.1779 |
+| M5 | 0.1641, 0.1589 / 0.2295, 0.2250 / 0.2616, 0.2588 | 0.2066, 0.1963 / 0.3115, 0.3041 / 0.3347, 0.3270 | 0.0921, 0.0974 / 0.1327, 0.1425 / 0.1593, 0.1721 |
+| M6 | 0.1618, 0.1573 / 0.2256, 0.2211 / 0.2591, 0.2557 | 0.1982, 0.1881 / 0.2970, 0.2906 / 0.3210, 0.3144 | 0.1003, 0.1042 / 0.1423, 0.1497 / 0.1715, 0.1812 |
+
+The model reads high by up to 5 % at ss_cold, where the segments' leakage adds current that it leaves out, and low by up to 8 % at ff_hot, where the lower stacks run in moderate inversion.
+
+### 9.4 Faults
+
+The faults below are `[[fault]]` entries of `signoff/rectifier.toml`, each a patch in `tests/faults/` applied to a copy. The same run caught all four.
+
+| fault | patch | expected to fail | caught |
+|---|---|---|---|
+| n_doubled | equation (1), its inverse and the all-region form take 2n in their exponent | spec:vcomp_prediction/schematic | 8.687 to 50.64 %, at two corners of three |
+| n_doubled_equation | the same patch | the command `tclsh tests/all.tcl -pending /dev/null tests/equation1.test` | exit 1, `FAILED: equation1-2` |
+| ma0_widened | the netlist writer puts ten copies of MA0 side by side | spec:vcomp_prediction/schematic | 41.43 to 70.31 % at every corner |
+| m3_gate_on_drain | the netlist writer ties the gate of every unit of M3 to n3 | spec:vcomp_prediction/schematic | 100 % at every corner |
+
+The layout halves of ma0_widened and m3_gate_on_drain (the tiler's patches) come with the tiler.
+
+## 10 Tests
 
 The sizer's tests are tcltest files under `tests/` run by `make test`. Their inputs are in `tests/cases/`. The files are listed below.
 
@@ -198,8 +314,12 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | design.test | the default design, its unit sizes against `cells/*.spice`, and every error line of the reader, with a bracketed command that must not run |
 | ngspice.test | run folders, parallel runs, values and tables, and each failure: an ngspice error, a failed measure, a garbled, missing or twice-printed value, a missing or garbled table, a library section without its end, a missing R and C file |
 | equation1.test | equation (1) and its inverse against a hand calculation at one bias, a round trip and bad currents |
+| divider.test | the all-region form against a hand calculation and against equation (1) in weak inversion, element drops, the divider solve, garbled elements and drains, the search's curves against the exact solve, the choice with unequal candidates in both orders, just inside and just outside the current and segment limits, the band excess, each limit that stops the choice, and the record's band excess (listed miss) |
+| divider_sim.test | the model's drift of one divider against two ngspice operating points, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step |
+| netlist.test | the rectifier writer's instances, no m=, divider elements and stacks, divider F's last element, the tap capacitors, the limiter, a fractional element and a record without divider lines |
+| proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
-| sizer.test | the command at one corner and at all three in parallel, the record, and its error lines, among them a missing ngspice |
+| sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice |
 | newton.test | the Newton core on residuals written in Tcl: a linear system, two time constants a thousand apart, each convergence limit from both sides, a residual with no root, a singular Jacobian |
 | steady.test | a slow node of 1 ms time constant from below and above, a point that does not converge, the study bench at 0 V against the uncompensated chain (design review R1), a settled point held for 1,000 periods, and a dead ngspice process, a garbled value, an ngspice error and a last period off the grid |
 | power.test | available and delivered power of a resistive load on the 50 ohm source against a hand calculation |
