@@ -94,6 +94,15 @@ test divider-10 {the search's curves agree with the exact solve within 1 mV} -bo
         [expr {abs([lindex $values 2] - [lindex $exact 1]) < 1e-3}]
 } -result {1 1}
 
+# A current that rounds to zero below 0.1 V, then rises 1 decade a 69 mV.
+proc knee {volts} {
+    expr {$volts < 0.1 ? 0.0 : 1e-9 * exp(($volts - 0.1) / 0.03)}
+}
+
+test divider-20 {the root finder starts from a current of zero and stops past 20 V} -body {
+    list [format %.6f [tandem::divider::root knee 1e-7 0.0]] [tandem::divider::root knee 1e300 0.0]
+} -result {0.238155 Inf}
+
 # ---------------------------------------------------------------- choice
 # Made-up candidates: two dividers, each with two candidates.
 proc candidate {name drift excess current cells} {

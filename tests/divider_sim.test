@@ -34,7 +34,7 @@ proc divider_run {name corner elements tolerance body values} {
 
 # ---------------------------------------------------------------- model against ngspice
 # A divider of the search's kind: one segment on top of three stacks of
-# sixteen, from 0.6 to 1.4 V of drain at tt.
+# sixteen, swept from 0.6 to 1.4 V of drain at tt.
 test divider_sim-1 {the model's drift of one divider within 10 mV of an ngspice sweep} -body {
     set elements [concat {{par 1}} [lrepeat 3 {stack 16}]]
     set device [tandem::divider::segment_device $fitted tt]
@@ -42,9 +42,9 @@ test divider_sim-1 {the model's drift of one divider within 10 mV of an ngspice 
     set model [expr {[tandem::divider::predict $device $temp A $elements 1.4]
                      - [tandem::divider::predict $device $temp A $elements 0.6]}]
     set values [divider_run sweep tt $elements {1e-15 1e-14} \
-        [join {".control" "alter vd 0.6" "op" "let low = v(d) - v(g)" "print low" "alter vd 1.4" "op"
-               "let high = v(d) - v(g)" "print high" ".endc"} \n] {low high}]
-    set simulated [expr {[dict get $values high] - [dict get $values low]}]
+        [join {".control" "dc vd 0.6 1.4 0.1" "let comp = v(d) - v(g)"
+               "let spread = vecmax(comp) - vecmin(comp)" "print spread" ".endc"} \n] spread]
+    set simulated [dict get $values spread]
     puts "divider_sim-1: drift from 0.6 to 1.4 V, model [format %.4f $model] V, ngspice [format %.4f $simulated] V"
     list [expr {abs($model - $simulated) < 0.010}] [expr {$model > 0.02}]
 } -result {1 1}
@@ -96,6 +96,22 @@ test divider_sim-5 {a segment limit of 10 stops the sizing with one line naming 
 test divider_sim-6 {a current floor no divider reaches stops the sizing with one line naming it} -body {
     failure {tandem::divider::run $design $record $fitted {floor 1e-6}}
 } -result {1 {divider: no divider A of the search carries at least 1e-06 A at every corner and power}}
+
+# One corner is enough to check the search's least-current filter on a
+# candidate it finds, with the floor just below and just above its least.
+test divider_sim-8 {a candidate just above the least-current floor is kept, just below it is dropped} -body {
+    set one [dict replace $design corners [dict create ff_hot [dict get $design corners ff_hot]]]
+    set setup [tandem::divider::setup $one $record $fitted]
+    set target [lindex [tandem::divider::search $setup A] 100]
+    set key [dict filter $target key drain top lower count]
+    set kept {}
+    foreach scale {0.999 1.001} {
+        dict set setup floor [expr {$scale * [dict get $target least]}]
+        set found [tandem::divider::search $setup A]
+        lappend kept [expr {[llength [lmap c $found {expr {[dict filter $c key drain top lower count] eq $key ? 1 : [continue]}}]] > 0}]
+    }
+    set kept
+} -result {1 0}
 
 test divider_sim-7 {the record without node voltages with the limiter stops the sizing} -body {
     failure {tandem::divider::run $design [dict remove $record limited] $fitted}

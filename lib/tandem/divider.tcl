@@ -9,7 +9,6 @@
 
 namespace eval tandem::divider {
     variable names    {A B C D E F}
-    variable devices  {A M2 B M3 C M4 D M5 E M6 F M1}
     variable drains   {A n2 B n3 C n4 D n5 E n6}
     variable gates    {A g2 B g3 C g4 D g5 E g6 F g1}
     variable f_drains {n2 n4 n6}
@@ -49,13 +48,13 @@ proc tandem::divider::cells {element} {
 proc tandem::divider::root {function target low} {
     set goal [expr {log($target)}]
     set low [expr {$low + 1e-12}]
-    set value_low [expr {log([{*}$function $low]) - $goal}]
+    set value_low [gap $function $low $goal]
     if {$value_low >= 0} {
         return $low
     }
     set step 0.05
     set high [expr {$low + $step}]
-    while {[set value_high [expr {log([{*}$function $high]) - $goal}]] < 0} {
+    while {[set value_high [gap $function $high $goal]] < 0} {
         set low $high
         set value_low $value_high
         set step [expr {$step * 2.0}]
@@ -66,8 +65,12 @@ proc tandem::divider::root {function target low} {
     }
     set side 0
     for {set k 0} {$k < 200} {incr k} {
-        set middle [expr {$high - $value_high * ($high - $low) / ($value_high - $value_low)}]
-        set value [expr {log([{*}$function $middle]) - $goal}]
+        if {$value_low < -1e200} {
+            set middle [expr {0.5 * ($low + $high)}]
+        } else {
+            set middle [expr {$high - $value_high * ($high - $low) / ($value_high - $value_low)}]
+        }
+        set value [gap $function $middle $goal]
         if {abs($value) < 1e-11 || $high - $low < 1e-12} {
             return $middle
         }
@@ -88,6 +91,15 @@ proc tandem::divider::root {function target low} {
         }
     }
     tandem::fail "divider: no drop found for $target A in 200 steps"
+}
+
+# ln F less GOAL. A current that rounds to zero counts as far below it.
+proc tandem::divider::gap {function volts goal} {
+    set current [{*}$function $volts]
+    if {$current <= 0} {
+        return -1e300
+    }
+    return [expr {log($current) - $goal}]
 }
 
 proc tandem::divider::diode {device temp volts} {
@@ -355,7 +367,8 @@ proc tandem::divider::search {setup name} {
                     }
                     if {$ok && exp($least) >= [dict get $setup floor]} {
                         lappend found [dict create name $name drain $drain top $top lower $lower count $count \
-                                           cells $cells drift $drift excess $excess current $current]
+                                           cells $cells drift $drift excess $excess current $current \
+                                           least [expr {exp($least)}]]
                     }
                 }
             }

@@ -265,7 +265,7 @@ Every bench that contains a divider sets `gmin` and `abstol` from the record's `
 
 ### 8.6 Model against ngspice
 
-Test divider_sim-1 solves one divider of one `div_seg` over three stacks of sixteen at tt from 0.6 to 1.4 V of drain, by the model and by two ngspice operating points. The model's compensation moves by 171.4 mV and ngspice's by 172.8 mV, within the 10 mV that the test allows. Test divider-1 holds the all-region form at one bias against a hand calculation, and divider-2 holds it within 1 % of equation (1) at 0.35 and 0.4 V below Vth, while divider-3 shows that it leaves equation (1) by more than 1 % at 0.25 V below Vth.
+Test divider_sim-1 solves one divider of one `div_seg` over three stacks of sixteen at tt from 0.6 to 1.4 V of drain, by the model and by an ngspice DC sweep in 0.1 V steps. The model's compensation moves by 171.4 mV and ngspice's by 172.8 mV, within the 10 mV that the test allows. Test divider-1 holds the all-region form at one bias against a hand calculation, and divider-2 holds it within 1 % of equation (1) at 0.35 and 0.4 V below Vth, while divider-3 shows that it leaves equation (1) by more than 1 % at 0.25 V below Vth.
 
 ## 9 Netlist and proof
 
@@ -314,8 +314,8 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | design.test | the default design, its unit sizes against `cells/*.spice`, and every error line of the reader, with a bracketed command that must not run |
 | ngspice.test | run folders, parallel runs, values and tables, and each failure: an ngspice error, a failed measure, a garbled, missing or twice-printed value, a missing or garbled table, a library section without its end, a missing R and C file |
 | equation1.test | equation (1) and its inverse against a hand calculation at one bias, a round trip and bad currents |
-| divider.test | the all-region form against a hand calculation and against equation (1) in weak inversion, element drops, the divider solve, garbled elements and drains, the search's curves against the exact solve, the choice with unequal candidates in both orders, just inside and just outside the current and segment limits, the band excess, each limit that stops the choice, and the record's band excess (listed miss) |
-| divider_sim.test | the model's drift of one divider against two ngspice operating points, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step |
+| divider.test | the all-region form against a hand calculation and against equation (1) in weak inversion, element drops, the divider solve, garbled elements and drains, the root finder from a current of zero and past 20 V, the search's curves against the exact solve, the choice with unequal candidates in both orders, just inside and just outside the current and segment limits, the band excess, each limit that stops the choice, and the record's band excess (listed miss) |
+| divider_sim.test | the model's drift of one divider against an ngspice DC sweep, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, a candidate just above and just below the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step |
 | netlist.test | the rectifier writer's instances, no m=, divider elements and stacks, divider F's last element, the tap capacitors, the limiter, a fractional element and a record without divider lines |
 | proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
