@@ -24,6 +24,11 @@ proc main {argv} {
     set folder $env(SIGNOFF_DIR)
     set record [tandem::record::parse [file join designs [dict get $design name] record.tcl]]
     set levels $tandem::record::proof_levels
+    foreach section {limited divider} {
+        if {![dict exists $record $section $corner]} {
+            tandem::fail "the record has no $section lines at $corner"
+        }
+    }
 
     # the fit at this corner, as the sizer makes it
     set fitted [tandem::fit::devices $design [list $corner] [file join $folder sizer] 1]

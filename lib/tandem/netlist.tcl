@@ -2,21 +2,18 @@
 # netlist.tcl   rectifier netlist from the sizing record
 # ============================================================================
 
-namespace eval tandem::netlist {
-    variable cells {rect_stage_n rect_stage_p rect_stage_p_l050 lim_stage_p div_seg div_seg_stack mim_unit}
-}
+namespace eval tandem::netlist {}
 
 # ---------------------------------------------------------------- divider
 # The instances of divider NAME, its ELEMENTS from DRAIN to vss, its
 # compensating element ending on GATE. Element k of divider A is MAk, each
 # unit its own instance; inner nodes are a2, a3 and, inside a stack, a1_1.
 proc tandem::netlist::divider {name elements drain gate} {
-    set prefix [string tolower $name]
     set lines {}
     set k 0
     foreach element $elements ends [ends $name $elements $drain $gate] {
         lassign $ends upper lower
-        lappend lines {*}[element M$name$k $element $upper $lower $prefix${k}_]
+        lappend lines {*}[element M$name$k $element $upper $lower [inner $name $k ""]]
         incr k
     }
     return $lines
@@ -44,8 +41,8 @@ proc tandem::netlist::ends {name elements drain gate} {
     return $result
 }
 
-# The name of the node inside element k of divider NAME above its unit
-# UNIT + 1 of a stack.
+# The name of the node inside element k of divider NAME below unit UNIT of
+# a stack.
 proc tandem::netlist::inner {name k unit} {
     return [string tolower $name]${k}_$unit
 }
