@@ -43,7 +43,7 @@ proc main {argv} {
     # the chain nodes forced to the record's voltages
     set voltages [dict create]
     foreach level $levels {
-        set values [dict get $record limited $corner $level]
+        set values [lrange [dict get $record limited $corner $level] 0 7]
         foreach node $tandem::proof::forced value $values {
             dict set voltages $level $node $value
         }

@@ -263,10 +263,10 @@ proc tandem::divider::nodes {record corner} {
     }
     set result [dict create]
     dict for {level values} [dict get $record limited $corner] {
-        if {[llength $values] != 8} {
-            tandem::fail "divider: the limited line at $corner $level dBm has [llength $values] voltages, 8 needed"
+        if {[llength $values] != 9} {
+            tandem::fail "divider: the limited line at $corner $level dBm has [llength $values] values, 9 needed"
         }
-        dict set result $level [dict create {*}[concat {*}[lmap node {n1 n2 n3 n4 n5 n6 n7 out} value $values {list $node $value}]]]
+        dict set result $level [dict create {*}[concat {*}[lmap node {n1 n2 n3 n4 n5 n6 n7 out} value [lrange $values 0 7] {list $node $value}]]]
     }
     return $result
 }

@@ -134,12 +134,10 @@ proc tandem::proof::worst {rows} {
 }
 
 # ---------------------------------------------------------------- start
-# Starting voltages for every node of every divider from the model at the
-# drains of VOLTAGES, so that ngspice's first operating point at picoampere
-# currents starts near its answer. The answer does not depend on them.
-proc tandem::proof::nodesets {record device temp voltages} {
-    variable instance
-    set lines {}
+# The model's voltage of every node of every divider, by net name inside
+# the rectifier, at the drains of VOLTAGES (a dict by node).
+proc tandem::proof::profile {record device temp voltages} {
+    set result [dict create]
     foreach name $tandem::divider::names {
         set data [dict get $record divider $name]
         set elements [tandem::netlist::record_elements $name $data]
@@ -155,15 +153,26 @@ proc tandem::proof::nodesets {record device temp voltages} {
             set unit 0
             foreach value [lrange $inside 1 end] {
                 incr unit
-                lappend lines [format ".nodeset v(%s.%s)=%.6g" $instance \
-                                   [tandem::netlist::inner $name $k $unit] [expr {$lower + $value}]]
+                dict set result [tandem::netlist::inner $name $k $unit] [expr {$lower + $value}]
             }
             if {[lindex $ends 1] ne "vss"} {
-                lappend lines [format ".nodeset v(%s.%s)=%.6g" $instance [lindex $ends 1] $lower]
+                dict set result [lindex $ends 1] $lower
             }
             set upper $lower
             incr k
         }
+    }
+    return $result
+}
+
+# Starting voltages for every node of every divider from the model, so that
+# ngspice's first operating point at picoampere currents starts near its
+# answer. The answer does not depend on them.
+proc tandem::proof::nodesets {record device temp voltages} {
+    variable instance
+    set lines {}
+    dict for {net value} [profile $record $device $temp $voltages] {
+        lappend lines [format ".nodeset v(%s.%s)=%.6g" $instance $net $value]
     }
     return $lines
 }

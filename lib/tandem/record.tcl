@@ -15,8 +15,9 @@ proc tandem::record::tables {design data} {
         "# Written by tandem-sizer record from the tables in [tandem::shown $data]." \
         "# Read as data. Compensation in V, PCE in % (delivered form), power in" \
         "# dBm, node voltages in V, currents in A, area in um2. A window edge, band" \
-        "# edge or peak marked end lies on the end of its grid or sweep. The limited" \
-        "# node voltages at -12.5 dBm are interpolated in dB from -13 and -12 dBm." \
+        "# edge or peak marked end lies on the end of its grid or sweep. A limited" \
+        "# line holds n1 to n7, out and the drive amplitude, in V, and those at" \
+        "# -12.5 dBm are interpolated in dB from -13 and -12 dBm." \
         "# The divider lines come from the device fit and the divider sizing."]
     set study [tandem::study::read_table [file join $data study.tsv]]
     lappend lines {*}[tandem::study::record $design $study]
@@ -153,8 +154,9 @@ proc tandem::record::limiter {design data} {
     return $lines
 }
 
-# The chain node voltages with the limiter at every whole dBm of its sweep,
-# and at each proof power between two of them, interpolated in dB.
+# The chain node voltages with the limiter and the drive amplitude at every
+# whole dBm of its sweep, and at each proof power between two of them,
+# interpolated in dB.
 proc tandem::record::limited {design data} {
     variable proof_levels
     set rows [tandem::table::read [file join $data limiter_nodes.tsv] \
@@ -164,7 +166,7 @@ proc tandem::record::limited {design data} {
         set points {}
         foreach row $rows {
             if {[lindex $row 0] eq $corner} {
-                lappend points [list [lindex $row 3] [lrange $row 4 11]]
+                lappend points [list [lindex $row 3] [concat [lrange $row 4 11] [lindex $row 13]]]
             }
         }
         set points [lsort -real -index 0 $points]

@@ -62,6 +62,11 @@ proc tandem::steady::commands {bench state periods} {
     foreach spec [dict get $bench states] value $state {
         lappend lines "alterparam [dict get $spec param]=[format %.12g $value]"
     }
+    if {[dict exists $bench fixed]} {
+        dict for {param value} [dict get $bench fixed] {
+            lappend lines "alterparam $param=[format %.12g $value]"
+        }
+    }
     lappend lines reset "tran $step $stop $keep $step" "rusage tranpoints" \
         "wrdata trial.dat [join [vectors $bench]]" \
         "destroy all"
@@ -257,7 +262,8 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
                 timepoints $timepoints($id) \
                 jacobian [dict get $result jacobian] \
                 vout [dict get $values vout] pin [dict get $values pin] \
-                pload [dict get $values pload] means [dict get $values means]]
+                pload [dict get $values pload] means [dict get $values means] \
+                probes [dict get $values probes]]
 }
 
 # The state at the end of RELAX periods run from STATE, the drive held.
