@@ -100,12 +100,12 @@ Every case of the design review of the plan is listed below with its failing cas
      - The taps of dividers B and D carry the RF of n3 and n5, so an operating point without RF misses a shift of the tap.
      - not serious
      - A correction of the taps from their average current, later replaced by the inner divider nodes as states of the shooting (T4).
-     - ``unbuilt:sizer:steady_state``
+     - The inner divider nodes and taps as states of the power-step bench (T4, ``doc/sizer.md``, section 10). The comp bench that reads the taps under RF is ``rectifier:spec:vcomp_drift``.
    * - S1
      - With tap capacitors to ``vss``, a step from -5 to -18 dBm leaves the tap of divider E 0.6 to 0.76 V above its drain for over 20 ms, and a stage unit with its gate 0.4 V above its cathode carries 1 nA where it should carry 18 uA.
      - serious
      - Every PMOS tap capacitor goes across the top element to the cathode, and the own row ``power_step`` holds every compensated gate below its cathode 5 us after the step.
-     - Runs ``tap_hold`` and ``stage_forward`` (section 2.1). The netlist writer puts every PMOS tap capacitor across its top element (test netlist-4). The row ``power_step`` waits for the divider nodes as states of the shooting, ``unbuilt:sizer:steady_state``.
+     - Runs ``tap_hold`` and ``stage_forward`` (section 2.1). The netlist writer puts every PMOS tap capacitor across its top element (test netlist-4). The own row ``power_step`` passes on the schematic at every corner, every gate at least 67.7 mV below its cathode 5 us after the step (``doc/sizer.md``, section 10).
    * - S2
      - At -5 dBm into 1 MOhm the output reaches about 9.7 V, every device sees 2.2 to 3.0 V against 1.95 V, and C5 to C7 exceed the 5 V of the MIM capacitor.
      - serious
@@ -140,7 +140,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - The element below an RF-carrying tap rectifies part of the RF, so the inner divider nodes sit at other DC levels under RF, and each shooting trial restarted them at the wrong level.
      - serious
      - Every inner node of every divider is a state, with its Jacobian block from the operating point's conductances, and the long-run check includes -5 dBm.
-     - ``unbuilt:sizer:steady_state``
+     - The power-step bench takes every tap and inner divider node as a state, balanced on the period-averaged currents of the element model over the trial's waveforms with the model's conductances as its Jacobian (``doc/sizer.md``, section 10), and tests step-5 and step-6. The long-run check at -5 dBm is ``unbuilt:sizer:steady_state``.
    * - T5
      - The stress bench took the extracted capacitance from ``out`` to ``vss`` for a MIM capacitor, so stress_mim would fail with no MIM overstressed.
      - serious

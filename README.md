@@ -32,7 +32,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), and the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, which passes on the schematic at every corner. The match, the top-level layout and the other benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. The match, the top-level layout and the other benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|
@@ -53,11 +53,11 @@ The folders are listed below.
 | path | contents |
 |---|---|
 | `bin/` | `tandem-sizer`, the sizer's command, and `need-tools` |
-| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs and pipes, equation (1) and its all-region form, device fit, Newton core, steady state, power, compensation study, chain netlist and sweep, tables, sizing record, stress measurement, limiter, divider sizing, rectifier netlist and the proof bench's parts |
+| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs and pipes, equation (1) and its all-region form, device fit, Newton core, steady state, power, compensation study, chain netlist and sweep, tables, sizing record, stress measurement, limiter, divider sizing, rectifier netlist, and the parts of the proof and power-step benches |
 | `designs/` | design files; `rect915_1meg.tcl` is the default, and `rect915_1meg/` holds its sweep tables and sizing record |
 | `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`, the two segments sharing `segment.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
 | `netlists/` | `rectifier.spice`, the committed copy of the netlist that `tandem-sizer netlist` writes |
-| `benches/` | ngspice decks and command benches: `seg_drift.sp` and `proof.tcl` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases, and `steady/` for the checks of the steady-state method run outside CI |
+| `benches/` | ngspice decks and command benches: `seg_drift.sp`, `proof.tcl` and `step.tcl` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases, and `steady/` for the checks of the steady-state method run outside CI |
 | `signoff/` | sign-off configuration, the locked specification copy and the pending list |
 | `tests/` | tcltest suites run by `tests/all.tcl`, their inputs in `tests/cases/`, and planted faults in `tests/faults/` (stack_gate_on_drain, n_doubled, ma0_widened, m3_gate_on_drain) |
 | `doc/` | cell sizes, the sizer, the steady-state method, the limiter, the study and chain plots, and the design-review table `design_review.rst` |

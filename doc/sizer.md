@@ -305,7 +305,27 @@ The faults below are `[[fault]]` entries of `signoff/rectifier.toml`, each a pat
 
 The layout halves of ma0_widened and m3_gate_on_drain (the tiler's patches) come with the tiler.
 
-## 10 Tests
+## 10 Power step
+
+### 10.1 Bench
+
+The command bench `step` (`benches/step.tcl`) serves the own row `power_step` of `signoff/rectifier.toml`, which holds every compensated PMOS gate below its cathode 5 us after the input steps from -5 to -18 dBm. Its figure `step.margin_mv` is the least, over M2 to M6, of the cathode's average over the last RF period above the gate's, and it must be at least 0 mV. The row guards the tap capacitors, which must sit across the top element so that a gate follows its cathode down when the power falls (design review S1).
+
+The bench runs on signoff's netlist and header with an ideal sine at `rf`, the 1 MOhm load and the 10 pF hold capacitor, the `gmin` and `abstol` of the record's corner, and a parameter and an `.ic` for every chain node, tap and inner divider node. It first finds the periodic steady state at -5 dBm. The chain nodes n1 to n7, `out` and the drive amplitude are the shooting states of section 5, solved by ngspice trials. Every tap and every inner divider node is a state of a second block. Those nodes settle over 10 us to 50 ms (section 8.3), so their change over one period lies below the trial's numerical error. Their residual is instead the period-averaged current of every divider segment, from the element model of section 8.1 over the waveforms of the trial's last period, each inner node keeping its own ripple about its level, and their Newton step uses the model's conductances. The two blocks are solved in turn until no tap or inner node moves by 1 mV, at most 20 rounds. The element below the RF-carrying taps of B and D thereby gets the current that the RF drives through it (design review T4). The drive then steps to the -18 dBm amplitude of the record's `limited` line, and the run goes on for 4,575 periods (5 us) on the T/30 grid, from which the last period is read.
+
+### 10.2 Results
+
+The figures below come from `signoff sim signoff/rectifier.toml step --corner CORNER --schematic`, run at each corner on the committed netlist and record.
+
+| corner | rounds | timepoints | M2 (mV) | M3 (mV) | M4 (mV) | M5 (mV) | M6 (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 11 | 141,962 | 157.1 | 323.7 | 233.7 | 297.5 | 252.6 |
+| ss_cold | 14 | 143,628 | 242.5 | 449.6 | 292.9 | 393.3 | 301.4 |
+| ff_hot | 5 | 140,786 | 67.7 | 180.6 | 137.6 | 164.6 | 151.4 |
+
+Every gate stays below its cathode at every corner, by at least 67.7 mV (M2 at ff_hot). Each corner's run is within the 160,000 timepoints that the budget counts for it. On this machine a timepoint of the rectifier with its 295 divider segments took about 3.4 ms, against the 1 ms of the budget, so each corner took about 8.5 minutes of one core.
+
+## 11 Tests
 
 The sizer's tests are tcltest files under `tests/` run by `make test`. Their inputs are in `tests/cases/`. The files are listed below.
 
@@ -317,6 +337,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | divider.test | the all-region form against a hand calculation and against equation (1) in weak inversion, element drops, the divider solve, garbled elements and drains, the root finder from a current of zero and past 20 V, the search's curves against the exact solve, the choice with unequal candidates in both orders, just inside and just outside the current and segment limits, the band excess, each limit that stops the choice, and the record's band excess (listed miss) |
 | divider_sim.test | the model's drift of one divider against an ngspice DC sweep, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, a candidate just above and just below the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step |
 | netlist.test | the rectifier writer's instances, no m=, divider elements and stacks, divider F's last element, the tap capacitors, the limiter, a fractional element and a record without divider lines |
+| step.test | the divider segments and inner nets of a small rectifier, a netlist without segments, parameter names, the inner balance without ripple against the divider solve and with ripple against a bisection, a missing waveform, the least margin of two unequal devices in both orders, a gate above its cathode, and the samples of a period |
 | proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
 | sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice |
