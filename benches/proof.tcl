@@ -7,36 +7,14 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require tandem
 
 proc main {argv} {
-    global env
-    if {[llength $argv] != 1} {
-        tandem::fail "usage: tclsh benches/proof.tcl DESIGN"
-    }
-    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
-        if {![info exists env($name)]} {
-            tandem::fail "$name is not set"
-        }
-    }
-    set design [tandem::design::read [lindex $argv 0]]
-    set corner $env(SIGNOFF_CORNER)
-    if {![dict exists $design corners $corner]} {
-        tandem::fail "the design has no corner $corner"
-    }
-    set folder $env(SIGNOFF_DIR)
-    set record [tandem::record::parse [file join designs [dict get $design name] record.tcl]]
+    set inputs [tandem::proof::inputs $argv proof]
+    dict with inputs {}
     set levels $tandem::record::proof_levels
-    foreach section {limited divider} {
-        if {![dict exists $record $section $corner]} {
-            tandem::fail "the record has no $section lines at $corner"
-        }
-    }
-
-    # the fit at this corner, as the sizer makes it
-    set fitted [tandem::fit::devices $design [list $corner] [file join $folder sizer] 1]
     set device [tandem::divider::segment_device $fitted $corner]
     set temp [dict get $design corners $corner temp]
 
     # the main devices and their gate nets in the netlist given
-    set text "[tandem::read_file $env(SIGNOFF_NETLIST)]\n$tandem::proof::instance rf out 0 rectifier\n"
+    set text "[tandem::read_file $netlist]\n$tandem::proof::instance rf out 0 rectifier\n"
     set mains [tandem::proof::find [tandem::stress::devices $text]]
     set gates [dict map {main found} $mains {dict get $found gate}]
 
@@ -50,8 +28,8 @@ proc main {argv} {
     }
     set tolerance [dict get $record divider $corner gmin_abstol]
     set run [dict create name proof/$corner folder [file join $folder op] \
-                 title "proof at $corner" header ".include $env(SIGNOFF_HEADER)" \
-                 temp $temp body [tandem::proof::body $env(SIGNOFF_NETLIST) $voltages $levels $gates $tolerance \
+                 title "proof at $corner" header ".include $header" \
+                 temp $temp body [tandem::proof::body $netlist $voltages $levels $gates $tolerance \
                                       [tandem::proof::nodesets $record $device $temp \
                                            [dict get $voltages [lindex $levels 0]]]] \
                  values [tandem::proof::names $levels $gates] tables {}]

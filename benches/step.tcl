@@ -7,29 +7,9 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require tandem
 
 proc main {argv} {
-    global env
-    if {[llength $argv] != 1} {
-        tandem::fail "usage: tclsh benches/step.tcl DESIGN"
-    }
-    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
-        if {![info exists env($name)]} {
-            tandem::fail "$name is not set"
-        }
-    }
-    set design [tandem::design::read [lindex $argv 0]]
-    set corner $env(SIGNOFF_CORNER)
-    if {![dict exists $design corners $corner]} {
-        tandem::fail "the design has no corner $corner"
-    }
-    set folder $env(SIGNOFF_DIR)
-    set record [tandem::record::parse [file join designs [dict get $design name] record.tcl]]
-    foreach section {limited divider} {
-        if {![dict exists $record $section $corner]} {
-            tandem::fail "the record has no $section lines at $corner"
-        }
-    }
-    set fitted [tandem::fit::devices $design [list $corner] [file join $folder sizer] 1]
-    set result [tandem::step::run $design $record $corner $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+    set inputs [tandem::proof::inputs $argv step]
+    dict with inputs {}
+    set result [tandem::step::run $design $record $corner $header $netlist \
                     [file join $folder step] $fitted]
     dict for {main value} [dict get $result margins] {
         puts [format "step: %s cathode above gate by %.2f mV, averaged over the last period" $main $value]

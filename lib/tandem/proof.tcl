@@ -16,6 +16,44 @@ namespace eval tandem::proof {
     variable iterations 5000
 }
 
+# ---------------------------------------------------------------- inputs
+# What a command bench of the rectifier reads: its one argument, the design
+# file, signoff's variables, the design's record with its limited and
+# divider lines at the corner, and the device fit at the corner as the
+# sizer makes it. BENCH names the bench's script in the usage line.
+proc tandem::proof::inputs {argv bench} {
+    global env
+    if {[llength $argv] != 1} {
+        tandem::fail "usage: tclsh benches/$bench.tcl DESIGN"
+    }
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
+        if {![info exists env($name)]} {
+            tandem::fail "$name is not set"
+        }
+    }
+    set design [tandem::design::read [lindex $argv 0]]
+    set corner $env(SIGNOFF_CORNER)
+    if {![dict exists $design corners $corner]} {
+        tandem::fail "the design has no corner $corner"
+    }
+    set folder $env(SIGNOFF_DIR)
+    set record [tandem::record::parse [file join designs [dict get $design name] record.tcl]]
+    foreach section {limited divider} {
+        if {![dict exists $record $section $corner]} {
+            tandem::fail "the record has no $section lines at $corner"
+        }
+    }
+    set fitted [tandem::fit::devices $design [list $corner] [file join $folder sizer] 1]
+    return [dict create design $design corner $corner folder $folder record $record fitted $fitted \
+                netlist $env(SIGNOFF_NETLIST) header $env(SIGNOFF_HEADER)]
+}
+
+# The net's name inside the rectifier instance.
+proc tandem::proof::local {net} {
+    variable instance
+    return [regsub "^$instance\\." $net ""]
+}
+
 # ---------------------------------------------------------------- finder
 # The net name of chain node NODE inside the rectifier instance; vss is
 # ground and out a port.

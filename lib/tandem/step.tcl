@@ -58,8 +58,7 @@ proc tandem::step::inner {segments known} {
 
 # A parameter name for a net: v and the net inside the rectifier.
 proc tandem::step::param {net} {
-    set local [regsub "^$tandem::proof::instance\\." $net ""]
-    return v[regsub -all {[^a-zA-Z0-9_]} $local _]
+    return v[regsub -all {[^a-zA-Z0-9_]} [tandem::proof::local $net] _]
 }
 
 # ---------------------------------------------------------------- inner block
@@ -321,7 +320,7 @@ proc tandem::step::run {design record corner header netlist folder fitted} {
     set state [concat [lrange $values 0 7] [list $amplitude]]
     set levels [dict create]
     foreach net $inner {
-        set local [regsub "^$instance\\." $net ""]
+        set local [tandem::proof::local $net]
         if {![dict exists $profile $local]} {
             tandem::fail "step: the model has no level for $net"
         }
