@@ -53,15 +53,46 @@ proc tandem::equation1::all_region {device temp vgs vds} {
 # ln(1 + e^x) loses its digits in the 1 for x far below 0, so a series
 # stands in there.
 proc tandem::equation1::softplus_squared {x} {
-    if {$x > 30.0} {
-        set value [expr {$x + exp(-$x)}]
-    } elseif {$x < -15.0} {
-        set small [expr {exp($x)}]
-        set value [expr {$small * (1.0 - 0.5 * $small)}]
-    } else {
-        set value [expr {log(1.0 + exp($x))}]
-    }
+    set value [lindex [softplus $x] 0]
     return [expr {$value * $value}]
+}
+
+# ln(1 + e^x) and its slope, the logistic function.
+proc tandem::equation1::softplus {x} {
+    if {$x > 30.0} {
+        set tail [expr {exp(-$x)}]
+        return [list [expr {$x + $tail}] [expr {1.0 / (1.0 + $tail)}]]
+    }
+    if {$x < -15.0} {
+        set small [expr {exp($x)}]
+        return [list [expr {$small * (1.0 - 0.5 * $small)}] [expr {$small / (1.0 + $small)}]]
+    }
+    set rise [expr {exp($x)}]
+    return [list [expr {log(1.0 + $rise)}] [expr {$rise / (1.0 + $rise)}]]
+}
+
+# ---------------------------------------------------------------- slopes
+# What the all-region form needs of a device at a temperature, computed
+# once for many calls of tandem::equation1::terms.
+proc tandem::equation1::constants {device temp} {
+    set vt [thermal_voltage $temp]
+    return [list [prefactor $device $temp] [dict get $device vth] \
+                [expr {1.0 / (2.0 * [slope $device] * $vt)}] [expr {1.0 / (2.0 * $vt)}]]
+}
+
+# The all-region current at |Vgs| and |Vds| with its slopes in each, from
+# CONSTANTS. dF/dx is 2 ln(1 + e^x) times the logistic function of x.
+proc tandem::equation1::terms {constants vgs vds} {
+    lassign $constants prefactor vth forward_scale reverse_scale
+    set forward [expr {($vgs - $vth) * $forward_scale}]
+    set reverse [expr {$forward - $vds * $reverse_scale}]
+    lassign [softplus $forward] value_f logistic_f
+    lassign [softplus $reverse] value_r logistic_r
+    set slope_f [expr {2.0 * $value_f * $logistic_f}]
+    set slope_r [expr {2.0 * $value_r * $logistic_r}]
+    return [list [expr {$prefactor * ($value_f * $value_f - $value_r * $value_r)}] \
+                [expr {$prefactor * $forward_scale * ($slope_f - $slope_r)}] \
+                [expr {$prefactor * $reverse_scale * $slope_r}]]
 }
 
 proc tandem::equation1::gate_voltage {device temp current} {

@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval tandem::record {
-    variable depth {study 2 chain 1 nodes 2 currents 2 limiter 1 limited 2 divider 2}
+    variable depth {study 2 chain 1 nodes 2 currents 2 limiter 1 limited 2 divider 2 match 1}
     variable proof_levels {-20 -12.5 -5}
 }
 
@@ -220,6 +220,30 @@ proc tandem::record::main {design build data jobs} {
         }
     }
     puts "chain.area_um2 = [lindex [dict get $record chain area_um2] 0]"
+}
+
+# The record at PATH with the lines of SECTION put in place of its own,
+# after the other lines.
+proc tandem::record::replace {path section lines} {
+    set kept {}
+    foreach line [split [string trimright [tandem::read_file [parse_path $path]] \n] \n] {
+        if {[lindex [split [string trim $line]] 0] ne $section} {
+            lappend kept $line
+        }
+    }
+    while {[llength $kept] && [lindex $kept end] eq ""} {
+        set kept [lrange $kept 0 end-1]
+    }
+    tandem::write_file $path [join [concat $kept [list ""] $lines] \n]\n
+    parse $path
+}
+
+# PATH, failing with one line where no record is there.
+proc tandem::record::parse_path {path} {
+    if {![file isfile $path]} {
+        tandem::fail "[tandem::shown $path]: cannot read the sizing record"
+    }
+    return $path
 }
 
 # The limiter stack {levels units} of the design's committed record, or an

@@ -29,7 +29,8 @@ proc tandem::steady::vectors {bench} {
     set vectors {}
     foreach spec [dict get $bench states] {
         if {[dict get $spec kind] ne "drive"} {
-            lappend vectors v([dict get $spec node])
+            lappend vectors [expr {[dict exists $spec vector] ? [dict get $spec vector] \
+                                       : "v([dict get $spec node])"}]
         }
     }
     lappend vectors v([dict get $bench input]) i([dict get $bench source]) \
@@ -51,21 +52,40 @@ proc tandem::steady::step_count {bench} {
     return $steps
 }
 
-proc tandem::steady::commands {bench state periods} {
+# The parameters last sent to each process, so that a trial sends only
+# those that changed.
+namespace eval tandem::steady {
+    variable sent
+}
+
+proc tandem::steady::commands {bench state periods {id ""}} {
+    variable sent
+    if {$id ne "" && ![info exists sent($id)]} {
+        set sent($id) [dict create]
+    }
     set steps [step_count $bench]
     set period [dict get $bench period]
     set step [format %.12e [expr {$period / $steps}]]
     set stop [format %.12e [expr {$periods * $period}]]
     # Only the last two periods are kept, which matters for a long run.
     set keep [format %.12e [expr {max(0, $periods - 2) * $period}]]
-    set lines {}
+    set values [dict create]
     foreach spec [dict get $bench states] value $state {
-        lappend lines "alterparam [dict get $spec param]=[format %.12g $value]"
+        dict set values [dict get $spec param] [format %.12g $value]
     }
     if {[dict exists $bench fixed]} {
         dict for {param value} [dict get $bench fixed] {
-            lappend lines "alterparam $param=[format %.12g $value]"
+            dict set values $param [format %.12g $value]
         }
+    }
+    set lines {}
+    dict for {param text} $values {
+        if {$id eq "" || ![dict exists $sent($id) $param] || [dict get $sent($id) $param] ne $text} {
+            lappend lines "alterparam $param=$text"
+        }
+    }
+    if {$id ne ""} {
+        set sent($id) [dict merge $sent($id) $values]
     }
     lappend lines reset "tran $step $stop $keep $step" "rusage tranpoints" \
         "wrdata trial.dat [join [vectors $bench]]" \
@@ -110,13 +130,20 @@ proc tandem::steady::figures {bench samples} {
             incr nodes
         }
     }
+    set scales {}
+    foreach spec [dict get $bench states] {
+        if {[dict get $spec kind] ne "drive"} {
+            lappend scales [expr {[dict exists $spec scale] ? [dict get $spec scale] : 1.0}]
+        }
+    }
     set first [lindex $samples 0]
     set last [lindex $samples end]
     set changes {}
     set ends {}
     for {set k 1} {$k <= $nodes} {incr k} {
-        lappend changes [expr {[lindex $last $k] - [lindex $first $k]}]
-        lappend ends [lindex $last $k]
+        set scale [lindex $scales $k-1]
+        lappend changes [expr {$scale * ([lindex $last $k] - [lindex $first $k])}]
+        lappend ends [expr {$scale * [lindex $last $k]}]
     }
     set rload [dict get $bench rload]
     set input 0.0
@@ -130,25 +157,29 @@ proc tandem::steady::figures {bench samples} {
         set load [expr {$load + $weight * $vout * $vout / $rload}]
         set output [expr {$output + $weight * $vout}]
         for {set k 0} {$k < $nodes} {incr k} {
-            lset means $k [expr {[lindex $means $k] + $weight * [lindex $sample $k+1]}]
+            lset means $k [expr {[lindex $means $k] + $weight * [lindex $scales $k] * [lindex $sample $k+1]}]
         }
     }
     set probes {}
+    set inputs {}
     foreach sample $samples {
         lappend probes [lrange $sample [expr {$nodes + 4}] end]
+        lappend inputs [concat [lindex $sample 0] [lrange $sample [expr {$nodes + 1}] [expr {$nodes + 2}]]]
     }
     return [dict create changes $changes ends $ends means $means pin $input pload $load \
-                vout $output probes $probes]
+                vout $output probes $probes inputs $inputs]
 }
 
 # Runs PERIODS from STATE, a trial's count unless given, and returns the
 # figures of the last period and the run's timepoint count.
 proc tandem::steady::measure {id bench state {count ""}} {
     variable periods
-    if {$count eq ""} {
+    if {$count eq "" && [dict exists $bench periods]} {
+        set count [dict get $bench periods]
+    } elseif {$count eq ""} {
         set count $periods
     }
-    set output [tandem::spice::exchange $id [commands $bench $state $count]]
+    set output [tandem::spice::exchange $id [commands $bench $state $count $id]]
     if {![regexp {Transient timepoints = (\d+)} $output -> timepoints]} {
         tandem::fail "trial: no timepoint count in the output"
     }
@@ -169,8 +200,16 @@ proc tandem::steady::trial {id bench state} {
 
     set residual {}
     set index 0
+    set modelled {}
+    if {[dict exists $bench model]} {
+        set modelled [{*}[dict get $bench model] $values $state]
+    }
     foreach spec [dict get $bench states] {
-        if {[dict get $spec kind] eq "drive"} {
+        if {[dict get $spec kind] eq "tap"} {
+            set modelled [lassign $modelled current]
+            lappend residual $current
+            incr index
+        } elseif {[dict get $spec kind] eq "drive"} {
             # The chain's power grows steeply with the amplitude, so the
             # residual is its logarithm, floored where a far start gives
             # back power instead of taking it.
@@ -221,6 +260,11 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
                     lappend deltas 1e-4
                     lappend caps [expr {max(0.5, 0.25 * abs($value))}]
                 }
+                tap {
+                    lappend tolerances {abs 1e-3}
+                    lappend deltas 1e-4
+                    lappend caps [expr {max(0.5, 0.25 * abs($value))}]
+                }
                 output {
                     lappend tolerances {rel 0.002}
                     lappend deltas 1e-4
@@ -263,7 +307,7 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
                 jacobian [dict get $result jacobian] \
                 vout [dict get $values vout] pin [dict get $values pin] \
                 pload [dict get $values pload] means [dict get $values means] \
-                probes [dict get $values probes]]
+                probes [dict get $values probes] inputs [dict get $values inputs]]
 }
 
 # The state at the end of RELAX periods run from STATE, the drive held.
@@ -277,6 +321,9 @@ proc tandem::steady::relaxed {id bench state} {
     foreach spec [dict get $bench states] value $state {
         if {[dict get $spec kind] eq "drive"} {
             lappend result $value
+        } elseif {[dict get $spec kind] eq "tap"} {
+            lappend result $value
+            incr index
         } else {
             lappend result [lindex [dict get $values ends] $index]
             incr index

@@ -6,7 +6,8 @@ namespace eval tandem::table {}
 
 # A ruled banner, the command that wrote the table and NOTES as comment
 # lines, then the header of FIELDS and one line a row. Numbers after the
-# first TEXT fields are rounded to four significant digits, except counts.
+# first TEXT fields are rounded to four significant digits, except counts,
+# and a word such as none is written as it is.
 proc tandem::table::write {path title command notes fields rows {text 0} {counts {}}} {
     set lines [list "# [string repeat = 76]" "# [file tail $path]   $title" \
                    "# [string repeat = 76]" "# Written by: $command"]
@@ -17,7 +18,7 @@ proc tandem::table::write {path title command notes fields rows {text 0} {counts
     foreach row $rows {
         set words {}
         foreach field $fields value $row {
-            if {[llength $words] < $text || $field in $counts} {
+            if {[llength $words] < $text || $field in $counts || ![tandem::number $value]} {
                 lappend words $value
             } else {
                 lappend words [tandem::sig4 $value]

@@ -79,6 +79,10 @@ proc tandem::usage {} {
         "      device fit and the divider sizing"
         "  netlist ?--design FILE? ?--build DIR?"
         "      the rectifier netlist from the record under the build folder"
+        "  match ?--sweep? ?--design FILE? ?-j N? ?--build DIR? ?--data DIR?"
+        "      the L-section of each load from one tt point at the power that the"
+        "      committed row table chose, or with --sweep every candidate power"
+        "      through its L-section at the load's corners, written as tables"
         "  help"
     } \n]
 }
@@ -178,6 +182,22 @@ proc tandem::main {argv} {
         netlist {
             lassign [common $words {}] design build
             netlist::main [design::read $design] $build
+        }
+        match {
+            set sweep [expr {"--sweep" in $words}]
+            set words [lsearch -all -inline -not -exact $words --sweep]
+            lassign [common $words {--data}] design build jobs extra
+            set design [design::read $design]
+            set data [file join $root designs [dict get $design name]]
+            if {[dict exists $extra --data]} {
+                set data [lindex [dict get $extra --data] end]
+            }
+            set command "tandem-sizer match [join [lrange $argv 1 end]]"
+            if {$sweep} {
+                match::sweep $design $build $jobs $command
+            } else {
+                match::main $design $build $data $jobs "tandem-sizer match"
+            }
         }
         help - "" {
             puts [usage]

@@ -1,0 +1,311 @@
+# ============================================================================
+# pce.tcl   PCE bench through the fixed match
+# ============================================================================
+
+namespace eval tandem::pce {
+    variable low        -36
+    variable high       -3
+    variable step       3
+    variable resolution 0.01
+    variable output_v   1.0
+}
+
+# ---------------------------------------------------------------- grid
+proc tandem::pce::grid {} {
+    variable low
+    variable high
+    variable step
+    set levels {}
+    for {set level $low} {$level <= $high} {incr level $step} {
+        lappend levels $level
+    }
+    return $levels
+}
+
+# ROWS as {pin_dbm pce} pairs in any order, checked and sorted by level.
+proc tandem::pce::points {rows} {
+    set points {}
+    foreach row $rows {
+        if {[catch {llength $row} size] || $size != 2
+            || ![tandem::number [lindex $row 0]] || ![tandem::number [lindex $row 1]]} {
+            tandem::fail "pce: row '$row' is not a power and a PCE"
+        }
+        lappend points $row
+    }
+    if {[llength $points] < 3} {
+        tandem::fail "pce: [llength $points] points, at least 3 needed"
+    }
+    set points [lsort -real -index 0 $points]
+    for {set k 1} {$k < [llength $points]} {incr k} {
+        if {[lindex $points $k 0] == [lindex $points $k-1 0]} {
+            tandem::fail "pce: two points at [tandem::sig4 [lindex $points $k 0]] dBm"
+        }
+    }
+    return $points
+}
+
+# ---------------------------------------------------------------- refinements
+# The levels to solve after the grid: each window edge that was
+# interpolated, and the vertex of the parabola through the largest point and
+# its neighbours when that point is not on an end.
+proc tandem::pce::refinements {rows} {
+    variable resolution
+    set points [points $rows]
+    set window [tandem::study::window $points]
+    set wanted {}
+
+    # edges
+    if {[dict get $window low] ne ""} {
+        if {![dict get $window low_end]} {
+            lappend wanted [dict get $window low]
+        }
+        if {![dict get $window high_end]} {
+            lappend wanted [dict get $window high]
+        }
+    }
+
+    # peak
+    if {![dict get $window peak_end]} {
+        set best [lsearch -exact -real -index 0 $points [dict get $window peak_dbm]]
+        lappend wanted [vertex {*}[lrange $points $best-1 $best+1]]
+    }
+
+    # spacing from solved points
+    set levels {}
+    set solved [lmap point $points {lindex $point 0}]
+    foreach level $wanted {
+        set near 0
+        foreach other [concat $solved $levels] {
+            if {abs($level - $other) <= $resolution} {
+                set near 1
+                break
+            }
+        }
+        if {!$near} {
+            lappend levels $level
+        }
+    }
+    return [lsort -real $levels]
+}
+
+# The middle point is the first largest, so the parabola opens downward and
+# its vertex lies between the two midpoints. The clamp to those midpoints
+# only guards rounding, and keeps the level strictly inside the neighbours.
+proc tandem::pce::vertex {before middle after} {
+    lassign $before x0 y0
+    lassign $middle x1 y1
+    lassign $after x2 y2
+    set numerator [expr {($x1 - $x0) ** 2 * ($y1 - $y2) - ($x2 - $x1) ** 2 * ($y1 - $y0)}]
+    set denominator [expr {($x1 - $x0) * ($y1 - $y2) + ($x2 - $x1) * ($y1 - $y0)}]
+    set level [expr {$x1 - 0.5 * $numerator / $denominator}]
+    return [expr {min(max($level, ($x0 + $x1) / 2.0), ($x1 + $x2) / 2.0)}]
+}
+
+# ---------------------------------------------------------------- figures
+proc tandem::pce::figures {rows} {
+    set threshold $tandem::study::threshold
+    set window [tandem::study::window [points $rows]]
+    set figures [dict create peak_pct [dict get $window peak] \
+                     peak_dbm [dict get $window peak_dbm] \
+                     range15_db 0 low_dbm "" high_dbm "" notes {}]
+    set notes {}
+
+    # window
+    if {[dict get $window low] eq ""} {
+        lappend notes "no point reaches [tandem::study::value $threshold] %"
+    } else {
+        dict set figures range15_db [dict get $window width]
+        dict set figures low_dbm [dict get $window low]
+        dict set figures high_dbm [dict get $window high]
+        foreach side {low high} {
+            if {[dict get $window ${side}_end]} {
+                lappend notes "the window reaches the grid's $side end at\
+                    [tandem::sig4 [dict get $window $side]] dBm, so its width is a lower bound"
+            }
+        }
+    }
+
+    # peak
+    if {[dict get $window peak_end]} {
+        lappend notes "the peak lies on the grid's end at\
+            [tandem::sig4 [dict get $window peak_dbm]] dBm, reported as the end value"
+    }
+    dict set figures notes $notes
+    return $figures
+}
+
+# ---------------------------------------------------------------- lines
+# Signoff reads every line of the form name = value as a figure, so the
+# notes carry no equals sign and nothing else is printed in that form.
+proc tandem::pce::lines {figures timepoints} {
+    if {![string is integer -strict $timepoints] || $timepoints < 0} {
+        tandem::fail "pce: timepoints '$timepoints' is not a count"
+    }
+    set lines {}
+    foreach note [dict get $figures notes] {
+        lappend lines "pce: note: $note"
+    }
+    lappend lines [format "peak_pct = %.4g" [dict get $figures peak_pct]] \
+        [format "range15_db = %.4g" [dict get $figures range15_db]] \
+        "timepoints = $timepoints"
+    return $lines
+}
+
+# ---------------------------------------------------------------- sensitivity
+# ROWS are {pin_dbm vout} pairs. Returns {level end} as
+# tandem::chain::sensitivity does.
+proc tandem::pce::sensitivity {rows} {
+    variable output_v
+    foreach row $rows {
+        if {[catch {llength $row} size] || $size != 2
+            || ![tandem::number [lindex $row 0]] || ![tandem::number [lindex $row 1]]} {
+            tandem::fail "pce: row '$row' is not a power and an output voltage"
+        }
+    }
+    return [tandem::chain::sensitivity $rows $output_v]
+}
+
+# ---------------------------------------------------------------- bench
+# The grid starts cold at COLD, where every corner's record has a limited
+# line and the chain conducts well, rises to the top, then falls from it.
+namespace eval tandem::pce {
+    variable cold -18
+}
+
+# PCE in percent of a solved point at LEVEL: over the available power of a
+# source drive, or over the power the rectifier takes under an ideal drive.
+proc tandem::pce::percent {setup point level} {
+    set load [dict get $point pload]
+    if {[dict get $setup drive kind] eq "ideal"} {
+        return [tandem::power::pce $load [dict get $point pin]]
+    }
+    return [tandem::power::pce $load [tandem::power::watts $level]]
+}
+
+# A neighbour's start moved to a new power: the state scaled by the square
+# root of the power step from one neighbour, or on the straight line in dB
+# through two.
+proc tandem::pce::predicted {start from to {before ""}} {
+    set state [dict get $start state]
+    if {$before eq ""} {
+        set scale [expr {sqrt(pow(10.0, ($to - $from) / 10.0))}]
+        dict set start state [lmap value $state {expr {$value * $scale}}]
+    } else {
+        dict set start state [lmap value $state old [dict get $before state] {expr {2.0 * $value - $old}}]
+    }
+    return $start
+}
+
+# Solves one point at LEVEL and returns its row: {level vout pce pin
+# timepoints iterations}, with the point's start for a neighbour and its
+# Jacobian.
+proc tandem::pce::solve {setup id level start jacobian} {
+    set point [tandem::rectifier::point $setup $id [tandem::power::watts $level] $start $jacobian]
+    set row [list $level [dict get $point vout] [percent $setup $point $level] [dict get $point pin] \
+                 [dict get $point timepoints] [dict get $point iterations]]
+    puts stderr [format "pce: %s dBm, output %.4g V, PCE %.4g %%, %d timepoints, %d iterations" \
+                     $level [dict get $point vout] [lindex $row 2] [dict get $point timepoints] \
+                     [dict get $point iterations]]
+    return [list $row [dict get $point next] [dict get $point jacobian]]
+}
+
+# The grid and its refinements in FOLDER. Returns the rows {level vout pce
+# pin timepoints iterations} sorted by level.
+proc tandem::pce::sweep {setup folder} {
+    variable cold
+    set id [tandem::rectifier::launch $setup $folder]
+    try {
+        set rows {}
+        set solved [dict create]
+        set anchor ""
+        foreach direction {1 -1} {
+            set levels [lsort -real [lmap level [grid] {
+                expr {($direction > 0 ? $level >= $cold : $level < $cold) ? $level : [continue]}}]]
+            if {$direction < 0} {
+                set levels [lreverse $levels]
+                lassign $anchor start jacobian previous
+                set before ""
+            } else {
+                set start [tandem::rectifier::start $setup $cold]
+                set jacobian ""
+                set previous ""
+                set before ""
+            }
+            foreach level $levels {
+                if {$previous ne ""} {
+                    set from $start
+                    set start [predicted $start $previous $level $before]
+                    set before $from
+                }
+                lassign [solve $setup $id $level $start $jacobian] row start jacobian
+                lappend rows $row
+                dict set solved $level [list $start $jacobian]
+                if {$anchor eq ""} {
+                    set anchor [list $start $jacobian $level]
+                }
+                set previous $level
+            }
+        }
+
+        # each refinement starts from its nearest solved point
+        foreach level [refinements [lmap row $rows {list [lindex $row 0] [lindex $row 2]}]] {
+            set nearest ""
+            dict for {other pair} $solved {
+                if {$nearest eq "" || abs($other - $level) < abs($nearest - $level)} {
+                    set nearest $other
+                }
+            }
+            lassign [dict get $solved $nearest] start jacobian
+            lappend rows [lindex [solve $setup $id $level $start $jacobian] 0]
+        }
+    } finally {
+        tandem::spice::stop $id
+    }
+    return [lsort -real -index 0 $rows]
+}
+
+# The {pin_dbm pce} and {pin_dbm vout} pairs of sweep rows, and their
+# timepoints together.
+proc tandem::pce::curves {rows} {
+    set pce [lmap row $rows {list [lindex $row 0] [lindex $row 2]}]
+    set outputs [lmap row $rows {list [lindex $row 0] [lindex $row 1]}]
+    set timepoints 0
+    foreach row $rows {
+        incr timepoints [lindex $row 4]
+    }
+    return [list $pce $outputs $timepoints]
+}
+
+# One point at LEVEL, cold from the record, in FOLDER: {vout timepoints
+# iterations}.
+proc tandem::pce::single {setup folder level} {
+    set id [tandem::rectifier::launch $setup $folder]
+    try {
+        set start [tandem::rectifier::start $setup $level]
+        lassign [solve $setup $id $level $start ""] row
+    } finally {
+        tandem::spice::stop $id
+    }
+    return [list [lindex $row 1] [lindex $row 4] [lindex $row 5]]
+}
+
+# ---------------------------------------------------------------- inputs
+# What the pce and sens benches read beyond tandem::proof::inputs: the load
+# of SIGNOFF_RLOAD and its match from the design's match file, and the
+# setup of a source drive through that match.
+proc tandem::pce::inputs {argv bench} {
+    global env
+    set inputs [tandem::proof::inputs $argv $bench]
+    dict with inputs {}
+    if {![info exists env(SIGNOFF_RLOAD)]} {
+        tandem::fail "SIGNOFF_RLOAD is not set"
+    }
+    set load $env(SIGNOFF_RLOAD)
+    set ohms [tandem::match::ohms $load]
+    set path [file join designs [dict get $design name] match.tcl]
+    set match [tandem::match::for_load [tandem::match::parse $path] $load [dict get $design band_hz]]
+    dict set match source_ohm $tandem::power::source_ohm
+    set setup [tandem::rectifier::setup $design $record $corner $header $netlist $fitted \
+                   [tandem::rectifier::source $match] $ohms]
+    return [dict merge $inputs [dict create load $load match $match setup $setup]]
+}

@@ -1,0 +1,563 @@
+# ============================================================================
+# rectifier.tcl   steady state of the rectifier with its dividers
+# ============================================================================
+# The chain nodes n1 to n7 and out, every gate tap of M1 to M6 and, with an
+# ideal drive, its amplitude are the shooting states. The taps are fed by
+# picoamperes to nanoamperes, so their change over a trial lies below its
+# numerical error, and their residual is instead the period-averaged net
+# current of the divider segments into the tap, from the element model over
+# the waveforms of the trial's last period. The other divider nodes are
+# balanced by the same model inside every residual, each keeping its own
+# ripple about its level. The Jacobian takes a finite-difference column of
+# ngspice trials for every tap as for every chain node, because chain and
+# dividers form a loop that converges only at the loop's rate without them.
+
+namespace eval tandem::rectifier {
+    variable hold        10e-12
+    variable chain_nodes {n1 n2 n3 n4 n5 n6 n7 out}
+    variable inner_steps 100
+    variable inner_cap   0.05
+    variable inner_done  1e-9
+    variable levels
+}
+
+# ---------------------------------------------------------------- nets
+# Every divider segment among DEVICES (as tandem::stress::devices gives
+# them), as {top bottom gate} nets. A segment is a pfet_01v8_lvt of a
+# divider instance, xdut.xma0_1.xm1 and on.
+proc tandem::rectifier::segments {devices} {
+    set segments {}
+    foreach device $devices {
+        lassign $device name kind type nets
+        if {$type ne $tandem::step::model || ![regexp "^$tandem::proof::instance\\.xm\[a-f\]\\d" $name]} {
+            continue
+        }
+        lassign $nets drain gate source
+        lappend segments [list $source $drain $gate]
+    }
+    if {[llength $segments] == 0} {
+        tandem::fail "rectifier: the netlist has no divider segment"
+    }
+    return $segments
+}
+
+# The nets of SEGMENTS that are not among KNOWN, in order of appearance.
+proc tandem::rectifier::inner {segments known} {
+    set nets {}
+    foreach segment $segments {
+        foreach net $segment {
+            if {$net ni $known && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# The groups of OTHERS that segments join without passing a known net,
+# each {nets segments}, the segments being those that touch the group.
+proc tandem::rectifier::groups {segments others} {
+    set owner [dict create]
+    set next 0
+    foreach net $others {
+        dict set owner $net $next
+        incr next
+    }
+    foreach segment $segments {
+        set labels [lsort -unique [lmap net $segment {
+            expr {[dict exists $owner $net] ? [dict get $owner $net] : [continue]}}]]
+        if {[llength $labels] < 2} {
+            continue
+        }
+        set keep [lindex $labels 0]
+        dict for {net label} $owner {
+            if {$label in $labels} {
+                dict set owner $net $keep
+            }
+        }
+    }
+    set members [dict create]
+    foreach net $others {
+        dict lappend members [dict get $owner $net] $net
+    }
+    set result {}
+    dict for {label nets} $members {
+        set touching {}
+        foreach segment $segments {
+            foreach net $segment {
+                if {$net in $nets} {
+                    lappend touching $segment
+                    break
+                }
+            }
+        }
+        lappend result [list $nets $touching]
+    }
+    return $result
+}
+
+# The nets of the rectifier in NETLIST: its main devices, chain nodes,
+# divider segments, the taps (each main gate that lies on a divider), the
+# other divider nodes and their groups.
+proc tandem::rectifier::nets {netlist} {
+    variable chain_nodes
+    set instance $tandem::proof::instance
+    set devices [tandem::stress::devices "[tandem::read_file $netlist]\n$instance rf out 0 rectifier\n"]
+    set mains [tandem::proof::find $devices]
+    set chain [lmap node $chain_nodes {tandem::proof::net $node}]
+    set segments [segments $devices]
+    set inner [inner $segments [concat $chain 0]]
+    set taps {}
+    dict for {main found} $mains {
+        set gate [dict get $found gate]
+        if {$gate in $inner} {
+            if {$gate ni $taps} {
+                lappend taps $gate
+            }
+        } elseif {$gate ni $chain} {
+            tandem::fail "rectifier: the gate $gate of $main is on no divider and no chain node"
+        }
+    }
+    set others [lmap net $inner {expr {$net in $taps ? [continue] : $net}}]
+    return [dict create mains $mains chain $chain segments $segments taps $taps others $others \
+                groups [groups $segments $others]]
+}
+
+# A parameter name for a net: v and the net inside the rectifier.
+proc tandem::rectifier::param {net} {
+    return v[regsub -all {[^a-zA-Z0-9_]} [tandem::proof::local $net] _]
+}
+
+# ---------------------------------------------------------------- drive
+# An ideal drive sets the amplitude at rf so that the rectifier takes a
+# given power. A source drive is a sine behind the source resistance and
+# the L-section of the match, a shunt inductor at the rectifier and a
+# series capacitor at the source, its amplitude fixed by the available
+# power. The L-section rings for several periods after a start from rest,
+# so its own state at t = 0 is shot too: the voltage at rf and the
+# inductor's current, set in the operating point by two start sources that
+# fall to zero within 1 fs. The series capacitor needs no state, because
+# its charge settles through the source resistance within picoseconds. The
+# source's phase puts the zero crossing of the fundamental at rf at t = 0,
+# as under the ideal drive. A chain node's .ic then means the same under
+# both drives, and the rf state stays a small correction, where an rf held
+# far from zero would load every coupling capacitor with a false charge.
+proc tandem::rectifier::drive_lines {drive band} {
+    if {[dict get $drive kind] eq "ideal"} {
+        return [list "Vrf rf 0 sin(0 {amp} $band)"]
+    }
+    set match [dict get $drive match]
+    set reactance [reactance $drive $band]
+    return [list "Vsource source 0 sin(0 {amp} $band 0 0 {phase})" \
+                "Rsource source series [dict get $drive ohm]" \
+                "Cseries series lsec [format %.6g [dict get $match series_f]]" \
+                "Lshunt lsec ground [format %.6g [dict get $match shunt_h]]" \
+                "Vstart ground 0 pwl(0 {vrf0} 1e-15 0)" \
+                "Istart 0 lsec pwl(0 {vil0/[format %.12g $reactance]} 1e-15 0)" \
+                "Vrf rf lsec 0"]
+}
+
+# The shunt inductor's reactance at the band, which turns its current into
+# volts for the shooting.
+proc tandem::rectifier::reactance {drive band} {
+    expr {2.0 * acos(-1) * $band * [dict get $drive match shunt_h]}
+}
+
+# The L-section's start {vrf0 vil0 phase} for a sine of AMPLITUDE into the
+# rectifier taken as the match's Rp parallel to Cp, from the phasors of the
+# linear circuit. The phase in degrees turns the voltage at rf onto the
+# sine, so that it starts at zero, and the inductor's current then starts
+# at its negative peak.
+proc tandem::rectifier::rf_start {drive band amplitude} {
+    set match [dict get $drive match]
+    set omega [expr {2.0 * acos(-1) * $band}]
+    set ohm [dict get $drive ohm]
+    set gl [expr {1.0 / [dict get $match rp_ohm]}]
+    set bl [expr {$omega * [dict get $match cp_f] - 1.0 / ($omega * [dict get $match shunt_h])}]
+    set norm [expr {$gl * $gl + $bl * $bl}]
+    set rl [expr {$gl / $norm}]
+    set xl [expr {-$bl / $norm}]
+    set xs [expr {-1.0 / ($omega * [dict get $match series_f])}]
+
+    # V(lsec) = E Zl / (Rs + j Xs + Zl), with E real
+    set dr [expr {$ohm + $rl}]
+    set di [expr {$xs + $xl}]
+    set dn [expr {$dr * $dr + $di * $di}]
+    set vr [expr {$amplitude * ($rl * $dr + $xl * $di) / $dn}]
+    set vi [expr {$amplitude * ($xl * $dr - $rl * $di) / $dn}]
+    set phase [expr {-atan2($vi, $vr) * 180.0 / acos(-1)}]
+    return [list 0.0 [expr {-hypot($vr, $vi)}] $phase]
+}
+
+# ---------------------------------------------------------------- deck
+# The deck: signoff's header and netlist, the drive, the load and the hold
+# capacitor, a parameter and an .ic for every state and divider node.
+proc tandem::rectifier::deck {setup} {
+    variable hold
+    dict with setup {}
+    lassign $tolerance gmin abstol
+    set options [tandem::steady::options]
+    regsub {abstol=\S+} $options "abstol=[expr {min($abstol, 1e-15)}]" options
+    set lines [list "* rectifier steady state" ".include $header" ".include $netlist" \
+        ".option noinit $options gmin=$gmin itl1=$tandem::proof::iterations" \
+        "$tandem::proof::instance rf out 0 rectifier" {*}[drive_lines $drive $band] \
+        "Rload out 0 $rload" "Chold out 0 $hold"]
+    set nets [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]]
+    set declared [list amp=0]
+    if {[dict get $drive kind] eq "source"} {
+        lappend declared vrf0=0 vil0=0 phase=0
+    }
+    foreach net $nets {
+        lappend declared "[param $net]=0"
+    }
+    while {[llength $declared]} {
+        lappend lines ".param [join [lrange $declared 0 7]]"
+        set declared [lrange $declared 8 end]
+    }
+    set conditions [lmap net $nets {format "v(%s)={%s}" $net [param $net]}]
+    while {[llength $conditions]} {
+        lappend lines ".ic [join [lrange $conditions 0 5]]"
+        set conditions [lrange $conditions 6 end]
+    }
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# ---------------------------------------------------------------- setup
+# What a point needs at CORNER: the device fit of the segments, the nets,
+# the drive (tandem::rectifier::ideal or tandem::rectifier::source), the
+# load and the tolerances of the record's corner.
+proc tandem::rectifier::setup {design record corner header netlist fitted drive rload} {
+    if {![dict exists $record divider $corner gmin_abstol]} {
+        tandem::fail "rectifier: the record has no gmin_abstol line at $corner"
+    }
+    set device [tandem::divider::segment_device $fitted $corner]
+    set temp [dict get $design corners $corner temp]
+    return [dict create design $design record $record corner $corner header $header \
+                netlist $netlist device $device temp $temp \
+                constants [tandem::equation1::constants $device $temp] \
+                nets [nets $netlist] drive $drive rload $rload band [dict get $design band_hz] \
+                period [expr {1.0 / [dict get $design band_hz]}] \
+                tolerance [dict get $record divider $corner gmin_abstol]]
+}
+
+proc tandem::rectifier::ideal {} {
+    return [dict create kind ideal periods 3]
+}
+
+# MATCH is a dict of source_ohm, shunt_h, series_f, rp_ohm and cp_f.
+proc tandem::rectifier::source {match} {
+    return [dict create kind source ohm [dict get $match source_ohm] match $match periods 3]
+}
+
+# ---------------------------------------------------------------- start
+# The chain nodes and drive amplitude of the record's limited line nearest
+# LEVEL in dBm at the corner, with the model's level of every divider node
+# at those drains. Returns a start: a dict of the state list, the levels
+# of the other divider nodes by net and, under a source drive, its phase.
+proc tandem::rectifier::start {setup level} {
+    dict with setup {}
+    if {![dict exists $record limited $corner]} {
+        tandem::fail "rectifier: the record has no limited lines at $corner"
+    }
+    set best ""
+    dict for {power values} [dict get $record limited $corner] {
+        if {$best eq "" || abs($power - $level) < abs([lindex $best 0] - $level)} {
+            set best [list $power $values]
+        }
+    }
+    set values [lindex $best 1]
+    set voltages [dict create]
+    foreach node $tandem::rectifier::chain_nodes value [lrange $values 0 7] {
+        dict set voltages $node $value
+    }
+    set profile [tandem::proof::profile $record $device $temp $voltages]
+    set levels [dict create]
+    foreach net [concat [dict get $nets taps] [dict get $nets others]] {
+        set local [tandem::proof::local $net]
+        if {![dict exists $profile $local]} {
+            tandem::fail "rectifier: the model has no level for $net"
+        }
+        dict set levels $net [dict get $profile $local]
+    }
+    set state [lrange $values 0 7]
+    foreach tap [dict get $nets taps] {
+        lappend state [dict get $levels $tap]
+        dict unset levels $tap
+    }
+    if {[dict get $drive kind] eq "ideal"} {
+        lappend state [lindex $values 8]
+    } else {
+        set amplitude [tandem::power::amplitude [tandem::power::watts $level] [dict get $drive ohm]]
+        lassign [rf_start $drive $band $amplitude] vrf0 vil0 phase
+        lappend state $vrf0 $vil0
+        return [dict create state $state levels $levels phase $phase]
+    }
+    return [dict create state $state levels $levels]
+}
+
+# ---------------------------------------------------------------- bench
+# The steady-state bench of tandem::steady for the power WATTS, available
+# from a source drive or taken by the chain under an ideal drive, with the
+# other divider nodes held in ngspice at the levels of START and the
+# source at its phase.
+proc tandem::rectifier::bench {setup id watts start} {
+    set levels [dict get $start levels]
+    dict with setup {}
+    set states {}
+    foreach net [dict get $nets chain] {
+        set kind [expr {$net eq "out" ? "output" : "node"}]
+        lappend states [dict create param [param $net] node $net kind $kind]
+    }
+    foreach net [dict get $nets taps] {
+        lappend states [dict create param [param $net] node $net kind tap]
+    }
+    set bench [dict create period $period input rf source vrf output out rload $rload \
+                   periods [dict get $drive periods] \
+                   probes [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]] \
+                   model [list tandem::rectifier::residual $setup $id] \
+                   fixed [dict create {*}[concat {*}[lmap net [dict get $nets others] {
+                       list [param $net] [dict get $levels $net]}]]]]
+    if {[dict get $drive kind] eq "ideal"} {
+        lappend states [dict create param amp node rf kind drive]
+        dict set bench target $watts
+    } else {
+        dict set bench fixed amp [tandem::power::amplitude $watts [dict get $drive ohm]]
+        dict set bench fixed phase [dict get $start phase]
+        lappend states [dict create param vrf0 node lsec kind node] \
+            [dict create param vil0 node lsec kind node vector i(lshunt) scale [reactance $drive $band]]
+    }
+    dict set bench states $states
+    return $bench
+}
+
+# ---------------------------------------------------------------- model block
+# The period averages of a segment's current from top to bottom and of its
+# slopes in the levels of its top, bottom and gate nets.
+proc tandem::rectifier::segment {constants top bottom gate} {
+    set current 0.0
+    set slope_top 0.0
+    set slope_bottom 0.0
+    set slope_gate 0.0
+    foreach t $top b $bottom g $gate {
+        lassign [tandem::equation1::terms $constants [expr {$t - $g}] [expr {$t - $b}]] value gs ds
+        set current [expr {$current + $value}]
+        set slope_top [expr {$slope_top + $gs + $ds}]
+        set slope_bottom [expr {$slope_bottom - $ds}]
+        set slope_gate [expr {$slope_gate - $gs}]
+    }
+    set count [llength $top]
+    return [list [expr {$current / $count}] [expr {$slope_top / $count}] \
+                [expr {$slope_bottom / $count}] [expr {$slope_gate / $count}]]
+}
+
+# Each net's waveform: the trial's own for known nets, the ripple of its
+# trial waveform about LEVEL for a net of LEVELS.
+proc tandem::rectifier::shifted {waves levels} {
+    dict for {net level} $levels {
+        if {![dict exists $waves $net]} {
+            tandem::fail "rectifier: no waveform of $net"
+        }
+        set samples [dict get $waves $net]
+        set offset [expr {$level - [tcl::mathop::+ {*}$samples] / [llength $samples]}]
+        dict set waves $net [lmap v $samples {expr {$v + $offset}}]
+    }
+    return $waves
+}
+
+# The levels of the nets of GROUPS (as tandem::rectifier::groups gives
+# them) that balance the period-averaged current of every segment, from
+# START (a dict by net), with WAVES a dict by net of the samples of a period.
+proc tandem::rectifier::balance {constants groups waves start} {
+    variable inner_steps
+    variable inner_cap
+    variable inner_done
+    set result $start
+    foreach group $groups {
+        lassign $group unknowns touching
+        foreach segment $touching {
+            foreach net $segment {
+                if {![dict exists $waves $net]} {
+                    tandem::fail "rectifier: no waveform of $net"
+                }
+            }
+        }
+        set index [dict create]
+        set k 0
+        foreach net $unknowns {
+            dict set index $net $k
+            incr k
+        }
+        set size $k
+        set levels [lmap net $unknowns {dict get $result $net}]
+        for {set iteration 0} {1} {incr iteration} {
+            if {$iteration >= $inner_steps} {
+                tandem::fail "rectifier: the divider nodes did not balance in $inner_steps steps"
+            }
+            set local [shifted $waves [dict create {*}[concat {*}[lmap net $unknowns level $levels {
+                list $net $level}]]]]
+            set value [lrepeat $size 0.0]
+            set matrix [lrepeat $size [lrepeat $size 0.0]]
+            foreach segment $touching {
+                lassign $segment top bottom gate
+                set slopes [lassign [segment $constants [dict get $local $top] \
+                                         [dict get $local $bottom] [dict get $local $gate]] current]
+                # the current leaves the top net and enters the bottom one
+                foreach end [list $top $bottom] sign {-1 1} {
+                    if {![dict exists $index $end]} {
+                        continue
+                    }
+                    set row [dict get $index $end]
+                    lset value $row [expr {[lindex $value $row] + $sign * $current}]
+                    foreach net $segment slope $slopes {
+                        if {[dict exists $index $net]} {
+                            set column [dict get $index $net]
+                            lset matrix $row $column [expr {[lindex $matrix $row $column] + $sign * $slope}]
+                        }
+                    }
+                }
+            }
+            set step [tandem::newton::solve_linear $matrix [tandem::newton::negate $value]]
+            set largest 0.0
+            foreach s $step {
+                set largest [expr {max($largest, abs($s))}]
+            }
+            set scale [expr {$largest > $inner_cap ? $inner_cap / $largest : 1.0}]
+            set levels [tandem::newton::add $levels $step $scale]
+            if {$largest < $inner_done} {
+                break
+            }
+        }
+        foreach net $unknowns level $levels {
+            dict set result $net $level
+        }
+    }
+    return $result
+}
+
+# The net period-averaged current of the segments into each of TAPS.
+proc tandem::rectifier::tap_currents {constants segments taps waves} {
+    set currents [dict create]
+    foreach tap $taps {
+        dict set currents $tap 0.0
+    }
+    foreach segment $segments {
+        lassign $segment top bottom gate
+        if {![dict exists $currents $top] && ![dict exists $currents $bottom]} {
+            continue
+        }
+        set current [lindex [segment $constants [dict get $waves $top] [dict get $waves $bottom] \
+                                 [dict get $waves $gate]] 0]
+        if {[dict exists $currents $top]} {
+            dict set currents $top [expr {[dict get $currents $top] - $current}]
+        }
+        if {[dict exists $currents $bottom]} {
+            dict set currents $bottom [expr {[dict get $currents $bottom] + $current}]
+        }
+    }
+    return [lmap tap $taps {dict get $currents $tap}]
+}
+
+# The probes' samples of the last period by net, the first sample left out
+# so that each instant of the period counts once, and ground.
+proc tandem::rectifier::waves {probes samples} {
+    set waves [dict create]
+    foreach net $probes {
+        dict set waves $net {}
+    }
+    foreach sample [lrange $samples 1 end] {
+        foreach net $probes value $sample {
+            dict lappend waves $net $value
+        }
+    }
+    dict set waves 0 [lrepeat [expr {[llength $samples] - 1}] 0.0]
+    return $waves
+}
+
+# The residual of the tap states of a trial: the model's net current into
+# each tap, with the other divider nodes balanced on the trial's waveforms.
+# The balanced levels of the process ID are kept to start the next one.
+proc tandem::rectifier::residual {setup id values state} {
+    variable levels
+    dict with setup {}
+    set probes [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]]
+    set waves [waves $probes [dict get $values probes]]
+    set balanced [balance $constants [dict get $nets groups] $waves $levels($id)]
+    set levels($id) $balanced
+    return [tap_currents $constants [dict get $nets segments] [dict get $nets taps] \
+                [shifted $waves $balanced]]
+}
+
+# ---------------------------------------------------------------- point
+# Solves one point at WATTS from START (as tandem::rectifier::start gives
+# it) in the ngspice process ID, with JACOBIAN to reuse or empty. Returns
+# the point of tandem::steady::point with the waveforms of the last period
+# by net, the admittance into the rectifier, and the start of a neighbour:
+# the solved state, the balanced levels of the other divider nodes and the
+# source's phase turned onto the fundamental at rf.
+proc tandem::rectifier::point {setup id watts start {jacobian ""}} {
+    variable levels
+    set levels($id) [dict get $start levels]
+    set bench [bench $setup $id $watts $start]
+    try {
+        set result [tandem::steady::point $id $bench [dict get $start state] $jacobian]
+        set balanced $levels($id)
+    } finally {
+        unset levels($id)
+    }
+    dict with setup {}
+    set probes [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]]
+    dict set result waves [shifted [waves $probes [dict get $result probes]] $balanced]
+    dict unset result probes
+
+    set inputs [lrange [dict get $result inputs] 1 end]
+    set voltage [fundamental [lmap sample $inputs {lreplace $sample 2 2}] $band]
+    set current [fundamental [lmap sample $inputs {list [lindex $sample 0] [expr {-[lindex $sample 2]}]}] $band]
+    dict set result admittance [admittance $voltage $current]
+    dict unset result inputs
+
+    set next [dict create state [dict get $result state] levels $balanced]
+    if {[dict exists $start phase]} {
+        lassign $voltage real imaginary
+        dict set next phase [expr {[dict get $start phase] - atan2($imaginary, $real) * 180.0 / acos(-1)}]
+    }
+    dict set result next $next
+    return $result
+}
+
+# The ngspice process of a point set at SETUP's corner, in FOLDER.
+proc tandem::rectifier::launch {setup folder} {
+    tandem::spice::start $folder [deck $setup]
+}
+
+# ---------------------------------------------------------------- fundamental
+# The fundamental of SAMPLES, {time value} pairs a uniform step apart over
+# one period that leaves out one of its ends, as {A cos(a) A sin(a)} of
+# A sin(w t + a).
+proc tandem::rectifier::fundamental {samples band} {
+    set count [llength $samples]
+    if {$count < 4} {
+        tandem::fail "rectifier: $count samples are too few for a fundamental"
+    }
+    set omega [expr {2.0 * acos(-1) * $band}]
+    set sine 0.0
+    set cosine 0.0
+    foreach sample $samples {
+        lassign $sample time value
+        set sine [expr {$sine + $value * sin($omega * $time)}]
+        set cosine [expr {$cosine + $value * cos($omega * $time)}]
+    }
+    return [list [expr {2.0 * $sine / $count}] [expr {2.0 * $cosine / $count}]]
+}
+
+# The admittance {G B} of a CURRENT over a VOLTAGE, each a fundamental as
+# tandem::rectifier::fundamental gives it.
+proc tandem::rectifier::admittance {voltage current} {
+    lassign $voltage vr vi
+    lassign $current ir ii
+    set norm [expr {$vr * $vr + $vi * $vi}]
+    if {$norm == 0.0} {
+        tandem::fail "rectifier: no fundamental at rf"
+    }
+    return [list [expr {($ir * $vr + $ii * $vi) / $norm}] [expr {($ii * $vr - $ir * $vi) / $norm}]]
+}
