@@ -14,12 +14,13 @@ DATA    := designs/$(NAME)
 JOBS    ?= $(shell nproc)
 SIZER   := bin/tandem-sizer
 
-.PHONY: all cells fit study chain limiter divider record plots netlist views test signoff clean
+.PHONY: all cells fit study chain limiter divider record plots netlist match match-sweep views test signoff clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
 all: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory match
 
 # ---------------------------------------------------------------- sizer steps
 fit:
@@ -51,6 +52,17 @@ divider:
 netlist:
 	$(SIZER) netlist --design $(DESIGN)
 
+# The match power sweep runs outside CI; its two tables are committed beside
+# the design. The match itself is rebuilt from one tt point a load at the
+# power those tables chose, and adds its lines to the record under build/.
+match-sweep:
+	$(SIZER) match --sweep --design $(DESIGN) -j $(JOBS)
+	cp build/match/$(NAME)/parts.tsv $(DATA)/match_parts.tsv
+	cp build/match/$(NAME)/rows.tsv $(DATA)/match_rows.tsv
+
+match:
+	$(SIZER) match --design $(DESIGN) -j $(JOBS)
+
 plots: record
 	@for script in build/plots/*.gp; do gnuplot $$script || exit 1; done
 
@@ -68,8 +80,10 @@ build/cells/%.mag: cells/%.tcl cells/draw.tcl
 
 views: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory match
 	cp $(DRAWN) cells/
 	cp build/record/$(NAME).tcl $(DATA)/record.tcl
+	cp build/match/$(NAME).tcl $(DATA)/match.tcl
 	cp build/plots/*.svg doc/
 	cp build/netlist/rectifier.spice netlists/rectifier.spice
 
@@ -77,6 +91,7 @@ views: cells record plots
 # Own tests, then the sign-off whole; both are run before either fails.
 test: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory match
 	@status=0; \
 	tclsh tests/all.tcl -summary build/tests/summary.txt || status=1; \
 	signoff run signoff/rectifier.toml || status=1; \
@@ -88,6 +103,7 @@ test: cells record plots
 
 signoff: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory match
 	signoff run signoff/rectifier.toml
 
 clean:

@@ -14,7 +14,7 @@ proc main {argv} {
     dict for {main value} [dict get $result margins] {
         puts [format "step: %s cathode above gate by %.2f mV, averaged over the last period" $main $value]
     }
-    puts "step: [dict get $result rounds] rounds of the inner divider nodes,\
+    puts "step: [dict get $result iterations] Newton iterations of the steady state,\
           [dict get $result periods] periods after the step, [dict get $result timepoints] timepoints"
     puts "step: least margin at [dict get $result device]"
     puts [format "margin_mv = %.4g" [dict get $result margin]]

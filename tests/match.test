@@ -202,4 +202,42 @@ test match-21 {a garbled SPICE value fails} -body {
     list [failure {tandem::match::ohms 1megx}] [failure {tandem::match::ohms k}]
 } -result {{match: load '1megx' is not a SPICE value} {match: load 'k' is not a SPICE value}}
 
+
+# ---------------------------------------------------------------- choice
+# Rows of the row table: load power corner form ... margin at index 10.
+proc choice_row {power corner margin {form available}} {
+    list 1meg $power $corner $form 40 -18 14 -26 -12 -24 $margin 15 30000
+}
+
+test match-22 {the least margin over corners picks the power, in both row orders} -body {
+    set rows [list [choice_row -21 tt 3.0] [choice_row -21 ff_hot 0.5] \
+                  [choice_row -18 tt 1.0] [choice_row -18 ff_hot 0.8]]
+    list [tandem::match::choose $rows] [tandem::match::choose [lreverse $rows]]
+} -result {{1meg {-18 0.8}} {1meg {-18 0.8}}}
+
+test match-23 {delivered-form rows take no part in the choice} -body {
+    tandem::match::choose [list [choice_row -21 tt 2.0] [choice_row 0 tt 9.0 delivered]]
+} -result {1meg {-21 2.0}}
+
+test match-24 {a power with a sweep that did not converge is not chosen} -body {
+    tandem::match::choose [list [choice_row -21 tt 3.0] [choice_row -21 ff_hot none] \
+                               [choice_row -18 tt 0.2] [choice_row -18 ff_hot 0.1]]
+} -result {1meg {-18 0.1}}
+
+test match-25 {no converged power, no available rows and a garbled margin fail} -body {
+    list [failure {tandem::match::choose [list [choice_row -21 tt none]]}] \
+        [failure {tandem::match::choose [list [choice_row 0 tt 1.0 delivered]]}] \
+        [failure {tandem::match::choose [list [choice_row -21 tt 1,5]]}]
+} -result {{match: no candidate of load 1meg converged at every corner} {match: no available-form rows to choose from} {match: the margin '1,5' of 1meg at -21 dBm is not a number}}
+
+# The least margin of a corner: 40 % against 30 % is 10 points, 12.5 dB
+# against 12 dB is 0.5 dB, and 1 V reached at -20 dBm against -18 dBm is
+# 2 dB, so 0.5; a peak of 29.9 % is 0.1 points short.
+test match-26 {the least margin in each row's units, just past a limit} -body {
+    set limits [tandem::limits::rows signoff/rectifier.limits.toml]
+    list [format %.4g [tandem::match::margin $limits 40 12.5 -20]] \
+        [format %.4g [tandem::match::margin $limits 29.9 14 -20]] \
+        [format %.4g [tandem::match::margin $limits 40 14 -17.5]]
+} -result {0.5 -0.1 -0.5}
+
 cleanupTests

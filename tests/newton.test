@@ -101,4 +101,27 @@ test newton-9 {a residual that fails stops the solver with its own line} -body {
     solve broken {0} {{abs 1e-3}}
 } -result {trial failed}
 
+
+# ---------------------------------------------------------------- failed trials
+# x^2 = 4 from x = 1 with a cap of 10: the first full step lands on 2.5, and
+# a residual that fails above 2.2 makes the line search halve to 1.75, from
+# where Newton reaches 2. A residual that fails for every x above 1.01 fails
+# the solve with the line of the last trial, a step it never took.
+proc guarded {limit state} {
+    set x [lindex $state 0]
+    if {$x > $limit} {
+        tandem::fail "trial: operating point failed at [format %.4g $x]"
+    }
+    list [expr {$x * $x - 4.0}]
+}
+
+test newton-10 {a failed trial counts as a step that did not help} -body {
+    set result [solve {guarded 2.2} {1.0} {{abs 1e-9}}]
+    format %.9f [lindex [dict get $result state] 0]
+} -result 2.000000000
+
+test newton-11 {when every tried step fails, the solve fails with the trial's line} -body {
+    solve {guarded 1.01} {1.0} {{abs 1e-9}}
+} -result {trial: operating point failed at 1.187}
+
 cleanupTests

@@ -3,6 +3,7 @@
 # ============================================================================
 package require tcltest
 namespace import ::tcltest::*
+source tests/common.tcl
 lappend auto_path lib
 package require tandem
 
@@ -174,5 +175,40 @@ test pce-22 {an output at 1 V on the lowest power is that power, flagged} -body 
 test pce-23 {a garbled output row fails} -body {
     failure {tandem::pce::sensitivity {{-36 0.2} {-33 one}}}
 } -result {pce: row '-33 one' is not a power and an output voltage}
+
+
+# ---------------------------------------------------------------- bench inputs
+# The benches read the load and its match before the device fit runs, and
+# stop with one line on stderr.
+set bench_env [list SIGNOFF_CORNER tt SIGNOFF_DIR [file normalize build/tests/pce_bench] \
+                   SIGNOFF_NETLIST /nonexistent SIGNOFF_HEADER /nonexistent]
+
+test pce-24 {the pce bench without SIGNOFF_RLOAD stops with one line} -body {
+    run {tclsh benches/pce.tcl designs/rect915_1meg.tcl} [concat $bench_env SIGNOFF_RLOAD {{}}]
+} -result {1 {SIGNOFF_RLOAD is not set}}
+
+test pce-25 {a load the match file lacks stops the pce bench with one line} -body {
+    run {tclsh benches/pce.tcl designs/rect915_1meg.tcl} [concat $bench_env SIGNOFF_RLOAD 2meg]
+} -result {1 {designs/rect915_1meg/match.tcl: no load 2meg (1meg, 500k, 300k)}}
+
+test pce-26 {a garbled load stops the sens bench with one line} -body {
+    run {tclsh benches/sens.tcl designs/rect915_1meg.tcl} [concat $bench_env SIGNOFF_RLOAD 1mega]
+} -result {1 {match: load '1mega' is not a SPICE value}}
+
+
+# ---------------------------------------------------------------- prediction
+# From 0.4 V at -21 dBm and 0.2 V at -24 dBm, -27 dBm is predicted at 0.1 V
+# by the ratio, where the straight line gives 0 V. A value that changes sign
+# or by more than four times takes the straight line.
+test pce-27 {a start predicted through two neighbours stays on its side of zero} -body {
+    set before [dict create state {0.4 -0.3 0.5 1.0} levels {}]
+    set start [dict create state {0.2 0.1 0.1 0.2} levels {}]
+    lmap value [dict get [tandem::pce::predicted $start -24 -27 $before] state] {format %.4g $value}
+} -result {0.1 0.5 -0.3 -0.6}
+
+test pce-28 {a start predicted from one neighbour scales by the root of the power step} -body {
+    set start [dict create state {0.5 -0.2} levels {}]
+    lmap value [dict get [tandem::pce::predicted $start -18 -15] state] {format %.4g $value}
+} -result {0.7063 -0.2825}
 
 cleanupTests

@@ -256,7 +256,7 @@ proc tandem::match::for_load {match load band} {
 # the specification at tt only, as the rows are. Each load's match power is
 # chosen among the candidates for the largest least row margin.
 namespace eval tandem::match {
-    variable candidates {-27 -24 -21 -18 -15 -12}
+    variable candidates {-21 -18 -15}
     variable stretch    {500k 300k}
     variable part_fields {load power_dbm g_s b_s rp_ohm cp_f shunt_h series_f timepoints iterations}
     variable row_fields {load power_dbm corner form peak_pct peak_dbm range15_db low_dbm high_dbm
@@ -384,7 +384,14 @@ proc tandem::match::sweep_row {context limits load power corner match} {
     }
     set setup [setup $context $corner $drive $load]
     set folder [file join [dict get $context build] runs match ${form}_${load}_${power}_$corner]
-    set rows [tandem::pce::sweep $setup $folder]
+    # a sweep that does not converge is a row of its own, which no choice takes
+    if {[catch {tandem::pce::sweep $setup $folder} rows options]} {
+        if {[dict get $options -errorcode] ne "TANDEM"} {
+            return -options $options $rows
+        }
+        puts stderr "match: $form $load $power $corner: $rows"
+        return [list $load $power $corner $form none none none none none none none 0 0]
+    }
     lassign [tandem::pce::curves $rows] pce outputs timepoints
     set figures [tandem::pce::figures $pce]
     set sensitivity [lindex [tandem::pce::sensitivity $outputs] 0]
@@ -405,7 +412,13 @@ proc tandem::match::choose {rows} {
             continue
         }
         set margin [lindex $row 10]
-        if {![dict exists $least $load $power] || $margin < [dict get $least $load $power]} {
+        if {$margin eq "none"} {
+            dict set least $load $power none
+        } elseif {![tandem::number $margin]} {
+            tandem::fail "match: the margin '$margin' of $load at $power dBm is not a number"
+        } elseif {![dict exists $least $load $power]} {
+            dict set least $load $power $margin
+        } elseif {[dict get $least $load $power] ne "none" && $margin < [dict get $least $load $power]} {
             dict set least $load $power $margin
         }
     }
@@ -417,9 +430,15 @@ proc tandem::match::choose {rows} {
         set best ""
         foreach power [lsort -real [dict keys $powers]] {
             set margin [dict get $powers $power]
+            if {$margin eq "none"} {
+                continue
+            }
             if {$best eq "" || $margin > [lindex $best 1]} {
                 set best [list $power $margin]
             }
+        }
+        if {$best eq ""} {
+            tandem::fail "match: no candidate of load $load converged at every corner"
         }
         dict set chosen $load $best
     }
@@ -474,7 +493,8 @@ proc tandem::match::sweep {design build jobs command} {
         $part_fields $parts 1 {timepoints iterations}
     tandem::table::write [file join $folder rows.tsv] "rows of every candidate match power" \
         $command [list "The pce sweep through each candidate's L-section (available form) and under" \
-                      "an ideal drive (delivered form, power 0). Margin in points, dB or dB by row."] \
+                      "an ideal drive (delivered form, power 0). Margin in points, dB or dB by row;" \
+                      "none where the sweep did not converge, and no choice takes that power."] \
         $row_fields $rows 4 {points timepoints}
     dict for {load choice} [choose $rows] {
         puts "match: load $load at [lindex $choice 0] dBm, least margin [tandem::sig4 [lindex $choice 1]]"
@@ -488,7 +508,8 @@ proc tandem::match::main {design build data jobs command} {
     variable row_fields
     set name [dict get $design name]
     set rows [lmap row [tandem::table::read [file join $data match_rows.tsv] $row_fields 4 \
-                            "match row table" {low_dbm high_dbm}] {lrange $row 0 end-1}]
+                            "match row table" {peak_pct peak_dbm range15_db low_dbm high_dbm
+                                sensitivity_dbm margin}] {lrange $row 0 end-1}]
     set chosen [choose $rows]
     set context [context $design $build $jobs]
     set jobs_list {}

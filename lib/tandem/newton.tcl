@@ -213,13 +213,20 @@ proc tandem::newton::solve {residual state tolerances options} {
                 set scale [expr {min($scale, $cap / abs($s))}]
             }
         }
+        # A trial that fails, as an operating point far from the solution
+        # can, counts as one whose residual did not fall.
         set before [norm $value $weights]
         set accepted 0
         for {set tried 0} {$tried < 4} {incr tried} {
             set trial [add $state $step $scale]
-            set trial_value [{*}$residual $trial]
             incr evaluations
-            if {[norm $trial_value $weights] < $before} {
+            if {[catch {{*}$residual $trial} trial_value options]} {
+                if {[dict get $options -errorcode] ne "TANDEM"} {
+                    return -options $options $trial_value
+                }
+                set failure $trial_value
+                set trial_value ""
+            } elseif {[norm $trial_value $weights] < $before} {
                 set accepted 1
                 break
             }
@@ -232,11 +239,13 @@ proc tandem::newton::solve {residual state tolerances options} {
             set previous Inf
             continue
         }
-
-        set taken {}
-        foreach s $step {
-            lappend taken [expr {$scale * $s}]
+        if {$trial_value eq ""} {
+            tandem::fail $failure
         }
+
+        # the step as taken, which after four failed halvings is the last
+        # one tried and not the halved scale
+        set taken [add $trial $state -1.0]
         set matrix [broyden $matrix $taken [add $trial_value $value -1.0]]
         set fresh 0
         set previous $size

@@ -183,15 +183,24 @@ proc tandem::pce::percent {setup point level} {
 }
 
 # A neighbour's start moved to a new power: the state scaled by the square
-# root of the power step from one neighbour, or on the straight line in dB
-# through two.
+# root of the power step from one neighbour, or through two by the ratio of
+# their values, which keeps a voltage on its side of zero where the straight
+# line in dB carried the chain nodes below ground at -36 dBm and the
+# trial's operating point failed. A value whose neighbours differ in sign or
+# change by more than four times takes the straight line.
 proc tandem::pce::predicted {start from to {before ""}} {
     set state [dict get $start state]
     if {$before eq ""} {
         set scale [expr {sqrt(pow(10.0, ($to - $from) / 10.0))}]
         dict set start state [lmap value $state {expr {$value * $scale}}]
     } else {
-        dict set start state [lmap value $state old [dict get $before state] {expr {2.0 * $value - $old}}]
+        dict set start state [lmap value $state old [dict get $before state] {
+            if {$value * $old > 0 && $value / $old <= 4.0 && $value / $old >= 0.25} {
+                expr {$value * $value / $old}
+            } else {
+                expr {2.0 * $value - $old}
+            }
+        }]
     }
     return $start
 }
@@ -226,7 +235,7 @@ proc tandem::pce::sweep {setup folder} {
                 lassign $anchor start jacobian previous
                 set before ""
             } else {
-                set start [tandem::rectifier::start $setup $cold]
+                lassign [tandem::rectifier::cold $setup $folder $cold] start bridge
                 set jacobian ""
                 set previous ""
                 set before ""
@@ -238,6 +247,10 @@ proc tandem::pce::sweep {setup folder} {
                     set before $from
                 }
                 lassign [solve $setup $id $level $start $jacobian] row start jacobian
+                if {$previous eq "" && $direction > 0} {
+                    # the cold point counts its bridge
+                    lset row 4 [expr {[lindex $row 4] + $bridge}]
+                }
                 lappend rows $row
                 dict set solved $level [list $start $jacobian]
                 if {$anchor eq ""} {
@@ -279,14 +292,14 @@ proc tandem::pce::curves {rows} {
 # One point at LEVEL, cold from the record, in FOLDER: {vout timepoints
 # iterations}.
 proc tandem::pce::single {setup folder level} {
+    lassign [tandem::rectifier::cold $setup $folder $level] start bridge
     set id [tandem::rectifier::launch $setup $folder]
     try {
-        set start [tandem::rectifier::start $setup $level]
         lassign [solve $setup $id $level $start ""] row
     } finally {
         tandem::spice::stop $id
     }
-    return [list [lindex $row 1] [lindex $row 4] [lindex $row 5]]
+    return [list [lindex $row 1] [expr {[lindex $row 4] + $bridge}] [lindex $row 5]]
 }
 
 # ---------------------------------------------------------------- inputs
@@ -295,16 +308,22 @@ proc tandem::pce::single {setup folder level} {
 # setup of a source drive through that match.
 proc tandem::pce::inputs {argv bench} {
     global env
-    set inputs [tandem::proof::inputs $argv $bench]
-    dict with inputs {}
     if {![info exists env(SIGNOFF_RLOAD)]} {
         tandem::fail "SIGNOFF_RLOAD is not set"
     }
+    if {[llength $argv] != 1} {
+        tandem::fail "usage: tclsh benches/$bench.tcl DESIGN"
+    }
+    # the match is read before the device fit runs
     set load $env(SIGNOFF_RLOAD)
     set ohms [tandem::match::ohms $load]
+    set design [tandem::design::read [lindex $argv 0]]
     set path [file join designs [dict get $design name] match.tcl]
     set match [tandem::match::for_load [tandem::match::parse $path] $load [dict get $design band_hz]]
     dict set match source_ohm $tandem::power::source_ohm
+
+    set inputs [tandem::proof::inputs $argv $bench]
+    dict with inputs {}
     set setup [tandem::rectifier::setup $design $record $corner $header $netlist $fitted \
                    [tandem::rectifier::source $match] $ohms]
     return [dict merge $inputs [dict create load $load match $match setup $setup]]

@@ -14,6 +14,8 @@
 
 namespace eval tandem::rectifier {
     variable hold        10e-12
+    variable model       sky130_fd_pr__pfet_01v8_lvt
+    variable step_cap    0.1
     variable chain_nodes {n1 n2 n3 n4 n5 n6 n7 out}
     variable inner_steps 100
     variable inner_cap   0.05
@@ -29,7 +31,7 @@ proc tandem::rectifier::segments {devices} {
     set segments {}
     foreach device $devices {
         lassign $device name kind type nets
-        if {$type ne $tandem::step::model || ![regexp "^$tandem::proof::instance\\.xm\[a-f\]\\d" $name]} {
+        if {$type ne $tandem::rectifier::model || ![regexp "^$tandem::proof::instance\\.xm\[a-f\]\\d" $name]} {
             continue
         }
         lassign $nets drain gate source
@@ -296,21 +298,62 @@ proc tandem::rectifier::start {setup level} {
     return [dict create state $state levels $levels]
 }
 
+# A cold start at LEVEL in FOLDER. Under an ideal drive it is the record's
+# start. Under a source drive the chain and taps come from a point solved
+# first under an ideal drive taking the available power, in a process of
+# its own, and the L-section's start from the rectifier's admittance at
+# that point in place of the match's Rp and Cp. A start from the record
+# alone leaves the chain far from its solution where the rectifier does not
+# take the power the record assumed, and Newton then stalls with the
+# L-section still ringing (ff_hot at -18 dBm). Returns {start timepoints}.
+proc tandem::rectifier::cold {setup folder level} {
+    if {[dict get $setup drive kind] eq "ideal"} {
+        return [list [start $setup $level] 0]
+    }
+    set drive [dict get $setup drive]
+    set bridge [dict replace $setup drive [ideal]]
+    set id [launch $bridge [file join $folder ideal]]
+    try {
+        set point [point $bridge $id [tandem::power::watts $level] [start $bridge $level]]
+    } finally {
+        tandem::spice::stop $id
+    }
+    lassign [dict get $point admittance] g b
+    if {$g <= 0} {
+        tandem::fail "rectifier: the ideal point at $level dBm takes no power ($g S)"
+    }
+    set band [dict get $setup band]
+    set omega [expr {2.0 * acos(-1) * $band}]
+    set seen [dict get $drive match]
+    dict set seen rp_ohm [expr {1.0 / $g}]
+    dict set seen cp_f [expr {$b / $omega}]
+    set amplitude [tandem::power::amplitude [tandem::power::watts $level] [dict get $drive ohm]]
+    lassign [rf_start [dict replace $drive match $seen] $band $amplitude] vrf0 vil0 phase
+    set state [lrange [dict get $point state] 0 end-1]
+    lappend state $vrf0 $vil0
+    set start [dict create state $state levels [dict get $point next levels] phase $phase]
+    return [list $start [dict get $point timepoints]]
+}
+
 # ---------------------------------------------------------------- bench
 # The steady-state bench of tandem::steady for the power WATTS, available
 # from a source drive or taken by the chain under an ideal drive, with the
 # other divider nodes held in ngspice at the levels of START and the
-# source at its phase.
+# source at its phase. Every voltage state moves by at most STEP_CAP in a
+# Newton step: at ss_cold above -15 dBm the odd nodes and their AC-coupled
+# taps drift together along a direction that the trials barely see, and
+# larger steps there carried M3's tap above its cathode.
 proc tandem::rectifier::bench {setup id watts start} {
+    variable step_cap
     set levels [dict get $start levels]
     dict with setup {}
     set states {}
     foreach net [dict get $nets chain] {
         set kind [expr {$net eq "out" ? "output" : "node"}]
-        lappend states [dict create param [param $net] node $net kind $kind]
+        lappend states [dict create param [param $net] node $net kind $kind cap $step_cap]
     }
     foreach net [dict get $nets taps] {
-        lappend states [dict create param [param $net] node $net kind tap]
+        lappend states [dict create param [param $net] node $net kind tap cap $step_cap]
     }
     set bench [dict create period $period input rf source vrf output out rload $rload \
                    periods [dict get $drive periods] \
@@ -324,8 +367,9 @@ proc tandem::rectifier::bench {setup id watts start} {
     } else {
         dict set bench fixed amp [tandem::power::amplitude $watts [dict get $drive ohm]]
         dict set bench fixed phase [dict get $start phase]
-        lappend states [dict create param vrf0 node lsec kind node] \
-            [dict create param vil0 node lsec kind node vector i(lshunt) scale [reactance $drive $band]]
+        lappend states [dict create param vrf0 node lsec kind node cap $step_cap] \
+            [dict create param vil0 node lsec kind node vector i(lshunt) scale [reactance $drive $band] \
+                 cap $step_cap]
     }
     dict set bench states $states
     return $bench
@@ -476,38 +520,88 @@ proc tandem::rectifier::waves {probes samples} {
 
 # The residual of the tap states of a trial: the model's net current into
 # each tap, with the other divider nodes balanced on the trial's waveforms.
-# The balanced levels of the process ID are kept to start the next one.
+# The levels that ngspice holds those nodes at stay fixed for a whole Newton
+# solve, so that a trial is a function of its state alone. The balance
+# starts from the last trial's levels, which only saves its steps: it runs
+# to 1 nV from any start. The balanced levels of every state are kept for
+# the next round.
 proc tandem::rectifier::residual {setup id values state} {
     variable levels
+    variable found
+    variable last
     dict with setup {}
     set probes [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]]
     set waves [waves $probes [dict get $values probes]]
-    set balanced [balance $constants [dict get $nets groups] $waves $levels($id)]
-    set levels($id) $balanced
+    if {![info exists last($id)]} {
+        set last($id) $levels($id)
+    }
+    set balanced [balance $constants [dict get $nets groups] $waves $last($id)]
+    set last($id) $balanced
+    dict set found($id) $state $balanced
     return [tap_currents $constants [dict get $nets segments] [dict get $nets taps] \
                 [shifted $waves $balanced]]
 }
 
 # ---------------------------------------------------------------- point
 # Solves one point at WATTS from START (as tandem::rectifier::start gives
-# it) in the ngspice process ID, with JACOBIAN to reuse or empty. Returns
-# the point of tandem::steady::point with the waveforms of the last period
-# by net, the admittance into the rectifier, and the start of a neighbour:
-# the solved state, the balanced levels of the other divider nodes and the
-# source's phase turned onto the fundamental at rf.
+# it) in the ngspice process ID, with JACOBIAN to reuse or empty. Each round
+# is a Newton solve with the other divider nodes held at fixed levels; the
+# next round holds them at the levels balanced on the solution's waveforms,
+# until no level moves by SETTLED. Returns the point of
+# tandem::steady::point summed over the rounds, with the rounds, the
+# waveforms of the last period by net, the admittance into the rectifier,
+# and the start of a neighbour: the solved state, the balanced levels and
+# the source's phase turned onto the fundamental at rf.
+namespace eval tandem::rectifier {
+    variable rounds  8
+    variable settled 1e-3
+    variable found
+    variable last
+}
+
 proc tandem::rectifier::point {setup id watts start {jacobian ""}} {
     variable levels
-    set levels($id) [dict get $start levels]
-    set bench [bench $setup $id $watts $start]
+    variable found
+    variable last
+    variable rounds
+    variable settled
+    set held [dict get $start levels]
+    set state [dict get $start state]
+    set timepoints 0
+    set iterations 0
     try {
-        set result [tandem::steady::point $id $bench [dict get $start state] $jacobian]
-        set balanced $levels($id)
+        for {set round 1} {1} {incr round} {
+            set levels($id) $held
+            set found($id) [dict create]
+            set bench [bench $setup $id $watts [dict replace $start levels $held]]
+            set result [tandem::steady::point $id $bench $state $jacobian]
+            incr timepoints [dict get $result timepoints]
+            incr iterations [dict get $result iterations]
+            set state [dict get $result state]
+            set jacobian [dict get $result jacobian]
+            set balanced [dict get $found($id) $state]
+            set change 0.0
+            dict for {net level} $balanced {
+                set change [expr {max($change, abs($level - [dict get $held $net]))}]
+            }
+            set held $balanced
+            if {$change < $settled} {
+                break
+            }
+            if {$round >= $rounds} {
+                tandem::fail "rectifier: the other divider nodes still moved [format %.3g $change] V\
+                              after $rounds rounds ([tandem::spice::folder $id])"
+            }
+        }
     } finally {
-        unset levels($id)
+        unset -nocomplain levels($id) found($id) last($id)
     }
+    dict set result timepoints $timepoints
+    dict set result iterations $iterations
+    dict set result rounds $round
     dict with setup {}
     set probes [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]]
-    dict set result waves [shifted [waves $probes [dict get $result probes]] $balanced]
+    dict set result waves [shifted [waves $probes [dict get $result probes]] $held]
     dict unset result probes
 
     set inputs [lrange [dict get $result inputs] 1 end]
@@ -516,7 +610,7 @@ proc tandem::rectifier::point {setup id watts start {jacobian ""}} {
     dict set result admittance [admittance $voltage $current]
     dict unset result inputs
 
-    set next [dict create state [dict get $result state] levels $balanced]
+    set next [dict create state $state levels $held]
     if {[dict exists $start phase]} {
         lassign $voltage real imaginary
         dict set next phase [expr {[dict get $start phase] - atan2($imaginary, $real) * 180.0 / acos(-1)}]

@@ -230,7 +230,12 @@ proc tandem::steady::trial {id bench state} {
 namespace eval tandem::steady {
     variable fallbacks 3
     variable relax     300
+    variable cap_floor 0.5
+    variable cap_share 0.25
 }
+
+# A state's step is capped at CAP_FLOOR or CAP_SHARE of its value, the
+# larger, unless its spec names a cap of its own.
 
 # Solves one point from START, a state list, and returns the state, the
 # figures of the last trial, and the point's iterations and timepoints.
@@ -243,6 +248,8 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
     variable cache
     variable fallbacks
     variable relax
+    variable cap_floor
+    variable cap_share
     set timepoints($id) 0
     set cache($id) [dict create]
 
@@ -258,17 +265,20 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
                 node {
                     lappend tolerances {abs 1e-3}
                     lappend deltas 1e-4
-                    lappend caps [expr {max(0.5, 0.25 * abs($value))}]
+                    lappend caps [expr {[dict exists $spec cap] ? [dict get $spec cap]
+                                        : max($cap_floor, $cap_share * abs($value))}]
                 }
                 tap {
                     lappend tolerances {abs 1e-3}
                     lappend deltas 1e-4
-                    lappend caps [expr {max(0.5, 0.25 * abs($value))}]
+                    lappend caps [expr {[dict exists $spec cap] ? [dict get $spec cap]
+                                        : max($cap_floor, $cap_share * abs($value))}]
                 }
                 output {
                     lappend tolerances {rel 0.002}
                     lappend deltas 1e-4
-                    lappend caps [expr {max(0.5, 0.25 * abs($value))}]
+                    lappend caps [expr {[dict exists $spec cap] ? [dict get $spec cap]
+                                        : max($cap_floor, $cap_share * abs($value))}]
                 }
                 drive {
                     lappend tolerances {rel 0.001}

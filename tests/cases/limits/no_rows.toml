@@ -1,0 +1,5 @@
+# A limits file with corners and no [[spec]] rows
+kind = "analog"
+
+[[corner]]
+name = "tt"

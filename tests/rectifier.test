@@ -1,0 +1,186 @@
+# ============================================================================
+# rectifier.test   the rectifier steady state's nets, balance and waveforms
+# ============================================================================
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path lib
+package require tandem
+
+set device {n 1.416 vth 0.3042 mu 0.001701 cox 0.008163 w 0.42 l 1}
+
+proc failure {script} {
+    list [catch {uplevel 1 $script} message] $message
+}
+
+proc small_devices {} {
+    set record [tandem::record::parse tests/cases/netlist/record.tcl]
+    set text [join [list [tandem::read_file cells/div_seg.spice] [tandem::read_file cells/div_seg_stack.spice] \
+                        [tandem::read_file cells/rect_stage_n.spice] [tandem::read_file cells/mim_unit.spice] \
+                        [tandem::read_file cells/lim_stage_p.spice] \
+                        [regsub -all rect_stage_p_l050 [tandem::read_file cells/rect_stage_p_l050.spice] rect_stage_p_l050] \
+                        [tandem::netlist::rectifier $record] "xdut rf out 0 rectifier"] \n]
+    tandem::stress::devices $text
+}
+
+# ---------------------------------------------------------------- nets
+test rectifier-1 {every divider segment with its top, bottom and gate nets} -body {
+    set segments [tandem::rectifier::segments [small_devices]]
+    list [llength $segments] [lindex $segments 0] [lsearch -inline -exact $segments {xdut.g2 xdut.a1_1 xdut.a2}]
+} -result {22 {xdut.n2 xdut.g2 xdut.g2} {xdut.g2 xdut.a1_1 xdut.a2}}
+
+test rectifier-2 {the inner nets leave out the chain and ground, and keep the taps} -body {
+    set segments [tandem::rectifier::segments [small_devices]]
+    set known {xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.n5 xdut.n6 xdut.n7 out 0}
+    set inner [tandem::rectifier::inner $segments $known]
+    list [llength $inner] [expr {"xdut.g2" in $inner}] [expr {"xdut.n2" in $inner}] [expr {"0" in $inner}]
+} -result {13 1 0 0}
+
+test rectifier-3 {a netlist without divider segments fails} -body {
+    failure {tandem::rectifier::segments {{xdut.xm2_1.xm1 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {xdut.n2 xdut.g2 xdut.n1 xdut.n2}}}}
+} -result {1 {rectifier: the netlist has no divider segment}}
+
+test rectifier-4 {parameter names of nets inside and outside the rectifier} -body {
+    list [tandem::rectifier::param xdut.a1_1] [tandem::rectifier::param out] [tandem::rectifier::param xdut.g3]
+} -result {va1_1 vout vg3}
+
+# ---------------------------------------------------------------- inner balance
+# Divider A of the small record from 1.2 V of drain, with no ripple, must
+# come to the divider solve's levels from a straight line start.
+test rectifier-5 {the inner balance without ripple agrees with the divider solve} -body {
+    set elements [concat {{par 2}} [lrepeat 2 {stack 3}]]
+    set lines [tandem::netlist::divider A $elements d g]
+    set segments {}
+    foreach line $lines {
+        lassign $line name top bottom third
+        lappend segments [list $top $bottom [expr {[string match *stack $line] ? $third : $bottom}]]
+    }
+    set nets [tandem::rectifier::inner $segments {d vss}]
+    set start [dict create]
+    set k 0
+    foreach net $nets {
+        incr k
+        dict set start $net [expr {1.2 * (1.0 - $k / double([llength $nets] + 1))}]
+    }
+    set waves [dict create d [lrepeat 30 1.2] vss [lrepeat 30 0.0]]
+    dict for {net level} $start {
+        dict set waves $net [lrepeat 30 $level]
+    }
+    set result [tandem::rectifier::balance [tandem::equation1::constants $device 27] \
+                    [tandem::rectifier::groups $segments $nets] $waves $start]
+    set compensation [expr {1.2 - [dict get $result g]}]
+    set predicted [tandem::divider::predict $device 27 A $elements 1.2]
+    expr {abs($compensation - $predicted) < 1e-5}
+} -result 1
+
+# Two diode-connected segments, the top one's upper net at 0.4 V with 0.1 V
+# of sine, the lower one to ground. The middle level is found again by a
+# bisection written here, and the ripple lifts it above its level without
+# ripple, because the top segment's current grows faster than linearly.
+proc middle {ripple} {
+    global device
+    set top [lmap k [lsearch -all [lrepeat 30 x] x] {expr {0.4 + $ripple * sin(2 * acos(-1) * $k / 30.0)}}]
+    set low 0.0
+    set high 0.4
+    for {set k 0} {$k < 80} {incr k} {
+        set x [expr {0.5 * ($low + $high)}]
+        set above 0.0
+        foreach t $top {
+            set above [expr {$above + [tandem::equation1::all_region $device 27 [expr {$t - $x}] [expr {$t - $x}]] / 30.0}]
+        }
+        set below [tandem::equation1::all_region $device 27 $x $x]
+        if {$above > $below} {
+            set low $x
+        } else {
+            set high $x
+        }
+    }
+    return [list $top [expr {0.5 * ($low + $high)}]]
+}
+
+test rectifier-6 {the inner balance with ripple against a bisection, and the lift of the ripple} -body {
+    lassign [middle 0.1] top expected
+    lassign [middle 0.0] flat level
+    set segments {{t m m} {m 0 0}}
+    set waves [dict create t $top 0 [lrepeat 30 0.0] m [lrepeat 30 0.3]]
+    set result [tandem::rectifier::balance [tandem::equation1::constants $device 27] \
+                    [tandem::rectifier::groups $segments m] $waves {m 0.3}]
+    list [expr {abs([dict get $result m] - $expected) < 1e-6}] [expr {$expected > $level + 0.005}]
+} -result {1 1}
+
+test rectifier-7 {a net without a waveform fails} -body {
+    failure {tandem::rectifier::balance [tandem::equation1::constants $device 27] \
+                 [tandem::rectifier::groups {{t m m} {m 0 0}} m] [dict create t [lrepeat 30 0.4]] {m 0.2}}
+} -result {1 {rectifier: no waveform of m}}
+
+test rectifier-8 {the waveforms of a period leave out its first sample, and ground is added} -body {
+    tandem::rectifier::waves {a b} {{1 10} {2 20} {3 30}}
+} -result {a {2 3} b {20 30} 0 {0.0 0.0}}
+
+
+# ---------------------------------------------------------------- fundamental
+# 30 samples of one period at 915 MHz, the end left out.
+proc period {script} {
+    set omega [expr {2.0 * acos(-1) * 915e6}]
+    set samples {}
+    for {set k 0} {$k < 30} {incr k} {
+        set t [expr {$k / (30.0 * 915e6)}]
+        lappend samples [list $t [apply [list {omega t} $script] $omega $t]]
+    }
+    return $samples
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# 0.5 sin(w t + 30 deg) has A cos(a) = 0.4330127 and A sin(a) = 0.25.
+test rectifier-9 {the fundamental of a sine with a phase, by hand} -body {
+    lassign [tandem::rectifier::fundamental [period {expr {0.5 * sin($omega * $t + acos(-1) / 6)}}] 915e6] re im
+    list [near $re 0.4330127 1e-6] [near $im 0.25 1e-6]
+} -result {1 1}
+
+# A harmonic and a DC level leave the fundamental alone.
+test rectifier-10 {DC and the second harmonic do not reach the fundamental} -body {
+    lassign [tandem::rectifier::fundamental [period {
+        expr {0.7 + 0.2 * sin($omega * $t) + 0.1 * cos(2 * $omega * $t)}}] 915e6] re im
+    list [near $re 0.2 1e-9] [expr {abs($im) < 1e-12}]
+} -result {1 1}
+
+# 5 kohm in parallel with 0.2 pF: i = G v + C dv/dt for v = 0.3 sin(w t + 0.4),
+# so G = 2e-4 S and B = w C = 1.1498229e-3 S.
+test rectifier-11 {the admittance of 5 kohm and 0.2 pF from their waveforms} -body {
+    set voltage [tandem::rectifier::fundamental [period {expr {0.3 * sin($omega * $t + 0.4)}}] 915e6]
+    set current [tandem::rectifier::fundamental [period {
+        expr {2e-4 * 0.3 * sin($omega * $t + 0.4) + 0.2e-12 * 0.3 * $omega * cos($omega * $t + 0.4)}}] 915e6]
+    lassign [tandem::rectifier::admittance $voltage $current] g b
+    list [near $g 2e-4 1e-9] [near $b 1.1498229e-3 1e-6]
+} -result {1 1}
+
+# An inductor's current lags: B is negative, and a current of the other
+# sense gives a negative G.
+test rectifier-12 {the sense of B and G} -body {
+    set voltage {1.0 0.0}
+    list [tandem::rectifier::admittance $voltage {0.0 -1e-3}] [tandem::rectifier::admittance $voltage {-2e-4 0.0}]
+} -result {{0.0 -0.001} {-0.0002 0.0}}
+
+test rectifier-13 {too few samples and no voltage fail} -body {
+    list [failure {tandem::rectifier::fundamental {{0 0} {1 1} {2 0}} 915e6}] \
+        [failure {tandem::rectifier::admittance {0.0 0.0} {1e-3 0.0}}]
+} -result {{1 {rectifier: 3 samples are too few for a fundamental}} {1 {rectifier: no fundamental at rf}}}
+
+# ---------------------------------------------------------------- record
+# The match step replaces the record's match lines and keeps every other.
+test rectifier-14 {a record's match lines replaced twice leave one set} -body {
+    set folder [file join build tests rectifier]
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder record.tcl]
+    file copy tests/cases/netlist/record.tcl $path
+    set before [tandem::record::parse $path]
+    tandem::record::replace $path match {"match 1meg power_dbm -21 rp_ohm 1.2e4"}
+    set record [tandem::record::replace $path match {"match 1meg power_dbm -18 rp_ohm 1.3e4" "match 500k power_dbm -15 rp_ohm 9000"}]
+    set lines [llength [lsearch -all [split [tandem::read_file $path] \n] match*]]
+    list $lines [dict get $record match 1meg] [expr {[dict get $record divider] eq [dict get $before divider]}]
+} -result {2 {power_dbm -18 rp_ohm 1.3e4} 1}
+
+cleanupTests
