@@ -20,7 +20,6 @@ SIZER   := bin/tandem-sizer
 # ---------------------------------------------------------------- main job
 all: cells record plots
 	@$(MAKE) --no-print-directory netlist
-	@$(MAKE) --no-print-directory match
 
 # ---------------------------------------------------------------- sizer steps
 fit:
@@ -55,6 +54,7 @@ netlist:
 # The match power sweep runs outside CI; its two tables are committed beside
 # the design. The match itself is rebuilt from one tt point a load at the
 # power those tables chose, and adds its lines to the record under build/.
+# Neither is part of the main job until the tables are committed.
 match-sweep:
 	$(SIZER) match --sweep --design $(DESIGN) -j $(JOBS)
 	cp build/match/$(NAME)/parts.tsv $(DATA)/match_parts.tsv
@@ -80,21 +80,23 @@ build/cells/%.mag: cells/%.tcl cells/draw.tcl
 
 views: cells record plots
 	@$(MAKE) --no-print-directory netlist
-	@$(MAKE) --no-print-directory match
 	cp $(DRAWN) cells/
 	cp build/record/$(NAME).tcl $(DATA)/record.tcl
-	cp build/match/$(NAME).tcl $(DATA)/match.tcl
 	cp build/plots/*.svg doc/
 	cp build/netlist/rectifier.spice netlists/rectifier.spice
 
 # ---------------------------------------------------------------- tests
-# Own tests, then the sign-off whole; both are run before either fails.
+# Own tests beside the sign-off whole, so that the tests' single process
+# takes a core that signoff leaves idle; both are run before either fails,
+# and the tests' output is printed after signoff's.
 test: cells record plots
 	@$(MAKE) --no-print-directory netlist
-	@$(MAKE) --no-print-directory match
-	@status=0; \
-	tclsh tests/all.tcl -summary build/tests/summary.txt || status=1; \
+	@mkdir -p build/tests; status=0; \
+	tclsh tests/all.tcl -summary build/tests/summary.txt >build/tests/all.out 2>&1 & tests=$$!; \
 	signoff run signoff/rectifier.toml || status=1; \
+	wait $$tests || status=1; \
+	echo "---------------------------------------------- own tests, output"; \
+	cat build/tests/all.out; \
 	echo "---------------------------------------------- signoff/pending"; \
 	grep -v -e '^#' -e '^ *$$' signoff/pending || true; \
 	echo "---------------------------------------------- own tests"; \
@@ -103,7 +105,6 @@ test: cells record plots
 
 signoff: cells record plots
 	@$(MAKE) --no-print-directory netlist
-	@$(MAKE) --no-print-directory match
 	signoff run signoff/rectifier.toml
 
 clean:

@@ -5,7 +5,7 @@ Design review table
 1 Cases
 =======
 
-Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second and T1 to T6 from the third. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
+Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, and U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
 
 .. list-table:: Design-review cases
    :header-rows: 1
@@ -140,7 +140,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - The element below an RF-carrying tap rectifies part of the RF, so the inner divider nodes sit at other DC levels under RF, and each shooting trial restarted them at the wrong level.
      - serious
      - Every inner node of every divider is a state, with its Jacobian block from the operating point's conductances, and the long-run check includes -5 dBm.
-     - The power-step bench takes every tap and inner divider node as a state, balanced on the period-averaged currents of the element model over the trial's waveforms with the model's conductances as its Jacobian (``doc/sizer.md``, section 10), and tests step-5 and step-6. The long-run check at -5 dBm is ``unbuilt:sizer:steady_state``.
+     - The rectifier's steady state (``tandem::rectifier``, used by the step, pce and sens benches) takes every tap as a Newton state and balances every other divider node on the period-averaged currents of the element model over each trial's waveforms (``doc/sizer.md``, section 12.1), and tests rectifier-5 and rectifier-6 hold that balance against the divider solve and a bisection. The long-run check at -5 dBm is ``unbuilt:sizer:steady_state``.
    * - T5
      - The stress bench took the extracted capacitance from ``out`` to ``vss`` for a MIM capacitor, so stress_mim would fail with no MIM overstressed.
      - serious
@@ -151,6 +151,26 @@ Every case of the design review of the plan is listed below with its failing cas
      - serious
      - Every bench that contains a divider lowers ``gmin`` and ``abstol`` below its currents, and a test shows the divider's operating point unchanged when both are lowered by another decade.
      - The device fit sets both to 1e-18 (``doc/sizer.md``, section 4.1). The record holds both for every corner from the least divider current, the proof bench takes them, and test divider_sim-2 moves divider A's operating point at ss_cold by 17 uV with both a decade lower (``doc/sizer.md``, section 8.5).
+   * - U2
+     - The divider and match steps were no longer quick, but CI reran them: each match-power trial on the extracted netlist costs about 5.5 core-minutes.
+     - serious
+     - The choice of match power is a sweep table committed with its timepoint counts and rerun outside CI; CI rebuilds the L-section of each load from one tt point at the chosen power.
+     - ``tandem-sizer match --sweep`` (``make match-sweep``) writes the part and row tables with every point's and sweep's timepoints, each sweep in a process of its own, and ``tandem-sizer match`` rebuilds the match from one tt point a load (``doc/sizer.md``, section 12.2); tests match-22 to match-27 hold the choice and the sweep process. The table is not committed yet, so CI does not run the step: ``unbuilt:sizer:match``.
+   * - U5
+     - The margins were ranked before the fixed match existed; a reflection of 0.081 erases the delivered-form margin at ff_hot.
+     - medium
+     - The match and the pce and sens benches come first, and the corners are solved through the parts of the tt match.
+     - The benches ``pce`` and ``sens`` are written (``doc/sizer.md``, section 12.3) and the sweep table holds both forms of every corner; until it is committed, ``unbuilt:sizer:match``.
+   * - V2
+     - A pce grid from -27 dBm could not see the window of a lower limiter onset.
+     - serious
+     - The grid runs from -36 to -3 dBm, below the window's lower edge at every corner.
+     - Test pce-1 holds the grid from -36 to -3 dBm. The limiter's bounds were read before this issue and are not re-read here. The bench runs in signoff once the match is committed: ``unbuilt:sizer:match``.
+   * - V3
+     - The budget counted points of a chain without the loop through the dividers.
+     - serious
+     - Finite-difference columns for every tap and M1's gate, and the budget recounted on the counts that the benches measure with the dividers.
+     - ``tandem::rectifier`` carries a column for every tap, M1's gate among them (``doc/sizer.md``, section 12.1), and tests rectifier_sim-1 and rectifier_sim-2 solve the -20 dBm points at ss_cold and ff_hot that failed before (40,572 and 6,860 timepoints). ``benches/steady/cost.tcl`` prints the counts at -20 and -5 dBm through the match; it is not run yet, and the recount and the cost check are ``unbuilt:sizer:steady_state``.
 
 2 Runs of the second review
 ===========================

@@ -240,4 +240,15 @@ test match-26 {the least margin in each row's units, just past a limit} -body {
         [format %.4g [tandem::match::margin $limits 40 14 -17.5]]
 } -result {0.5 -0.1 -0.5}
 
+
+# ---------------------------------------------------------------- sweep process
+test match-27 {a sweep process with a missing or garbled row stops with one line} -body {
+    set folder [scratch match_row]
+    tandem::write_file $folder/garbled.tcl "\{1meg -18\n"
+    tandem::write_file $folder/corner.tcl "{1meg -18 ss_hot {}}\n"
+    lmap name {none garbled corner} {
+        run [list [info nameofexecutable] bin/tandem-sizer match --row $folder/$name.tcl --build $folder]
+    }
+} -result {{1 {tandem-sizer: match: build/tests/match_row/none.tcl: cannot read the sweep row}} {1 {tandem-sizer: match: build/tests/match_row/garbled.tcl: not one row of load, power, corner and match}} {1 {tandem-sizer: match: build/tests/match_row/corner.tcl: not one row of load, power, corner and match}}}
+
 cleanupTests

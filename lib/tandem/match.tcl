@@ -401,6 +401,61 @@ proc tandem::match::sweep_row {context limits load power corner match} {
                 $sensitivity $margin [llength $rows] $timepoints]
 }
 
+# ---------------------------------------------------------------- child
+# One sweep row in a tandem-sizer process of its own, in a build folder of
+# its own that holds a copy of the record and netlist of BUILD. SPEC is
+# {load power corner match}, the match empty for the delivered form.
+proc tandem::match::child {design build spec} {
+    lassign $spec load power corner match
+    set name [dict get $design name]
+    set form [expr {$match eq "" ? "delivered" : "available"}]
+    set folder [file join $build match $name rows ${form}_${load}_${power}_$corner]
+    file delete -force $folder
+    file mkdir [file join $folder record] [file join $folder netlist]
+    file copy [file join $build record $name.tcl] [file join $folder record $name.tcl]
+    file copy [file join $build netlist rectifier.spice] [file join $folder netlist rectifier.spice]
+    tandem::write_file [file join $folder row.tcl] "[list $spec]\n"
+
+    set command [list [info nameofexecutable] [file join $tandem::root bin tandem-sizer] match \
+                     --row [file join $folder row.tcl] --design [dict get $design path] --build $folder]
+    if {[catch {open |[concat $command [list </dev/null 2> [file join $folder row.log]]] r} channel]} {
+        tandem::fail "match: the sweep process did not start: $channel"
+    }
+    set output [tandem::spice::drain $channel]
+    if {[catch {close $channel}]} {
+        tandem::fail "match: the sweep process of $form $load $power $corner failed\
+                      ([tandem::shown [file join $folder row.log]])"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^row: (.*)$} $line -> row]} {
+            return $row
+        }
+    }
+    tandem::fail "match: the sweep process of $form $load $power $corner printed no row"
+}
+
+# The child's side: the row of the spec in PATH, printed on one line.
+proc tandem::match::row_main {design build path} {
+    variable limits
+    set shown [tandem::shown $path]
+    if {![file isfile $path]} {
+        tandem::fail "match: $shown: cannot read the sweep row"
+    }
+    set text [tandem::read_file $path]
+    if {![string is list $text] || [llength $text] != 1 || ![string is list [lindex $text 0]]
+        || [llength [lindex $text 0]] != 4} {
+        tandem::fail "match: $shown: not one row of load, power, corner and match"
+    }
+    lassign [lindex $text 0] load power corner match
+    if {![tandem::number $power] || ![dict exists $design corners $corner]
+        || ([llength $match] % 2)} {
+        tandem::fail "match: $shown: not one row of load, power, corner and match"
+    }
+    set context [context $design $build 1]
+    set limit_rows [tandem::limits::rows [file join $tandem::root $limits]]
+    puts "row: [sweep_row $context $limit_rows $load $power $corner $match]"
+}
+
 # ---------------------------------------------------------------- choice
 # The power of each load with the largest least margin over its corners,
 # from the available-form rows, as a dict by load.
@@ -448,13 +503,12 @@ proc tandem::match::choose {rows} {
 # ---------------------------------------------------------------- sweep
 # Every candidate power of every load: its tt L-section, then the pce
 # sweep through it at the load's corners, and each load's delivered form at
-# the same corners. Written as two tables under the build folder.
+# the same corners, each sweep in a process of its own. Written as two
+# tables under the build folder.
 proc tandem::match::sweep {design build jobs command} {
     variable candidates
     variable part_fields
     variable row_fields
-    variable limits
-    set limit_rows [tandem::limits::rows [file join $tandem::root $limits]]
     set context [context $design $build $jobs]
     set name [dict get $design name]
     set loads [loads $design]
@@ -468,19 +522,28 @@ proc tandem::match::sweep {design build jobs command} {
     set parts [dict values [tandem::spice::pool $jobs_list $jobs point]]
     set parts [lsort -index 0 [lsort -real -index 1 $parts]]
 
-    set jobs_list {}
+    # The sweeps run as processes of their own, ss_cold first because its
+    # sweeps are the longest: in one Tcl process the element model of eight
+    # sweeps kept that process busy while the ngspice processes waited.
+    set specs {}
     foreach part $parts {
         lassign $part load power
         foreach corner [dict get $loads $load] {
-            lappend jobs_list [list "available $load $power $corner" \
-                                   [list tandem::match::sweep_row $context $limit_rows $load $power $corner \
-                                        [from_part $part]]]
+            lappend specs [list "available $load $power $corner" [list $load $power $corner [from_part $part]]]
         }
     }
     foreach {load corners} $loads {
         foreach corner $corners {
-            lappend jobs_list [list "delivered $load $corner" \
-                                   [list tandem::match::sweep_row $context $limit_rows $load 0 $corner ""]]
+            lappend specs [list "delivered $load $corner" [list $load 0 $corner ""]]
+        }
+    }
+    set jobs_list {}
+    foreach corner {ss_cold ff_hot tt} {
+        foreach spec $specs {
+            if {[lindex $spec 1 2] eq $corner} {
+                lappend jobs_list [list [lindex $spec 0] \
+                                       [list tandem::match::child $design $build [lindex $spec 1]]]
+            }
         }
     }
     set rows [dict values [tandem::spice::pool $jobs_list $jobs sweep]]

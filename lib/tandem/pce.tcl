@@ -207,13 +207,36 @@ proc tandem::pce::predicted {start from to {before ""}} {
 
 # Solves one point at LEVEL and returns its row: {level vout pce pin
 # timepoints iterations}, with the point's start for a neighbour and its
-# Jacobian.
-proc tandem::pce::solve {setup id level start jacobian} {
-    set point [tandem::rectifier::point $setup $id [tandem::power::watts $level] $start $jacobian]
+# Jacobian. A warm point through the match is held to WARM; where it fails,
+# as at ss_cold near -3 dBm where the tt match leaves the rectifier far
+# from matched, the point starts again cold through the bridge of
+# tandem::rectifier::cold in FOLDER, and its row counts every attempt.
+namespace eval tandem::pce {
+    variable warm {iterations 12 fallbacks 0}
+}
+
+proc tandem::pce::solve {setup id level start jacobian {folder ""}} {
+    variable warm
+    set spent 0
+    if {$jacobian ne "" && $folder ne "" && [dict get $setup drive kind] eq "source"} {
+        if {[catch {tandem::rectifier::point $setup $id [tandem::power::watts $level] $start \
+                        $jacobian $warm} point options]} {
+            if {[dict get $options -errorcode] ne "TANDEM"} {
+                return -options $options $point
+            }
+            set spent $tandem::steady::timepoints($id)
+            puts stderr "pce: $level dBm warm did not converge ($point), started again cold"
+            lassign [tandem::rectifier::cold $setup [file join $folder retry$level] $level] start bridge
+            incr spent $bridge
+            set point [tandem::rectifier::point $setup $id [tandem::power::watts $level] $start]
+        }
+    } else {
+        set point [tandem::rectifier::point $setup $id [tandem::power::watts $level] $start $jacobian]
+    }
     set row [list $level [dict get $point vout] [percent $setup $point $level] [dict get $point pin] \
-                 [dict get $point timepoints] [dict get $point iterations]]
+                 [expr {[dict get $point timepoints] + $spent}] [dict get $point iterations]]
     puts stderr [format "pce: %s dBm, output %.4g V, PCE %.4g %%, %d timepoints, %d iterations" \
-                     $level [dict get $point vout] [lindex $row 2] [dict get $point timepoints] \
+                     $level [dict get $point vout] [lindex $row 2] [lindex $row 4] \
                      [dict get $point iterations]]
     return [list $row [dict get $point next] [dict get $point jacobian]]
 }
@@ -246,7 +269,7 @@ proc tandem::pce::sweep {setup folder} {
                     set start [predicted $start $previous $level $before]
                     set before $from
                 }
-                lassign [solve $setup $id $level $start $jacobian] row start jacobian
+                lassign [solve $setup $id $level $start $jacobian $folder] row start jacobian
                 if {$previous eq "" && $direction > 0} {
                     # the cold point counts its bridge
                     lset row 4 [expr {[lindex $row 4] + $bridge}]
@@ -269,7 +292,7 @@ proc tandem::pce::sweep {setup folder} {
                 }
             }
             lassign [dict get $solved $nearest] start jacobian
-            lappend rows [lindex [solve $setup $id $level $start $jacobian] 0]
+            lappend rows [lindex [solve $setup $id $level $start $jacobian $folder] 0]
         }
     } finally {
         tandem::spice::stop $id

@@ -547,7 +547,8 @@ proc tandem::rectifier::residual {setup id values state} {
 # it) in the ngspice process ID, with JACOBIAN to reuse or empty. Each round
 # is a Newton solve with the other divider nodes held at fixed levels; the
 # next round holds them at the levels balanced on the solution's waveforms,
-# until no level moves by SETTLED. Returns the point of
+# until no level moves by SETTLED. LIMITS may hold the iterations and
+# fallbacks of tandem::steady::point. Returns the point of
 # tandem::steady::point summed over the rounds, with the rounds, the
 # waveforms of the last period by net, the admittance into the rectifier,
 # and the start of a neighbour: the solved state, the balanced levels and
@@ -559,7 +560,7 @@ namespace eval tandem::rectifier {
     variable last
 }
 
-proc tandem::rectifier::point {setup id watts start {jacobian ""}} {
+proc tandem::rectifier::point {setup id watts start {jacobian ""} {limits ""}} {
     variable levels
     variable found
     variable last
@@ -573,7 +574,7 @@ proc tandem::rectifier::point {setup id watts start {jacobian ""}} {
         for {set round 1} {1} {incr round} {
             set levels($id) $held
             set found($id) [dict create]
-            set bench [bench $setup $id $watts [dict replace $start levels $held]]
+            set bench [dict merge [bench $setup $id $watts [dict replace $start levels $held]] $limits]
             set result [tandem::steady::point $id $bench $state $jacobian]
             incr timepoints [dict get $result timepoints]
             incr iterations [dict get $result iterations]

@@ -252,6 +252,12 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
     variable cap_share
     set timepoints($id) 0
     set cache($id) [dict create]
+    # a bench may hold a point to fewer iterations or fallbacks
+    foreach key {iterations fallbacks} {
+        if {[dict exists $bench $key]} {
+            set $key [dict get $bench $key]
+        }
+    }
 
     set state $start
     set runs 0

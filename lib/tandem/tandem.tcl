@@ -186,7 +186,11 @@ proc tandem::main {argv} {
         match {
             set sweep [expr {"--sweep" in $words}]
             set words [lsearch -all -inline -not -exact $words --sweep]
-            lassign [common $words {--data}] design build jobs extra
+            lassign [common $words {--data --row}] design build jobs extra
+            if {[dict exists $extra --row]} {
+                match::row_main [design::read $design] $build [lindex [dict get $extra --row] end]
+                return
+            }
             set design [design::read $design]
             set data [file join $root designs [dict get $design name]]
             if {[dict exists $extra --data]} {

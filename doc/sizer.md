@@ -311,7 +311,9 @@ The layout halves of ma0_widened and m3_gate_on_drain (the tiler's patches) come
 
 The command bench `step` (`benches/step.tcl`) serves the own row `power_step` of `signoff/rectifier.toml`, which holds every compensated PMOS gate below its cathode 5 us after the input steps from -5 to -18 dBm. Its figure `step.margin_mv` is the least, over M2 to M6, of the cathode's average over the last RF period above the gate's, and it must be at least 0 mV. The row guards the tap capacitors, which must sit across the top element so that a gate follows its cathode down when the power falls (design review S1).
 
-The bench runs on signoff's netlist and header with an ideal sine at `rf`, the 1 MOhm load and the 10 pF hold capacitor, the `gmin` and `abstol` of the record's corner, and a parameter and an `.ic` for every chain node, tap and inner divider node. It first finds the periodic steady state at -5 dBm. The chain nodes n1 to n7, `out` and the drive amplitude are the shooting states of section 5, solved by ngspice trials. Every tap and every inner divider node is a state of a second block. Those nodes settle over 10 us to 50 ms (section 8.3), so their change over one period lies below the trial's numerical error. Their residual is instead the period-averaged current of every divider segment, from the element model of section 8.1 over the waveforms of the trial's last period, each inner node keeping its own ripple about its level, and their Newton step uses the model's conductances. The two blocks are solved in turn until no tap or inner node moves by 1 mV, at most 20 rounds. The element below the RF-carrying taps of B and D thereby gets the current that the RF drives through it (design review T4). The drive then steps to the -18 dBm amplitude of the record's `limited` line, and the run goes on for 4,575 periods (5 us) on the T/30 grid, from which the last period is read.
+The bench runs on signoff's netlist and header with an ideal sine at `rf`, the 1 MOhm load and the 10 pF hold capacitor, the `gmin` and `abstol` of the record's corner, and a parameter and an `.ic` for every chain node, tap and other divider node. It first finds the periodic steady state at -5 dBm with the rectifier's own method of section 12.1 (`tandem::rectifier::point`): the chain nodes n1 to n7, `out`, every tap and the drive amplitude are the Newton states, each with a finite-difference column of ngspice trials, and the other divider nodes are balanced by the element model of section 8.1 over each trial's waveforms. The element below the RF-carrying taps of B and D thereby gets the current that the RF drives through it (design review T4). The drive then steps to the -18 dBm amplitude of the record's `limited` line, and the run goes on for 4,575 periods (5 us) on the T/30 grid, from which the last period is read.
+
+Until this issue the bench had a method of its own, the taps balanced with the inner nodes in a block outside Newton and solved in turn with the chain for up to 20 rounds. That block converged only at the loop's rate (design review V3), and it is gone.
 
 ### 10.2 Results
 
@@ -337,7 +339,12 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | divider.test | the all-region form against a hand calculation and against equation (1) in weak inversion, element drops, the divider solve, garbled elements and drains, the root finder from a current of zero and past 20 V, the search's curves against the exact solve, the choice with unequal candidates in both orders, just inside and just outside the current and segment limits, the band excess, each limit that stops the choice, and the record's band excess (listed miss) |
 | divider_sim.test | the model's drift of one divider against an ngspice DC sweep, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, a candidate just above and just below the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step |
 | netlist.test | the rectifier writer's instances, no m=, divider elements and stacks, divider F's last element, the tap capacitors, the limiter, a fractional element and a record without divider lines |
-| step.test | the divider segments and inner nets of a small rectifier, a netlist without segments, parameter names, the inner balance without ripple against the divider solve and with ripple against a bisection, a missing waveform, the least margin of two unequal devices in both orders, a gate above its cathode, and the samples of a period |
+| step.test | the least margin of two unequal devices in both orders, a gate above its cathode, a missing waveform and no device |
+| rectifier.test | the divider segments and inner nets of a small rectifier, a netlist without segments, parameter names, the balance of the other divider nodes without ripple against the divider solve and with ripple against a bisection, a missing waveform, the samples of a period, the fundamental of a sine with a phase and of a wave with DC and a harmonic against a hand calculation, the admittance of 5 kohm and 0.2 pF from their waveforms, the sense of B and G, too few samples and no voltage, and the record's match lines replaced twice |
+| rectifier_sim.test | the rectifier's steady state with its dividers at -20 dBm at ss_cold and ff_hot, cold from the record under an ideal drive, on the netlist of the build |
+| limits.test | the locked specification's rows read as data, a lower and an upper bound, a missing file, a garbled line with its number, a value of another kind, a row without a bound, a row not there and a file without rows |
+| match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the choice of match power with unequal margins in both orders, delivered rows left out, a power that did not converge, garbled margins, and the least margin of each row just past its limit |
+| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, and the sensitivity in both row orders |
 | proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
 | sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice |
@@ -348,3 +355,33 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | stress.test | devices found by model name through subcircuits, an unknown kind, sines across a capacitor and a device against a hand reading, the larger of two unequal devices in both orders, a wiring capacitor at 5.5 V, no MIM capacitor |
 | limiter.test | the limiter netlist, bad counts, an onset just inside and just outside each bound, the onset, upper and lower bounds against hand calculations, the choice in both orders, validity, and the 90 % crossing of an RC step against a hand calculation |
 | chain.test | the netlist writer's instance counts, no m=, 0 and fractional units, the cell area against signoff's figure, the pick with two candidates within 1 point in both orders, 0.99 and 1.01 points below the best, a tie broken by peak, a table of another chain, the sensitivity, and the chain at the study's sizes against the study bench at -20 dBm (second simulation) |
+
+## 12 Match and the pce and sens benches
+
+### 12.1 Steady state with the dividers
+
+`tandem::rectifier` solves the rectifier netlist (chain, limiter and dividers) in periodic steady state, with the load, the 10 pF hold capacitor and either an ideal sine at `rf` that sets the power the chain takes, or a sine behind 50 ohm and the L-section of the match at a fixed available power. The Newton states are the chain nodes n1 to n7 and `out`, every tap (the gates of M1 to M6, M1's gate among them), the drive amplitude under the ideal drive, and under the source drive the voltage at `rf` and the shunt inductor's current at t = 0, because the L-section rings for several periods after a start from rest. Every state has a finite-difference column of ngspice trials, because chain and dividers form a loop that converges only at the loop's rate without the taps' columns (design review V3). A tap's residual is the period-averaged net current of its divider segments from the element model of section 8.1 over the trial's waveforms; a chain node's is its change over the trial's last period. The other divider nodes (283 in today's netlist) are held in ngspice at fixed levels through a Newton solve, so that a trial is a function of its state alone, and balanced by the element model on every trial's waveforms. A round ends when Newton converges, and the next round holds the other nodes at the levels balanced on the solution, until none moves by 1 mV (at most 8 rounds). Every voltage state moves by at most 0.1 V a Newton step, because at ss_cold above -15 dBm the odd nodes and their AC-coupled taps drift together along a direction that the trials barely see, and larger steps there carried M3's tap above its cathode.
+
+A cold point through the match starts from a point solved first under the ideal drive at the same (available) power, in an ngspice process of its own. Its chain and taps start the source drive, and the L-section starts from the rectifier's admittance at that point. Started from the record's study line instead, the point at ff_hot and -18 dBm did not converge in 400 trials with the L-section still ringing, and with the bridge it converged in 3 iterations.
+
+### 12.2 Match step
+
+`tandem-sizer match` reads the committed row table `designs/rect915_1meg/match_rows.tsv`, takes for each load the match power with the largest least row margin over its corners, and solves one tt point of that load at that power under the ideal drive. From the fundamentals of the voltage and current at `rf` over the point's last period it reads the rectifier's admittance G + jB, and from it the L-section to 50 ohm at the design's band of 915 MHz (`tandem::match::lsection`): a shunt inductor at the rectifier, which only adds negative susceptance and so matches any Cp once Rp = 1/G is above 50 ohm, and a series capacitor at the source, which also blocks DC from the antenna. Both parts are ideal and off chip. The step writes `build/match/rect915_1meg.tcl`, which `make views` copies to `designs/rect915_1meg/match.tcl`, and the `match` lines of the record. Signoff's `rebuilt` check holds the committed file to the one that CI rebuilds. Each load has its own match: the 1 MOhm load at every corner and the stretch loads of 500 and 300 kOhm at tt, as the rows are judged.
+
+`tandem-sizer match --sweep` (`make match-sweep`, outside CI) is the choice. For each load and each candidate power of -21, -18 and -15 dBm it computes that L-section, runs the pce sweep of section 12.3 through it at each of the load's corners (the available form), and runs the same sweep under the ideal drive (the delivered form, power 0 in the table). Each sweep runs in a tandem-sizer process of its own with a copy of the record and netlist, ss_cold first because its sweeps are the longest: in one Tcl process the element model of eight sweeps kept that process busy while the ngspice processes waited, and a tt sweep took twice its time alone. The margin of a sweep is the least of its peak PCE above 30 % in points, its window above 12 dB in dB, and the sensitivity row's -18 dBm above the level that gives 1 V, in dB. A sweep that does not converge is written as a row of `none`, and no choice takes its power. The part table `match_parts.tsv` holds each candidate's G, B, Rp, Cp, parts, timepoints and iterations, and the row table every sweep's figures, margin, points and timepoints.
+
+### 12.3 Benches
+
+The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: cold at -18 dBm (section 12.1), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point through the match is held to 12 Newton iterations and no relaxation run; where it fails it starts again cold through the bridge of section 12.1, and its row counts both attempts. In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one cold point at `{pin_dbm}` through the same match and prints `vout_v` and its timepoints. Both are to serve their rows at every corner for 1 MOhm and at tt for the stretch loads.
+
+### 12.4 State
+
+The match-power sweep of section 12.2 with the warm-point retry above has not finished in this issue's session, so `designs/rect915_1meg/match_rows.tsv` and `match.tcl` are not committed. `make` does not run the match step and signoff runs neither the pce nor the sens bench; both wait in `signoff/pending` under `unbuilt:sizer:match`, and the rows peak_pce, pce15_range and sensitivity_1v stay open as before. The figures below come from runs of this session outside signoff and stand only as probes.
+
+- One `signoff sim signoff/rectifier.toml sens --corner tt --schematic` through a provisional match of the 1 MOhm load at -18 dBm (L 87.45 nH, C 0.2197 pF, from a tt point) gave 2.615 V at 1 MOhm (6,084 timepoints), 1.751 V at 500 kOhm (15,708) and 1.097 V at 300 kOhm (28,472), each above the 1 V of its row.
+- A pce sweep at ff_hot through the same provisional match (run by hand from `tandem::match::sweep_row`) gave a peak PCE of 25.29 % at -19.71 dBm and a window of 10.60 dB from -24.69 to -14.10 dBm, both below their limits of 30 % and 12 dB, and 1 V at -23.09 dBm; 51,930 timepoints. Under the ideal drive (delivered form) the same corner gave 30.63 % at -21 dBm and a window of 15.84 dB (24,402 timepoints). The fixed tt match thus costs ff_hot about 5 points of peak PCE and 5 dB of window, on top of the shortfall that the next issue's divider re-sizing addresses.
+- The same sweep at tt gave 46.91 % at -19.22 dBm and a window of 13.84 dB (39,306 timepoints), before the fixes to the steady state of section 12.1.
+- The power-step bench on the new method (run by hand from `tandem::step::run` on the build's netlist) gave a least margin of 176.7 mV at tt, 255.0 mV at ss_cold and 87.1 mV at ff_hot, each at M2, in 139,218, 141,276 and 140,884 timepoints; section 10.2 gives the figures of the old method.
+
+Of each trial of the rectifier with its 295 divider segments, ngspice's `reset` took 0.25 to 0.29 s and the transient of 3 periods 0.32 to 0.40 s on this machine, so about 45 % of a trial re-reads the circuit to take the new `.ic` values; the element model's balance of the other divider nodes took 0.19 s from the record's levels and 0.04 s from the previous trial's.
+
