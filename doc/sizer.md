@@ -317,15 +317,15 @@ Until this issue the bench had a method of its own, the taps balanced with the i
 
 ### 10.2 Results
 
-The figures below come from `signoff sim signoff/rectifier.toml step --corner CORNER --schematic`, run at each corner on the committed netlist and record.
+The figures below come from the `step` bench in `signoff run signoff/rectifier.toml`, run by `.ci/run` on a clean clone of commit ac6c7a2 (`build/signoff/rectifier/spec/step/CORNER/command.log`), on the committed netlist and record.
 
-| corner | rounds | timepoints | M2 (mV) | M3 (mV) | M4 (mV) | M5 (mV) | M6 (mV) |
+| corner | Newton iterations | timepoints | M2 (mV) | M3 (mV) | M4 (mV) | M5 (mV) | M6 (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 11 | 141,962 | 157.1 | 323.7 | 233.7 | 297.5 | 252.6 |
-| ss_cold | 14 | 143,628 | 242.5 | 449.6 | 292.9 | 393.3 | 301.4 |
-| ff_hot | 5 | 140,786 | 67.7 | 180.6 | 137.6 | 164.6 | 151.4 |
+| tt | 5 | 139,512 | 175.9 | 315.6 | 249.4 | 289.3 | 267.6 |
+| ss_cold | 6 | 141,276 | 255.0 | 440.5 | 304.8 | 384.7 | 313.5 |
+| ff_hot | 4 | 140,884 | 87.1 | 172.1 | 152.2 | 156.2 | 163.2 |
 
-Every gate stays below its cathode at every corner, by at least 67.7 mV (M2 at ff_hot). In `signoff run` the item `power_step/schematic` passes, and the row itself fails for want of a layout, as every row does before the extracted netlist exists. The lock admits no new pending row but one whose reason starts with 'tool:', so the row stands in `signoff/pending` as such a row until the layout exists. Each corner's run is within the 160,000 timepoints that the budget counts for it. On this machine a timepoint of the rectifier with its 295 divider segments took about 3.4 ms, against the 1 ms of the budget, so each corner took about 8.5 minutes of one core.
+Every gate stays below its cathode at every corner, by at least 87.1 mV (M2 at ff_hot). With the old method of rounds the least margins were 157.1 mV at tt, 242.5 mV at ss_cold and 67.7 mV at ff_hot, so solving the taps as Newton states raised each corner's M2 margin by 12.5 to 19.4 mV. In `signoff run` the item `power_step/schematic` passes, and the row itself fails for want of a layout, as every row does before the extracted netlist exists; it stands in `signoff/pending` under the locked reason that the own power-step row waits for the rectifier's layout. Each corner's run is within the 145,000 timepoints that the budget counts for it; 137,250 of them are the 4,575 periods after the step.
 
 ## 11 Tests
 
@@ -343,12 +343,12 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | rectifier.test | the divider segments and inner nets of a small rectifier, a netlist without segments, parameter names, the balance of the other divider nodes without ripple against the divider solve and with ripple against a bisection, a missing waveform, the samples of a period, the fundamental of a sine with a phase and of a wave with DC and a harmonic against a hand calculation, the admittance of 5 kohm and 0.2 pF from their waveforms, the sense of B and G, too few samples and no voltage, and the record's match lines replaced twice |
 | rectifier_sim.test | the rectifier's steady state with its dividers at -20 dBm at ss_cold and ff_hot, cold from the record under an ideal drive, on the netlist of the build |
 | limits.test | the locked specification's rows read as data, a lower and an upper bound, a missing file, a garbled line with its number, a value of another kind, a row without a bound, a row not there and a file without rows |
-| match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the choice of match power with unequal margins in both orders, delivered rows left out, a power that did not converge, garbled margins, and the least margin of each row just past its limit |
-| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, and the sensitivity in both row orders |
+| match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the choice of match power with unequal margins in both orders, delivered rows left out, a power that did not converge, garbled margins, the least margin of each row just past its limit, and a sweep process with a missing or garbled row |
+| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks (listed miss until the match file is committed) and with a garbled load, each stopping with one line, and the start predicted from one and from two neighbours |
 | proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
 | sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice |
-| newton.test | the Newton core on residuals written in Tcl: a linear system, two time constants a thousand apart, each convergence limit from both sides, a residual with no root, a singular Jacobian |
+| newton.test | the Newton core on residuals written in Tcl: a linear system, two time constants a thousand apart, each convergence limit from both sides, a residual with no root, a singular Jacobian, a failed trial taken as a step that did not help, and a solve whose every tried step fails |
 | steady.test | a slow node of 1 ms time constant from below and above, a point that does not converge, the study bench at 0 V against the uncompensated chain (design review R1), a settled point held for 1,000 periods, and a dead ngspice process, a garbled value, an ngspice error and a last period off the grid |
 | power.test | available and delivered power of a resistive load on the 50 ohm source against a hand calculation |
 | study.test | the window on a tabulated curve in both sweep directions, the 15 % limit from both sides, grid ends, two pieces in both orders, the optimum pick with two unequal windows and with a tie in both orders, the band in both orders, bad tables, and the record reader |
@@ -381,7 +381,6 @@ The match-power sweep of section 12.2 with the warm-point retry above has not fi
 - One `signoff sim signoff/rectifier.toml sens --corner tt --schematic` through a provisional match of the 1 MOhm load at -18 dBm (L 87.45 nH, C 0.2197 pF, from a tt point) gave 2.615 V at 1 MOhm (6,084 timepoints), 1.751 V at 500 kOhm (15,708) and 1.097 V at 300 kOhm (28,472), each above the 1 V of its row.
 - A pce sweep at ff_hot through the same provisional match (run by hand from `tandem::match::sweep_row`) gave a peak PCE of 25.29 % at -19.71 dBm and a window of 10.60 dB from -24.69 to -14.10 dBm, both below their limits of 30 % and 12 dB, and 1 V at -23.09 dBm; 51,930 timepoints. Under the ideal drive (delivered form) the same corner gave 30.63 % at -21 dBm and a window of 15.84 dB (24,402 timepoints). The fixed tt match thus costs ff_hot about 5 points of peak PCE and 5 dB of window, on top of the shortfall that the next issue's divider re-sizing addresses.
 - The same sweep at tt gave 46.91 % at -19.22 dBm and a window of 13.84 dB (39,306 timepoints), before the fixes to the steady state of section 12.1.
-- The power-step bench on the new method (run by hand from `tandem::step::run` on the build's netlist) gave a least margin of 176.7 mV at tt, 255.0 mV at ss_cold and 87.1 mV at ff_hot, each at M2, in 139,218, 141,276 and 140,884 timepoints; section 10.2 gives the figures of the old method.
 
 Of each trial of the rectifier with its 295 divider segments, ngspice's `reset` took 0.25 to 0.29 s and the transient of 3 periods 0.32 to 0.40 s on this machine, so about 45 % of a trial re-reads the circuit to take the new `.ic` values; the element model's balance of the other divider nodes took 0.19 s from the record's levels and 0.04 s from the previous trial's.
 
