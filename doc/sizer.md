@@ -362,7 +362,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 
 `tandem::rectifier` solves the rectifier netlist (chain, limiter and dividers) in periodic steady state, with the load, the 10 pF hold capacitor and either an ideal sine at `rf` that sets the power the chain takes, or a sine behind 50 ohm and the L-section of the match at a fixed available power. The Newton states are the chain nodes n1 to n7 and `out`, every tap (the gates of M1 to M6, M1's gate among them), the drive amplitude under the ideal drive, and under the source drive the voltage at `rf` and the shunt inductor's current at t = 0, because the L-section rings for several periods after a start from rest. Every state has a finite-difference column of ngspice trials, because chain and dividers form a loop that converges only at the loop's rate without the taps' columns (design review V3). A tap's residual is the period-averaged net current of its divider segments from the element model of section 8.1 over the trial's waveforms; a chain node's is its change over the trial's last period. The other divider nodes (283 in today's netlist) are held in ngspice at fixed levels through a Newton solve, so that a trial is a function of its state alone, and balanced by the element model on every trial's waveforms. A round ends when Newton converges, and the next round holds the other nodes at the levels balanced on the solution, until none moves by 1 mV (at most 8 rounds). Every voltage state moves by at most 0.1 V a Newton step, because at ss_cold above -15 dBm the odd nodes and their AC-coupled taps drift together along a direction that the trials barely see, and larger steps there carried M3's tap above its cathode.
 
-A cold point through the match starts from a point solved first under the ideal drive at the same (available) power, in an ngspice process of its own. Its chain and taps start the source drive, and the L-section starts from the rectifier's admittance at that point. Started from the record's study line instead, the point at ff_hot and -18 dBm did not converge in 400 trials with the L-section still ringing, and with the bridge it converged in 3 iterations.
+A cold point through the match starts from a point solved first under the ideal drive at the same (available) power, in an ngspice process of its own. Its chain and taps start the source drive, and the L-section starts from the rectifier's admittance at that point. Started from the record's study line instead, the point at ff_hot and -18 dBm had not converged after more than 400 trials, with the L-section still ringing, and with the bridge it converged in 3 iterations (runs by hand from `tandem::match::sweep_row` through a provisional match of the 1 MOhm load at -18 dBm).
 
 ### 12.2 Match step
 
