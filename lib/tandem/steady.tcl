@@ -236,6 +236,14 @@ namespace eval tandem::steady {
 
 # A state's step is capped at CAP_FLOOR or CAP_SHARE of its value, the
 # larger, unless its spec names a cap of its own.
+proc tandem::steady::cap {spec value} {
+    variable cap_floor
+    variable cap_share
+    if {[dict exists $spec cap]} {
+        return [dict get $spec cap]
+    }
+    return [expr {max($cap_floor, $cap_share * abs($value))}]
+}
 
 # Solves one point from START, a state list, and returns the state, the
 # figures of the last trial, and the point's iterations and timepoints.
@@ -248,16 +256,12 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
     variable cache
     variable fallbacks
     variable relax
-    variable cap_floor
-    variable cap_share
     set timepoints($id) 0
     set cache($id) [dict create]
-    # a bench may hold a point to fewer iterations or fallbacks
-    foreach key {iterations fallbacks} {
-        if {[dict exists $bench $key]} {
-            set $key [dict get $bench $key]
-        }
-    }
+    # a bench may hold a point to fewer iterations or fallbacks, for this
+    # point only
+    set limit [expr {[dict exists $bench iterations] ? [dict get $bench iterations] : $iterations}]
+    set allowed [expr {[dict exists $bench fallbacks] ? [dict get $bench fallbacks] : $fallbacks}]
 
     set state $start
     set runs 0
@@ -271,20 +275,17 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
                 node {
                     lappend tolerances {abs 1e-3}
                     lappend deltas 1e-4
-                    lappend caps [expr {[dict exists $spec cap] ? [dict get $spec cap]
-                                        : max($cap_floor, $cap_share * abs($value))}]
+                    lappend caps [cap $spec $value]
                 }
                 tap {
                     lappend tolerances {abs 1e-3}
                     lappend deltas 1e-4
-                    lappend caps [expr {[dict exists $spec cap] ? [dict get $spec cap]
-                                        : max($cap_floor, $cap_share * abs($value))}]
+                    lappend caps [cap $spec $value]
                 }
                 output {
                     lappend tolerances {rel 0.002}
                     lappend deltas 1e-4
-                    lappend caps [expr {[dict exists $spec cap] ? [dict get $spec cap]
-                                        : max($cap_floor, $cap_share * abs($value))}]
+                    lappend caps [cap $spec $value]
                 }
                 drive {
                     lappend tolerances {rel 0.001}
@@ -293,7 +294,7 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
                 }
             }
         }
-        set options [dict create iterations $iterations deltas $deltas caps $caps]
+        set options [dict create iterations $limit deltas $deltas caps $caps]
         if {$jacobian ne ""} {
             dict set options jacobian $jacobian
         }
@@ -306,11 +307,11 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
         if {[dict get $options -errorcode] ne "TANDEM"} {
             return -options $options $result
         }
-        if {![string match newton:* $result] || $runs >= $fallbacks} {
+        if {![string match newton:* $result] || $runs >= $allowed} {
             tandem::fail "$result ([tandem::spice::folder $id])"
         }
         incr runs
-        incr total $iterations
+        incr total $limit
         set state [relaxed $id $bench $tandem::newton::last]
         set jacobian ""
     }

@@ -376,7 +376,7 @@ The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header
 
 ### 12.4 State
 
-The match-power sweep of section 12.2 with the warm-point retry above has not finished in this issue's session, so `designs/rect915_1meg/match_rows.tsv` and `match.tcl` are not committed. `make` does not run the match step and signoff runs neither the pce nor the sens bench; both wait in `signoff/pending` under `unbuilt:sizer:match`, and the rows peak_pce, pce15_range and sensitivity_1v stay open as before. The figures below come from runs of this session outside signoff and stand only as probes.
+The match-power sweep of section 12.2 with the warm-point retry above has not been run to its end, so `designs/rect915_1meg/match_rows.tsv` and `match.tcl` are not committed. `make` does not run the match step and signoff runs neither the pce nor the sens bench; both wait in `signoff/pending` under `unbuilt:sizer:match`, and the rows peak_pce, pce15_range and sensitivity_1v stay open as before. The figures below come from runs outside signoff, each named, and stand only as probes.
 
 - One `signoff sim signoff/rectifier.toml sens --corner tt --schematic` through a provisional match of the 1 MOhm load at -18 dBm (L 87.45 nH, C 0.2197 pF, from a tt point) gave 2.615 V at 1 MOhm (6,084 timepoints), 1.751 V at 500 kOhm (15,708) and 1.097 V at 300 kOhm (28,472), each above the 1 V of its row.
 - A pce sweep at ff_hot through the same provisional match (run by hand from `tandem::match::sweep_row`) gave a peak PCE of 25.29 % at -19.71 dBm and a window of 10.60 dB from -24.69 to -14.10 dBm, both below their limits of 30 % and 12 dB, and 1 V at -23.09 dBm; 51,930 timepoints. Under the ideal drive (delivered form) the same corner gave 30.63 % at -21 dBm and a window of 15.84 dB (24,402 timepoints). The fixed tt match thus costs ff_hot about 5 points of peak PCE and 5 dB of window, on top of the shortfall that the next issue's divider re-sizing addresses.
