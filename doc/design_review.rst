@@ -155,22 +155,22 @@ Every case of the design review of the plan is listed below with its failing cas
      - The divider and match steps were no longer quick, but CI reran them: each match-power trial on the extracted netlist costs about 5.5 core-minutes.
      - serious
      - The choice of match power is a sweep table committed with its timepoint counts and rerun outside CI; CI rebuilds the L-section of each load from one tt point at the chosen power.
-     - ``tandem-sizer match --sweep`` (``make match-sweep``) writes the part and row tables with every point's and sweep's timepoints, each sweep in a process of its own, and ``tandem-sizer match`` rebuilds the match from one tt point a load (``doc/sizer.md``, section 12.2); tests match-22 to match-27 hold the choice and the sweep process. The table is not committed yet, so CI does not run the step: ``unbuilt:sizer:match``.
+     - ``tandem-sizer match --sweep`` (``make match-sweep``) writes the part and row tables with every point's and sweep's timepoints, each sweep in a process of its own, and ``tandem-sizer match`` rebuilds the match from one tt point a load (``doc/sizer.md``, section 12.2); tests match-22 to match-27 hold the choice and the sweep process. Two runs of the sweep on 8 cores ended their tt and ff_hot rows (figures in ``doc/sizer.md``, section 12.4), but at ss_cold and -24 dBm a trial's operating point failed from every start tried, so no candidate converged at every corner, no table is committed and CI does not run the step: ``unbuilt:sizer:match``.
    * - U5
      - The margins were ranked before the fixed match existed; a reflection of 0.081 erases the delivered-form margin at ff_hot.
      - medium
      - The match and the pce and sens benches come first, and the corners are solved through the parts of the tt match.
-     - The benches ``pce`` and ``sens`` are written (``doc/sizer.md``, section 12.3) and the sweep table holds both forms of every corner; until it is committed, ``unbuilt:sizer:match``.
+     - The benches ``pce`` and ``sens`` are written (``doc/sizer.md``, section 12.3). The sweep run of ``doc/sizer.md``, section 12.4, gives both forms at tt and ff_hot through the tt L-sections at -21, -18 and -15 dBm: the fixed match costs ff_hot 2.9 to 7.7 points of peak PCE and 3.9 to 6.5 dB of window, and ff_hot misses both rows through every candidate. The ss_cold rows and the committed match are ``unbuilt:sizer:match``.
    * - V2
      - A pce grid from -27 dBm could not see the window of a lower limiter onset.
      - serious
      - The grid runs from -36 to -3 dBm, below the window's lower edge at every corner.
-     - Test pce-1 holds the grid from -36 to -3 dBm. The limiter's bounds were read before this issue and are not re-read here. The bench runs in signoff once the match is committed: ``unbuilt:sizer:match``.
+     - Test pce-1 holds the grid from -36 to -3 dBm. In the sweep run of ``doc/sizer.md``, section 12.4, the grid reached below the lower edge at tt and ff_hot in both forms (edges from -23.89 to -30.84 dBm). The limiter's bounds were read before this issue and are not re-read here. The bench runs in signoff once the match is committed: ``unbuilt:sizer:match``.
    * - V3
      - The budget counted points of a chain without the loop through the dividers.
      - serious
      - Finite-difference columns for every tap and M1's gate, and the budget recounted on the counts that the benches measure with the dividers.
-     - ``tandem::rectifier`` carries a column for every tap, M1's gate among them (``doc/sizer.md``, section 12.1), and tests rectifier_sim-1 and rectifier_sim-2 solve the -20 dBm points at ss_cold and ff_hot that failed before (40,572 and 6,860 timepoints). ``benches/steady/cost.tcl`` prints the counts at -20 and -5 dBm through the match; it is not run yet, and the recount and the cost check are ``unbuilt:sizer:steady_state``.
+     - ``tandem::rectifier`` carries a column for every tap, M1's gate among them (``doc/sizer.md``, section 12.1), and tests rectifier_sim-1 and rectifier_sim-2 solve the -20 dBm points at ss_cold and ff_hot that failed before (40,572 and 6,860 timepoints). ``benches/steady/cost.tcl`` prints the counts at -20 and -5 dBm through the committed match and waits for it. The sweep run of ``doc/sizer.md``, section 12.4, counted 62,084 to 77,412 timepoints a pce sweep at tt and ff_hot through a fixed match, against 44,000 in the budget, and a match point 3,724 to 4,018 at 1 MOhm. The recount and the cost check are ``unbuilt:sizer:steady_state``.
 
 2 Runs of the second review
 ===========================

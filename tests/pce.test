@@ -206,9 +206,78 @@ test pce-27 {a start predicted through two neighbours stays on its side of zero}
     lmap value [dict get [tandem::pce::predicted $start -24 -27 $before] state] {format %.4g $value}
 } -result {0.1 0.5 -0.3 -0.6}
 
+test pce-29 {a ratio just inside a quarter to four is taken, and one just outside takes the straight line} -body {
+    set before [dict create state {0.39 -0.1 0.41 -0.1} levels {}]
+    set start [dict create state {0.1 -0.39 0.1 -0.41} levels {}]
+    lmap value [dict get [tandem::pce::predicted $start -24 -27 $before] state] {format %.4g $value}
+} -result {0.02564 -1.521 -0.21 -0.72}
+
 test pce-28 {a start predicted from one neighbour scales by the root of the power step} -body {
     set start [dict create state {0.5 -0.2} levels {}]
     lmap value [dict get [tandem::pce::predicted $start -18 -15] state] {format %.4g $value}
 } -result {0.7063 -0.2825}
+
+# ---------------------------------------------------------------- warm retry
+# tandem::rectifier::point and ::cold stand in as stubs: a start whose
+# state is {far} fails as a point that does not converge, after 700
+# timepoints in its rounds, and any other converges after 100 timepoints.
+# A cold start is recorded and costs 50 timepoints of its bridge.
+proc with_stubs {script} {
+    rename tandem::rectifier::point saved_point
+    rename tandem::rectifier::cold saved_cold
+    proc tandem::rectifier::point {setup id watts start {jacobian ""} {limits ""}} {
+        lappend ::attempts [dict get $start state]
+        if {[dict get $start state] eq "far"} {
+            set tandem::rectifier::spent($id) 700
+            tandem::fail "newton: no convergence in 12 iterations"
+        }
+        return [dict create vout 2.0 pin 1e-5 pload 4e-6 timepoints 100 iterations 3 \
+                    next [dict create state [dict get $start state]] jacobian J]
+    }
+    proc tandem::rectifier::cold {setup folder level} {
+        lappend ::attempts cold
+        return [list [dict create state cold] 50]
+    }
+    set ::attempts {}
+    try {
+        uplevel 1 $script
+    } finally {
+        rename tandem::rectifier::point {}
+        rename tandem::rectifier::cold {}
+        rename saved_point tandem::rectifier::point
+        rename saved_cold tandem::rectifier::cold
+    }
+}
+
+test pce-30 {a warm point through the match that fails starts again cold and counts both attempts} -body {
+    with_stubs {
+        lassign [tandem::pce::solve [dict create drive [dict create kind source]] p1 -24 \
+                     [dict create state far] J folder] row
+        list $::attempts [lindex $row 4]
+    }
+} -result {{far cold cold} 850}
+
+test pce-31 {a warm point under the ideal drive that fails also starts again cold} -body {
+    with_stubs {
+        lassign [tandem::pce::solve [dict create drive [dict create kind ideal]] p1 -24 \
+                     [dict create state far] J folder] row
+        list $::attempts [lindex $row 4]
+    }
+} -result {{far cold cold} 850}
+
+test pce-32 {a warm point that fails with no folder for a cold start stops with the failure} -body {
+    with_stubs {
+        failure {tandem::pce::solve [dict create drive [dict create kind source]] p1 -24 \
+                     [dict create state far] J}
+    }
+} -result {newton: no convergence in 12 iterations}
+
+test pce-33 {a warm point that converges is one attempt} -body {
+    with_stubs {
+        lassign [tandem::pce::solve [dict create drive [dict create kind source]] p1 -24 \
+                     [dict create state near] J folder] row
+        list $::attempts [lindex $row 4]
+    }
+} -result {near 100}
 
 cleanupTests

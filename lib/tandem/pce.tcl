@@ -187,7 +187,11 @@ proc tandem::pce::percent {setup point level} {
 # their values, which keeps a voltage on its side of zero where the straight
 # line in dB carried the chain nodes below ground at -36 dBm and the
 # trial's operating point failed. A value whose neighbours differ in sign or
-# change by more than four times takes the straight line.
+# change by more than four times takes the straight line. Holding every
+# ratio between a quarter and four and every value that changes sign
+# instead made the warm point at -6 dBm (ss_cold, through the match of
+# -21 dBm) fail from its start, where the straight line had converged in 5
+# iterations.
 proc tandem::pce::predicted {start from to {before ""}} {
     set state [dict get $start state]
     if {$before eq ""} {
@@ -207,31 +211,35 @@ proc tandem::pce::predicted {start from to {before ""}} {
 
 # Solves one point at LEVEL and returns its row: {level vout pce pin
 # timepoints iterations}, with the point's start for a neighbour and its
-# Jacobian. A warm point through the match is held to WARM; where it fails,
-# as at ss_cold near -3 dBm where the tt match leaves the rectifier far
-# from matched, the point starts again cold through the bridge of
-# tandem::rectifier::cold in FOLDER, and its row counts every attempt.
+# Jacobian. A warm point (one given a JACOBIAN) through the match is held
+# to WARM. Where a warm point fails, as at ss_cold near -3 dBm where the tt
+# match leaves the rectifier far from matched, it starts again cold in
+# FOLDER: through the bridge of tandem::rectifier::cold under a source
+# drive, and from the record's start under the ideal drive. Its row counts
+# the timepoints of both attempts, every round of each.
 namespace eval tandem::pce {
     variable warm {iterations 12 fallbacks 0}
 }
 
 proc tandem::pce::solve {setup id level start jacobian {folder ""}} {
     variable warm
+    set watts [tandem::power::watts $level]
     set spent 0
-    if {$jacobian ne "" && $folder ne "" && [dict get $setup drive kind] eq "source"} {
-        if {[catch {tandem::rectifier::point $setup $id [tandem::power::watts $level] $start \
-                        $jacobian $warm} point options]} {
-            if {[dict get $options -errorcode] ne "TANDEM"} {
+    if {$jacobian eq ""} {
+        set point [tandem::rectifier::point $setup $id $watts $start]
+    } else {
+        set limits [expr {[dict get $setup drive kind] eq "source" ? $warm : ""}]
+        if {[catch {tandem::rectifier::point $setup $id $watts $start $jacobian $limits} \
+                 point options]} {
+            if {[dict get $options -errorcode] ne "TANDEM" || $folder eq ""} {
                 return -options $options $point
             }
-            set spent $tandem::steady::timepoints($id)
+            incr spent $tandem::rectifier::spent($id)
             puts stderr "pce: $level dBm warm did not converge ($point), started again cold"
             lassign [tandem::rectifier::cold $setup [file join $folder retry$level] $level] start bridge
             incr spent $bridge
-            set point [tandem::rectifier::point $setup $id [tandem::power::watts $level] $start]
+            set point [tandem::rectifier::point $setup $id $watts $start]
         }
-    } else {
-        set point [tandem::rectifier::point $setup $id [tandem::power::watts $level] $start $jacobian]
     }
     set row [list $level [dict get $point vout] [percent $setup $point $level] [dict get $point pin] \
                  [expr {[dict get $point timepoints] + $spent}] [dict get $point iterations]]

@@ -194,14 +194,28 @@ proc tandem::rectifier::rf_start {drive band amplitude} {
 # ---------------------------------------------------------------- deck
 # The deck: signoff's header and netlist, the drive, the load and the hold
 # capacitor, a parameter and an .ic for every state and divider node.
+# The deck's direct Newton iterations of a trial's operating point before
+# ngspice turns to gmin stepping: its default of 100, not the proof bench's
+# 5000, because here every divider node is held by its .ic. At ss_cold and
+# -24 dBm the direct iterations of a trial ran out at 5000 before gmin
+# stepping converged, in 46.8 s of ngspice, where with a limit of 100 a
+# trial of the same kind took 3.1 s to the same output within 1e-11 V; at
+# tt, ff_hot and ss_cold at -3 dBm the direct iterations converged within
+# 50 and both limits gave the same trial (runs by hand of trials' decks
+# from a sweep's log, read with ngspice's rusage).
+namespace eval tandem::rectifier {
+    variable op_iterations 100
+}
+
 proc tandem::rectifier::deck {setup} {
     variable hold
+    variable op_iterations
     dict with setup {}
     lassign $tolerance gmin abstol
     set options [tandem::steady::options]
     regsub {abstol=\S+} $options "abstol=[expr {min($abstol, 1e-15)}]" options
     set lines [list "* rectifier steady state" ".include $header" ".include $netlist" \
-        ".option noinit $options gmin=$gmin itl1=$tandem::proof::iterations" \
+        ".option noinit $options gmin=$gmin itl1=$op_iterations" \
         "$tandem::proof::instance rf out 0 rectifier" {*}[drive_lines $drive $band] \
         "Rload out 0 $rload" "Chold out 0 $hold"]
     set nets [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]]
@@ -548,7 +562,8 @@ proc tandem::rectifier::residual {setup id values state} {
 # is a Newton solve with the other divider nodes held at fixed levels; the
 # next round holds them at the levels balanced on the solution's waveforms,
 # until no level moves by SETTLED. LIMITS may hold the iterations and
-# fallbacks of tandem::steady::point. Returns the point of
+# fallbacks of tandem::steady::point. A point that fails leaves the
+# timepoints of all its rounds in spent(ID). Returns the point of
 # tandem::steady::point summed over the rounds, with the rounds, the
 # waveforms of the last period by net, the admittance into the rectifier,
 # and the start of a neighbour: the solved state, the balanced levels and
@@ -558,12 +573,14 @@ namespace eval tandem::rectifier {
     variable settled 1e-3
     variable found
     variable last
+    variable spent
 }
 
 proc tandem::rectifier::point {setup id watts start {jacobian ""} {limits ""}} {
     variable levels
     variable found
     variable last
+    variable spent
     variable rounds
     variable settled
     set held [dict get $start levels]
@@ -594,6 +611,10 @@ proc tandem::rectifier::point {setup id watts start {jacobian ""} {limits ""}} {
                               after $rounds rounds ([tandem::spice::folder $id])"
             }
         }
+    } on error {message options} {
+        # the timepoints of a point that failed, every round's
+        set spent($id) [expr {$timepoints + $tandem::steady::timepoints($id)}]
+        return -options $options $message
     } finally {
         unset -nocomplain levels($id) found($id) last($id)
     }

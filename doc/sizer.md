@@ -344,7 +344,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | rectifier_sim.test | the rectifier's steady state with its dividers at -20 dBm at ss_cold and ff_hot, cold from the record under an ideal drive, on the netlist of the build |
 | limits.test | the locked specification's rows read as data, a lower and an upper bound, a missing file, a garbled line with its number, a value of another kind, a row without a bound, a row not there and a file without rows |
 | match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the choice of match power with unequal margins in both orders, delivered rows left out, a power that did not converge, garbled margins, the least margin of each row just past its limit, and a sweep process with a missing or garbled row |
-| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks (listed miss until the match file is committed) and with a garbled load, each stopping with one line, and the start predicted from one and from two neighbours |
+| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks (listed miss until the match file is committed) and with a garbled load, each stopping with one line, the start predicted from one and from two neighbours with a ratio just inside and just outside a quarter to four, and a warm point that fails starting again cold under either drive with both attempts counted, or stopping where no folder is given |
 | proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
 | sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice |
@@ -362,6 +362,8 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 
 `tandem::rectifier` solves the rectifier netlist (chain, limiter and dividers) in periodic steady state, with the load, the 10 pF hold capacitor and either an ideal sine at `rf` that sets the power the chain takes, or a sine behind 50 ohm and the L-section of the match at a fixed available power. The Newton states are the chain nodes n1 to n7 and `out`, every tap (the gates of M1 to M6, M1's gate among them), the drive amplitude under the ideal drive, and under the source drive the voltage at `rf` and the shunt inductor's current at t = 0, because the L-section rings for several periods after a start from rest. Every state has a finite-difference column of ngspice trials, because chain and dividers form a loop that converges only at the loop's rate without the taps' columns (design review V3). A tap's residual is the period-averaged net current of its divider segments from the element model of section 8.1 over the trial's waveforms; a chain node's is its change over the trial's last period. The other divider nodes (283 in today's netlist) are held in ngspice at fixed levels through a Newton solve, so that a trial is a function of its state alone, and balanced by the element model on every trial's waveforms. A round ends when Newton converges, and the next round holds the other nodes at the levels balanced on the solution, until none moves by 1 mV (at most 8 rounds). Every voltage state moves by at most 0.1 V a Newton step, because at ss_cold above -15 dBm the odd nodes and their AC-coupled taps drift together along a direction that the trials barely see, and larger steps there carried M3's tap above its cathode.
 
+A trial's operating point takes ngspice's default of 100 direct Newton iterations before gmin stepping, not the proof bench's 5000, because every divider node is held by its `.ic` here. At ss_cold and -24 dBm the direct iterations of a trial ran out at 5000 before gmin stepping converged: two such trials took 46.8 and 61.8 s of ngspice with that limit, and 2.6 s (limit 50) and 3.1 s (limit 100) to the same output within 1e-11 V, on this machine under the load of other runs. At tt, at ff_hot and at ss_cold near -3 dBm the direct iterations converged within 50, so the limit left those trials as they were (runs by hand of trials' decks from the sweep's logs, read with ngspice's `rusage`).
+
 A cold point through the match starts from a point solved first under the ideal drive at the same (available) power, in an ngspice process of its own. Its chain and taps start the source drive, and the L-section starts from the rectifier's admittance at that point. Started from the record's study line instead, the point at ff_hot and -18 dBm had not converged after more than 400 trials, with the L-section still ringing, and with the bridge it converged in 3 iterations (runs by hand from `tandem::match::sweep_row` through a provisional match of the 1 MOhm load at -18 dBm).
 
 ### 12.2 Match step
@@ -372,15 +374,52 @@ A cold point through the match starts from a point solved first under the ideal 
 
 ### 12.3 Benches
 
-The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: cold at -18 dBm (section 12.1), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point through the match is held to 12 Newton iterations and no relaxation run; where it fails it starts again cold through the bridge of section 12.1, and its row counts both attempts. In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one cold point at `{pin_dbm}` through the same match and prints `vout_v` and its timepoints. Both are to serve their rows at every corner for 1 MOhm and at tt for the stretch loads.
+The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: cold at -18 dBm (section 12.1), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point starts from its neighbours' solutions moved to its power: through one neighbour by the square root of the power step, through two by the ratio of their values where that lies between a quarter and four and both share a sign, and along the straight line in dB otherwise (tests pce-27 to pce-29). Holding every ratio between a quarter and four and every value that changes sign instead was tried and made the warm point at -6 dBm at ss_cold through the -21 dBm match fail from its start, where the straight line had converged in 5 iterations. A warm point through the match is held to 12 Newton iterations and no relaxation run. Where a warm point fails, under either drive, it starts again cold: through the bridge of section 12.1 under the source drive, and from the record's start under the ideal drive, so that a delivered-form sweep no longer stops at its first failed point. Its row counts the timepoints of both attempts and of every round of each (tests pce-30 to pce-33, with stand-ins for the point and the bridge). A second warm attempt from the nearer neighbour's own solution before the cold start was tried and dropped: at ss_cold and -3 dBm through the -18 and -21 dBm matches it failed as well and cost about 22,000 timepoints each, and at -24 dBm its first trial's operating point failed as the predicted start's had (runs of `tandem-sizer match --row` from the sweep's row files, and the second run of section 12.4). In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one cold point at `{pin_dbm}` through the same match and prints `vout_v` and its timepoints. Both are to serve their rows at every corner for 1 MOhm and at tt for the stretch loads.
 
 ### 12.4 State
 
-The match-power sweep of section 12.2 with the warm-point retry above has not been run to its end, so `designs/rect915_1meg/match_rows.tsv` and `match.tcl` are not committed. `make` does not run the match step and signoff runs neither the pce nor the sens bench; both wait in `signoff/pending` under `unbuilt:sizer:match`, and the rows peak_pce, pce15_range and sensitivity_1v stay open as before. The figures below come from runs outside signoff, each named, and stand only as probes.
+`make match-sweep` was run twice on 8 cores to choose the match power. The first run, on commit 7a1cb7d, ended its tt and ff_hot sweeps and those of the stretch loads, but after 2 h 10 min its three ss_cold sweeps through the match were still solving their first points below -21 dBm, and its delivered-form sweep at ss_cold had stopped at -24 dBm (ngspice: dynamic gmin stepping failed, a row of `none`). It was stopped there. The second run, on the code of this change (the trial's operating-point limit of section 12.1 and the cold restart of a failed warm point under either drive, section 12.3) with one more warm attempt from the neighbour's solution that was then dropped, gave the same figures point by point at tt and ff_hot, and its ss_cold sweep through the -18 dBm match ended as a row of `none` 30 minutes in: at -24 dBm the warm point, a second warm attempt from the -21 dBm solution and the cold bridge from the record's start each failed in a trial's operating point (ngspice: dynamic gmin stepping failed). No candidate has converged at every corner, so `tandem-sizer match` cannot choose, and `designs/rect915_1meg/match_rows.tsv`, `match_parts.tsv` and `match.tcl` are not committed. `make` does not run the match step, signoff runs neither the pce nor the sens bench, both wait in `signoff/pending` under `unbuilt:sizer:match`, and the rows peak_pce, pce15_range and sensitivity_1v stay open. The figures below were read from the runs' logs, one `pce:` line a point in each sweep's `row.log`, through `tandem::pce::figures` and `tandem::pce::sensitivity` as the sweep tabulates them; none comes from signoff.
 
-- One `signoff sim signoff/rectifier.toml sens --corner tt --schematic` through a provisional match of the 1 MOhm load at -18 dBm (L 87.45 nH, C 0.2197 pF, from a tt point) gave 2.615 V at 1 MOhm (6,084 timepoints), 1.751 V at 500 kOhm (15,708) and 1.097 V at 300 kOhm (28,472), each above the 1 V of its row.
-- A pce sweep at ff_hot through the same provisional match (run by hand from `tandem::match::sweep_row`) gave a peak PCE of 25.29 % at -19.71 dBm and a window of 10.60 dB from -24.69 to -14.10 dBm, both below their limits of 30 % and 12 dB, and 1 V at -23.09 dBm; 51,930 timepoints. Under the ideal drive (delivered form) the same corner gave 30.63 % at -21 dBm and a window of 15.84 dB (24,402 timepoints). The fixed tt match thus costs ff_hot about 5 points of peak PCE and 5 dB of window, on top of the shortfall that the next issue's divider re-sizing addresses.
-- The same sweep at tt gave 46.91 % at -19.22 dBm and a window of 13.84 dB (39,306 timepoints), before the fixes to the steady state of section 12.1.
+The L-section of each candidate, from one tt point under the ideal drive at the candidate power:
 
-Of each trial of the rectifier with its 295 divider segments, ngspice's `reset` took 0.25 to 0.29 s and the transient of 3 periods 0.32 to 0.40 s on this machine, so about 45 % of a trial re-reads the circuit to take the new `.ic` values; the element model's balance of the other divider nodes took 0.19 s from the record's levels and 0.04 s from the previous trial's.
+| load | power | Rp | Cp | shunt L | series C | timepoints | iterations |
+|---|---|---|---|---|---|---|---|
+| 1 MOhm | -21 dBm | 18.73 kohm | 0.1279 pF | 98.44 nH | 0.1800 pF | 4,018 | 7 |
+| 1 MOhm | -18 dBm | 12.59 kohm | 0.1271 pF | 87.46 nH | 0.2197 pF | 3,724 | 5 |
+| 1 MOhm | -15 dBm | 7.615 kohm | 0.1299 pF | 73.64 nH | 0.2828 pF | 3,724 | 5 |
+| 500 kOhm | -21 dBm | 14.84 kohm | 0.1330 pF | 90.43 nH | 0.2023 pF | 15,288 | 15 |
+| 500 kOhm | -18 dBm | 10.48 kohm | 0.1320 pF | 81.39 nH | 0.2409 pF | 13,230 | 12 |
+| 500 kOhm | -15 dBm | 7.246 kohm | 0.1317 pF | 72.09 nH | 0.2900 pF | 3,724 | 5 |
+| 300 kOhm | -21 dBm | 12.88 kohm | 0.1357 pF | 85.95 nH | 0.2172 pF | 24,304 | 19 |
+| 300 kOhm | -18 dBm | 8.867 kohm | 0.1367 pF | 76.16 nH | 0.2620 pF | 25,872 | 21 |
+| 300 kOhm | -15 dBm | 6.292 kohm | 0.1364 pF | 67.95 nH | 0.3140 pF | 14,700 | 12 |
 
+PCE in both forms for the 1 MOhm load, each sweep on the 3 dB grid from -36 to -3 dBm with its refinements (15 points): the available form through each candidate's L-section behind 50 ohm, and the delivered form under the ideal drive, with PCE over the power the rectifier takes. The margin is the least of the three rows' margins in their own units (section 12.2). The sensitivity is the input power that gives 1 V.
+
+| corner | form | match power | peak PCE | window (15 %) | sensitivity | margin | timepoints |
+|---|---|---|---|---|---|---|---|
+| tt | delivered | | 48.01 % at -19.90 dBm | 18.98 dB, -30.84 to -11.85 dBm | -25.02 dBm | 6.98 | 45,962 |
+| tt | available | -21 dBm | 47.67 % at -19.88 dBm | 15.25 dB, -27.40 to -12.14 dBm | -24.50 dBm | 3.26 | 62,084 |
+| tt | available | -18 dBm | 46.88 % at -19.19 dBm | 13.84 dB, -25.87 to -12.03 dBm | -23.89 dBm | 1.84 | 67,076 |
+| tt | available | -15 dBm | 41.82 % at -18.26 dBm | 12.02 dB, -23.94 to -11.91 dBm | -23.12 dBm | 0.02 | 65,384 |
+| ff_hot | delivered | | 30.50 % at -21 dBm | 15.83 dB, -29.29 to -13.46 dBm | -24.25 dBm | 0.50 | 36,554 |
+| ff_hot | available | -21 dBm | 22.79 % at -19.41 dBm | 9.38 dB, -23.89 to -14.51 dBm | -22.70 dBm | -7.21 | 64,794 |
+| ff_hot | available | -18 dBm | 25.29 % at -19.71 dBm | 10.59 dB, -24.69 to -14.10 dBm | -23.09 dBm | -4.71 | 63,386 |
+| ff_hot | available | -15 dBm | 27.60 % at -19.87 dBm | 11.91 dB, -25.63 to -13.72 dBm | -23.41 dBm | -2.40 | 77,412 |
+
+At ss_cold only the points from -21 to -3 dBm ended, so its window's lower edge and its sensitivity are not found: the delivered form gave 46.49 % at -18 dBm, 32.74 % at -21 dBm and 19.17 % at -12 dBm (135,820 timepoints in 7 points), and the available form through the -18 dBm match 44.06 % at -18 dBm, 23.67 % at -21 dBm and 18.94 % at -12 dBm (135,580 timepoints in 7 points). The window's upper edge lies near -10.6 dBm in every form at ss_cold, where the limiter holds the output.
+
+The stretch loads at tt, from the first run, in the same form and units:
+
+| load | form | match power | peak PCE | window | sensitivity | margin | timepoints |
+|---|---|---|---|---|---|---|---|
+| 500 kOhm | delivered | | 47.39 % at -16.01 dBm | 18.30 dB | -21.67 dBm | 3.67 | 82,614 |
+| 500 kOhm | available | -21 / -18 / -15 dBm | 44.65 / 47.02 / 46.84 % | 16.56 / 15.51 / 14.24 dB | -21.63 / -21.36 / -20.86 dBm | 3.63 / 3.36 / 2.24 | 70,822 / 77,544 / 95,134 |
+| 300 kOhm | delivered | | 46.47 % at -13.48 dBm | 17.93 dB | -19.28 dBm | 1.28 | 93,002 |
+| 300 kOhm | available | -21 / -18 / -15 dBm | 39.56 / 44.07 / 46.23 % | 16.87 / 16.20 / 15.23 dB | -19.17 / -19.21 / -18.94 dBm | 1.17 / 1.21 / 0.94 | 86,030 / 78,156 / 92,882 |
+
+The fixed match costs tt 0.3 to 6.2 points of peak PCE and 3.7 to 7.0 dB of window against the delivered form, and ff_hot 2.9 to 7.7 points and 3.9 to 6.5 dB. With today's dividers ff_hot misses peak_pce and pce15_range through every candidate, and on these two corners the -15 dBm match has the largest least margin (-2.40, set by ff_hot's peak PCE). The choice between the candidates waits for the ss_cold sweeps.
+
+At ss_cold the points below -21 dBm are what neither run could solve. In the first run each trial there took 1 to 20 s of ngspice under the load of the sweep's other processes, against 0.6 to 0.7 s at tt alone, with the Tcl process under 15 % of a core: the trial's operating point used up 5000 direct Newton iterations before gmin stepping converged (section 12.1). A warm point at -24 dBm failed in its first trial (ngspice: dynamic gmin stepping failed) from a start that put n1 at -0.15 to -0.18 V, and its cold restart then solved the bridge under the ideal drive from the record's start, whose Newton steps the line search cut to an eighth on nearly every iteration (256 trials in 86 minutes in the bridge of the -21 dBm match's sweep). With the limit of 100 of the second run the same kind of bridge took 83 trials in 2 minutes and then failed in a trial's operating point, so at ss_cold and -24 dBm an operating point fails from every start tried, early with the default limit and not within 86 minutes with the raised one. That is the open cause: the rectifier with every divider node held by `.ic` has no operating point that ngspice finds there, and the step bench and the tests at -20 dBm do not reach it. The warm point at -3 dBm through the match fails from its start at every candidate, because the odd chain nodes n1, n3, n5, n7 and their taps settle 0.5 to 0.8 V lower there than the neighbour's solution at -6 dBm predicts, and Newton steps from that start move them the wrong way; its cold restart took 58,720 to 71,460 timepoints. Signoff's run at HEAD took 12 min on two cores (`taskset -c 6,7 .ci/run` on a clean clone of 7a1cb7d), so the budget would hold the pce sweeps of tt and ff_hot (62,084 to 77,412 timepoints each), but not a corner whose points do not solve.
+
+Of each trial of the rectifier with its 295 divider segments at tt, ngspice's `reset` took 0.25 to 0.29 s and the transient of 3 periods 0.32 to 0.40 s on this machine, so about 45 % of a trial re-reads the circuit to take the new `.ic` values; the element model's balance of the other divider nodes took 0.19 s from the record's levels and 0.04 s from the previous trial's.
