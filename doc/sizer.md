@@ -325,7 +325,7 @@ The figures below come from the `step` bench in `signoff run signoff/rectifier.t
 | ss_cold | 6 | 141,276 | 255.0 | 440.5 | 304.8 | 384.7 | 313.5 |
 | ff_hot | 4 | 140,884 | 87.1 | 172.1 | 152.2 | 156.2 | 163.2 |
 
-Every gate stays below its cathode at every corner, by at least 87.1 mV (M2 at ff_hot). With the old method of rounds the least margins were 157.1 mV at tt, 242.5 mV at ss_cold and 67.7 mV at ff_hot, so solving the taps as Newton states raised each corner's M2 margin by 12.5 to 19.4 mV. In `signoff run` the item `power_step/schematic` passes, and the row itself fails for want of a layout, as every row does before the extracted netlist exists; it stands in `signoff/pending` under the locked reason that the own power-step row waits for the rectifier's layout. Each corner's run is within the 145,000 timepoints that the budget counts for it; 137,250 of them are the 4,575 periods after the step.
+The run of `.ci/run` on a clean clone of commit 1b8430c, two cores (`taskset -c 6,7`), with the operating-point limit of section 12.1, gave the same figures and timepoints at every corner. Every gate stays below its cathode at every corner, by at least 87.1 mV (M2 at ff_hot). With the old method of rounds the least margins were 157.1 mV at tt, 242.5 mV at ss_cold and 67.7 mV at ff_hot, so solving the taps as Newton states raised each corner's M2 margin by 12.5 to 19.4 mV. In `signoff run` the item `power_step/schematic` passes, and the row itself fails for want of a layout, as every row does before the extracted netlist exists; it stands in `signoff/pending` under the locked reason that the own power-step row waits for the rectifier's layout. Each corner's run is within the 145,000 timepoints that the budget counts for it; 137,250 of them are the 4,575 periods after the step.
 
 ## 11 Tests
 
@@ -374,11 +374,11 @@ A cold point through the match starts from a point solved first under the ideal 
 
 ### 12.3 Benches
 
-The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: cold at -18 dBm (section 12.1), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point starts from its neighbours' solutions moved to its power: through one neighbour by the square root of the power step, through two by the ratio of their values where that lies between a quarter and four and both share a sign, and along the straight line in dB otherwise (tests pce-27 to pce-29). Holding every ratio between a quarter and four and every value that changes sign instead was tried and made the warm point at -6 dBm at ss_cold through the -21 dBm match fail from its start, where the straight line had converged in 5 iterations. A warm point through the match is held to 12 Newton iterations and no relaxation run. Where a warm point fails, under either drive, it starts again cold: through the bridge of section 12.1 under the source drive, and from the record's start under the ideal drive, so that a delivered-form sweep no longer stops at its first failed point. Its row counts the timepoints of both attempts and of every round of each (tests pce-30 to pce-33, with stand-ins for the point and the bridge). A second warm attempt from the nearer neighbour's own solution before the cold start was tried and dropped: at ss_cold and -3 dBm through the -18 and -21 dBm matches it failed as well and cost about 22,000 timepoints each, and at -24 dBm its first trial's operating point failed as the predicted start's had (runs of `tandem-sizer match --row` from the sweep's row files, and the second run of section 12.4). In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one cold point at `{pin_dbm}` through the same match and prints `vout_v` and its timepoints. Both are to serve their rows at every corner for 1 MOhm and at tt for the stretch loads.
+The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: cold at -18 dBm (section 12.1), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point starts from its neighbours' solutions moved to its power: through one neighbour by the square root of the power step, through two by the ratio of their values where that lies between a quarter and four and both share a sign, and along the straight line in dB otherwise (tests pce-27 to pce-29). Holding every ratio between a quarter and four and every value that changes sign instead was tried and made the warm point at -6 dBm at ss_cold through the -21 dBm match fail from its start, where the straight line had converged in 5 iterations. A warm point through the match is held to 12 Newton iterations and no relaxation run. Where a warm point fails, under either drive, it starts again cold: through the bridge of section 12.1 under the source drive, and from the record's start under the ideal drive, so that a delivered-form sweep no longer stops at its first failed point. Its row counts the timepoints of both attempts and of every round of each (tests pce-30 to pce-33, with stand-ins for the point and the bridge). A second warm attempt from the nearer neighbour's own solution before the cold start was tried and dropped: at ss_cold and -3 dBm through the -18 and -21 dBm matches it failed as well and cost about 22,000 timepoints each, and where the predicted start had failed in a trial's operating point, at -24 dBm (-21 dBm through the -15 dBm match), it failed in the same way in all four ss_cold sweeps (runs of `tandem-sizer match --row` from the sweep's row files, and the second run of section 12.4). In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one cold point at `{pin_dbm}` through the same match and prints `vout_v` and its timepoints. Both are to serve their rows at every corner for 1 MOhm and at tt for the stretch loads.
 
 ### 12.4 State
 
-`make match-sweep` was run twice on 8 cores to choose the match power. The first run, on commit 7a1cb7d, ended its tt and ff_hot sweeps and those of the stretch loads, but after 2 h 10 min its three ss_cold sweeps through the match were still solving their first points below -21 dBm, and its delivered-form sweep at ss_cold had stopped at -24 dBm (ngspice: dynamic gmin stepping failed, a row of `none`). It was stopped there. The second run, on the code of this change (the trial's operating-point limit of section 12.1 and the cold restart of a failed warm point under either drive, section 12.3) with one more warm attempt from the neighbour's solution that was then dropped, gave the same figures point by point at tt and ff_hot, and its ss_cold sweep through the -18 dBm match ended as a row of `none` 30 minutes in: at -24 dBm the warm point, a second warm attempt from the -21 dBm solution and the cold bridge from the record's start each failed in a trial's operating point (ngspice: dynamic gmin stepping failed). No candidate has converged at every corner, so `tandem-sizer match` cannot choose, and `designs/rect915_1meg/match_rows.tsv`, `match_parts.tsv` and `match.tcl` are not committed. `make` does not run the match step, signoff runs neither the pce nor the sens bench, both wait in `signoff/pending` under `unbuilt:sizer:match`, and the rows peak_pce, pce15_range and sensitivity_1v stay open. The figures below were read from the runs' logs, one `pce:` line a point in each sweep's `row.log`, through `tandem::pce::figures` and `tandem::pce::sensitivity` as the sweep tabulates them; none comes from signoff.
+`make match-sweep` was run twice on 8 cores to choose the match power. The first run, on commit 7a1cb7d, ended its tt and ff_hot sweeps and those of the stretch loads, but after 2 h 10 min its three ss_cold sweeps through the match were still solving their first points below -21 dBm, and its delivered-form sweep at ss_cold had stopped at -24 dBm (ngspice: dynamic gmin stepping failed, a row of `none`). It was stopped there. The second run, on the code of this change (the trial's operating-point limit of section 12.1 and the cold restart of a failed warm point under either drive, section 12.3) with one more warm attempt from the neighbour's solution that was then dropped, gave the same figures point by point at tt and ff_hot and ended in 67 min, with all four ss_cold sweeps rows of `none`: in each, at -24 dBm (at -21 dBm through the -15 dBm match) the warm point, a second warm attempt from the neighbour's solution and the cold start each failed in a trial's operating point (ngspice: dynamic gmin stepping failed), and the step stopped with `match: no candidate of load 1meg converged at every corner`. A row of `none` counts 0 points and 0 timepoints, so the table does not show what those sweeps spent. With no choice, `designs/rect915_1meg/match_rows.tsv`, `match_parts.tsv` and `match.tcl` are not committed. `make` does not run the match step, signoff runs neither the pce nor the sens bench, both wait in `signoff/pending` under `unbuilt:sizer:match`, and the rows peak_pce, pce15_range and sensitivity_1v stay open. The figures below were read from the runs' logs, one `pce:` line a point in each sweep's `row.log`, through `tandem::pce::figures` and `tandem::pce::sensitivity` as the sweep tabulates them; none comes from signoff.
 
 The L-section of each candidate, from one tt point under the ideal drive at the candidate power:
 
@@ -420,6 +420,6 @@ The stretch loads at tt, from the first run, in the same form and units:
 
 The fixed match costs tt 0.3 to 6.2 points of peak PCE and 3.7 to 7.0 dB of window against the delivered form, and ff_hot 2.9 to 7.7 points and 3.9 to 6.5 dB. With today's dividers ff_hot misses peak_pce and pce15_range through every candidate, and on these two corners the -15 dBm match has the largest least margin (-2.40, set by ff_hot's peak PCE). The choice between the candidates waits for the ss_cold sweeps.
 
-At ss_cold the points below -21 dBm are what neither run could solve. In the first run each trial there took 1 to 20 s of ngspice under the load of the sweep's other processes, against 0.6 to 0.7 s at tt alone, with the Tcl process under 15 % of a core: the trial's operating point used up 5000 direct Newton iterations before gmin stepping converged (section 12.1). A warm point at -24 dBm failed in its first trial (ngspice: dynamic gmin stepping failed) from a start that put n1 at -0.15 to -0.18 V, and its cold restart then solved the bridge under the ideal drive from the record's start, whose Newton steps the line search cut to an eighth on nearly every iteration (256 trials in 86 minutes in the bridge of the -21 dBm match's sweep). With the limit of 100 of the second run the same kind of bridge took 83 trials in 2 minutes and then failed in a trial's operating point, so at ss_cold and -24 dBm an operating point fails from every start tried, early with the default limit and not within 86 minutes with the raised one. That is the open cause: the rectifier with every divider node held by `.ic` has no operating point that ngspice finds there, and the step bench and the tests at -20 dBm do not reach it. The warm point at -3 dBm through the match fails from its start at every candidate, because the odd chain nodes n1, n3, n5, n7 and their taps settle 0.5 to 0.8 V lower there than the neighbour's solution at -6 dBm predicts, and Newton steps from that start move them the wrong way; its cold restart took 58,720 to 71,460 timepoints. Signoff's run at HEAD took 12 min on two cores (`taskset -c 6,7 .ci/run` on a clean clone of 7a1cb7d), so the budget would hold the pce sweeps of tt and ff_hot (62,084 to 77,412 timepoints each), but not a corner whose points do not solve.
+At ss_cold the points below -21 dBm are what neither run could solve. In the first run each trial there took 1 to 20 s of ngspice under the load of the sweep's other processes, against 0.6 to 0.7 s at tt alone, with the Tcl process under 15 % of a core: the trial's operating point used up 5000 direct Newton iterations before gmin stepping converged (section 12.1). A warm point at -24 dBm failed in its first trial (ngspice: dynamic gmin stepping failed) from a start that put n1 at -0.15 to -0.18 V, and its cold restart then solved the bridge under the ideal drive from the record's start, whose Newton steps the line search cut to an eighth on nearly every iteration (256 trials in 86 minutes in the bridge of the -21 dBm match's sweep). With the limit of 100 of the second run the same kind of bridge took 83 trials in 2 minutes and then failed in a trial's operating point, so at ss_cold and -24 dBm an operating point fails from every start tried, early with the default limit and not within 86 minutes with the raised one. That is the open cause: the rectifier with every divider node held by `.ic` has no operating point that ngspice finds there, and the step bench and the tests at -20 dBm do not reach it. The first failed trial of the second run's -18 dBm sweep (n1 at -0.176 V, `out` at 0.711 V), rerun by hand from its deck, failed in the same way with the direct limit at 100 or 5000, with `gminsteps=100` and with `srcsteps=100` (15.5 to 232.7 s of ngspice each). ngspice's last fallback, its transient operating point, then finished in every case, but that trial ended its three periods with `out` at 0.142 V, where a start held at 0.711 V across 10 pF and 1 MOhm cannot fall in 3.3 ns, so its result does not hold the `.ic` values and the steady state is right to reject it. The warm point at -3 dBm through the match fails from its start at every candidate, because the odd chain nodes n1, n3, n5, n7 and their taps settle 0.5 to 0.8 V lower there than the neighbour's solution at -6 dBm predicts, and Newton steps from that start move them the wrong way; its cold restart took 58,720 to 71,460 timepoints. Signoff's run at HEAD took 12 min on two cores (`taskset -c 6,7 .ci/run` on a clean clone of 7a1cb7d), so the budget would hold the pce sweeps of tt and ff_hot (62,084 to 77,412 timepoints each), but not a corner whose points do not solve.
 
 Of each trial of the rectifier with its 295 divider segments at tt, ngspice's `reset` took 0.25 to 0.29 s and the transient of 3 periods 0.32 to 0.40 s on this machine, so about 45 % of a trial re-reads the circuit to take the new `.ic` values; the element model's balance of the other divider nodes took 0.19 s from the record's levels and 0.04 s from the previous trial's.
