@@ -155,7 +155,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - The divider and match steps were no longer quick, but CI reran them: each match-power trial on the extracted netlist costs about 5.5 core-minutes.
      - serious
      - The choice of match power is a sweep table committed with its timepoint counts and rerun outside CI; CI rebuilds the L-section of each load from one tt point at the chosen power.
-     - ``tandem-sizer match --sweep`` (``make match-sweep``) writes the part and row tables with every point's and sweep's timepoints, each sweep in a process of its own, and ``tandem-sizer match`` rebuilds the match from one tt point a load (``doc/sizer.md``, section 12.2); tests match-22 to match-27 hold the choice and the sweep process. Two runs of the sweep on 8 cores ended their tt and ff_hot rows (figures in ``doc/sizer.md``, section 12.4), but at ss_cold and -24 dBm a trial's operating point failed from every start tried, so no candidate converged at every corner, no table is committed and CI does not run the step: ``unbuilt:sizer:match``.
+     - ``tandem-sizer match --sweep`` (``make match-sweep``) writes the part and row tables with every point's and sweep's timepoints, each sweep in a process of its own, and ``tandem-sizer match`` rebuilds the match from one tt point a load (``doc/sizer.md``, section 12.2); tests match-22 to match-27 hold the choice and the sweep process. Two runs of the sweep on 8 cores ended their tt and ff_hot rows (figures in ``doc/sizer.md``, section 12.4), but at ss_cold and -24 dBm a trial's operating point failed from every start tried, because the limiter stack's inner nodes were free; they are now held (tests rectifier-15 to rectifier-20), the sweep has not been run again, so no table is committed and CI does not run the step: ``unbuilt:sizer:match``.
    * - U5
      - The margins were ranked before the fixed match existed; a reflection of 0.081 erases the delivered-form margin at ff_hot.
      - medium

@@ -39,6 +39,47 @@ test rectifier-3 {a netlist without divider segments fails} -body {
     failure {tandem::rectifier::segments {{xdut.xm2_1.xm1 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {xdut.n2 xdut.g2 xdut.n1 xdut.n2}}}}
 } -result {1 {rectifier: the netlist has no divider segment}}
 
+# The limiter stack's inner nodes are the only nets that no divider, chain
+# node or ground holds: the small record's two levels put l1 at half the
+# output, and three levels put l1 and l2 at two and one thirds.
+proc stack_known {devices} {
+    set known {xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.n5 xdut.n6 xdut.n7 out 0 rf}
+    concat $known [tandem::rectifier::inner [tandem::rectifier::segments $devices] $known]
+}
+
+proc level {name top bottom} {
+    list $name fet_1v8 sky130_fd_pr__pfet_01v8 [list $bottom $bottom $top $top]
+}
+
+test rectifier-15 {the limiter stack of two levels starts its inner node at half the output} -body {
+    set devices [small_devices]
+    tandem::rectifier::stack $devices [stack_known $devices]
+} -result {xdut.l1 0.5}
+
+test rectifier-16 {three levels in either order of the netlist give two and one thirds} -body {
+    set levels [list [level a out xdut.l1] [level b xdut.l1 xdut.l2] [level c xdut.l2 0]]
+    list [tandem::rectifier::stack $levels {out 0}] [tandem::rectifier::stack [lreverse $levels] {out 0}]
+} -result {{xdut.l1 0.6666666666666666 xdut.l2 0.3333333333333333} {xdut.l1 0.6666666666666666 xdut.l2 0.3333333333333333}}
+
+test rectifier-17 {a string of levels that does not reach ground fails} -body {
+    failure {tandem::rectifier::stack [list [level a out xdut.l1] [level b xdut.l1 xdut.l2]] {out 0}}
+} -result {1 {rectifier: the nets xdut.l1, xdut.l2 are on no divider or chain node, and no single string of levels joins them from out to ground}}
+
+test rectifier-18 {a free net off the string fails} -body {
+    set devices [list [level a out xdut.l1] [level b xdut.l1 0] \
+                     {xdut.m9 fet_1v8 sky130_fd_pr__nfet_01v8 {xdut.q xdut.l1 0 0}}]
+    failure {tandem::rectifier::stack $devices {out 0}}
+} -result {1 {rectifier: the net xdut.q is on no divider, chain node or limiter stack, so no start holds it}}
+
+test rectifier-19 {two levels below one net are no single string and fail} -body {
+    set devices [list [level a out xdut.l1] [level b out xdut.l2] [level c xdut.l1 0] [level d xdut.l2 0]]
+    lindex [failure {tandem::rectifier::stack $devices {out 0}}] 0
+} -result 1
+
+test rectifier-20 {a rectifier with every net held has no stack starts} -body {
+    tandem::rectifier::stack [list [level a out 0]] {out 0}
+} -result {}
+
 test rectifier-4 {parameter names of nets inside and outside the rectifier} -body {
     list [tandem::rectifier::param xdut.a1_1] [tandem::rectifier::param out] [tandem::rectifier::param xdut.g3]
 } -result {va1_1 vout vg3}

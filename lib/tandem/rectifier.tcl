@@ -121,8 +121,76 @@ proc tandem::rectifier::nets {netlist} {
         }
     }
     set others [lmap net $inner {expr {$net in $taps ? [continue] : $net}}]
+    set stack [stack $devices [concat $chain $inner 0 rf]]
     return [dict create mains $mains chain $chain segments $segments taps $taps others $others \
-                groups [groups $segments $others]]
+                groups [groups $segments $others] stack $stack]
+}
+
+# The nets among DEVICES that no divider, chain node or ground holds (KNOWN
+# holds those), each with its fraction of the output: the inner nodes of
+# the limiter's stack, l1 and l2 today. A stack is a string of identical
+# diode-connected levels from out to ground, each a gate-on-drain device
+# with its body on its source, so its nodes divide the output equally, and
+# node k of a string of n levels sits at (n - k) / n of it. These nets are
+# the only ones that a trial's operating point leaves free, and at ss_cold
+# near -24 dBm, where the stack carries femtoamperes, that operating point
+# failed in every form tried until they were held too: a trial of the
+# sweep through the -18 dBm match failed with ngspice's direct iterations,
+# gmin and source stepping, and with l1 and l2 held at two and one thirds
+# of out it converged in 379 iterations (a run by hand of the trial's deck).
+# Returns a dict of net and fraction. A free net on no such string fails.
+proc tandem::rectifier::stack {devices known} {
+    set free {}
+    foreach device $devices {
+        foreach net [lindex $device 3] {
+            if {$net ni $known && $net ni $free} {
+                lappend free $net
+            }
+        }
+    }
+    if {[llength $free] == 0} {
+        return [dict create]
+    }
+    # the nets below each net through a diode-connected level that touches
+    # a free net
+    set below [dict create]
+    foreach device $devices {
+        lassign [lindex $device 3] drain gate source body
+        if {$gate eq $drain && $body eq $source && $drain ne $source
+            && ($drain in $free || $source in $free)} {
+            dict set below $source $drain 1
+        }
+    }
+    set string {}
+    set net out
+    while {$net ne "0"} {
+        if {![dict exists $below $net] || [dict size [dict get $below $net]] != 1} {
+            tandem::fail "rectifier: the nets [join $free {, }] are on no divider or chain node,\
+                          and no single string of levels joins them from out to ground"
+        }
+        set net [lindex [dict keys [dict get $below $net]] 0]
+        if {$net in $string || $net eq "out"} {
+            tandem::fail "rectifier: the limiter stack through [join $string {, }] turns back on itself"
+        }
+        if {$net ne "0"} {
+            lappend string $net
+        }
+    }
+    foreach net $free {
+        if {$net ni $string} {
+            tandem::fail "rectifier: the net $net is on no divider, chain node or limiter stack,\
+                          so no start holds it"
+        }
+    }
+    # from the top of the string down
+    set levels [expr {[llength $string] + 1}]
+    set fractions [dict create]
+    set index 0
+    foreach net $string {
+        incr index
+        dict set fractions $net [expr {($levels - $index) / double($levels)}]
+    }
+    return $fractions
 }
 
 # A parameter name for a net: v and the net inside the rectifier.
@@ -231,6 +299,10 @@ proc tandem::rectifier::deck {setup} {
         set declared [lrange $declared 8 end]
     }
     set conditions [lmap net $nets {format "v(%s)={%s}" $net [param $net]}]
+    # the limiter stack's inner nodes start at their share of the output
+    dict for {net fraction} [dict get $setup nets stack] {
+        lappend conditions [format "v(%s)={%s*%.6g}" $net [param out] $fraction]
+    }
     while {[llength $conditions]} {
         lappend lines ".ic [join [lrange $conditions 0 5]]"
         set conditions [lrange $conditions 6 end]

@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up and checking.
 | `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, rebuilds the sizing record from the committed tables, the device fit at every corner and the divider sizing into `build/record/`, draws the plots into `build/plots/`, and writes the rectifier netlist into `build/netlist/` |
 | `make test` | the project's own tests and, beside them in a process of its own, `signoff run signoff/rectifier.toml` whole; then the tests' output, `signoff/pending` and the tests' summary |
 
-`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots and the rectifier netlist over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of match power, whose pce sweeps through every candidate match at every corner do not yet converge at ss_cold (`doc/sizer.md`, section 12.4). The others take a few minutes. None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record.
+`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots and the rectifier netlist over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of match power, whose pce sweeps through every candidate match at every corner have not yet given rows at ss_cold (`doc/sizer.md`, section 12.4). The others take a few minutes. None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record.
 
 ## 2 Tools
 
@@ -32,7 +32,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` computes the L-section to 50 ohm at 915 MHz from the rectifier's admittance at steady state, and the command benches `benches/pce.tcl` and `benches/sens.tcl` measure the rows peak_pce, pce15_range and sensitivity_1v through it (`doc/sizer.md`, section 12). The match-power sweep does not converge at ss_cold, so no sweep table is committed, `make` does not rebuild the match and signoff runs neither bench (`unbuilt:sizer:match`). The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` computes the L-section to 50 ohm at 915 MHz from the rectifier's admittance at steady state, and the command benches `benches/pce.tcl` and `benches/sens.tcl` measure the rows peak_pce, pce15_range and sensitivity_1v through it (`doc/sizer.md`, section 12). The match-power sweep has no rows at ss_cold yet, so no sweep table is committed, `make` does not rebuild the match and signoff runs neither bench (`unbuilt:sizer:match`). The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|

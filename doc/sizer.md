@@ -340,7 +340,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | divider_sim.test | the model's drift of one divider against an ngspice DC sweep, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, a candidate just above and just below the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step |
 | netlist.test | the rectifier writer's instances, no m=, divider elements and stacks, divider F's last element, the tap capacitors, the limiter, a fractional element and a record without divider lines |
 | step.test | the least margin of two unequal devices in both orders, a gate above its cathode, a missing waveform and no device |
-| rectifier.test | the divider segments and inner nets of a small rectifier, a netlist without segments, parameter names, the balance of the other divider nodes without ripple against the divider solve and with ripple against a bisection, a missing waveform, the samples of a period, the fundamental of a sine with a phase and of a wave with DC and a harmonic against a hand calculation, the admittance of 5 kohm and 0.2 pF from their waveforms, the sense of B and G, too few samples and no voltage, and the record's match lines replaced twice |
+| rectifier.test | the divider segments and inner nets of a small rectifier, a netlist without segments, the limiter stack's inner nodes and their shares of the output for two and three levels in both orders, a string that does not reach ground, a free net off the string and two levels below one net, each failing, parameter names, the balance of the other divider nodes without ripple against the divider solve and with ripple against a bisection, a missing waveform, the samples of a period, the fundamental of a sine with a phase and of a wave with DC and a harmonic against a hand calculation, the admittance of 5 kohm and 0.2 pF from their waveforms, the sense of B and G, too few samples and no voltage, and the record's match lines replaced twice |
 | rectifier_sim.test | the rectifier's steady state with its dividers at -20 dBm at ss_cold and ff_hot, cold from the record under an ideal drive, on the netlist of the build |
 | limits.test | the locked specification's rows read as data, a lower and an upper bound, a missing file, a garbled line with its number, a value of another kind, a row without a bound, a row not there and a file without rows |
 | match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the choice of match power with unequal margins in both orders, delivered rows left out, a power that did not converge, garbled margins, the least margin of each row just past its limit, and a sweep process with a missing or garbled row |
@@ -361,6 +361,8 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 ### 12.1 Steady state with the dividers
 
 `tandem::rectifier` solves the rectifier netlist (chain, limiter and dividers) in periodic steady state, with the load, the 10 pF hold capacitor and either an ideal sine at `rf` that sets the power the chain takes, or a sine behind 50 ohm and the L-section of the match at a fixed available power. The Newton states are the chain nodes n1 to n7 and `out`, every tap (the gates of M1 to M6, M1's gate among them), the drive amplitude under the ideal drive, and under the source drive the voltage at `rf` and the shunt inductor's current at t = 0, because the L-section rings for several periods after a start from rest. Every state has a finite-difference column of ngspice trials, because chain and dividers form a loop that converges only at the loop's rate without the taps' columns (design review V3). A tap's residual is the period-averaged net current of its divider segments from the element model of section 8.1 over the trial's waveforms; a chain node's is its change over the trial's last period. The other divider nodes (283 in today's netlist) are held in ngspice at fixed levels through a Newton solve, so that a trial is a function of its state alone, and balanced by the element model on every trial's waveforms. A round ends when Newton converges, and the next round holds the other nodes at the levels balanced on the solution, until none moves by 1 mV (at most 8 rounds). Every voltage state moves by at most 0.1 V a Newton step, because at ss_cold above -15 dBm the odd nodes and their AC-coupled taps drift together along a direction that the trials barely see, and larger steps there carried M3's tap above its cathode.
+
+Every net of the rectifier is held at t = 0 but two: the inner nodes l1 and l2 of the limiter's stack, which no divider, chain node or ground holds. `tandem::rectifier::stack` finds them as the nodes of the string of diode-connected levels from `out` to ground, and each starts at its share of the output, (n - k) / n for node k of n levels (two and one thirds of `out` today), because the levels are identical with their bodies on their sources (tests rectifier-15 to rectifier-20). Left free, they made a trial's operating point fail at ss_cold near -24 dBm, where the stack carries femtoamperes: the first failed trial of the second sweep of section 12.4 failed with every operating-point setting tried, and with l1 and l2 held at two and one thirds of its `out` of 0.711 V it converged in 379 iterations and 1.07 s, ending its three periods at 0.7115 V (a run by hand of that trial's deck).
 
 A trial's operating point takes ngspice's default of 100 direct Newton iterations before gmin stepping, not the proof bench's 5000, because every divider node is held by its `.ic` here. At ss_cold and -24 dBm the direct iterations of a trial ran out at 5000 before gmin stepping converged: two such trials took 46.8 and 61.8 s of ngspice with that limit, and 2.6 s (limit 50) and 3.1 s (limit 100) to the same output within 1e-11 V, on this machine under the load of other runs. At tt, at ff_hot and at ss_cold near -3 dBm the direct iterations converged within 50, so the limit left those trials as they were (runs by hand of trials' decks from the sweep's logs, read with ngspice's `rusage`).
 
@@ -420,6 +422,6 @@ The stretch loads at tt, from the first run, in the same form and units:
 
 The fixed match costs tt 0.3 to 6.2 points of peak PCE and 3.7 to 7.0 dB of window against the delivered form, and ff_hot 2.9 to 7.7 points and 3.9 to 6.5 dB. With today's dividers ff_hot misses peak_pce and pce15_range through every candidate, and on these two corners the -15 dBm match has the largest least margin (-2.40, set by ff_hot's peak PCE). The choice between the candidates waits for the ss_cold sweeps.
 
-At ss_cold the points below -21 dBm are what neither run could solve. In the first run each trial there took 1 to 20 s of ngspice under the load of the sweep's other processes, against 0.6 to 0.7 s at tt alone, with the Tcl process under 15 % of a core: the trial's operating point used up 5000 direct Newton iterations before gmin stepping converged (section 12.1). A warm point at -24 dBm failed in its first trial (ngspice: dynamic gmin stepping failed) from a start that put n1 at -0.15 to -0.18 V, and its cold restart then solved the bridge under the ideal drive from the record's start, whose Newton steps the line search cut to an eighth on nearly every iteration (256 trials in 86 minutes in the bridge of the -21 dBm match's sweep). With the limit of 100 of the second run the same kind of bridge took 83 trials in 2 minutes and then failed in a trial's operating point, so at ss_cold and -24 dBm an operating point fails from every start tried, early with the default limit and not within 86 minutes with the raised one. That is the open cause: the rectifier with every divider node held by `.ic` has no operating point that ngspice finds there, and the step bench and the tests at -20 dBm do not reach it. The first failed trial of the second run's -18 dBm sweep (n1 at -0.176 V, `out` at 0.711 V), rerun by hand from its deck, failed in the same way with the direct limit at 100 or 5000, with `gminsteps=100` and with `srcsteps=100` (15.5 to 232.7 s of ngspice each). ngspice's last fallback, its transient operating point, then finished in every case, but that trial ended its three periods with `out` at 0.142 V, where a start held at 0.711 V across 10 pF and 1 MOhm cannot fall in 3.3 ns, so its result does not hold the `.ic` values and the steady state is right to reject it. The warm point at -3 dBm through the match fails from its start at every candidate, because the odd chain nodes n1, n3, n5, n7 and their taps settle 0.5 to 0.8 V lower there than the neighbour's solution at -6 dBm predicts, and Newton steps from that start move them the wrong way; its cold restart took 58,720 to 71,460 timepoints. Signoff's run at HEAD took 12 min on two cores (`taskset -c 6,7 .ci/run` on a clean clone of 7a1cb7d), so the budget would hold the pce sweeps of tt and ff_hot (62,084 to 77,412 timepoints each), but not a corner whose points do not solve.
+At ss_cold the points below -21 dBm are what neither run could solve. In the first run each trial there took 1 to 20 s of ngspice under the load of the sweep's other processes, against 0.6 to 0.7 s at tt alone, with the Tcl process under 15 % of a core: the trial's operating point used up 5000 direct Newton iterations before gmin stepping converged (section 12.1). A warm point at -24 dBm failed in its first trial (ngspice: dynamic gmin stepping failed) from a start that put n1 at -0.15 to -0.18 V, and its cold restart then solved the bridge under the ideal drive from the record's start, whose Newton steps the line search cut to an eighth on nearly every iteration (256 trials in 86 minutes in the bridge of the -21 dBm match's sweep). With the limit of 100 of the second run the same kind of bridge took 83 trials in 2 minutes and then failed in a trial's operating point, so at ss_cold and -24 dBm an operating point fails from every start tried, early with the default limit and not within 86 minutes with the raised one. The first failed trial of the second run's -18 dBm sweep (n1 at -0.176 V, `out` at 0.711 V), rerun by hand from its deck, failed in the same way with the direct limit at 100 or 5000, with `gminsteps=100` and with `srcsteps=100` (15.5 to 232.7 s of ngspice each). ngspice's last fallback, its transient operating point, then finished in every case, but that trial ended its three periods with `out` at 0.142 V, where a start held at 0.711 V across 10 pF and 1 MOhm cannot fall in 3.3 ns, so its result did not hold the `.ic` values and the steady state was right to reject it. The cause was the limiter stack's two free nodes (section 12.1): with them held, the same trial converged at once. Neither sweep run had them held, and the sweep has not been run again since, so the ss_cold rows and the choice of match power wait for that run. A cold ideal-drive point at ss_cold and -24 dBm from the record's start, with the stack held, ran its trials in 0.5 to 0.8 s with no operating-point failure in its first 56 trials, but its Newton steps were still cut by the line search (the drive's residual moved from -1.33 to -1.18 in those trials), so the warm points of a sweep are where that corner can be solved. The warm point at -3 dBm through the match fails from its start at every candidate, because the odd chain nodes n1, n3, n5, n7 and their taps settle 0.5 to 0.8 V lower there than the neighbour's solution at -6 dBm predicts, and Newton steps from that start move them the wrong way; its cold restart took 58,720 to 71,460 timepoints. Signoff's run at HEAD took 12 min on two cores (`taskset -c 6,7 .ci/run` on a clean clone of 7a1cb7d), so the budget would hold the pce sweeps of tt and ff_hot (62,084 to 77,412 timepoints each), but not a corner whose points do not solve.
 
 Of each trial of the rectifier with its 295 divider segments at tt, ngspice's `reset` took 0.25 to 0.29 s and the transient of 3 periods 0.32 to 0.40 s on this machine, so about 45 % of a trial re-reads the circuit to take the new `.ic` values; the element model's balance of the other divider nodes took 0.19 s from the record's levels and 0.04 s from the previous trial's.
