@@ -325,7 +325,7 @@ The figures below come from the `step` bench in `signoff run signoff/rectifier.t
 | ss_cold | 6 | 141,276 | 255.0 | 440.5 | 304.8 | 384.7 | 313.5 |
 | ff_hot | 4 | 140,884 | 87.1 | 172.1 | 152.2 | 156.2 | 163.2 |
 
-The run of `.ci/run` on a clean clone of commit 1b8430c, two cores (`taskset -c 6,7`), with the operating-point limit of section 12.1, gave the same figures and timepoints at every corner. Every gate stays below its cathode at every corner, by at least 87.1 mV (M2 at ff_hot). With the old method of rounds the least margins were 157.1 mV at tt, 242.5 mV at ss_cold and 67.7 mV at ff_hot, so solving the taps as Newton states raised each corner's M2 margin by 12.5 to 19.4 mV. In `signoff run` the item `power_step/schematic` passes, and the row itself fails for want of a layout, as every row does before the extracted netlist exists; it stands in `signoff/pending` under the locked reason that the own power-step row waits for the rectifier's layout. Each corner's run is within the 145,000 timepoints that the budget counts for it; 137,250 of them are the 4,575 periods after the step.
+The runs of `.ci/run` on clean clones of commit 1b8430c (two cores, `taskset -c 6,7`, with the operating-point limit of section 12.1) and of commit 613394c (with the limiter stack held, section 12.1) gave the same figures and timepoints at every corner. Every gate stays below its cathode at every corner, by at least 87.1 mV (M2 at ff_hot). With the old method of rounds the least margins were 157.1 mV at tt, 242.5 mV at ss_cold and 67.7 mV at ff_hot, so solving the taps as Newton states raised each corner's M2 margin by 12.5 to 19.4 mV. In `signoff run` the item `power_step/schematic` passes, and the row itself fails for want of a layout, as every row does before the extracted netlist exists; it stands in `signoff/pending` under the locked reason that the own power-step row waits for the rectifier's layout. Each corner's run is within the 145,000 timepoints that the budget counts for it; 137,250 of them are the 4,575 periods after the step.
 
 ## 11 Tests
 
@@ -422,6 +422,6 @@ The stretch loads at tt, from the first run, in the same form and units:
 
 The fixed match costs tt 0.3 to 6.2 points of peak PCE and 3.7 to 7.0 dB of window against the delivered form, and ff_hot 2.9 to 7.7 points and 3.9 to 6.5 dB. With today's dividers ff_hot misses peak_pce and pce15_range through every candidate, and on these two corners the -15 dBm match has the largest least margin (-2.40, set by ff_hot's peak PCE). The choice between the candidates waits for the ss_cold sweeps.
 
-At ss_cold the points below -21 dBm are what neither run could solve. In the first run each trial there took 1 to 20 s of ngspice under the load of the sweep's other processes, against 0.6 to 0.7 s at tt alone, with the Tcl process under 15 % of a core: the trial's operating point used up 5000 direct Newton iterations before gmin stepping converged (section 12.1). A warm point at -24 dBm failed in its first trial (ngspice: dynamic gmin stepping failed) from a start that put n1 at -0.15 to -0.18 V, and its cold restart then solved the bridge under the ideal drive from the record's start, whose Newton steps the line search cut to an eighth on nearly every iteration (256 trials in 86 minutes in the bridge of the -21 dBm match's sweep). With the limit of 100 of the second run the same kind of bridge took 83 trials in 2 minutes and then failed in a trial's operating point, so at ss_cold and -24 dBm an operating point fails from every start tried, early with the default limit and not within 86 minutes with the raised one. The first failed trial of the second run's -18 dBm sweep (n1 at -0.176 V, `out` at 0.711 V), rerun by hand from its deck, failed in the same way with the direct limit at 100 or 5000, with `gminsteps=100` and with `srcsteps=100` (15.5 to 232.7 s of ngspice each). ngspice's last fallback, its transient operating point, then finished in every case, but that trial ended its three periods with `out` at 0.142 V, where a start held at 0.711 V across 10 pF and 1 MOhm cannot fall in 3.3 ns, so its result did not hold the `.ic` values and the steady state was right to reject it. The cause was the limiter stack's two free nodes (section 12.1): with them held, the same trial converged at once. Neither sweep run had them held, and the sweep has not been run again since, so the ss_cold rows and the choice of match power wait for that run. A cold ideal-drive point at ss_cold and -24 dBm from the record's start, with the stack held, ran its trials in 0.5 to 0.8 s with no operating-point failure in its first 56 trials, but its Newton steps were still cut by the line search (the drive's residual moved from -1.33 to -1.18 in those trials), so the warm points of a sweep are where that corner can be solved. The warm point at -3 dBm through the match fails from its start at every candidate, because the odd chain nodes n1, n3, n5, n7 and their taps settle 0.5 to 0.8 V lower there than the neighbour's solution at -6 dBm predicts, and Newton steps from that start move them the wrong way; its cold restart took 58,720 to 71,460 timepoints. Signoff's run at HEAD took 12 min on two cores (`taskset -c 6,7 .ci/run` on a clean clone of 7a1cb7d), so the budget would hold the pce sweeps of tt and ff_hot (62,084 to 77,412 timepoints each), but not a corner whose points do not solve.
+At ss_cold the points below -21 dBm are what neither run could solve. In the first run each trial there took 1 to 20 s of ngspice under the load of the sweep's other processes, against 0.6 to 0.7 s at tt alone, with the Tcl process under 15 % of a core: the trial's operating point used up 5000 direct Newton iterations before gmin stepping converged (section 12.1). A warm point at -24 dBm failed in its first trial (ngspice: dynamic gmin stepping failed) from a start that put n1 at -0.15 to -0.18 V, and its cold restart then solved the bridge under the ideal drive from the record's start, whose Newton steps the line search cut to an eighth on nearly every iteration (256 trials in 86 minutes in the bridge of the -21 dBm match's sweep). With the limit of 100 of the second run the same kind of bridge took 83 trials in 2 minutes and then failed in a trial's operating point, so at ss_cold and -24 dBm an operating point fails from every start tried, early with the default limit and not within 86 minutes with the raised one. The first failed trial of the second run's -18 dBm sweep (n1 at -0.176 V, `out` at 0.711 V), rerun by hand from its deck, failed in the same way with the direct limit at 100 or 5000, with `gminsteps=100` and with `srcsteps=100` (15.5 to 232.7 s of ngspice each). ngspice's last fallback, its transient operating point, then finished in every case, but that trial ended its three periods with `out` at 0.142 V, where a start held at 0.711 V across 10 pF and 1 MOhm cannot fall in 3.3 ns, so its result did not hold the `.ic` values and the steady state was right to reject it. The cause was the limiter stack's two free nodes (section 12.1): with them held, the same trial converged at once. Neither sweep run had them held, and `make match-sweep` has not been run again since, so the choice of match power waits for that run. Repeats of the four ss_cold rows with them held (runs by hand of `tandem-sizer match --row` from the second run's row files, on commit 613394c, four at once beside a CI run on 8 cores) got past -24 dBm in every form. The delivered form solved its whole grid warm and gave a peak PCE of 46.78 % at -17.92 dBm, a window of 15.24 dB from -25.99 to -10.75 dBm and 1 V at -23.65 dBm, a margin of 3.24, in 153,264 timepoints over 15 points and 21 min. Through the match the three rows had solved every point down to -27 dBm (-15 dBm match) and -30 dBm (-18 and -21 dBm matches) after 34 min, and had not ended when this was written: below those levels warm points failed in Newton (12 iterations, the last step 24 to 108 times its tolerance) and started again cold, and the cold restart at -27 dBm through the -15 dBm match took 95,366 timepoints, for an output of 15 mV. Above -21 dBm these rows agree with the two sweep runs, PCE 44.06 % at -18 dBm and 18.94 % at -12 dBm through the -18 dBm match, so the cost of the fixed match at ss_cold is small near the peak (46.78 % delivered at -17.92 dBm), and what the corner's window is through each candidate waits for the rerun. A cold ideal-drive point at ss_cold and -24 dBm from the record's start, with the stack held, ran its trials in 0.5 to 0.8 s with no operating-point failure in its first 56 trials, but its Newton steps were still cut by the line search (the drive's residual moved from -1.33 to -1.18 in those trials), so the warm points of a sweep are where that corner can be solved. The warm point at -3 dBm through the match fails from its start at every candidate, because the odd chain nodes n1, n3, n5, n7 and their taps settle 0.5 to 0.8 V lower there than the neighbour's solution at -6 dBm predicts, and Newton steps from that start move them the wrong way; its cold restart took 58,720 to 71,460 timepoints. Signoff's run at HEAD took 12 min on two cores (`taskset -c 6,7 .ci/run` on a clean clone of 7a1cb7d), so the budget would hold the pce sweeps of tt and ff_hot (62,084 to 77,412 timepoints each), but not a corner whose points do not solve.
 
 Of each trial of the rectifier with its 295 divider segments at tt, ngspice's `reset` took 0.25 to 0.29 s and the transient of 3 periods 0.32 to 0.40 s on this machine, so about 45 % of a trial re-reads the circuit to take the new `.ic` values; the element model's balance of the other divider nodes took 0.19 s from the record's levels and 0.04 s from the previous trial's.
