@@ -20,6 +20,7 @@ SIZER   := bin/tandem-sizer
 # ---------------------------------------------------------------- main job
 all: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory match
 
 # ---------------------------------------------------------------- sizer steps
 fit:
@@ -54,7 +55,6 @@ netlist:
 # The match power sweep runs outside CI; its two tables are committed beside
 # the design. The match itself is rebuilt from one tt point a load at the
 # power those tables chose, and adds its lines to the record under build/.
-# Neither is part of the main job until the tables are committed.
 match-sweep:
 	$(SIZER) match --sweep --design $(DESIGN) -j $(JOBS)
 	cp build/match/$(NAME)/parts.tsv $(DATA)/match_parts.tsv
@@ -80,7 +80,9 @@ build/cells/%.mag: cells/%.tcl cells/draw.tcl
 
 views: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory match
 	cp $(DRAWN) cells/
+	cp build/match/$(NAME).tcl $(DATA)/match.tcl
 	cp build/record/$(NAME).tcl $(DATA)/record.tcl
 	cp build/plots/*.svg doc/
 	cp build/netlist/rectifier.spice netlists/rectifier.spice
@@ -91,6 +93,7 @@ views: cells record plots
 # and the tests' output is printed after signoff's.
 test: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory match
 	@mkdir -p build/tests; status=0; \
 	tclsh tests/all.tcl -summary build/tests/summary.txt >build/tests/all.out 2>&1 & tests=$$!; \
 	signoff run signoff/rectifier.toml || status=1; \
@@ -105,6 +108,7 @@ test: cells record plots
 
 signoff: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory match
 	signoff run signoff/rectifier.toml
 
 clean:

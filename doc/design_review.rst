@@ -30,7 +30,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - A match tuned on the schematic loses 16 % of the power to 30 fF of wiring at ``rf``, so the PCE rows would read low for a reason outside the rectifier.
      - serious
      - The sign-off match comes from the extracted netlist at tt and is committed with the design.
-     - ``unbuilt:sizer:match``
+     - The schematic match is committed as ``designs/rect915_1meg/match.tcl`` and rebuilt in CI (``doc/sizer.md``, section 12.2). The match from the extracted netlist waits for the layout, and with it the rows ``rectifier:spec:peak_pce``, ``pce15_range`` and ``sensitivity_1v`` in ``signoff/pending``.
    * - R4
      - The fault m3_gate_on_drain patches both views, so LVS passes, and divider B is untouched. A proof that reads V(n3) minus V(tap) is unchanged by it.
      - serious
@@ -155,22 +155,22 @@ Every case of the design review of the plan is listed below with its failing cas
      - The divider and match steps were no longer quick, but CI reran them: each match-power trial on the extracted netlist costs about 5.5 core-minutes.
      - serious
      - The choice of match power is a sweep table committed with its timepoint counts and rerun outside CI; CI rebuilds the L-section of each load from one tt point at the chosen power.
-     - ``tandem-sizer match --sweep`` (``make match-sweep``) writes the part and row tables with every point's and sweep's timepoints, each sweep in a process of its own, and ``tandem-sizer match`` rebuilds the match from one tt point a load (``doc/sizer.md``, section 12.2); tests match-22 to match-27 hold the choice and the sweep process. Two runs of the sweep on 8 cores ended their tt and ff_hot rows (figures in ``doc/sizer.md``, section 12.4), but at ss_cold and -24 dBm a trial's operating point failed from every start tried, because the limiter stack's inner nodes were free; they are now held (tests rectifier-15 to rectifier-20), the sweep has not been run again, so no table is committed and CI does not run the step: ``unbuilt:sizer:match``.
+     - ``tandem-sizer match --sweep`` (``make match-sweep``, outside CI) writes the part and row tables with every point's and sweep's timepoints, each sweep in a process of its own, and they are committed as ``designs/rect915_1meg/match_parts.tsv`` and ``match_rows.tsv`` from the run of ``doc/sizer.md``, section 12.4. ``make``, ``make test`` and ``make views`` run ``tandem-sizer match``, which rebuilds each load's L-section from one tt point at the chosen power (44,884 timepoints for the three loads, ``doc/sizer.md``, section 12.6), and signoff's ``rebuilt`` check holds ``designs/rect915_1meg/match.tcl`` to it. Tests match-22 to match-27 hold the choice and the sweep process.
    * - U5
      - The margins were ranked before the fixed match existed; a reflection of 0.081 erases the delivered-form margin at ff_hot.
      - medium
      - The match and the pce and sens benches come first, and the corners are solved through the parts of the tt match.
-     - The benches ``pce`` and ``sens`` are written (``doc/sizer.md``, section 12.3). The sweep run of ``doc/sizer.md``, section 12.4, gives both forms at tt and ff_hot through the tt L-sections at -21, -18 and -15 dBm: the fixed match costs ff_hot 2.9 to 7.7 points of peak PCE and 3.9 to 6.5 dB of window, and ff_hot misses both rows through every candidate. The ss_cold rows and the committed match are ``unbuilt:sizer:match``.
+     - The benches ``pce`` and ``sens`` run in ``signoff run`` through the committed match at every corner (``doc/sizer.md``, sections 12.3 and 12.5). The sweep of ``doc/sizer.md``, section 12.4, gives both forms at every corner: through the chosen -15 dBm match the fixed parts cost tt 6.19 points of peak PCE and 6.96 dB of window, ff_hot 2.90 points and 3.92 dB, and ss_cold 7.23 points and 5.49 dB. ff_hot misses peak_pce and pce15_range through every candidate, and ss_cold misses pce15_range through the chosen one: ``rectifier:spec:peak_pce/schematic`` and ``rectifier:spec:pce15_range/schematic`` in ``signoff/pending``, with their figures.
    * - V2
      - A pce grid from -27 dBm could not see the window of a lower limiter onset.
      - serious
      - The grid runs from -36 to -3 dBm, below the window's lower edge at every corner.
-     - Test pce-1 holds the grid from -36 to -3 dBm. In the sweep run of ``doc/sizer.md``, section 12.4, the grid reached below the lower edge at tt and ff_hot in both forms (edges from -23.89 to -30.84 dBm). The limiter's bounds were read before this issue and are not re-read here. The bench runs in signoff once the match is committed: ``unbuilt:sizer:match``.
+     - Test pce-1 holds the grid from -36 to -3 dBm, and the pce bench runs it in signoff. In the sweep of ``doc/sizer.md``, section 12.4, the grid reached below the window's lower edge at every corner in both forms (edges from -20.52 to -30.84 dBm). The limiter's bounds were read before this issue and are not re-read here.
    * - V3
      - The budget counted points of a chain without the loop through the dividers.
      - serious
      - Finite-difference columns for every tap and M1's gate, and the budget recounted on the counts that the benches measure with the dividers.
-     - ``tandem::rectifier`` carries a column for every tap, M1's gate among them (``doc/sizer.md``, section 12.1), and tests rectifier_sim-1 and rectifier_sim-2 solve the -20 dBm points at ss_cold and ff_hot that failed before (40,572 and 6,860 timepoints). ``benches/steady/cost.tcl`` prints the counts at -20 and -5 dBm through the committed match and waits for it. The sweep run of ``doc/sizer.md``, section 12.4, counted 62,084 to 77,412 timepoints a pce sweep at tt and ff_hot through a fixed match, against 44,000 in the budget, and a match point 3,724 to 4,018 at 1 MOhm. The recount and the cost check are ``unbuilt:sizer:steady_state``.
+     - ``tandem::rectifier`` carries a column for every tap, M1's gate among them (``doc/sizer.md``, section 12.1), and tests rectifier_sim-1 and rectifier_sim-2 solve the -20 dBm points at ss_cold and ff_hot that failed before. The counts of the match point and of cold points at -20 and -5 dBm at every corner are in ``doc/sizer.md``, section 12.6, and each pce and sens run in signoff prints its timepoints (section 12.5): the pce sweeps through the committed matches took 68,430 to 105,188 timepoints at tt, ff_hot and the stretch loads in the sweep run and 586,170 at ss_cold, against 44,000 in the budget. The pce bench holds each run to 150,000 timepoints (tests steady-10, steady-11 and pce-34), so at ss_cold it stops before its sweep ends. The recount of the plan's section 8 and the cost check are ``unbuilt:sizer:steady_state``.
 
 2 Runs of the second review
 ===========================

@@ -79,6 +79,27 @@ test newton-6 {a relative step just past 0.2 % takes a step, from above and belo
         [dict get [solve output {4.98999} {{rel 0.002}}] iterations]
 } -result {1 1}
 
+# 0.2 % of 0.1 V is 0.2 mV, so the floor of 1 mV decides there, and at 5 V
+# the relative part does.
+proc small_output {state} {
+    list [expr {[lindex $state 0] - 0.1}]
+}
+
+test newton-12 {a relative step with a floor: just inside 1 mV of a small value converges, from above and below} -body {
+    list [dict get [solve small_output {0.100999} {{rel 0.002 1e-3}}] iterations] \
+        [dict get [solve small_output {0.099001} {{rel 0.002 1e-3}}] iterations]
+} -result {0 0}
+
+test newton-13 {a relative step with a floor: just past 1 mV of a small value takes a step, from above and below} -body {
+    list [dict get [solve small_output {0.101001} {{rel 0.002 1e-3}}] iterations] \
+        [dict get [solve small_output {0.098999} {{rel 0.002 1e-3}}] iterations]
+} -result {1 1}
+
+test newton-14 {a relative step with a floor: at 5 V the 0.2 % decides, just past and just inside} -body {
+    list [dict get [solve output {5.01001} {{rel 0.002 1e-3}}] iterations] \
+        [dict get [solve output {5.00999} {{rel 0.002 1e-3}}] iterations]
+} -result {1 0}
+
 # ---------------------------------------------------------------- failures
 proc rootless {state} {
     list [expr {[lindex $state 0]**2 + 1.0}]

@@ -280,4 +280,23 @@ test pce-33 {a warm point that converges is one attempt} -body {
     }
 } -result {near 100}
 
+# With the count of tandem::steady spent, a failed warm point is the bench's
+# end and starts nothing cold; one timepoint short of the count it still does.
+test pce-34 {a warm point that fails once the bench's count is spent stops without a cold start} -body {
+    with_stubs {
+        set result {}
+        foreach used {1000 999} {
+            set ::attempts {}
+            tandem::steady::hold 1000
+            set tandem::steady::used $used
+            lappend result [failure {tandem::pce::solve [dict create drive [dict create kind source]] p1 -24 \
+                                         [dict create state far] J folder}] $::attempts
+        }
+        set result
+    }
+} -cleanup {
+    set tandem::steady::budget ""
+    set tandem::steady::used 0
+} -result {{newton: no convergence in 12 iterations} far {no failure} {far cold cold}}
+
 cleanupTests

@@ -53,6 +53,38 @@ test steady-2 {a point that does not converge in its count fails with its folder
     string match "newton: no convergence in 0 iterations, * ([tandem::shown $folder/short])" $message
 } -result 1
 
+# ---------------------------------------------------------------- count
+# No run starts once the count is spent, so a point whose runs take T
+# timepoints, the last of them t, ends under a count of T - t + 1 and fails
+# under T - t, before its last run. Every trial of the slow node takes the
+# same count.
+test steady-10 {a point ends under a count one above its runs before the last, and fails under that count} -body {
+    set id [tandem::spice::start $folder/count $slow_deck]
+    set whole [dict get [tandem::steady::point $id $slow_bench {0.0}] timepoints]
+    set one [dict get [tandem::steady::measure $id $slow_bench {0.0}] timepoints]
+    set result {}
+    foreach limit [list [expr {$whole - $one + 1}] [expr {$whole - $one}]] {
+        tandem::steady::hold $limit
+        lappend result [failure {tandem::steady::point $id $slow_bench {0.0}}]
+    }
+    set tandem::steady::budget ""
+    tandem::spice::stop $id
+    list [expr {$whole > 2 * $one}] [lindex $result 0] \
+        [string match "newton: no convergence*" [lindex $result 1]] \
+        [string match "*steady: the bench's count of [expr {$whole - $one}] timepoints is spent,\
+                       [expr {$whole - $one}] run ([tandem::shown $folder/count])*" [lindex $result 1]]
+} -result {1 {no failure} 0 1}
+
+test steady-11 {a count that is not a whole number above zero fails} -body {
+    lmap limit {abc 0 -5 1.5 {}} {failure {tandem::steady::hold $limit}}
+} -cleanup {
+    set tandem::steady::budget ""
+} -result {{steady: the timepoint count 'abc' is not a whole number above zero}\
+    {steady: the timepoint count '0' is not a whole number above zero}\
+    {steady: the timepoint count '-5' is not a whole number above zero}\
+    {steady: the timepoint count '1.5' is not a whole number above zero}\
+    {steady: the timepoint count '' is not a whole number above zero}}
+
 # ---------------------------------------------------------------- study chain
 proc chain_point {name netlist level vcomp vcomp1} {
     set id [tandem::spice::start $::folder/$name $netlist]

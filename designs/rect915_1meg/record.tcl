@@ -420,3 +420,7 @@ divider all      current_limit_a    2.08e-08
 divider all      segments           295
 divider all      area_um2           1124
 divider all      tap_units          8
+
+match 1meg   power_dbm -15 rp_ohm 7615 cp_f 1.299e-13 shunt_h 7.364e-08 series_f 2.828e-13
+match 500k   power_dbm -21 rp_ohm 1.484e+04 cp_f 1.33e-13 shunt_h 9.043e-08 series_f 2.023e-13
+match 300k   power_dbm -18 rp_ohm 8867 cp_f 1.367e-13 shunt_h 7.616e-08 series_f 2.62e-13

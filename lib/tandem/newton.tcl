@@ -3,9 +3,10 @@
 # ============================================================================
 # RESIDUAL is a command prefix that takes a state list and returns a
 # residual list of the same length. Each state has a tolerance, either
-# {abs A} or {rel R} of the solution's magnitude, and the point has converged
-# when every Newton step is inside its tolerance, because the step is the
-# estimate of the remaining error.
+# {abs A}, or {rel R} of the solution's magnitude, or {rel R F}, the larger
+# of R of the magnitude and F, and the point has converged when every Newton
+# step is inside its tolerance, because the step is the estimate of the
+# remaining error.
 
 namespace eval tandem::newton {}
 
@@ -87,8 +88,11 @@ proc tandem::newton::negate {a} {
 proc tandem::newton::ratio {state step tolerances} {
     set worst 0.0
     foreach x $state s $step tolerance $tolerances {
-        lassign $tolerance kind value
+        lassign $tolerance kind value floor
         set allowed [expr {$kind eq "rel" ? $value * abs($x + $s) : $value}]
+        if {$floor ne ""} {
+            set allowed [expr {max($allowed, $floor)}]
+        }
         if {$allowed <= 0.0} {
             set allowed 1e-300
         }

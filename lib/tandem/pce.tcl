@@ -172,6 +172,18 @@ namespace eval tandem::pce {
     variable cold -18
 }
 
+# The pce bench holds its whole sweep, cold restarts and bridges among them,
+# to this count of timepoints, so that CI keeps its 60 minutes on two
+# cores: about 11 core-minutes at the 4.3 ms a timepoint measured for the
+# rectifier's trials. The sweeps outside CI (tandem-sizer match --sweep)
+# run without it. The plan's budget counts 44,000 a run; the measured
+# sweeps through the candidate matches took 64,000 to 112,000 at tt and
+# ff_hot and at the stretch loads, and 279,000 to 586,000 at ss_cold, where
+# warm points fail and start again cold (doc/sizer.md, section 12.4).
+namespace eval tandem::pce {
+    variable budget 150000
+}
+
 # PCE in percent of a solved point at LEVEL: over the available power of a
 # source drive, or over the power the rectifier takes under an ideal drive.
 proc tandem::pce::percent {setup point level} {
@@ -231,7 +243,7 @@ proc tandem::pce::solve {setup id level start jacobian {folder ""}} {
         set limits [expr {[dict get $setup drive kind] eq "source" ? $warm : ""}]
         if {[catch {tandem::rectifier::point $setup $id $watts $start $jacobian $limits} \
                  point options]} {
-            if {[dict get $options -errorcode] ne "TANDEM" || $folder eq ""} {
+            if {[dict get $options -errorcode] ne "TANDEM" || $folder eq "" || [tandem::steady::spent]} {
                 return -options $options $point
             }
             incr spent $tandem::rectifier::spent($id)

@@ -170,10 +170,42 @@ proc tandem::steady::figures {bench samples} {
                 vout $output probes $probes inputs $inputs]
 }
 
+# ---------------------------------------------------------------- count
+# A bench may hold every run of its Tcl process, in every ngspice process
+# and every point, to one count of timepoints, so that a sweep whose points
+# fail and start again cold ends within its count instead of running on.
+# Empty is no count. No run starts once the count is spent, so a count is
+# passed by at most one run.
+namespace eval tandem::steady {
+    variable budget ""
+    variable used   0
+}
+
+proc tandem::steady::hold {limit} {
+    variable budget
+    variable used
+    if {![string is integer -strict $limit] || $limit <= 0} {
+        tandem::fail "steady: the timepoint count '$limit' is not a whole number above zero"
+    }
+    set budget $limit
+    set used 0
+}
+
+proc tandem::steady::spent {} {
+    variable budget
+    variable used
+    return [expr {$budget ne "" && $used >= $budget}]
+}
+
 # Runs PERIODS from STATE, a trial's count unless given, and returns the
 # figures of the last period and the run's timepoint count.
 proc tandem::steady::measure {id bench state {count ""}} {
     variable periods
+    variable used
+    if {[spent]} {
+        # tandem::steady::point adds the folder
+        tandem::fail "steady: the bench's count of $tandem::steady::budget timepoints is spent, $used run"
+    }
     if {$count eq "" && [dict exists $bench periods]} {
         set count [dict get $bench periods]
     } elseif {$count eq ""} {
@@ -190,6 +222,7 @@ proc tandem::steady::measure {id bench state {count ""}} {
     set values [figures $bench [last_period [dict get $table rows] [dict get $bench period] \
                                     [step_count $bench]]]
     dict set values timepoints $timepoints
+    incr used $timepoints
     return $values
 }
 
@@ -263,6 +296,12 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
     set limit [expr {[dict exists $bench iterations] ? [dict get $bench iterations] : $iterations}]
     set allowed [expr {[dict exists $bench fallbacks] ? [dict get $bench fallbacks] : $fallbacks}]
 
+    # A point has converged when the step of the output is within 0.2 % of
+    # the output or 1 mV, whichever is larger, and every other voltage step
+    # within 1 mV. The floor of 1 mV on the output holds where the output is
+    # a few millivolts: at ss_cold and -33 dBm through the match (output
+    # 0.1 to 0.3 mV) the output's steps wandered between 16 and 290 uV for
+    # twelve iterations, where 0.2 % asked for under 1 uV.
     set state $start
     set runs 0
     set total 0
@@ -283,7 +322,7 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
                     lappend caps [cap $spec $value]
                 }
                 output {
-                    lappend tolerances {rel 0.002}
+                    lappend tolerances {rel 0.002 1e-3}
                     lappend deltas 1e-4
                     lappend caps [cap $spec $value]
                 }

@@ -344,12 +344,12 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | rectifier_sim.test | the rectifier's steady state with its dividers at -20 dBm at ss_cold and ff_hot, cold from the record under an ideal drive, on the netlist of the build |
 | limits.test | the locked specification's rows read as data, a lower and an upper bound, a missing file, a garbled line with its number, a value of another kind, a row without a bound, a row not there and a file without rows |
 | match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the choice of match power with unequal margins in both orders, delivered rows left out, a power that did not converge, garbled margins, the least margin of each row just past its limit, and a sweep process with a missing or garbled row |
-| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks (listed miss until the match file is committed) and with a garbled load, each stopping with one line, the start predicted from one and from two neighbours with a ratio just inside and just outside a quarter to four, and a warm point that fails starting again cold under either drive with both attempts counted, or stopping where no folder is given |
+| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks and with a garbled load, each stopping with one line, the start predicted from one and from two neighbours with a ratio just inside and just outside a quarter to four, a warm point that fails starting again cold under either drive with both attempts counted, or stopping where no folder is given, and a warm point that fails once the bench's count of timepoints is spent, which starts nothing cold, against one timepoint short of the count |
 | proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
 | sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice |
-| newton.test | the Newton core on residuals written in Tcl: a linear system, two time constants a thousand apart, each convergence limit from both sides, a residual with no root, a singular Jacobian, a failed trial taken as a step that did not help, and a solve whose every tried step fails |
-| steady.test | a slow node of 1 ms time constant from below and above, a point that does not converge, the study bench at 0 V against the uncompensated chain (design review R1), a settled point held for 1,000 periods, and a dead ngspice process, a garbled value, an ngspice error and a last period off the grid |
+| newton.test | the Newton core on residuals written in Tcl: a linear system, two time constants a thousand apart, each convergence limit from both sides, a relative tolerance with a floor of 1 mV just inside and just past the floor at 0.1 V, from above and below, and just past 0.2 % at 5 V, a residual with no root, a singular Jacobian, a failed trial taken as a step that did not help, and a solve whose every tried step fails |
+| steady.test | a slow node of 1 ms time constant from below and above, a point that does not converge, the study bench at 0 V against the uncompensated chain (design review R1), a settled point held for 1,000 periods, a dead ngspice process, a garbled value, an ngspice error and a last period off the grid, a point held to a count of timepoints one above its runs before the last (it ends) and at that count (it fails with the count named), and counts that are not whole numbers above zero |
 | power.test | available and delivered power of a resistive load on the 50 ohm source against a hand calculation |
 | study.test | the window on a tabulated curve in both sweep directions, the 15 % limit from both sides, grid ends, two pieces in both orders, the optimum pick with two unequal windows and with a tie in both orders, the band in both orders, bad tables, and the record reader |
 | stress.test | devices found by model name through subcircuits, an unknown kind, sines across a capacitor and a device against a hand reading, the larger of two unequal devices in both orders, a wiring capacitor at 5.5 V, no MIM capacitor |
@@ -366,6 +366,8 @@ Every net of the rectifier is held at t = 0 but two: the inner nodes l1 and l2 o
 
 A trial's operating point takes ngspice's default of 100 direct Newton iterations before gmin stepping, not the proof bench's 5000, because every divider node is held by its `.ic` here. At ss_cold and -24 dBm the direct iterations of a trial ran out at 5000 before gmin stepping converged: two such trials took 46.8 and 61.8 s of ngspice with that limit, and 2.6 s (limit 50) and 3.1 s (limit 100) to the same output within 1e-11 V, on this machine under the load of other runs. At tt, at ff_hot and at ss_cold near -3 dBm the direct iterations converged within 50, so the limit left those trials as they were (runs by hand of trials' decks from the sweep's logs, read with ngspice's `rusage`).
 
+A point has converged when the step of the output is within 0.2 % of the output or 1 mV, whichever is larger, and every other voltage step within 1 mV (tests newton-12 to newton-14). The floor of 1 mV on the output is new with this section's sweep run: through the match at ss_cold the output falls to 15 mV at -27 dBm, 5 mV at -30 dBm and 0.1 to 0.3 mV at -33 dBm, where 0.2 % asked for steps under 1 uV and the output's Newton steps wandered between 16 and 290 uV for twelve iterations (a probe of the -18 dBm match's sweep from -18 to -33 dBm with each iteration's largest step printed, `tandem::newton::ratio` redefined in the probe only). With the floor, the warm point at -27 dBm through the -15 dBm match converged in 11 iterations and 18,054 timepoints, where it had failed and started again cold (95,366 timepoints) in the runs of the previous code. Above 0.5 V of output the rule is the old one. Below it, the output is held to 1 mV, and PCE goes with the square of the output, so a point's PCE may move by twice 1 mV over its output: 0.6 % of itself at 0.35 V, the lowest output at a window edge in this document (the delivered form's lower edge at tt, -30.84 dBm, where 15 % of 0.82 uW into 1 MOhm is 0.35 V), or 0.09 points of its 15 %.
+
 A cold point through the match starts from a point solved first under the ideal drive at the same (available) power, in an ngspice process of its own. Its chain and taps start the source drive, and the L-section starts from the rectifier's admittance at that point. Started from the record's study line instead, the point at ff_hot and -18 dBm had not converged after more than 400 trials, with the L-section still ringing, and with the bridge it converged in 3 iterations (runs by hand from `tandem::match::sweep_row` through a provisional match of the 1 MOhm load at -18 dBm).
 
 ### 12.2 Match step
@@ -376,52 +378,93 @@ A cold point through the match starts from a point solved first under the ideal 
 
 ### 12.3 Benches
 
-The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: cold at -18 dBm (section 12.1), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point starts from its neighbours' solutions moved to its power: through one neighbour by the square root of the power step, through two by the ratio of their values where that lies between a quarter and four and both share a sign, and along the straight line in dB otherwise (tests pce-27 to pce-29). Holding every ratio between a quarter and four and every value that changes sign instead was tried and made the warm point at -6 dBm at ss_cold through the -21 dBm match fail from its start, where the straight line had converged in 5 iterations. A warm point through the match is held to 12 Newton iterations and no relaxation run. Where a warm point fails, under either drive, it starts again cold: through the bridge of section 12.1 under the source drive, and from the record's start under the ideal drive, so that a delivered-form sweep no longer stops at its first failed point. Its row counts the timepoints of both attempts and of every round of each (tests pce-30 to pce-33, with stand-ins for the point and the bridge). A second warm attempt from the nearer neighbour's own solution before the cold start was tried and dropped: at ss_cold and -3 dBm through the -18 and -21 dBm matches it failed as well and cost about 22,000 timepoints each, and where the predicted start had failed in a trial's operating point, at -24 dBm (-21 dBm through the -15 dBm match), it failed in the same way in all four ss_cold sweeps (runs of `tandem-sizer match --row` from the sweep's row files, and the second run of section 12.4). In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one cold point at `{pin_dbm}` through the same match and prints `vout_v` and its timepoints. Both are to serve their rows at every corner for 1 MOhm and at tt for the stretch loads.
+The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: cold at -18 dBm (section 12.1), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point starts from its neighbours' solutions moved to its power: through one neighbour by the square root of the power step, through two by the ratio of their values where that lies between a quarter and four and both share a sign, and along the straight line in dB otherwise (tests pce-27 to pce-29). Holding every ratio between a quarter and four and every value that changes sign instead was tried and made the warm point at -6 dBm at ss_cold through the -21 dBm match fail from its start, where the straight line had converged in 5 iterations. A warm point through the match is held to 12 Newton iterations and no relaxation run. Where a warm point fails, under either drive, it starts again cold: through the bridge of section 12.1 under the source drive, and from the record's start under the ideal drive, so that a delivered-form sweep no longer stops at its first failed point. Its row counts the timepoints of both attempts and of every round of each (tests pce-30 to pce-33, with stand-ins for the point and the bridge). A second warm attempt from the nearer neighbour's own solution before the cold start was tried and dropped: at ss_cold and -3 dBm through the -18 and -21 dBm matches it failed as well and cost about 22,000 timepoints each, and where the predicted start had failed in a trial's operating point, at -24 dBm (-21 dBm through the -15 dBm match), it failed in the same way in all four ss_cold sweeps (runs of `tandem-sizer match --row` from the sweep's row files, and the second run of section 12.4). In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one cold point at `{pin_dbm}` through the same match and prints `vout_v` and its timepoints. Both serve their rows in `signoff run` at every corner for 1 MOhm and at tt for the stretch loads.
 
-### 12.4 State
+The pce bench holds its whole sweep to 150,000 timepoints (`tandem::pce::budget`, set by `tandem::steady::hold`): every ngspice run of the bench's process, the bridges and cold restarts among them, counts against it, no run starts once it is spent, and a warm point that fails then stops the bench instead of starting again cold (tests steady-10, steady-11 and pce-34). At 4.3 ms a timepoint that is about 11 core-minutes, so that CI keeps its 60 minutes on two cores. The sweeps through the chosen matches took 68,430 to 105,188 timepoints at tt, ff_hot and the stretch loads, within the count, and 586,170 at ss_cold (section 12.4), where the bench therefore stops and its rows stay open. The plan's budget counts 44,000 a run; the check that holds each bench to its line is not written yet (`unbuilt:sizer:steady_state`). The sweeps of `tandem-sizer match --sweep` run without the count.
 
-`make match-sweep` was run twice on 8 cores to choose the match power. The first run, on commit 7a1cb7d, ended its tt and ff_hot sweeps and those of the stretch loads, but after 2 h 10 min its three ss_cold sweeps through the match were still solving their first points below -21 dBm, and its delivered-form sweep at ss_cold had stopped at -24 dBm (ngspice: dynamic gmin stepping failed, a row of `none`). It was stopped there. The second run, on the code of this change (the trial's operating-point limit of section 12.1 and the cold restart of a failed warm point under either drive, section 12.3) with one more warm attempt from the neighbour's solution that was then dropped, gave the same figures point by point at tt and ff_hot and ended in 67 min, with all four ss_cold sweeps rows of `none`: in each, at -24 dBm (at -21 dBm through the -15 dBm match) the warm point, a second warm attempt from the neighbour's solution and the cold start each failed in a trial's operating point (ngspice: dynamic gmin stepping failed), and the step stopped with `match: no candidate of load 1meg converged at every corner`. A row of `none` counts 0 points and 0 timepoints, so the table does not show what those sweeps spent. With no choice, `designs/rect915_1meg/match_rows.tsv`, `match_parts.tsv` and `match.tcl` are not committed. `make` does not run the match step, signoff runs neither the pce nor the sens bench, both wait in `signoff/pending` under `unbuilt:sizer:match`, and the rows peak_pce, pce15_range and sensitivity_1v stay open. The figures below were read from the runs' logs, one `pce:` line a point in each sweep's `row.log`, through `tandem::pce::figures` and `tandem::pce::sensitivity` as the sweep tabulates them; none comes from signoff.
+### 12.4 Sweep and choice
 
-The L-section of each candidate, from one tt point under the ideal drive at the candidate power:
+`make match-sweep` was run four times on 8 cores. The first two, on commits 7a1cb7d and 1b8430c, ended their tt and ff_hot rows but none at ss_cold: a trial's operating point failed near -24 dBm from every start, because the limiter stack's inner nodes were free (section 12.1). The third, on commit 58afeec with those nodes held, got past -24 dBm at ss_cold, but through the match its warm points failed in Newton from -27 dBm down, where the output falls to millivolts and the output's old tolerance of 0.2 % asked for steps of a few microvolts, and each started again cold; it was stopped after 50 minutes, once its tt and ff_hot rows had ended with the same figures as the first two runs. The fourth, on the code of this change with the output's floor of 1 mV (section 12.1), wrote the committed tables `designs/rect915_1meg/match_parts.tsv` and `match_rows.tsv` in 123 minutes. Every figure of this section is from that run's tables, which name each sweep's points and timepoints.
+
+The L-section of each candidate, from one tt point under the ideal drive at the candidate power (`match_parts.tsv`), agrees with the first two runs' parts to within 1 %:
 
 | load | power | Rp | Cp | shunt L | series C | timepoints | iterations |
 |---|---|---|---|---|---|---|---|
-| 1 MOhm | -21 dBm | 18.73 kohm | 0.1279 pF | 98.44 nH | 0.1800 pF | 4,018 | 7 |
+| 1 MOhm | -21 dBm | 18.73 kohm | 0.1279 pF | 98.44 nH | 0.18 pF | 4,018 | 7 |
 | 1 MOhm | -18 dBm | 12.59 kohm | 0.1271 pF | 87.46 nH | 0.2197 pF | 3,724 | 5 |
 | 1 MOhm | -15 dBm | 7.615 kohm | 0.1299 pF | 73.64 nH | 0.2828 pF | 3,724 | 5 |
-| 500 kOhm | -21 dBm | 14.84 kohm | 0.1330 pF | 90.43 nH | 0.2023 pF | 15,288 | 15 |
-| 500 kOhm | -18 dBm | 10.48 kohm | 0.1320 pF | 81.39 nH | 0.2409 pF | 13,230 | 12 |
-| 500 kOhm | -15 dBm | 7.246 kohm | 0.1317 pF | 72.09 nH | 0.2900 pF | 3,724 | 5 |
 | 300 kOhm | -21 dBm | 12.88 kohm | 0.1357 pF | 85.95 nH | 0.2172 pF | 24,304 | 19 |
-| 300 kOhm | -18 dBm | 8.867 kohm | 0.1367 pF | 76.16 nH | 0.2620 pF | 25,872 | 21 |
-| 300 kOhm | -15 dBm | 6.292 kohm | 0.1364 pF | 67.95 nH | 0.3140 pF | 14,700 | 12 |
+| 300 kOhm | -18 dBm | 8.867 kohm | 0.1367 pF | 76.16 nH | 0.262 pF | 25,872 | 21 |
+| 300 kOhm | -15 dBm | 6.292 kohm | 0.1364 pF | 67.95 nH | 0.3114 pF | 14,700 | 12 |
+| 500 kOhm | -21 dBm | 14.84 kohm | 0.133 pF | 90.43 nH | 0.2023 pF | 15,288 | 15 |
+| 500 kOhm | -18 dBm | 10.48 kohm | 0.132 pF | 81.39 nH | 0.2409 pF | 13,230 | 12 |
+| 500 kOhm | -15 dBm | 7.246 kohm | 0.1317 pF | 72.09 nH | 0.29 pF | 3,724 | 5 |
 
 PCE in both forms for the 1 MOhm load, each sweep on the 3 dB grid from -36 to -3 dBm with its refinements (15 points): the available form through each candidate's L-section behind 50 ohm, and the delivered form under the ideal drive, with PCE over the power the rectifier takes. The margin is the least of the three rows' margins in their own units (section 12.2). The sensitivity is the input power that gives 1 V.
 
 | corner | form | match power | peak PCE | window (15 %) | sensitivity | margin | timepoints |
 |---|---|---|---|---|---|---|---|
-| tt | delivered | | 48.01 % at -19.90 dBm | 18.98 dB, -30.84 to -11.85 dBm | -25.02 dBm | 6.98 | 45,962 |
-| tt | available | -21 dBm | 47.67 % at -19.88 dBm | 15.25 dB, -27.40 to -12.14 dBm | -24.50 dBm | 3.26 | 62,084 |
-| tt | available | -18 dBm | 46.88 % at -19.19 dBm | 13.84 dB, -25.87 to -12.03 dBm | -23.89 dBm | 1.84 | 67,076 |
-| tt | available | -15 dBm | 41.82 % at -18.26 dBm | 12.02 dB, -23.94 to -11.91 dBm | -23.12 dBm | 0.02 | 65,384 |
-| ff_hot | delivered | | 30.50 % at -21 dBm | 15.83 dB, -29.29 to -13.46 dBm | -24.25 dBm | 0.50 | 36,554 |
-| ff_hot | available | -21 dBm | 22.79 % at -19.41 dBm | 9.38 dB, -23.89 to -14.51 dBm | -22.70 dBm | -7.21 | 64,794 |
-| ff_hot | available | -18 dBm | 25.29 % at -19.71 dBm | 10.59 dB, -24.69 to -14.10 dBm | -23.09 dBm | -4.71 | 63,386 |
-| ff_hot | available | -15 dBm | 27.60 % at -19.87 dBm | 11.91 dB, -25.63 to -13.72 dBm | -23.41 dBm | -2.40 | 77,412 |
+| tt | delivered |  | 48.01 % at -19.9 dBm | 18.99 dB, -30.84 to -11.85 dBm | -25.02 dBm | 6.985 | 45,962 |
+| tt | available | -21 dBm | 47.67 % at -19.88 dBm | 15.25 dB, -27.39 to -12.14 dBm | -24.5 dBm | 3.254 | 66,186 |
+| tt | available | -18 dBm | 46.88 % at -19.19 dBm | 13.84 dB, -25.87 to -12.03 dBm | -23.89 dBm | 1.835 | 64,038 |
+| tt | available | -15 dBm | 41.82 % at -18.26 dBm | 12.02 dB, -23.94 to -11.91 dBm | -23.12 dBm | 0.02361 | 71,700 |
+| ff_hot | delivered |  | 30.5 % at -21 dBm | 15.84 dB, -29.29 to -13.46 dBm | -24.25 dBm | 0.503 | 36,260 |
+| ff_hot | available | -21 dBm | 22.79 % at -19.41 dBm | 9.377 dB, -23.89 to -14.52 dBm | -22.7 dBm | -7.21 | 68,906 |
+| ff_hot | available | -18 dBm | 25.29 % at -19.71 dBm | 10.59 dB, -24.69 to -14.1 dBm | -23.09 dBm | -4.707 | 68,308 |
+| ff_hot | available | -15 dBm | 27.6 % at -19.87 dBm | 11.91 dB, -25.63 to -13.72 dBm | -23.41 dBm | -2.401 | 68,430 |
+| ss_cold | delivered |  | 46.78 % at -17.92 dBm | 15.24 dB, -25.99 to -10.75 dBm | -23.65 dBm | 3.24 | 153,166 |
+| ss_cold | available | -21 dBm | 46.42 % at -17.82 dBm | 12.94 dB, -23.86 to -10.92 dBm | -23.06 dBm | 0.9382 | 279,466 |
+| ss_cold | available | -18 dBm | none | | | | 0 |
+| ss_cold | available | -15 dBm | 39.55 % at -16.22 dBm | 9.754 dB, -20.52 to -10.77 dBm | -20.96 dBm | -2.246 | 586,170 |
 
-At ss_cold only the points from -21 to -3 dBm ended, so its window's lower edge and its sensitivity are not found: the delivered form gave 46.49 % at -18 dBm, 32.74 % at -21 dBm and 19.17 % at -12 dBm (135,820 timepoints in 7 points), and the available form through the -18 dBm match 44.06 % at -18 dBm, 23.67 % at -21 dBm and 18.94 % at -12 dBm (135,580 timepoints in 7 points). The window's upper edge lies near -10.6 dBm in every form at ss_cold, where the limiter holds the output.
-
-The stretch loads at tt, from the first run, in the same form and units:
+The stretch loads at tt, in the same form and units:
 
 | load | form | match power | peak PCE | window | sensitivity | margin | timepoints |
 |---|---|---|---|---|---|---|---|
-| 500 kOhm | delivered | | 47.39 % at -16.01 dBm | 18.30 dB | -21.67 dBm | 3.67 | 82,614 |
-| 500 kOhm | available | -21 / -18 / -15 dBm | 44.65 / 47.02 / 46.84 % | 16.56 / 15.51 / 14.24 dB | -21.63 / -21.36 / -20.86 dBm | 3.63 / 3.36 / 2.24 | 70,822 / 77,544 / 95,134 |
-| 300 kOhm | delivered | | 46.47 % at -13.48 dBm | 17.93 dB | -19.28 dBm | 1.28 | 93,002 |
-| 300 kOhm | available | -21 / -18 / -15 dBm | 39.56 / 44.07 / 46.23 % | 16.87 / 16.20 / 15.23 dB | -19.17 / -19.21 / -18.94 dBm | 1.17 / 1.21 / 0.94 | 86,030 / 78,156 / 92,882 |
+| 500 kOhm | delivered |  | 47.39 % at -16.01 dBm | 18.3 dB, -26.68 to -8.381 dBm | -21.67 dBm | 3.67 | 81,438 |
+| 500 kOhm | available | -21 dBm | 44.65 % at -16.22 dBm | 16.56 dB, -25.41 to -8.856 dBm | -21.63 dBm | 3.626 | 83,230 |
+| 500 kOhm | available | -18 dBm | 47.02 % at -16.1 dBm | 15.51 dB, -24.23 to -8.722 dBm | -21.36 dBm | 3.364 | 93,378 |
+| 500 kOhm | available | -15 dBm | 46.84 % at -15.71 dBm | 14.24 dB, -22.84 to -8.596 dBm | -20.86 dBm | 2.239 | 109,182 |
+| 300 kOhm | delivered |  | 46.47 % at -13.48 dBm | 17.94 dB, -23.72 to -5.785 dBm | -19.28 dBm | 1.28 | 94,472 |
+| 300 kOhm | available | -21 dBm | 39.56 % at -13.41 dBm | 16.87 dB, -23.33 to -6.454 dBm | -19.17 dBm | 1.172 | 106,730 |
+| 300 kOhm | available | -18 dBm | 44.07 % at -13.73 dBm | 16.2 dB, -22.47 to -6.27 dBm | -19.21 dBm | 1.208 | 105,188 |
+| 300 kOhm | available | -15 dBm | 46.23 % at -13.6 dBm | 15.23 dB, -21.36 to -6.129 dBm | -18.94 dBm | 0.945 | 111,348 |
 
-The fixed match costs tt 0.3 to 6.2 points of peak PCE and 3.7 to 7.0 dB of window against the delivered form, and ff_hot 2.9 to 7.7 points and 3.9 to 6.5 dB. With today's dividers ff_hot misses peak_pce and pce15_range through every candidate, and on these two corners the -15 dBm match has the largest least margin (-2.40, set by ff_hot's peak PCE). The choice between the candidates waits for the ss_cold sweeps.
+The step takes for the 1 MOhm load the -15 dBm match, whose least margin over the corners is -2.40, set by ff_hot's peak PCE of 27.60 % against the row's 30 %; the -21 dBm match leaves -7.21, set by ff_hot too, and the -18 dBm match is not taken because its ss_cold sweep did not converge, while its ff_hot margin is -4.71. ss_cold pulls the other way, because its Rp is the highest: its least margin is -2.25 through the -15 dBm match (a window of 9.75 dB) and 0.94 through -21 dBm, and the points of the -18 dBm match's failed sweep down to -33 dBm give -0.02 (read from its log through `tandem::pce::figures`). So no candidate meets every corner's rows: through each, ff_hot misses peak_pce and pce15_range, and through the chosen one ss_cold misses pce15_range as well. A match between the corners' L-sections is the next match issue's, and the dividers' share of ff_hot's loss the divider issue's (design review U5, W2). For 500 kOhm the step takes the -21 dBm match (least margin 3.63) and for 300 kOhm the -18 dBm match (1.21); both stretch loads meet their rows at tt through every candidate.
 
-At ss_cold the points below -21 dBm are what neither run could solve. In the first run each trial there took 1 to 20 s of ngspice under the load of the sweep's other processes, against 0.6 to 0.7 s at tt alone, with the Tcl process under 15 % of a core: the trial's operating point used up 5000 direct Newton iterations before gmin stepping converged (section 12.1). A warm point at -24 dBm failed in its first trial (ngspice: dynamic gmin stepping failed) from a start that put n1 at -0.15 to -0.18 V, and its cold restart then solved the bridge under the ideal drive from the record's start, whose Newton steps the line search cut to an eighth on nearly every iteration (256 trials in 86 minutes in the bridge of the -21 dBm match's sweep). With the limit of 100 of the second run the same kind of bridge took 83 trials in 2 minutes and then failed in a trial's operating point, so at ss_cold and -24 dBm an operating point fails from every start tried, early with the default limit and not within 86 minutes with the raised one. The first failed trial of the second run's -18 dBm sweep (n1 at -0.176 V, `out` at 0.711 V), rerun by hand from its deck, failed in the same way with the direct limit at 100 or 5000, with `gminsteps=100` and with `srcsteps=100` (15.5 to 232.7 s of ngspice each). ngspice's last fallback, its transient operating point, then finished in every case, but that trial ended its three periods with `out` at 0.142 V, where a start held at 0.711 V across 10 pF and 1 MOhm cannot fall in 3.3 ns, so its result did not hold the `.ic` values and the steady state was right to reject it. The cause was the limiter stack's two free nodes (section 12.1): with them held, the same trial converged at once. Neither sweep run had them held, and `make match-sweep` has not been run again since, so the choice of match power waits for that run. Repeats of the four ss_cold rows with them held (runs by hand of `tandem-sizer match --row` from the second run's row files, on commit 613394c, four at once beside a CI run on 8 cores) got past -24 dBm in every form. The delivered form solved its whole grid warm and gave a peak PCE of 46.78 % at -17.92 dBm, a window of 15.24 dB from -25.99 to -10.75 dBm and 1 V at -23.65 dBm, a margin of 3.24, in 153,264 timepoints over 15 points and 21 min. Through the match the three rows had solved every point down to -27 dBm (-15 dBm match) and -30 dBm (-18 and -21 dBm matches) after 34 min, and had not ended when this was written: below those levels warm points failed in Newton (12 iterations, the last step 24 to 108 times its tolerance) and started again cold, and the cold restart at -27 dBm through the -15 dBm match took 95,366 timepoints, for an output of 15 mV. Above -21 dBm these rows agree with the two sweep runs, PCE 44.06 % at -18 dBm and 18.94 % at -12 dBm through the -18 dBm match, so the cost of the fixed match at ss_cold is small near the peak (46.78 % delivered at -17.92 dBm), and what the corner's window is through each candidate waits for the rerun. A cold ideal-drive point at ss_cold and -24 dBm from the record's start, with the stack held, ran its trials in 0.5 to 0.8 s with no operating-point failure in its first 56 trials, but its Newton steps were still cut by the line search (the drive's residual moved from -1.33 to -1.18 in those trials), so the warm points of a sweep are where that corner can be solved. The warm point at -3 dBm through the match fails from its start at every candidate, because the odd chain nodes n1, n3, n5, n7 and their taps settle 0.5 to 0.8 V lower there than the neighbour's solution at -6 dBm predicts, and Newton steps from that start move them the wrong way; its cold restart took 58,720 to 71,460 timepoints. Signoff's run at HEAD took 12 min on two cores (`taskset -c 6,7 .ci/run` on a clean clone of 7a1cb7d), so the budget would hold the pce sweeps of tt and ff_hot (62,084 to 77,412 timepoints each), but not a corner whose points do not solve.
+Through the chosen match the fixed parts cost tt 6.19 points of peak PCE and 6.96 dB of window against the delivered form, ff_hot 2.90 points and 3.92 dB, and ss_cold 7.23 points and 5.49 dB. At ss_cold the window's lower edge moves from -25.99 dBm delivered to -20.52 dBm, because the tt L-section of -15 dBm leaves the rectifier's higher Rp at ss_cold unmatched at low power: through it the output is 0.26 V at -24 dBm and 15 mV at -27 dBm, where the delivered form gives 0.92 and 0.50 V.
+
+The ss_cold sweeps through the match are the costly ones: 279,466 timepoints through the -21 dBm match and 586,170 through the -15 dBm match, against 64,038 to 71,700 at tt and 68,308 to 68,906 at ff_hot, and the sweep through the -18 dBm match failed at -36 dBm, where the warm point failed and its cold restart did not converge in 30 iterations (a row of `none`, which counts 0 timepoints; the points it solved down to -33 dBm print 411,186 timepoints in its log, besides its first point's bridge and the failed point). In each, the warm points at -12, -6 or -3 dBm fail in Newton (at -3 dBm the odd chain nodes settle 0.5 to 0.8 V below the prediction from -6 dBm) and start again cold at 25,180 to 71,460 timepoints, and below the window, where the output is under a millivolt, the warm points at -30 to -36 dBm fail too and their cold restarts took 72,414 to 256,486 timepoints each: there the chain nodes sit in deep subthreshold at -40 C, a trial of three periods barely sees them, and Newton's steps of those nodes wander by 10 to 170 mV (the probe of section 12.1). Those points carry no figure of the rows (their PCE is under 0.001 %), but the grid asks for them. The pce bench in CI therefore holds its sweep to a count (section 12.3), and the cheaper trials of the next steady-state issue take up these points.
+
+### 12.5 Figures in signoff
+
+The figures below come from `signoff run signoff/rectifier.toml` on the build of this change, run on 6 cores (`taskset -c 2-7`) beside the last rows of the sweep run, with a match file of the same parts as the committed `designs/rect915_1meg/match.tcl`, written from the sweep's part rows before its tables were complete (the file that `make match` writes differs only in its header line). Each figure is read from the bench's `command.log` under `build/signoff/rectifier/spec/`.
+
+| bench | load | corner | figures | timepoints |
+|---|---|---|---|---|
+| pce | 1 MOhm | tt | peak 41.82 %, window 12.03 dB | 64,518 |
+| pce | 1 MOhm | ff_hot | peak 27.61 %, window 11.92 dB | 67,010 |
+| pce | 1 MOhm | ss_cold | none: the count of 150,000 was spent at -3 dBm, after the warm points at -12 and -6 dBm had failed and started again cold | 150,018 |
+| pce | 500 kOhm | tt | peak 44.66 %, window 16.57 dB | 87,966 |
+| pce | 300 kOhm | tt | peak 44.07 %, window 16.20 dB | 120,534 |
+| sens | 1 MOhm | tt | 2.558 V at -18 dBm | 6,206 |
+| sens | 1 MOhm | ff_hot | 2.027 V | 7,652 |
+| sens | 1 MOhm | ss_cold | 2.262 V | 25,732 |
+| sens | 500 kOhm | tt | 1.800 V | 15,708 |
+| sens | 300 kOhm | tt | 1.209 V | 28,232 |
+
+The item sensitivity_1v/schematic passes at every corner. peak_pce/schematic and pce15_range/schematic pass at tt (pce15_range by 0.03 dB) and fail at ff_hot, and at ss_cold the bench gives no value; both items stand in `signoff/pending` with these figures and the sweep's ss_cold figures (39.55 % and 9.75 dB). The stretch rows of 500 and 300 kOhm are met at tt. The figures agree with the sweep's rows through the same parts to within 0.01 point and 0.01 dB, but the timepoints do not: the same sweep took 71,700 timepoints at tt, 68,430 at ff_hot, 83,230 at 500 kOhm and 105,188 at 300 kOhm in the sweep run. The two runs differ in their header and cell files (signoff's, against those the match step writes itself); what moved the iteration counts was not looked into. The 300 kOhm sweep is within 30,000 timepoints of the count.
+
+### 12.6 Cost of a point
+
+The counts below are for the budget's recount (design review V3). A match point is one tt point under the ideal drive (`match_parts.tsv`): 3,724 timepoints for 1 MOhm at -15 dBm, 15,288 for 500 kOhm at -21 dBm and 25,872 for 300 kOhm at -18 dBm, 44,884 in all for the step in CI, where the budget counts 8,000 for one tt point: each stretch load takes a match of its own, and the points of the lower loads converge more slowly. The bench points at -20 and -5 dBm were solved cold, as the sens bench does, through the 1 MOhm match of -15 dBm by `tclsh benches/steady/cost.tcl CORNER -20 -5`, one process a corner: the bridge under the ideal drive, then the point through the match. The points at tt and ff_hot and at ss_cold and -20 dBm ran on the code of commit 58afeec, before the output's floor of section 12.1, which does not act above 0.5 V of output, and the point at ss_cold and -5 dBm on the code of this change.
+
+| corner | -20 dBm bridge | -20 dBm through the match | -5 dBm bridge | -5 dBm through the match |
+|---|---|---|---|---|
+| tt | 3,822 | 6,490 (5 iterations, 2 rounds) | 2,254 | 21,594 (12 iterations, 3 rounds) |
+| ss_cold | 40,572 | 14,750 (10 iterations, 3 rounds) | not printed | failed: no convergence in 30 iterations, the last step 7.77e5 times its tolerance, after 2,182 trials and 284,214 timepoints |
+| ff_hot | 6,860 | 2,360 (2 iterations, 2 rounds) | 3,626 | 10,620 (8 iterations, 2 rounds) |
+
+The budget counts 8,000 timepoints for a cold point and 3,000 for a warm one. Cold points through the match took 9,220 to 55,322 timepoints at -20 dBm and 14,246 to 23,848 at -5 dBm at tt and ff_hot, and at ss_cold and -5 dBm the point through the match failed (cost.tcl prints a level's bridge only once its point has converged, so the bridge's count of that level is not known), so every line with a cold first point exceeds its count at ss_cold, as the plan's section 8 expects before committed starting states exist; the five sens runs of section 12.5 took 83,530 timepoints against the line's 40,000.
 
 Of each trial of the rectifier with its 295 divider segments at tt, ngspice's `reset` took 0.25 to 0.29 s and the transient of 3 periods 0.32 to 0.40 s on this machine, so about 45 % of a trial re-reads the circuit to take the new `.ic` values; the element model's balance of the other divider nodes took 0.19 s from the record's levels and 0.04 s from the previous trial's.
