@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up and checking.
 | `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, rebuilds the sizing record from the committed tables, the device fit at every corner and the divider sizing into `build/record/`, draws the plots into `build/plots/`, writes the rectifier netlist into `build/netlist/`, and rebuilds the input match of each load from one tt point at the match power of the committed sweep table into `build/match/` |
 | `make test` | the project's own tests and, beside them in a process of its own, `signoff run signoff/rectifier.toml` whole; then the tests' output, `signoff/pending` and the tests' summary |
 
-`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots, the rectifier netlist and the match over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of match power, which solves a pce sweep through every candidate match at every corner (about 80 minutes on 8 cores, `doc/sizer.md`, section 12.4). The others take a few minutes. None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record.
+`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots, the rectifier netlist and the match over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of match power, which solves a pce sweep through every candidate match at every corner (123 minutes on 8 cores in its last run, `doc/sizer.md`, section 12.4). The others take a few minutes. None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record.
 
 ## 2 Tools
 

@@ -457,7 +457,7 @@ The item sensitivity_1v/schematic passes at every corner. peak_pce/schematic and
 
 ### 12.6 Cost of a point
 
-The counts below are for the budget's recount (design review V3). A match point is one tt point under the ideal drive (`match_parts.tsv`): 3,724 timepoints for 1 MOhm at -15 dBm, 15,288 for 500 kOhm at -21 dBm and 25,872 for 300 kOhm at -18 dBm, 44,884 in all for the step in CI, where the budget counts 8,000 for one tt point: each stretch load takes a match of its own, and the points of the lower loads converge more slowly. The bench points at -20 and -5 dBm were solved cold, as the sens bench does, through the 1 MOhm match of -15 dBm by `tclsh benches/steady/cost.tcl CORNER -20 -5`, one process a corner: the bridge under the ideal drive, then the point through the match. The points at tt and ff_hot and at ss_cold and -20 dBm ran on the code of commit 58afeec, before the output's floor of section 12.1, which does not act above 0.5 V of output, and the point at ss_cold and -5 dBm on the code of this change.
+The counts below are for the budget's recount (design review V3). A match point is one tt point under the ideal drive (`match_parts.tsv`): 3,724 timepoints for 1 MOhm at -15 dBm, 15,288 for 500 kOhm at -21 dBm and 25,872 for 300 kOhm at -18 dBm, 44,884 in all for the step in CI, where the budget counts 8,000 for one tt point: each stretch load takes a match of its own, and the points of the lower loads converge more slowly. In `make views` of this change the three points ran in parallel for 7 minutes (the 300 kOhm point from 09:31:34 to 09:38:20 by its files' times), about 16 ms a timepoint, against the 4.3 ms of a point in a process of its own: one Tcl process balances the other divider nodes of all three points, as in the first sweep design of section 12.2. The bench points at -20 and -5 dBm were solved cold, as the sens bench does, through the 1 MOhm match of -15 dBm by `tclsh benches/steady/cost.tcl CORNER -20 -5`, one process a corner: the bridge under the ideal drive, then the point through the match. The points at tt and ff_hot and at ss_cold and -20 dBm ran on the code of commit 58afeec, before the output's floor of section 12.1, which does not act above 0.5 V of output, and the point at ss_cold and -5 dBm on the code of this change.
 
 | corner | -20 dBm bridge | -20 dBm through the match | -5 dBm bridge | -5 dBm through the match |
 |---|---|---|---|---|
