@@ -173,9 +173,11 @@ namespace eval tandem::pce {
 }
 
 # The pce bench holds its whole sweep, cold restarts and bridges among them,
-# to this count of timepoints, so that CI keeps its 60 minutes on two
-# cores: about 11 core-minutes at the 4.3 ms a timepoint measured for the
-# rectifier's trials. The sweeps outside CI (tandem-sizer match --sweep)
+# to this count of timepoints, so that a corner whose points fail and start
+# again cold ends within about 11 core-minutes at the 4.3 ms a timepoint
+# measured for the rectifier's trials. It does not by itself hold CI to its
+# 60 minutes on two cores, which the benches' counts together pass
+# (doc/sizer.md, section 12.3). The sweeps outside CI (tandem-sizer match --sweep)
 # run without it. The plan's budget counts 44,000 a run; the measured
 # sweeps through the candidate matches took 64,000 to 112,000 at tt and
 # ff_hot and at the stretch loads, and 279,000 to 586,000 at ss_cold, where
