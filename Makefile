@@ -14,7 +14,7 @@ DATA    := designs/$(NAME)
 JOBS    ?= $(shell nproc)
 SIZER   := bin/tandem-sizer
 
-.PHONY: all cells fit study chain limiter divider record plots netlist match match-sweep views test signoff clean
+.PHONY: all cells fit study chain limiter divider record plots netlist match match-sweep states views test signoff clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
@@ -62,6 +62,15 @@ match-sweep:
 
 match:
 	$(SIZER) match --design $(DESIGN) -j $(JOBS)
+
+# The steady states that the benches' first points start from run outside
+# CI like the sweeps, after match and match-sweep; they are committed beside
+# the design. A stale state costs the benches iterations, never the answer.
+states: cells record
+	@$(MAKE) --no-print-directory netlist
+	$(SIZER) states --design $(DESIGN) -j $(JOBS)
+	mkdir -p $(DATA)/states
+	cp build/states/$(NAME)/*.txt $(DATA)/states/
 
 plots: record
 	@for script in build/plots/*.gp; do gnuplot $$script || exit 1; done

@@ -5,7 +5,7 @@ Design review table
 1 Cases
 =======
 
-Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, and U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
+Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, and W3 and W5 from the sixth, which the trials without re-reading the circuit and the committed starting states answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
 
 .. list-table:: Design-review cases
    :header-rows: 1
@@ -171,6 +171,17 @@ Every case of the design review of the plan is listed below with its failing cas
      - serious
      - Finite-difference columns for every tap and M1's gate, and the budget recounted on the counts that the benches measure with the dividers.
      - ``tandem::rectifier`` carries a column for every tap, M1's gate among them (``doc/sizer.md``, section 12.1), and tests rectifier_sim-1 and rectifier_sim-2 solve the -20 dBm points at ss_cold and ff_hot that failed before. The counts of the match point and of cold points at -20 and -5 dBm at every corner are in ``doc/sizer.md``, section 12.6, and each pce and sens run in signoff prints its timepoints (section 12.5): the pce sweeps through the committed matches took 68,430 to 105,188 timepoints at tt, ff_hot and the stretch loads in the sweep run and 586,170 at ss_cold, against 44,000 in the budget. The pce bench holds each run to 150,000 timepoints (tests steady-10, steady-11 and pce-34), so at ss_cold it stops before its sweep ends. The recount of the plan's section 8 and the cost check are ``unbuilt:sizer:steady_state``.
+
+   * - W3
+     - A trial of three periods through an L-section of Q near 16 would read its last period before the ring-up ends; the plan did not say that the L-section's own state is shot.
+     - checked, plan only
+     - The voltage at ``rf`` and the shunt inductor's current at t = 0 are Newton states under the source drive; the inductor's current is set by a current source across it that conducts only at t = 0.
+     - ``tandem::rectifier`` holds both as states (``doc/sizer.md``, section 12.1). Since section 12.7 the voltage is set by a behavioural voltage source in the inductor's branch and the current by a behavioural current source across the inductor, each conducting only at t = 0 and fed by a DC source that a trial changes by ``alter`` (``tandem::rectifier::drive_lines``). Every pce and sens run of signoff solves through them; the benchmark ``benches/steady/trials.tcl`` compares the pce sweep at tt through the match with the earlier pwl form (section 12.7).
+   * - W5
+     - At the measured pce counts the pce line rises from 11 to about 20 core-minutes and the total past 120, and about 55 cold points remain in CI; cheaper trials do not make them fewer.
+     - serious
+     - Every bench's first point starts from a committed steady state of its corner and power, each Monte Carlo sample from the nominal state, and section 8 is recounted on the measured counts before the divider search starts.
+     - ``tandem-sizer states`` (``make states``, outside CI) solves and commits the states in ``designs/rect915_1meg/states/``: the match step's tt point of each load, the power step's -5 dBm point at every corner, and the pce and sens levels of every run through the committed match (-18 dBm, with -21 and -15 dBm). The match step, the power step and the pce and sens benches start their first points from them, and CI runs no cold point where one exists (``doc/sizer.md``, section 12.7); the five sens runs of a signoff run took 98 timepoints each, against 83,530 in all before. Tests states-1 to states-11 hold the file's reading, its faults and the list of states; the benchmark's case ``stale`` solved a point from a state one match old to within 0.07 of the tolerance of the point from its own state. The Monte Carlo samples start from the nominal state once a bench runs them (the comp bench's issue). The recount of section 8 on the measured counts is the bench table of ``doc/sizer.md``, section 12.8; the cost check that holds each bench to its line is ``unbuilt:sizer:steady_state``.
 
 2 Runs of the second review
 ===========================

@@ -145,4 +145,80 @@ test newton-11 {when every tried step fails, the solve fails with the trial's li
     solve {guarded 1.01} {1.0} {{abs 1e-9}}
 } -result {trial: operating point failed at 1.187}
 
+# ---------------------------------------------------------------- a reused Jacobian
+# Three weakly coupled states, each with a slight curvature. A warm point is
+# given the Jacobian of its start with the column of c three times too
+# large, so the steps of c fall short by about three and stop shrinking:
+# the solver takes that column again and no other. (With the column three
+# times too small c overshoots instead, and in a probe the solver took the
+# column of b again; the rule follows the steps, not the column at fault.)
+proc weak {state} {
+    lassign $state a b c
+    list [expr {($a - 1) + 0.01*$b + 0.05*($a - 1)**2}] \
+        [expr {2*($b + 0.5) + 0.01*$c + 0.05*($b + 0.5)**2}] \
+        [expr {3*($c - 0.3) + 0.01*$a + 0.2*($c - 0.3)**2}]
+}
+
+proc warm {scale iterations} {
+    set start {0.8 -0.3 0.6}
+    set deltas {1e-6 1e-6 1e-6}
+    set matrix [tandem::newton::jacobian weak $start [weak $start] $deltas]
+    for {set row 0} {$row < 3} {incr row} {
+        lset matrix $row 2 [expr {[lindex $matrix $row 2] * $scale}]
+    }
+    set options [dict create iterations $iterations deltas $deltas caps {10 10 10} jacobian $matrix]
+    if {[catch {tandem::newton::solve weak $start {{abs 1e-6} {abs 1e-6} {abs 1e-6}} $options} result]} {
+        return $result
+    }
+    return $result
+}
+
+test newton-15 {a warm point given a Jacobian wrong in one column converges, taking that column fresh} -body {
+    set result [warm 3.0 20]
+    lassign [dict get $result state] a b c
+    list [dict get $result renewed] [dict get $result columns] \
+        [expr {abs([lindex [weak [dict get $result state]] 2]) < 1e-5}]
+} -result {2 1 1}
+
+test newton-16 {the same warm point whose count runs out fails} -body {
+    warm 3.0 1
+} -match glob -result {newton: no convergence in 1 iterations, the last step * times its tolerance}
+
+test newton-17 {a warm point given its own Jacobian takes no column} -body {
+    set result [warm 1.0 20]
+    list [dict get $result renewed] [dict get $result columns]
+} -result {{} 0}
+
+test newton-18 {a Jacobian of the wrong size fails} -body {
+    set options [dict create iterations 5 deltas {1e-6 1e-6 1e-6} caps {10 10 10} jacobian {{1 0} {0 1}}]
+    catch {tandem::newton::solve weak {0 0 0} {{abs 1e-6} {abs 1e-6} {abs 1e-6}} $options} message
+    set message
+} -result {newton: a Jacobian of 2 rows for 3 states}
+
+test newton-19 {only states outside their tolerance whose steps did not halve are stalled, in either order} -body {
+    list [tandem::newton::stalled {3.0 0.9 0.9} {5.0 2.0 5.0}] \
+        [tandem::newton::stalled {0.9 3.0 0.9} {2.0 5.0 5.0}] \
+        [tandem::newton::stalled {2.51 2.49 1.01 0.99} {5.0 5.0 1.5 1.5}]
+} -result {0 1 {0 2}}
+
+test newton-20 {the whole rule takes every column again where the largest step stops shrinking} -body {
+    set start {0.8 -0.3 0.6}
+    set deltas {1e-6 1e-6 1e-6}
+    set matrix [tandem::newton::jacobian weak $start [weak $start] $deltas]
+    for {set row 0} {$row < 3} {incr row} {
+        lset matrix $row 2 [expr {[lindex $matrix $row 2] * 3.0}]
+    }
+    set options [dict create iterations 20 deltas $deltas caps {10 10 10} jacobian $matrix renewal whole]
+    set result [tandem::newton::solve weak $start {{abs 1e-6} {abs 1e-6} {abs 1e-6}} $options]
+    list [dict get $result renewed] [dict get $result columns] \
+        [catch {tandem::newton::solve weak $start {{abs 1e-6}} [dict replace $options renewal some]} message] $message
+} -result {{0 1 2} 3 1 {newton: renewal 'some' is neither columns nor whole}}
+
+test newton-21 {after a capped move a step that shrank by about the part moved is not stalled, one that did not is} -body {
+    # a tenth moved leaves 95 % expected: 9.4 of 10 is not stalled, 9.6 is
+    list [tandem::newton::stalled {9.4 9.6} {10.0 10.0} 0.1] \
+        [tandem::newton::stalled {9.4 9.6} {10.0 10.0} 1.0] \
+        [tandem::newton::stalled {4.9 5.1} {10.0 10.0} 1.0]
+} -result {1 {0 1} 1}
+
 cleanupTests

@@ -164,4 +164,63 @@ test steady-9 {a shortened final step is left out of the last period} -body {
     list [llength $period] [lindex $period 0 1] [lindex $period end 1]
 } -result {31 10 40}
 
+# ---------------------------------------------------------------- starts by sources
+# The slow node with its start held by a source of its own: the same
+# figures as by .ic and reset, each trial counting its own timepoints
+# though ngspice counts on without reset.
+set sources_deck "[read_text tests/cases/steady/slow_sources.sp].end\n"
+set sources_bench [dict merge $slow_bench {starts sources sine {vsource {0.7 0.3 915e6}}}]
+
+test steady-12 {a trial by a start source agrees with one by .ic and reset, and counts its own timepoints} -body {
+    set by_ic [tandem::spice::start $folder/by_ic $slow_deck]
+    set by_source [tandem::spice::start $folder/by_source $sources_deck]
+    set result {}
+    foreach start {0.2 1.1 0.2} {
+        set a [tandem::steady::measure $by_ic $slow_bench [list $start]]
+        set b [tandem::steady::measure $by_source $sources_bench [list $start]]
+        lappend result [expr {abs([lindex [dict get $a ends] 0] - [lindex [dict get $b ends] 0]) < 1e-6}] \
+            [expr {[dict get $a timepoints] == [dict get $b timepoints]}]
+    }
+    set point [tandem::steady::point $by_source $sources_bench {0.0}]
+    tandem::spice::stop $by_ic
+    tandem::spice::stop $by_source
+    lappend result [expr {abs([lindex [dict get $point state] 0] - 0.7) < 1e-3}]
+} -result {1 1 1 1 1 1 1}
+
+test steady-13 {a state without its start source stops the bench with one line naming the node} -body {
+    set id [tandem::spice::start $folder/no_source $sources_deck]
+    set bench [dict set sources_bench states [list [dict create param vnode node node kind node] \
+                                                    [dict create param vother node other kind node]]]
+    set message [failure {tandem::steady::measure $id $bench {0.5 0.5}}]
+    tandem::spice::stop $id
+    set message
+} -result "steady: the state of other has no start source vic_vother in the deck\
+           ([tandem::shown $folder/no_source])"
+
+test steady-14 {by sources a trial alters only the starts that changed and the sine, and never resets} -body {
+    set bench [dict create period 1e-9 input rf source vrf output out rload 1e6 starts sources \
+                   sine {vrf {0 amp 915e6}} \
+                   states [list [dict create param vn1 node n1 kind node] [dict create param amp node rf kind drive]]]
+    set first [tandem::steady::commands $bench {0.5 0.2} 3 sent14]
+    set second [tandem::steady::commands $bench {0.5 0.3} 3 sent14]
+    set third [tandem::steady::commands $bench {0.6 0.3} 3 sent14]
+    list [lrange [split $first \n] 0 1] [lindex [split $second \n] 0] [lindex [split $third \n] 0] \
+        [string match *reset* $first$second$third]
+} -result {{{alter vic_vn1 dc = 0.5} {alter @vrf[sin] = [ 0 0.2 915e6 ]}} {alter @vrf[sin] = [ 0 0.3 915e6 ]} {alter vic_vn1 dc = 0.6} 0}
+
+test steady-15 {by .ic a trial sets its parameters and resets} -body {
+    set bench [dict create period 1e-9 input rf source vrf output out rload 1e6 \
+                   states [list [dict create param vn1 node n1 kind node]]]
+    lrange [split [tandem::steady::commands $bench {0.5} 3 sent15] \n] 0 1
+} -result {{alterparam vn1=0.5} reset}
+
+test steady-16 {a run's count is the rise of ngspice's count; a count that falls or is missing fails} -body {
+    set bench [dict create starts sources]
+    list [tandem::steady::counted c16 $bench "Transient timepoints = 98"] \
+        [tandem::steady::counted c16 $bench "Transient timepoints = 196"] \
+        [failure {tandem::steady::counted c16 $bench "Transient timepoints = 150"}] \
+        [failure {tandem::steady::counted c16 $bench "Transient timepoints ="}] \
+        [tandem::steady::counted c16b [dict create] "Transient timepoints = 118"]
+} -result {98 98 {trial: ngspice's count of timepoints fell from 196 to 150} {trial: no timepoint count in the output} 118}
+
 cleanupTests

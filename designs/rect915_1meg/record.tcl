@@ -421,6 +421,6 @@ divider all      segments           295
 divider all      area_um2           1124
 divider all      tap_units          8
 
-match 1meg   power_dbm -15 rp_ohm 7615 cp_f 1.299e-13 shunt_h 7.364e-08 series_f 2.828e-13
-match 500k   power_dbm -21 rp_ohm 1.484e+04 cp_f 1.33e-13 shunt_h 9.043e-08 series_f 2.023e-13
-match 300k   power_dbm -18 rp_ohm 8867 cp_f 1.367e-13 shunt_h 7.616e-08 series_f 2.62e-13
+match 1meg   power_dbm -15 rp_ohm 7612 cp_f 1.299e-13 shunt_h 7.363e-08 series_f 2.829e-13
+match 500k   power_dbm -21 rp_ohm 1.484e+04 cp_f 1.33e-13 shunt_h 9.042e-08 series_f 2.023e-13
+match 300k   power_dbm -18 rp_ohm 8870 cp_f 1.367e-13 shunt_h 7.617e-08 series_f 2.619e-13

@@ -332,14 +332,23 @@ proc tandem::match::setup {context corner drive load} {
 
 # ---------------------------------------------------------------- one point
 # The L-section of LOAD from one tt point at LEVEL under an ideal drive,
-# with the point's admittance, timepoints and iterations.
-proc tandem::match::part {context load level} {
+# with the point's admittance, timepoints and iterations. With DATA, the
+# design's folder, the point starts from its committed state where one
+# exists (tandem::states::first), else cold from the record.
+proc tandem::match::part {context load level {data ""}} {
     set setup [setup $context tt [tandem::rectifier::ideal] $load]
     set folder [file join [dict get $context build] runs match part_${load}_$level]
+    set start [tandem::rectifier::start $setup $level]
+    set jacobian ""
+    if {$data ne ""} {
+        lassign [tandem::states::first $setup $data $folder $load $level] start jacobian bridge notes
+        foreach note $notes {
+            puts stderr "match: note: $note"
+        }
+    }
     set id [tandem::rectifier::launch $setup $folder]
     try {
-        set point [tandem::rectifier::point $setup $id [tandem::power::watts $level] \
-                       [tandem::rectifier::start $setup $level]]
+        set point [tandem::rectifier::point $setup $id [tandem::power::watts $level] $start $jacobian]
     } finally {
         tandem::spice::stop $id
     }
@@ -581,7 +590,7 @@ proc tandem::match::main {design build data jobs command} {
             tandem::fail "match: the row table has no candidate of load $load"
         }
         set power [lindex [dict get $chosen $load] 0]
-        lappend jobs_list [list "part $load $power" [list tandem::match::part $context $load $power]]
+        lappend jobs_list [list "part $load $power" [list tandem::match::part $context $load $power $data]]
     }
     set results [tandem::spice::pool $jobs_list $jobs point]
     set loads {}

@@ -84,9 +84,37 @@ proc tandem::newton::negate {a} {
     return $result
 }
 
-# The largest step in units of its own tolerance.
-proc tandem::newton::ratio {state step tolerances} {
-    set worst 0.0
+# Forward differences, one residual call a state.
+proc tandem::newton::jacobian {residual state base deltas} {
+    set size [llength $state]
+    set zero [lrepeat $size [lrepeat $size 0.0]]
+    set all {}
+    for {set index 0} {$index < $size} {incr index} {
+        lappend all $index
+    }
+    return [columns $residual $state $base $deltas $zero $all]
+}
+
+# MATRIX with its columns INDICES taken again by forward differences, one
+# residual call a column.
+proc tandem::newton::columns {residual state base deltas matrix indices} {
+    foreach index $indices {
+        set delta [lindex $deltas $index]
+        set moved $state
+        lset moved $index [expr {[lindex $state $index] + $delta}]
+        set shifted [{*}$residual $moved]
+        set row 0
+        foreach high $shifted low $base {
+            lset matrix $row $index [expr {($high - $low) / $delta}]
+            incr row
+        }
+    }
+    return $matrix
+}
+
+# Each step in units of its own tolerance.
+proc tandem::newton::ratios {state step tolerances} {
+    set result {}
     foreach x $state s $step tolerance $tolerances {
         lassign $tolerance kind value floor
         set allowed [expr {$kind eq "rel" ? $value * abs($x + $s) : $value}]
@@ -96,34 +124,29 @@ proc tandem::newton::ratio {state step tolerances} {
         if {$allowed <= 0.0} {
             set allowed 1e-300
         }
-        set worst [expr {max($worst, abs($s) / $allowed)}]
+        lappend result [expr {abs($s) / $allowed}]
     }
-    return $worst
+    return $result
 }
 
-# Forward differences, one residual call a state.
-proc tandem::newton::jacobian {residual state base deltas} {
-    set columns {}
-    for {set index 0} {$index < [llength $state]} {incr index} {
-        set delta [lindex $deltas $index]
-        set moved $state
-        lset moved $index [expr {[lindex $state $index] + $delta}]
-        set shifted [{*}$residual $moved]
-        set column {}
-        foreach high $shifted low $base {
-            lappend column [expr {($high - $low) / $delta}]
+# The states whose steps stopped shrinking, each step in units of its
+# tolerance: outside their tolerance and above what half the last move
+# leaves of the last step. The last move took SCALE of its step, capped or
+# halved, so a right Jacobian leaves about 1 - SCALE of it; with a whole
+# step that is half the last step, and with a step capped to a tenth it is
+# 95 % of it, where a step that crosses a wide distance in capped moves
+# shrinks only by the part it moved.
+proc tandem::newton::stalled {now before {scale 1.0}} {
+    set share [expr {1.0 - 0.5 * $scale}]
+    set indices {}
+    set index 0
+    foreach r $now p $before {
+        if {$r > 1.0 && $r > $share * $p} {
+            lappend indices $index
         }
-        lappend columns $column
+        incr index
     }
-    set matrix {}
-    for {set i 0} {$i < [llength $state]} {incr i} {
-        set row {}
-        foreach column $columns {
-            lappend row [lindex $column $i]
-        }
-        lappend matrix $row
-    }
-    return $matrix
+    return $indices
 }
 
 # Broyden's rank-one update for the step S that changed the residual by CHANGE.
@@ -166,51 +189,83 @@ proc tandem::newton::norm {value weights} {
 }
 
 # OPTIONS: iterations (the count), deltas (finite-difference steps), caps
-# (largest step of each state), jacobian (one to start from, or empty).
+# (largest step of each state), jacobian (one to start from, or empty), and
+# renewal: "columns" (the default) or "whole", the rule before section 4.1
+# of the plan asked for columns, which takes the whole Jacobian again when
+# the largest step stops shrinking; the benchmark of
+# benches/steady/trials.tcl keeps it to compare the two.
+# A given Jacobian is updated by rank-one steps while the steps shrink, and
+# a column is taken again by finite differences only for a state whose step
+# stops shrinking (section 4.1 of the plan). The result counts the residual
+# calls (evaluations) and the columns taken, and lists the columns taken
+# again of a given Jacobian (renewed).
 proc tandem::newton::solve {residual state tolerances options} {
     variable last $state
     set iterations [dict get $options iterations]
     set deltas [dict get $options deltas]
     set caps [dict get $options caps]
     set matrix [expr {[dict exists $options jacobian] ? [dict get $options jacobian] : ""}]
+    set renewal [expr {[dict exists $options renewal] ? [dict get $options renewal] : "columns"}]
+    if {$renewal ni {columns whole}} {
+        tandem::fail "newton: renewal '$renewal' is neither columns nor whole"
+    }
+    set size [llength $state]
 
     set evaluations 0
     set value [{*}$residual $state]
     incr evaluations
     set fresh 0
+    set taken 0
+    set renewed {}
     if {$matrix eq ""} {
         set matrix [jacobian $residual $state $value $deltas]
-        incr evaluations [llength $state]
+        incr evaluations $size
+        incr taken $size
         set fresh 1
+    } elseif {[llength $matrix] != $size} {
+        tandem::fail "newton: a Jacobian of [llength $matrix] rows for $size states"
     }
     set weights [weights $matrix]
 
-    set previous Inf
+    set previous [lrepeat $size Inf]
+    set moved_scale 1.0
     set iteration 0
     while {1} {
         set step [solve_linear $matrix [negate $value]]
-        set size [ratio $state $step $tolerances]
-        if {$size <= 1.0} {
+        set now [ratios $state $step $tolerances]
+        set worst [tcl::mathfunc::max {*}$now]
+        if {$worst <= 1.0} {
             return [dict create state $state residual $value iterations $iteration \
-                        evaluations $evaluations jacobian $matrix]
+                        evaluations $evaluations jacobian $matrix columns $taken \
+                        renewed [lsort -integer -unique $renewed]]
         }
         if {$iteration >= $iterations} {
             break
         }
         incr iteration
 
-        # A reused Jacobian is renewed when its steps stop shrinking.
-        if {!$fresh && $size > 0.5 * $previous} {
-            set matrix [jacobian $residual $state $value $deltas]
-            incr evaluations [llength $state]
-            set fresh 1
-            set step [solve_linear $matrix [negate $value]]
-            set size [ratio $state $step $tolerances]
+        # the columns of a reused Jacobian whose states' steps stopped
+        # shrinking are taken again
+        if {!$fresh} {
+            set stale [stalled $now $previous $moved_scale]
+            if {$renewal eq "whole"} {
+                set stale [expr {[tcl::mathfunc::max {*}$now] > 0.5 * [tcl::mathfunc::max {*}$previous]
+                                 ? [lsearch -all [lrepeat $size x] x] : {}}]
+            }
+            if {[llength $stale]} {
+                set matrix [columns $residual $state $value $deltas $matrix $stale]
+                incr evaluations [llength $stale]
+                incr taken [llength $stale]
+                lappend renewed {*}$stale
+                set fresh [expr {[llength $stale] == $size}]
+                set step [solve_linear $matrix [negate $value]]
+                set now [ratios $state $step $tolerances]
+            }
         }
 
         # Steps are capped state by state, then halved until the weighted
         # residual falls. A step that never makes it fall renews a reused
-        # Jacobian, and with a fresh one the smallest step is taken.
+        # Jacobian whole, and with a fresh one the smallest step is taken.
         set scale 1.0
         foreach s $step cap $caps {
             if {abs($s) > $cap} {
@@ -222,6 +277,7 @@ proc tandem::newton::solve {residual state tolerances options} {
         set before [norm $value $weights]
         set accepted 0
         for {set tried 0} {$tried < 4} {incr tried} {
+            set used $scale
             set trial [add $state $step $scale]
             incr evaluations
             if {[catch {{*}$residual $trial} trial_value options]} {
@@ -238,9 +294,13 @@ proc tandem::newton::solve {residual state tolerances options} {
         }
         if {!$accepted && !$fresh} {
             set matrix [jacobian $residual $state $value $deltas]
-            incr evaluations [llength $state]
+            incr evaluations $size
+            incr taken $size
+            for {set index 0} {$index < $size} {incr index} {
+                lappend renewed $index
+            }
             set fresh 1
-            set previous Inf
+            set previous [lrepeat $size Inf]
             continue
         }
         if {$trial_value eq ""} {
@@ -249,15 +309,16 @@ proc tandem::newton::solve {residual state tolerances options} {
 
         # the step as taken, which after four failed halvings is the last
         # one tried and not the halved scale
-        set taken [add $trial $state -1.0]
-        set matrix [broyden $matrix $taken [add $trial_value $value -1.0]]
+        set moved [add $trial $state -1.0]
+        set matrix [broyden $matrix $moved [add $trial_value $value -1.0]]
         set fresh 0
-        set previous $size
+        set previous $now
+        set moved_scale $used
         set state $trial
         set last $state
         set value $trial_value
     }
     variable last $state
     tandem::fail "newton: no convergence in $iterations iterations, the last step\
-                  [format %.3g $size] times its tolerance"
+                  [format %.3g $worst] times its tolerance"
 }

@@ -175,13 +175,13 @@ namespace eval tandem::pce {
 # The pce bench holds its whole sweep, cold restarts and bridges among them,
 # to this count of timepoints, so that a corner whose points fail and start
 # again cold ends within about 11 core-minutes at the 4.3 ms a timepoint
-# measured for the rectifier's trials. It does not by itself hold CI to its
-# 60 minutes on two cores, which the benches' counts together pass
-# (doc/sizer.md, section 12.3). The sweeps outside CI (tandem-sizer match --sweep)
-# run without it. The plan's budget counts 44,000 a run; the measured
-# sweeps through the candidate matches took 64,000 to 112,000 at tt and
-# ff_hot and at the stretch loads, and 279,000 to 586,000 at ss_cold, where
-# warm points fail and start again cold (doc/sizer.md, section 12.4).
+# measured for the rectifier's trials with reset. It does not by itself hold
+# CI to its 60 minutes on two cores (doc/sizer.md, section 12.3). The sweeps
+# outside CI (tandem-sizer match --sweep) run without it. The plan's budget
+# counts 44,000 a run; from the committed states the sweeps at tt, ff_hot
+# and the stretch loads took 34,594 to 64,778 in a signoff run, and at
+# ss_cold, where warm points fail and start again cold, the sweeps outside
+# CI took 279,000 to 586,000 (doc/sizer.md, sections 12.4, 12.7 and 12.8).
 namespace eval tandem::pce {
     variable budget 150000
 }
@@ -230,9 +230,14 @@ proc tandem::pce::predicted {start from to {before ""}} {
 # match leaves the rectifier far from matched, it starts again cold in
 # FOLDER: through the bridge of tandem::rectifier::cold under a source
 # drive, and from the record's start under the ideal drive. Its row counts
-# the timepoints of both attempts, every round of each.
+# the timepoints of both attempts, every round of each. With a Jacobian
+# renewed column by column a warm point takes more iterations of fewer
+# trials each, so WARM allows 16: at tt and -33 dBm the warm point failed
+# at 7.59 and at 1.22 times its tolerance after 12 and its cold restarts
+# took 27,538 and 23,520 timepoints (two runs of benches/steady/trials.tcl,
+# doc/sizer.md, section 12.7), where an iteration costs 1 to 17 trials.
 namespace eval tandem::pce {
-    variable warm {iterations 12 fallbacks 0}
+    variable warm {iterations 16 fallbacks 0}
 }
 
 proc tandem::pce::solve {setup id level start jacobian {folder ""}} {
@@ -280,8 +285,7 @@ proc tandem::pce::sweep {setup folder} {
                 lassign $anchor start jacobian previous
                 set before ""
             } else {
-                lassign [tandem::rectifier::cold $setup $folder $cold] start bridge
-                set jacobian ""
+                lassign [first $setup $folder $cold] start jacobian bridge
                 set previous ""
                 set before ""
             }
@@ -290,6 +294,15 @@ proc tandem::pce::sweep {setup folder} {
                     set from $start
                     set start [predicted $start $previous $level $before]
                     set before $from
+                    # a level with a committed state starts from it, with
+                    # its own Jacobian, and counts as the next neighbour
+                    lassign [committed $setup $level] known known_jacobian
+                    if {$known ne ""} {
+                        set start $known
+                        if {$known_jacobian ne ""} {
+                            set jacobian $known_jacobian
+                        }
+                    }
                 }
                 lassign [solve $setup $id $level $start $jacobian $folder] row start jacobian
                 if {$previous eq "" && $direction > 0} {
@@ -334,13 +347,48 @@ proc tandem::pce::curves {rows} {
     return [list $pce $outputs $timepoints]
 }
 
-# One point at LEVEL, cold from the record, in FOLDER: {vout timepoints
-# iterations}.
+# The start of a bench's first point at LEVEL in FOLDER: {start jacobian
+# timepoints}. A setup with a states key {DATA LOAD} starts from the
+# committed state of tandem::states::first, else cold from the record; the
+# timepoints are those of a cold start's bridge. Notes go to stderr.
+proc tandem::pce::first {setup folder level} {
+    if {![dict exists $setup states]} {
+        lassign [tandem::rectifier::cold $setup $folder $level] start bridge
+        return [list $start "" $bridge]
+    }
+    lassign [dict get $setup states] data load
+    lassign [tandem::states::first $setup $data $folder $load $level] start jacobian bridge notes
+    foreach note $notes {
+        puts stderr "pce: note: $note"
+    }
+    return [list $start $jacobian $bridge]
+}
+
+# The committed state at LEVEL of a setup with a states key, as {start
+# jacobian}, or empty where there is none. Notes go to stderr.
+proc tandem::pce::committed {setup level} {
+    if {![dict exists $setup states]} {
+        return {}
+    }
+    lassign [dict get $setup states] data load
+    set path [tandem::states::path $data [dict get $setup drive kind] [dict get $setup corner] $load $level]
+    if {![file exists $path]} {
+        return {}
+    }
+    lassign [tandem::states::start $setup $path $load $level] start jacobian notes
+    foreach note $notes {
+        puts stderr "pce: note: $note"
+    }
+    return [list $start $jacobian]
+}
+
+# One point at LEVEL in FOLDER, from the committed state or cold from the
+# record: {vout timepoints iterations}.
 proc tandem::pce::single {setup folder level} {
-    lassign [tandem::rectifier::cold $setup $folder $level] start bridge
+    lassign [first $setup $folder $level] start jacobian bridge
     set id [tandem::rectifier::launch $setup $folder]
     try {
-        lassign [solve $setup $id $level $start ""] row
+        lassign [solve $setup $id $level $start $jacobian $folder] row
     } finally {
         tandem::spice::stop $id
     }
@@ -371,5 +419,6 @@ proc tandem::pce::inputs {argv bench} {
     dict with inputs {}
     set setup [tandem::rectifier::setup $design $record $corner $header $netlist $fitted \
                    [tandem::rectifier::source $match] $ohms]
+    dict set setup states [list [file join designs [dict get $design name]] $load]
     return [dict merge $inputs [dict create load $load match $match setup $setup]]
 }

@@ -205,26 +205,53 @@ proc tandem::rectifier::param {net} {
 # series capacitor at the source, its amplitude fixed by the available
 # power. The L-section rings for several periods after a start from rest,
 # so its own state at t = 0 is shot too: the voltage at rf and the
-# inductor's current, set in the operating point by two start sources that
-# fall to zero within 1 fs. The series capacitor needs no state, because
-# its charge settles through the source resistance within picoseconds. The
+# inductor's current. The series capacitor needs no state, because its
+# charge settles through the source resistance within picoseconds. The
 # source's phase puts the zero crossing of the fundamental at rf at t = 0,
-# as under the ideal drive. A chain node's .ic then means the same under
+# as under the ideal drive. A chain node's start then means the same under
 # both drives, and the rf state stays a small correction, where an rf held
 # far from zero would load every coupling capacitor with a false charge.
-proc tandem::rectifier::drive_lines {drive band} {
+#
+# STARTS is how a trial sets its start (section 4.1 of the plan). With
+# "sources" every start is a DC source of its own that a behavioural
+# element joins to its node only at t = 0, and a trial changes it by
+# `alter`, which re-reads nothing: a voltage source in the inductor's branch
+# sets rf, since the inductor is a short at the operating point, and a
+# current source across the inductor sets its current. With "ic" the starts
+# are .ic parameters and pwl sources that fall to zero within 1 fs, changed
+# by `alterparam`, and every trial needs `reset`, which re-reads the whole
+# circuit; the benchmark of benches/steady/trials.tcl and a test keep it to
+# compare the two.
+proc tandem::rectifier::drive_lines {drive band {starts sources}} {
+    set sources [expr {$starts eq "sources"}]
     if {[dict get $drive kind] eq "ideal"} {
-        return [list "Vrf rf 0 sin(0 {amp} $band)"]
+        return [list [expr {$sources ? "Vrf rf 0 sin(0 0 $band)" : "Vrf rf 0 sin(0 {amp} $band)"}]]
     }
     set match [dict get $drive match]
-    set reactance [reactance $drive $band]
-    return [list "Vsource source 0 sin(0 {amp} $band 0 0 {phase})" \
-                "Rsource source series [dict get $drive ohm]" \
-                "Cseries series lsec [format %.6g [dict get $match series_f]]" \
-                "Lshunt lsec ground [format %.6g [dict get $match shunt_h]]" \
-                "Vstart ground 0 pwl(0 {vrf0} 1e-15 0)" \
-                "Istart 0 lsec pwl(0 {vil0/[format %.12g $reactance]} 1e-15 0)" \
-                "Vrf rf lsec 0"]
+    set reactance [format %.12g [reactance $drive $band]]
+    set lines [list [expr {$sources ? "Vsource source 0 sin(0 0 $band 0 0 0)"
+                           : "Vsource source 0 sin(0 {amp} $band 0 0 {phase})"}] \
+                   "Rsource source series [dict get $drive ohm]" \
+                   "Cseries series lsec [format %.6g [dict get $match series_f]]" \
+                   "Lshunt lsec ground [format %.6g [dict get $match shunt_h]]"]
+    if {$sources} {
+        lappend lines "Bstart ground 0 V = (time <= 0) ? V(ic_vrf0) : 0" "Vic_vrf0 ic_vrf0 0 0" \
+            "Bic_vil0 0 lsec I = (time <= 0) ? V(ic_vil0)/$reactance : 0" "Vic_vil0 ic_vil0 0 0"
+    } else {
+        lappend lines "Vstart ground 0 pwl(0 {vrf0} 1e-15 0)" \
+            "Istart 0 lsec pwl(0 {vil0/$reactance} 1e-15 0)"
+    }
+    lappend lines "Vrf rf lsec 0"
+    return $lines
+}
+
+# The sine of the drive for `alter` under STARTS "sources": the source's
+# name and its fields, each a number or a parameter of the state.
+proc tandem::rectifier::sine {drive band} {
+    if {[dict get $drive kind] eq "ideal"} {
+        return [list vrf [list 0 amp $band]]
+    }
+    return [list vsource [list 0 amp $band 0 0 phase]]
 }
 
 # The shunt inductor's reactance at the band, which turns its current into
@@ -284,9 +311,25 @@ proc tandem::rectifier::deck {setup} {
     regsub {abstol=\S+} $options "abstol=[expr {min($abstol, 1e-15)}]" options
     set lines [list "* rectifier steady state" ".include $header" ".include $netlist" \
         ".option noinit $options gmin=$gmin itl1=$op_iterations" \
-        "$tandem::proof::instance rf out 0 rectifier" {*}[drive_lines $drive $band] \
+        "$tandem::proof::instance rf out 0 rectifier" {*}[drive_lines $drive $band $starts] \
         "Rload out 0 $rload" "Chold out 0 $hold"]
     set nets [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]]
+    if {$starts eq "sources"} {
+        # a source and a start element for every node, and the limiter
+        # stack's inner nodes at their share of the output's start
+        foreach net $nets {
+            set name [param $net]
+            lappend lines "Vic_$name ic_$name 0 0" \
+                "Bic_$name $net ic_$name I = (time <= 0) ? V($net,ic_$name) : 0"
+        }
+        dict for {net fraction} [dict get $setup nets stack] {
+            set name [param $net]
+            lappend lines [format "Bic_%s %s 0 I = (time <= 0) ? V(%s) - %.6g*V(ic_%s) : 0" \
+                               $name $net $net $fraction [param out]]
+        }
+        lappend lines ".end"
+        return [join $lines \n]\n
+    }
     set declared [list amp=0]
     if {[dict get $drive kind] eq "source"} {
         lappend declared vrf0=0 vil0=0 phase=0
@@ -326,7 +369,7 @@ proc tandem::rectifier::setup {design record corner header netlist fitted drive 
                 constants [tandem::equation1::constants $device $temp] \
                 nets [nets $netlist] drive $drive rload $rload band [dict get $design band_hz] \
                 period [expr {1.0 / [dict get $design band_hz]}] \
-                tolerance [dict get $record divider $corner gmin_abstol]]
+                tolerance [dict get $record divider $corner gmin_abstol] starts sources]
 }
 
 proc tandem::rectifier::ideal {} {
@@ -442,7 +485,8 @@ proc tandem::rectifier::bench {setup id watts start} {
         lappend states [dict create param [param $net] node $net kind tap cap $step_cap]
     }
     set bench [dict create period $period input rf source vrf output out rload $rload \
-                   periods [dict get $drive periods] \
+                   periods [dict get $drive periods] starts $starts sine [sine $drive $band] \
+                   renewal [expr {[dict exists $setup renewal] ? [dict get $setup renewal] : "columns"}] \
                    probes [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]] \
                    model [list tandem::rectifier::residual $setup $id] \
                    fixed [dict create {*}[concat {*}[lmap net [dict get $nets others] {
@@ -706,6 +750,8 @@ proc tandem::rectifier::point {setup id watts start {jacobian ""} {limits ""}} {
 
     set next [dict create state $state levels $held]
     if {[dict exists $start phase]} {
+        # the phase the point was solved at, which a committed state keeps
+        dict set result phase [dict get $start phase]
         lassign $voltage real imaginary
         dict set next phase [expr {[dict get $start phase] - atan2($imaginary, $real) * 180.0 / acos(-1)}]
     }

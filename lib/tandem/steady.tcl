@@ -53,9 +53,20 @@ proc tandem::steady::step_count {bench} {
 }
 
 # The parameters last sent to each process, so that a trial sends only
-# those that changed.
+# those that changed, and the process's count of timepoints when the last
+# trial ended.
 namespace eval tandem::steady {
     variable sent
+    variable counted
+}
+
+# A bench's STARTS: "ic" (the default) sets each start by `alterparam` of
+# an .ic parameter and re-reads the circuit by `reset` before every trial;
+# "sources" sets it by `alter` of the DC source vic_PARAM (and the bench's
+# SINE, {name fields}, for the drive's parameters amp and phase) and reads
+# nothing again (tandem::rectifier::drive_lines).
+proc tandem::steady::starts {bench} {
+    return [expr {[dict exists $bench starts] ? [dict get $bench starts] : "ic"}]
 }
 
 proc tandem::steady::commands {bench state periods {id ""}} {
@@ -78,19 +89,66 @@ proc tandem::steady::commands {bench state periods {id ""}} {
             dict set values $param [format %.12g $value]
         }
     }
-    set lines {}
+    set changed [dict create]
     dict for {param text} $values {
         if {$id eq "" || ![dict exists $sent($id) $param] || [dict get $sent($id) $param] ne $text} {
-            lappend lines "alterparam $param=$text"
+            dict set changed $param $text
         }
     }
     if {$id ne ""} {
         set sent($id) [dict merge $sent($id) $values]
     }
-    lappend lines reset "tran $step $stop $keep $step" "rusage tranpoints" \
+    set lines {}
+    if {[starts $bench] eq "sources"} {
+        lassign [dict get $bench sine] name fields
+        set sine 0
+        dict for {param text} $changed {
+            if {$param in $fields} {
+                set sine 1
+            } else {
+                lappend lines "alter vic_$param dc = $text"
+            }
+        }
+        if {$sine} {
+            set numbers [lmap field $fields {
+                if {[dict exists $values $field]} {
+                    dict get $values $field
+                } else {
+                    set field
+                }
+            }]
+            lappend lines "alter @$name\[sin\] = \[ [join $numbers] \]"
+        }
+    } else {
+        dict for {param text} $changed {
+            lappend lines "alterparam $param=$text"
+        }
+        lappend lines reset
+    }
+    lappend lines "tran $step $stop $keep $step" "rusage tranpoints" \
         "wrdata trial.dat [join [vectors $bench]]" \
         "destroy all"
     return [join $lines \n]
+}
+
+# The timepoints of the run that printed OUTPUT in process ID. Without
+# `reset` ngspice counts on from the last run, so the run's own count is
+# the difference.
+proc tandem::steady::counted {id bench output} {
+    variable counted
+    if {![regexp {Transient timepoints = (\d+)} $output -> total]} {
+        tandem::fail "trial: no timepoint count in the output"
+    }
+    if {[starts $bench] ne "sources"} {
+        set counted($id) 0
+        return $total
+    }
+    set before [expr {[info exists counted($id)] ? $counted($id) : 0}]
+    if {$total < $before} {
+        tandem::fail "trial: ngspice's count of timepoints fell from $before to $total"
+    }
+    set counted($id) $total
+    return [expr {$total - $before}]
 }
 
 # The last period of a trial: the last 31 samples a uniform step apart, the
@@ -211,10 +269,21 @@ proc tandem::steady::measure {id bench state {count ""}} {
     } elseif {$count eq ""} {
         set count $periods
     }
-    set output [tandem::spice::exchange $id [commands $bench $state $count $id]]
-    if {![regexp {Transient timepoints = (\d+)} $output -> timepoints]} {
-        tandem::fail "trial: no timepoint count in the output"
+    if {[catch {tandem::spice::exchange $id [commands $bench $state $count $id]} output options]} {
+        # a start without its source in the deck, named by its node
+        if {[regexp {no such device or model name vic_(\S+)} $output -> param]} {
+            foreach spec [concat [dict get $bench states]] {
+                if {[string equal -nocase [dict get $spec param] $param]} {
+                    tandem::fail "steady: the state of [dict get $spec node] has no start source\
+                                  vic_[dict get $spec param] in the deck ([tandem::spice::folder $id])"
+                }
+            }
+            tandem::fail "steady: the start [string tolower $param] has no source\
+                          vic_$param in the deck ([tandem::spice::folder $id])"
+        }
+        return -options $options $output
     }
+    set timepoints [counted $id $bench $output]
     set path [file join [tandem::spice::path $id] trial.dat]
     if {[catch {tandem::ngspice::table $path} table]} {
         tandem::fail "trial: $table"
@@ -334,6 +403,9 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
             }
         }
         set options [dict create iterations $limit deltas $deltas caps $caps]
+        if {[dict exists $bench renewal]} {
+            dict set options renewal [dict get $bench renewal]
+        }
         if {$jacobian ne ""} {
             dict set options jacobian $jacobian
         }

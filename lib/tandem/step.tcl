@@ -65,11 +65,18 @@ proc tandem::step::run {design record corner header netlist folder fitted} {
     }
     set after_amplitude [lindex [dict get $record limited $corner $to] 8]
 
+    # the steady state before the step from the committed state of the
+    # corner, or cold from the record where none is committed
+    set load [tandem::match::spice_value [dict get $design rload_ohm]]
+    lassign [tandem::states::first $setup [file join designs [dict get $design name]] $folder \
+                 $load $from] start jacobian bridge notes
+    foreach note $notes {
+        puts stderr "step: note: $note"
+    }
     set id [tandem::rectifier::launch $setup $folder]
     try {
-        set point [tandem::rectifier::point $setup $id [tandem::power::watts $from] \
-                       [tandem::rectifier::start $setup $from]]
-        set timepoints [dict get $point timepoints]
+        set point [tandem::rectifier::point $setup $id [tandem::power::watts $from] $start $jacobian]
+        set timepoints [expr {[dict get $point timepoints] + $bridge}]
 
         # the step: every state and divider node from the steady state, the
         # drive at the lower power

@@ -83,6 +83,9 @@ proc tandem::usage {} {
         "      the L-section of each load from one tt point at the power that the"
         "      committed row table chose, or with --sweep every candidate power"
         "      through its L-section at the load's corners, written as tables"
+        "  states ?--design FILE? ?-j N? ?--build DIR? ?--data DIR? ?--limits FILE?"
+        "      the steady state that each bench's first point starts from, solved"
+        "      from the committed one or cold, written under the build folder"
         "  help"
     } \n]
 }
@@ -202,6 +205,19 @@ proc tandem::main {argv} {
             } else {
                 match::main $design $build $data $jobs "tandem-sizer match"
             }
+        }
+        states {
+            lassign [common $words {--data --limits}] design build jobs extra
+            set design [design::read $design]
+            set data [file join $root designs [dict get $design name]]
+            set limits [file join $root signoff rectifier.limits.toml]
+            if {[dict exists $extra --data]} {
+                set data [lindex [dict get $extra --data] end]
+            }
+            if {[dict exists $extra --limits]} {
+                set limits [lindex [dict get $extra --limits] end]
+            }
+            states::main $design $build $data $limits $jobs "tandem-sizer states"
         }
         help - "" {
             puts [usage]

@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up and checking.
 | `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, rebuilds the sizing record from the committed tables, the device fit at every corner and the divider sizing into `build/record/`, draws the plots into `build/plots/`, writes the rectifier netlist into `build/netlist/`, and rebuilds the input match of each load from one tt point at the match power of the committed sweep table into `build/match/` |
 | `make test` | the project's own tests and, beside them in a process of its own, `signoff run signoff/rectifier.toml` whole; then the tests' output, `signoff/pending` and the tests' summary |
 
-`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots, the rectifier netlist and the match over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of match power, which solves a pce sweep through every candidate match at every corner (123 minutes on 8 cores in its last run, `doc/sizer.md`, section 12.4). The others take a few minutes. None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record.
+`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots, the rectifier netlist and the match over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of match power, which solves a pce sweep through every candidate match at every corner (123 minutes on 8 cores in its last run, `doc/sizer.md`, section 12.4). `make states` solves the steady state that each bench's first point starts from (the match points, the power step's points, and the pce and sens levels at every corner and load) from the committed states, or cold where none exists, and copies them to `designs/rect915_1meg/states/`; it runs after `make views` whenever the netlist or the match changes, because a stale state costs the benches iterations, never the answer (`doc/sizer.md`, section 12.7). The others take a few minutes. None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record. `tclsh benches/steady/trials.tcl` is the benchmark of the rectifier's trials (section 12.7), run outside CI.
 
 ## 2 Tools
 
@@ -32,7 +32,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` computes the L-section to 50 ohm at 915 MHz from the rectifier's admittance at steady state at the match power that the committed sweep table chose (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it on the schematic at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). With today's dividers ff_hot misses peak_pce and pce15_range through the match, at ss_cold the pce bench stops at its count of 150,000 timepoints before its sweep ends, and those schematic items stand in `signoff/pending` with their figures. The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` computes the L-section to 50 ohm at 915 MHz from the rectifier's admittance at steady state at the match power that the committed sweep table chose (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it on the schematic at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). With today's dividers ff_hot misses peak_pce and pce15_range through the match, at ss_cold the pce bench stops at its count of 150,000 timepoints before its sweep ends, and those schematic items stand in `signoff/pending` with their figures. The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|
@@ -53,8 +53,8 @@ The folders are listed below.
 | path | contents |
 |---|---|
 | `bin/` | `tandem-sizer`, the sizer's command, and `need-tools` |
-| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs and pipes, equation (1) and its all-region form, device fit, Newton core, steady state, power, compensation study, chain netlist and sweep, tables, sizing record, stress measurement, limiter, divider sizing, rectifier netlist, and the parts of the proof and power-step benches |
-| `designs/` | design files; `rect915_1meg.tcl` is the default, and `rect915_1meg/` holds its sweep tables, sizing record and match |
+| `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs and pipes, equation (1) and its all-region form, device fit, Newton core, steady state, power, compensation study, chain netlist and sweep, tables, sizing record, stress measurement, limiter, divider sizing, rectifier netlist, the rectifier's steady state and its committed starting states, and the parts of the proof, power-step, pce and sens benches |
+| `designs/` | design files; `rect915_1meg.tcl` is the default, and `rect915_1meg/` holds its sweep tables, sizing record, match and, in `states/`, the committed steady states that the benches start from |
 | `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`, the two segments sharing `segment.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
 | `netlists/` | `rectifier.spice`, the committed copy of the netlist that `tandem-sizer netlist` writes |
 | `benches/` | ngspice decks and command benches: `seg_drift.sp`, `proof.tcl`, `step.tcl`, `pce.tcl` and `sens.tcl` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases, and `steady/` for the checks of the steady-state method run outside CI |

@@ -364,7 +364,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 
 Every net of the rectifier is held at t = 0 but two: the inner nodes l1 and l2 of the limiter's stack, which no divider, chain node or ground holds. `tandem::rectifier::stack` finds them as the nodes of the string of diode-connected levels from `out` to ground, and each starts at its share of the output, (n - k) / n for node k of n levels (two and one thirds of `out` today), because the levels are identical with their bodies on their sources (tests rectifier-15 to rectifier-20). Left free, they made a trial's operating point fail at ss_cold near -24 dBm, where the stack carries femtoamperes: the first failed trial of the second sweep of section 12.4 failed with every operating-point setting tried, and with l1 and l2 held at two and one thirds of its `out` of 0.711 V it converged in 379 iterations and 1.07 s, ending its three periods at 0.7115 V (a run by hand of that trial's deck).
 
-A trial's operating point takes ngspice's default of 100 direct Newton iterations before gmin stepping, not the proof bench's 5000, because every divider node is held by its `.ic` here. At ss_cold and -24 dBm the direct iterations of a trial ran out at 5000 before gmin stepping converged: two such trials took 46.8 and 61.8 s of ngspice with that limit, and 2.6 s (limit 50) and 3.1 s (limit 100) to the same output within 1e-11 V, on this machine under the load of other runs. At tt, at ff_hot and at ss_cold near -3 dBm the direct iterations converged within 50, so the limit left those trials as they were (runs by hand of trials' decks from the sweep's logs, read with ngspice's `rusage`).
+A trial's operating point takes ngspice's default of 100 direct Newton iterations before gmin stepping, not the proof bench's 5000, because every divider node is held at t = 0 here (by its `.ic` when this was measured, by its start source since section 12.7). At ss_cold and -24 dBm the direct iterations of a trial ran out at 5000 before gmin stepping converged: two such trials took 46.8 and 61.8 s of ngspice with that limit, and 2.6 s (limit 50) and 3.1 s (limit 100) to the same output within 1e-11 V, on this machine under the load of other runs. At tt, at ff_hot and at ss_cold near -3 dBm the direct iterations converged within 50, so the limit left those trials as they were (runs by hand of trials' decks from the sweep's logs, read with ngspice's `rusage`).
 
 A point has converged when the step of the output is within 0.2 % of the output or 1 mV, whichever is larger, and every other voltage step within 1 mV (tests newton-12 to newton-14). The floor of 1 mV on the output is new with this section's sweep run: through the match at ss_cold the output falls to 15 mV at -27 dBm, 5 mV at -30 dBm and 0.1 to 0.3 mV at -33 dBm, where 0.2 % asked for steps under 1 uV and the output's Newton steps wandered between 16 and 290 uV for twelve iterations (a probe of the -18 dBm match's sweep from -18 to -33 dBm with each iteration's largest step printed, `tandem::newton::ratio` redefined in the probe only). With the floor, the warm point at -27 dBm through the -15 dBm match converged in 11 iterations and 18,054 timepoints, where it had failed and started again cold (95,366 timepoints) in the runs of the previous code. Above 0.5 V of output the rule is the old one. Below it, the output is held to 1 mV, and PCE goes with the square of the output, so a point's PCE may move by twice 1 mV over its output: 0.6 % of itself at 0.35 V, the lowest output at a window edge in this document (the delivered form's lower edge at tt, -30.84 dBm, where 15 % of 0.82 uW into 1 MOhm is 0.35 V), or 0.09 points of its 15 %.
 
@@ -378,7 +378,7 @@ A cold point through the match starts from a point solved first under the ideal 
 
 ### 12.3 Benches
 
-The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: cold at -18 dBm (section 12.1), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point starts from its neighbours' solutions moved to its power: through one neighbour by the square root of the power step, through two by the ratio of their values where that lies between a quarter and four and both share a sign, and along the straight line in dB otherwise (tests pce-27 to pce-29). Holding every ratio between a quarter and four and every value that changes sign instead was tried and made the warm point at -6 dBm at ss_cold through the -21 dBm match fail from its start, where the straight line had converged in 5 iterations. A warm point through the match is held to 12 Newton iterations and no relaxation run. Where a warm point fails, under either drive, it starts again cold: through the bridge of section 12.1 under the source drive, and from the record's start under the ideal drive, so that a delivered-form sweep no longer stops at its first failed point. Its row counts the timepoints of both attempts and of every round of each (tests pce-30 to pce-33, with stand-ins for the point and the bridge). A second warm attempt from the nearer neighbour's own solution before the cold start was tried and dropped: at ss_cold and -3 dBm through the -18 and -21 dBm matches it failed as well and cost about 22,000 timepoints each, and where the predicted start had failed in a trial's operating point, at -24 dBm (-21 dBm through the -15 dBm match), it failed in the same way in all four ss_cold sweeps (runs of `tandem-sizer match --row` from the sweep's row files, and the second run of section 12.4). In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one cold point at `{pin_dbm}` through the same match and prints `vout_v` and its timepoints. Both serve their rows in `signoff run` at every corner for 1 MOhm and at tt for the stretch loads.
+The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: from the committed state at -18 dBm (section 12.7; cold, section 12.1, where none is committed), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point starts from its neighbours' solutions moved to its power: through one neighbour by the square root of the power step, through two by the ratio of their values where that lies between a quarter and four and both share a sign, and along the straight line in dB otherwise (tests pce-27 to pce-29). Holding every ratio between a quarter and four and every value that changes sign instead was tried and made the warm point at -6 dBm at ss_cold through the -21 dBm match fail from its start, where the straight line had converged in 5 iterations. A warm point through the match is held to 16 Newton iterations (12 before section 12.7) and no relaxation run. Where a warm point fails, under either drive, it starts again cold: through the bridge of section 12.1 under the source drive, and from the record's start under the ideal drive, so that a delivered-form sweep no longer stops at its first failed point. Its row counts the timepoints of both attempts and of every round of each (tests pce-30 to pce-33, with stand-ins for the point and the bridge). A second warm attempt from the nearer neighbour's own solution before the cold start was tried and dropped: at ss_cold and -3 dBm through the -18 and -21 dBm matches it failed as well and cost about 22,000 timepoints each, and where the predicted start had failed in a trial's operating point, at -24 dBm (-21 dBm through the -15 dBm match), it failed in the same way in all four ss_cold sweeps (runs of `tandem-sizer match --row` from the sweep's row files, and the second run of section 12.4). In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one point at `{pin_dbm}` through the same match, from its committed state (section 12.7), and prints `vout_v` and its timepoints. Both serve their rows in `signoff run` at every corner for 1 MOhm and at tt for the stretch loads.
 
 The pce bench holds its whole sweep to 150,000 timepoints (`tandem::pce::budget`, set by `tandem::steady::hold`): every ngspice run of the bench's process, the bridges and cold restarts among them, counts against it, no run starts once it is spent, and a warm point that fails then stops the bench instead of starting again cold (tests steady-10, steady-11 and pce-34). At 4.3 ms a timepoint that is about 11 core-minutes, so that the one corner whose points fail and start again cold ends. It does not hold CI to its 60 minutes on two cores: a `.ci/run` of commit a7591d4 pinned to two cores (`taskset -c 6,7`), sharing the machine with a 6-core run for its first 45 minutes, had not ended after 64 minutes, with the pce runs of the stretch loads still running and the three step runs not started, so the benches' counts together pass CI's budget until the trials and starting states of the next steady-state issue cut them. The sweeps through the chosen matches took 68,430 to 105,188 timepoints at tt, ff_hot and the stretch loads, within the count, and 586,170 at ss_cold (section 12.4), where the bench therefore stops and its rows stay open. The plan's budget counts 44,000 a run; the check that holds each bench to its line is not written yet (`unbuilt:sizer:steady_state`). The sweeps of `tandem-sizer match --sweep` run without the count.
 
@@ -468,3 +468,51 @@ The counts below are for the budget's recount (design review V3). A match point 
 The budget counts 8,000 timepoints for a cold point and 3,000 for a warm one. Cold points through the match took 9,220 to 55,322 timepoints at -20 dBm and 14,246 to 23,848 at -5 dBm at tt and ff_hot, and at ss_cold and -5 dBm the point through the match failed (cost.tcl prints a level's bridge only once its point has converged, so the bridge's count of that level is not known), so every line with a cold first point exceeds its count at ss_cold, as the plan's section 8 expects before committed starting states exist; the five sens runs of section 12.5 took 83,530 timepoints against the line's 40,000.
 
 Of each trial of the rectifier with its 295 divider segments at tt, ngspice's `reset` took 0.25 to 0.29 s and the transient of 3 periods 0.32 to 0.40 s on this machine, so about 45 % of a trial re-reads the circuit to take the new `.ic` values; the element model's balance of the other divider nodes took 0.19 s from the record's levels and 0.04 s from the previous trial's.
+
+### 12.7 Trials without re-reading the circuit, the Jacobian's columns and committed states
+
+Section 4.1 of the plan changed with this step. A trial of the rectifier no longer sets its start by `alterparam` on about 300 `.ic` parameters followed by `reset`, which re-reads the whole circuit. Each forced node (the chain nodes, the taps and the other divider nodes) has a DC source `Vic_PARAM` of its own, joined to the node by a behavioural current `Bic_PARAM NODE ic_PARAM I = (time <= 0) ? V(NODE,ic_PARAM) : 0`, which conducts only in the operating point and releases the node at the first step (`tandem::rectifier::deck`). The limiter stack's inner nodes are held at their share of the output's source the same way. Under the source drive the voltage at `rf` is set by a behavioural voltage source in the inductor's branch and the inductor's current by a behavioural current source across it, both zero after t = 0 (design review W3). A trial sends `alter vic_PARAM dc = VALUE` for every start that changed, and `alter @vrf[sin]` or `alter @vsource[sin]` for the drive's amplitude and phase, and runs the transient without `reset` (tests steady-12 to steady-15). ngspice counts timepoints on from the last run when nothing resets it, so a trial's count is the rise of ngspice's count (test steady-16). A state whose source is missing from the deck stops the bench with one line naming its node (test steady-13). The `.ic` form stays as `starts ic` of the setup for the benchmark below and test rectifier_sim-3.
+
+From the record's start at tt and -18 dBm under the ideal drive, one trial each way gave 2.668159 V and 2.668162 V of output, and every node's change over the last period within 0.1 uV of the other's, at 98 timepoints each (test rectifier_sim-3). Under the source drive the `.ic` form's pwl sources fall to zero within 1 fs, which forces a breakpoint and 118 timepoints a trial, where the behavioural sources fall over the first step of 36 ps and a trial takes 98; from the same unsolved start the two trials' changes of the odd chain nodes differed by up to 2.2 mV (a probe from the record's start at -18 dBm), because the two forms start the L-section's ring slightly apart, and the solved points agree as below. A mismatch sample drawn when the circuit is read stays the same sample across trials that alter their starts: the trial from the record's start, another start, and the first again gave the same figures, unlike the nominal device's (test rectifier_sim-4 with `MC_MM_SWITCH=1`).
+
+A warm point starts with its neighbour's Jacobian (or the committed one below), updates it by Broyden's rank-one steps, and takes finite-difference columns again only for the states whose steps stop shrinking (`tandem::newton::stalled`): a state outside its tolerance whose step is above what half the last move leaves of the last step. A move capped to a tenth of its step leaves 95 % of it, so that a state crossing a wide distance in capped moves is not taken for a stale column: without that share the first probe of the tt point at -15 dBm renewed 9 to 13 of its 16 columns at most iterations and took 11,858 timepoints, and with it 7,154 (runs of the probe outside the project). A step that never makes the weighted residual fall still renews the whole Jacobian. Tests newton-15 to newton-21 hold the rule: a Jacobian three times too large in one column converges taking that column alone, the same point with its count run out fails, the point's own Jacobian takes no column, and the rule before this section (`renewal whole`, the whole Jacobian where the largest step stops shrinking) is kept for the benchmark. With columns a warm point takes more iterations of fewer trials each, so the pce bench allows a warm point 16 iterations instead of 12 (section 12.3).
+
+Every bench's first point starts from a committed steady state of its corner, load, drive and power in `designs/rect915_1meg/states/` (design review W5): the match step's tt point of each load, the power step's -5 dBm point at every corner, and for every pce and sens run through the committed match the pce bench's first level of -18 dBm, which is also the sensitivity rows' level, with one state a grid step either side (-21 and -15 dBm), so that the first warm point of each direction has two neighbours. A state file holds the Newton states, the other divider nodes' levels, the source's phase and the Jacobian, and names its corner, load, drive, power and match (`lib/tandem/states.tcl`). `make states` (`tandem-sizer states`, outside CI) solves each from the committed state, or cold where none exists. A file that is garbled, names another corner, load, drive or power, or holds a node that the deck has no start source for, stops the bench with one line (tests states-2 to states-8); a node of the deck that the file lacks starts cold and the Jacobian is left out, and a missing file starts the point cold, each with a note (states-9, states-10). A Monte Carlo sample is to start from the nominal state of its corner; no bench runs samples yet (issue of the comp bench).
+
+A stale state costs iterations, never the answer. The benchmark's case `stale` (same run as below) solved the tt point at -18 dBm first through the L-section of the -18 dBm candidate of `match_parts.tsv` (87.46 nH, 0.2197 pF), from the committed state through today's match (784 timepoints, 2 iterations, 2.6149 V), wrote that point as a state, and solved the point through the committed match (73.63 nH, 0.2829 pF) from it: 490 timepoints and 2 iterations to 2.558550 V, against 2.558932 V from the committed state in one trial, 0.07 of the tolerance apart. The rebuild of this commit's states was another such run: the match step's L-sections moved in their fourth digit when its tt points started from their committed states (section 12.2), and every pce and sens state through the earlier parts converged through the new ones in 0 to 2 iterations (`make states`, 3,528 timepoints for the 21 states).
+
+The benchmark `tclsh benches/steady/trials.tcl` solves the pce sweep at tt through the committed 1 MOhm match both ways in one run, each in a tclsh of its own: `before` as the bench solved it before this section (starts by `.ic` and `reset`, the whole Jacobian renewed, the first point cold from the record) and `after` as it solves it now. Its run of 25 December on this commit's code, on two cores of its own (`taskset -c 0,1 ... -j 2 before after stale`) beside a signoff run on five others, gave the figures below, each point's count being its own Newton solve (the cold first point's bridge of 3,724 timepoints is in the sweep's total only).
+
+| level (dBm) | before: timepoints, iterations | after: timepoints, iterations |
+|---|---|---|
+| -18 | 2,486, 3 (cold) | 98, 0 (committed) |
+| -15 | 8,968, 9 | 98, 0 (committed) |
+| -12 | 944, 5 | 2,058, 6 |
+| -9 | 5,192, 5 | 1,372, 4 |
+| -6 | 590, 2 | 2,842, 3 |
+| -3 | 2,714, 4 | 1,960, 3 |
+| -21 | 4,956, 6 | 98, 0 (committed) |
+| -24 | 4,960, 7 | 5,782, 10 |
+| -27 | 5,310, 8 | 3,234, 6 |
+| -30 | 9,794, 7 | 6,762, 7 |
+| -33 | 9,440, 8 | 10,780, 12 |
+| -36 | 7,906, 8 | 10,878, 11 |
+| window and peak, three points | 3,658 | 3,234 |
+| sweep, every run | 70,642 in 605 trials | 49,196 in 502 trials |
+
+A trial took 1.280 s before (1.129 s of it in ngspice) and 0.957 s after (0.806 s), a ratio of 0.748 (0.714 for ngspice), and the sweep's timepoints fell to 0.696 of before. A trial of 118 timepoints became one of 98, and a timepoint's ngspice time fell from 9.57 to 8.22 ms; the element model's balance of the other divider nodes, in Tcl, took the remaining 0.15 s a trial both ways. These times are under the load of the signoff run beside it. On an otherwise idle machine a probe of twenty trials each way on the deck of a tt pce run (one ngspice process each, the same start altered each time, outside the project) took 0.63 s a trial with `reset` and 0.36 s with the sources, a ratio of 0.57. At the twelve grid levels the two sweeps agreed within 0.563 of the tolerance (0.2 % of the output or 1 mV) and 0.028 points of PCE. In an earlier run of the benchmark on seven busy cores, before the states at -21 and -15 dBm and the share of capped moves above, the two sweeps differed at -27 dBm by 1.59 times the tolerance (0.30828 and 0.30986 V), within the sum of the two solves' tolerances.
+
+Through the committed match the pce sweep at tt took 49,196 timepoints in this run and the same in the signoff run of the bench table below, against the budget's 44,000. The points above 3,000 are the low-power ones, -24, -30, -33 and -36 dBm (5,782 to 10,878 each), where the output is 0.76 V down to 4 mV: the output's steps there stay near its 1 mV floor for several iterations, and every iteration that renews columns costs 1 to 17 trials. At ss_cold and at the stretch loads the sweep is longer, for the points named in section 12.8.
+
+The hard points of the plan's probe are cases of the same benchmark (`cold_ss_cold_-20`, `cold_ff_hot_-20`, `cold_ss_cold_-25`, `bridge_ss_cold_-24` and `ss_cold`). Their run of 25 December from 12:27 ran seven cases at once on eight cores, on the code of this section without the states at -21 and -15 dBm and with a warm point held to 12 iterations, not 16:
+
+| case | before this section | this run |
+|---|---|---|
+| ss_cold, -20 dBm, cold from the record under the ideal drive (test rectifier_sim-1) | 40,572 timepoints (section 12.6) | 58,008 timepoints, 42 iterations, output 1.929 V |
+| ff_hot, -20 dBm, the same (test rectifier_sim-2) | 6,860 | 5,096, 10 iterations, 1.733 V |
+| ss_cold, -25 dBm, cold under the ideal drive | no answer within 25 minutes (the plan's probe) | 47,914, 42 iterations, 0.750 V |
+| ss_cold, -24 dBm, the cold restart through the match (bridge and point) | no answer within 15 minutes (the plan's probe) | 56,440, 13 iterations, 0.2635 V, 1.744 % |
+| ss_cold, -24 dBm, warm through the match from -21 dBm | failed in a trial's operating point (the plan's probe) | 7,644, 11 iterations |
+| ss_cold, -3 dBm, warm through the match from -6 dBm | failed in 12 iterations, cold restart 71,460 (the plan's probe, through the -18 dBm tt match) | 1,078, 3 iterations |
+
+Every hard point converged. In the same run's ss_cold sweep the warm points at -12, -9, -27 and -30 dBm failed in 12 iterations, 158 to 569 times their tolerance, and started again cold: -12 and -9 dBm took 12,936 and 26,460 timepoints that way, -27 dBm 79,470 (output 15 mV), and the cold restart at -30 dBm was still running at 13:25 with 141,896 timepoints spent before it. So the pce bench reaches -36 dBm at ss_cold only through cold restarts of 50,000 to 80,000 timepoints each below -24 dBm, and within its count of 150,000 it does not (section 12.8).
