@@ -181,7 +181,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - At the measured pce counts the pce line rises from 11 to about 20 core-minutes and the total past 120, and about 55 cold points remain in CI; cheaper trials do not make them fewer.
      - serious
      - Every bench's first point starts from a committed steady state of its corner and power, each Monte Carlo sample from the nominal state, and section 8 is recounted on the measured counts before the divider search starts.
-     - ``tandem-sizer states`` (``make states``, outside CI) solves and commits the states in ``designs/rect915_1meg/states/``: the match step's tt point of each load, the power step's -5 dBm point at every corner, and the pce and sens levels of every run through the committed match (-18 dBm, with -21 and -15 dBm). The match step, the power step and the pce and sens benches start their first points from them, and CI runs no cold point where one exists (``doc/sizer.md``, section 12.7); the five sens runs of a signoff run took 98 timepoints each, against 83,530 in all before. Tests states-1 to states-11 hold the file's reading, its faults and the list of states; the benchmark's case ``stale`` solved a point from a state one match old to within 0.07 of the tolerance of the point from its own state. The Monte Carlo samples start from the nominal state once a bench runs them (the comp bench's issue). The recount of section 8 on the measured counts is the bench table of ``doc/sizer.md``, section 12.8; the cost check that holds each bench to its line is ``unbuilt:sizer:steady_state``.
+     - ``tandem-sizer states`` (``make states``, outside CI) solves and commits the states in ``designs/rect915_1meg/states/``: the match step's tt point of each load, the power step's -5 dBm point at every corner, and the pce and sens levels of every run through the committed match (-18 dBm, with -21 and -15 dBm, and at ss_cold every level of the pce grid but -3 dBm, whose point the states run did not solve). The match step, the power step and the pce and sens benches start their first points from them, and CI runs no cold point where one exists (``doc/sizer.md``, section 12.7); the five sens runs of a signoff run took 98 timepoints each, against 83,530 in all before. Tests states-1 to states-11 hold the file's reading, its faults and the list of states; the benchmark's case ``stale`` solved a point from a state one match old to within 0.07 of the tolerance of the point from its own state. The Monte Carlo samples start from the nominal state once a bench runs them (the comp bench's issue). The recount of section 8 on the measured counts is the bench table of ``doc/sizer.md``, section 12.8; the cost check that holds each bench to its line is ``unbuilt:sizer:steady_state``.
 
 2 Runs of the second review
 ===========================

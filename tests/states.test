@@ -112,13 +112,22 @@ test states-10 {without a committed state the first point starts cold from the r
         [string match "no committed state */none/states/ideal_1meg_tt_-15.txt, started cold" [lindex $notes 0]]
 } -result {1 {} 0 1}
 
-test states-11 {every bench's first point has a state: the match, power step, pce and sens levels, and a pce step either side} -body {
+test states-11 {every bench's first point has a state: the match, power step, pce and sens levels, a pce step either side, and every pce level at ss_cold} -body {
     set match [tandem::match::parse designs/rect915_1meg/match.tcl]
     join [lmap key [tandem::states::wanted $design $match signoff/rectifier.limits.toml] {join $key _}] " "
 } -result {ideal_1meg_ff_hot_-5 ideal_1meg_ss_cold_-5 ideal_1meg_tt_-15 ideal_1meg_tt_-5 ideal_300k_tt_-18\
     ideal_500k_tt_-21 source_1meg_ff_hot_-15 source_1meg_ff_hot_-18 source_1meg_ff_hot_-21\
-    source_1meg_ss_cold_-15 source_1meg_ss_cold_-18 source_1meg_ss_cold_-21 source_1meg_tt_-15\
-    source_1meg_tt_-18 source_1meg_tt_-21 source_300k_tt_-15 source_300k_tt_-18 source_300k_tt_-21\
-    source_500k_tt_-15 source_500k_tt_-18 source_500k_tt_-21}
+    source_1meg_ss_cold_-12 source_1meg_ss_cold_-15 source_1meg_ss_cold_-18 source_1meg_ss_cold_-21\
+    source_1meg_ss_cold_-24 source_1meg_ss_cold_-27 source_1meg_ss_cold_-3 source_1meg_ss_cold_-30\
+    source_1meg_ss_cold_-33 source_1meg_ss_cold_-36 source_1meg_ss_cold_-6 source_1meg_ss_cold_-9\
+    source_1meg_tt_-15 source_1meg_tt_-18 source_1meg_tt_-21 source_300k_tt_-15 source_300k_tt_-18\
+    source_300k_tt_-21 source_500k_tt_-15 source_500k_tt_-18 source_500k_tt_-21}
+
+test states-12 {the walks run up from the pce bench's first level and, seeded by it, down; ideal keys alone} -body {
+    tandem::states::walks {{source 1meg tt -21} {ideal 1meg tt -5} {source 1meg tt -15} {source 1meg tt -18}
+        {source 1meg tt -24} {ideal 1meg tt -15} {source 500k tt -15}}
+} -result {{{source 1meg tt -18} {source 1meg tt -15}}\
+    {{source 1meg tt -18 seed} {source 1meg tt -21} {source 1meg tt -24}}\
+    {{ideal 1meg tt -15}} {{ideal 1meg tt -5}} {{source 500k tt -15}}}
 
 cleanupTests

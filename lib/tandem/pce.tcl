@@ -179,9 +179,10 @@ namespace eval tandem::pce {
 # CI to its 60 minutes on two cores (doc/sizer.md, section 12.3). The sweeps
 # outside CI (tandem-sizer match --sweep) run without it. The plan's budget
 # counts 44,000 a run; from the committed states the sweeps at tt, ff_hot
-# and the stretch loads took 34,594 to 64,778 in a signoff run, and at
-# ss_cold, where warm points fail and start again cold, the sweeps outside
-# CI took 279,000 to 586,000 (doc/sizer.md, sections 12.4, 12.7 and 12.8).
+# and the stretch loads took 34,594 to 59,878 in the CI run of section
+# 12.8 of doc/sizer.md, and at ss_cold, where warm points fail and start
+# again cold, the bench runs out of this count at -3 dBm, the one level
+# there without a committed state (sections 12.4, 12.7 to 12.9).
 namespace eval tandem::pce {
     variable budget 150000
 }

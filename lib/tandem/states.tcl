@@ -247,7 +247,14 @@ proc tandem::states::first {setup data folder load level} {
 # the levels a grid step above and below it, and the sensitivity level at
 # the load's corners. {drive load corner level}.
 # The levels of the sens bench are those of the specification's rows that
-# sens judges, read from LIMITS (a limits file).
+# sens judges, read from LIMITS (a limits file). At the corners of
+# EVERY_LEVEL the design's own load has a state at every level of the pce
+# grid, because there warm points through the match fail and start again
+# cold at 13,000 to 80,000 timepoints each (doc/sizer.md, section 12.7).
+namespace eval tandem::states {
+    variable every_level {ss_cold}
+}
+
 proc tandem::states::wanted {design match limits} {
     # the pce bench's first level and a grid step either side of it, so
     # that the first warm point of each direction has two neighbours
@@ -270,7 +277,11 @@ proc tandem::states::wanted {design match limits} {
             if {$load eq $own} {
                 lappend wanted [list ideal $load $corner $tandem::step::from]
             }
-            foreach level [lsort -unique -real $levels] {
+            set here $levels
+            if {$load eq $own && $corner in $tandem::states::every_level} {
+                set here [concat $levels [tandem::pce::grid]]
+            }
+            foreach level [lsort -unique -real $here] {
                 lappend wanted [list source $load $corner [format %g $level]]
             }
         }
@@ -278,12 +289,15 @@ proc tandem::states::wanted {design match limits} {
     return [lsort -unique $wanted]
 }
 
-# Solves one state in FOLDER from the committed one under DATA where it
-# exists, else cold, and writes it under BUILD. A committed start that
-# fails is started again cold. Returns the path written and the point's
-# timepoints.
-proc tandem::states::rebuild {context data build key command} {
-    lassign $key kind load corner level
+# Solves KEYS in order in one ngspice process and writes each state under
+# BUILD. The keys share a drive, load and corner. Each point starts from
+# its committed state under DATA where one exists, else warm from the
+# points solved before it in the walk (tandem::pce::predicted), else cold.
+# A point that fails from a committed or warm start is started again cold.
+# A key whose fifth word is "seed" is solved to start the walk and not
+# written. Returns the paths written and their timepoints.
+proc tandem::states::walk {context data build keys command} {
+    lassign [lindex $keys 0] kind load corner
     set design [dict get $context design]
     if {$kind eq "ideal"} {
         set drive [tandem::rectifier::ideal]
@@ -294,48 +308,130 @@ proc tandem::states::rebuild {context data build key command} {
         set drive [tandem::rectifier::source $match]
     }
     set setup [tandem::match::setup $context $corner $drive $load]
-    set name [file rootname [file tail [path $data $kind $corner $load $level]]]
-    set folder [file join $build runs states $name]
-    lassign [first $setup $data $folder $load $level] start jacobian bridge notes
-    foreach note $notes {
-        puts stderr "states: note: $note"
-    }
-    set watts [tandem::power::watts $level]
+    # the folder is named by the walk's last key, which no other walk has
+    set last [lindex $keys end 3]
+    set walk [file rootname [file tail [path $data $kind $corner $load $last]]]
+    set folder [file join $build runs states $walk]
     set id [tandem::rectifier::launch $setup $folder]
+    set written {}
+    set solved ""
+    set before ""
+    set jacobian ""
     try {
-        if {[catch {tandem::rectifier::point $setup $id $watts $start $jacobian} point options]} {
-            if {[dict get $options -errorcode] ne "TANDEM" || $jacobian eq ""} {
-                return -options $options $point
+        foreach key $keys {
+            lassign $key - - - level seed
+            set name [file rootname [file tail [path $data $kind $corner $load $level]]]
+            set committed [path $data $kind $corner $load $level]
+            set bridge 0
+            set from cold
+            if {[file exists $committed]} {
+                lassign [start $setup $committed $load $level] start known notes
+                foreach note $notes {
+                    puts stderr "states: note: $note"
+                }
+                if {$known ne ""} {
+                    set jacobian $known
+                }
+                set from committed
+            } elseif {$solved ne ""} {
+                lassign $solved previous next
+                set start [tandem::pce::predicted $next $previous $level $before]
+                set from warm
+            } else {
+                puts stderr "states: note: no committed state [tandem::shown $committed], started cold"
+                lassign [tandem::rectifier::cold $setup [file join $folder cold$level] $level] start bridge
+                set jacobian ""
             }
-            puts stderr "states: $name from its committed state did not converge ($point), started again cold"
-            incr bridge $tandem::rectifier::spent($id)
-            lassign [tandem::rectifier::cold $setup [file join $folder cold] $level] start more
-            incr bridge $more
-            set point [tandem::rectifier::point $setup $id $watts $start]
+            set watts [tandem::power::watts $level]
+            if {[catch {tandem::rectifier::point $setup $id $watts $start $jacobian} point options]} {
+                if {[dict get $options -errorcode] ne "TANDEM" || $from eq "cold"} {
+                    return -options $options $point
+                }
+                puts stderr "states: $name from its $from start did not converge ($point), started again cold"
+                incr bridge $tandem::rectifier::spent($id)
+                lassign [tandem::rectifier::cold $setup [file join $folder cold$level] $level] start more
+                incr bridge $more
+                set point [tandem::rectifier::point $setup $id $watts $start]
+            }
+            dict set point timepoints [expr {[dict get $point timepoints] + $bridge}]
+            set jacobian [dict get $point jacobian]
+            if {$solved ne ""} {
+                set before [lindex $solved 1]
+            }
+            set solved [list $level [dict get $point next]]
+            if {$seed eq "seed"} {
+                continue
+            }
+            set path [file join $build states [dict get $design name] $name.txt]
+            tandem::write_file $path [text $setup $point $load $level $command]
+            puts stderr [format "states: %s from its %s start, output %.4g V, %d timepoints, %d iterations" \
+                             $name $from [dict get $point vout] [dict get $point timepoints] \
+                             [dict get $point iterations]]
+            lappend written $path [dict get $point timepoints]
         }
     } finally {
         tandem::spice::stop $id
     }
-    dict set point timepoints [expr {[dict get $point timepoints] + $bridge}]
-    set path [file join $build states [dict get $design name] $name.txt]
-    tandem::write_file $path [text $setup $point $load $level $command]
-    puts stderr [format "states: %s, output %.4g V, %d timepoints, %d iterations" $name \
-                     [dict get $point vout] [dict get $point timepoints] [dict get $point iterations]]
-    return [list $path [dict get $point timepoints]]
+    return $written
+}
+
+# The walks of KEYS: under the source drive, for each load and corner, the
+# levels from the pce bench's first level up and, seeded by it, down, so
+# that each level starts warm from its neighbours where no state is
+# committed; under the ideal drive each key alone.
+proc tandem::states::walks {keys} {
+    set groups [dict create]
+    foreach key $keys {
+        lassign $key kind load corner level
+        dict lappend groups [list $kind $load $corner] $level
+    }
+    set walks {}
+    dict for {group levels} $groups {
+        set levels [lsort -real $levels]
+        set anchor $tandem::pce::cold
+        if {[lindex $group 0] ne "source" || $anchor ni $levels} {
+            foreach level $levels {
+                lappend walks [list [concat $group $level]]
+            }
+            continue
+        }
+        set up {}
+        set down [list [concat $group $anchor seed]]
+        foreach level $levels {
+            if {$level >= $anchor} {
+                lappend up [concat $group $level]
+            }
+        }
+        foreach level [lreverse $levels] {
+            if {$level < $anchor} {
+                lappend down [concat $group $level]
+            }
+        }
+        lappend walks $up
+        if {[llength $down] > 1} {
+            lappend walks $down
+        }
+    }
+    return $walks
 }
 
 proc tandem::states::main {design build data limits jobs command} {
     set match [tandem::match::parse [file join $data match.tcl]]
     set context [tandem::match::context $design $build $jobs]
     set list {}
-    foreach key [wanted $design $match $limits] {
-        lappend list [list [join $key _] [list tandem::states::rebuild $context $data $build $key $command]]
+    foreach walk [walks [wanted $design $match $limits]] {
+        lappend list [list [join [lindex $walk end] _] \
+                          [list tandem::states::walk $context $data $build $walk $command]]
     }
-    set results [tandem::spice::pool $list $jobs state]
+    set results [tandem::spice::pool $list $jobs walk]
     set total 0
+    set count 0
     dict for {name result} $results {
-        incr total [lindex $result 1]
+        foreach {path timepoints} $result {
+            incr total $timepoints
+            incr count
+        }
     }
-    puts "states: [dict size $results] states under [tandem::shown [file join $build states [dict get $design name]]],\
+    puts "states: $count states under [tandem::shown [file join $build states [dict get $design name]]],\
           $total timepoints"
 }

@@ -341,15 +341,16 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | netlist.test | the rectifier writer's instances, no m=, divider elements and stacks, divider F's last element, the tap capacitors, the limiter, a fractional element and a record without divider lines |
 | step.test | the least margin of two unequal devices in both orders, a gate above its cathode, a missing waveform and no device |
 | rectifier.test | the divider segments and inner nets of a small rectifier, a netlist without segments, the limiter stack's inner nodes and their shares of the output for two and three levels in both orders, a string that does not reach ground, a free net off the string and two levels below one net, each failing, parameter names, the balance of the other divider nodes without ripple against the divider solve and with ripple against a bisection, a missing waveform, the samples of a period, the fundamental of a sine with a phase and of a wave with DC and a harmonic against a hand calculation, the admittance of 5 kohm and 0.2 pF from their waveforms, the sense of B and G, too few samples and no voltage, and the record's match lines replaced twice |
-| rectifier_sim.test | the rectifier's steady state with its dividers at -20 dBm at ss_cold and ff_hot, cold from the record under an ideal drive, on the netlist of the build |
+| rectifier_sim.test | the rectifier's steady state with its dividers at -20 dBm at ss_cold and ff_hot, cold from the record under an ideal drive, on the netlist of the build; one trial by start sources against one by `.ic` and `reset` from the same start, and a mismatch sample kept across trials (section 12.7) |
+| states.test | the committed starting states: a state written and read back, a garbled value, a line of no known kind, another corner, power or load, a file without its power, a missing file, a node that the deck has no start source for, a state lacking nodes, a point without a committed state, and the list of states the benches need |
 | limits.test | the locked specification's rows read as data, a lower and an upper bound, a missing file, a garbled line with its number, a value of another kind, a row without a bound, a row not there and a file without rows |
 | match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the choice of match power with unequal margins in both orders, delivered rows left out, a power that did not converge, garbled margins, the least margin of each row just past its limit, and a sweep process with a missing or garbled row |
 | pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks and with a garbled load, each stopping with one line, the start predicted from one and from two neighbours with a ratio just inside and just outside a quarter to four, a warm point that fails starting again cold under either drive with both attempts counted, or stopping where no folder is given, and a warm point that fails once the bench's count of timepoints is spent, which starts nothing cold, against one timepoint short of the count |
 | proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
 | sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice |
-| newton.test | the Newton core on residuals written in Tcl: a linear system, two time constants a thousand apart, each convergence limit from both sides, a relative tolerance with a floor of 1 mV just inside and just past the floor at 0.1 V, from above and below, and just past 0.2 % at 5 V, a residual with no root, a singular Jacobian, a failed trial taken as a step that did not help, and a solve whose every tried step fails |
-| steady.test | a slow node of 1 ms time constant from below and above, a point that does not converge, the study bench at 0 V against the uncompensated chain (design review R1), a settled point held for 1,000 periods, a dead ngspice process, a garbled value, an ngspice error and a last period off the grid, a point held to a count of timepoints one above its runs before the last (it ends) and at that count (it fails with the count named), and counts that are not whole numbers above zero |
+| newton.test | the Newton core on residuals written in Tcl: a linear system, two time constants a thousand apart, each convergence limit from both sides, a relative tolerance with a floor of 1 mV just inside and just past the floor at 0.1 V, from above and below, and just past 0.2 % at 5 V, a residual with no root, a singular Jacobian, a failed trial taken as a step that did not help, a solve whose every tried step fails, a warm point given a Jacobian wrong in one column that takes that column alone and one whose count runs out, a Jacobian of the wrong size, the stall rule with unequal steps in both orders and after a capped move, and the whole-Jacobian rule |
+| steady.test | a slow node of 1 ms time constant from below and above, a point that does not converge, the study bench at 0 V against the uncompensated chain (design review R1), a settled point held for 1,000 periods, a dead ngspice process, a garbled value, an ngspice error and a last period off the grid, a point held to a count of timepoints one above its runs before the last (it ends) and at that count (it fails with the count named), and counts that are not whole numbers above zero; the slow node held by a start source against the same node by `.ic`, a state without its start source, the commands of both forms, and a trial's count as the rise of ngspice's count, with a count that falls or is missing |
 | power.test | available and delivered power of a resistive load on the 50 ohm source against a hand calculation |
 | study.test | the window on a tabulated curve in both sweep directions, the 15 % limit from both sides, grid ends, two pieces in both orders, the optimum pick with two unequal windows and with a tie in both orders, the band in both orders, bad tables, and the record reader |
 | stress.test | devices found by model name through subcircuits, an unknown kind, sines across a capacitor and a device against a hand reading, the larger of two unequal devices in both orders, a wiring capacitor at 5.5 V, no MIM capacitor |
@@ -380,7 +381,7 @@ A cold point through the match starts from a point solved first under the ideal 
 
 The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: from the committed state at -18 dBm (section 12.7; cold, section 12.1, where none is committed), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point starts from its neighbours' solutions moved to its power: through one neighbour by the square root of the power step, through two by the ratio of their values where that lies between a quarter and four and both share a sign, and along the straight line in dB otherwise (tests pce-27 to pce-29). Holding every ratio between a quarter and four and every value that changes sign instead was tried and made the warm point at -6 dBm at ss_cold through the -21 dBm match fail from its start, where the straight line had converged in 5 iterations. A warm point through the match is held to 16 Newton iterations (12 before section 12.7) and no relaxation run. Where a warm point fails, under either drive, it starts again cold: through the bridge of section 12.1 under the source drive, and from the record's start under the ideal drive, so that a delivered-form sweep no longer stops at its first failed point. Its row counts the timepoints of both attempts and of every round of each (tests pce-30 to pce-33, with stand-ins for the point and the bridge). A second warm attempt from the nearer neighbour's own solution before the cold start was tried and dropped: at ss_cold and -3 dBm through the -18 and -21 dBm matches it failed as well and cost about 22,000 timepoints each, and where the predicted start had failed in a trial's operating point, at -24 dBm (-21 dBm through the -15 dBm match), it failed in the same way in all four ss_cold sweeps (runs of `tandem-sizer match --row` from the sweep's row files, and the second run of section 12.4). In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one point at `{pin_dbm}` through the same match, from its committed state (section 12.7), and prints `vout_v` and its timepoints. Both serve their rows in `signoff run` at every corner for 1 MOhm and at tt for the stretch loads.
 
-The pce bench holds its whole sweep to 150,000 timepoints (`tandem::pce::budget`, set by `tandem::steady::hold`): every ngspice run of the bench's process, the bridges and cold restarts among them, counts against it, no run starts once it is spent, and a warm point that fails then stops the bench instead of starting again cold (tests steady-10, steady-11 and pce-34). At 4.3 ms a timepoint that is about 11 core-minutes, so that the one corner whose points fail and start again cold ends. It does not hold CI to its 60 minutes on two cores: a `.ci/run` of commit a7591d4 pinned to two cores (`taskset -c 6,7`), sharing the machine with a 6-core run for its first 45 minutes, had not ended after 64 minutes, with the pce runs of the stretch loads still running and the three step runs not started, so the benches' counts together pass CI's budget until the trials and starting states of the next steady-state issue cut them. The sweeps through the chosen matches took 68,430 to 105,188 timepoints at tt, ff_hot and the stretch loads, within the count, and 586,170 at ss_cold (section 12.4), where the bench therefore stops and its rows stay open. The plan's budget counts 44,000 a run; the check that holds each bench to its line is not written yet (`unbuilt:sizer:steady_state`). The sweeps of `tandem-sizer match --sweep` run without the count.
+The pce bench holds its whole sweep to 150,000 timepoints (`tandem::pce::budget`, set by `tandem::steady::hold`): every ngspice run of the bench's process, the bridges and cold restarts among them, counts against it, no run starts once it is spent, and a warm point that fails then stops the bench instead of starting again cold (tests steady-10, steady-11 and pce-34). At 4.3 ms a timepoint that is about 11 core-minutes, so that the one corner whose points fail and start again cold ends. It does not hold CI to its 60 minutes on two cores: a `.ci/run` of commit a7591d4 pinned to two cores (`taskset -c 6,7`), sharing the machine with a 6-core run for its first 45 minutes, had not ended after 64 minutes, with the pce runs of the stretch loads still running and the three step runs not started, so the benches' counts together passed CI's budget until the trials and starting states of section 12.7 cut them (section 12.8). The sweeps through the chosen matches took 68,430 to 105,188 timepoints at tt, ff_hot and the stretch loads, within the count, and 586,170 at ss_cold (section 12.4), where the bench therefore stops and its rows stay open. The plan's budget counts 44,000 a run; the check that holds each bench to its line is not written yet (`unbuilt:sizer:steady_state`). The sweeps of `tandem-sizer match --sweep` run without the count.
 
 ### 12.4 Sweep and choice
 
@@ -515,4 +516,38 @@ The hard points of the plan's probe are cases of the same benchmark (`cold_ss_co
 | ss_cold, -24 dBm, warm through the match from -21 dBm | failed in a trial's operating point (the plan's probe) | 7,644, 11 iterations |
 | ss_cold, -3 dBm, warm through the match from -6 dBm | failed in 12 iterations, cold restart 71,460 (the plan's probe, through the -18 dBm tt match) | 1,078, 3 iterations |
 
-Every hard point converged. In the same run's ss_cold sweep the warm points at -12, -9, -27 and -30 dBm failed in 12 iterations, 158 to 569 times their tolerance, and started again cold: -12 and -9 dBm took 12,936 and 26,460 timepoints that way, -27 dBm 79,470 (output 15 mV), and the cold restart at -30 dBm was still running at 13:25 with 141,896 timepoints spent before it. So the pce bench reaches -36 dBm at ss_cold only through cold restarts of 50,000 to 80,000 timepoints each below -24 dBm, and within its count of 150,000 it does not (section 12.8).
+Every hard point converged. In the same run's ss_cold sweep the warm points at -12, -9, -27 and -30 dBm failed in 12 iterations, 158 to 569 times their tolerance, and started again cold: -12 and -9 dBm took 12,936 and 26,460 timepoints that way, -27 dBm 79,470 (output 15 mV), and the cold restart at -30 dBm was stopped unfinished at 13:25, to leave the machine to the two-core CI run of section 12.8, with 141,896 timepoints spent before it. So the pce bench reaches -36 dBm at ss_cold only through cold restarts of 50,000 to 80,000 timepoints each below -24 dBm, and within its count of 150,000 it does not (section 12.8).
+
+### 12.8 Bench cost in CI
+
+The table gives every bench's timepoints as the `.ci/run` of commit 2602446 measured them, on a clean clone with an empty HOME pinned to two cores (`taskset -c 0,1`), beside its line in the plan's budget (section 8). The run ended in 2,699 s (45 minutes) with SIGNOFF OPEN and 346 tests passed; for its last 15 minutes `make states` of the next commit ran on two other cores of the machine. Its parts: the main job up to the match step took 45 s, the own tests 16 minutes on one core beside signoff, and signoff's benches 2,628 s.
+
+| part | plan's line, timepoints | measured in the run |
+|---|---|---|
+| record, L-section from one tt point, netlist | 8,000 | the match step: 3 points from their committed states, 98 each |
+| sens | 5 x 8,000 = 40,000 | 98 at each of the five runs (490), from the committed states |
+| pce | 5 x 44,000 = 220,000 | tt 49,196; ff_hot 34,594; 500 kOhm 40,082; 300 kOhm 59,878; ss_cold stopped at its count of 150,000 (150,022 run): 333,772 |
+| power step | 3 x 145,000 = 435,000 | 137,356 at each corner (98 for the point before the step from its committed state, 137,258 for the 4,575 periods after it): 412,068 |
+| proof | operating points only | operating points only |
+| unit tests | 6 core-minutes | 16 minutes on one core; tests rectifier_sim-1 and rectifier_sim-2 solve their cold points (58,008 and 5,096 timepoints in the benchmark run of section 12.7, the same code path) |
+| comp, comp Monte Carlo, stress, startup, steady-state repeat | 1,198,000 | not built yet |
+
+The pce runs above their line are tt (49,196), 300 kOhm (59,878) and ss_cold. At tt the points above 3,000 are -24, -30, -33 and -36 dBm (section 12.7). At 300 kOhm the warm point at -9 dBm failed in 12 iterations, 3.99 times its tolerance, in a signoff run of the code before the warm limit of 16, and started again cold for 15,974 timepoints; in this run, with 16 iterations, that point converged warm in 14 iterations and 8,134 timepoints; the points above 3,000 are the climb from -12 to -3 dBm (4,116 to 8,134 each, 8 to 14 iterations), where the limiter takes the output at that load, and -24 to -33 dBm and the window's upper edge near -6 dBm (3,234 to 9,212). At ss_cold the warm points at -12 and -6 dBm failed in 16 iterations (24.9 and 143 times their tolerance) and started again cold, the first for 25,284 timepoints, and the count ran out in the second, so the sweep gave no figure and its rows stay open. The states of the next commit hold every pce level at ss_cold but -3 dBm (section 12.9).
+
+### 12.9 States at every ss_cold level
+
+At ss_cold the pce bench's warm points through the match fail and start again cold at 13,000 to 80,000 timepoints each (sections 12.7 and 12.8), so `tandem-sizer states` holds a state at every level of the pce grid there for the 1 MOhm load (`tandem::states::every_level`). It solves its states in walks, one ngspice process each: under the source drive, for each load and corner, up from the pce bench's first level of -18 dBm and, seeded by it, down, each level from its committed state where one exists, else warm from the walk's points before it with the Newton core's own limits (30 iterations and three relaxation runs), else cold; a point that fails from a committed or warm start starts again cold (`tandem::states::walk`, test states-12). Its run of 25 December from 14:04 on two cores, beside the last part of the CI run of section 12.8, solved the ss_cold levels as follows (timepoints, iterations, output).
+
+| level (dBm) | walk | timepoints, iterations | output |
+|---|---|---|---|
+| -12 | up, warm | 12,642, 18 | 3.476 V |
+| -9 | up, warm | 4,214, 8 | 3.618 V |
+| -6 | up, warm | 23,128, 30 | 3.752 V |
+| -3 | up, warm from -6 dBm: failed in 30 iterations and three relaxation runs, 1.1e4 times its tolerance; then cold: the bridge under the ideal drive in 38 trials, and the point through the match still unsolved at 15:11 | not committed | |
+| -24 | down, warm | 11,074, 13 | 0.2624 V |
+| -27 | down, warm | 6,468, 11 | 15.25 mV |
+| -30 | down, warm, with relaxation runs | 144,722, 99 | 0.37 mV |
+| -33 | down, warm, with relaxation runs | 104,844, 75 | 39 uV |
+| -36 | down, warm, with relaxation runs | 55,068, 38 | 2.85 uV |
+
+The states from -36 to -6 dBm are committed; -3 dBm has none. The pce bench at ss_cold run by hand at 14:25 (`benches/pce.tcl` with signoff's environment of the CI run of section 12.8, on the states committed then, -12 to -6 and -24 and -27 dBm among them) solved -18 to -6 dBm from their states at 98 timepoints each, and at -3 dBm the warm point failed in 16 iterations, 5.69 times its tolerance, and its cold restart spent the rest of the count. So the bench at ss_cold still stops at its count before the sweep ends, now at -3 dBm, and its rows stay open with the match sweep's figures. The lower levels, whose warm points took 6,468 to 144,722 timepoints in the walk, start from their states once the sweep reaches them.
