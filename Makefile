@@ -66,11 +66,14 @@ match:
 # The steady states that the benches' first points start from run outside
 # CI like the sweeps, after match and match-sweep; they are committed beside
 # the design. A stale state costs the benches iterations, never the answer.
+# The states that were solved are copied even where a walk failed, and the
+# target then still fails with the sizer's line naming the point.
 states: cells record
 	@$(MAKE) --no-print-directory netlist
-	$(SIZER) states --design $(DESIGN) -j $(JOBS)
-	mkdir -p $(DATA)/states
-	cp build/states/$(NAME)/*.txt $(DATA)/states/
+	@status=0; $(SIZER) states --design $(DESIGN) -j $(JOBS) || status=$$?; \
+	mkdir -p $(DATA)/states; \
+	cp build/states/$(NAME)/*.txt $(DATA)/states/ || status=1; \
+	exit $$status
 
 plots: record
 	@for script in build/plots/*.gp; do gnuplot $$script || exit 1; done

@@ -543,11 +543,11 @@ At ss_cold the pce bench's warm points through the match fail and start again co
 | -12 | up, warm | 12,642, 18 | 3.476 V |
 | -9 | up, warm | 4,214, 8 | 3.618 V |
 | -6 | up, warm | 23,128, 30 | 3.752 V |
-| -3 | up, warm from -6 dBm: failed in 30 iterations and three relaxation runs, 1.1e4 times its tolerance; then cold: the bridge under the ideal drive in 38 trials, and the point through the match still unsolved at 15:11 | not committed | |
+| -3 | up, warm from -6 dBm: failed in 30 iterations and three relaxation runs, 1.1e4 times its tolerance; then cold, the bridge under the ideal drive in 38 trials: failed in 30 iterations and three relaxation runs, 128 times its tolerance, at 15:20 | not committed | |
 | -24 | down, warm | 11,074, 13 | 0.2624 V |
 | -27 | down, warm | 6,468, 11 | 15.25 mV |
 | -30 | down, warm, with relaxation runs | 144,722, 99 | 0.37 mV |
 | -33 | down, warm, with relaxation runs | 104,844, 75 | 39 uV |
 | -36 | down, warm, with relaxation runs | 55,068, 38 | 2.85 uV |
 
-The states from -36 to -6 dBm are committed; -3 dBm has none. The pce bench at ss_cold run by hand at 14:25 (`benches/pce.tcl` with signoff's environment of the CI run of section 12.8, on the states committed then, -12 to -6 and -24 and -27 dBm among them) solved -18 to -6 dBm from their states at 98 timepoints each, and at -3 dBm the warm point failed in 16 iterations, 5.69 times its tolerance, and its cold restart spent the rest of the count. So the bench at ss_cold still stops at its count before the sweep ends, now at -3 dBm, and its rows stay open with the match sweep's figures. The lower levels, whose warm points took 6,468 to 144,722 timepoints in the walk, start from their states once the sweep reaches them.
+The states from -36 to -6 dBm are committed; -3 dBm has none, and `make states` fails on it with the sizer's line naming its folder, after copying the states it solved (`signoff/pending`, `unbuilt:sizer:steady_state`). The pce bench at ss_cold run by hand at 14:25 (`benches/pce.tcl` with signoff's environment of the CI run of section 12.8, on the states committed then, -12 to -6 and -24 and -27 dBm among them) solved -18 to -6 dBm from their states at 98 timepoints each, and at -3 dBm the warm point failed in 16 iterations, 5.69 times its tolerance, and its cold restart spent the rest of the count. So the bench at ss_cold still stops at its count before the sweep ends, now at -3 dBm, and its rows stay open with the match sweep's figures. The lower levels, whose warm points took 6,468 to 144,722 timepoints in the walk, start from their states once the sweep reaches them.
