@@ -480,9 +480,9 @@ A warm point starts with its neighbour's Jacobian (or the committed one below), 
 
 Every bench's first point starts from a committed steady state of its corner, load, drive and power in `designs/rect915_1meg/states/` (design review W5): the match step's tt point of each load, the power step's -5 dBm point at every corner, and for every pce and sens run through the committed match the pce bench's first level of -18 dBm, which is also the sensitivity rows' level, with one state a grid step either side (-21 and -15 dBm), so that the first warm point of each direction has two neighbours. A state file holds the Newton states, the other divider nodes' levels, the source's phase and the Jacobian, and names its corner, load, drive, power and match (`lib/tandem/states.tcl`). `make states` (`tandem-sizer states`, outside CI) solves each from the committed state, or cold where none exists. A file that is garbled, names another corner, load, drive or power, or holds a node that the deck has no start source for, stops the bench with one line (tests states-2 to states-8); a node of the deck that the file lacks starts cold and the Jacobian is left out, and a missing file starts the point cold, each with a note (states-9, states-10). A Monte Carlo sample is to start from the nominal state of its corner; no bench runs samples yet (issue of the comp bench).
 
-A stale state costs iterations, never the answer. The benchmark's case `stale` (same run as below) solved the tt point at -18 dBm first through the L-section of the -18 dBm candidate of `match_parts.tsv` (87.46 nH, 0.2197 pF), from the committed state through today's match (784 timepoints, 2 iterations, 2.6149 V), wrote that point as a state, and solved the point through the committed match (73.63 nH, 0.2829 pF) from it: 490 timepoints and 2 iterations to 2.558550 V, against 2.558932 V from the committed state in one trial, 0.07 of the tolerance apart. The rebuild of this commit's states was another such run: the match step's L-sections moved in their fourth digit when its tt points started from their committed states (section 12.2), and every pce and sens state through the earlier parts converged through the new ones in 0 to 2 iterations (`make states`, 3,528 timepoints for the 21 states).
+A stale state costs iterations, never the answer. The benchmark's case `stale` (same run as below) solved the tt point at -18 dBm first through the L-section of the -18 dBm candidate of `match_parts.tsv` (87.46 nH, 0.2197 pF), from the committed state through today's match (784 timepoints, 2 iterations, 2.6149 V), wrote that point as a state, and solved the point through the committed match (73.63 nH, 0.2829 pF) from it: 490 timepoints and 2 iterations to 2.558550 V, against 2.558932 V from the committed state in one trial, 0.07 of the tolerance apart. The rebuild of the states of commit 2602446 was another such run: the match step's L-sections moved in their fourth digit when its tt points started from their committed states (section 12.2), and every pce and sens state through the earlier parts converged through the new ones in 0 to 2 iterations (`make states`, 3,528 timepoints for the 21 states).
 
-The benchmark `tclsh benches/steady/trials.tcl` solves the pce sweep at tt through the committed 1 MOhm match both ways in one run, each in a tclsh of its own: `before` as the bench solved it before this section (starts by `.ic` and `reset`, the whole Jacobian renewed, the first point cold from the record) and `after` as it solves it now. Its run of 25 December on this commit's code, on two cores of its own (`taskset -c 0,1 ... -j 2 before after stale`) beside a signoff run on five others, gave the figures below, each point's count being its own Newton solve (the cold first point's bridge of 3,724 timepoints is in the sweep's total only).
+The benchmark `tclsh benches/steady/trials.tcl` solves the pce sweep at tt through the committed 1 MOhm match both ways in one run, each in a tclsh of its own: `before` as the bench solved it before this section (starts by `.ic` and `reset`, the whole Jacobian renewed, the first point cold from the record) and `after` as it solves it now. Its run of 25 December on the code of commit 2602446, on two cores of its own (`taskset -c 0,1 ... -j 2 before after stale`) beside a signoff run on five others, gave the figures below, each point's count being its own Newton solve (the cold first point's bridge of 3,724 timepoints is in the sweep's total only).
 
 | level (dBm) | before: timepoints, iterations | after: timepoints, iterations |
 |---|---|---|
