@@ -52,13 +52,16 @@ divider:
 netlist:
 	$(SIZER) netlist --design $(DESIGN)
 
-# The match power sweep runs outside CI; its two tables are committed beside
-# the design. The match itself is rebuilt from one tt point a load at the
-# power those tables chose, and adds its lines to the record under build/.
+# The match sweep runs outside CI: the delivered-form sweeps, the screen of
+# every candidate over the corners, and the confirming sweeps through the
+# best; its five tables are committed beside the design. The match itself
+# is rebuilt from the candidate those tables chose, from one point at its
+# corner and power or as its grid point, and adds its lines to the record
+# under build/.
 match-sweep:
 	$(SIZER) match --sweep --design $(DESIGN) -j $(JOBS)
-	cp build/match/$(NAME)/parts.tsv $(DATA)/match_parts.tsv
-	cp build/match/$(NAME)/rows.tsv $(DATA)/match_rows.tsv
+	for table in delivered candidates screen rows points; do \
+	    cp build/match/$(NAME)/$$table.tsv $(DATA)/match_$$table.tsv || exit 1; done
 
 match:
 	$(SIZER) match --design $(DESIGN) -j $(JOBS)

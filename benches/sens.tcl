@@ -15,7 +15,7 @@ proc main {argv} {
     }
     set level $env(SIGNOFF_PIN_DBM)
     lassign [tandem::pce::single $setup [file join $folder sens] $level] vout timepoints iterations
-    puts "sens: load $load at $level dBm through the match of [dict get $match power_dbm] dBm,\
+    puts "sens: load $load at $level dBm through the match [dict get $match candidate],\
           $iterations iterations"
     puts [format "vout_v = %.4g" $vout]
     puts "timepoints = $timepoints"

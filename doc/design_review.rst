@@ -5,7 +5,7 @@ Design review table
 1 Cases
 =======
 
-Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, and W3 and W5 from the sixth, which the trials without re-reading the circuit and the committed starting states answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
+Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, and W1, W2, W3 and W5 from the sixth, which the match chosen over the corners, the trials without re-reading the circuit and the committed starting states answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
 
 .. list-table:: Design-review cases
    :header-rows: 1
@@ -155,7 +155,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - The divider and match steps were no longer quick, but CI reran them: each match-power trial on the extracted netlist costs about 5.5 core-minutes.
      - serious
      - The choice of match power is a sweep table committed with its timepoint counts and rerun outside CI; CI rebuilds the L-section of each load from one tt point at the chosen power.
-     - ``tandem-sizer match --sweep`` (``make match-sweep``, outside CI) writes the part and row tables with every point's and sweep's timepoints, each sweep in a process of its own, and they are committed as ``designs/rect915_1meg/match_parts.tsv`` and ``match_rows.tsv`` from the run of ``doc/sizer.md``, section 12.4. ``make``, ``make test`` and ``make views`` run ``tandem-sizer match``, which rebuilds each load's L-section from one tt point at the chosen power (44,884 timepoints for the three loads, ``doc/sizer.md``, section 12.6), and signoff's ``rebuilt`` check holds ``designs/rect915_1meg/match.tcl`` to it. Tests match-22 to match-27 hold the choice and the sweep process.
+     - ``tandem-sizer match --sweep`` (``make match-sweep``, outside CI) writes the part and row tables with every point's and sweep's timepoints, each sweep in a process of its own, and they were committed as ``designs/rect915_1meg/match_parts.tsv`` and ``match_rows.tsv`` from the run of ``doc/sizer.md``, section 12.4; since the match chosen over the corners (W1, W2) the sweep writes five tables (``match_delivered.tsv``, ``match_candidates.tsv``, ``match_screen.tsv``, ``match_rows.tsv`` and ``match_points.tsv``, section 12.10). ``make``, ``make test`` and ``make views`` run ``tandem-sizer match``, which rebuilds each load's L-section from the candidate the tables chose, from one point at its corner and power or, for today's grid points, from the candidate table without a point, and signoff's ``rebuilt`` check holds ``designs/rect915_1meg/match.tcl`` to it. Tests match-22 to match-27 hold the choice and the sweep process.
    * - U5
      - The margins were ranked before the fixed match existed; a reflection of 0.081 erases the delivered-form margin at ff_hot.
      - medium
@@ -172,6 +172,16 @@ Every case of the design review of the plan is listed below with its failing cas
      - Finite-difference columns for every tap and M1's gate, and the budget recounted on the counts that the benches measure with the dividers.
      - ``tandem::rectifier`` carries a column for every tap, M1's gate among them (``doc/sizer.md``, section 12.1), and tests rectifier_sim-1 and rectifier_sim-2 solve the -20 dBm points at ss_cold and ff_hot that failed before. The counts of the match point and of cold points at -20 and -5 dBm at every corner are in ``doc/sizer.md``, section 12.6, and each pce and sens run in signoff prints its timepoints (section 12.5): the pce sweeps through the committed matches took 68,430 to 105,188 timepoints at tt, ff_hot and the stretch loads in the sweep run and 586,170 at ss_cold, against 44,000 in the budget. The pce bench holds each run to 150,000 timepoints (tests steady-10, steady-11 and pce-34), so at ss_cold it stops before its sweep ends. The recount of the plan's section 8 and the cost check are ``unbuilt:sizer:steady_state``.
 
+   * - W1
+     - With the ff_hot L-section chosen, CI would still rebuild the match from one tt point, so the rebuilt check would fail on every run, and the extracted match and the divider search would again use a tt match.
+     - serious
+     - The match file names the corner and power (or grid point) of its candidate, CI and the extracted match rebuild it from the same, and the divider search ranks its sets through a match chosen by the same rule.
+     - The match file names each load's candidate with the corner and power of the admittance it was built from, or corner ``grid`` and power ``none`` for a point of the grid (tests match-7, match-40 and match-41). ``tandem-sizer match``, which ``make``, ``make test`` and ``make views`` run, rebuilds the parts from the same: from one point at that corner and power under the ideal drive from its committed state, or the grid point as ``designs/rect915_1meg/match_candidates.tsv`` holds it (``doc/sizer.md``, sections 12.2 and 12.10), and signoff's ``rebuilt`` check holds ``designs/rect915_1meg/match.tcl`` to it in every run. The committed states follow the corner the match file names (test states-11), and the pce and sens benches stop with one line on a match naming a corner the design lacks, or none (tests pce-35 and pce-36). The match from the extracted netlist waits for the layout (``unbuilt:rectifier:layout``), and the divider search that ranks its sets through the same procedures is issue 17's (the ``vcomp_drift`` rows of ``signoff/pending``).
+   * - W2
+     - Exact L-sections alone miss the compromise: the tt L-section reflects 15.0 % at ff_hot, while a shunt value between the two would put about a quarter of that on each.
+     - serious
+     - A grid of shunt and series values spanning the corners' L-sections joins the candidates, screened from every corner's admittance and output against delivered power, and the best few are confirmed by pce sweeps through the source.
+     - ``tandem-sizer match --sweep`` screens, besides the L-sections of every corner's admittance at -24, -21, -18 and -15 dBm, a coarse grid and three fine grids of parts (424 candidates for 1 MOhm) from the delivered-form sweeps at every corner, and confirms the best three by pce sweeps through the source at every corner (``doc/sizer.md``, section 12.10). The best exact L-section screened to a least margin of -2.12 (``tt-15``) and the best grid point to -0.858; of the confirmed candidates ``f1.0-08-07`` (88.48 nH and 0.2076 pF, matching 14.08 kohm and 0.135 pF exactly) has the largest least margin, -1.51, set by ff_hot's peak PCE of 28.49 %, where the tt L-section of the step before gave -2.40 at ff_hot (27.60 %) in the sweep of section 12.4. Tests match-22 and match-23 hold the reflected share against a hand calculation and ngspice's power balance, match-26 the screen of a point by hand, match-44 and match-45 the fine grids, match-30 to match-37 the picks and the choice, and match_sim-1 the screen against the point through the committed parts (a listed miss on its reflected share, ``signoff/pending``). No candidate meets every corner's rows, so ``rectifier:spec:peak_pce/schematic`` and ``rectifier:spec:pce15_range/schematic`` stay in ``signoff/pending`` with their figures.
    * - W3
      - A trial of three periods through an L-section of Q near 16 would read its last period before the ring-up ends; the plan did not say that the L-section's own state is shot.
      - checked, plan only

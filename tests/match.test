@@ -29,8 +29,10 @@ proc example {} {
     tandem::match::lsection 2e-4 [expr {$::omega * 0.2e-12}] $::band 50
 }
 
-# A load's dict as the match step writes it.
+# A load's dict as the match step writes it, rebuilt at tt and POWER.
 proc with_run {match power timepoints} {
+    dict set match candidate tt$power
+    dict set match corner tt
     dict set match power_dbm $power
     dict set match timepoints $timepoints
     return $match
@@ -117,6 +119,11 @@ test match-7 {a match file reads back as written, to four digits} -body {
                 set same 0
             }
         }
+        foreach field {candidate corner} {
+            if {[dict get $match loads $load $field] ne [dict get $values $field]} {
+                set same 0
+            }
+        }
     }
     list [dict get $match band_hz] [dict get $match source_ohm] [dict keys [dict get $match loads]] $same \
         [regexp -line {^# Written by tandem-sizer match -j 2\.$} [tandem::read_file $path]]
@@ -153,20 +160,20 @@ test match-13 {a value that is not a number fails} -body {
 } -result {tests/cases/match/not_number.tcl:7: key load 1meg shunt_h: 55.4n is not a number}
 
 # Each line of the round trip is changed in turn.
-test match-14 {a key given twice, a load given twice and a part of zero fail} -body {
+test match-14 {a key given twice, a load given twice and an Rp of zero fail} -body {
     set text [tandem::read_file $folder/round_trip.tcl]
     set results {}
     foreach {from to} {
         "source_ohm   50\n"   "source_ohm   50\nsource_ohm   50\n"
         "load 500k "          "load 1meg "
-        "cp_f 2e-13 "         "cp_f 0 "
+        "rp_ohm 5000 "        "rp_ohm 0 "
         "band_hz "            "# band_hz "
     } {
         tandem::write_file $folder/changed.tcl [string map [list $from $to] $text]
         lappend results [failure {tandem::match::parse $folder/changed.tcl}]
     }
     set results
-} -result {{build/tests/match/changed.tcl:12: key source_ohm: given twice} {build/tests/match/changed.tcl:14: key load 1meg: given twice} {build/tests/match/changed.tcl:13: key load 1meg cp_f: 0 is not above zero} {build/tests/match/changed.tcl: key band_hz is missing}}
+} -result {{build/tests/match/changed.tcl:16: key source_ohm: given twice} {build/tests/match/changed.tcl:18: key load 1meg: given twice} {build/tests/match/changed.tcl:17: key load 1meg rp_ohm: 0 is not above zero} {build/tests/match/changed.tcl: key band_hz is missing}}
 
 # ---------------------------------------------------------------- one load
 test match-15 {a load is found by its value} -body {
@@ -203,52 +210,273 @@ test match-21 {a garbled SPICE value fails} -body {
 } -result {{match: load '1megx' is not a SPICE value} {match: load 'k' is not a SPICE value}}
 
 
-# ---------------------------------------------------------------- choice
-# Rows of the row table: load power corner form ... margin at index 10.
-proc choice_row {power corner margin {form available}} {
-    list 1meg $power $corner $form 40 -18 14 -26 -12 -24 $margin 15 30000
+# ---------------------------------------------------------------- reflection
+# The ff_hot admittance at -18 dBm through the L-section of the tt
+# admittance at -18 dBm (issue 24), Rp 7,278 ohm and Cp 0.139 pF through
+# 87.46 nH and 0.2197 pF, by hand:
+#   omega        = 2 pi 915e6                      = 5.7491146e9 rad/s
+#   G            = 1 / 7278                        = 1.3740038e-4 S
+#   B            = omega 0.139e-12                 = 7.9912692e-4 S
+#   1 / omega L  = 1 / (omega 87.46e-9)            = 1.9887929e-3 S
+#   B'           = B - 1 / omega L                 = -1.1896660e-3 S
+#   R            = G / (G^2 + B'^2)                = 95.803872 ohm
+#   X            = -B' / (G^2 + B'^2) - 1 / omega C = 829.50720 - 791.71520 = 37.792007 ohm
+#   |Gamma|^2    = ((R - 50)^2 + X^2) / ((R + 50)^2 + X^2) = 15.542953 %
+# The issue's 15.0 % came from the admittance before its rounding to these
+# three digits: with the delivered table's G of 1.374e-4 S and B of
+# 7.968e-4 S (Cp 0.13860 pF) the same steps give R = 95.435 ohm,
+# X = 36.215 ohm and 15.028690 %.
+test match-22 {the reflected share of an admittance through an L-section by hand} -body {
+    list [format %.6f [tandem::match::reflected [expr {1.0 / 7278}] [expr {$omega * 0.139e-12}] \
+                           87.46e-9 0.2197e-12 $band 50]] \
+        [format %.6f [tandem::match::reflected 1.374e-4 7.968e-4 87.46e-9 0.2197e-12 $band 50]]
+} -result {15.542953 15.028690}
+
+# The same parts in ngspice: the power into the series capacitor from a
+# 50 ohm source of 1 V, against the 2.5 mW available.
+test match-23 {the reflected share against the power balance of ngspice, within 1 %} -body {
+    set run [dict create name balance folder $folder/balance title balance \
+                 header ".param series_f=0.2197e-12 shunt_h=87.46e-9 rp_ohm=7278 cp_f=0.139e-12" temp 27 \
+                 body [tandem::read_file $cases/balance.sp] values {lost_pct} tables {}]
+    set lost [dict get [tandem::ngspice::run_all [list $run] 1] balance values lost_pct]
+    set share [tandem::match::reflected [expr {1.0 / 7278}] [expr {$omega * 0.139e-12}] \
+                   87.46e-9 0.2197e-12 $band 50]
+    list [near $share $lost 0.01] [expr {$lost > 15.0 && $lost < 16.0}]
+} -result {1 1} -errorOutput {run 1/1 balance: done
 }
 
-test match-22 {the least margin over corners picks the power, in both row orders} -body {
-    set rows [list [choice_row -21 tt 3.0] [choice_row -21 ff_hot 0.5] \
-                  [choice_row -18 tt 1.0] [choice_row -18 ff_hot 0.8]]
+test match-24 {a matched admittance reflects nothing, and a garbled one fails} -body {
+    set parts [example]
+    list [expr {[tandem::match::reflected 2e-4 [expr {$omega * 0.2e-12}] [dict get $parts shunt_h] \
+                     [dict get $parts series_f] $band 50] < 1e-9}] \
+        [failure {tandem::match::reflected 0 1e-3 80e-9 0.2e-12 $band 50}] \
+        [failure {tandem::match::reflected 2e-4 1e-3x 80e-9 0.2e-12 $band 50}]
+} -result {1 {match: the input conductance 0 S is not above zero} {match: B '1e-3x' is not a number}}
+
+# The series capacitor of 0.2197 pF fixes Rp at 50 (1 + (1 / (omega C) / 50)^2)
+# = 50 (1 + (791.71520 / 50)^2) = 12,586.259 ohm.
+test match-25 {the admittance an L-section matches exactly inverts the L-section} -body {
+    lassign [tandem::match::matched 87.46e-9 0.2197e-12 $band 50] rp cp
+    set parts [tandem::match::lsection [expr {1.0 / $rp}] [expr {$omega * $cp}] $band 50]
+    list [format %.3f $rp] [near [dict get $parts shunt_h] 87.46e-9 1e-9] \
+        [near [dict get $parts series_f] 0.2197e-12 1e-9] \
+        [failure {tandem::match::matched 0 0.2e-12 $band 50}]
+} -result {12586.259 1 1 {match: shunt '0' is not a number above zero}}
+
+# ---------------------------------------------------------------- screen
+# The point of match-22 taking 30 % at -18 dBm with 2 V out: the L-section
+# passes 84.457047 % of the available power, so it is available at
+# -18 - 10 log10(0.84457047) = -17.266359 dBm and its PCE falls to
+# 30 x 0.84457047 = 25.337114 %.
+test match-26 {a delivered point screened through a candidate by hand} -body {
+    set candidate [dict create candidate tt-18 shunt_h 87.46e-9 series_f 0.2197e-12]
+    set point [list -18 2.0 30.0 [expr {1.0 / 7278}] [expr {$omega * 0.139e-12}]]
+    lmap value [lindex [tandem::match::screen [list $point] $candidate $band] 0] {format %.6f $value}
+} -result {-17.266359 2.000000 25.337114 15.542953}
+
+# Delivered points of one corner: each power with G rising 3 dB a step and
+# B fixed, PCE and output made up. ff_hot at -15 dBm has Rp of 40 ohm.
+proc delivered_corner {corner {low_rp ""}} {
+    set points {}
+    foreach level {-27 -24 -21 -18 -15 -12} pce {10 20 35 40 30 15} vout {0.5 0.8 1.3 2.0 2.6 3.0} {
+        set g [expr {1.0 / 12590 * pow(10.0, ($level + 18) / 20.0)}]
+        if {$low_rp ne "" && $level == -15} {
+            set g [expr {1.0 / $low_rp}]
+        }
+        lappend points [list $level $vout $pce $g [expr {$::omega * 0.1271e-12}]]
+    }
+    return $points
+}
+
+test match-27 {an admittance under 50 ohm drops its candidate with one line and the others go on} -body {
+    set delivered [dict create tt [delivered_corner tt] ff_hot [delivered_corner ff_hot 40]]
+    set candidates [tandem::match::exact 1meg $delivered $band]
+    lmap candidate $candidates {dict get $candidate candidate}
+} -result {tt-24 tt-21 tt-18 tt-15 ff_hot-24 ff_hot-21 ff_hot-18} -errorOutput {match: candidate 1meg ff_hot-15 left out: Rp 40 ohm is not above the 50 ohm source, so no L-section steps it down
+}
+
+test match-28 {a corner whose sweep lacks a candidate power, or with no candidate at all, fails} -body {
+    list [failure {tandem::match::exact 1meg [dict create tt [lrange [delivered_corner tt] 0 2]] $band}] \
+        [catch {tandem::match::exact 1meg [dict create tt [lmap point [delivered_corner tt] {
+            lreplace $point 3 3 0.05}]] $band} message] $message
+} -result {{match: the delivered sweep of 1meg at tt has no point at -18 dBm} 1 {match: load 1meg has no L-section at any corner and power}} -match glob -errorOutput {*}
+
+# Rp from 8 to 18 kohm in three equal ratios is 8, 12 and 18 kohm, each
+# grid point an L-section that matches its Rp and Cp exactly.
+test match-29 {a grid runs from end to end in equal ratios, and equal ends are one value} -body {
+    set grid [tandem::match::lattice 1meg grid 3 8000 18000 0.13e-12 0.13e-12 $band]
+    list [llength $grid] [lmap candidate $grid {dict get $candidate candidate}] \
+        [lmap candidate $grid {format %.5g [dict get $candidate rp_ohm]}] \
+        [lsort -unique [lmap candidate $grid {
+            expr {[tandem::match::reflected [expr {1.0 / [dict get $candidate rp_ohm]}] \
+                       [expr {$::omega * [dict get $candidate cp_f]}] [dict get $candidate shunt_h] \
+                       [dict get $candidate series_f] $::band 50] < 1e-9}}]] \
+        [lsort -unique [lmap candidate $grid {dict get $candidate corner}]] \
+        [lsort -unique [lmap candidate $grid {dict get $candidate power_dbm}]] \
+        [failure {tandem::match::lattice 1meg grid 3 18000 8000 0.13e-12 0.13e-12 $band}]
+} -result {3 {grid-00-00 grid-01-00 grid-02-00} {8000 12000 18000} 1 grid none {match: the grid from '18000' to '8000' is not a range above zero}}
+
+# The screen stands in as a stub whose least margin falls with the distance
+# in log of the admittance a candidate matches from a target Rp of ::RP and
+# Cp of 0.1315 pF, thirty times faster in Cp, so the best candidate is the
+# one nearest the target. The exact L-sections match 8 to 20 kohm and
+# 0.125 to 0.14 pF.
+proc with_screen_stub {script} {
+    rename tandem::match::screened saved_screened
+    rename tandem::match::exact saved_exact
+    proc tandem::match::screened {limits load candidates delivered band} {
+        lmap candidate $candidates {
+            set far [expr {-abs(log([dict get $candidate rp_ohm] / $::rp))
+                           - 30.0 * abs(log([dict get $candidate cp_f] / 0.1315e-12))}]
+            list $load [dict get $candidate candidate] tt 40 -18 14 -26 -12 -24 $far $far
+        }
+    }
+    proc tandem::match::exact {load delivered band} {
+        lmap {name rp cp} {tt-24 20000 0.125e-12 tt-15 8000 0.14e-12} {
+            set section [tandem::match::lsection [expr {1.0 / $rp}] [expr {$::omega * $cp}] $band 50]
+            dict create load $load candidate $name corner tt power_dbm [string range $name 3 end] \
+                rp_ohm $rp cp_f $cp shunt_h [dict get $section shunt_h] series_f [dict get $section series_f]
+        }
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename tandem::match::screened {}
+        rename tandem::match::exact {}
+        rename saved_screened tandem::match::screened
+        rename saved_exact tandem::match::exact
+    }
+}
+
+# A target inside the span is reached by the three fine grids without a
+# walk, and one at 24 kohm, beyond the span, by walks along Rp: the coarse
+# step in Rp is 7.9 %, and the third fine grid's 0.48 %, so Rp is held to
+# 0.5 % and Cp, whose third step is 0.07 %, to 0.2 %. The count is the
+# exact L-sections, the coarse grid and 81 a fine grid: three without a
+# walk, five with the two walks the second target took.
+foreach {name rp walked} {match-44 10330 0 match-45 24000 1} {
+    test $name "the fine grids close on the best point, Rp $rp ohm" -body {
+        set ::rp $rp
+        with_screen_stub {
+            lassign [tandem::match::candidates {} 1meg {} $band] candidates rows
+            set best [tandem::match::best $candidates $rows]
+            set walks [llength [lsearch -all -regexp [lmap c $candidates {dict get $c candidate}] {^f.\.[1-9]}]]
+            list [expr {abs([dict get $best rp_ohm] / $rp - 1.0) < 0.005}] \
+                [expr {abs([dict get $best cp_f] / 0.1315e-12 - 1.0) < 0.002}] \
+                [string match f3.* [dict get $best candidate]] [expr {$walks > 0}] \
+                [llength $candidates] [llength $rows]
+        }
+    } -result [dict get {0 {1 1 1 0 414 414} 1 {1 1 1 1 576 576}} $walked]
+}
+
+# ---------------------------------------------------------------- picks
+proc parts {name shunt series} {
+    dict create candidate $name shunt_h $shunt series_f $series
+}
+
+test match-30 {the best screened candidates are picked by least margin, in both orders} -body {
+    set candidates [list [parts a 80e-9 0.2e-12] [parts b 90e-9 0.25e-12] [parts c 85e-9 0.22e-12]]
+    set leasts [dict create a 0.5 b 1.5 c -0.3]
+    list [tandem::match::pick $candidates $leasts 2 0.02] \
+        [tandem::match::pick [lreverse $candidates] [dict create c -0.3 b 1.5 a 0.5] 2 0.02] \
+        [tandem::match::pick $candidates [dict create a 0.5 b 0.4999 c -0.3] 1 0.02]
+} -result {{b a} {b a} a}
+
+test match-31 {a candidate within the spacing of a picked one in both parts is passed over} -body {
+    set candidates [list [parts a 80e-9 0.2e-12] [parts b 80.8e-9 0.203e-12] [parts c 80.8e-9 0.21e-12]]
+    tandem::match::pick $candidates [dict create a 1.0 b 0.9 c 0.8] 2 0.02
+} -result {a c}
+
+test match-32 {equal margins are picked in name order, whatever the order given} -body {
+    set candidates [list [parts b 80e-9 0.2e-12] [parts a 90e-9 0.25e-12]]
+    list [tandem::match::pick $candidates [dict create b 1.0 a 1.0] 1 0.02] \
+        [tandem::match::pick $candidates [dict create a 1.0 b 1.0] 1 0.02] \
+        [failure {tandem::match::pick $candidates [dict create z 2.0] 1 0.02}]
+} -result {a a {match: the screened candidate z has no parts}}
+
+# ---------------------------------------------------------------- choice
+# Rows of the row table: load candidate corner form ... margin at index 10.
+proc choice_row {candidate corner margin {form available}} {
+    list 1meg $candidate $corner $form 40 -18 14 -26 -12 -24 $margin 15 30000
+}
+
+# tt-21 is least at ff_hot (0.5), grid-03-04 at ff_hot (0.8) and ss_cold-18
+# at ss_cold (-0.2), so grid-03-04 has the largest least margin.
+test match-33 {the least margin over three corners picks the candidate, in both row orders} -body {
+    set rows [list [choice_row tt-21 tt 3.0] [choice_row tt-21 ff_hot 0.5] [choice_row tt-21 ss_cold 2.0] \
+                  [choice_row grid-03-04 tt 1.0] [choice_row grid-03-04 ff_hot 0.8] \
+                  [choice_row grid-03-04 ss_cold 0.9] \
+                  [choice_row ss_cold-18 tt 4.0] [choice_row ss_cold-18 ff_hot 4.0] \
+                  [choice_row ss_cold-18 ss_cold -0.2]]
     list [tandem::match::choose $rows] [tandem::match::choose [lreverse $rows]]
-} -result {{1meg {-18 0.8}} {1meg {-18 0.8}}}
+} -result {{1meg {grid-03-04 0.8}} {1meg {grid-03-04 0.8}}}
 
-test match-23 {delivered-form rows take no part in the choice} -body {
-    tandem::match::choose [list [choice_row -21 tt 2.0] [choice_row 0 tt 9.0 delivered]]
-} -result {1meg {-21 2.0}}
+test match-34 {a candidate whose least margin is just below another's is not chosen, in both orders} -body {
+    set rows [list [choice_row a tt 0.8] [choice_row a ff_hot 2.0] \
+                  [choice_row b tt 0.7999] [choice_row b ff_hot 3.0]]
+    list [tandem::match::choose $rows] [tandem::match::choose [lreverse $rows]]
+} -result {{1meg {a 0.8}} {1meg {a 0.8}}}
 
-test match-24 {a power with a sweep that did not converge is not chosen} -body {
-    tandem::match::choose [list [choice_row -21 tt 3.0] [choice_row -21 ff_hot none] \
-                               [choice_row -18 tt 0.2] [choice_row -18 ff_hot 0.1]]
-} -result {1meg {-18 0.1}}
+test match-35 {delivered-form rows take no part in the choice} -body {
+    tandem::match::choose [list [choice_row tt-21 tt 2.0] [choice_row delivered tt 9.0 delivered]]
+} -result {1meg {tt-21 2.0}}
 
-test match-25 {no converged power, no available rows and a garbled margin fail} -body {
-    list [failure {tandem::match::choose [list [choice_row -21 tt none]]}] \
-        [failure {tandem::match::choose [list [choice_row 0 tt 1.0 delivered]]}] \
-        [failure {tandem::match::choose [list [choice_row -21 tt 1,5]]}]
-} -result {{match: no candidate of load 1meg converged at every corner} {match: no available-form rows to choose from} {match: the margin '1,5' of 1meg at -21 dBm is not a number}}
+test match-36 {a candidate with a sweep that did not converge is not chosen} -body {
+    tandem::match::choose [list [choice_row tt-21 tt 3.0] [choice_row tt-21 ff_hot none] \
+                               [choice_row tt-18 tt 0.2] [choice_row tt-18 ff_hot 0.1]]
+} -result {1meg {tt-18 0.1}}
+
+test match-37 {no converged candidate, no available rows and a garbled margin fail} -body {
+    list [failure {tandem::match::choose [list [choice_row tt-21 tt none]]}] \
+        [failure {tandem::match::choose [list [choice_row delivered tt 1.0 delivered]]}] \
+        [failure {tandem::match::choose [list [choice_row tt-21 tt 1,5]]}]
+} -result {{match: no candidate of load 1meg converged at every corner} {match: no available-form rows to choose from} {match: the margin '1,5' of 1meg through tt-21 is not a number}}
+
+test match-38 {a choice short of every corner's rows says by how much} -body {
+    tandem::match::report [dict create 1meg {grid-03-04 -0.25} 500k {tt-21 1.5}]
+} -result {match: load 1meg through grid-03-04, least margin -0.25, short of every corner's rows by 0.25
+match: load 500k through tt-21, least margin 1.5}
 
 # The least margin of a corner: 40 % against 30 % is 10 points, 12.5 dB
 # against 12 dB is 0.5 dB, and 1 V reached at -20 dBm against -18 dBm is
 # 2 dB, so 0.5; a peak of 29.9 % is 0.1 points short.
-test match-26 {the least margin in each row's units, just past a limit} -body {
+test match-39 {the least margin in each row's units, just past a limit} -body {
     set limits [tandem::limits::rows signoff/rectifier.limits.toml]
     list [format %.4g [tandem::match::margin $limits 40 12.5 -20]] \
         [format %.4g [tandem::match::margin $limits 29.9 14 -20]] \
         [format %.4g [tandem::match::margin $limits 40 14 -17.5]]
 } -result {0.5 -0.1 -0.5}
 
+# ---------------------------------------------------------------- match file corners
+test match-40 {a grid point reads with power none, and a grid point with a power fails} -body {
+    set text [tandem::read_file $folder/round_trip.tcl]
+    tandem::write_file $folder/grid.tcl [string map {"corner tt         power_dbm -18 " "corner grid       power_dbm none "} $text]
+    tandem::write_file $folder/grid_power.tcl [string map {"corner tt         power_dbm -18 " "corner grid       power_dbm -18 "} $text]
+    set match [tandem::match::parse $folder/grid.tcl]
+    list [dict get $match loads 1meg corner] [dict get $match loads 1meg power_dbm] \
+        [failure {tandem::match::parse $folder/grid_power.tcl}]
+} -result {grid none {build/tests/match/grid_power.tcl:17: key load 1meg power_dbm: a grid point has power none, not -18}}
+
+test match-41 {a match naming a corner the design lacks, or no corner, fails with one line} -body {
+    set design [tandem::design::read designs/rect915_1meg.tcl]
+    list [failure {tandem::match::corner_of [tandem::match::parse $cases/corner_nokit.tcl] 1meg $design}] \
+        [failure {tandem::match::corner_of [tandem::match::parse $cases/no_corner.tcl] 1meg $design}] \
+        [dict get [tandem::match::corner_of [tandem::match::parse $cases/corner_nokit.tcl] 500k $design] corner]
+} -result {{tests/cases/match/corner_nokit.tcl: load 1meg: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid} {tests/cases/match/no_corner.tcl:7: key load 1meg: field corner is missing} tt}
 
 # ---------------------------------------------------------------- sweep process
-test match-27 {a sweep process with a missing or garbled row stops with one line} -body {
+test match-42 {a sweep process with a missing or garbled spec stops with one line} -body {
     set folder [scratch match_row]
-    tandem::write_file $folder/garbled.tcl "\{1meg -18\n"
-    tandem::write_file $folder/corner.tcl "{1meg -18 ss_hot {}}\n"
+    tandem::write_file $folder/garbled.tcl "\{1meg tt\n"
+    tandem::write_file $folder/corner.tcl "{1meg ss_hot {}}\n"
     lmap name {none garbled corner} {
         run [list [info nameofexecutable] bin/tandem-sizer match --row $folder/$name.tcl --build $folder]
     }
-} -result {{1 {tandem-sizer: match: build/tests/match_row/none.tcl: cannot read the sweep row}} {1 {tandem-sizer: match: build/tests/match_row/garbled.tcl: not one row of load, power, corner and match}} {1 {tandem-sizer: match: build/tests/match_row/corner.tcl: not one row of load, power, corner and match}}}
+} -result {{1 {tandem-sizer: match: build/tests/match_row/none.tcl: cannot read the sweep spec}} {1 {tandem-sizer: match: build/tests/match_row/garbled.tcl: not one spec of load, corner and candidate}} {1 {tandem-sizer: match: build/tests/match_row/corner.tcl: not one spec of load, corner and candidate}}}
+
+test match-43 {an unknown stage, or a stage without the sweep, stops with one line} -body {
+    list [run [list [info nameofexecutable] bin/tandem-sizer match --sweep --stage nostage --build build/tests/match_stage]] \
+        [run [list [info nameofexecutable] bin/tandem-sizer match --stage screen --build build/tests/match_stage]]
+} -result {{1 {tandem-sizer: match: unknown stage nostage (delivered, screen, confirm)}} {1 {tandem-sizer: match: --stage needs --sweep}}}
 
 cleanupTests

@@ -191,6 +191,68 @@ test pce-25 {a load the match file lacks stops the pce bench with one line} -bod
     run {tclsh benches/pce.tcl designs/rect915_1meg.tcl} [concat $bench_env SIGNOFF_RLOAD 2meg]
 } -result {1 {designs/rect915_1meg/match.tcl: no load 2meg (1meg, 500k, 300k)}}
 
+# The benches run from a scratch project whose match file names a corner
+# the design lacks, or no corner; the design file is the default's.
+proc scratch_project {name case} {
+    set root [file normalize [scratch pce_$name]]
+    file mkdir $root/designs/rect915_1meg
+    file copy -force designs/rect915_1meg.tcl $root/designs/rect915_1meg.tcl
+    file copy -force tests/cases/match/$case.tcl $root/designs/rect915_1meg/match.tcl
+    return $root
+}
+
+test pce-35 {a match naming a corner the design lacks stops the pce and sens benches with one line} -body {
+    set root [scratch_project nokit corner_nokit]
+    set here [pwd]
+    cd $root
+    try {
+        lmap bench {pce sens} {
+            run [list tclsh $here/benches/$bench.tcl designs/rect915_1meg.tcl] [concat $bench_env SIGNOFF_RLOAD 1meg]
+        }
+    } finally {
+        cd $here
+    }
+} -result {{1 {build/tests/pce_nokit/designs/rect915_1meg/match.tcl: load 1meg: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid}} {1 {build/tests/pce_nokit/designs/rect915_1meg/match.tcl: load 1meg: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid}}}
+
+test pce-36 {a match naming no corner stops the pce bench with one line} -body {
+    set root [scratch_project no_corner no_corner]
+    set here [pwd]
+    cd $root
+    try {
+        run [list tclsh $here/benches/pce.tcl designs/rect915_1meg.tcl] [concat $bench_env SIGNOFF_RLOAD 1meg]
+    } finally {
+        cd $here
+    }
+} -result {1 {build/tests/pce_no_corner/designs/rect915_1meg/match.tcl:7: key load 1meg: field corner is missing}}
+
+# -20 dBm is 10 uW available: a point taking 8.4457 uW leaves 15.543 % of
+# it reflected, one taking all of it none.
+test pce-37 {the reflected share of a point by hand, and a garbled power fails} -body {
+    list [format %.3f [tandem::pce::reflected -20 8.4457e-6]] [format %.3f [tandem::pce::reflected -20 1e-5]] \
+        [failure {tandem::pce::reflected -20 none}] [failure {tandem::pce::reflected x 1e-5}]
+} -result {15.543 0.000 {pce: the pin 'none' is not a number} {pce: the level 'x' is not a number}}
+
+# ---------------------------------------------------------------- spared ends
+# Rows {level vout pce}: the peak of 46 % at -18 dBm, 14.99 % at -12 dBm
+# going up, and 0.99 V with 14.99 % at -24 dBm going down.
+proc spare_rows {} {
+    list {-18 2.7 46.0} {-15 3.2 33.0} {-12 3.4 14.99} {-21 1.5 30.0} {-24 0.99 14.99}
+}
+
+test pce-38 {a sweep leaves out the levels beyond a failed point only past the window's top or foot} -body {
+    set on [dict create spare_ends 1]
+    set rows [spare_rows]
+    list [tandem::pce::spare $on $rows {-12 3.4 14.99} 1] \
+        [tandem::pce::spare $on $rows {-12 3.4 15.0} 1] \
+        [tandem::pce::spare $on $rows {-24 0.99 14.99} -1] \
+        [tandem::pce::spare $on $rows {-24 1.0 14.99} -1] \
+        [tandem::pce::spare $on $rows {-24 0.99 15.0} -1] \
+        [tandem::pce::spare $on [list {-18 2.7 10.0} {-15 3.2 9.0}] {-18 2.7 10.0} 1] \
+        [tandem::pce::spare $on $rows "" 1] \
+        [tandem::pce::spare [dict create] $rows {-12 3.4 14.99} 1] \
+        [tandem::pce::spare [dict create spare_ends 0] $rows {-12 3.4 14.99} 1]
+} -result {1 0 1 0 0 0 0 0 0}
+
 test pce-26 {a garbled load stops the sens bench with one line} -body {
     run {tclsh benches/sens.tcl designs/rect915_1meg.tcl} [concat $bench_env SIGNOFF_RLOAD 1mega]
 } -result {1 {match: load '1mega' is not a SPICE value}}
@@ -232,7 +294,7 @@ proc with_stubs {script} {
             tandem::fail "newton: no convergence in 12 iterations"
         }
         return [dict create vout 2.0 pin 1e-5 pload 4e-6 timepoints 100 iterations 3 \
-                    next [dict create state [dict get $start state]] jacobian J]
+                    admittance {1e-4 7e-4} next [dict create state [dict get $start state]] jacobian J]
     }
     proc tandem::rectifier::cold {setup folder level} {
         lappend ::attempts cold

@@ -112,11 +112,14 @@ test states-10 {without a committed state the first point starts cold from the r
         [string match "no committed state */none/states/ideal_1meg_tt_-15.txt, started cold" [lindex $notes 0]]
 } -result {1 {} 0 1}
 
+# The match of tests/cases/match/corners.tcl is rebuilt at ff_hot and
+# -18 dBm for 1 MOhm, is a grid point for 500 kOhm, which no point
+# rebuilds, and is rebuilt at tt and -18 dBm for 300 kOhm.
 test states-11 {every bench's first point has a state: the match, power step, pce and sens levels, a pce step either side, and every pce level at ss_cold} -body {
-    set match [tandem::match::parse designs/rect915_1meg/match.tcl]
+    set match [tandem::match::parse tests/cases/match/corners.tcl]
     join [lmap key [tandem::states::wanted $design $match signoff/rectifier.limits.toml] {join $key _}] " "
-} -result {ideal_1meg_ff_hot_-5 ideal_1meg_ss_cold_-5 ideal_1meg_tt_-15 ideal_1meg_tt_-5 ideal_300k_tt_-18\
-    ideal_500k_tt_-21 source_1meg_ff_hot_-15 source_1meg_ff_hot_-18 source_1meg_ff_hot_-21\
+} -result {ideal_1meg_ff_hot_-18 ideal_1meg_ff_hot_-5 ideal_1meg_ss_cold_-5 ideal_1meg_tt_-5 ideal_300k_tt_-18\
+    source_1meg_ff_hot_-15 source_1meg_ff_hot_-18 source_1meg_ff_hot_-21\
     source_1meg_ss_cold_-12 source_1meg_ss_cold_-15 source_1meg_ss_cold_-18 source_1meg_ss_cold_-21\
     source_1meg_ss_cold_-24 source_1meg_ss_cold_-27 source_1meg_ss_cold_-3 source_1meg_ss_cold_-30\
     source_1meg_ss_cold_-33 source_1meg_ss_cold_-36 source_1meg_ss_cold_-6 source_1meg_ss_cold_-9\

@@ -29,8 +29,8 @@
 #             the cold restart of a warm point at -24 dBm at ss_cold through
 #             the match, as tandem::pce::solve starts it again
 #   stale     a state one design change old: the tt point at -18 dBm solved
-#             through the L-section of the -18 dBm candidate of
-#             match_parts.tsv (from the committed state), written as a state,
+#             through the L-section of the candidate tt-18 of
+#             match_candidates.tsv (from the committed state), written as a state,
 #             and the point through the committed match solved from it, with
 #             the point from the committed state for comparison
 # With no case named, every case runs, up to N at once (default 2), and a
@@ -180,14 +180,17 @@ proc trials::run_case {name} {
 # The stale case: each solve is emitted as a point, the first through the
 # other match, the second from its state, the third from the committed one.
 proc trials::stale {context design folder} {
-    set parts [tandem::table::read designs/rect915_1meg/match_parts.tsv $tandem::match::part_fields 1 \
-                   "match part table"]
-    set row [lsearch -inline -index 1 -real [lsearch -all -inline -index 0 $parts 1meg] -18]
+    set row ""
+    foreach candidate [tandem::match::read_candidates designs/rect915_1meg/match_candidates.tsv] {
+        if {[dict get $candidate load] eq "1meg" && [dict get $candidate candidate] eq "tt-18"} {
+            set row $candidate
+        }
+    }
     if {$row eq ""} {
-        tandem::fail "trials: match_parts.tsv has no 1meg part at -18 dBm"
+        tandem::fail "trials: match_candidates.tsv has no 1meg candidate tt-18"
     }
     set other [dict replace [source_setup $context $design tt] \
-                   drive [tandem::rectifier::source [tandem::match::from_part $row]]]
+                   drive [tandem::rectifier::source [tandem::match::drive_of $row]]]
     set committed [source_setup $context $design tt]
     set data designs/rect915_1meg
     # through the other match, from the committed state (a note names it)

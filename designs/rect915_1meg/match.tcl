@@ -3,13 +3,17 @@
 # ============================================================================
 # Written by tandem-sizer match.
 # Read as data. An L-section of a series capacitor at the source and a
-# shunt inductor at the rectifier, per load. Power in dBm, Rp in ohm,
-# Cp and the series capacitor in F, the shunt inductor in H. Timepoints
-# count those of the run that gave Rp and Cp.
+# shunt inductor at the rectifier, per load: the candidate of the match
+# sweep's tables with the largest least row margin over the load's
+# corners. Corner and power name the rectifier's admittance that the
+# parts were rebuilt from, or corner grid and power none a point of the
+# grid, whose Rp and Cp are those its parts match exactly. Power in dBm,
+# Rp in ohm, Cp and the series capacitor in F, the shunt inductor in H.
+# Timepoints count those of the run that gave Rp and Cp.
 
 band_hz      915000000
 source_ohm   50
 
-load 1meg    power_dbm -15        rp_ohm 7612       cp_f 1.299e-13  shunt_h 7.363e-08  series_f 2.829e-13  timepoints 98
-load 500k    power_dbm -21        rp_ohm 1.484e+04  cp_f 1.33e-13   shunt_h 9.042e-08  series_f 2.023e-13  timepoints 98
-load 300k    power_dbm -18        rp_ohm 8870       cp_f 1.367e-13  shunt_h 7.617e-08  series_f 2.619e-13  timepoints 98
+load 1meg    candidate f1.0-08-07  corner grid       power_dbm none       rp_ohm 1.408e+04  cp_f 1.35e-13   shunt_h 8.848e-08  series_f 2.076e-13  timepoints 0
+load 500k    candidate f1.0-03-00  corner grid       power_dbm none       rp_ohm 1.606e+04  cp_f 1.328e-13  shunt_h 9.263e-08  series_f 1.944e-13  timepoints 0
+load 300k    candidate f1.0-06-03  corner grid       power_dbm none       rp_ohm 1.048e+04  cp_f 1.361e-13  shunt_h 8.05e-08   series_f 2.408e-13  timepoints 0

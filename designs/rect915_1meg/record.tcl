@@ -421,6 +421,6 @@ divider all      segments           295
 divider all      area_um2           1124
 divider all      tap_units          8
 
-match 1meg   power_dbm -15 rp_ohm 7612 cp_f 1.299e-13 shunt_h 7.363e-08 series_f 2.829e-13
-match 500k   power_dbm -21 rp_ohm 1.484e+04 cp_f 1.33e-13 shunt_h 9.042e-08 series_f 2.023e-13
-match 300k   power_dbm -18 rp_ohm 8870 cp_f 1.367e-13 shunt_h 7.617e-08 series_f 2.619e-13
+match 1meg   candidate f1.0-08-07 corner grid power_dbm none rp_ohm 14080.0 cp_f 1.35e-13 shunt_h 8.848e-8 series_f 2.076e-13
+match 500k   candidate f1.0-03-00 corner grid power_dbm none rp_ohm 16060.0 cp_f 1.328e-13 shunt_h 9.263e-8 series_f 1.944e-13
+match 300k   candidate f1.0-06-03 corner grid power_dbm none rp_ohm 10480.0 cp_f 1.361e-13 shunt_h 8.05e-8 series_f 2.408e-13

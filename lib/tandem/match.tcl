@@ -3,8 +3,9 @@
 # ============================================================================
 
 namespace eval tandem::match {
-    variable load_fields {power_dbm rp_ohm cp_f shunt_h series_f timepoints}
-    variable positive    {rp_ohm cp_f shunt_h series_f timepoints}
+    variable load_fields {candidate corner power_dbm rp_ohm cp_f shunt_h series_f timepoints}
+    variable words       {candidate corner}
+    variable positive    {rp_ohm shunt_h series_f}
     variable scales      {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 mil 25.4e-6 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
@@ -101,9 +102,13 @@ proc tandem::match::text {name band source_ohm loads generator} {
         "# [string repeat = 76]" \
         "# Written by $generator." \
         "# Read as data. An L-section of a series capacitor at the source and a" \
-        "# shunt inductor at the rectifier, per load. Power in dBm, Rp in ohm," \
-        "# Cp and the series capacitor in F, the shunt inductor in H. Timepoints" \
-        "# count those of the run that gave Rp and Cp." \
+        "# shunt inductor at the rectifier, per load: the candidate of the match" \
+        "# sweep's tables with the largest least row margin over the load's" \
+        "# corners. Corner and power name the rectifier's admittance that the" \
+        "# parts were rebuilt from, or corner grid and power none a point of the" \
+        "# grid, whose Rp and Cp are those its parts match exactly. Power in dBm," \
+        "# Rp in ohm, Cp and the series capacitor in F, the shunt inductor in H." \
+        "# Timepoints count those of the run that gave Rp and Cp." \
         "" \
         [format "%-12s %s" band_hz [format %.10g $band]] \
         [format "%-12s %s" source_ohm [format %.10g $source_ohm]] \
@@ -116,7 +121,11 @@ proc tandem::match::text {name band source_ohm loads generator} {
             if {![dict exists $values $field]} {
                 tandem::fail "match: load $load has no $field"
             }
-            append line [format "  %s %-9s" $field [tandem::sig4 [dict get $values $field]]]
+            set value [dict get $values $field]
+            if {[tandem::number $value] && $field ne "timepoints"} {
+                set value [tandem::sig4 $value]
+            }
+            append line [format "  %s %-9s" $field $value]
         }
         lappend lines [string trimright $line]
     }
@@ -191,25 +200,21 @@ proc tandem::match::parse {path} {
     return $match
 }
 
-proc tandem::match::load_fields {where words} {
+# A grid point has no power: its corner is grid and its power none.
+proc tandem::match::load_fields {where given} {
     variable load_fields
     variable positive
-    if {[llength $words] % 2} {
+    variable words
+    if {[llength $given] % 2} {
         tandem::fail "$where: fields come in pairs ([join $load_fields {, }])"
     }
     set result [dict create]
-    foreach {field value} $words {
+    foreach {field value} $given {
         if {$field ni $load_fields} {
             tandem::fail "$where: unknown field $field"
         }
         if {[dict exists $result $field]} {
             tandem::fail "$where: field $field is given twice"
-        }
-        if {![tandem::number $value]} {
-            tandem::fail "$where $field: $value is not a number"
-        }
-        if {$field in $positive && $value <= 0} {
-            tandem::fail "$where $field: $value is not above zero"
         }
         dict set result $field $value
     }
@@ -218,7 +223,43 @@ proc tandem::match::load_fields {where words} {
             tandem::fail "$where: field $field is missing"
         }
     }
+    dict for {field value} $result {
+        if {$field in $words} {
+            if {![regexp {^[A-Za-z0-9_.+-]+$} $value]} {
+                tandem::fail "$where $field: '$value' is not a name"
+            }
+            continue
+        }
+        if {$field eq "power_dbm" && [dict get $result corner] eq "grid"} {
+            if {$value ne "none"} {
+                tandem::fail "$where power_dbm: a grid point has power none, not $value"
+            }
+            continue
+        }
+        if {![tandem::number $value]} {
+            tandem::fail "$where $field: $value is not a number"
+        }
+        if {$field in $positive && $value <= 0} {
+            tandem::fail "$where $field: $value is not above zero"
+        }
+        if {$field eq "timepoints" && (![string is integer -strict $value] || $value < 0)} {
+            tandem::fail "$where timepoints: $value is not a count"
+        }
+    }
     return $result
+}
+
+# The match of LOAD in MATCH checked against DESIGN: its corner is one of
+# the design's corners or grid.
+proc tandem::match::corner_of {match load design} {
+    set parts [for_load $match $load [dict get $design band_hz]]
+    set corner [dict get $parts corner]
+    set corners [dict keys [dict get $design corners]]
+    if {$corner ne "grid" && $corner ni $corners} {
+        tandem::fail "[dict get $match path]: load $load: corner $corner is not a corner of the design\
+                      ([join $corners {, }]) nor grid"
+    }
+    return $parts
 }
 
 # The parts for LOAD, which is found by its value, so 1meg and 1e6 are one load.
@@ -253,14 +294,31 @@ proc tandem::match::for_load {match load band} {
 
 # ---------------------------------------------------------------- step
 # The design's own load is judged at every corner and the stretch loads of
-# the specification at tt only, as the rows are. Each load's match power is
-# chosen among the candidates for the largest least row margin.
+# the specification at tt only, as the rows are. The parts are off chip
+# and fixed over every corner, so each load's match is chosen over its
+# corners (section 3.5 of the plan, design review W1 and W2): the
+# candidates are the L-sections of every corner's admittance at each of
+# POWERS and grids of shunt and series values spanning them, a coarse one
+# of COARSE values a side over the Rp and Cp of those admittances and fine
+# ones of FINE values a side around the best screened point
+# (tandem::match::candidates). Every candidate is screened from the
+# delivered-form sweeps; the best CONFIRMED of them, no two within APART of
+# each other in both parts, are swept through the source at every corner,
+# and the confirmed candidate with the largest least row margin is kept.
 namespace eval tandem::match {
-    variable candidates {-21 -18 -15}
+    variable powers     {-24 -21 -18 -15}
+    variable coarse     13
+    variable fine       9
+    variable confirmed  3
+    variable apart      0.05
     variable stretch    {500k 300k}
-    variable part_fields {load power_dbm g_s b_s rp_ohm cp_f shunt_h series_f timepoints iterations}
-    variable row_fields {load power_dbm corner form peak_pct peak_dbm range15_db low_dbm high_dbm
-                         sensitivity_dbm margin points timepoints}
+    variable point_fields {load candidate corner form level_dbm vout pce_pct pin_w g_s b_s reflected_pct
+                           timepoints iterations}
+    variable row_fields {load candidate corner form peak_pct peak_dbm range15_db low_dbm high_dbm
+                         sensitivity_dbm margin points timepoints spared}
+    variable candidate_fields {load candidate corner power_dbm rp_ohm cp_f shunt_h series_f}
+    variable screen_fields {load candidate corner peak_pct peak_dbm range15_db low_dbm high_dbm
+                            sensitivity_dbm margin least}
     variable limits     signoff/rectifier.limits.toml
 }
 
@@ -330,14 +388,301 @@ proc tandem::match::setup {context corner drive load} {
     tandem::rectifier::setup $design $record $corner $header $cells $fitted $drive [ohms $load]
 }
 
+# ---------------------------------------------------------------- reflection
+# The percentage of the available power of an R0 source that an L-section
+# of SHUNT inductor and SERIES capacitor sends back from a rectifier of
+# admittance G B in S: the squared magnitude of the reflection coefficient
+# of the impedance into the series capacitor. The parts are lossless, so
+# the rest reaches the rectifier.
+proc tandem::match::reflected {g b shunt series band R0} {
+    foreach {name value} [list G $g B $b shunt $shunt series $series band $band R0 $R0] {
+        if {![tandem::number $value]} {
+            tandem::fail "match: $name '$value' is not a number"
+        }
+    }
+    if {$g <= 0} {
+        tandem::fail "match: the input conductance $g S is not above zero"
+    }
+    set omega [omega $band]
+    lassign [input_impedance [dict create rp_ohm [expr {1.0 / $g}] cp_f [expr {$b / $omega}] \
+                                  shunt_h $shunt series_f $series] $band] R X
+    return [expr {100.0 * (($R - $R0) ** 2 + $X * $X) / (($R + $R0) ** 2 + $X * $X)}]
+}
+
+# The admittance that an L-section of SHUNT and SERIES matches exactly to
+# R0, as {rp_ohm cp_f}: the series capacitor fixes Rp at R0 (1 + Xc^2/R0^2),
+# and the shunt inductor then the susceptance. It inverts lsection.
+proc tandem::match::matched {shunt series band R0} {
+    foreach {name value} [list shunt $shunt series $series band $band R0 $R0] {
+        if {![tandem::number $value] || $value <= 0} {
+            tandem::fail "match: $name '$value' is not a number above zero"
+        }
+    }
+    set omega [omega $band]
+    set xc [expr {1.0 / ($omega * $series)}]
+    set g [expr {1.0 / ($R0 * (1.0 + ($xc / $R0) ** 2))}]
+    set b [expr {-$g * $xc / $R0 + 1.0 / ($omega * $shunt)}]
+    return [list [expr {1.0 / $g}] [expr {$b / $omega}]]
+}
+
+# ---------------------------------------------------------------- screen
+# The available form of a corner's delivered POINTS ({level vout pce g b}
+# each, level the power the rectifier takes in dBm and pce over it)
+# through the parts of CANDIDATE: every point is the same steady state
+# driven through the L-section, so its available power is the power it
+# takes over the share the L-section passes, and its PCE falls by that
+# share. Returns {level vout pce reflected} rows sorted by level.
+proc tandem::match::screen {points candidate band} {
+    set rows {}
+    foreach point $points {
+        lassign $point level vout pce g b
+        set lost [reflected $g $b [dict get $candidate shunt_h] [dict get $candidate series_f] \
+                      $band $tandem::power::source_ohm]
+        set passed [expr {1.0 - $lost / 100.0}]
+        if {$passed <= 0} {
+            tandem::fail "match: the candidate [dict get $candidate candidate] passes no power at $level dBm"
+        }
+        lappend rows [list [expr {$level - 10.0 * log10($passed)}] $vout [expr {$pce * $passed}] $lost]
+    }
+    return [lsort -real -index 0 $rows]
+}
+
+# The figures of sweep ROWS ({level vout pce ...}): peak, window and
+# sensitivity, and the least margin of tandem::match::margin.
+proc tandem::match::judged {limits rows} {
+    set figures [tandem::pce::figures [lmap row $rows {list [lindex $row 0] [lindex $row 2]}]]
+    set sensitivity [lindex [tandem::pce::sensitivity [lmap row $rows {list [lindex $row 0] [lindex $row 1]}]] 0]
+    dict set figures sensitivity_dbm $sensitivity
+    dict set figures margin [margin $limits [dict get $figures peak_pct] [dict get $figures range15_db] \
+                                 $sensitivity]
+    return $figures
+}
+
+# The exact L-sections of LOAD: every corner's admittance at each of POWERS
+# in the delivered points (a dict by corner of {level vout pce g b} rows).
+# A corner whose admittance no L-section matches (Rp at or below the
+# source) drops that candidate with one line, and the others go on.
+proc tandem::match::exact {load delivered band} {
+    variable powers
+    set candidates {}
+    dict for {corner points} $delivered {
+        foreach power $powers {
+            set found ""
+            foreach point $points {
+                if {abs([lindex $point 0] - $power) < 1e-6} {
+                    set found $point
+                    break
+                }
+            }
+            if {$found eq ""} {
+                tandem::fail "match: the delivered sweep of $load at $corner has no point at $power dBm"
+            }
+            lassign $found - - - g b
+            if {[catch {lsection $g $b $band $tandem::power::source_ohm} section options]} {
+                if {[dict get $options -errorcode] ne "TANDEM"} {
+                    return -options $options $section
+                }
+                puts stderr "match: candidate $load $corner$power left out: [regsub {^match: } $section {}]"
+                continue
+            }
+            lappend candidates [dict create load $load candidate $corner$power corner $corner \
+                                    power_dbm $power rp_ohm [dict get $section rp_ohm] \
+                                    cp_f [dict get $section cp_f] shunt_h [dict get $section shunt_h] \
+                                    series_f [dict get $section series_f]]
+        }
+    }
+    if {![llength $candidates]} {
+        tandem::fail "match: load $load has no L-section at any corner and power"
+    }
+    return $candidates
+}
+
+# A grid of COUNT values a side named PREFIX-I-J: the L-sections that match
+# exactly an Rp from RP_LOW to RP_HIGH (index I) and a Cp from CP_LOW to
+# CP_HIGH (index J), each side in equal ratios. A side whose ends are equal
+# is one value. Each pair of parts of an L-section matches one admittance
+# exactly (tandem::match::matched), so the grid is one of shunt and series
+# values; it is laid out by that admittance because there the least margin
+# over the corners changes smoothly, where over the parts themselves it
+# runs along a narrow ridge of parts that match some admittance (section
+# 12.10 of doc/sizer.md).
+proc tandem::match::lattice {load prefix count rp_low rp_high cp_low cp_high band} {
+    set sides {}
+    foreach {low high} [list $rp_low $rp_high $cp_low $cp_high] {
+        if {![tandem::number $low] || ![tandem::number $high] || $low <= 0 || $high < $low} {
+            tandem::fail "match: the grid from '$low' to '$high' is not a range above zero"
+        }
+        if {$high == $low || $count < 2} {
+            lappend sides [list $low]
+            continue
+        }
+        set values {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend values [expr {$low * pow(double($high) / $low, double($k) / ($count - 1))}]
+        }
+        lappend sides $values
+    }
+    lassign $sides rps cps
+    set omega [omega $band]
+    set candidates {}
+    set i 0
+    foreach rp $rps {
+        set j 0
+        foreach cp $cps {
+            set section [lsection [expr {1.0 / $rp}] [expr {$omega * $cp}] $band $tandem::power::source_ohm]
+            lappend candidates [dict create load $load candidate [format %s-%02d-%02d $prefix $i $j] \
+                                    corner grid power_dbm none rp_ohm $rp cp_f $cp \
+                                    shunt_h [dict get $section shunt_h] series_f [dict get $section series_f]]
+            incr j
+        }
+        incr i
+    }
+    return $candidates
+}
+
+# The screened margins of every candidate of LOAD at every corner of
+# DELIVERED, as rows of the screen table, the least over the corners last.
+proc tandem::match::screened {limits load candidates delivered band} {
+    set rows {}
+    foreach candidate $candidates {
+        set corner_rows {}
+        set least ""
+        dict for {corner points} $delivered {
+            set figures [judged $limits [screen $points $candidate $band]]
+            set margin [dict get $figures margin]
+            if {$least eq "" || $margin < $least} {
+                set least $margin
+            }
+            lappend corner_rows [list $load [dict get $candidate candidate] $corner \
+                                     {*}[lmap field {peak_pct peak_dbm range15_db low_dbm high_dbm
+                                         sensitivity_dbm margin} {
+                                         set value [dict get $figures $field]
+                                         expr {$value eq "" ? "none" : $value}}]]
+        }
+        foreach row $corner_rows {
+            lappend rows [concat $row [list $least]]
+        }
+    }
+    return $rows
+}
+
+# The least margin of each candidate in screen ROWS, as a dict.
+proc tandem::match::leasts {rows} {
+    set leasts [dict create]
+    foreach row $rows {
+        dict set leasts [lindex $row 1] [lindex $row end]
+    }
+    return $leasts
+}
+
+# The names of the best COUNT candidates by LEASTS (a dict of least margin
+# by name), largest first and a name's order among equals, leaving out
+# any candidate whose parts both lie within APART of a chosen one's.
+proc tandem::match::pick {candidates leasts count apart} {
+    set order [lsort -real -decreasing -stride 2 -index 1 [lsort -stride 2 -index 0 $leasts]]
+    set parts [dict create]
+    foreach candidate $candidates {
+        dict set parts [dict get $candidate candidate] \
+            [list [dict get $candidate shunt_h] [dict get $candidate series_f]]
+    }
+    set picked {}
+    foreach {name least} $order {
+        if {[llength $picked] >= $count} {
+            break
+        }
+        if {![dict exists $parts $name]} {
+            tandem::fail "match: the screened candidate $name has no parts"
+        }
+        lassign [dict get $parts $name] shunt series
+        set near 0
+        foreach other $picked {
+            lassign [dict get $parts $other] other_shunt other_series
+            if {abs($shunt / $other_shunt - 1.0) < $apart && abs($series / $other_series - 1.0) < $apart} {
+                set near 1
+                break
+            }
+        }
+        if {!$near} {
+            lappend picked $name
+        }
+    }
+    return $picked
+}
+
+# Every candidate of LOAD and its screen rows from the delivered points:
+# the exact L-sections, the coarse grid spanning the admittances they
+# match, and the fine grids around the best screened point. Each fine grid
+# of FINE values a side spans a step of the grid before it either side of
+# the best point so far, and a fine grid whose best point lies on its edge
+# is centred again on that point at the same step, up to WALKS times,
+# before the next one refines it. There are LEVELS fine grids in all,
+# besides the walks, each named fL.W-I-J by its level L and walk W.
+namespace eval tandem::match {
+    variable levels 3
+    variable walks  4
+}
+
+proc tandem::match::candidates {limits load delivered band} {
+    variable coarse
+    variable fine
+    variable levels
+    variable walks
+    set exact [exact $load $delivered $band]
+    set rps [lmap candidate $exact {dict get $candidate rp_ohm}]
+    set cps [lmap candidate $exact {dict get $candidate cp_f}]
+    set rp_low [tcl::mathfunc::min {*}$rps]
+    set rp_high [tcl::mathfunc::max {*}$rps]
+    set cp_low [tcl::mathfunc::min {*}$cps]
+    set cp_high [tcl::mathfunc::max {*}$cps]
+    set grid [lattice $load grid $coarse $rp_low $rp_high $cp_low $cp_high $band]
+    set all [concat $exact $grid]
+    set rows [screened $limits $load $all $delivered $band]
+
+    set rp_step [expr {$coarse > 1 ? pow(double($rp_high) / $rp_low, 1.0 / ($coarse - 1)) : 1.0}]
+    set cp_step [expr {$coarse > 1 ? pow(double($cp_high) / $cp_low, 1.0 / ($coarse - 1)) : 1.0}]
+    set centre [best $all $rows]
+    for {set level 1} {$level <= $levels} {incr level} {
+        for {set walk 0} {$walk < $walks} {incr walk} {
+            set rp [dict get $centre rp_ohm]
+            set cp [dict get $centre cp_f]
+            set near [lattice $load f$level.$walk $fine [expr {$rp / $rp_step}] [expr {$rp * $rp_step}] \
+                          [expr {$cp / $cp_step}] [expr {$cp * $cp_step}] $band]
+            set all [concat $all $near]
+            set rows [concat $rows [screened $limits $load $near $delivered $band]]
+            set centre [best $all $rows]
+            # on to the next level unless the best point lies on this grid's edge
+            set name [dict get $centre candidate]
+            if {![regexp "^f$level\\.$walk-(\\d+)-(\\d+)\$" $name -> i j]
+                || ([scan $i %d] % ($fine - 1) != 0 && [scan $j %d] % ($fine - 1) != 0)} {
+                break
+            }
+        }
+        set rp_step [expr {$fine > 1 ? pow($rp_step, 2.0 / ($fine - 1)) : 1.0}]
+        set cp_step [expr {$fine > 1 ? pow($cp_step, 2.0 / ($fine - 1)) : 1.0}]
+    }
+    return [list $all $rows]
+}
+
+# The candidate of CANDIDATES with the largest least margin in screen
+# ROWS, the first in name order among equals.
+proc tandem::match::best {candidates rows} {
+    set name [lindex [pick $candidates [leasts $rows] 1 0.0] 0]
+    foreach candidate $candidates {
+        if {[dict get $candidate candidate] eq $name} {
+            return $candidate
+        }
+    }
+    tandem::fail "match: no screened candidate"
+}
+
 # ---------------------------------------------------------------- one point
-# The L-section of LOAD from one tt point at LEVEL under an ideal drive,
-# with the point's admittance, timepoints and iterations. With DATA, the
+# The L-section of LOAD from one point at CORNER and LEVEL under an ideal
+# drive, as a candidate with the point's timepoints. With DATA, the
 # design's folder, the point starts from its committed state where one
 # exists (tandem::states::first), else cold from the record.
-proc tandem::match::part {context load level {data ""}} {
-    set setup [setup $context tt [tandem::rectifier::ideal] $load]
-    set folder [file join [dict get $context build] runs match part_${load}_$level]
+proc tandem::match::part {context load corner level {data ""}} {
+    set setup [setup $context $corner [tandem::rectifier::ideal] $load]
+    set folder [file join [dict get $context build] runs match part_${load}_${corner}_$level]
     set start [tandem::rectifier::start $setup $level]
     set jacobian ""
     if {$data ne ""} {
@@ -355,19 +700,25 @@ proc tandem::match::part {context load level {data ""}} {
     lassign [dict get $point admittance] g b
     set band [dict get $context design band_hz]
     set section [lsection $g $b $band $tandem::power::source_ohm]
-    return [list $load $level $g $b [dict get $section rp_ohm] [dict get $section cp_f] \
-                [dict get $section shunt_h] [dict get $section series_f] \
-                [dict get $point timepoints] [dict get $point iterations]]
+    return [dict create load $load candidate $corner$level corner $corner power_dbm $level \
+                rp_ohm [dict get $section rp_ohm] cp_f [dict get $section cp_f] \
+                shunt_h [dict get $section shunt_h] series_f [dict get $section series_f] \
+                timepoints [dict get $point timepoints]]
 }
 
-# A part row as the match of tandem::rectifier::source.
-proc tandem::match::from_part {row} {
-    variable part_fields
-    set match [dict create source_ohm $tandem::power::source_ohm]
-    foreach field $part_fields value $row {
-        dict set match $field $value
+# A candidate as the match of tandem::rectifier::source.
+proc tandem::match::drive_of {candidate} {
+    return [dict merge $candidate [dict create source_ohm $tandem::power::source_ohm]]
+}
+
+# A candidate table row as a candidate.
+proc tandem::match::from_row {row} {
+    variable candidate_fields
+    set candidate [dict create]
+    foreach field $candidate_fields value $row {
+        dict set candidate $field $value
     }
-    return $match
+    return $candidate
 }
 
 # ---------------------------------------------------------------- margins
@@ -381,44 +732,63 @@ proc tandem::match::margin {limits peak window sensitivity} {
     return [expr {min($peak - $peak_limit, $window - $window_limit, $level - $sensitivity)}]
 }
 
-# One pce sweep of LOAD at CORNER through MATCH, or under the ideal drive
-# when MATCH is empty, as a row of the row table.
-proc tandem::match::sweep_row {context limits load power corner match} {
-    if {$match eq ""} {
+# One pce sweep of LOAD at CORNER through the parts of CANDIDATE, or under
+# the ideal drive when CANDIDATE is empty. Returns {row points}: the row of
+# the row table, and a row of the point table for each point.
+proc tandem::match::sweep_row {context limits load corner candidate} {
+    if {$candidate eq ""} {
         set drive [tandem::rectifier::ideal]
         set form delivered
+        set name delivered
     } else {
-        set drive [tandem::rectifier::source $match]
+        set drive [tandem::rectifier::source [drive_of $candidate]]
         set form available
+        set name [dict get $candidate candidate]
     }
     set setup [setup $context $corner $drive $load]
-    set folder [file join [dict get $context build] runs match ${form}_${load}_${power}_$corner]
+    # a point beyond the window's top or foot that fails leaves out the
+    # levels beyond it (tandem::pce::spare), which the row names
+    dict set setup spare_ends 1
+    set folder [file join [dict get $context build] runs match ${name}_${load}_$corner]
     # a sweep that does not converge is a row of its own, which no choice takes
     if {[catch {tandem::pce::sweep $setup $folder} rows options]} {
         if {[dict get $options -errorcode] ne "TANDEM"} {
             return -options $options $rows
         }
-        puts stderr "match: $form $load $power $corner: $rows"
-        return [list $load $power $corner $form none none none none none none none 0 0]
+        puts stderr "match: $name $load $corner: $rows"
+        return [list [list $load $name $corner $form none none none none none none none 0 0 -] {}]
     }
-    lassign [tandem::pce::curves $rows] pce outputs timepoints
-    set figures [tandem::pce::figures $pce]
-    set sensitivity [lindex [tandem::pce::sensitivity $outputs] 0]
-    set margin [margin $limits [dict get $figures peak_pct] [dict get $figures range15_db] $sensitivity]
-    return [list $load $power $corner $form [dict get $figures peak_pct] [dict get $figures peak_dbm] \
-                [dict get $figures range15_db] [dict get $figures low_dbm] [dict get $figures high_dbm] \
-                $sensitivity $margin [llength $rows] $timepoints]
+    set points {}
+    foreach row $rows {
+        lassign $row level vout pce pin timepoints iterations g b
+        set lost [expr {$form eq "delivered" ? 0.0 : [tandem::pce::reflected $level $pin]}]
+        lappend points [list $load $name $corner $form $level $vout $pce $pin $g $b $lost $timepoints $iterations]
+    }
+    lassign [tandem::pce::curves $rows] - - timepoints
+    set spared [lmap pair $tandem::pce::spared {lindex $pair 0}]
+    foreach pair $tandem::pce::spared {
+        incr timepoints [lindex $pair 1]
+    }
+    set figures [judged $limits $rows]
+    set row [list $load $name $corner $form]
+    foreach field {peak_pct peak_dbm range15_db low_dbm high_dbm sensitivity_dbm margin} {
+        set value [dict get $figures $field]
+        lappend row [expr {$value eq "" ? "none" : $value}]
+    }
+    lappend row [llength $rows] $timepoints [expr {[llength $spared] ? [join $spared {;}] : "-"}]
+    return [list $row $points]
 }
 
 # ---------------------------------------------------------------- child
-# One sweep row in a tandem-sizer process of its own, in a build folder of
-# its own that holds a copy of the record and netlist of BUILD. SPEC is
-# {load power corner match}, the match empty for the delivered form.
+# One sweep in a tandem-sizer process of its own, in a build folder of its
+# own that holds a copy of the record and netlist of BUILD. SPEC is {load
+# corner candidate}, the candidate empty for the delivered form. Returns
+# {row points} as tandem::match::sweep_row does.
 proc tandem::match::child {design build spec} {
-    lassign $spec load power corner match
+    lassign $spec load corner candidate
     set name [dict get $design name]
-    set form [expr {$match eq "" ? "delivered" : "available"}]
-    set folder [file join $build match $name rows ${form}_${load}_${power}_$corner]
+    set label [expr {$candidate eq "" ? "delivered" : [dict get $candidate candidate]}]
+    set folder [file join $build match $name rows ${label}_${load}_$corner]
     file delete -force $folder
     file mkdir [file join $folder record] [file join $folder netlist]
     file copy [file join $build record $name.tcl] [file join $folder record $name.tcl]
@@ -432,73 +802,113 @@ proc tandem::match::child {design build spec} {
     }
     set output [tandem::spice::drain $channel]
     if {[catch {close $channel}]} {
-        tandem::fail "match: the sweep process of $form $load $power $corner failed\
+        tandem::fail "match: the sweep process of $label $load $corner failed\
                       ([tandem::shown [file join $folder row.log]])"
     }
+    set row ""
+    set points {}
     foreach line [split $output \n] {
-        if {[regexp {^row: (.*)$} $line -> row]} {
-            return $row
+        if {[regexp {^row: (.*)$} $line -> found]} {
+            set row $found
+        } elseif {[regexp {^point: (.*)$} $line -> found]} {
+            lappend points $found
         }
     }
-    tandem::fail "match: the sweep process of $form $load $power $corner printed no row"
+    if {$row eq ""} {
+        tandem::fail "match: the sweep process of $label $load $corner printed no row"
+    }
+    return [list $row $points]
 }
 
-# The child's side: the row of the spec in PATH, printed on one line.
+# The child's side: the sweep of the spec in PATH, its row and points each
+# printed on one line.
 proc tandem::match::row_main {design build path} {
     variable limits
     set shown [tandem::shown $path]
     if {![file isfile $path]} {
-        tandem::fail "match: $shown: cannot read the sweep row"
+        tandem::fail "match: $shown: cannot read the sweep spec"
     }
     set text [tandem::read_file $path]
     if {![string is list $text] || [llength $text] != 1 || ![string is list [lindex $text 0]]
-        || [llength [lindex $text 0]] != 4} {
-        tandem::fail "match: $shown: not one row of load, power, corner and match"
+        || [llength [lindex $text 0]] != 3} {
+        tandem::fail "match: $shown: not one spec of load, corner and candidate"
     }
-    lassign [lindex $text 0] load power corner match
-    if {![tandem::number $power] || ![dict exists $design corners $corner]
-        || ([llength $match] % 2)} {
-        tandem::fail "match: $shown: not one row of load, power, corner and match"
+    lassign [lindex $text 0] load corner candidate
+    if {![dict exists $design corners $corner] || ([llength $candidate] % 2)} {
+        tandem::fail "match: $shown: not one spec of load, corner and candidate"
     }
     set context [context $design $build 1]
     set limit_rows [tandem::limits::rows [file join $tandem::root $limits]]
-    puts "row: [sweep_row $context $limit_rows $load $power $corner $match]"
+    lassign [sweep_row $context $limit_rows $load $corner $candidate] row points
+    foreach point $points {
+        puts "point: $point"
+    }
+    puts "row: $row"
+}
+
+# The sweeps of SPECS ({label spec} pairs) in processes of their own,
+# ss_cold first because its sweeps are the longest: in one Tcl process the
+# element model of eight sweeps kept that process busy while the ngspice
+# processes waited. Returns {rows points}.
+proc tandem::match::children {design build jobs specs} {
+    set jobs_list {}
+    foreach corner {ss_cold ff_hot tt} {
+        foreach {label spec} $specs {
+            if {[lindex $spec 1] eq $corner} {
+                lappend jobs_list [list $label [list tandem::match::child $design $build $spec]]
+            }
+        }
+    }
+    foreach {label spec} $specs {
+        if {[lindex $spec 1] ni {ss_cold ff_hot tt}} {
+            lappend jobs_list [list $label [list tandem::match::child $design $build $spec]]
+        }
+    }
+    set rows {}
+    set points {}
+    foreach result [dict values [tandem::spice::pool $jobs_list $jobs sweep]] {
+        lassign $result row found
+        lappend rows $row
+        set points [concat $points $found]
+    }
+    return [list $rows $points]
 }
 
 # ---------------------------------------------------------------- choice
-# The power of each load with the largest least margin over its corners,
-# from the available-form rows, as a dict by load.
+# The candidate of each load with the largest least margin over its
+# corners, from the available-form rows, as a dict by load of {candidate
+# margin}. A candidate with a sweep that did not converge is not taken.
 proc tandem::match::choose {rows} {
     set least [dict create]
     foreach row $rows {
-        lassign $row load power corner form
+        lassign $row load candidate corner form
         if {$form ne "available"} {
             continue
         }
         set margin [lindex $row 10]
         if {$margin eq "none"} {
-            dict set least $load $power none
+            dict set least $load $candidate none
         } elseif {![tandem::number $margin]} {
-            tandem::fail "match: the margin '$margin' of $load at $power dBm is not a number"
-        } elseif {![dict exists $least $load $power]} {
-            dict set least $load $power $margin
-        } elseif {[dict get $least $load $power] ne "none" && $margin < [dict get $least $load $power]} {
-            dict set least $load $power $margin
+            tandem::fail "match: the margin '$margin' of $load through $candidate is not a number"
+        } elseif {![dict exists $least $load $candidate]} {
+            dict set least $load $candidate $margin
+        } elseif {[dict get $least $load $candidate] ne "none" && $margin < [dict get $least $load $candidate]} {
+            dict set least $load $candidate $margin
         }
     }
     if {[dict size $least] == 0} {
         tandem::fail "match: no available-form rows to choose from"
     }
     set chosen [dict create]
-    dict for {load powers} $least {
+    dict for {load candidates} $least {
         set best ""
-        foreach power [lsort -real [dict keys $powers]] {
-            set margin [dict get $powers $power]
+        foreach candidate [lsort -dictionary [dict keys $candidates]] {
+            set margin [dict get $candidates $candidate]
             if {$margin eq "none"} {
                 continue
             }
             if {$best eq "" || $margin > [lindex $best 1]} {
-                set best [list $power $margin]
+                set best [list $candidate $margin]
             }
         }
         if {$best eq ""} {
@@ -509,95 +919,276 @@ proc tandem::match::choose {rows} {
     return $chosen
 }
 
-# ---------------------------------------------------------------- sweep
-# Every candidate power of every load: its tt L-section, then the pce
-# sweep through it at the load's corners, and each load's delivered form at
-# the same corners, each sweep in a process of its own. Written as two
-# tables under the build folder.
-proc tandem::match::sweep {design build jobs command} {
-    variable candidates
-    variable part_fields
+# ---------------------------------------------------------------- tables
+proc tandem::match::folder {design build} {
+    return [file join $build match [dict get $design name]]
+}
+
+# The delivered points of a point table as a dict by load and corner of
+# {level vout pce g b} rows sorted by level.
+proc tandem::match::delivered_points {rows} {
+    set delivered [dict create]
+    foreach row $rows {
+        lassign $row load - corner form level vout pce - g b
+        if {$form ne "delivered"} {
+            continue
+        }
+        set points {}
+        if {[dict exists $delivered $load $corner]} {
+            set points [dict get $delivered $load $corner]
+        }
+        dict set delivered $load $corner [lappend points [list $level $vout $pce $g $b]]
+    }
+    dict for {load corners} $delivered {
+        dict for {corner points} $corners {
+            dict set delivered $load $corner [lsort -real -index 0 $points]
+        }
+    }
+    return $delivered
+}
+
+proc tandem::match::read_points {path} {
+    variable point_fields
+    return [lmap row [tandem::table::read $path $point_fields 4 "match point table"] {lrange $row 0 end-1}]
+}
+
+proc tandem::match::read_candidates {path} {
+    variable candidate_fields
+    return [lmap row [tandem::table::read $path $candidate_fields 3 "match candidate table" {power_dbm}] {
+        from_row [lrange $row 0 end-1]}]
+}
+
+proc tandem::match::read_screen {path} {
+    variable screen_fields
+    return [lmap row [tandem::table::read $path $screen_fields 3 "match screen table" \
+                          {peak_dbm low_dbm high_dbm}] {lrange $row 0 end-1}]
+}
+
+proc tandem::match::read_rows {path} {
     variable row_fields
-    set context [context $design $build $jobs]
-    set name [dict get $design name]
-    set loads [loads $design]
+    return [lmap row [tandem::table::read $path $row_fields 4 "match row table" \
+                          {peak_pct peak_dbm range15_db low_dbm high_dbm sensitivity_dbm margin spared}] {
+        lrange $row 0 end-1}]
+}
 
-    set jobs_list {}
-    foreach {load corners} $loads {
-        foreach power $candidates {
-            lappend jobs_list [list "part $load $power" [list tandem::match::part $context $load $power]]
-        }
-    }
-    set parts [dict values [tandem::spice::pool $jobs_list $jobs point]]
-    set parts [lsort -index 0 [lsort -real -index 1 $parts]]
-
-    # The sweeps run as processes of their own, ss_cold first because its
-    # sweeps are the longest: in one Tcl process the element model of eight
-    # sweeps kept that process busy while the ngspice processes waited.
+# ---------------------------------------------------------------- stages
+# The delivered form: a pce sweep of every load at each of its corners
+# under the ideal drive, whose points hold the admittance and output at
+# each power the rectifier takes. Written as delivered.tsv.
+proc tandem::match::delivered {design build jobs command} {
+    variable point_fields
     set specs {}
-    foreach part $parts {
-        lassign $part load power
-        foreach corner [dict get $loads $load] {
-            lappend specs [list "available $load $power $corner" [list $load $power $corner [from_part $part]]]
-        }
-    }
-    foreach {load corners} $loads {
+    foreach {load corners} [loads $design] {
         foreach corner $corners {
-            lappend specs [list "delivered $load $corner" [list $load 0 $corner ""]]
+            lappend specs "delivered $load $corner" [list $load $corner ""]
         }
     }
-    set jobs_list {}
-    foreach corner {ss_cold ff_hot tt} {
-        foreach spec $specs {
-            if {[lindex $spec 1 2] eq $corner} {
-                lappend jobs_list [list [lindex $spec 0] \
-                                       [list tandem::match::child $design $build [lindex $spec 1]]]
+    lassign [children $design $build $jobs $specs] rows points
+    foreach row $rows {
+        if {[lindex $row 10] eq "none"} {
+            tandem::fail "match: the delivered sweep of [lindex $row 0] at [lindex $row 2] did not converge"
+        }
+    }
+    set points [lsort -index 0 [lsort -index 2 [lsort -real -index 4 $points]]]
+    tandem::table::write [file join [folder $design $build] delivered.tsv] \
+        "delivered-form points of every load and corner" $command \
+        [list "The pce sweep under an ideal drive: at each power the rectifier takes (level)," \
+             "its output, PCE over that power, and the admittance G and B at the fundamental" \
+             "at rf, from which every candidate match is built and screened."] \
+        $point_fields $points 4 {timepoints iterations}
+}
+
+# The screen: every candidate of every load from the delivered points,
+# with its margins at each corner. Written as candidates.tsv and
+# screen.tsv; prints the candidates the confirmation takes.
+proc tandem::match::screen_all {design build command} {
+    variable candidate_fields
+    variable screen_fields
+    variable limits
+    set folder [folder $design $build]
+    set delivered [delivered_points [read_points [file join $folder delivered.tsv]]]
+    set limit_rows [tandem::limits::rows [file join $tandem::root $limits]]
+    set band [dict get $design band_hz]
+    set all {}
+    set rows {}
+    foreach {load corners} [loads $design] {
+        if {![dict exists $delivered $load]} {
+            tandem::fail "match: the delivered table has no load $load"
+        }
+        set own [dict create]
+        foreach corner $corners {
+            if {![dict exists $delivered $load $corner]} {
+                tandem::fail "match: the delivered table has no sweep of $load at $corner"
+            }
+            dict set own $corner [dict get $delivered $load $corner]
+        }
+        lassign [candidates $limit_rows $load $own $band] found screen
+        set all [concat $all $found]
+        set rows [concat $rows $screen]
+    }
+    tandem::table::write [file join $folder candidates.tsv] "every candidate L-section" $command \
+        [list "The L-section of each corner's admittance at each candidate power (corner and" \
+             "power), and the coarse and fine grids of parts (corner grid), each with the Rp" \
+             "and Cp it matches exactly to 50 ohm."] \
+        $candidate_fields [lmap candidate $all {
+            lmap field $candidate_fields {dict get $candidate $field}}] 4
+    tandem::table::write [file join $folder screen.tsv] "screened margins of every candidate" $command \
+        [list "Each candidate at each corner from the delivered points: every point's" \
+             "available power is the power it takes over the share the L-section passes." \
+             "Margin in points, dB or dB by row; least over the load's corners."] \
+        $screen_fields $rows 3
+
+    # the picks as the confirmation takes them, from the tables as written
+    set candidates [read_candidates [file join $folder candidates.tsv]]
+    set screen [read_screen [file join $folder screen.tsv]]
+    foreach {load corners} [loads $design] {
+        set leasts [leasts [lsearch -all -inline -index 0 -exact $screen $load]]
+        set picked [picks $candidates $screen $load]
+        puts "match: load $load, [dict size $leasts] candidates, confirmed:\
+              [join [lmap name $picked {format "%s (screened least margin %s)" $name \
+                  [tandem::sig4 [dict get $leasts $name]]}] {, }]"
+    }
+}
+
+# The candidates of LOAD that the confirmation sweeps, from the candidate
+# and screen tables as read: the best CONFIRMED by least margin, no two
+# within APART in both parts.
+proc tandem::match::picks {candidates screen load} {
+    variable confirmed
+    variable apart
+    set own [lmap candidate $candidates {
+        expr {[dict get $candidate load] eq $load ? $candidate : [continue]}}]
+    return [pick $own [leasts [lsearch -all -inline -index 0 -exact $screen $load]] $confirmed $apart]
+}
+
+# The confirmation: the picked candidates of every load swept through the
+# source at each of its corners. Written as rows.tsv, with the delivered
+# form's rows from the delivered points, and points.tsv; prints the choice.
+proc tandem::match::confirm {design build jobs command} {
+    variable row_fields
+    variable point_fields
+    variable limits
+    set folder [folder $design $build]
+    set delivered [delivered_points [read_points [file join $folder delivered.tsv]]]
+    set candidates [read_candidates [file join $folder candidates.tsv]]
+    set screen [read_screen [file join $folder screen.tsv]]
+    set limit_rows [tandem::limits::rows [file join $tandem::root $limits]]
+    set specs {}
+    set rows {}
+    foreach {load corners} [loads $design] {
+        set own [lmap candidate $candidates {
+            expr {[dict get $candidate load] eq $load ? $candidate : [continue]}}]
+        foreach name [picks $candidates $screen $load] {
+            set candidate [lsearch -inline -index 3 $own $name]
+            foreach corner $corners {
+                lappend specs "$name $load $corner" [list $load $corner $candidate]
             }
         }
+        foreach corner $corners {
+            set figures [judged $limit_rows [dict get $delivered $load $corner]]
+            set row [list $load delivered $corner delivered]
+            foreach field {peak_pct peak_dbm range15_db low_dbm high_dbm sensitivity_dbm margin} {
+                set value [dict get $figures $field]
+                lappend row [expr {$value eq "" ? "none" : $value}]
+            }
+            lappend rows [concat $row [list [llength [dict get $delivered $load $corner]] 0 -]]
+        }
     }
-    set rows [dict values [tandem::spice::pool $jobs_list $jobs sweep]]
-    set rows [lsort -index 0 [lsort -index 2 [lsort -real -index 1 [lsort -index 3 $rows]]]]
-
-    set folder [file join $build match $name]
-    tandem::table::write [file join $folder parts.tsv] "L-section of every candidate match power" \
-        $command [list "One tt point under an ideal drive taking the power, G and B of its fundamental" \
-                      "at rf, and the L-section of a shunt inductor and a series capacitor to 50 ohm."] \
-        $part_fields $parts 1 {timepoints iterations}
-    tandem::table::write [file join $folder rows.tsv] "rows of every candidate match power" \
-        $command [list "The pce sweep through each candidate's L-section (available form) and under" \
-                      "an ideal drive (delivered form, power 0). Margin in points, dB or dB by row;" \
-                      "none where the sweep did not converge, and no choice takes that power."] \
+    lassign [children $design $build $jobs $specs] found points
+    set rows [lsort -index 0 [lsort -index 2 [lsort -index 1 [lsort -index 3 [concat $rows $found]]]]]
+    set points [lsort -index 0 [lsort -index 2 [lsort -index 1 [lsort -real -index 4 $points]]]]
+    set chosen [lmap line [split [report [choose $rows]] \n] {regsub {^match: } $line {Chosen: }}]
+    tandem::table::write [file join $folder rows.tsv] "rows of every confirmed candidate" $command \
+        [concat [list "The pce sweep through each confirmed candidate's L-section (available form)" \
+             "and the figures of the delivered points (delivered form, timepoints those of" \
+             "delivered.tsv). Margin in points, dB or dB by row; none where the sweep did" \
+             "not converge, and no choice takes that candidate. Spared: the levels a sweep" \
+             "left out beyond a point that failed past the window's top or foot, where no" \
+             "figure moves (tandem::pce::spare); their attempts count in the timepoints."] $chosen] \
         $row_fields $rows 4 {points timepoints}
-    dict for {load choice} [choose $rows] {
-        puts "match: load $load at [lindex $choice 0] dBm, least margin [tandem::sig4 [lindex $choice 1]]"
+    tandem::table::write [file join $folder points.tsv] "points of every confirming sweep" $command \
+        [list "Each point of the sweeps through the confirmed candidates: the available" \
+             "power (level), output, PCE over it, the power the rectifier takes, its" \
+             "admittance, and the percentage of the available power reflected."] \
+        $point_fields $points 4 {timepoints iterations}
+    puts [join [split [report [choose $rows]] \n] \n]
+}
+
+# The lines that name each load's chosen candidate and its least margin,
+# and by how much it falls short where it does.
+proc tandem::match::report {chosen} {
+    set lines {}
+    dict for {load choice} $chosen {
+        lassign $choice candidate margin
+        set shortfall [expr {$margin < 0 ? ", short of every corner's rows by [tandem::sig4 [expr {-$margin}]]" : ""}]
+        lappend lines "match: load $load through $candidate, least margin [tandem::sig4 $margin]$shortfall"
+    }
+    return [join $lines \n]
+}
+
+# The whole sweep, or one STAGE of it (delivered, screen or confirm), each
+# reading the tables of the stages before it from the build folder.
+proc tandem::match::sweep {design build jobs command {stage all}} {
+    switch -- $stage {
+        all {
+            delivered $design $build $jobs $command
+            screen_all $design $build $command
+            confirm $design $build $jobs $command
+        }
+        delivered { delivered $design $build $jobs $command }
+        screen    { screen_all $design $build $command }
+        confirm   { confirm $design $build $jobs $command }
+        default {
+            tandem::fail "match: unknown stage $stage (delivered, screen, confirm)"
+        }
     }
 }
 
 # ---------------------------------------------------------------- rebuild
-# The match file from one tt point of each load at the power the committed
-# row table chose, and the record of the build with its match lines.
+# The match file from the committed tables: each load's candidate chosen
+# by the row table, rebuilt from one point at its corner and power under
+# the ideal drive, or a grid point's parts as the candidate table holds
+# them. The record of the build gains its match lines.
 proc tandem::match::main {design build data jobs command} {
-    variable row_fields
     set name [dict get $design name]
-    set rows [lmap row [tandem::table::read [file join $data match_rows.tsv] $row_fields 4 \
-                            "match row table" {peak_pct peak_dbm range15_db low_dbm high_dbm
-                                sensitivity_dbm margin}] {lrange $row 0 end-1}]
-    set chosen [choose $rows]
+    set chosen [choose [read_rows [file join $data match_rows.tsv]]]
+    set candidates [read_candidates [file join $data match_candidates.tsv]]
     set context [context $design $build $jobs]
     set jobs_list {}
+    set found [dict create]
     foreach {load corners} [loads $design] {
         if {![dict exists $chosen $load]} {
             tandem::fail "match: the row table has no candidate of load $load"
         }
-        set power [lindex [dict get $chosen $load] 0]
-        lappend jobs_list [list "part $load $power" [list tandem::match::part $context $load $power $data]]
+        set wanted [lindex [dict get $chosen $load] 0]
+        set candidate ""
+        foreach row $candidates {
+            if {[dict get $row load] eq $load && [dict get $row candidate] eq $wanted} {
+                set candidate $row
+            }
+        }
+        if {$candidate eq ""} {
+            tandem::fail "match: the candidate table has no $wanted of load $load"
+        }
+        set corner [dict get $candidate corner]
+        if {$corner eq "grid"} {
+            dict set candidate timepoints 0
+            dict set found $load $candidate
+        } elseif {![dict exists $design corners $corner]} {
+            tandem::fail "match: the candidate $wanted of load $load names corner $corner,\
+                          which the design lacks"
+        } else {
+            lappend jobs_list [list "part $load $wanted" \
+                                   [list tandem::match::part $context $load $corner \
+                                        [dict get $candidate power_dbm] $data]]
+        }
     }
-    set results [tandem::spice::pool $jobs_list $jobs point]
+    dict for {label candidate} [tandem::spice::pool $jobs_list $jobs point] {
+        dict set found [dict get $candidate load] $candidate
+    }
     set loads {}
     foreach {load corners} [loads $design] {
-        set power [lindex [dict get $chosen $load] 0]
-        set match [from_part [dict get $results "part $load $power"]]
-        lappend loads [list $load $match]
+        lappend loads [list $load [dict get $found $load]]
     }
     set path [file join $build match $name.tcl]
     tandem::write_file $path [text $name [dict get $design band_hz] $tandem::power::source_ohm $loads $command]
@@ -605,12 +1196,14 @@ proc tandem::match::main {design build data jobs command} {
     tandem::record::replace [file join $build record $name.tcl] match \
         [lmap pair $loads {
             lassign $pair load match
-            format "match %-6s %s" $load [join [lmap field {power_dbm rp_ohm cp_f shunt_h series_f} {
-                list $field [tandem::sig4 [dict get $match $field]]}]]
+            format "match %-6s %s" $load [join [lmap field {candidate corner power_dbm rp_ohm cp_f shunt_h series_f} {
+                set value [dict get $match $field]
+                list $field [expr {[tandem::number $value] ? [tandem::sig4 $value] : $value}]}]]
         }]
     foreach pair $loads {
         lassign $pair load match
-        foreach field {power_dbm shunt_h series_f} {
+        puts "$load.candidate = [dict get $match candidate]"
+        foreach field {shunt_h series_f} {
             puts "$load.$field = [tandem::sig4 [dict get $match $field]]"
         }
     }

@@ -224,8 +224,23 @@ proc tandem::pce::predicted {start from to {before ""}} {
     return $start
 }
 
+# The percentage of the available power at LEVEL in dBm that the
+# rectifier and the L-section send back to the source, from the power PIN
+# in W that the point takes at rf. The L-section's parts are lossless, so
+# over a period of the steady state the power into the L-section is the
+# power it passes to rf.
+proc tandem::pce::reflected {level pin} {
+    foreach {name value} [list level $level pin $pin] {
+        if {![tandem::number $value]} {
+            tandem::fail "pce: the $name '$value' is not a number"
+        }
+    }
+    return [expr {100.0 * (1.0 - $pin / [tandem::power::watts $level])}]
+}
+
 # Solves one point at LEVEL and returns its row: {level vout pce pin
-# timepoints iterations}, with the point's start for a neighbour and its
+# timepoints iterations g b}, G and B the admittance into the rectifier
+# at the fundamental, with the point's start for a neighbour and its
 # Jacobian. A warm point (one given a JACOBIAN) through the match is held
 # to WARM. Where a warm point fails, as at ss_cold near -3 dBm where the tt
 # match leaves the rectifier far from matched, it starts again cold in
@@ -261,29 +276,67 @@ proc tandem::pce::solve {setup id level start jacobian {folder ""}} {
             set point [tandem::rectifier::point $setup $id $watts $start]
         }
     }
+    lassign [dict get $point admittance] g b
     set row [list $level [dict get $point vout] [percent $setup $point $level] [dict get $point pin] \
-                 [expr {[dict get $point timepoints] + $spent}] [dict get $point iterations]]
-    puts stderr [format "pce: %s dBm, output %.4g V, PCE %.4g %%, %d timepoints, %d iterations" \
-                     $level [dict get $point vout] [lindex $row 2] [lindex $row 4] \
+                 [expr {[dict get $point timepoints] + $spent}] [dict get $point iterations] $g $b]
+    set reflected ""
+    if {[dict get $setup drive kind] eq "source"} {
+        set reflected [format ", reflected %.4g %%" [reflected $level [dict get $point pin]]]
+    }
+    puts stderr [format "pce: %s dBm, output %.4g V, PCE %.4g %%%s, %d timepoints, %d iterations" \
+                     $level [dict get $point vout] [lindex $row 2] $reflected [lindex $row 4] \
                      [dict get $point iterations]]
     return [list $row [dict get $point next] [dict get $point jacobian]]
 }
 
+# Whether a sweep whose setup holds spare_ends may stop going in DIRECTION
+# (1 up, -1 down) at a point that failed after its cold restart, LAST being
+# the row solved before it in that direction and ROWS every row so far.
+# LAST must lie beyond the largest PCE so far with a PCE below the window's
+# threshold and, going down, an output below the sensitivity row's 1 V.
+# Above the window's top the limiter holds the output and PCE falls 1 dB
+# for each dB of input, and below its foot PCE and output fall with the
+# input, so a point beyond LAST moves no figure: the peak, the window's
+# edges and the 1 V level all lie between solved points. Only the match
+# sweep outside CI (tandem::match::sweep_row) sets it; the pce bench of
+# signoff does not, and fails with the point.
+proc tandem::pce::spare {setup rows last direction} {
+    variable output_v
+    if {![dict exists $setup spare_ends] || ![dict get $setup spare_ends] || $last eq ""} {
+        return 0
+    }
+    set peak [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 2}]]
+    lassign $last level vout pce
+    if {$pce >= $tandem::study::threshold || $pce >= $peak} {
+        return 0
+    }
+    return [expr {$direction > 0 || $vout < $output_v}]
+}
+
+# The levels that the last sweep left out under spare_ends, each with the
+# timepoints its attempts ran, as {level timepoints} pairs.
+namespace eval tandem::pce {
+    variable spared {}
+}
+
 # The grid and its refinements in FOLDER. Returns the rows {level vout pce
-# pin timepoints iterations} sorted by level.
+# pin timepoints iterations g b} sorted by level.
 proc tandem::pce::sweep {setup folder} {
     variable cold
+    variable spared
+    set spared {}
     set id [tandem::rectifier::launch $setup $folder]
     try {
         set rows {}
         set solved [dict create]
         set anchor ""
+        set last ""
         foreach direction {1 -1} {
             set levels [lsort -real [lmap level [grid] {
                 expr {($direction > 0 ? $level >= $cold : $level < $cold) ? $level : [continue]}}]]
             if {$direction < 0} {
                 set levels [lreverse $levels]
-                lassign $anchor start jacobian previous
+                lassign $anchor start jacobian previous last
                 set before ""
             } else {
                 lassign [first $setup $folder $cold] start jacobian bridge
@@ -305,7 +358,24 @@ proc tandem::pce::sweep {setup folder} {
                         }
                     }
                 }
-                lassign [solve $setup $id $level $start $jacobian $folder] row start jacobian
+                set before_run $tandem::steady::used
+                if {[catch {solve $setup $id $level $start $jacobian $folder} result options]} {
+                    if {[dict get $options -errorcode] ne "TANDEM" || ![spare $setup $rows $last $direction]} {
+                        return -options $options $result
+                    }
+                    # this level and those beyond it in this direction
+                    set beyond [lrange $levels [lsearch -exact $levels $level] end]
+                    lappend spared [list $level [expr {$tandem::steady::used - $before_run}]]
+                    foreach other [lrange $beyond 1 end] {
+                        lappend spared [list $other 0]
+                    }
+                    puts stderr "pce: $level dBm failed ($result); beyond\
+                                 [tandem::sig4 [lindex $last 0]] dBm, where PCE is [tandem::sig4 [lindex $last 2]] %,\
+                                 no figure moves, so the sweep leaves out [join $beyond {, }] dBm"
+                    break
+                }
+                lassign $result row start jacobian
+                set last $row
                 if {$previous eq "" && $direction > 0} {
                     # the cold point counts its bridge
                     lset row 4 [expr {[lindex $row 4] + $bridge}]
@@ -313,7 +383,7 @@ proc tandem::pce::sweep {setup folder} {
                 lappend rows $row
                 dict set solved $level [list $start $jacobian]
                 if {$anchor eq ""} {
-                    set anchor [list $start $jacobian $level]
+                    set anchor [list $start $jacobian $level $row]
                 }
                 set previous $level
             }
@@ -398,8 +468,9 @@ proc tandem::pce::single {setup folder level} {
 
 # ---------------------------------------------------------------- inputs
 # What the pce and sens benches read beyond tandem::proof::inputs: the load
-# of SIGNOFF_RLOAD and its match from the design's match file, and the
-# setup of a source drive through that match.
+# of SIGNOFF_RLOAD and its match from the design's match file, whose corner
+# must be one of the design's or grid, and the setup of a source drive
+# through that match.
 proc tandem::pce::inputs {argv bench} {
     global env
     if {![info exists env(SIGNOFF_RLOAD)]} {
@@ -413,7 +484,7 @@ proc tandem::pce::inputs {argv bench} {
     set ohms [tandem::match::ohms $load]
     set design [tandem::design::read [lindex $argv 0]]
     set path [file join designs [dict get $design name] match.tcl]
-    set match [tandem::match::for_load [tandem::match::parse $path] $load [dict get $design band_hz]]
+    set match [tandem::match::corner_of [tandem::match::parse $path] $load $design]
     dict set match source_ohm $tandem::power::source_ohm
 
     set inputs [tandem::proof::inputs $argv $bench]

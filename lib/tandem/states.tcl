@@ -240,9 +240,10 @@ proc tandem::states::first {setup data folder load level} {
 }
 
 # ---------------------------------------------------------------- rebuild
-# Every state the benches start from: under the ideal drive the tt point of
-# each load at its match power (the match step) and the power step's point
-# before its step at every corner of the design's load; under the source
+# Every state the benches start from: under the ideal drive the point that
+# each load's match is rebuilt from, at the corner and power its match file
+# names, where that is not a grid point (the match step), and the power
+# step's point before its step at every corner of the design's load; under the source
 # drive through each load's committed match the pce bench's first level,
 # the levels a grid step above and below it, and the sensitivity level at
 # the load's corners. {drive load corner level}.
@@ -271,8 +272,11 @@ proc tandem::states::wanted {design match limits} {
     set wanted {}
     set own [tandem::match::spice_value [dict get $design rload_ohm]]
     foreach {load corners} [tandem::match::loads $design] {
-        set power [dict get [tandem::match::for_load $match $load [dict get $design band_hz]] power_dbm]
-        lappend wanted [list ideal $load tt [format %g $power]]
+        # the point the match is rebuilt from, where it is not a grid point
+        set parts [tandem::match::corner_of $match $load $design]
+        if {[dict get $parts corner] ne "grid"} {
+            lappend wanted [list ideal $load [dict get $parts corner] [format %g [dict get $parts power_dbm]]]
+        }
         foreach corner $corners {
             if {$load eq $own} {
                 lappend wanted [list ideal $load $corner $tandem::step::from]

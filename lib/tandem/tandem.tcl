@@ -79,10 +79,12 @@ proc tandem::usage {} {
         "      device fit and the divider sizing"
         "  netlist ?--design FILE? ?--build DIR?"
         "      the rectifier netlist from the record under the build folder"
-        "  match ?--sweep? ?--design FILE? ?-j N? ?--build DIR? ?--data DIR?"
-        "      the L-section of each load from one tt point at the power that the"
-        "      committed row table chose, or with --sweep every candidate power"
-        "      through its L-section at the load's corners, written as tables"
+        "  match ?--sweep ?--stage delivered|screen|confirm?? ?--design FILE? ?-j N?"
+        "        ?--build DIR? ?--data DIR?"
+        "      the L-section of each load rebuilt from the candidate that the"
+        "      committed row table chose, or with --sweep the delivered-form"
+        "      sweeps, the screen of every candidate over the corners and the"
+        "      confirming sweeps through the best, written as tables"
         "  states ?--design FILE? ?-j N? ?--build DIR? ?--data DIR? ?--limits FILE?"
         "      the steady state that each bench's first point starts from, solved"
         "      from the committed one or cold, written under the build folder"
@@ -189,7 +191,7 @@ proc tandem::main {argv} {
         match {
             set sweep [expr {"--sweep" in $words}]
             set words [lsearch -all -inline -not -exact $words --sweep]
-            lassign [common $words {--data --row}] design build jobs extra
+            lassign [common $words {--data --row --stage}] design build jobs extra
             if {[dict exists $extra --row]} {
                 match::row_main [design::read $design] $build [lindex [dict get $extra --row] end]
                 return
@@ -200,8 +202,15 @@ proc tandem::main {argv} {
                 set data [lindex [dict get $extra --data] end]
             }
             set command "tandem-sizer match [join [lrange $argv 1 end]]"
+            if {[dict exists $extra --stage] && !$sweep} {
+                fail "match: --stage needs --sweep"
+            }
             if {$sweep} {
-                match::sweep $design $build $jobs $command
+                set stage all
+                if {[dict exists $extra --stage]} {
+                    set stage [lindex [dict get $extra --stage] end]
+                }
+                match::sweep $design $build $jobs $command $stage
             } else {
                 match::main $design $build $data $jobs "tandem-sizer match"
             }

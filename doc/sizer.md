@@ -344,8 +344,9 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | rectifier_sim.test | the rectifier's steady state with its dividers at -20 dBm at ss_cold and ff_hot, cold from the record under an ideal drive, on the netlist of the build; one trial by start sources against one by `.ic` and `reset` from the same start, and a mismatch sample kept across trials (section 12.7) |
 | states.test | the committed starting states: a state written and read back, a garbled value, a line of no known kind, another corner, power or load, a file without its power, a missing file, a node that the deck has no start source for, a state lacking nodes, a point without a committed state, and the list of states the benches need |
 | limits.test | the locked specification's rows read as data, a lower and an upper bound, a missing file, a garbled line with its number, a value of another kind, a row without a bound, a row not there and a file without rows |
-| match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the choice of match power with unequal margins in both orders, delivered rows left out, a power that did not converge, garbled margins, the least margin of each row just past its limit, and a sweep process with a missing or garbled row |
-| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks and with a garbled load, each stopping with one line, the start predicted from one and from two neighbours with a ratio just inside and just outside a quarter to four, a warm point that fails starting again cold under either drive with both attempts counted, or stopping where no folder is given, and a warm point that fails once the bench's count of timepoints is spent, which starts nothing cold, against one timepoint short of the count |
+| match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the reflected share of the ff_hot admittance through the tt L-section by hand (15.54 %) and against the power balance of an ngspice AC run within 1 %, a matched admittance reflecting nothing, the admittance an L-section matches exactly inverting the L-section, a delivered point screened through a candidate by hand, an admittance under 50 ohm dropping its candidate with one line while the others go on, a sweep lacking a candidate power, the grid's ends and ratios, the fine grids closing on a stand-in screen's best point inside and beyond the span, the picks by least margin in both orders, within the spacing and among equals, the choice among candidates of three corners with unequal least margins in both orders and one just below another, delivered rows left out, a candidate that did not converge, garbled margins, the shortfall line, the least margin of each row just past its limit, a grid point's power, a corner the design lacks and no corner, a sweep process with a missing or garbled spec, and an unknown stage |
+| match_sim.test | the screen of the committed delivered table's tt point at -18 dBm through the committed match against the point through the same parts under the source drive, on the netlist of the build |
+| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks, with a garbled load and with a match naming a corner the design lacks or no corner, each stopping with one line, the reflected share of a point by hand, the start predicted from one and from two neighbours with a ratio just inside and just outside a quarter to four, a warm point that fails starting again cold under either drive with both attempts counted, or stopping where no folder is given, and a warm point that fails once the bench's count of timepoints is spent, which starts nothing cold, against one timepoint short of the count |
 | proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
 | sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice |
@@ -373,19 +374,19 @@ A cold point through the match starts from a point solved first under the ideal 
 
 ### 12.2 Match step
 
-`tandem-sizer match` reads the committed row table `designs/rect915_1meg/match_rows.tsv`, takes for each load the match power with the largest least row margin over its corners, and solves one tt point of that load at that power under the ideal drive. From the fundamentals of the voltage and current at `rf` over the point's last period it reads the rectifier's admittance G + jB, and from it the L-section to 50 ohm at the design's band of 915 MHz (`tandem::match::lsection`): a shunt inductor at the rectifier, which only adds negative susceptance and so matches any Cp once Rp = 1/G is above 50 ohm, and a series capacitor at the source, which also blocks DC from the antenna. Both parts are ideal and off chip. The step writes `build/match/rect915_1meg.tcl`, which `make views` copies to `designs/rect915_1meg/match.tcl`, and the `match` lines of the record. Signoff's `rebuilt` check holds the committed file to the one that CI rebuilds. Each load has its own match: the 1 MOhm load at every corner and the stretch loads of 500 and 300 kOhm at tt, as the rows are judged.
+`tandem-sizer match` reads the committed tables of the match sweep (`designs/rect915_1meg/match_rows.tsv` and `match_candidates.tsv`) and takes for each load the confirmed candidate with the largest least row margin over its corners (section 12.10). Where that candidate is the L-section of one corner's admittance at one power, the step solves one point of that load at that corner and power under the ideal drive, from its committed state; where it is a point of the grid of parts, it takes the parts as the candidate table holds them. From the fundamentals of the voltage and current at `rf` over the point's last period it reads the rectifier's admittance G + jB, and from it the L-section to 50 ohm at the design's band of 915 MHz (`tandem::match::lsection`): a shunt inductor at the rectifier, which only adds negative susceptance and so matches any Cp once Rp = 1/G is above 50 ohm, and a series capacitor at the source, which also blocks DC from the antenna. Both parts are ideal and off chip. The step writes `build/match/rect915_1meg.tcl`, which `make views` copies to `designs/rect915_1meg/match.tcl`, and the `match` lines of the record. The match file names for each load its candidate, the corner and power of the admittance it was rebuilt from (or corner `grid` and power `none`, with the Rp and Cp that its parts match exactly), so that CI rebuilds the parts from the same point (design review W1). Signoff's `rebuilt` check holds the committed file to the one that CI rebuilds. Each load has its own match: the 1 MOhm load over every corner and the stretch loads of 500 and 300 kOhm at tt, as the rows are judged.
 
-`tandem-sizer match --sweep` (`make match-sweep`, outside CI) is the choice. For each load and each candidate power of -21, -18 and -15 dBm it computes that L-section, runs the pce sweep of section 12.3 through it at each of the load's corners (the available form), and runs the same sweep under the ideal drive (the delivered form, power 0 in the table). Each sweep runs in a tandem-sizer process of its own with a copy of the record and netlist, ss_cold first because its sweeps are the longest: in one Tcl process the element model of eight sweeps kept that process busy while the ngspice processes waited, and a tt sweep took twice its time alone. The margin of a sweep is the least of its peak PCE above 30 % in points, its window above 12 dB in dB, and the sensitivity row's -18 dBm above the level that gives 1 V, in dB. A sweep that does not converge is written as a row of `none`, and no choice takes its power. The part table `match_parts.tsv` holds each candidate's G, B, Rp, Cp, parts, timepoints and iterations, and the row table every sweep's figures, margin, points and timepoints.
+Until this section's change the step took the L-section of the tt admittance alone, at the candidate power of -21, -18 or -15 dBm with the largest least margin through it (section 12.4): each candidate was swept through the source at every corner. `tandem-sizer match --sweep` (`make match-sweep`, outside CI) now runs in three stages, each reading the tables of the stages before it from the build folder (`--stage delivered|screen|confirm` runs one): the delivered-form sweeps, the screen of every candidate from them, and the confirming sweeps (section 12.10). Each sweep runs in a tandem-sizer process of its own with a copy of the record and netlist, ss_cold first because its sweeps are the longest: in one Tcl process the element model of eight sweeps kept that process busy while the ngspice processes waited, and a tt sweep took twice its time alone. The margin of a sweep is the least of its peak PCE above 30 % in points, its window above 12 dB in dB, and the sensitivity row's -18 dBm above the level that gives 1 V, in dB. A sweep that does not converge is written as a row of `none`, and no choice takes its candidate.
 
 ### 12.3 Benches
 
-The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: from the committed state at -18 dBm (section 12.7; cold, section 12.1, where none is committed), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. A warm point starts from its neighbours' solutions moved to its power: through one neighbour by the square root of the power step, through two by the ratio of their values where that lies between a quarter and four and both share a sign, and along the straight line in dB otherwise (tests pce-27 to pce-29). Holding every ratio between a quarter and four and every value that changes sign instead was tried and made the warm point at -6 dBm at ss_cold through the -21 dBm match fail from its start, where the straight line had converged in 5 iterations. A warm point through the match is held to 16 Newton iterations (12 before section 12.7) and no relaxation run. Where a warm point fails, under either drive, it starts again cold: through the bridge of section 12.1 under the source drive, and from the record's start under the ideal drive, so that a delivered-form sweep no longer stops at its first failed point. Its row counts the timepoints of both attempts and of every round of each (tests pce-30 to pce-33, with stand-ins for the point and the bridge). A second warm attempt from the nearer neighbour's own solution before the cold start was tried and dropped: at ss_cold and -3 dBm through the -18 and -21 dBm matches it failed as well and cost about 22,000 timepoints each, and where the predicted start had failed in a trial's operating point, at -24 dBm (-21 dBm through the -15 dBm match), it failed in the same way in all four ss_cold sweeps (runs of `tandem-sizer match --row` from the sweep's row files, and the second run of section 12.4). In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one point at `{pin_dbm}` through the same match, from its committed state (section 12.7), and prints `vout_v` and its timepoints. Both serve their rows in `signoff run` at every corner for 1 MOhm and at tt for the stretch loads.
+The command bench `pce` (`benches/pce.tcl`) runs on signoff's netlist and header with the load `{rload}` of the row, the 10 pF hold capacitor, and a sine behind 50 ohm through the L-section of that load from `designs/rect915_1meg/match.tcl`. The match file must be for the design's band and for a 50 ohm source, and it is read before anything is simulated, so that a missing, garbled or foreign file stops the bench with one line. PCE is the DC load power over the source's available power V² / (8 x 50) for a peak amplitude V. The bench solves a 3 dB grid from -36 to -3 dBm: from the committed state at -18 dBm (section 12.7; cold, section 12.1, where none is committed), up to -3 dBm and then down to -36 dBm, each point warm from its neighbours, and then one point at each interpolated window edge and one at the vertex of the parabola through the largest point and its neighbours. It prints `peak_pct`, `range15_db` and its timepoints; a window edge on the end of the grid is printed as that end, and a note names it as a bound. It also prints, for each of its points, the share of the available power that the rectifier and L-section reflect (`pce: reflected ...`, a line signoff reads no figure from): one less the power the point takes at `rf` over the available power (`tandem::pce::reflected`, test pce-37). The L-section's parts are lossless, so over a period of the steady state the power into the series capacitor is the power it passes to `rf`; the bench reads it at `rf`, where the steady state already measures it. A warm point starts from its neighbours' solutions moved to its power: through one neighbour by the square root of the power step, through two by the ratio of their values where that lies between a quarter and four and both share a sign, and along the straight line in dB otherwise (tests pce-27 to pce-29). Holding every ratio between a quarter and four and every value that changes sign instead was tried and made the warm point at -6 dBm at ss_cold through the -21 dBm match fail from its start, where the straight line had converged in 5 iterations. A warm point through the match is held to 16 Newton iterations (12 before section 12.7) and no relaxation run. Where a warm point fails, under either drive, it starts again cold: through the bridge of section 12.1 under the source drive, and from the record's start under the ideal drive, so that a delivered-form sweep no longer stops at its first failed point. Its row counts the timepoints of both attempts and of every round of each (tests pce-30 to pce-33, with stand-ins for the point and the bridge). A second warm attempt from the nearer neighbour's own solution before the cold start was tried and dropped: at ss_cold and -3 dBm through the -18 and -21 dBm matches it failed as well and cost about 22,000 timepoints each, and where the predicted start had failed in a trial's operating point, at -24 dBm (-21 dBm through the -15 dBm match), it failed in the same way in all four ss_cold sweeps (runs of `tandem-sizer match --row` from the sweep's row files, and the second run of section 12.4). In a sweep at ss_cold the warm point at -3 dBm through the tt match had not converged after more than 1,100 trials and one relaxation run, where the rectifier is far from matched; the same point under the ideal drive converged in 2 iterations. The bench `sens` (`benches/sens.tcl`) solves one point at `{pin_dbm}` through the same match, from its committed state (section 12.7), and prints `vout_v` and its timepoints. Both serve their rows in `signoff run` at every corner for 1 MOhm and at tt for the stretch loads.
 
-The pce bench holds its whole sweep to 150,000 timepoints (`tandem::pce::budget`, set by `tandem::steady::hold`): every ngspice run of the bench's process, the bridges and cold restarts among them, counts against it, no run starts once it is spent, and a warm point that fails then stops the bench instead of starting again cold (tests steady-10, steady-11 and pce-34). At 4.3 ms a timepoint that is about 11 core-minutes, so that the one corner whose points fail and start again cold ends. It does not hold CI to its 60 minutes on two cores: a `.ci/run` of commit a7591d4 pinned to two cores (`taskset -c 6,7`), sharing the machine with a 6-core run for its first 45 minutes, had not ended after 64 minutes, with the pce runs of the stretch loads still running and the three step runs not started, so the benches' counts together passed CI's budget until the trials and starting states of section 12.7 cut them (section 12.8). The sweeps through the chosen matches took 68,430 to 105,188 timepoints at tt, ff_hot and the stretch loads, within the count, and 586,170 at ss_cold (section 12.4), where the bench therefore stops and its rows stay open. The plan's budget counts 44,000 a run; the check that holds each bench to its line is not written yet (`unbuilt:sizer:steady_state`). The sweeps of `tandem-sizer match --sweep` run without the count.
+The pce bench holds its whole sweep to 150,000 timepoints (`tandem::pce::budget`, set by `tandem::steady::hold`): every ngspice run of the bench's process, the bridges and cold restarts among them, counts against it, no run starts once it is spent, and a warm point that fails then stops the bench instead of starting again cold (tests steady-10, steady-11 and pce-34). At 4.3 ms a timepoint that is about 11 core-minutes, so that the one corner whose points fail and start again cold ends. It does not hold CI to its 60 minutes on two cores: a `.ci/run` of commit a7591d4 pinned to two cores (`taskset -c 6,7`), sharing the machine with a 6-core run for its first 45 minutes, had not ended after 64 minutes, with the pce runs of the stretch loads still running and the three step runs not started, so the benches' counts together passed CI's budget until the trials and starting states of section 12.7 cut them (section 12.8). The sweeps through the chosen matches took 68,430 to 105,188 timepoints at tt, ff_hot and the stretch loads, within the count, and 586,170 at ss_cold (section 12.4), where the bench therefore stops and its rows stay open; through the parts chosen over the corners the sweeps took 49,784 to 88,200 at tt, ff_hot and the stretch loads and 828,502 at ss_cold (section 12.10). The plan's budget counts 44,000 a run; the check that holds each bench to its line is not written yet (`unbuilt:sizer:steady_state`). The sweeps of `tandem-sizer match --sweep` run without the count.
 
 ### 12.4 Sweep and choice
 
-`make match-sweep` was run four times on 8 cores. The first two, on commits 7a1cb7d and 1b8430c, ended their tt and ff_hot rows but none at ss_cold: a trial's operating point failed near -24 dBm from every start, because the limiter stack's inner nodes were free (section 12.1). The third, on commit 58afeec with those nodes held, got past -24 dBm at ss_cold, but through the match its warm points failed in Newton from -27 dBm down, where the output falls to millivolts and the output's old tolerance of 0.2 % asked for steps of a few microvolts, and each started again cold; it was stopped after 50 minutes, once its tt and ff_hot rows had ended with the same figures as the first two runs. The fourth, on the code of this change with the output's floor of 1 mV (section 12.1), wrote the committed tables `designs/rect915_1meg/match_parts.tsv` and `match_rows.tsv` in 123 minutes. Every figure of this section is from that run's tables, which name each sweep's points and timepoints.
+This section is the run of the earlier step, which took the tt admittance alone (section 12.2); its tables `match_parts.tsv` and `match_rows.tsv` were replaced by those of section 12.10 and stay in the history of the repository. `make match-sweep` was run four times on 8 cores. The first two, on commits 7a1cb7d and 1b8430c, ended their tt and ff_hot rows but none at ss_cold: a trial's operating point failed near -24 dBm from every start, because the limiter stack's inner nodes were free (section 12.1). The third, on commit 58afeec with those nodes held, got past -24 dBm at ss_cold, but through the match its warm points failed in Newton from -27 dBm down, where the output falls to millivolts and the output's old tolerance of 0.2 % asked for steps of a few microvolts, and each started again cold; it was stopped after 50 minutes, once its tt and ff_hot rows had ended with the same figures as the first two runs. The fourth, on the code of this change with the output's floor of 1 mV (section 12.1), wrote the committed tables `designs/rect915_1meg/match_parts.tsv` and `match_rows.tsv` in 123 minutes. Every figure of this section is from that run's tables, which name each sweep's points and timepoints.
 
 The L-section of each candidate, from one tt point under the ideal drive at the candidate power (`match_parts.tsv`), agrees with the first two runs' parts to within 1 %:
 
@@ -551,3 +552,110 @@ At ss_cold the pce bench's warm points through the match fail and start again co
 | -36 | down, warm, with relaxation runs | 55,068, 38 | 2.85 uV |
 
 The states from -36 to -6 dBm are committed; -3 dBm has none, and `make states` fails on it with the sizer's line naming its folder, after copying the states it solved (`signoff/pending`, `unbuilt:sizer:steady_state`). The pce bench at ss_cold run by hand at 14:25 (`benches/pce.tcl` with signoff's environment of the CI run of section 12.8, on the states committed then, -12 to -6 and -24 and -27 dBm among them) solved -18 to -6 dBm from their states at 98 timepoints each, and at -3 dBm the warm point failed in 16 iterations, 5.69 times its tolerance, and its cold restart spent the rest of the count. So the bench at ss_cold still stops at its count before the sweep ends, now at -3 dBm, and its rows stay open with the match sweep's figures. The lower levels, whose warm points took 6,468 to 144,722 timepoints in the walk, start from their states once the sweep reaches them.
+
+### 12.10 Match chosen over the corners
+
+The parts of the L-section are off chip and fixed over the corners, so they are chosen for the block's worst corner, not its typical one (section 3.5 of the plan, design review W1 and W2). The match step of section 12.2 took the L-section of the tt admittance alone; through the tt L-section of -18 dBm a probe put 15.0 % of the available power back at ff_hot and 5.0 % at ss_cold at -18 dBm. `tandem-sizer match --sweep` now chooses each load's parts over its corners in three stages (`tandem::match::sweep`), each writing its tables under `build/match/rect915_1meg/`, which `make match-sweep` copies beside the design as `match_delivered.tsv`, `match_candidates.tsv`, `match_screen.tsv`, `match_rows.tsv` and `match_points.tsv`:
+
+1. **Delivered form.** The pce sweep of section 12.3 under the ideal drive, for each load at each of its corners (the 1 MOhm load at tt, ss_cold and ff_hot, the stretch loads at tt). Each point holds the power the rectifier takes (its level), its output and PCE, and the admittance G + jB at the fundamental at `rf` (`tandem::pce::solve` now returns it).
+2. **Screen.** The candidates are the L-sections of every corner's admittance at -24, -21, -18 and -15 dBm (named by corner and power, such as `ss_cold-24`), reaching down to the window's lower edge, and grids of parts spanning them. Every candidate is judged at every corner from the delivered points alone: each point is taken as the same steady state driven through the candidate, so its available power is the power it takes over the share that the L-section passes, one less the squared magnitude of the reflection coefficient of the impedance into the series capacitor (`tandem::match::reflected`), and its PCE falls by that share (`tandem::match::screen`). The window, peak and 1 V level of the screened points give the candidate's margin at the corner as in section 12.2, and its least margin over the corners ranks it. An admittance whose Rp is at or below 50 ohm, which this L-section cannot match, drops its candidate with one line while the others go on (test match-27).
+3. **Confirmation.** The best three screened candidates of each load, no two within 5 % of each other in both parts, are swept through the source at every corner of the load, each sweep in a process of its own, and the confirmed candidate with the largest least margin is the load's match (`tandem::match::choose`, tests match-33 to match-37). Each point of these sweeps keeps the share of the available power reflected, read as one less the power the point takes at `rf` over the available power (`match_points.tsv`). The row table's notes name each load's choice and, where its least margin is below zero, by how much it falls short of every corner's rows.
+
+At ss_cold a point above the window through the match fails often: in the first confirmation run, stopped and restarted for the table changes below, two or three warm points of each of the three sweeps between -12 and -6 dBm failed and started again cold, and the cold restart at -6 dBm through `f1.0-02-00` failed in 30 iterations (53.3 times its tolerance), which made the whole sweep a row of `none`, although no figure of the rows depends on that point. A sweep of the match step (never the pce bench of signoff, which fails with the point) therefore leaves out the levels beyond a point that fails after its cold restart, where the point solved before it in that direction lies beyond the largest PCE so far with PCE under 15 % and, going down, an output under 1 V (`tandem::pce::spare`, test pce-38): above the window's top the limiter holds the output and PCE falls 1 dB for each dB of input, and below its foot PCE and output fall with the input, so the peak, both edges of the window and the 1 V level lie between solved points. The row table names those levels in its column `spared` and counts their attempts in its timepoints.
+
+The grids. Near a match the reflected share grows with the square of the detuning, so a candidate between two corners' L-sections can reflect less at each than either exact one does at the other (design review W2). A grid over the parts themselves was tried first: 13 shunt and 13 series values from the least to the greatest of the exact L-sections' parts, then fine grids of 9 a side around the best point. Over the parts the least margin runs along a narrow ridge, the parts that match some admittance between the corners', and falls by several points across it within a few per cent of either part: on the coarse grid of the 1 MOhm load (steps of 5.8 % in the shunt inductor and 9.2 % in the series capacitor) it was -3.1 at the best point and -8.5 to -19.3 at the four points one step off it, and the fine grids ended at -1.07 after three walks along the ridge (a run of the screen stage on the delivered table below, on the code before this change's grid). Each pair of parts matches exactly one admittance (`tandem::match::matched`, the inverse of `tandem::match::lsection`, test match-25), so the grids are now laid out by that admittance: the coarse grid takes 13 values a side of Rp and of Cp in equal ratios over the exact L-sections' admittances, and each of three fine grids 9 values a side spanning a step of the grid before it either side of the best point so far; a fine grid whose best point lies on its edge is centred again on it at the same step, up to four times, before the next one refines it (`tandem::match::candidates`, tests match-44 and match-45 with a stand-in screen). The same delivered table then gave a least margin of -0.858 for the best screened candidate. Every candidate of both kinds is a pair of shunt and series values; a grid candidate is named `grid-I-J` or `fL.W-I-J` by its grid, walk and indices, and its Rp and Cp are those it matches exactly.
+
+The match file names each load's candidate, the corner and power of the admittance it was built from, or corner `grid` and power `none` for a grid point, and `tandem-sizer match` (in CI) rebuilds the parts from the same: from one point at that corner and power under the ideal drive, from its committed state, or as the candidate table holds a grid point (design review W1). A match file naming a corner the design lacks, or no corner, stops the pce and sens benches with one line (tests match-41, pce-35 and pce-36). Issue 17's divider search ranks its sets through a match chosen by the same procedures.
+
+The run. `make match-sweep`'s three stages were run on 8 cores on the code of this change: the delivered stage from 16:56 to 17:17 (`-j 5`), the screen in about a second, and the confirmation from 18:05 to 20:04 (`-j 8`), of which the three ss_cold sweeps alone ran the last 80 minutes. Every figure below is from the tables it wrote, committed as `designs/rect915_1meg/match_*.tsv`. The delivered sweeps took 43,218 timepoints at tt, 35,770 at ff_hot and 134,734 at ss_cold for 1 MOhm, and 70,748 and 61,054 for 500 and 300 kOhm.
+
+The exact L-sections and their screened margins at each corner (the screen table holds all 1,256 candidates, 424 of 1 MOhm and 416 of each stretch load):
+
+| load | candidate | shunt L | series C | Rp | Cp | tt | ss_cold | ff_hot | least |
+|---|---|---|---|---|---|---|---|---|---|
+| 1meg | tt-24 | 107.9 nH | 0.1514 pF | 26.43 kohm | 0.1293 pF | 5.396 | 2.052 | -9.283 | -9.283 |
+| 1meg | tt-21 | 98.4 nH | 0.1801 pF | 18.71 kohm | 0.1279 pF | 4.235 | 1.169 | -6.628 | -6.628 |
+| 1meg | tt-18 | 87.43 nH | 0.2198 pF | 12.58 kohm | 0.1272 pF | 2.564 | -0.149 | -3.913 | -3.913 |
+| 1meg | tt-15 | 73.65 nH | 0.2828 pF | 7.616 kohm | 0.1299 pF | 0.2602 | -2.123 | -1.692 | -2.123 |
+| 1meg | ss_cold-24 | 121 nH | 0.1223 pF | 40.49 kohm | 0.1279 pF | 5.607 | 3.049 | -14.82 | -14.82 |
+| 1meg | ss_cold-21 | 108.8 nH | 0.1513 pF | 26.48 kohm | 0.1271 pF | 4.882 | 2.255 | -10.75 | -10.75 |
+| 1meg | ss_cold-18 | 98.63 nH | 0.1834 pF | 18.04 kohm | 0.1239 pF | 2.77 | 0.4284 | -8.945 | -8.945 |
+| 1meg | ss_cold-15 | 84.34 nH | 0.2363 pF | 10.89 kohm | 0.1235 pF | 1.266 | -0.9441 | -5.197 | -5.197 |
+| 1meg | ff_hot-24 | 84.84 nH | 0.2178 pF | 12.81 kohm | 0.1397 pF | 0.619 | -2.734 | 0.0406 | -2.734 |
+| 1meg | ff_hot-21 | 78.96 nH | 0.245 pF | 10.13 kohm | 0.1394 pF | 0.2812 | -2.708 | 0.4697 | -2.708 |
+| 1meg | ff_hot-18 | 71.03 nH | 0.2893 pF | 7.278 kohm | 0.1386 pF | -0.6399 | -3.224 | -0.3288 | -3.224 |
+| 1meg | ff_hot-15 | 61.57 nH | 0.3532 pF | 4.9 kohm | 0.1418 pF | -2.67 | -4.968 | -3.222 | -4.968 |
+| 500k | tt-24 | 100.9 nH | 0.1676 pF | 21.58 kohm | 0.1325 pF | 3.551 |  |  | 3.551 |
+| 500k | tt-21 | 90.43 nH | 0.2022 pF | 14.84 kohm | 0.133 pF | 3.636 |  |  | 3.636 |
+| 500k | tt-18 | 81.39 nH | 0.2409 pF | 10.48 kohm | 0.132 pF | 3.441 |  |  | 3.441 |
+| 500k | tt-15 | 72.07 nH | 0.2901 pF | 7.241 kohm | 0.1317 pF | 2.628 |  |  | 2.628 |
+| 300k | tt-24 | 97.3 nH | 0.1779 pF | 19.18 kohm | 0.1335 pF | 0.7994 |  |  | 0.7994 |
+| 300k | tt-21 | 85.95 nH | 0.2172 pF | 12.88 kohm | 0.1357 pF | 1.192 |  |  | 1.192 |
+| 300k | tt-18 | 76.18 nH | 0.2619 pF | 8.873 kohm | 0.1368 pF | 1.215 |  |  | 1.215 |
+| 300k | tt-15 | 67.94 nH | 0.3114 pF | 6.289 kohm | 0.1364 pF | 0.9734 |  |  | 0.9734 |
+
+Through the tt L-section of -18 dBm (`tt-18`) the ff_hot admittance at -18 dBm (G 1.374e-4 S, B 7.968e-4 S) reflects 15.03 % (test match-22). No exact L-section reaches a least margin above -2.12 (`tt-15`); the best grid point screened to -0.858 (`f3.0-06-06`). The confirmed candidates, each swept through the source at every corner, with the delivered form's figures beside them and each row's screened margin:
+
+| load | candidate | corner | form | peak PCE | window (15 %) | sensitivity | margin | screened margin | timepoints | spared |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1meg | delivered | ff_hot | delivered | 30.47 % at -20.94 dBm | 15.82 dB, -29.28 to -13.46 dBm | -24.25 dBm | 0.47 |  | 0 | - |
+| 1meg | f1.0-02-00 | ff_hot | available | 28.3 % at -20.45 dBm | 12.61 dB, -26.48 to -13.87 dBm | -23.75 dBm | -1.696 | -0.8567 | 57918 | - |
+| 1meg | f1.0-08-07 | ff_hot | available | 28.49 % at -21 dBm | 13.2 dB, -27.23 to -14.03 dBm | -23.96 dBm | -1.506 | -0.9802 | 49784 | - |
+| 1meg | f3.0-06-06 | ff_hot | available | 28.4 % at -21 dBm | 12.82 dB, -26.76 to -13.95 dBm | -23.84 dBm | -1.597 | -0.8577 | 60368 | - |
+| 1meg | delivered | ss_cold | delivered | 46.77 % at -17.92 dBm | 15.25 dB, -25.99 to -10.74 dBm | -23.65 dBm | 3.251 |  | 0 | - |
+| 1meg | f1.0-02-00 | ss_cold | available | 42.13 % at -17.1 dBm | 11.1 dB, -21.91 to -10.81 dBm | -21.86 dBm | -0.8993 | -1.014 | 916792 | -6;-3 |
+| 1meg | f1.0-08-07 | ss_cold | available | 39.61 % at -17.04 dBm | 11.47 dB, -22.34 to -10.87 dBm | -22.12 dBm | -0.529 | -1.035 | 828502 | -6;-3 |
+| 1meg | f3.0-06-06 | ss_cold | available | 41.56 % at -17.17 dBm | 11.42 dB, -22.25 to -10.84 dBm | -22.07 dBm | -0.5848 | -0.8564 | 845758 | -6;-3 |
+| 1meg | delivered | tt | delivered | 48.04 % at -19.9 dBm | 18.96 dB, -30.81 to -11.85 dBm | -25.01 dBm | 6.963 |  | 0 | - |
+| 1meg | f1.0-02-00 | tt | available | 45.56 % at -18.97 dBm | 13.67 dB, -25.65 to -11.98 dBm | -23.82 dBm | 1.672 | 1.869 | 54684 | - |
+| 1meg | f1.0-08-07 | tt | available | 44.95 % at -19.22 dBm | 14.36 dB, -26.39 to -12.04 dBm | -24.1 dBm | 2.359 | 2.403 | 88200 | - |
+| 1meg | f3.0-06-06 | tt | available | 45.9 % at -19.17 dBm | 14.12 dB, -26.12 to -12 dBm | -23.99 dBm | 2.121 | 2.28 | 63602 | - |
+| 300k | delivered | tt | delivered | 46.45 % at -13.48 dBm | 17.93 dB, -23.72 to -5.788 dBm | -19.28 dBm | 1.281 |  | 0 | - |
+| 300k | f1.0-01-00 | tt | available | 43.45 % at -13.7 dBm | 16.32 dB, -22.61 to -6.296 dBm | -19.22 dBm | 1.222 | 1.23 | 83300 | - |
+| 300k | f1.0-06-03 | tt | available | 42.23 % at -13.63 dBm | 16.57 dB, -22.92 to -6.349 dBm | -19.24 dBm | 1.239 | 1.243 | 77028 | - |
+| 300k | grid-07-09 | tt | available | 40.45 % at -13.47 dBm | 16.81 dB, -23.23 to -6.419 dBm | -19.21 dBm | 1.214 | 1.219 | 105154 | - |
+| 500k | delivered | tt | delivered | 47.39 % at -16.02 dBm | 18.31 dB, -26.69 to -8.383 dBm | -21.67 dBm | 3.671 |  | 0 | - |
+| 500k | f1.0-03-00 | tt | available | 43.65 % at -16.22 dBm | 16.72 dB, -25.62 to -8.892 dBm | -21.63 dBm | 3.629 | 3.644 | 70070 | - |
+| 500k | f1.0-08-00 | tt | available | 42.23 % at -16.18 dBm | 16.96 dB, -25.91 to -8.943 dBm | -21.62 dBm | 3.619 | 3.631 | 63308 | - |
+| 500k | grid-07-08 | tt | available | 45.25 % at -16.22 dBm | 16.41 dB, -25.24 to -8.825 dBm | -21.58 dBm | 3.582 | 3.615 | 61054 | - |
+
+The step chose for 1 MOhm `f1.0-08-07`, a shunt inductor of 88.48 nH and a series capacitor of 0.2076 pF, which match 14.08 kohm and 0.135 pF exactly. Its least margin is -1.506, set by ff_hot's peak PCE of 28.49 % against the row's 30 %: no confirmed candidate meets every corner's rows, and the best falls 1.51 points short at ff_hot. Its ss_cold margin is -0.53 (a window of 11.47 dB against 12 dB) and its tt margin 2.36. Through the tt L-section of -15 dBm, the match before this change, the sweep of section 12.4 gave a least margin of -2.40 (ff_hot 27.60 %, ss_cold 9.75 dB). In the delivered form ff_hot peaks at only 30.47 %, so no match can give ff_hot more than 0.47 points of margin on its peak; the fixed parts cost ff_hot 1.98 points of peak and 2.62 dB of window, tt 3.09 points and 4.60 dB, and ss_cold 7.16 points and 3.78 dB. For 500 kOhm the step chose `f1.0-03-00` (92.63 nH, 0.1944 pF; least margin 3.63) and for 300 kOhm `f1.0-06-03` (80.50 nH, 0.2408 pF; 1.24); both meet their rows at tt, as every confirmed candidate of theirs does.
+
+The screen held against the confirming sweeps, every confirmed candidate at every corner (screened / swept):
+
+| load | candidate | corner | peak PCE, screened / swept | window, screened / swept | 1 V level, screened / swept |
+|---|---|---|---|---|---|
+| 1meg | f1.0-02-00 | ff_hot | 29.14 / 28.3 % | 13.49 / 12.61 dB | -23.93 / -23.75 dBm |
+| 1meg | f1.0-08-07 | ff_hot | 29.02 / 28.49 % | 14.03 / 13.2 dB | -24.09 / -23.96 dBm |
+| 1meg | f3.0-06-06 | ff_hot | 29.14 / 28.4 % | 13.7 / 12.82 dB | -24.01 / -23.84 dBm |
+| 1meg | f1.0-02-00 | ss_cold | 39.6 / 42.13 % | 10.99 / 11.1 dB | -21.78 / -21.86 dBm |
+| 1meg | f1.0-08-07 | ss_cold | 36.63 / 39.61 % | 10.97 / 11.47 dB | -21.85 / -22.12 dBm |
+| 1meg | f3.0-06-06 | ss_cold | 38.83 / 41.56 % | 11.14 / 11.42 dB | -21.91 / -22.07 dBm |
+| 1meg | f1.0-02-00 | tt | 44.44 / 45.56 % | 13.87 / 13.67 dB | -23.85 / -23.82 dBm |
+| 1meg | f1.0-08-07 | tt | 42.96 / 44.95 % | 14.4 / 14.36 dB | -24.01 / -24.1 dBm |
+| 1meg | f3.0-06-06 | tt | 44.36 / 45.9 % | 14.28 / 14.12 dB | -24 / -23.99 dBm |
+| 300k | f1.0-01-00 | tt | 42.89 / 43.45 % | 16.68 / 16.32 dB | -19.23 / -19.22 dBm |
+| 300k | f1.0-06-03 | tt | 41.41 / 42.23 % | 16.79 / 16.57 dB | -19.24 / -19.24 dBm |
+| 300k | grid-07-09 | tt | 39.38 / 40.45 % | 16.83 / 16.81 dB | -19.22 / -19.21 dBm |
+| 500k | f1.0-03-00 | tt | 42.55 / 43.65 % | 17.21 / 16.72 dB | -21.64 / -21.63 dBm |
+| 500k | f1.0-08-00 | tt | 40.92 / 42.23 % | 17.36 / 16.96 dB | -21.63 / -21.62 dBm |
+| 500k | grid-07-08 | tt | 44.52 / 45.25 % | 16.9 / 16.41 dB | -21.61 / -21.58 dBm |
+
+The screen reads ff_hot's peak 0.5 to 0.9 point high and tt's 1.1 to 2.0 points low, and ss_cold's 2.5 to 3.0 points low, so it does not rank the three confirmed candidates as their sweeps do: the screen put `f3.0-06-06` first and the sweeps `f1.0-08-07`, by 0.09 of ff_hot's margin. The screen takes each delivered point as the same steady state behind the L-section, with a pure sine at `rf`; through the L-section `rf` carries the rectifier's harmonics, and the steady state moves. Test match_sim-1 holds one point: the delivered tt point at -18 dBm through the committed parts screened to 39.55 % with 8.70 % reflected at -17.60 dBm, where the point through the parts gave 40.34 % with 5.34 % reflected, past the case's 3 points on the reflected share, and the case is a listed miss (`misses:match_sim-1`). The confirmation, not the screen, chooses.
+
+The share of the available power reflected through the chosen 1 MOhm parts at each level of the pce grid (`match_points.tsv`, in per cent; ss_cold's sweep left out -6 and -3 dBm, where its point failed after its cold restart):
+
+| corner | -36 | -33 | -30 | -27 | -24 | -21 | -18 | -15 | -12 | -9 | -6 | -3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 95 | 86.2 | 62.5 | 34.6 | 16.1 | 8.28 | 5.7 | 7.82 | 19.2 | 33.5 | 47 | 58.4 |
+| ss_cold | 98.5 | 98.5 | 99.7 | 84.9 | 45.9 | 22.4 | 16 | 11.9 | 13.8 | 25.7 |  |  |
+| ff_hot | 58.5 | 42.5 | 29.5 | 18.1 | 8.75 | 5.89 | 10.1 | 19.9 | 32.3 | 44.7 | 55.6 | 64.6 |
+
+At ss_cold the rectifier's Rp is highest and the parts reflect 46 % at -24 dBm, which sets its window's foot at -22.34 dBm; at ff_hot they reflect 5.9 to 10 % from -21 to -18 dBm, around its peak. Through the stretch loads' parts at tt:
+
+| load, corner | -36 | -33 | -30 | -27 | -24 | -21 | -18 | -15 | -12 | -9 | -6 | -3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 500 kOhm, tt | 92 | 75.8 | 41.9 | 15 | 3.65 | 1.16 | 4.1 | 11.3 | 23.7 | 37.8 | 50.7 | 61.4 |
+| 300 kOhm, tt | 97.2 | 93 | 72.4 | 36.6 | 11.9 | 2.32 | 1.55 | 5.82 | 13.8 | 26.7 | 40.3 | 52.4 |
+
+The pce and sens benches of a `signoff run` on this change's build (before its commit, on three cores with `taskset -c 5,6,7`, beside the end of the confirmation) ran through these parts: tt 44.95 % and 14.36 dB (42,336 timepoints), ff_hot 28.53 % and 13.21 dB (43,610), 500 kOhm 43.64 % and 16.73 dB (48,902), 300 kOhm 42.23 % and 16.57 dB (55,762), and every sens run 98 timepoints from its committed state, 2.584 V at tt, 1.995 V at ff_hot and 2.404 V at ss_cold at -18 dBm. At ss_cold the bench stopped at its count of 150,000 timepoints at -6 dBm, where its warm point failed and its cold restart took the rest of the count: `tandem-sizer states` solved every ss_cold level through these parts from the earlier states but -6, -3 and -36 dBm (-6 dBm failed from its committed state and again cold, which ended the walk to -3 dBm, and the run was stopped during -36 dBm's cold restart), so the committed states at -6 and -36 dBm are those through the earlier match. The rows peak_pce/schematic and pce15_range/schematic stay in `signoff/pending` with these figures. The match step in CI now runs no point: every load's choice is a grid point, rebuilt from the candidate table, where the step before solved three points of 98 timepoints each.
