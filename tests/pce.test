@@ -253,6 +253,14 @@ test pce-38 {a sweep leaves out the levels beyond a failed point only past the w
         [tandem::pce::spare [dict create spare_ends 0] $rows {-12 3.4 14.99} 1]
 } -result {1 0 1 0 0 0 0 0 0}
 
+# Rows at every grid level but -6 and -3 dBm, with a refinement at
+# -10.68 dBm that is no grid level; and rows at every level.
+test pce-39 {the grid levels a sweep left out are those without a row} -body {
+    set rows [lmap level [concat [lrange [tandem::pce::grid] 0 end-2] -10.68] {list $level 1.0 10.0}]
+    list [tandem::pce::left_out $rows] \
+        [tandem::pce::left_out [lmap level [tandem::pce::grid] {list $level 1.0 10.0}]]
+} -result {{-6 -3} {}}
+
 test pce-26 {a garbled load stops the sens bench with one line} -body {
     run {tclsh benches/sens.tcl designs/rect915_1meg.tcl} [concat $bench_env SIGNOFF_RLOAD 1mega]
 } -result {1 {match: load '1mega' is not a SPICE value}}

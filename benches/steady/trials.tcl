@@ -180,12 +180,8 @@ proc trials::run_case {name} {
 # The stale case: each solve is emitted as a point, the first through the
 # other match, the second from its state, the third from the committed one.
 proc trials::stale {context design folder} {
-    set row ""
-    foreach candidate [tandem::match::read_candidates designs/rect915_1meg/match_candidates.tsv] {
-        if {[dict get $candidate load] eq "1meg" && [dict get $candidate candidate] eq "tt-18"} {
-            set row $candidate
-        }
-    }
+    set row [tandem::match::named [tandem::match::read_candidates designs/rect915_1meg/match_candidates.tsv] \
+                 1meg tt-18]
     if {$row eq ""} {
         tandem::fail "trials: match_candidates.tsv has no 1meg candidate tt-18"
     }

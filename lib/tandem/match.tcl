@@ -458,6 +458,25 @@ proc tandem::match::judged {limits rows} {
     return $figures
 }
 
+# The words of FIGURES in a table row, from peak_pct to margin, none for a
+# figure that has no value.
+proc tandem::match::figure_words {figures} {
+    lmap field {peak_pct peak_dbm range15_db low_dbm high_dbm sensitivity_dbm margin} {
+        set value [dict get $figures $field]
+        expr {$value eq "" ? "none" : $value}
+    }
+}
+
+# The candidate of LOAD named NAME among CANDIDATES, or empty.
+proc tandem::match::named {candidates load name} {
+    foreach candidate $candidates {
+        if {[dict get $candidate load] eq $load && [dict get $candidate candidate] eq $name} {
+            return $candidate
+        }
+    }
+    return ""
+}
+
 # The exact L-sections of LOAD: every corner's admittance at each of POWERS
 # in the delivered points (a dict by corner of {level vout pce g b} rows).
 # A corner whose admittance no L-section matches (Rp at or below the
@@ -554,10 +573,7 @@ proc tandem::match::screened {limits load candidates delivered band} {
                 set least $margin
             }
             lappend corner_rows [list $load [dict get $candidate candidate] $corner \
-                                     {*}[lmap field {peak_pct peak_dbm range15_db low_dbm high_dbm
-                                         sensitivity_dbm margin} {
-                                         set value [dict get $figures $field]
-                                         expr {$value eq "" ? "none" : $value}}]]
+                                     {*}[figure_words $figures]]
         }
         foreach row $corner_rows {
             lappend rows [concat $row [list $least]]
@@ -750,7 +766,10 @@ proc tandem::match::sweep_row {context limits load corner candidate} {
     # levels beyond it (tandem::pce::spare), which the row names
     dict set setup spare_ends 1
     set folder [file join [dict get $context build] runs match ${name}_${load}_$corner]
-    # a sweep that does not converge is a row of its own, which no choice takes
+    # a sweep that does not converge is a row of its own, which no choice
+    # takes; the timepoints are every run of this process's sweep, the
+    # attempts at the levels it left out among them
+    set used $tandem::steady::used
     if {[catch {tandem::pce::sweep $setup $folder} rows options]} {
         if {[dict get $options -errorcode] ne "TANDEM"} {
             return -options $options $rows
@@ -764,17 +783,9 @@ proc tandem::match::sweep_row {context limits load corner candidate} {
         set lost [expr {$form eq "delivered" ? 0.0 : [tandem::pce::reflected $level $pin]}]
         lappend points [list $load $name $corner $form $level $vout $pce $pin $g $b $lost $timepoints $iterations]
     }
-    lassign [tandem::pce::curves $rows] - - timepoints
-    set spared [lmap pair $tandem::pce::spared {lindex $pair 0}]
-    foreach pair $tandem::pce::spared {
-        incr timepoints [lindex $pair 1]
-    }
-    set figures [judged $limits $rows]
-    set row [list $load $name $corner $form]
-    foreach field {peak_pct peak_dbm range15_db low_dbm high_dbm sensitivity_dbm margin} {
-        set value [dict get $figures $field]
-        lappend row [expr {$value eq "" ? "none" : $value}]
-    }
+    set timepoints [expr {$tandem::steady::used - $used}]
+    set spared [tandem::pce::left_out $rows]
+    set row [concat [list $load $name $corner $form] [figure_words [judged $limits $rows]]]
     lappend row [llength $rows] $timepoints [expr {[llength $spared] ? [join $spared {;}] : "-"}]
     return [list $row $points]
 }
@@ -1076,22 +1087,16 @@ proc tandem::match::confirm {design build jobs command} {
     set specs {}
     set rows {}
     foreach {load corners} [loads $design] {
-        set own [lmap candidate $candidates {
-            expr {[dict get $candidate load] eq $load ? $candidate : [continue]}}]
         foreach name [picks $candidates $screen $load] {
-            set candidate [lsearch -inline -index 3 $own $name]
+            set candidate [named $candidates $load $name]
             foreach corner $corners {
                 lappend specs "$name $load $corner" [list $load $corner $candidate]
             }
         }
         foreach corner $corners {
             set figures [judged $limit_rows [dict get $delivered $load $corner]]
-            set row [list $load delivered $corner delivered]
-            foreach field {peak_pct peak_dbm range15_db low_dbm high_dbm sensitivity_dbm margin} {
-                set value [dict get $figures $field]
-                lappend row [expr {$value eq "" ? "none" : $value}]
-            }
-            lappend rows [concat $row [list [llength [dict get $delivered $load $corner]] 0 -]]
+            lappend rows [concat [list $load delivered $corner delivered] [figure_words $figures] \
+                              [list [llength [dict get $delivered $load $corner]] 0 -]]
         }
     }
     lassign [children $design $build $jobs $specs] found points
@@ -1161,12 +1166,7 @@ proc tandem::match::main {design build data jobs command} {
             tandem::fail "match: the row table has no candidate of load $load"
         }
         set wanted [lindex [dict get $chosen $load] 0]
-        set candidate ""
-        foreach row $candidates {
-            if {[dict get $row load] eq $load && [dict get $row candidate] eq $wanted} {
-                set candidate $row
-            }
-        }
+        set candidate [named $candidates $load $wanted]
         if {$candidate eq ""} {
             tandem::fail "match: the candidate table has no $wanted of load $load"
         }

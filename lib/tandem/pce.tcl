@@ -313,18 +313,19 @@ proc tandem::pce::spare {setup rows last direction} {
     return [expr {$direction > 0 || $vout < $output_v}]
 }
 
-# The levels that the last sweep left out under spare_ends, each with the
-# timepoints its attempts ran, as {level timepoints} pairs.
-namespace eval tandem::pce {
-    variable spared {}
+# The levels of the grid that sweep ROWS left out under spare_ends: every
+# other failure stops the sweep, so a grid level without a row is one.
+proc tandem::pce::left_out {rows} {
+    set solved [lmap row $rows {lindex $row 0}]
+    lmap level [grid] {
+        expr {[lsearch -exact -real $solved $level] >= 0 ? [continue] : $level}
+    }
 }
 
 # The grid and its refinements in FOLDER. Returns the rows {level vout pce
 # pin timepoints iterations g b} sorted by level.
 proc tandem::pce::sweep {setup folder} {
     variable cold
-    variable spared
-    set spared {}
     set id [tandem::rectifier::launch $setup $folder]
     try {
         set rows {}
@@ -358,17 +359,12 @@ proc tandem::pce::sweep {setup folder} {
                         }
                     }
                 }
-                set before_run $tandem::steady::used
                 if {[catch {solve $setup $id $level $start $jacobian $folder} result options]} {
                     if {[dict get $options -errorcode] ne "TANDEM" || ![spare $setup $rows $last $direction]} {
                         return -options $options $result
                     }
                     # this level and those beyond it in this direction
                     set beyond [lrange $levels [lsearch -exact $levels $level] end]
-                    lappend spared [list $level [expr {$tandem::steady::used - $before_run}]]
-                    foreach other [lrange $beyond 1 end] {
-                        lappend spared [list $other 0]
-                    }
                     puts stderr "pce: $level dBm failed ($result); beyond\
                                  [tandem::sig4 [lindex $last 0]] dBm, where PCE is [tandem::sig4 [lindex $last 2]] %,\
                                  no figure moves, so the sweep leaves out [join $beyond {, }] dBm"

@@ -346,7 +346,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | limits.test | the locked specification's rows read as data, a lower and an upper bound, a missing file, a garbled line with its number, a value of another kind, a row without a bound, a row not there and a file without rows |
 | match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the reflected share of the ff_hot admittance through the tt L-section by hand (15.54 %) and against the power balance of an ngspice AC run within 1 %, a matched admittance reflecting nothing, the admittance an L-section matches exactly inverting the L-section, a delivered point screened through a candidate by hand, an admittance under 50 ohm dropping its candidate with one line while the others go on, a sweep lacking a candidate power, the grid's ends and ratios, the fine grids closing on a stand-in screen's best point inside and beyond the span, the picks by least margin in both orders, within the spacing and among equals, the choice among candidates of three corners with unequal least margins in both orders and one just below another, delivered rows left out, a candidate that did not converge, garbled margins, the shortfall line, the least margin of each row just past its limit, a grid point's power, a corner the design lacks and no corner, a sweep process with a missing or garbled spec, and an unknown stage |
 | match_sim.test | the screen of the committed delivered table's tt point at -18 dBm through the committed match against the point through the same parts under the source drive, on the netlist of the build |
-| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks, with a garbled load and with a match naming a corner the design lacks or no corner, each stopping with one line, the reflected share of a point by hand, the start predicted from one and from two neighbours with a ratio just inside and just outside a quarter to four, a warm point that fails starting again cold under either drive with both attempts counted, or stopping where no folder is given, and a warm point that fails once the bench's count of timepoints is spent, which starts nothing cold, against one timepoint short of the count |
+| pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks, with a garbled load and with a match naming a corner the design lacks or no corner, each stopping with one line, the reflected share of a point by hand, the levels beyond a failed point that a match sweep may leave out just past each bound, and the grid levels a sweep left out, the start predicted from one and from two neighbours with a ratio just inside and just outside a quarter to four, a warm point that fails starting again cold under either drive with both attempts counted, or stopping where no folder is given, and a warm point that fails once the bench's count of timepoints is spent, which starts nothing cold, against one timepoint short of the count |
 | proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
 | sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice |
@@ -561,7 +561,7 @@ The parts of the L-section are off chip and fixed over the corners, so they are 
 2. **Screen.** The candidates are the L-sections of every corner's admittance at -24, -21, -18 and -15 dBm (named by corner and power, such as `ss_cold-24`), reaching down to the window's lower edge, and grids of parts spanning them. Every candidate is judged at every corner from the delivered points alone: each point is taken as the same steady state driven through the candidate, so its available power is the power it takes over the share that the L-section passes, one less the squared magnitude of the reflection coefficient of the impedance into the series capacitor (`tandem::match::reflected`), and its PCE falls by that share (`tandem::match::screen`). The window, peak and 1 V level of the screened points give the candidate's margin at the corner as in section 12.2, and its least margin over the corners ranks it. An admittance whose Rp is at or below 50 ohm, which this L-section cannot match, drops its candidate with one line while the others go on (test match-27).
 3. **Confirmation.** The best three screened candidates of each load, no two within 5 % of each other in both parts, are swept through the source at every corner of the load, each sweep in a process of its own, and the confirmed candidate with the largest least margin is the load's match (`tandem::match::choose`, tests match-33 to match-37). Each point of these sweeps keeps the share of the available power reflected, read as one less the power the point takes at `rf` over the available power (`match_points.tsv`). The row table's notes name each load's choice and, where its least margin is below zero, by how much it falls short of every corner's rows.
 
-At ss_cold a point above the window through the match fails often: in the first confirmation run, stopped and restarted for the table changes below, two or three warm points of each of the three sweeps between -12 and -6 dBm failed and started again cold, and the cold restart at -6 dBm through `f1.0-02-00` failed in 30 iterations (53.3 times its tolerance), which made the whole sweep a row of `none`, although no figure of the rows depends on that point. A sweep of the match step (never the pce bench of signoff, which fails with the point) therefore leaves out the levels beyond a point that fails after its cold restart, where the point solved before it in that direction lies beyond the largest PCE so far with PCE under 15 % and, going down, an output under 1 V (`tandem::pce::spare`, test pce-38): above the window's top the limiter holds the output and PCE falls 1 dB for each dB of input, and below its foot PCE and output fall with the input, so the peak, both edges of the window and the 1 V level lie between solved points. The row table names those levels in its column `spared` and counts their attempts in its timepoints.
+At ss_cold a point above the window through the match fails often: in the first confirmation run, stopped and restarted for the table changes below, two or three warm points of each of the three sweeps between -12 and -6 dBm failed and started again cold, and the cold restart at -6 dBm through `f1.0-02-00` failed in 30 iterations (53.3 times its tolerance), which made the whole sweep a row of `none`, although no figure of the rows depends on that point. A sweep of the match step (never the pce bench of signoff, which fails with the point) therefore leaves out the levels beyond a point that fails after its cold restart, where the point solved before it in that direction lies beyond the largest PCE so far with PCE under 15 % and, going down, an output under 1 V (`tandem::pce::spare` and `tandem::pce::left_out`, tests pce-38 and pce-39): above the window's top the limiter holds the output and PCE falls 1 dB for each dB of input, and below its foot PCE and output fall with the input, so the peak, both edges of the window and the 1 V level lie between solved points. The row table names those levels in its column `spared` and counts their attempts in its timepoints.
 
 The grids. Near a match the reflected share grows with the square of the detuning, so a candidate between two corners' L-sections can reflect less at each than either exact one does at the other (design review W2). A grid over the parts themselves was tried first: 13 shunt and 13 series values from the least to the greatest of the exact L-sections' parts, then fine grids of 9 a side around the best point. Over the parts the least margin runs along a narrow ridge, the parts that match some admittance between the corners', and falls by several points across it within a few per cent of either part: on the coarse grid of the 1 MOhm load (steps of 5.8 % in the shunt inductor and 9.2 % in the series capacitor) it was -3.1 at the best point and -8.5 to -19.3 at the four points one step off it, and the fine grids ended at -1.07 after three walks along the ridge (a run of the screen stage on the delivered table below, on the code before this change's grid). Each pair of parts matches exactly one admittance (`tandem::match::matched`, the inverse of `tandem::match::lsection`, test match-25), so the grids are now laid out by that admittance: the coarse grid takes 13 values a side of Rp and of Cp in equal ratios over the exact L-sections' admittances, and each of three fine grids 9 values a side spanning a step of the grid before it either side of the best point so far; a fine grid whose best point lies on its edge is centred again on it at the same step, up to four times, before the next one refines it (`tandem::match::candidates`, tests match-44 and match-45 with a stand-in screen). The same delivered table then gave a least margin of -0.858 for the best screened candidate. Every candidate of both kinds is a pair of shunt and series values; a grid candidate is named `grid-I-J` or `fL.W-I-J` by its grid, walk and indices, and its Rp and Cp are those it matches exactly.
 
