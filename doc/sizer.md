@@ -567,7 +567,7 @@ The grids. Near a match the reflected share grows with the square of the detunin
 
 The match file names each load's candidate, the corner and power of the admittance it was built from, or corner `grid` and power `none` for a grid point, and `tandem-sizer match` (in CI) rebuilds the parts from the same: from one point at that corner and power under the ideal drive, from its committed state, or as the candidate table holds a grid point (design review W1). A match file naming a corner the design lacks, or no corner, stops the pce and sens benches with one line (tests match-41, pce-35 and pce-36). Issue 17's divider search ranks its sets through a match chosen by the same procedures.
 
-The run. `make match-sweep`'s three stages were run on 8 cores on the code of this change: the delivered stage from 16:56 to 17:17 (`-j 5`), the screen in about a second, and the confirmation from 18:05 to 20:04 (`-j 8`), of which the three ss_cold sweeps alone ran the last 80 minutes. Every figure below is from the tables it wrote, committed as `designs/rect915_1meg/match_*.tsv`. The delivered sweeps took 43,218 timepoints at tt, 35,770 at ff_hot and 134,734 at ss_cold for 1 MOhm, and 70,748 and 61,054 for 500 and 300 kOhm.
+The run. `make match-sweep`'s three stages were run on 8 cores, the confirmation on the code of commit 2a08b26 (the next commit only moves code between procedures) and the delivered stage and the screen on earlier states of the same change: the delivered sweeps could not yet leave out a failed level (none of the five failed one), and the screen's tables were written before two changes that leave them as they are (a rerun of the screen on the later code wrote the same tables but for their header's command line, and the picks it printed moved to the ones the confirmation takes from the rounded tables): the delivered stage from 16:56 to 17:17 (`-j 5`), the screen in about a second, and the confirmation from 18:05 to 20:04 (`-j 8`), of which the three ss_cold sweeps alone ran the last 80 minutes. Every figure below is from the tables it wrote, committed as `designs/rect915_1meg/match_*.tsv`. The delivered sweeps took 43,218 timepoints at tt, 35,770 at ff_hot and 134,734 at ss_cold for 1 MOhm, and 70,748 and 61,054 for 500 and 300 kOhm.
 
 The exact L-sections and their screened margins at each corner (the screen table holds all 1,256 candidates, 424 of 1 MOhm and 416 of each stretch load):
 
@@ -658,4 +658,4 @@ At ss_cold the rectifier's Rp is highest and the parts reflect 46 % at -24 dBm, 
 | 500 kOhm, tt | 92 | 75.8 | 41.9 | 15 | 3.65 | 1.16 | 4.1 | 11.3 | 23.7 | 37.8 | 50.7 | 61.4 |
 | 300 kOhm, tt | 97.2 | 93 | 72.4 | 36.6 | 11.9 | 2.32 | 1.55 | 5.82 | 13.8 | 26.7 | 40.3 | 52.4 |
 
-The pce and sens benches of a `signoff run` on this change's build (before its commit, on three cores with `taskset -c 5,6,7`, beside the end of the confirmation) ran through these parts: tt 44.95 % and 14.36 dB (42,336 timepoints), ff_hot 28.53 % and 13.21 dB (43,610), 500 kOhm 43.64 % and 16.73 dB (48,902), 300 kOhm 42.23 % and 16.57 dB (55,762), and every sens run 98 timepoints from its committed state, 2.584 V at tt, 1.995 V at ff_hot and 2.404 V at ss_cold at -18 dBm. At ss_cold the bench stopped at its count of 150,000 timepoints at -6 dBm, where its warm point failed and its cold restart took the rest of the count: `tandem-sizer states` solved every ss_cold level through these parts from the earlier states but -6, -3 and -36 dBm (-6 dBm failed from its committed state and again cold, which ended the walk to -3 dBm, and the run was stopped during -36 dBm's cold restart), so the committed states at -6 and -36 dBm are those through the earlier match. The rows peak_pce/schematic and pce15_range/schematic stay in `signoff/pending` with these figures. The match step in CI now runs no point: every load's choice is a grid point, rebuilt from the candidate table, where the step before solved three points of 98 timepoints each.
+The pce and sens benches of a `signoff run` on the build of commit 2a08b26 (before the commit, on three cores with `taskset -c 5,6,7`, beside the end of the confirmation) ran through these parts: tt 44.95 % and 14.36 dB (42,336 timepoints), ff_hot 28.53 % and 13.21 dB (43,610), 500 kOhm 43.64 % and 16.73 dB (48,902), 300 kOhm 42.23 % and 16.57 dB (55,762), and every sens run 98 timepoints from its committed state, 2.584 V at tt, 1.995 V at ff_hot and 2.404 V at ss_cold at -18 dBm. At ss_cold the bench stopped at its count of 150,000 timepoints at -6 dBm, where its warm point failed and its cold restart took the rest of the count: `tandem-sizer states` solved every ss_cold level through these parts from the earlier states but -6, -3 and -36 dBm (-6 dBm failed from its committed state and again cold, which ended the walk to -3 dBm, and the run was stopped during -36 dBm's cold restart), so the committed states at -6 and -36 dBm are those through the earlier match. The rows peak_pce/schematic and pce15_range/schematic stay in `signoff/pending` with these figures. The match step in CI now runs no point: every load's choice is a grid point, rebuilt from the candidate table, where the step before solved three points of 98 timepoints each.
