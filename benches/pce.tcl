@@ -9,6 +9,7 @@ package require tandem
 proc main {argv} {
     set inputs [tandem::pce::inputs $argv pce]
     dict with inputs {}
+    puts "pce: [tandem::rectifier::form_text [dict get $setup form]]"
     tandem::steady::hold $tandem::pce::budget
     set rows [tandem::pce::sweep $setup [file join $folder pce]]
     lassign [tandem::pce::curves $rows] pce outputs timepoints

@@ -10,6 +10,7 @@ proc main {argv} {
     global env
     set inputs [tandem::pce::inputs $argv sens]
     dict with inputs {}
+    puts "sens: [tandem::rectifier::form_text [dict get $setup form]]"
     if {![info exists env(SIGNOFF_PIN_DBM)] || ![tandem::number $env(SIGNOFF_PIN_DBM)]} {
         tandem::fail "sens: SIGNOFF_PIN_DBM is not a power in dBm"
     }

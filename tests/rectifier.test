@@ -224,4 +224,40 @@ test rectifier-14 {a record's match lines replaced twice leave one set} -body {
     list $lines [dict get $record match 1meg] [expr {[dict get $record divider] eq [dict get $before divider]}]
 } -result {2 {power_dbm -18 rp_ohm 1.3e4} 1}
 
+# ---------------------------------------------------------------- form
+# The hand values: x = pi/30 = 0.1047198, tan(x) = x + x^3/3 + 2x^5/15 +
+# 17x^7/315 = 0.1051042, x/tan(x) = 0.996342; at 240 steps x/tan(x) is
+# near 1 - x^2/3 - x^4/45 = 0.9999429.
+test rectifier-15 {the warped form's factor at 30 and at 240 steps against the hand values} -body {
+    set thirty [tandem::rectifier::form warped 915e6 30]
+    set fine [tandem::rectifier::form warped 915e6 240]
+    list [format %.6f [dict get $thirty factor]] [format %.7f [dict get $fine factor]] \
+        [format %.4f [expr {[dict get $thirty drive_hz] / 1e6}]] \
+        [expr {abs([dict get $thirty period] * [dict get $thirty drive_hz] - 1.0) < 1e-12}] \
+        [dict get $thirty method] [dict get $thirty steps]
+} -result {0.996342 0.9999429 911.6529 1 trap 30}
+
+test rectifier-16 {the band form drives at the band} -body {
+    set form [tandem::rectifier::form band 915e6 240]
+    list [dict get $form factor] [dict get $form drive_hz] [dict get $form kind] [dict get $form method]
+} -result {1.0 915000000.0 band trap}
+
+test rectifier-17 {a step count of zero, too few or garbled, a bad band and an unknown form fail with one line} -body {
+    list [failure {tandem::rectifier::form warped 915e6 0}] \
+        [failure {tandem::rectifier::form warped 915e6 3}] \
+        [failure {tandem::rectifier::form warped 915e6 3x}] \
+        [failure {tandem::rectifier::form warped 0 30}] \
+        [failure {tandem::rectifier::form nokit 915e6 30}]
+} -result {{1 {rectifier: the step count '0' is not a whole number of at least 4 steps a period}} {1 {rectifier: the step count '3' is not a whole number of at least 4 steps a period}} {1 {rectifier: the step count '3x' is not a whole number of at least 4 steps a period}} {1 {rectifier: the band '0' is not a frequency above zero}} {1 {rectifier: the drive form 'nokit' is neither band nor warped}}}
+
+test rectifier-18 {the form as a bench prints it} -body {
+    tandem::rectifier::form_text [tandem::rectifier::form warped 915e6 30]
+} -result {form warped, drive at 911.6529 MHz (the band 915 MHz times 0.996342), 30 steps a period, trapezoid rule}
+
+test rectifier-19 {the drive's source lines run at the form's frequency, the L-section's reactance at the band} -body {
+    set drive {kind source ohm 50 match {series_f 2.0e-13 shunt_h 8.8e-8}}
+    set lines [tandem::rectifier::drive_lines $drive 915e6 911.6528e6 sources]
+    list [lindex $lines 0] [format %.4f [tandem::rectifier::reactance $drive 915e6]]
+} -result {{Vsource source 0 sin(0 0 911.6528e6 0 0 0)} 505.9221}
+
 cleanupTests

@@ -102,8 +102,7 @@ test states-9 {a state lacking nodes of the deck starts them cold and leaves its
     list [lindex [dict get $start state] 0] [lindex [dict get $start state] 7] \
         [expr {[lindex [dict get $start state] 1] == [lindex [dict get $cold state] 1]}] \
         [expr {[dict get $start levels] eq [dict get $cold levels]}] $jacobian \
-        [string match "*partial.txt lacks * of the deck's nodes, which start cold; its Jacobian is left out" \
-             [lindex $notes 0]]
+        [expr {[lsearch -glob $notes "*partial.txt lacks * of the deck's nodes, which start cold; its Jacobian is left out"] >= 0}]
 } -result {0.25 2.9 1 1 {} 1}
 
 test states-10 {without a committed state the first point starts cold from the record, with a note} -body {
@@ -132,5 +131,26 @@ test states-12 {the walks run up from the pce bench's first level and, seeded by
 } -result {{{source 1meg tt -18} {source 1meg tt -15}}\
     {{source 1meg tt -18 seed} {source 1meg tt -21} {source 1meg tt -24}}\
     {{ideal 1meg tt -15}} {{ideal 1meg tt -5}} {{source 500k tt -15}}}
+
+# ---------------------------------------------------------------- forms
+# The setup above is in the benches' warped form at 30 steps a period.
+test states-13 {a state of another form, or of none, is reported stale; one of the bench's form is not} -body {
+    set notes {}
+    foreach name {other_form no_form same_form} {
+        lassign [tandem::states::start $setup [case $name] 1meg -15] start jacobian these
+        lappend notes [llength [lsearch -all -glob $these "*stale against the bench's form warped 30*"]]
+    }
+    lassign [tandem::states::start $setup [case other_form] 1meg -15] start jacobian these
+    list $notes [lsearch -inline -glob $these "*other_form.txt*form*"]
+} -result {{1 1 0} {tests/cases/states/other_form.txt is a state of the form band 30, stale against the bench's form warped 30, which costs iterations}}
+
+test states-14 {a garbled form line stops the bench with one line} -body {
+    failure {tandem::states::start $setup [case garbled_form] 1meg -15}
+} -result {states: tests/cases/states/garbled_form.txt line 6 is garbled: form warped 3x}
+
+test states-15 {a state's form: the power step's point at the band, every other warped} -body {
+    list [tandem::states::form ideal $tandem::step::from] [tandem::states::form ideal -18] \
+        [tandem::states::form source $tandem::step::from] [tandem::states::form source -18]
+} -result {band warped warped warped}
 
 cleanupTests

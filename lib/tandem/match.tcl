@@ -382,10 +382,10 @@ proc tandem::match::context {design build jobs} {
     return [dict create design $design build $build record $record fitted $fitted circuits $circuits]
 }
 
-proc tandem::match::setup {context corner drive load} {
+proc tandem::match::setup {context corner drive load {form warped}} {
     dict with context {}
     lassign [dict get $circuits $corner] header cells
-    tandem::rectifier::setup $design $record $corner $header $cells $fitted $drive [ohms $load]
+    tandem::rectifier::setup $design $record $corner $header $cells $fitted $drive [ohms $load] $form
 }
 
 # ---------------------------------------------------------------- reflection
@@ -698,6 +698,7 @@ proc tandem::match::best {candidates rows} {
 # exists (tandem::states::first), else cold from the record.
 proc tandem::match::part {context load corner level {data ""}} {
     set setup [setup $context $corner [tandem::rectifier::ideal] $load]
+    puts stderr "match: $load $corner $level dBm: [tandem::rectifier::form_text [dict get $setup form]]"
     set folder [file join [dict get $context build] runs match part_${load}_${corner}_$level]
     set start [tandem::rectifier::start $setup $level]
     set jacobian ""
@@ -762,6 +763,7 @@ proc tandem::match::sweep_row {context limits load corner candidate} {
         set name [dict get $candidate candidate]
     }
     set setup [setup $context $corner $drive $load]
+    puts stderr "match: $name $load $corner: [tandem::rectifier::form_text [dict get $setup form]]"
     # a point beyond the window's top or foot that fails leaves out the
     # levels beyond it (tandem::pce::spare), which the row names
     dict set setup spare_ends 1

@@ -222,15 +222,15 @@ proc tandem::rectifier::param {net} {
 # by `alterparam`, and every trial needs `reset`, which re-reads the whole
 # circuit; the benchmark of benches/steady/trials.tcl and a test keep it to
 # compare the two.
-proc tandem::rectifier::drive_lines {drive band {starts sources}} {
+proc tandem::rectifier::drive_lines {drive band hz {starts sources}} {
     set sources [expr {$starts eq "sources"}]
     if {[dict get $drive kind] eq "ideal"} {
-        return [list [expr {$sources ? "Vrf rf 0 sin(0 0 $band)" : "Vrf rf 0 sin(0 {amp} $band)"}]]
+        return [list [expr {$sources ? "Vrf rf 0 sin(0 0 $hz)" : "Vrf rf 0 sin(0 {amp} $hz)"}]]
     }
     set match [dict get $drive match]
     set reactance [format %.12g [reactance $drive $band]]
-    set lines [list [expr {$sources ? "Vsource source 0 sin(0 0 $band 0 0 0)"
-                           : "Vsource source 0 sin(0 {amp} $band 0 0 {phase})"}] \
+    set lines [list [expr {$sources ? "Vsource source 0 sin(0 0 $hz 0 0 0)"
+                           : "Vsource source 0 sin(0 {amp} $hz 0 0 {phase})"}] \
                    "Rsource source series [dict get $drive ohm]" \
                    "Cseries series lsec [format %.6g [dict get $match series_f]]" \
                    "Lshunt lsec ground [format %.6g [dict get $match shunt_h]]"]
@@ -247,15 +247,17 @@ proc tandem::rectifier::drive_lines {drive band {starts sources}} {
 
 # The sine of the drive for `alter` under STARTS "sources": the source's
 # name and its fields, each a number or a parameter of the state.
-proc tandem::rectifier::sine {drive band} {
+proc tandem::rectifier::sine {drive hz} {
     if {[dict get $drive kind] eq "ideal"} {
-        return [list vrf [list 0 amp $band]]
+        return [list vrf [list 0 amp $hz]]
     }
-    return [list vsource [list 0 amp $band 0 0 phase]]
+    return [list vsource [list 0 amp $hz 0 0 phase]]
 }
 
 # The shunt inductor's reactance at the band, which turns its current into
-# volts for the shooting.
+# volts for the shooting. The form's drive frequency is warped so that the
+# trapezoid rule gives every reactance its value at the band, so the band
+# is right here and in the L-section's start under either form.
 proc tandem::rectifier::reactance {drive band} {
     expr {2.0 * acos(-1) * $band * [dict get $drive match shunt_h]}
 }
@@ -310,8 +312,9 @@ proc tandem::rectifier::deck {setup} {
     set options [tandem::steady::options]
     regsub {abstol=\S+} $options "abstol=[expr {min($abstol, 1e-15)}]" options
     set lines [list "* rectifier steady state" ".include $header" ".include $netlist" \
-        ".option noinit $options gmin=$gmin itl1=$op_iterations" \
-        "$tandem::proof::instance rf out 0 rectifier" {*}[drive_lines $drive $band $starts] \
+        ".option noinit $options gmin=$gmin itl1=$op_iterations method=[dict get $form method]" \
+        "$tandem::proof::instance rf out 0 rectifier" \
+        {*}[drive_lines $drive $band [dict get $form drive_hz] $starts] \
         "Rload out 0 $rload" "Chold out 0 $hold"]
     set nets [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]]
     if {$starts eq "sources"} {
@@ -358,18 +361,65 @@ proc tandem::rectifier::deck {setup} {
 # What a point needs at CORNER: the device fit of the segments, the nets,
 # the drive (tandem::rectifier::ideal or tandem::rectifier::source), the
 # load and the tolerances of the record's corner.
-proc tandem::rectifier::setup {design record corner header netlist fitted drive rload} {
+proc tandem::rectifier::setup {design record corner header netlist fitted drive rload {form warped}} {
     if {![dict exists $record divider $corner gmin_abstol]} {
         tandem::fail "rectifier: the record has no gmin_abstol line at $corner"
     }
     set device [tandem::divider::segment_device $fitted $corner]
     set temp [dict get $design corners $corner temp]
-    return [dict create design $design record $record corner $corner header $header \
-                netlist $netlist device $device temp $temp \
-                constants [tandem::equation1::constants $device $temp] \
-                nets [nets $netlist] drive $drive rload $rload band [dict get $design band_hz] \
-                period [expr {1.0 / [dict get $design band_hz]}] \
-                tolerance [dict get $record divider $corner gmin_abstol] starts sources]
+    set setup [dict create design $design record $record corner $corner header $header \
+                   netlist $netlist device $device temp $temp \
+                   constants [tandem::equation1::constants $device $temp] \
+                   nets [nets $netlist] drive $drive rload $rload band [dict get $design band_hz] \
+                   tolerance [dict get $record divider $corner gmin_abstol] starts sources]
+    return [reform $setup $form $tandem::steady::steps]
+}
+
+# SETUP in the form KIND at STEPS a period, with its period.
+proc tandem::rectifier::reform {setup kind steps} {
+    set form [form $kind [dict get $setup band] $steps]
+    return [dict replace $setup form $form period [dict get $form period]]
+}
+
+# ---------------------------------------------------------------- form
+# The form of a drive at STEPS a period: "band" runs the drive at the band;
+# "warped" runs it at the band times x/tan(x), x = pi/STEPS. The trapezoid
+# rule gives a capacitor or inductor the reactance of the frequency
+# (2/h) tan(w h/2) for a step h, 0.37 % high at 30 steps, which detunes the
+# L-section at its loaded Q near 16 by a share of the power that differs by
+# corner. Driven at the warped frequency with the step a STEPS-th of its
+# period, every charge and flux of the deck, the rectifier's own and the
+# wiring's included, takes its reactance at the band at the fundamental.
+# The method is pinned to the trapezoid rule, which the warp assumes.
+proc tandem::rectifier::form {kind band steps} {
+    if {![string is integer -strict $steps] || $steps < 4} {
+        tandem::fail "rectifier: the step count '$steps' is not a whole number of at least 4 steps a period"
+    }
+    if {![tandem::number $band] || $band <= 0} {
+        tandem::fail "rectifier: the band '$band' is not a frequency above zero"
+    }
+    switch -- $kind {
+        band {
+            set factor 1.0
+        }
+        warped {
+            set x [expr {acos(-1) / $steps}]
+            set factor [expr {$x / tan($x)}]
+        }
+        default {
+            tandem::fail "rectifier: the drive form '$kind' is neither band nor warped"
+        }
+    }
+    set hz [expr {$band * $factor}]
+    return [dict create kind $kind steps $steps factor $factor band_hz $band drive_hz $hz \
+                period [expr {1.0 / $hz}] method trap]
+}
+
+# The form as a bench prints it.
+proc tandem::rectifier::form_text {form} {
+    dict with form {}
+    return [format "form %s, drive at %.7g MHz (the band %.7g MHz times %.6f), %d steps a period, trapezoid rule" \
+                $kind [expr {$drive_hz / 1e6}] [expr {$band_hz / 1e6}] $factor $steps]
 }
 
 proc tandem::rectifier::ideal {} {
@@ -485,7 +535,8 @@ proc tandem::rectifier::bench {setup id watts start} {
         lappend states [dict create param [param $net] node $net kind tap cap $step_cap]
     }
     set bench [dict create period $period input rf source vrf output out rload $rload \
-                   periods [dict get $drive periods] starts $starts sine [sine $drive $band] \
+                   periods [dict get $drive periods] steps [dict get $form steps] \
+                   starts $starts sine [sine $drive [dict get $form drive_hz]] \
                    renewal [expr {[dict exists $setup renewal] ? [dict get $setup renewal] : "columns"}] \
                    probes [concat [dict get $nets chain] [dict get $nets taps] [dict get $nets others]] \
                    model [list tandem::rectifier::residual $setup $id] \
@@ -743,8 +794,9 @@ proc tandem::rectifier::point {setup id watts start {jacobian ""} {limits ""}} {
     dict unset result probes
 
     set inputs [lrange [dict get $result inputs] 1 end]
-    set voltage [fundamental [lmap sample $inputs {lreplace $sample 2 2}] $band]
-    set current [fundamental [lmap sample $inputs {list [lindex $sample 0] [expr {-[lindex $sample 2]}]}] $band]
+    set hz [dict get $form drive_hz]
+    set voltage [fundamental [lmap sample $inputs {lreplace $sample 2 2}] $hz]
+    set current [fundamental [lmap sample $inputs {list [lindex $sample 0] [expr {-[lindex $sample 2]}]}] $hz]
     dict set result admittance [admittance $voltage $current]
     dict unset result inputs
 

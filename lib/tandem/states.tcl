@@ -11,6 +11,7 @@
 #
 # A state file is lines of words:
 #   corner NAME, load NAME, drive ideal|source, level_dbm P    what it is
+#   form band|warped STEPS                                    the drive's form
 #   match SHUNT_H SERIES_F                                    the source drive's L-section
 #   phase DEGREES                                             the source's phase
 #   state PARAM VALUE                                         a Newton state, in order
@@ -38,7 +39,8 @@ proc tandem::states::text {setup point load level command} {
                    "# (lib/tandem/states.tcl); [dict get $point timepoints] timepoints,\
                       [dict get $point iterations] iterations." \
                    "corner [dict get $setup corner]" "load $load" \
-                   "drive [dict get $drive kind]" "level_dbm $level"]
+                   "drive [dict get $drive kind]" "level_dbm $level" \
+                   "form [dict get $setup form kind] [dict get $setup form steps]"]
     if {[dict get $drive kind] eq "source"} {
         lappend lines [format "match %.6g %.6g" [dict get $drive match shunt_h] \
                            [dict get $drive match series_f]] \
@@ -91,6 +93,13 @@ proc tandem::states::parse {path} {
                     tandem::fail "states: $shown line $number is garbled: $line"
                 }
                 dict set fields [lindex $line 0] [lindex $line 1]
+            }
+            form {
+                if {$count != 3 || [lindex $line 1] ni {band warped}
+                    || ![string is integer -strict [lindex $line 2]] || [lindex $line 2] < 4} {
+                    tandem::fail "states: $shown line $number is garbled: $line"
+                }
+                dict set fields form [lrange $line 1 2]
             }
             match {
                 if {$count != 3 || !$numbers} {
@@ -196,6 +205,14 @@ proc tandem::states::start {setup path load level} {
         }
     }
     set start [dict create state $state levels $levels]
+    set form [list [dict get $setup form kind] [dict get $setup form steps]]
+    if {![dict exists $fields form]} {
+        lappend notes "$shown names no form, so it is stale against the bench's form [join $form]\
+            and costs iterations"
+    } elseif {[dict get $fields form] ne $form} {
+        lappend notes "$shown is a state of the form [join [dict get $fields form]], stale against\
+            the bench's form [join $form], which costs iterations"
+    }
     if {$drive eq "source"} {
         dict set start phase [dict get $fields phase]
         set match [dict get $setup drive match]
@@ -293,6 +310,13 @@ proc tandem::states::wanted {design match limits} {
     return [lsort -unique $wanted]
 }
 
+# The form of the state of DRIVE at LEVEL: the power step's state before
+# its step at the band, where its bench runs, and every other state in the
+# warped form of the benches through the match.
+proc tandem::states::form {drive level} {
+    expr {$drive eq "ideal" && $level == $tandem::step::from ? "band" : "warped"}
+}
+
 # Solves KEYS in order in one ngspice process and writes each state under
 # BUILD. The keys share a drive, load and corner. Each point starts from
 # its committed state under DATA where one exists, else warm from the
@@ -311,7 +335,7 @@ proc tandem::states::walk {context data build keys command} {
         dict set match source_ohm $tandem::power::source_ohm
         set drive [tandem::rectifier::source $match]
     }
-    set setup [tandem::match::setup $context $corner $drive $load]
+    set setup [tandem::match::setup $context $corner $drive $load [form $kind [lindex $keys 0 3]]]
     # the folder is named by the walk's last key, which no other walk has
     set last [lindex $keys end 3]
     set walk [file rootname [file tail [path $data $kind $corner $load $last]]]

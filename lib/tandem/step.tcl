@@ -54,8 +54,11 @@ proc tandem::step::run {design record corner header netlist folder fitted} {
             tandem::fail "step: the record has no limited line at $corner $level dBm"
         }
     }
+    # the step runs under the ideal drive at the band, where the step check
+    # of the delivered form holds
     set setup [tandem::rectifier::setup $design $record $corner $header $netlist $fitted \
-                   [tandem::rectifier::ideal] [dict get $design rload_ohm]]
+                   [tandem::rectifier::ideal] [dict get $design rload_ohm] band]
+    puts stderr "step: [tandem::rectifier::form_text [dict get $setup form]]"
     set nets [dict get $setup nets]
     set mains [dict get $nets mains]
     foreach main {M1 M2 M3 M4 M5 M6} {
