@@ -221,4 +221,89 @@ test newton-21 {after a capped move a step that shrank by about the part moved i
         [tandem::newton::stalled {4.9 5.1} {10.0 10.0} 1.0]
 } -result {1 {0 1} 1}
 
+# ---------------------------------------------------------------- limited step
+# The largest share of its cap that any state of STEP takes.
+proc share {step caps} {
+    tcl::mathfunc::max {*}[lmap s $step cap $caps {expr {abs($s) / $cap}}]
+}
+
+test newton-22 {a Newton step just past its cap is limited to it, and one just inside is the Newton step} -body {
+    # the Newton step of the diagonal system is {1.01 0.5}, then {0.99 0.5}
+    set past [tandem::newton::limited {{1 0} {0 1}} {-1.01 -0.5} {1 1} {1.0 1.0}]
+    set inside [tandem::newton::limited {{1 0} {0 1}} {-0.99 -0.5} {1 1} {1.0 1.0}]
+    list [format %.2f [share $past {1.0 1.0}]] [expr {[lindex $past 1] > 0.49}] \
+        [expr {abs([lindex $inside 0] - 0.99) < 1e-3 && abs([lindex $inside 1] - 0.5) < 1e-3}]
+} -result {1.00 1 1}
+
+test newton-23 {the state that binds is the one furthest past its cap, in either order} -body {
+    set first [tandem::newton::limited {{1 0} {0 1}} {-3.0 -2.0} {1 1} {1.0 1.0}]
+    set second [tandem::newton::limited {{1 0} {0 1}} {-2.0 -3.0} {1 1} {1.0 1.0}]
+    list [format %.2f [lindex $first 0]] [expr {[lindex $first 1] < [lindex $first 0]}] \
+        [format %.2f [lindex $second 1]] [expr {[lindex $second 0] < [lindex $second 1]}]
+} -result {1.00 1 1.00 1}
+
+# Near a singular Jacobian the Newton step {5.205 -5} runs along the near
+# null direction {1 -1}; scaled down whole to its caps it moves the sum
+# a + b, which the residual sees, by 0.02 of the 0.205 it asks for, where
+# the limited step takes nearly all of it.
+test newton-24 {near a singular Jacobian the limited step takes the part the residual sees} -body {
+    set matrix {{1.0 1.001} {1.0 0.999}}
+    set value {-0.2 -0.21}
+    set newton [tandem::newton::solve_linear $matrix [tandem::newton::negate $value]]
+    set scaled [expr {0.5 / [tcl::mathfunc::max {*}[lmap s $newton {expr {abs($s)}}]]}]
+    set limited [tandem::newton::limited $matrix $value {1 1} {0.5 0.5}]
+    list [format %.4f [expr {$scaled * ([lindex $newton 0] + [lindex $newton 1])}]] \
+        [format %.4f [expr {[lindex $limited 0] + [lindex $limited 1]}]] \
+        [expr {[share $limited {0.5 0.5}] <= 1.0}]
+} -result {0.0197 0.2050 1}
+
+test newton-25 {a limited step with a missing cap, a garbled cap or a zero Jacobian fails with one line} -body {
+    list [catch {tandem::newton::limited {{1 0} {0 1}} {1 1} {1 1} {1.0}} one] $one \
+        [catch {tandem::newton::limited {{1 0} {0 1}} {1 1} {1 1} {1.0 x}} two] $two \
+        [catch {tandem::newton::limited {{0 0} {0 0}} {1 1} {1 1} {1.0 1.0}} three] $three
+} -result {1 {newton: a limited step of 2 rows, 2 weights and 1 caps for 2 states} 1 {newton: the cap 'x' is not a step above zero} 1 {newton: the Jacobian is zero, so no limited step}}
+
+# ---------------------------------------------------------------- near null direction
+# A period takes a to half of b plus a thousandth of its start, so a trial
+# of three periods forgets a start in a, and b settles at 2 by a thousandth
+# of its error a period. The residual, a's and b's change over the third
+# period, sees a start in a only by a millionth, under a ripple of 1e-9,
+# so the Newton step along a wanders by a thousandth. The end of the trial
+# settles a instead.
+proc forgetful {state} {
+    lassign $state a b
+    for {set period 0} {$period < 3} {incr period} {
+        set before [list $a $b]
+        set a [expr {0.5 * $b + 1e-3 * $a}]
+        set b [expr {$b + 1e-3 * (2.0 - $b)}]
+    }
+    set ripple [expr {1e-9 * sin(1e7 * ([lindex $state 0] + [lindex $state 1]))}]
+    return [list [list [expr {$a - [lindex $before 0] + $ripple}] [expr {$b - [lindex $before 1]}]] [list $a $b]]
+}
+
+proc forgetful_residual {state} {
+    lindex [forgetful $state] 0
+}
+
+proc forgetful_end {state} {
+    lindex [forgetful $state] 1
+}
+
+test newton-26 {a step along a direction that the trial forgets is set by the trial's end, and then converges} -body {
+    set options [dict create iterations 20 deltas {1e-4 1e-4} caps {0.5 0.5}]
+    set plain [catch {tandem::newton::solve forgetful_residual {0.0 1.9} {{abs 1e-5} {abs 1e-5}} $options} message]
+    dict set options advance forgetful_end
+    set result [tandem::newton::solve forgetful_residual {0.0 1.9} {{abs 1e-5} {abs 1e-5}} $options]
+    lassign [dict get $result state] a b
+    list $plain [string match "newton: no convergence in 20 iterations*" $message] \
+        [expr {abs($a - 1.0 / 0.999) < 1e-4}] [expr {abs($b - 2.0) < 1e-5}] \
+        [expr {[dict get $result iterations] <= 6}]
+} -result {1 1 1 1 1}
+
+test newton-27 {the near null direction of a Jacobian is found in units of the caps, and none of a well-posed one} -body {
+    set direction [tandem::newton::null {{1.0 1.0} {1.0 1.00001}} {1 1} {1.0 2.0}]
+    list [format %.3f [lindex $direction 0]] [format %.3f [lindex $direction 1]] \
+        [tandem::newton::null {{2.0 1.0} {1.0 3.0}} {1 1} {1.0 1.0}]
+} -result {0.894 -0.447 {}}
+
 cleanupTests

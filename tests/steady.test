@@ -164,6 +164,19 @@ test steady-9 {a shortened final step is left out of the last period} -body {
     list [llength $period] [lindex $period 0 1] [lindex $period end 1]
 } -result {31 10 40}
 
+test steady-17 {a relaxed start takes each node at the stop time, and a table that ends elsewhere fails} -body {
+    set bench [dict create period 1e-9 states [list [dict create param va node a kind node] \
+        [dict create param vb node b kind node scale 2.0] [dict create param amp node rf kind drive]]]
+    set rows {}
+    for {set k 0} {$k <= 40} {incr k} {
+        lappend rows [list [expr {$k * 1e-9 / 30}] $k [expr {-$k}]]
+    }
+    set stop [expr {40.85 * 1e-9 / 30}]
+    set short [concat $rows [list [list $stop 99 7]]]
+    list [tandem::steady::boundary $bench $short $stop] \
+        [failure {tandem::steady::boundary $bench $rows $stop}]
+} -result {{99.0 14.0} {steady: the run ends at 1.33333e-09 s, not at its stop time 1.36167e-09 s}}
+
 # ---------------------------------------------------------------- starts by sources
 # The slow node with its start held by a source of its own: the same
 # figures as by .ic and reset, each trial counting its own timepoints

@@ -197,11 +197,9 @@ proc tandem::steady::figures {bench samples} {
     set first [lindex $samples 0]
     set last [lindex $samples end]
     set changes {}
-    set ends {}
     for {set k 1} {$k <= $nodes} {incr k} {
         set scale [lindex $scales $k-1]
         lappend changes [expr {$scale * ([lindex $last $k] - [lindex $first $k])}]
-        lappend ends [expr {$scale * [lindex $last $k]}]
     }
     set rload [dict get $bench rload]
     set input 0.0
@@ -224,8 +222,33 @@ proc tandem::steady::figures {bench samples} {
         lappend probes [lrange $sample [expr {$nodes + 4}] end]
         lappend inputs [concat [lindex $sample 0] [lrange $sample [expr {$nodes + 1}] [expr {$nodes + 2}]]]
     }
-    return [dict create changes $changes ends $ends means $means pin $input pload $load \
+    return [dict create changes $changes means $means pin $input pload $load \
                 vout $output probes $probes inputs $inputs]
+}
+
+# Each node state's value at STOP, the run's stop time, from ROWS: the
+# final row, which must lie within a thousandth of a step of STOP. The last
+# uniform sample cannot serve, because ngspice ends a run with a shortened
+# step, so that sample lies most of a step before the period boundary
+# (0.85 of a step, 10 degrees of the RF, in trials of 3 periods).
+proc tandem::steady::boundary {bench rows stop} {
+    set step [expr {[dict get $bench period] / [step_count $bench]}]
+    set final [lindex $rows end]
+    set time [lindex $final 0]
+    if {abs($time - $stop) > 1e-3 * $step} {
+        tandem::fail [format "steady: the run ends at %.6g s, not at its stop time %.6g s" $time $stop]
+    }
+    set ends {}
+    set k 0
+    foreach spec [dict get $bench states] {
+        if {[dict get $spec kind] eq "drive"} {
+            continue
+        }
+        incr k
+        set scale [expr {[dict exists $spec scale] ? [dict get $spec scale] : 1.0}]
+        lappend ends [expr {$scale * [lindex $final $k]}]
+    }
+    return $ends
 }
 
 # ---------------------------------------------------------------- count
@@ -288,8 +311,9 @@ proc tandem::steady::measure {id bench state {count ""}} {
     if {[catch {tandem::ngspice::table $path} table]} {
         tandem::fail "trial: $table"
     }
-    set values [figures $bench [last_period [dict get $table rows] [dict get $bench period] \
-                                    [step_count $bench]]]
+    set rows [dict get $table rows]
+    set values [figures $bench [last_period $rows [dict get $bench period] [step_count $bench]]]
+    dict set values ends [boundary $bench $rows [expr {$count * [dict get $bench period]}]]
     dict set values timepoints $timepoints
     incr used $timepoints
     return $values
@@ -402,7 +426,8 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
                 }
             }
         }
-        set options [dict create iterations $limit deltas $deltas caps $caps]
+        set options [dict create iterations $limit deltas $deltas caps $caps \
+                         advance [list tandem::steady::ended $id $bench]]
         if {[dict exists $bench renewal]} {
             dict set options renewal [dict get $bench renewal]
         }
@@ -436,6 +461,23 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
                 vout [dict get $values vout] pin [dict get $values pin] \
                 pload [dict get $values pload] means [dict get $values means] \
                 probes [dict get $values probes] inputs [dict get $values inputs]]
+}
+
+# The state that the trial of STATE, already run, ends in at its stop time,
+# the drive held.
+proc tandem::steady::ended {id bench state} {
+    variable cache
+    set ends [dict get [dict get $cache($id) $state] ends]
+    set result {}
+    foreach spec [dict get $bench states] value $state {
+        if {[dict get $spec kind] eq "drive"} {
+            lappend result $value
+        } else {
+            set ends [lassign $ends end]
+            lappend result $end
+        }
+    }
+    return $result
 }
 
 # The state at the end of RELAX periods run from STATE, the drive held.
