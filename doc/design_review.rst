@@ -5,7 +5,7 @@ Design review table
 1 Cases
 =======
 
-Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, and W1, W2, W3 and W5 from the sixth, which the match chosen over the corners, the trials without re-reading the circuit and the committed starting states answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
+Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, W1, W2, W3 and W5 from the sixth, which the match chosen over the corners, the trials without re-reading the circuit and the committed starting states answer, and X1 and X2 from the seventh, which the warped form of the source drive answers. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
 
 .. list-table:: Design-review cases
    :header-rows: 1
@@ -191,7 +191,17 @@ Every case of the design review of the plan is listed below with its failing cas
      - At the measured pce counts the pce line rises from 11 to about 20 core-minutes and the total past 120, and about 55 cold points remain in CI; cheaper trials do not make them fewer.
      - serious
      - Every bench's first point starts from a committed steady state of its corner and power, each Monte Carlo sample from the nominal state, and section 8 is recounted on the measured counts before the divider search starts.
-     - ``tandem-sizer states`` (``make states``, outside CI) solves and commits the states in ``designs/rect915_1meg/states/``: the match step's tt point of each load, the power step's -5 dBm point at every corner, and the pce and sens levels of every run through the committed match (-18 dBm, with -21 and -15 dBm, and at ss_cold every level of the pce grid but -3 dBm, whose point the states run did not solve). The match step, the power step and the pce and sens benches start their first points from them, and CI runs no cold point where one exists (``doc/sizer.md``, section 12.7); the five sens runs of a signoff run took 98 timepoints each, against 83,530 in all before. Tests states-1 to states-11 hold the file's reading, its faults and the list of states; the benchmark's case ``stale`` solved a point from a state one match old to within 0.07 of the tolerance of the point from its own state. The Monte Carlo samples start from the nominal state once a bench runs them (the comp bench's issue). The recount of section 8 on the measured counts is the bench table of ``doc/sizer.md``, section 12.8; the cost check that holds each bench to its line is ``unbuilt:sizer:steady_state``.
+     - ``tandem-sizer states`` (``make states``, outside CI) solves and commits the states in ``designs/rect915_1meg/states/``: the match step's tt point of each load, the power step's -5 dBm point at every corner, and the pce and sens levels of every run through the committed match (-18 dBm, with -21 and -15 dBm, and at ss_cold every level of the pce grid, -3 dBm among them since the Newton core's near null step of ``doc/sizer.md``, section 12.12). The match step, the power step and the pce and sens benches start their first points from them, and CI runs no cold point where one exists (``doc/sizer.md``, section 12.7); the five sens runs of a signoff run took 98 timepoints each, against 83,530 in all before. Tests states-1 to states-11 hold the file's reading, its faults and the list of states; the benchmark's case ``stale`` solved a point from a state one match old to within 0.07 of the tolerance of the point from its own state. The Monte Carlo samples start from the nominal state once a bench runs them (the comp bench's issue). The recount of section 8 on the measured counts is the bench table of ``doc/sizer.md``, section 12.8; the cost check that holds each bench to its line is ``unbuilt:sizer:steady_state``.
+   * - X1
+     - Scaling the L-section's two parts by x/tan(x) leaves the rectifier's own capacitance and the wiring that extraction adds read 0.37 % high by the trapezoid rule at 30 steps, and the screen's delivered-form admittances carry the same warp, so the parts were tuned to a Cp 0.37 % high.
+     - serious
+     - Every transient through the L-section, and every delivered-form sweep of the match step, drives its source at the band times x/tan(x), x = pi/30, with the step a thirtieth of that period and the parts at the band, with the method pinned to the trapezoid rule. The study, the chain sweep and the power step stay at the band.
+     - ``tandem::rectifier::form`` sets the form in one place and each bench prints it (tests rectifier-15 to rectifier-19: the factor against its hand value of 0.996342 at 30 steps and 0.9999429 at 240, a step count of zero, too few or garbled failing with one line). Test form_sim-1 solves ss_cold at -18 dBm through the committed match in the bench form and at 240 steps at the band, and must agree within 0.5 point of PCE and 1 point of reflected share; the fault ``drive_at_band`` drives the source at the band again and must fail it. The step study of ``benches/steady/form.tcl`` takes the same pair at every corner's peak, window edges and 1 V level (``doc/steady_state.md``, section 2.3).
+   * - X2
+     - With pre-warped parts only 60 steps would pass at every corner, which doubles every line that drives through the match.
+     - serious
+     - The drive's pre-warp keeps 30 steps, and each committed state names the form it was solved in, so that states of another form are known stale.
+     - State files carry a line ``form KIND STEPS`` (``lib/tandem/states.tcl``); a state of another form or of none is reported stale and costs iterations, never the answer (tests states-13 to states-15). The bench costs at 30 steps are the step study's timepoint columns (``doc/steady_state.md``, section 2.3).
 
 2 Runs of the second review
 ===========================

@@ -21,6 +21,9 @@
 # (tandem::pce::solve). The point at 240 steps starts from the bench
 # form's solution at the same phase, with its Jacobian.
 #
+# Each run fits the devices again in build/runs/fit, so runs of several
+# corners at once must be started after the one before has ended its fit.
+#
 # "delivered" takes one point of the delivered form instead: the ideal
 # drive at PIN_DBM of power taken, at the band with 30 steps and with 240,
 # where the plan's step check was made (doc/steady_state.md, section 2.2).

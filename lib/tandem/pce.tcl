@@ -178,11 +178,10 @@ namespace eval tandem::pce {
 # measured for the rectifier's trials with reset. It does not by itself hold
 # CI to its 60 minutes on two cores (doc/sizer.md, section 12.3). The sweeps
 # outside CI (tandem-sizer match --sweep) run without it. The plan's budget
-# counts 44,000 a run; from the committed states the sweeps at tt, ff_hot
-# and the stretch loads took 34,594 to 59,878 in the CI run of section
-# 12.8 of doc/sizer.md, and at ss_cold, where warm points fail and start
-# again cold, the bench runs out of this count at -3 dBm, the one level
-# there without a committed state (sections 12.4, 12.7 to 12.9).
+# counts 44,000 a run. From the committed states of the warped form the
+# sweeps run every level at every corner within it, ss_cold's -6 and -3 dBm
+# among them since the Newton core's near null step (doc/sizer.md,
+# sections 12.11 and 12.12).
 namespace eval tandem::pce {
     variable budget 150000
 }
@@ -242,8 +241,8 @@ proc tandem::pce::reflected {level pin} {
 # timepoints iterations g b}, G and B the admittance into the rectifier
 # at the fundamental, with the point's start for a neighbour and its
 # Jacobian. A warm point (one given a JACOBIAN) through the match is held
-# to WARM. Where a warm point fails, as at ss_cold near -3 dBm where the tt
-# match leaves the rectifier far from matched, it starts again cold in
+# to WARM. Where a warm point fails, as at ss_cold below -27 dBm where the
+# output falls to millivolts, it starts again cold in
 # FOLDER: through the bridge of tandem::rectifier::cold under a source
 # drive, and from the record's start under the ideal drive. Its row counts
 # the timepoints of both attempts, every round of each. With a Jacobian

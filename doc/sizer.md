@@ -555,6 +555,8 @@ The states from -36 to -6 dBm are committed; -3 dBm has none, and `make states` 
 
 ### 12.10 Match chosen over the corners
 
+Every source-drive figure of this section was solved with the drive at the band and 30 steps a period, which section 12.11 replaces by the warped form; the committed match and its tables are still this section's.
+
 The parts of the L-section are off chip and fixed over the corners, so they are chosen for the block's worst corner, not its typical one (section 3.5 of the plan, design review W1 and W2). The match step of section 12.2 took the L-section of the tt admittance alone; through the tt L-section of -18 dBm a probe put 15.0 % of the available power back at ff_hot and 5.0 % at ss_cold at -18 dBm. `tandem-sizer match --sweep` now chooses each load's parts over its corners in three stages (`tandem::match::sweep`), each writing its tables under `build/match/rect915_1meg/`, which `make match-sweep` copies beside the design as `match_delivered.tsv`, `match_candidates.tsv`, `match_screen.tsv`, `match_rows.tsv` and `match_points.tsv`:
 
 1. **Delivered form.** The pce sweep of section 12.3 under the ideal drive, for each load at each of its corners (the 1 MOhm load at tt, ss_cold and ff_hot, the stretch loads at tt). Each point holds the power the rectifier takes (its level), its output and PCE, and the admittance G + jB at the fundamental at `rf` (`tandem::pce::solve` now returns it).
@@ -659,3 +661,50 @@ At ss_cold the rectifier's Rp is highest and the parts reflect 46 % at -24 dBm, 
 | 300 kOhm, tt | 97.2 | 93 | 72.4 | 36.6 | 11.9 | 2.32 | 1.55 | 5.82 | 13.8 | 26.7 | 40.3 | 52.4 |
 
 The pce and sens benches of a `signoff run` on the build of commit 2a08b26 (before the commit, on three cores with `taskset -c 5,6,7`, beside the end of the confirmation) ran through these parts: tt 44.95 % and 14.36 dB (42,336 timepoints), ff_hot 28.53 % and 13.21 dB (43,610), 500 kOhm 43.64 % and 16.73 dB (48,902), 300 kOhm 42.23 % and 16.57 dB (55,762), and every sens run 98 timepoints from its committed state, 2.584 V at tt, 1.995 V at ff_hot and 2.404 V at ss_cold at -18 dBm. At ss_cold the bench stopped at its count of 150,000 timepoints at -6 dBm, where its warm point failed and its cold restart took the rest of the count: `tandem-sizer states` solved every ss_cold level through these parts from the earlier states but -6, -3 and -36 dBm (-6 dBm failed from its committed state and again cold, which ended the walk to -3 dBm, and the run was stopped during -36 dBm's cold restart), so the committed states at -6 and -36 dBm are those through the earlier match. The rows peak_pce/schematic and pce15_range/schematic stay in `signoff/pending` with these figures. The match step in CI now runs no point: every load's choice is a grid point, rebuilt from the candidate table, where the step before solved three points of 98 timepoints each.
+
+### 12.11 Warped form of the drive
+
+Through the L-section the step of a thirtieth of a period biased every source-drive figure: the trapezoid rule gives each capacitor and inductor the reactance of a frequency 0.37 % above the band, which detunes the parts at their loaded Q near 16 by a share of the power that differs by corner (design review X1). Every transient through the L-section (the pce and sens benches, the confirming sweeps of the match step and `tandem-sizer states`), and every delivered-form sweep whose admittances the match screen reads, now runs its source at the band times x/tan(x), x = pi/30, with the step a thirtieth of that period and the parts at the band (`tandem::rectifier::form`, `doc/steady_state.md`, section 2.3). The study, the chain sweep and the power step run at the band. Each committed state names its form (`form warped 30` or, for the power step's points, `form band 30`), and a state of another form is reported stale (tests states-13 to states-15).
+
+The figures of the pce and sens benches in the warped form through the committed parts (1 MOhm `f1.0-08-07`, 500 kOhm `f1.0-03-00`, 300 kOhm `f1.0-06-03`) are those of the `.ci/run` of commit 1acfad2 on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), each read from the bench's `command.log` under `build/signoff/rectifier/spec/`. Beside them are the band-form figures of the same parts from section 12.10.
+
+| bench | load | corner | warped form | band form (section 12.10) | timepoints |
+|---|---|---|---|---|---|
+| pce | 1 MOhm | tt | peak 42.34 %, window 13.72 dB | 44.95 %, 14.36 dB | 62,524 |
+| pce | 1 MOhm | ff_hot | peak 29.22 %, window 13.87 dB | 28.53 %, 13.21 dB | 37,828 |
+| pce | 1 MOhm | ss_cold | peak 36.63 %, window 10.74 dB | none (the count was spent at -6 dBm) | 59,584 |
+| pce | 500 kOhm | tt | peak 43.46 %, window 16.61 dB | 43.64 %, 16.73 dB | 70,756 |
+| pce | 300 kOhm | tt | peak 42.29 %, window 16.49 dB (the `.ci/run` of commit 002f698) | 42.23 %, 16.57 dB | 59,094 (the same run, from the states of section 12.10) |
+| sens | 1 MOhm | tt | 2.541 V at -18 dBm | 2.584 V | 98 |
+| sens | 1 MOhm | ff_hot | 2.006 V | 1.995 V | 98 |
+| sens | 1 MOhm | ss_cold | 2.253 V | 2.404 V | 98 |
+| sens | 500 kOhm | tt | 1.786 V | not given there | 98 |
+| sens | 300 kOhm | tt | 1.21 V | not given there | 98 |
+
+The warped form moves tt's peak down by 2.6 points and ss_cold's sensitivity output down by 0.15 V, and ff_hot's peak up by 0.7 point, as the probe of the plan's section 4.2 found. ff_hot still misses peak_pce by 0.78 point and ss_cold misses pce15_range by 1.26 dB, so both schematic items stay in `signoff/pending` with these figures. At ss_cold the pce bench now runs its whole grid within its count, -6 and -3 dBm from their committed states (section 12.12). sensitivity_1v/schematic passes at every corner.
+
+The states were rebuilt in the warped form through the same parts by `make states JOBS=5` on commit 002f698, from the states of section 12.10 as stale starts, in 307,884 timepoints for the 27 states. Every state through the match converged from its committed start in 392 to 4,802 timepoints and 2 to 7 iterations, and -3 dBm at ss_cold, which had none, warm from -9 and -6 dBm in 4,116; the exceptions are ss_cold's three lowest levels, -30, -33 and -36 dBm, where the output is below 1 mV, at 62,026, 179,806 and 28,126 timepoints (34, 115 and 25 iterations). The power step's three points under the ideal drive at the band converged in 0 iterations, because they differ from the states before only by their form line.
+
+The step study of `benches/steady/form.tcl` holds the warped form against 240 steps at the band at each corner's peak, window edges and 1 V level; every point holds PCE within 0.5 point and the reflected share within 1 point (`doc/steady_state.md`, section 2.3). Its levels are those of section 12.10's confirming sweep of `f1.0-08-07`, in the band form.
+
+`make match-sweep` was rerun in the warped form on commit da5391a from 23:45 on 6 cores, to choose the match again by the same rule. Its delivered stage and screen ended by 00:09, and the screen confirmed `f3.0-06-06`, `f1.0-07-06` and `f1.0-02-00` for 1 MOhm (screened least margins -0.860, -0.967 and -1.012), `f1.0-03-00`, `f1.0-08-00` and `grid-07-09` for 500 kOhm and `f1.0-05-01`, `f1.0-00-00` and `grid-07-10` for 300 kOhm. At 02:40 fourteen of its fifteen confirming sweeps had ended; the last, `f1.0-07-06` at ss_cold on the code before section 12.12, was in the cold restart of -36 dBm after 322,184 timepoints at -33 dBm. Its tables are not committed, so the committed match, its five tables and the states are those of section 12.10 (`unbuilt:sizer:match_warped`).
+
+The bench table of section 12.8, the recount of the plan's section 8, is still that of commit 2602446; the pce and sens counts of the warped form are those of the table above.
+
+### 12.12 ss_cold above the window
+
+At ss_cold through the match the points at -6 and -3 dBm, above the window's top where the limiter holds the output near 3.8 V, failed from every start (sections 12.9 and 12.10), so `make states` stopped there and the pce bench at ss_cold spent its count. A probe of -6 dBm from its committed state on commit da5391a showed why. The Newton Jacobian there is near singular along one direction: the odd chain nodes (n1, n3, n5 and n7), their taps (g3 and g5) and the shunt node's start `vrf0` moving up together while the inductor current's start moves down. A start along it is erased within a quarter period by the chain's first conduction (two trials started 0.1 V apart along it differed by 0.005 V at a quarter period), so a trial's last period barely sees it, and the Newton step ran along it by 20 to 300 V. Scaled down whole to its caps it moved every other state by under 3 mV, and the odd nodes and `vrf0` each kept a change of 0.0255 V a period for 356 trials.
+
+Two changes to the Newton core mend it (`lib/tandem/newton.tcl`). A step past its caps is replaced by the Levenberg-Marquardt step of least weighted residual within them (`tandem::newton::limited`, tests newton-22 to newton-25), instead of the Newton step scaled whole. Where the scaled Jacobian's smallest singular value is below 1e-3 of its largest and the Newton step runs along that direction, one trial moved along it measures how much of a start the trial keeps there; where it forgets at least half, the step's part along the direction is replaced by one Newton step onto the trial's own end state there, and the step is judged by the same tolerances (`tandem::newton::null`, `settle` and `split`, tests newton-26 and newton-27). Along a slow mode that the trial keeps, as at tt and -18 dBm, the step is left as it was. A relaxed start now takes each node at the run's stop time from the table's final row, not from the last uniform sample, which lay 0.85 of a step early (10 degrees of the drive) because ngspice ends a run with a shortened step (`tandem::steady::boundary`, test steady-17). The convergence test, every tolerance and every cap are unchanged.
+
+The probes below ran on the warped form through the 1 MOhm match `f1.0-08-07`, one ngspice process a point, with the sweep's warm limits of 16 iterations.
+
+| point | start | timepoints | iterations | output | PCE | reflected |
+|---|---|---|---|---|---|---|
+| tt, -18 dBm, before and after | committed state | 392 | 2 | 2.5407 V | 40.73 % | 10.9 % |
+| ss_cold, -9 dBm | committed state | 2,842 | 5 | 3.5701 V | 10.12 % | 26.31 % |
+| ss_cold, -6 dBm, before | committed state | no convergence after 356 trials | | | | |
+| ss_cold, -6 dBm, after | committed state | 4,802 | 7 | 3.6919 V | 5.426 % | 39.97 % |
+| ss_cold, -3 dBm, after | from -9 and -6 dBm, as a sweep starts it | 4,116 | 7 | 3.8166 V | 2.906 % | 52.96 % |
+
+A level started from one neighbour alone, by the square root of the power step, still fails at these two levels, because the output starts above the limiter's clamp (5.2 V at -3 dBm from -6 dBm); a sweep and the states' walk start them from two neighbours.

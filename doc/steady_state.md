@@ -50,7 +50,43 @@ tclsh benches/steady/steps.tcl CORNER PIN_DBM
 
 The two steps agree within 0.03 point of PCE, against the 0.5 point that the plan allows.
 
-### 2.3 In CI
+### 2.3 Step through the L-section
+
+Through the L-section the step of section 2.2 does not hold by itself. The trapezoid rule gives a capacitor or inductor at a step h the reactance of the frequency (2/h) tan(wh/2), 0.37 % above the band at 30 steps a period, and at the match's loaded Q near 16 that detunes the parts by a share of the power that differs by corner. Every transient that drives the rectifier through the L-section, and every delivered-form sweep of the match step, therefore runs its source at the band times x/tan(x), x = pi/30, with the step a thirtieth of that period and the parts at the band, which puts every charge and flux of the deck back at its reactance at the band at the fundamental (`tandem::rectifier::form`, the form `warped`). The method is pinned to the trapezoid rule there. Each bench prints its form, for example `form warped, drive at 911.6529 MHz (the band 915 MHz times 0.996342), 30 steps a period, trapezoid rule`. The study, the chain sweep and the power step run under the ideal drive at the band (the form `band`), where section 2.2 holds.
+
+The form was held against 240 steps a period with the drive at the band at each corner's peak, both edges of its 15 % window and its 1 V level, as the confirming sweep of the committed 1 MOhm candidate found them in the bench form (`designs/rect915_1meg/match_rows.tsv`), by the command below, on the schematic netlist of the build. Each level starts from the committed state nearest it and walks there in grid steps, and the point at 240 steps starts from the bench form's solution.
+
+```
+tclsh benches/steady/form.tcl 1meg CORNER
+tclsh benches/steady/form.tcl delivered tt -18
+```
+
+The table gives each point in the bench form and at 240 steps, from runs of the bench on commit 1acfad2 through the committed match `f1.0-08-07`, each starting from that commit's states. The levels are those of the match sweep's confirming sweep of that candidate in `designs/rect915_1meg/match_rows.tsv`, which ran with the drive at the band, because the sweep in the warped form had not ended (`unbuilt:sizer:match_warped`); the bench form's own peak, edges and 1 V level were not found again for this table. The timepoints of the bench form count the walk's last point only.
+
+| point | level (dBm) | PCE, bench form | reflected, bench form | output, bench form | timepoints, bench form | PCE, 240 steps | reflected, 240 steps | output, 240 steps | timepoints, 240 steps | PCE difference (points) | bounds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| peak, tt | -19.22 | 42.22 % | 12.52 % | 2.248 V | 3,234 | 42.28 % | 12.36 % | 2.249 V | 2,912 | -0.06 | holds |
+| window foot, tt | -26.39 | 12.54 % | 38.09 % | 0.5366 V | 5,390 | 12.43 % | 37.43 % | 0.5343 V | 2,912 | +0.11 | holds |
+| window top, tt | -12.04 | 15.00 % | 19.25 % | 3.062 V | 3,234 | 15.00 % | 19.19 % | 3.063 V | 8,736 | -0.00 | holds |
+| 1 V, tt | -24.10 | 22.39 % | 23.08 % | 0.9333 V | 3,136 | 22.61 % | 23.07 % | 0.9379 V | 2,912 | -0.22 | holds |
+| peak, ff_hot | -21.00 | 29.22 % | 3.78 % | 1.524 V | 98 | 29.22 % | 3.73 % | 1.524 V | 728 | +0.00 | holds |
+| window foot, ff_hot | -27.23 | 17.23 % | 10.94 % | 0.571 V | 1,764 | 16.91 % | 11.11 % | 0.5658 V | 2,912 | +0.31 | holds |
+| window top, ff_hot | -14.03 | 15.04 % | 23.01 % | 2.438 V | 1,372 | 15.04 % | 22.97 % | 2.438 V | 728 | +0.00 | holds |
+| 1 V, ff_hot | -23.96 | 26.14 % | 4.14 % | 1.025 V | 5,292 | 26.14 % | 4.13 % | 1.025 V | 728 | +0.00 | holds |
+| peak, ss_cold | -17.04 | 35.48 % | 23.14 % | 2.649 V | 4,214 | 35.60 % | 22.95 % | 2.653 V | 3,640 | -0.11 | holds |
+| window foot, ss_cold | -22.34 | 11.56 % | 40.39 % | 0.8213 V | 2,548 | 11.63 % | 40.08 % | 0.8238 V | 2,912 | -0.07 | holds |
+| window top, ss_cold | -10.87 | 14.90 % | 19.10 % | 3.492 V | 30,674 | 14.90 % | 18.97 % | 3.492 V | 8,736 | -0.00 | holds |
+| 1 V, ss_cold | -22.12 | 12.55 % | 38.53 % | 0.8776 V | 3,038 | 12.65 % | 38.26 % | 0.8812 V | 2,912 | -0.10 | holds |
+
+Every point holds PCE within 0.5 point (the largest difference is 0.31 point, ff_hot's window foot) and the reflected share within 1 point (the largest is 0.66 point, tt's window foot) of 240 steps. A point at 240 steps took 728 to 8,736 timepoints from the bench form's solution. The delivered point below, under the ideal drive at the band, ran on commit 73b6563 and holds as section 2.2 found.
+
+| point | level (dBm) | PCE, bench form | reflected, bench form | output, bench form | timepoints, bench form | PCE, 240 steps | reflected, 240 steps | output, 240 steps | timepoints, 240 steps | PCE difference (points) | bounds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| delivered, tt | -18.00 | 43.32 % | - % | 2.621 V | 3,724 | 43.31 % | - % | 2.62 V | 1,456 | +0.01 | holds |
+
+### 2.4 In CI
+
+Test form_sim-1 (`tests/form_sim.test`) solves ss_cold at -18 dBm through the committed 1 MOhm match in the bench form and at 240 steps at the band, and the two must agree within 0.5 point of PCE and 1 point of reflected share. The fault `drive_at_band` drives the source at the band again with 30 steps, and form_sim-1 must fail. Run outside signoff on a patched copy of the tree before commit 73b6563, the bench form gave 36.47 % with 16.01 % reflected against 32.12 % with 22.91 % at 240 steps, and signoff's fault check caught it in the `.ci/run` of commit 002f698 (6 of 6 faults caught). On the unpatched code form_sim-1 gave 32.03 % with 23.15 % reflected against 32.12 % with 22.90 % (2,548 and 3,640 timepoints).
 
 Test steady-4 (`tests/steady.test`) solves the tt optimum at -18 dBm and holds it for 1,000 periods (about 30,000 timepoints) from the method's solution, and the output must stay within 0.1 %. Test steady-1 finds the DC level of a slow node, a sine plus 0.7 V through 1 GOhm into 1 pF (a 1 ms time constant, about 900,000 periods), within 1 mV from below and from above in at most four iterations. Test steady-3 holds the study bench at 0 V against the chain with every gate on its cathode within 0.5 point of PCE.
 
