@@ -64,9 +64,10 @@ proc through_parts {level} {
 # sine, through the L-section it is not. A screen whose available power
 # moved the other way, or whose PCE or reflected share were twice the
 # bench's, fails the power or PCE bound; a reflected share of half the
-# screen's would still pass. Through the committed match (f1.0-08-07) the
-# screen gave 8.70 % reflected against the bench's 5.34 %, past the third
-# bound, and the case is listed as a miss in signoff/pending.
+# screen's would still pass. With the drive at the band the match of that
+# form (f1.0-08-07) screened to 8.70 % reflected against the bench's
+# 5.34 %, past the third bound; in the warped form the committed match
+# (f3.0-06-06) screens to 4.64 % against 5.25 %.
 test match_sim-1 {the screened PCE of a delivered point against the point through the same parts} -body {
     lassign [screened] level vout pce lost
     set point [through_parts $level]

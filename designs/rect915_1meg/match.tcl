@@ -14,6 +14,6 @@
 band_hz      915000000
 source_ohm   50
 
-load 1meg    candidate f1.0-08-07  corner grid       power_dbm none       rp_ohm 1.408e+04  cp_f 1.35e-13   shunt_h 8.848e-08  series_f 2.076e-13  timepoints 0
-load 500k    candidate f1.0-03-00  corner grid       power_dbm none       rp_ohm 1.606e+04  cp_f 1.328e-13  shunt_h 9.263e-08  series_f 1.944e-13  timepoints 0
-load 300k    candidate f1.0-06-03  corner grid       power_dbm none       rp_ohm 1.048e+04  cp_f 1.361e-13  shunt_h 8.05e-08   series_f 2.408e-13  timepoints 0
+load 1meg    candidate f3.0-06-06  corner grid       power_dbm none       rp_ohm 1.214e+04  cp_f 1.328e-13  shunt_h 8.507e-08  series_f 2.237e-13  timepoints 0
+load 500k    candidate f1.0-03-00  corner grid       power_dbm none       rp_ohm 1.606e+04  cp_f 1.323e-13  shunt_h 9.278e-08  series_f 1.944e-13  timepoints 0
+load 300k    candidate f1.0-05-01  corner grid       power_dbm none       rp_ohm 1.024e+04  cp_f 1.355e-13  shunt_h 8.003e-08  series_f 2.437e-13  timepoints 0

@@ -421,6 +421,6 @@ divider all      segments           295
 divider all      area_um2           1124
 divider all      tap_units          8
 
-match 1meg   candidate f1.0-08-07 corner grid power_dbm none rp_ohm 14080.0 cp_f 1.35e-13 shunt_h 8.848e-8 series_f 2.076e-13
-match 500k   candidate f1.0-03-00 corner grid power_dbm none rp_ohm 16060.0 cp_f 1.328e-13 shunt_h 9.263e-8 series_f 1.944e-13
-match 300k   candidate f1.0-06-03 corner grid power_dbm none rp_ohm 10480.0 cp_f 1.361e-13 shunt_h 8.05e-8 series_f 2.408e-13
+match 1meg   candidate f3.0-06-06 corner grid power_dbm none rp_ohm 12140.0 cp_f 1.328e-13 shunt_h 8.507e-8 series_f 2.237e-13
+match 500k   candidate f1.0-03-00 corner grid power_dbm none rp_ohm 16060.0 cp_f 1.323e-13 shunt_h 9.278e-8 series_f 1.944e-13
+match 300k   candidate f1.0-05-01 corner grid power_dbm none rp_ohm 10240.0 cp_f 1.355e-13 shunt_h 8.003e-8 series_f 2.437e-13

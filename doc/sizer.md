@@ -521,6 +521,8 @@ Every hard point converged. In the same run's ss_cold sweep the warm points at -
 
 ### 12.8 Bench cost in CI
 
+This section is the recount of the band form; section 12.11 recounts the budget on the warped form.
+
 The table gives every bench's timepoints as the `.ci/run` of commit 2602446 measured them, on a clean clone with an empty HOME pinned to two cores (`taskset -c 0,1`), beside its line in the plan's budget (section 8). The run ended in 2,699 s (45 minutes) with SIGNOFF OPEN and 346 tests passed; for its last 15 minutes `make states` of the next commit ran on two other cores of the machine. Its parts: the main job up to the match step took 45 s, the own tests 16 minutes on one core beside signoff, and signoff's benches 2,628 s.
 
 | part | plan's line, timepoints | measured in the run |
@@ -555,7 +557,7 @@ The states from -36 to -6 dBm are committed; -3 dBm has none, and `make states` 
 
 ### 12.10 Match chosen over the corners
 
-Every source-drive figure of this section was solved with the drive at the band and 30 steps a period, which section 12.11 replaces by the warped form; the committed match and its tables are still this section's.
+Every source-drive figure of this section was solved with the drive at the band and 30 steps a period, which section 12.11 replaces by the warped form, with the match chosen again in it.
 
 The parts of the L-section are off chip and fixed over the corners, so they are chosen for the block's worst corner, not its typical one (section 3.5 of the plan, design review W1 and W2). The match step of section 12.2 took the L-section of the tt admittance alone; through the tt L-section of -18 dBm a probe put 15.0 % of the available power back at ff_hot and 5.0 % at ss_cold at -18 dBm. `tandem-sizer match --sweep` now chooses each load's parts over its corners in three stages (`tandem::match::sweep`), each writing its tables under `build/match/rect915_1meg/`, which `make match-sweep` copies beside the design as `match_delivered.tsv`, `match_candidates.tsv`, `match_screen.tsv`, `match_rows.tsv` and `match_points.tsv`:
 
@@ -666,7 +668,44 @@ The pce and sens benches of a `signoff run` on the build of commit 2a08b26 (befo
 
 Through the L-section the step of a thirtieth of a period biased every source-drive figure: the trapezoid rule gives each capacitor and inductor the reactance of a frequency 0.37 % above the band, which detunes the parts at their loaded Q near 16 by a share of the power that differs by corner (design review X1). Every transient through the L-section (the pce and sens benches, the confirming sweeps of the match step and `tandem-sizer states`), and every delivered-form sweep whose admittances the match screen reads, now runs its source at the band times x/tan(x), x = pi/30, with the step a thirtieth of that period and the parts at the band (`tandem::rectifier::form`, `doc/steady_state.md`, section 2.3). The study, the chain sweep and the power step run at the band. Each committed state names its form (`form warped 30` or, for the power step's points, `form band 30`), and a state of another form is reported stale (tests states-13 to states-15).
 
-The figures of the pce and sens benches in the warped form through the committed parts (1 MOhm `f1.0-08-07`, 500 kOhm `f1.0-03-00`, 300 kOhm `f1.0-06-03`) are those of the `.ci/run` of commit 1acfad2 on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), each read from the bench's `command.log` under `build/signoff/rectifier/spec/`. Beside them are the band-form figures of the same parts from section 12.10.
+`make match-sweep` was run again in the warped form on commit da5391a on 6 cores, to choose the match by the same rule: the delivered stage and the screen from 23:45 to 00:09, and the confirmation from 00:09 to 02:44, of which the three ss_cold sweeps ran alone from about 00:50. They ran on the Newton core before section 12.12, so at ss_cold the sweeps through `f3.0-06-06` and `f1.0-02-00` left out -6 and -3 dBm and the two lowest levels, where their points failed after their cold restarts, and the sweep through `f1.0-07-06` left out -3 dBm; no figure of the rows depends on those levels (`tandem::pce::spare`). Every figure below is from the tables it wrote, committed as `designs/rect915_1meg/match_*.tsv`.
+
+| load | candidate | corner | form | peak PCE | window (15 %) | sensitivity | margin | timepoints | spared |
+|---|---|---|---|---|---|---|---|---|---|
+| 1meg | delivered | ff_hot | delivered | 30.45 % at -21 dBm | 15.82 dB, -29.27 to -13.45 dBm | -24.25 dBm | 0.45 | 0 | - |
+| 1meg | f1.0-02-00 | ff_hot | available | 29.06 % at -21 dBm | 13.13 dB, -26.98 to -13.85 dBm | -23.94 dBm | -0.9433 | 50176 | - |
+| 1meg | f1.0-07-06 | ff_hot | available | 29.15 % at -21 dBm | 13.68 dB, -27.66 to -13.98 dBm | -24.12 dBm | -0.8499 | 50764 | - |
+| 1meg | f3.0-06-06 | ff_hot | available | 29.16 % at -21 dBm | 13.46 dB, -27.37 to -13.92 dBm | -24.02 dBm | -0.8387 | 39200 | - |
+| 1meg | delivered | ss_cold | delivered | 46.77 % at -17.92 dBm | 15.24 dB, -25.98 to -10.74 dBm | -23.65 dBm | 3.24 | 0 | - |
+| 1meg | f1.0-02-00 | ss_cold | available | 40.44 % at -16.88 dBm | 10.88 dB, -21.7 to -10.82 dBm | -21.73 dBm | -1.118 | 786076 | -36;-33;-6;-3 |
+| 1meg | f1.0-07-06 | ss_cold | available | 38 % at -16.68 dBm | 10.97 dB, -21.84 to -10.87 dBm | -21.81 dBm | -1.026 | 1160298 | -3 |
+| 1meg | f3.0-06-06 | ss_cold | available | 39.56 % at -16.86 dBm | 11.04 dB, -21.89 to -10.84 dBm | -21.84 dBm | -0.9569 | 718562 | -36;-33;-6;-3 |
+| 1meg | delivered | tt | delivered | 48.04 % at -19.9 dBm | 19.01 dB, -30.86 to -11.85 dBm | -25.01 dBm | 7.008 | 0 | - |
+| 1meg | f1.0-02-00 | tt | available | 44.58 % at -18.87 dBm | 13.56 dB, -25.53 to -11.97 dBm | -23.77 dBm | 1.558 | 66150 | - |
+| 1meg | f1.0-07-06 | tt | available | 43.47 % at -18.96 dBm | 13.89 dB, -25.91 to -12.03 dBm | -23.89 dBm | 1.888 | 66248 | - |
+| 1meg | f3.0-06-06 | tt | available | 44.43 % at -18.97 dBm | 13.83 dB, -25.83 to -12 dBm | -23.88 dBm | 1.833 | 55664 | - |
+| 300k | delivered | tt | delivered | 46.49 % at -13.48 dBm | 17.94 dB, -23.73 to -5.787 dBm | -19.28 dBm | 1.281 | 0 | - |
+| 300k | f1.0-00-00 | tt | available | 43.8 % at -13.74 dBm | 16.25 dB, -22.53 to -6.281 dBm | -19.23 dBm | 1.233 | 97902 | - |
+| 300k | f1.0-05-01 | tt | available | 42.57 % at -13.68 dBm | 16.48 dB, -22.81 to -6.334 dBm | -19.25 dBm | 1.252 | 102508 | - |
+| 300k | grid-07-10 | tt | available | 40.55 % at -13.51 dBm | 16.73 dB, -23.14 to -6.413 dBm | -19.23 dBm | 1.228 | 93100 | - |
+| 500k | delivered | tt | delivered | 47.39 % at -16.02 dBm | 18.3 dB, -26.68 to -8.383 dBm | -21.67 dBm | 3.671 | 0 | - |
+| 500k | f1.0-03-00 | tt | available | 43.54 % at -16.23 dBm | 16.66 dB, -25.55 to -8.887 dBm | -21.65 dBm | 3.651 | 56448 | - |
+| 500k | f1.0-08-00 | tt | available | 42.13 % at -16.2 dBm | 16.87 dB, -25.81 to -8.939 dBm | -21.64 dBm | 3.637 | 58800 | - |
+| 500k | grid-07-09 | tt | available | 45.21 % at -16.23 dBm | 16.41 dB, -25.23 to -8.819 dBm | -21.62 dBm | 3.616 | 58310 | - |
+
+The step chose for 1 MOhm `f3.0-06-06`, a shunt inductor of 85.07 nH and a series capacitor of 0.2237 pF, which match 12.14 kohm and 0.1328 pF exactly. Its least margin is -0.957, set by ss_cold's window of 11.04 dB against the row's 12 dB; its ff_hot margin is -0.839 (a peak of 29.16 % against 30 %) and its tt margin 1.833. No confirmed candidate meets every corner's rows. In the delivered form ff_hot peaks at 30.45 %, so no match can give ff_hot more than 0.45 point of margin on its peak. For 500 kOhm the step chose `f1.0-03-00` again (92.78 nH, 0.1944 pF; least margin 3.651) and for 300 kOhm `f1.0-05-01` (80.03 nH, 0.2437 pF; 1.252), both meeting their rows at tt. The 500 kOhm grid point now matches a Cp of 0.1323 pF where it matched 0.1328 pF in the band form, the 0.37 % that the band form's delivered admittances read high.
+
+The share of the available power reflected through the chosen parts at each level of the pce grid (`match_points.tsv`, in per cent; a blank is a level the sweep left out):
+
+| load, corner | -36 | -33 | -30 | -27 | -24 | -21 | -18 | -15 | -12 | -9 | -6 | -3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 MOhm, tt | 96.13 | 90.56 | 69.66 | 42.07 | 21.51 | 10.9 | 5.672 | 5.307 | 15.63 | 29.78 | 43.57 | 55.43 |
+| 1 MOhm, ss_cold |  |  | 99.1 | 89.33 | 53.71 | 27.24 | 17.48 | 10.59 | 10.65 | 21.97 |  |  |
+| 1 MOhm, ff_hot | 53.78 | 39.47 | 27.22 | 16.52 | 7.333 | 3.88 | 7.021 | 16.08 | 28.38 | 41.02 | 52.34 | 61.85 |
+| 500 kOhm, tt | 93.82 | 82.46 | 47.84 | 16.82 | 3.324 | 0.5713 | 4.006 | 11.47 | 23.57 | 37.55 | 50.48 | 61.28 |
+| 300 kOhm, tt | 97.87 | 95.4 | 78.47 | 41.97 | 13.79 | 2.374 | 0.9909 | 5.151 | 13.13 | 25.87 | 39.51 | 51.75 |
+
+The figures of the pce and sens benches in the warped form through the parts chosen in the band form (1 MOhm `f1.0-08-07`, 500 kOhm `f1.0-03-00`, 300 kOhm `f1.0-06-03`), before the match was chosen again, are those of the `.ci/run` of commit 1acfad2 on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), each read from the bench's `command.log` under `build/signoff/rectifier/spec/`. Beside them are the band-form figures of the same parts from section 12.10.
 
 | bench | load | corner | warped form | band form (section 12.10) | timepoints |
 |---|---|---|---|---|---|
@@ -681,15 +720,25 @@ The figures of the pce and sens benches in the warped form through the committed
 | sens | 500 kOhm | tt | 1.786 V | not given there | 98 |
 | sens | 300 kOhm | tt | 1.21 V | not given there | 98 |
 
-The warped form moves tt's peak down by 2.6 points and ss_cold's sensitivity output down by 0.15 V, and ff_hot's peak up by 0.7 point, as the probe of the plan's section 4.2 found. ff_hot still misses peak_pce by 0.78 point and ss_cold misses pce15_range by 1.26 dB, so both schematic items stay in `signoff/pending` with these figures. At ss_cold the pce bench now runs its whole grid within its count, -6 and -3 dBm from their committed states (section 12.12). sensitivity_1v/schematic passes at every corner.
+The warped form moves tt's peak down by 2.6 points and ss_cold's sensitivity output down by 0.15 V, and ff_hot's peak up by 0.7 point, as the probe of the plan's section 4.2 found. Through those parts ff_hot missed peak_pce by 0.78 point and ss_cold missed pce15_range by 1.26 dB. At ss_cold the pce bench ran its whole grid within its count, -6 and -3 dBm from their committed states (section 12.12), and sensitivity_1v/schematic passed at every corner.
 
-The states were rebuilt in the warped form through the same parts by `make states JOBS=5` on commit 002f698, from the states of section 12.10 as stale starts, in 307,884 timepoints for the 27 states. Every state through the match converged from its committed start in 392 to 4,802 timepoints and 2 to 7 iterations, and -3 dBm at ss_cold, which had none, warm from -9 and -6 dBm in 4,116; the exceptions are ss_cold's three lowest levels, -30, -33 and -36 dBm, where the output is below 1 mV, at 62,026, 179,806 and 28,126 timepoints (34, 115 and 25 iterations). The power step's three points under the ideal drive at the band converged in 0 iterations, because they differ from the states before only by their form line.
+The states were rebuilt in the warped form through the chosen parts by `make states` on commit 0c9908e with the new match, on two cores (`JOBS=6`, `taskset -c 6,7`), from the states of commit 1acfad2 (warped, through `f1.0-08-07`) as starts stale by their match, in 122,786 timepoints for the 27 states. Every state converged from its committed start, ss_cold's -6 and -3 dBm in 2,548 and 2,156 timepoints (3 and 4 iterations); the states above 5,200 timepoints were ss_cold's -9, -30, -33 and -36 dBm (7,938, 14,994, 51,932 and 17,052). The run of the same command on commit 002f698 through `f1.0-08-07`, from the band form's states, had solved them in 307,884 timepoints, -3 dBm warm from -9 and -6 dBm (4,116) since it had no state, and ss_cold's -30, -33 and -36 dBm in 62,026, 179,806 and 28,126. The power step's three points under the ideal drive at the band converged in 0 iterations, because they differ from the states before only by their form line.
 
-The step study of `benches/steady/form.tcl` holds the warped form against 240 steps at the band at each corner's peak, window edges and 1 V level; every point holds PCE within 0.5 point and the reflected share within 1 point (`doc/steady_state.md`, section 2.3). Its levels are those of section 12.10's confirming sweep of `f1.0-08-07`, in the band form.
+The step study of `benches/steady/form.tcl` holds the warped form against 240 steps at the band at each corner's peak, window edges and 1 V level of the chosen 1 MOhm parts; every point holds PCE within 0.5 point and the reflected share within 1 point (`doc/steady_state.md`, section 2.3). Test match_sim-1, the screen of the delivered tt point at -18 dBm through the committed parts against the point through them, now passes: screened 41.31 % with 4.64 % reflected at -17.79 dBm, and 41.28 % with 5.25 % through the parts, where in the band form the two reflected shares were 8.70 % and 5.34 %. Most of that listed miss was the bench's step, not the screen.
 
-`make match-sweep` was rerun in the warped form on commit da5391a from 23:45 on 6 cores, to choose the match again by the same rule. Its delivered stage and screen ended by 00:09, and the screen confirmed `f3.0-06-06`, `f1.0-07-06` and `f1.0-02-00` for 1 MOhm (screened least margins -0.860, -0.967 and -1.012), `f1.0-03-00`, `f1.0-08-00` and `grid-07-09` for 500 kOhm and `f1.0-05-01`, `f1.0-00-00` and `grid-07-10` for 300 kOhm. At 02:40 fourteen of its fifteen confirming sweeps had ended; the last, `f1.0-07-06` at ss_cold on the code before section 12.12, was in the cold restart of -36 dBm after 322,184 timepoints at -33 dBm. Its tables are not committed, so the committed match, its five tables and the states are those of section 12.10 (`unbuilt:sizer:match_warped`).
+The budget of the plan's section 8 recounted on the warped form: the table gives every bench's timepoints in the `.ci/run` of commit 1acfad2 on a clean clone with an empty HOME pinned to two cores (`taskset -c 0,1`), through the parts `f1.0-08-07`, `f1.0-03-00` and `f1.0-06-03` and their states in the warped form. The run took 2,371 s (40 minutes), with SIGNOFF OPEN and 387 own tests passed; signoff's spec check took 2,147 s of it. For all of it other runs shared the machine on its other six cores (the match sweep's last confirming sweep, a `.ci/run` of the next commit on four cores, and `make states` and the step study of this change).
 
-The bench table of section 12.8, the recount of the plan's section 8, is still that of commit 2602446; the pce and sens counts of the warped form are those of the table above.
+| part | plan's line, timepoints | measured in the run |
+|---|---|---|
+| record, L-section, netlist | 8,000 | the match step runs no point: every load's match is a grid point |
+| sens | 5 x 8,000 = 40,000 | 98 at each of the five runs (490), from the committed states |
+| pce | 5 x 44,000 = 220,000 | tt 62,524; ff_hot 37,828; ss_cold 59,584; 500 kOhm 70,756; 300 kOhm 76,244: 306,936 |
+| power step | 3 x 145,000 = 435,000 | 137,356 at each corner (98 for the point before the step from its committed state, the rest for the 4,575 periods after it): 412,068 |
+| proof | operating points only | operating points only |
+| unit tests | 6 core-minutes | form_sim-1 adds 6,188 timepoints (2,548 in the bench form and 3,640 at 240 steps) |
+| comp, comp Monte Carlo, stress, startup, steady-state repeat | 1,198,000 | not built yet |
+
+The pce line is passed by 87,000 timepoints: every run but ff_hot is above its 44,000, ss_cold now among them because its sweep runs through instead of stopping at its count.
 
 ### 12.12 ss_cold above the window
 

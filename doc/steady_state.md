@@ -61,24 +61,24 @@ tclsh benches/steady/form.tcl 1meg CORNER
 tclsh benches/steady/form.tcl delivered tt -18
 ```
 
-The table gives each point in the bench form and at 240 steps, from runs of the bench on commit 1acfad2 through the committed match `f1.0-08-07`, each starting from that commit's states. The levels are those of the match sweep's confirming sweep of that candidate in `designs/rect915_1meg/match_rows.tsv`, which ran with the drive at the band, because the sweep in the warped form had not ended (`unbuilt:sizer:match_warped`); the bench form's own peak, edges and 1 V level were not found again for this table. The timepoints of the bench form count the walk's last point only.
+The table gives each point in the bench form and at 240 steps, from runs of the bench through the committed match `f3.0-06-06`, on the code of commit 0c9908e with this change's match and states, each starting from the committed state nearest its level. The levels are those of the match sweep's confirming sweep of that candidate in the warped form (`designs/rect915_1meg/match_rows.tsv`). The timepoints of the bench form count the walk's last point only.
 
 | point | level (dBm) | PCE, bench form | reflected, bench form | output, bench form | timepoints, bench form | PCE, 240 steps | reflected, 240 steps | output, 240 steps | timepoints, 240 steps | PCE difference (points) | bounds |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| peak, tt | -19.22 | 42.22 % | 12.52 % | 2.248 V | 3,234 | 42.28 % | 12.36 % | 2.249 V | 2,912 | -0.06 | holds |
-| window foot, tt | -26.39 | 12.54 % | 38.09 % | 0.5366 V | 5,390 | 12.43 % | 37.43 % | 0.5343 V | 2,912 | +0.11 | holds |
-| window top, tt | -12.04 | 15.00 % | 19.25 % | 3.062 V | 3,234 | 15.00 % | 19.19 % | 3.063 V | 8,736 | -0.00 | holds |
-| 1 V, tt | -24.10 | 22.39 % | 23.08 % | 0.9333 V | 3,136 | 22.61 % | 23.07 % | 0.9379 V | 2,912 | -0.22 | holds |
-| peak, ff_hot | -21.00 | 29.22 % | 3.78 % | 1.524 V | 98 | 29.22 % | 3.73 % | 1.524 V | 728 | +0.00 | holds |
-| window foot, ff_hot | -27.23 | 17.23 % | 10.94 % | 0.571 V | 1,764 | 16.91 % | 11.11 % | 0.5658 V | 2,912 | +0.31 | holds |
-| window top, ff_hot | -14.03 | 15.04 % | 23.01 % | 2.438 V | 1,372 | 15.04 % | 22.97 % | 2.438 V | 728 | +0.00 | holds |
-| 1 V, ff_hot | -23.96 | 26.14 % | 4.14 % | 1.025 V | 5,292 | 26.14 % | 4.13 % | 1.025 V | 728 | +0.00 | holds |
-| peak, ss_cold | -17.04 | 35.48 % | 23.14 % | 2.649 V | 4,214 | 35.60 % | 22.95 % | 2.653 V | 3,640 | -0.11 | holds |
-| window foot, ss_cold | -22.34 | 11.56 % | 40.39 % | 0.8213 V | 2,548 | 11.63 % | 40.08 % | 0.8238 V | 2,912 | -0.07 | holds |
-| window top, ss_cold | -10.87 | 14.90 % | 19.10 % | 3.492 V | 30,674 | 14.90 % | 18.97 % | 3.492 V | 8,736 | -0.00 | holds |
-| 1 V, ss_cold | -22.12 | 12.55 % | 38.53 % | 0.8776 V | 3,038 | 12.65 % | 38.26 % | 0.8812 V | 2,912 | -0.10 | holds |
+| peak, tt | -18.97 | 44.42 % | 7.55 % | 2.373 V | 2,156 | 44.42 % | 7.48 % | 2.373 V | 728 | +0.00 | holds |
+| window foot, tt | -25.83 | 15.06 % | 32.85 % | 0.6272 V | 2,744 | 15.01 % | 32.38 % | 0.6262 V | 2,912 | +0.05 | holds |
+| window top, tt | -12.00 | 15.00 % | 15.63 % | 3.077 V | 2,842 | 15.01 % | 15.59 % | 3.077 V | 7,280 | -0.00 | holds |
+| 1 V, tt | -23.88 | 24.27 % | 21.04 % | 0.9966 V | 7,546 | 24.22 % | 20.79 % | 0.9956 V | 2,912 | +0.05 | holds |
+| peak, ff_hot | -21.00 | 29.21 % | 3.69 % | 1.523 V | 882 | 29.16 % | 3.73 % | 1.522 V | 2,184 | +0.05 | holds |
+| window foot, ff_hot | -27.37 | 14.94 % | 17.32 % | 0.5231 V | 686 | 14.70 % | 17.48 % | 0.5189 V | 2,912 | +0.24 | holds |
+| window top, ff_hot | -13.92 | 14.99 % | 20.29 % | 2.465 V | 1,470 | 14.99 % | 20.27 % | 2.465 V | 728 | +0.00 | holds |
+| 1 V, ff_hot | -24.02 | 24.77 % | 7.24 % | 0.9907 V | 882 | 24.92 % | 7.33 % | 0.9938 V | 2,912 | -0.16 | holds |
+| peak, ss_cold | -16.86 | 39.65 % | 16.63 % | 2.858 V | 5,586 | 39.71 % | 16.41 % | 2.861 V | 2,912 | -0.07 | holds |
+| window foot, ss_cold | -21.89 | 14.94 % | 33.40 % | 0.9834 V | 3,430 | 14.95 % | 33.10 % | 0.9836 V | 1,456 | -0.01 | holds |
+| window top, ss_cold | -10.84 | 14.92 % | 14.25 % | 3.507 V | 15,680 | 14.93 % | 14.13 % | 3.508 V | 10,192 | -0.00 | holds |
+| 1 V, ss_cold | -21.84 | 15.23 % | 33.08 % | 0.9985 V | 1,862 | 15.22 % | 32.74 % | 0.9982 V | 2,184 | +0.01 | holds |
 
-Every point holds PCE within 0.5 point (the largest difference is 0.31 point, ff_hot's window foot) and the reflected share within 1 point (the largest is 0.66 point, tt's window foot) of 240 steps. A point at 240 steps took 728 to 8,736 timepoints from the bench form's solution. The delivered point below, under the ideal drive at the band, ran on commit 73b6563 and holds as section 2.2 found.
+Every point holds PCE within 0.5 point (the largest difference is 0.24 point, window foot, ff_hot) and the reflected share within 1 point (the largest is 0.47 point, window foot, tt) of 240 steps. A point at 240 steps took 728 to 10,192 timepoints from the bench form's solution. The same study through the band form's match `f1.0-08-07`, at the levels of its band-form sweep, held too, with at most 0.31 point of PCE and 0.66 point of reflected share (commit 1acfad2). The delivered point below, under the ideal drive at the band, ran on commit 73b6563 and holds as section 2.2 found.
 
 | point | level (dBm) | PCE, bench form | reflected, bench form | output, bench form | timepoints, bench form | PCE, 240 steps | reflected, 240 steps | output, 240 steps | timepoints, 240 steps | PCE difference (points) | bounds |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Every point holds PCE within 0.5 point (the largest difference is 0.31 point, ff
 
 ### 2.4 In CI
 
-Test form_sim-1 (`tests/form_sim.test`) solves ss_cold at -18 dBm through the committed 1 MOhm match in the bench form and at 240 steps at the band, and the two must agree within 0.5 point of PCE and 1 point of reflected share. The fault `drive_at_band` drives the source at the band again with 30 steps, and form_sim-1 must fail. Run outside signoff on a patched copy of the tree before commit 73b6563, the bench form gave 36.47 % with 16.01 % reflected against 32.12 % with 22.91 % at 240 steps, and signoff's fault check caught it in the `.ci/run` of commit 002f698 (6 of 6 faults caught). On the unpatched code form_sim-1 gave 32.03 % with 23.15 % reflected against 32.12 % with 22.90 % (2,548 and 3,640 timepoints).
+Test form_sim-1 (`tests/form_sim.test`) solves ss_cold at -18 dBm through the committed 1 MOhm match in the bench form and at 240 steps at the band, and the two must agree within 0.5 point of PCE and 1 point of reflected share. The fault `drive_at_band` drives the source at the band again with 30 steps, and form_sim-1 must fail. Through the committed match, on a patched copy of this change run outside signoff, the bench form gave 39.20 % with 12.03 % reflected against 35.67 % with 17.38 % at 240 steps, and on the unpatched code 35.58 % with 17.48 % against 35.70 % with 17.33 % (98 and 2,912 timepoints from the committed state). Through the band form's match the fault was caught by signoff's fault check in the `.ci/run` of commits 002f698 and 1acfad2 (6 of 6 faults caught).
 
 Test steady-4 (`tests/steady.test`) solves the tt optimum at -18 dBm and holds it for 1,000 periods (about 30,000 timepoints) from the method's solution, and the output must stay within 0.1 %. Test steady-1 finds the DC level of a slow node, a sine plus 0.7 V through 1 GOhm into 1 pF (a 1 ms time constant, about 900,000 periods), within 1 mV from below and from above in at most four iterations. Test steady-3 holds the study bench at 0 V against the chain with every gate on its cathode within 0.5 point of PCE.
 
