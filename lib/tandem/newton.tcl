@@ -167,6 +167,30 @@ proc tandem::newton::broyden {matrix step change} {
     return $updated
 }
 
+# ---------------------------------------------------------------- scaled system
+# {B N} of the Jacobian MATRIX in units of each state's cap and each
+# residual's weight: B = W J C and its normal matrix N = B'B.
+proc tandem::newton::normal {matrix weights caps} {
+    set size [llength $matrix]
+    set scaled {}
+    foreach row $matrix weight $weights {
+        lappend scaled [lmap entry $row cap $caps {expr {$weight * $entry * $cap}}]
+    }
+    set normal {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row {}
+        for {set j 0} {$j < $size} {incr j} {
+            set sum 0.0
+            foreach line $scaled {
+                set sum [expr {$sum + [lindex $line $i] * [lindex $line $j]}]
+            }
+            lappend row $sum
+        }
+        lappend normal $row
+    }
+    return [list $scaled $normal]
+}
+
 # ---------------------------------------------------------------- limited step
 # The step within CAPS that leaves the least weighted residual of the
 # linear model MATRIX s + VALUE, by Levenberg and Marquardt: in units of
@@ -198,23 +222,10 @@ proc tandem::newton::limited {matrix value weights caps} {
     }
 
     # B = W J C and g = W r
-    set scaled {}
-    foreach row $matrix weight $weights {
-        lappend scaled [lmap entry $row cap $caps {expr {$weight * $entry * $cap}}]
-    }
+    lassign [normal $matrix $weights $caps] scaled normal
     set target [lmap r $value weight $weights {expr {-$weight * $r}}]
-    set normal {}
     set gradient {}
     for {set i 0} {$i < $size} {incr i} {
-        set row {}
-        for {set j 0} {$j < $size} {incr j} {
-            set sum 0.0
-            foreach line $scaled {
-                set sum [expr {$sum + [lindex $line $i] * [lindex $line $j]}]
-            }
-            lappend row $sum
-        }
-        lappend normal $row
         set sum 0.0
         foreach line $scaled t $target {
             set sum [expr {$sum + [lindex $line $i] * $t}]
@@ -338,23 +349,7 @@ proc tandem::newton::symmetric {matrix} {
 # sign puts its largest entry above zero.
 proc tandem::newton::null {matrix weights caps} {
     variable null_ratio
-    set size [llength $matrix]
-    set scaled {}
-    foreach row $matrix weight $weights {
-        lappend scaled [lmap entry $row cap $caps {expr {$weight * $entry * $cap}}]
-    }
-    set normal {}
-    for {set i 0} {$i < $size} {incr i} {
-        set row {}
-        for {set j 0} {$j < $size} {incr j} {
-            set sum 0.0
-            foreach line $scaled {
-                set sum [expr {$sum + [lindex $line $i] * [lindex $line $j]}]
-            }
-            lappend row $sum
-        }
-        lappend normal $row
-    }
+    lassign [normal $matrix $weights $caps] scaled normal
     lassign [symmetric $normal] values vectors
     set order [lsort -real -indices $values]
     set low [expr {max([lindex $values [lindex $order 0]], 0.0)}]
