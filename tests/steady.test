@@ -236,4 +236,12 @@ test steady-16 {a run's count is the rise of ngspice's count; a count that falls
         [tandem::steady::counted c16b [dict create] "Transient timepoints = 118"]
 } -result {98 98 {trial: ngspice's count of timepoints fell from 196 to 150} {trial: no timepoint count in the output} 118}
 
+test steady-18 {a state takes its end values but for the drive and the kinds kept, and too few ends fail} -body {
+    set bench {states {{kind node} {kind drive} {kind tap} {kind node}}}
+    list [tandem::steady::ends_into $bench {1 2 3 4} {10 30 40} {}] \
+        [tandem::steady::ends_into $bench {1 2 3 4} {10 30 40} {tap}] \
+        [tandem::steady::ends_into $bench {4 3 2 1} {40 20 10} {tap}] \
+        [catch {tandem::steady::ends_into $bench {1 2 3 4} {10 30} {}} message] $message
+} -result {{10 2 30 40} {10 2 3 40} {40 3 2 10} 1 {steady: 2 end values for 3 node states}}
+
 cleanupTests

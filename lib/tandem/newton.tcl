@@ -380,13 +380,19 @@ proc tandem::newton::along {direction caps state end} {
     return $sum
 }
 
-# The Newton step STEP with its part along DIRECTION (in units of CAPS)
-# replaced by MOVE, also in those units.
-proc tandem::newton::split {step direction caps move} {
+# The part of STEP along DIRECTION, in units of CAPS.
+proc tandem::newton::part {step direction caps} {
     set part 0.0
     foreach s $step y $direction cap $caps {
         set part [expr {$part + $y * $s / $cap}]
     }
+    return $part
+}
+
+# The Newton step STEP with its part along DIRECTION (in units of CAPS)
+# replaced by MOVE, also in those units.
+proc tandem::newton::split {step direction caps move} {
+    set part [part $step $direction $caps]
     return [lmap s $step y $direction cap $caps {expr {$s + ($move - $part) * $y * $cap}}]
 }
 
@@ -416,10 +422,7 @@ proc tandem::newton::settle {residual advance direction caps deltas state mismat
 # Whether STEP runs along DIRECTION: its part along it moves some state
 # further than the rest of the step moves any.
 proc tandem::newton::along_step {step direction caps} {
-    set part 0.0
-    foreach s $step y $direction cap $caps {
-        set part [expr {$part + $y * $s / $cap}]
-    }
+    set part [part $step $direction $caps]
     set along 0.0
     set rest 0.0
     foreach s $step y $direction cap $caps {

@@ -182,18 +182,8 @@ proc tandem::steady::last_period {rows period {steps ""}} {
 # Residuals and figures from the samples of the last period. Over a whole
 # period of uniform samples the trapezoid rule is exact for a periodic wave.
 proc tandem::steady::figures {bench samples} {
-    set nodes 0
-    foreach spec [dict get $bench states] {
-        if {[dict get $spec kind] ne "drive"} {
-            incr nodes
-        }
-    }
-    set scales {}
-    foreach spec [dict get $bench states] {
-        if {[dict get $spec kind] ne "drive"} {
-            lappend scales [expr {[dict exists $spec scale] ? [dict get $spec scale] : 1.0}]
-        }
-    }
+    set scales [scales $bench]
+    set nodes [llength $scales]
     set first [lindex $samples 0]
     set last [lindex $samples end]
     set changes {}
@@ -240,15 +230,42 @@ proc tandem::steady::boundary {bench rows stop} {
     }
     set ends {}
     set k 0
-    foreach spec [dict get $bench states] {
-        if {[dict get $spec kind] eq "drive"} {
-            continue
-        }
+    foreach scale [scales $bench] {
         incr k
-        set scale [expr {[dict exists $spec scale] ? [dict get $spec scale] : 1.0}]
         lappend ends [expr {$scale * [lindex $final $k]}]
     }
     return $ends
+}
+
+# The scale of each node state, the drive left out, in the order of the
+# trial's columns.
+proc tandem::steady::scales {bench} {
+    set scales {}
+    foreach spec [dict get $bench states] {
+        if {[dict get $spec kind] ne "drive"} {
+            lappend scales [expr {[dict exists $spec scale] ? [dict get $spec scale] : 1.0}]
+        }
+    }
+    return $scales
+}
+
+# STATE with each node state of a kind not in KEPT replaced by its value
+# in ENDS, one for every state but the drive.
+proc tandem::steady::ends_into {bench state ends kept} {
+    if {[llength $ends] != [llength [scales $bench]]} {
+        tandem::fail "steady: [llength $ends] end values for [llength [scales $bench]] node states"
+    }
+    set result {}
+    foreach spec [dict get $bench states] value $state {
+        set kind [dict get $spec kind]
+        if {$kind eq "drive"} {
+            lappend result $value
+            continue
+        }
+        set ends [lassign $ends end]
+        lappend result [expr {$kind in $kept ? $value : $end}]
+    }
+    return $result
 }
 
 # ---------------------------------------------------------------- count
@@ -467,37 +484,15 @@ proc tandem::steady::point {id bench start {jacobian ""}} {
 # the drive held.
 proc tandem::steady::ended {id bench state} {
     variable cache
-    set ends [dict get [dict get $cache($id) $state] ends]
-    set result {}
-    foreach spec [dict get $bench states] value $state {
-        if {[dict get $spec kind] eq "drive"} {
-            lappend result $value
-        } else {
-            set ends [lassign $ends end]
-            lappend result $end
-        }
-    }
-    return $result
+    return [ends_into $bench $state [dict get [dict get $cache($id) $state] ends] {}]
 }
 
-# The state at the end of RELAX periods run from STATE, the drive held.
+# The state at the end of RELAX periods run from STATE, the drive and the
+# taps held.
 proc tandem::steady::relaxed {id bench state} {
     variable relax
     variable timepoints
     set values [measure $id $bench $state $relax]
     incr timepoints($id) [dict get $values timepoints]
-    set result {}
-    set index 0
-    foreach spec [dict get $bench states] value $state {
-        if {[dict get $spec kind] eq "drive"} {
-            lappend result $value
-        } elseif {[dict get $spec kind] eq "tap"} {
-            lappend result $value
-            incr index
-        } else {
-            lappend result [lindex [dict get $values ends] $index]
-            incr index
-        }
-    }
-    return $result
+    return [ends_into $bench $state [dict get $values ends] {tap}]
 }
