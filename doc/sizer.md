@@ -746,7 +746,7 @@ At ss_cold through the match the points at -6 and -3 dBm, above the window's top
 
 Two changes to the Newton core mend it (`lib/tandem/newton.tcl`). A step past its caps is replaced by the Levenberg-Marquardt step of least weighted residual within them (`tandem::newton::limited`, tests newton-22 to newton-25), instead of the Newton step scaled whole. Where the scaled Jacobian's smallest singular value is below 1e-3 of its largest and the Newton step runs along that direction, one trial moved along it measures how much of a start the trial keeps there; where it forgets at least half, the step's part along the direction is replaced by one Newton step onto the trial's own end state there, and the step is judged by the same tolerances (`tandem::newton::null`, `settle` and `split`, tests newton-26 and newton-27). Along a slow mode that the trial keeps, as at tt and -18 dBm, the step is left as it was. A relaxed start now takes each node at the run's stop time from the table's final row, not from the last uniform sample, which lay 0.85 of a step early (10 degrees of the drive) because ngspice ends a run with a shortened step (`tandem::steady::boundary`, test steady-17). The convergence test, every tolerance and every cap are unchanged.
 
-The probes below ran on the warped form through the 1 MOhm match `f1.0-08-07`, one ngspice process a point, with the sweep's warm limits of 16 iterations.
+The probes below ran in the warped form through the 1 MOhm match `f1.0-08-07`, one ngspice process a point, with the sweep's warm limits of 16 iterations: the rows marked before on the code of commit da5391a, the others on the Newton core and shooting of commit 002f698 before that commit was made, from the states of commit 73b6563.
 
 | point | start | timepoints | iterations | output | PCE | reflected |
 |---|---|---|---|---|---|---|
