@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS   := rect_stage_p rect_stage_p_l050 lim_stage_p rect_stage_n div_seg div_seg_stack mim_unit
+CELLS   := rect_stage_p rect_stage_p_l050 lim_stage_p rect_stage_n div_seg div_seg_stack div_seg_long mim_unit
 DRAWN   := $(CELLS:%=build/cells/%.mag)
 DESIGN  ?= designs/rect915_1meg.tcl
 NAME    := $(basename $(notdir $(DESIGN)))
@@ -84,7 +84,7 @@ plots: record
 # ---------------------------------------------------------------- leaf cells
 cells: $(DRAWN)
 
-build/cells/div_seg.mag build/cells/div_seg_stack.mag: cells/segment.tcl
+build/cells/div_seg.mag build/cells/div_seg_stack.mag build/cells/div_seg_long.mag: cells/segment.tcl
 build/cells/rect_stage_p.mag build/cells/rect_stage_p_l050.mag build/cells/lim_stage_p.mag: cells/stage_p.tcl
 
 build/cells/%.mag: cells/%.tcl cells/draw.tcl

@@ -10,7 +10,7 @@ proc main {argv} {
     set inputs [tandem::proof::inputs $argv proof]
     dict with inputs {}
     set levels $tandem::record::proof_levels
-    set device [tandem::divider::segment_device $fitted $corner]
+    set devices [tandem::divider::segment_devices $fitted $corner]
     set temp [dict get $design corners $corner temp]
 
     # the main devices and their gate nets in the netlist given
@@ -30,7 +30,7 @@ proc main {argv} {
     set run [dict create name proof/$corner folder [file join $folder op] \
                  title "proof at $corner" header ".include $header" \
                  temp $temp body [tandem::proof::body $netlist $voltages $levels $gates $tolerance \
-                                      [tandem::proof::nodesets $record $device $temp \
+                                      [tandem::proof::nodesets $record $devices $temp \
                                            [dict get $voltages [lindex $levels 0]]]] \
                  values [tandem::proof::names $levels $gates] tables {}]
     set values [dict get [tandem::ngspice::run_all [list $run] 1] proof/$corner values]
@@ -45,7 +45,7 @@ proc main {argv} {
             set data [dict get $record divider $name]
             set elements [tandem::netlist::record_elements $name $data]
             set drain [dict get $voltages $level [lindex [dict get $data drain] 0]]
-            set predicted [tandem::divider::predict $device $temp $name $elements $drain]
+            set predicted [tandem::divider::predict $devices $temp $name $elements $drain]
             set gate [dict get $values [string tolower $main]_$index]
             set cathode [expr {$main eq "M1" ? 0.0 : [dict get $voltages $level [dict get $spec cathode]]}]
             set simulated [tandem::proof::compensation $main $gate $cathode]

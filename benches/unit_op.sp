@@ -35,6 +35,10 @@ XM1 bottom bottom top top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 XM1 bottom gate top top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 .ends div_seg_stack
 
+.subckt div_seg_long top bottom gate
+XM1 bottom gate top top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
+.ends div_seg_long
+
 .subckt mim_unit top bottom
 XC1 top bottom sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 .ends mim_unit
@@ -76,6 +80,11 @@ X2 a bottom gate div_seg_stack
 X1 top a gate stack2
 X2 a bottom gate stack2
 .ends stack4
+
+.subckt stack8 top bottom gate
+X1 top a gate stack4
+X2 a bottom gate stack4
+.ends stack8
 
 .subckt stack16 top bottom gate
 X1 top a gate stack4
@@ -243,6 +252,24 @@ Xt100p t100p 0 0 stack4
 Xt1n t1n 0 0 stack4
 Xt10n t10n 0 0 stack4
 Xt100n t100n 0 0 stack4
+It8_100p 0 t8_100p 0.1n
+It8_1n 0 t8_1n 1n
+It8_10n 0 t8_10n 10n
+It8_100n 0 t8_100n 100n
+Xt8_100p t8_100p 0 0 stack8
+Xt8_1n t8_1n 0 0 stack8
+Xt8_10n t8_10n 0 0 stack8
+Xt8_100n t8_100n 0 0 stack8
+
+* one long segment, gate on the bottom drain
+Il100p 0 l100p 0.1n
+Il1n 0 l1n 1n
+Il10n 0 l10n 10n
+Il100n 0 l100n 100n
+Xl100p l100p 0 0 div_seg_long
+Xl1n l1n 0 0 div_seg_long
+Xl10n l10n 0 0 div_seg_long
+Xl100n l100n 0 0 div_seg_long
 
 * ============================================================================
 * MIM units
@@ -332,6 +359,16 @@ let stack4_drop_1n = v(t1n)
 let stack4_drop_10n = v(t10n)
 let stack4_drop_100n = v(t100n)
 print stack4_drop_100p stack4_drop_1n stack4_drop_10n stack4_drop_100n
+let long_drop_100p = v(l100p)
+let long_drop_1n = v(l1n)
+let long_drop_10n = v(l10n)
+let long_drop_100n = v(l100n)
+print long_drop_100p long_drop_1n long_drop_10n long_drop_100n
+let stack8_drop_100p = v(t8_100p)
+let stack8_drop_1n = v(t8_1n)
+let stack8_drop_10n = v(t8_10n)
+let stack8_drop_100n = v(t8_100n)
+print stack8_drop_100p stack8_drop_1n stack8_drop_10n stack8_drop_100n
 
 * drop moves for 100 times the current
 let div_seg_move_100p_10n = div_seg_drop_10n - div_seg_drop_100p

@@ -20,4 +20,5 @@ unit  rect_stage_p   w 5      l 0.35
 unit  rect_stage_n   w 2.25   l 0.35
 unit  div_seg        w 0.42   l 1
 unit  div_seg_stack  w 0.42   l 1
+unit  div_seg_long   w 0.42   l 8
 unit  mim_unit       w 11.03  l 11.03

@@ -25,7 +25,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - With equal segments and a wider top segment, divider A drifted 250 to 280 mV from -20 to -5 dBm for every mix tried, and M1's gate moved from 57 to 416 mV.
      - serious
      - Elements of several segments in series or in parallel, a sized element for M1, the drift as the sizing objective with its floor printed, and design changes as the attempts of the out-of-reach rule. The divider A sweep is kept as a test case.
-     - Leaf cells ``div_seg`` and ``div_seg_stack`` with the row ``stack_drift_ratio`` (section 2.3). The divider step of ``doc/sizer.md`` (section 8) sizes parallel and stacked elements and M1's divider F, prints its drift floor (128.1 mV) and writes it into the record. The drift row on the extracted rectifier is ``rectifier:spec:vcomp_drift``.
+     - Leaf cells ``div_seg``, ``div_seg_stack`` and ``div_seg_long`` with the rows ``stack_drift_ratio`` and ``long_drift_ratio`` (section 2.3). The divider step of ``doc/sizer.md`` (section 8) sizes parallel and stacked elements and M1's divider F, prints its drift floor (127.4 mV) and writes it into the record. The drift row on the extracted rectifier is ``rectifier:spec:vcomp_drift``.
    * - R3
      - A match tuned on the schematic loses 16 % of the power to 30 fF of wiring at ``rf``, so the PCE rows would read low for a reason outside the rectifier.
      - serious
@@ -115,7 +115,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - Diode-connected segments in series drift as many times as they have segments, so they cannot form a weak top element.
      - serious
      - The cell ``div_seg_stack`` with its gate brought out, the own row ``stack_drift_ratio`` and the fault ``stack_gate_on_drain``.
-     - Run ``div_drift`` (section 2.3). Row ``stack_drift_ratio`` and fault ``stack_gate_on_drain`` in ``signoff/rectifier.toml``, run by every ``make test``. The divider step builds weak elements as ``div_seg_stack`` stacks only.
+     - Run ``div_drift`` (section 2.3). Row ``stack_drift_ratio`` and fault ``stack_gate_on_drain`` in ``signoff/rectifier.toml``, run by every ``make test``. The divider step builds weak elements as shared-gate stacks only, of up to six ``div_seg_stack`` or of one to four ``div_seg_long`` cells.
    * - S4
      - Three settling windows at a 3 us time constant take 494,000 timepoints against 120,000 for a point, and taps fed by picoamperes never settle by waiting.
      - serious

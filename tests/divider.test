@@ -7,6 +7,8 @@ lappend auto_path lib
 package require tandem
 
 set device {n 1.4 vth 0.4 mu 0.0017 cox 8.165e-3 w 0.42 l 1}
+set long {n 1.4 vth 0.4 mu 0.0017 cox 8.165e-3 w 0.42 l 8}
+set devices [dict create pfet $device pfet_long $long]
 
 proc near {value expected tolerance} {
     expr {abs($value / $expected - 1.0) <= $tolerance}
@@ -42,26 +44,26 @@ test divider-3 {all-region form leaves equation (1) by more than 1 % in moderate
 } -result 1
 
 test divider-4 {a diode-connected segment carries the current of its drop} -body {
-    set drop [tandem::divider::drop $device 27 {par 1} 4.0982e-11]
+    set drop [tandem::divider::drop $devices 27 {par 1} 4.0982e-11]
     expr {abs($drop - 0.2) < 1e-5}
 } -result 1
 
 test divider-5 {two parallel segments drop at twice the current what one drops} -body {
-    set one [tandem::divider::drop $device 27 {par 1} 1e-10]
-    set two [tandem::divider::drop $device 27 {par 2} 2e-10]
+    set one [tandem::divider::drop $devices 27 {par 1} 1e-10]
+    set two [tandem::divider::drop $devices 27 {par 2} 2e-10]
     expr {abs($one - $two) < 1e-9}
 } -result 1
 
 test divider-6 {a stack of one is one segment, and a longer stack drops more} -body {
-    set one [tandem::divider::drop $device 27 {par 1} 1e-10]
-    set stack [tandem::divider::drop $device 27 {stack 1} 1e-10]
-    set four [tandem::divider::drop $device 27 {stack 4} 1e-10]
+    set one [tandem::divider::drop $devices 27 {par 1} 1e-10]
+    set stack [tandem::divider::drop $devices 27 {stack 1} 1e-10]
+    set four [tandem::divider::drop $devices 27 {stack 4} 1e-10]
     list [expr {abs($one - $stack) < 1e-9}] [expr {$four > $one}]
 } -result {1 1}
 
 test divider-7 {the drops of a solved divider add up to its drain voltage} -body {
     set elements [concat {{par 2}} [lrepeat 3 {stack 4}]]
-    set solution [tandem::divider::solve $device 27 $elements 1.2]
+    set solution [tandem::divider::solve $devices 27 $elements 1.2]
     set sum 0.0
     foreach drop [dict get $solution drops] {
         set sum [expr {$sum + $drop}]
@@ -71,28 +73,56 @@ test divider-7 {the drops of a solved divider add up to its drain voltage} -body
 
 test divider-8 {divider F compensates with its last element, the others with their first} -body {
     set elements {{par 2} {stack 4} {stack 8}}
-    set solution [tandem::divider::solve $device 27 $elements 1.0]
-    list [expr {[tandem::divider::predict $device 27 A $elements 1.0] == [lindex [dict get $solution drops] 0]}] \
-        [expr {[tandem::divider::predict $device 27 F $elements 1.0] == [lindex [dict get $solution drops] 2]}]
+    set solution [tandem::divider::solve $devices 27 $elements 1.0]
+    list [expr {[tandem::divider::predict $devices 27 A $elements 1.0] == [lindex [dict get $solution drops] 0]}] \
+        [expr {[tandem::divider::predict $devices 27 F $elements 1.0] == [lindex [dict get $solution drops] 2]}]
 } -result {1 1}
 
 test divider-9 {a garbled element, a drain of zero and a garbled drain fail} -body {
-    list [failure {tandem::divider::solve $device 27 {{par 0}} 1.0}] \
-        [failure {tandem::divider::solve $device 27 {{ring 2}} 1.0}] \
-        [failure {tandem::divider::solve $device 27 {{par 1}} 0}] \
-        [failure {tandem::divider::solve $device 27 {{par 1}} 1.0x}]
-} -result {{1 {divider: 'par 0' is not an element (par N or stack N, N a whole number of at least 1)}} {1 {divider: 'ring 2' is not an element (par N or stack N, N a whole number of at least 1)}} {1 {divider: no operating point across a drain voltage of 0 V}} {1 {divider: no operating point across a drain voltage of 1.0x V}}}
+    list [failure {tandem::divider::solve $devices 27 {{par 0}} 1.0}] \
+        [failure {tandem::divider::solve $devices 27 {{ring 2}} 1.0}] \
+        [failure {tandem::divider::solve $devices 27 {{par 1}} 0}] \
+        [failure {tandem::divider::solve $devices 27 {{par 1}} 1.0x}]
+} -result {{1 {divider: 'par 0' is not an element (par N, stack N or long N, N a whole number of at least 1)}} {1 {divider: 'ring 2' is not an element (par N, stack N or long N, N a whole number of at least 1)}} {1 {divider: no operating point across a drain voltage of 0 V}} {1 {divider: no operating point across a drain voltage of 1.0x V}}}
 
 test divider-10 {the search's curves agree with the exact solve within 1 mV} -body {
-    set curves [tandem::divider::curves $device 27]
+    set curves [tandem::divider::curves $devices 27]
     set grid [dict get $curves grid]
     set values [tandem::divider::lookup $grid [dict get $curves curves {par 2}] \
-                    [dict get $curves curves {stack 4}] 3 {0.8 1.4}]
-    set exact [list [tandem::divider::predict $device 27 A [concat {{par 2}} [lrepeat 3 {stack 4}]] 0.8] \
-                   [tandem::divider::predict $device 27 A [concat {{par 2}} [lrepeat 3 {stack 4}]] 1.4]]
+                    [dict get $curves curves {long 2}] 3 {0.8 1.4}]
+    set exact [list [tandem::divider::predict $devices 27 A [concat {{par 2}} [lrepeat 3 {long 2}]] 0.8] \
+                   [tandem::divider::predict $devices 27 A [concat {{par 2}} [lrepeat 3 {long 2}]] 1.4]]
     list [expr {abs([lindex $values 0] - [lindex $exact 0]) < 1e-3}] \
         [expr {abs([lindex $values 2] - [lindex $exact 1]) < 1e-3}]
 } -result {1 1}
+
+# ---------------------------------------------------------------- long cells
+# The long cell differs from a segment only in L, so with the same n and
+# Vth its I0 is an eighth and it drops at I what a segment drops at 8 I.
+test divider-21 {a long element of one cell drops what one segment drops at eight times the current} -body {
+    set long_one [tandem::divider::drop $devices 27 {long 1} 1e-10]
+    set segment [tandem::divider::drop $devices 27 {par 1} 8e-10]
+    set two [tandem::divider::drop $devices 27 {long 2} 1e-10]
+    list [expr {abs($long_one - $segment) < 1e-9}] [expr {$two > $long_one}]
+} -result {1 1}
+
+test divider-22 {a long cell counts eight segments and one transistor} -body {
+    set lengths [tandem::divider::lengths $devices]
+    list $lengths [tandem::divider::segments $lengths {long 2}] [tandem::divider::cells {long 2}] \
+        [tandem::divider::segments $lengths {stack 3}] [tandem::divider::segments $lengths {par 4}]
+} -result {{par 1 stack 1 long 8} 16 2 3 4}
+
+test divider-23 {a long cell whose L is no whole number of segments, and a fit without it, fail} -body {
+    set odd [dict replace $devices pfet_long [dict replace $long l 2.5]]
+    list [failure {tandem::divider::lengths $odd}] \
+        [failure {tandem::divider::drop [dict create pfet $device] 27 {long 1} 1e-10}] \
+        [failure {tandem::divider::segment_devices [dict create tt [dict create pfet $device]] tt}]
+} -result {{1 {divider: the long cell's L of 2.5 um is not a whole number of segments of 1 um}} {1 {divider: no device fit of pfet_long for the element 'long 1'}} {1 {divider: the device fit at tt has no pfet_long}}}
+
+test divider-24 {each element kind names its cell, and a garbled one fails} -body {
+    list [lmap element {{par 1} {stack 2} {long 3}} {tandem::divider::cell_name $element}] \
+        [failure {tandem::divider::cell_name {long x}}]
+} -result {{div_seg div_seg_stack div_seg_long} {1 {divider: 'long x' is not an element (par N, stack N or long N, N a whole number of at least 1)}}}
 
 # A current that rounds to zero below 0.1 V, then rises 1 decade a 69 mV.
 proc knee {volts} {
@@ -105,9 +135,9 @@ test divider-20 {the root finder starts from a current of zero and stops past 20
 
 # ---------------------------------------------------------------- choice
 # Made-up candidates: two dividers, each with two candidates.
-proc candidate {name drift excess current cells} {
-    dict create name $name drain n2 top {par 1} lower {par 1} count 1 cells $cells \
-        drift $drift excess $excess current $current
+proc candidate {name drift excess current segments} {
+    dict create name $name drain n2 top {par 1} lower {par 1} count 1 segments $segments \
+        transistors $segments drift $drift excess $excess current $current
 }
 
 proc choice {found {segments 100} {limit 1e-9}} {

@@ -23,6 +23,7 @@ proc divider_run {name corner elements tolerance body values} {
     set settings [dict get $design corners $corner]
     set root [file normalize .]
     set lines [list ".include $root/cells/div_seg.spice" ".include $root/cells/div_seg_stack.spice" \
+                   ".include $root/cells/div_seg_long.spice" \
                    ".option gmin=[lindex $tolerance 0] abstol=[lindex $tolerance 1] itl1=$tandem::proof::iterations" "Vd d 0 1"]
     lappend lines ".subckt divider d g vss" {*}[tandem::netlist::divider A $elements d g] ".ends divider" \
         "Xdivider d g 0 divider" $body
@@ -37,10 +38,10 @@ proc divider_run {name corner elements tolerance body values} {
 # sixteen, swept from 0.6 to 1.4 V of drain at tt.
 test divider_sim-1 {the model's drift of one divider within 10 mV of an ngspice sweep} -body {
     set elements [concat {{par 1}} [lrepeat 3 {stack 16}]]
-    set device [tandem::divider::segment_device $fitted tt]
+    set devices [tandem::divider::segment_devices $fitted tt]
     set temp [dict get $design corners tt temp]
-    set model [expr {[tandem::divider::predict $device $temp A $elements 1.4]
-                     - [tandem::divider::predict $device $temp A $elements 0.6]}]
+    set model [expr {[tandem::divider::predict $devices $temp A $elements 1.4]
+                     - [tandem::divider::predict $devices $temp A $elements 0.6]}]
     set values [divider_run sweep tt $elements {1e-15 1e-14} \
         [join {".control" "dc vd 0.6 1.4 0.1" "let comp = v(d) - v(g)"
                "let spread = vecmax(comp) - vecmin(comp)" "print spread" ".endc"} \n] spread]
@@ -48,6 +49,71 @@ test divider_sim-1 {the model's drift of one divider within 10 mV of an ngspice 
     puts "divider_sim-1: drift from 0.6 to 1.4 V, model [format %.4f $model] V, ngspice [format %.4f $simulated] V"
     list [expr {abs($model - $simulated) < 0.010}] [expr {$model > 0.02}]
 } -result {1 1}
+
+# ---------------------------------------------------------------- long cell
+# One diode-connected div_seg_long at 1 pA at tt, just above the fit's
+# weak-inversion stretch, against equation (1) with the drain term,
+# I = I0 exp((V - Vth) / (n Vt)) (1 - exp(-V / Vt)), solved here by
+# bisection with the fitted n, Vth and I0. The fit holds n to 2 %, which
+# moves the drop by 2 % of its distance from Vth.
+test divider_sim-9 {one div_seg_long's drop against the subthreshold law with the fitted n and I0} -body {
+    set device [dict get [tandem::divider::segment_devices $fitted tt] pfet_long]
+    set temp [dict get $design corners tt temp]
+    set vt [tandem::equation1::thermal_voltage $temp]
+    set prefactor [tandem::equation1::prefactor $device $temp]
+    set current 1e-12
+    set low 0.0
+    set high 1.0
+    for {set k 0} {$k < 60} {incr k} {
+        set volts [expr {0.5 * ($low + $high)}]
+        set law [expr {$prefactor * exp(($volts - [dict get $device vth]) / ([dict get $device n] * $vt))
+                       * (1.0 - exp(-$volts / $vt))}]
+        if {$law < $current} {
+            set low $volts
+        } else {
+            set high $volts
+        }
+    }
+    set run [dict create name long_drop folder [file normalize [file join $folder long_drop]] title long_drop \
+                 header [tandem::ngspice::header [dict get $design library] [dict get $design corners tt]] \
+                 temp $temp values drop tables {} body [join [list \
+                     ".include [file normalize cells/div_seg_long.spice]" ".option gmin=1e-18 abstol=1e-18" \
+                     "Iforce 0 top $current" "Xlong top 0 0 div_seg_long" \
+                     ".control" "op" "let drop = v(top)" "print drop" ".endc"] \n]]
+    set simulated [dict get [tandem::ngspice::run_all [list $run] 1] long_drop values drop]
+    set allowed [expr {0.02 * abs($volts - [dict get $device vth])}]
+    puts [format "divider_sim-9: div_seg_long at 1 pA, law %.5f V, ngspice %.5f V, allowed %.2f mV" \
+              $volts $simulated [expr {1000 * $allowed}]]
+    expr {abs($volts - $simulated) <= $allowed}
+} -result 1
+
+# The tolerance of doc/cells.md, section 5.4, for one div_seg_long against
+# the stack of eight div_seg_stack that it replaces.
+set long_tolerance 0.060
+
+test divider_sim-10 {one div_seg_long against the stack of eight it replaces, at 1 nA at every corner} -body {
+    global long_tolerance
+    set result {}
+    foreach corner [dict keys [dict get $design corners]] {
+        set settings [dict get $design corners $corner]
+        set lines [list ".include [file normalize cells/div_seg_long.spice]" \
+                       ".include [file normalize cells/div_seg_stack.spice]" ".option gmin=1e-18 abstol=1e-18" \
+                       "Ilong 0 long 1n" "Xlong long 0 0 div_seg_long" "Istack 0 s0 1n"]
+        for {set k 0} {$k < 8} {incr k} {
+            set bottom [expr {$k == 7 ? 0 : "s[expr {$k + 1}]"}]
+            lappend lines "Xstack$k s$k $bottom 0 div_seg_stack"
+        }
+        lappend lines ".control" "op" "let difference = v(long) - v(s0)" "print difference" ".endc"
+        set name long_stack_$corner
+        set run [dict create name $name folder [file normalize [file join $folder $name]] title $name \
+                     header [tandem::ngspice::header [dict get $design library] $settings] \
+                     temp [dict get $settings temp] values difference tables {} body [join $lines \n]]
+        set difference [dict get [tandem::ngspice::run_all [list $run] 1] $name values difference]
+        puts [format "divider_sim-10: %s, long less stack at 1 nA %.2f mV" $corner [expr {1000 * $difference}]]
+        lappend result [expr {abs($difference) <= $long_tolerance}]
+    }
+    set result
+} -result {1 1 1}
 
 # ---------------------------------------------------------------- tolerances
 test divider_sim-2 {divider A's operating point at ss_cold moves by less than 1 mV a decade lower} -body {

@@ -44,6 +44,13 @@ test netlist-3 {divider F compensates M1 with its last element, from g1 to vss} 
         [count $text {^XMF1_2 f1_1 vss vss div_seg_stack$}]
 } -result {3 1 1}
 
+test netlist-8 {divider C: a long element of two div_seg_long cells on one gate, from g4 to vss} -body {
+    set text [written record]
+    list [count $text {^XMC0_1 n4 g4 div_seg$}] \
+        [count $text {^XMC1_1 g4 c1_1 vss div_seg_long$}] \
+        [count $text {^XMC1_2 c1_1 vss vss div_seg_long$}] [count $text {div_seg_long}]
+} -result {1 1 1 2}
+
 test netlist-4 {tap capacitors across the top element, and M1's to vss} -body {
     set text [written record]
     list [count $text {^XCA_1 g2 n2 mim_unit$}] [count $text {^XCB_1 g3 n3 mim_unit$}] \
@@ -59,7 +66,7 @@ test netlist-5 {M2 to M6 on their taps, M7 and M8 on their cathodes, the limiter
 
 test netlist-6 {a fractional element stops the writer} -body {
     failure {written fractional}
-} -result {1 {divider: 'par 2.5' is not an element (par N or stack N, N a whole number of at least 1)}}
+} -result {1 {divider: 'par 2.5' is not an element (par N, stack N or long N, N a whole number of at least 1)}}
 
 test netlist-7 {a record without divider lines stops the netlist command with its name} -body {
     set folder build/tests/netlist-7

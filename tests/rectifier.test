@@ -7,6 +7,7 @@ lappend auto_path lib
 package require tandem
 
 set device {n 1.416 vth 0.3042 mu 0.001701 cox 0.008163 w 0.42 l 1}
+set constants [dict create 1 [tandem::equation1::constants $device 27]]
 
 proc failure {script} {
     list [catch {uplevel 1 $script} message] $message
@@ -15,6 +16,7 @@ proc failure {script} {
 proc small_devices {} {
     set record [tandem::record::parse tests/cases/netlist/record.tcl]
     set text [join [list [tandem::read_file cells/div_seg.spice] [tandem::read_file cells/div_seg_stack.spice] \
+                        [tandem::read_file cells/div_seg_long.spice] \
                         [tandem::read_file cells/rect_stage_n.spice] [tandem::read_file cells/mim_unit.spice] \
                         [tandem::read_file cells/lim_stage_p.spice] \
                         [regsub -all rect_stage_p_l050 [tandem::read_file cells/rect_stage_p_l050.spice] rect_stage_p_l050] \
@@ -23,17 +25,30 @@ proc small_devices {} {
 }
 
 # ---------------------------------------------------------------- nets
-test rectifier-1 {every divider segment with its top, bottom and gate nets} -body {
+test rectifier-1 {every divider segment with its top, bottom and gate nets and its length} -body {
     set segments [tandem::rectifier::segments [small_devices]]
-    list [llength $segments] [lindex $segments 0] [lsearch -inline -exact $segments {xdut.g2 xdut.a1_1 xdut.a2}]
-} -result {22 {xdut.n2 xdut.g2 xdut.g2} {xdut.g2 xdut.a1_1 xdut.a2}}
+    list [llength $segments] [lindex $segments 0] [lsearch -inline -exact $segments {xdut.g2 xdut.a1_1 xdut.a2 1}] \
+        [lsearch -all -inline -index 3 $segments 8]
+} -result {23 {xdut.n2 xdut.g2 xdut.g2 1} {xdut.g2 xdut.a1_1 xdut.a2 1} {{xdut.g4 xdut.c1_1 0 8} {xdut.c1_1 0 0 8}}}
+
+test rectifier-21 {a divider segment without a length as a number fails} -body {
+    failure {tandem::rectifier::segments {{xdut.xma0_1.xm1 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {xdut.g2 xdut.g2 xdut.n2 xdut.n2} {w 0.42 l 4u}}}}
+} -result {1 {rectifier: the divider segment xdut.xma0_1.xm1 has no channel length as a number}}
+
+test rectifier-22 {the model constants by length, and a length no fitted cell has} -body {
+    set long [dict replace $device l 4]
+    set devices [dict create pfet $device pfet_long $long]
+    set result [tandem::rectifier::constants $devices 27 {{a b b 1} {b 0 0 4} {c 0 0 4}}]
+    list [dict keys $result] [expr {[lindex [dict get $result 1] 0] / [lindex [dict get $result 4] 0]}] \
+        [failure {tandem::rectifier::constants $devices 27 {{a b b 2}}}]
+} -result {{1 4} 4.0 {1 {rectifier: no segment cell of the fit has the channel length 2 um of a divider segment}}}
 
 test rectifier-2 {the inner nets leave out the chain and ground, and keep the taps} -body {
     set segments [tandem::rectifier::segments [small_devices]]
     set known {xdut.n1 xdut.n2 xdut.n3 xdut.n4 xdut.n5 xdut.n6 xdut.n7 out 0}
     set inner [tandem::rectifier::inner $segments $known]
     list [llength $inner] [expr {"xdut.g2" in $inner}] [expr {"xdut.n2" in $inner}] [expr {"0" in $inner}]
-} -result {13 1 0 0}
+} -result {14 1 0 0}
 
 test rectifier-3 {a netlist without divider segments fails} -body {
     failure {tandem::rectifier::segments {{xdut.xm2_1.xm1 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {xdut.n2 xdut.g2 xdut.n1 xdut.n2}}}}
@@ -93,7 +108,7 @@ test rectifier-5 {the inner balance without ripple agrees with the divider solve
     set segments {}
     foreach line $lines {
         lassign $line name top bottom third
-        lappend segments [list $top $bottom [expr {[string match *stack $line] ? $third : $bottom}]]
+        lappend segments [list $top $bottom [expr {[string match *stack $line] ? $third : $bottom}] 1]
     }
     set nets [tandem::rectifier::inner $segments {d vss}]
     set start [dict create]
@@ -106,10 +121,10 @@ test rectifier-5 {the inner balance without ripple agrees with the divider solve
     dict for {net level} $start {
         dict set waves $net [lrepeat 30 $level]
     }
-    set result [tandem::rectifier::balance [tandem::equation1::constants $device 27] \
+    set result [tandem::rectifier::balance $constants \
                     [tandem::rectifier::groups $segments $nets] $waves $start]
     set compensation [expr {1.2 - [dict get $result g]}]
-    set predicted [tandem::divider::predict $device 27 A $elements 1.2]
+    set predicted [tandem::divider::predict [dict create pfet $device] 27 A $elements 1.2]
     expr {abs($compensation - $predicted) < 1e-5}
 } -result 1
 
@@ -141,16 +156,16 @@ proc middle {ripple} {
 test rectifier-6 {the inner balance with ripple against a bisection, and the lift of the ripple} -body {
     lassign [middle 0.1] top expected
     lassign [middle 0.0] flat level
-    set segments {{t m m} {m 0 0}}
+    set segments {{t m m 1} {m 0 0 1}}
     set waves [dict create t $top 0 [lrepeat 30 0.0] m [lrepeat 30 0.3]]
-    set result [tandem::rectifier::balance [tandem::equation1::constants $device 27] \
+    set result [tandem::rectifier::balance $constants \
                     [tandem::rectifier::groups $segments m] $waves {m 0.3}]
     list [expr {abs([dict get $result m] - $expected) < 1e-6}] [expr {$expected > $level + 0.005}]
 } -result {1 1}
 
 test rectifier-7 {a net without a waveform fails} -body {
-    failure {tandem::rectifier::balance [tandem::equation1::constants $device 27] \
-                 [tandem::rectifier::groups {{t m m} {m 0 0}} m] [dict create t [lrepeat 30 0.4]] {m 0.2}}
+    failure {tandem::rectifier::balance $constants \
+                 [tandem::rectifier::groups {{t m m 1} {m 0 0 1}} m] [dict create t [lrepeat 30 0.4]] {m 0.2}}
 } -result {1 {rectifier: no waveform of m}}
 
 test rectifier-8 {the waveforms of a period leave out its first sample, and ground is added} -body {

@@ -22,17 +22,17 @@ proc printed {output} {
 }
 
 # ---------------------------------------------------------------- fit
-test sizer-1 {fit at one corner prints four figures and writes its record} -body {
+test sizer-1 {fit at one corner prints six figures and writes its record} -body {
     lassign [sizer fit --corner ss_cold --build $folder/one] code output
     list $code [printed $output] [file exists $folder/one/fit/rect915_1meg/ss_cold.tcl] \
         [file exists $folder/one/runs/fit/ss_cold/pfet/deck.sp]
-} -result {0 {pfet_n pfet_vth nfet_n nfet_vth} 1 1}
+} -result {0 {pfet_n pfet_vth nfet_n nfet_vth pfet_long_n pfet_long_vth} 1 1}
 
 test sizer-2 {fit at every corner in parallel names each figure by its corner} -body {
     lassign [sizer fit --corner all -j 3 --build $folder/all] code output
-    set done [regexp -all -line {^run \d/6 fit/\S+: done$} $output]
+    set done [regexp -all -line {^run \d/9 fit/\S+: done$} $output]
     list $code [llength [printed $output]] [lrange [printed $output] 0 4] $done
-} -result {0 12 {tt.pfet_n tt.pfet_vth tt.nfet_n tt.nfet_vth ss_cold.pfet_n} 6}
+} -result {0 18 {tt.pfet_n tt.pfet_vth tt.nfet_n tt.nfet_vth tt.pfet_long_n} 9}
 
 test sizer-3 {the record holds n and Vth at four significant digits} -body {
     set handle [open $folder/one/fit/rect915_1meg/ss_cold.tcl r]
@@ -82,7 +82,7 @@ test sizer-10 {the divider step rebuilds the record and its plot scripts and pri
         [llength [glob -nocomplain $folder/record/plots/*.gp]] \
         [lsearch -all -inline $names divider.*] [llength [lsearch -all -inline $names *.tau_us_*]] \
         [lsearch -all -inline $names *.divider_current_a]
-} -result {0 1 4 {divider.drift_floor_mv divider.band_excess_mv divider.segments} 18 {tt.divider_current_a ss_cold.divider_current_a ff_hot.divider_current_a}}
+} -result {0 1 4 {divider.drift_floor_mv divider.band_excess_mv divider.segments divider.transistors} 18 {tt.divider_current_a ss_cold.divider_current_a ff_hot.divider_current_a}}
 
 test sizer-11 {a study table with a short row stops the record with its line} -body {
     sizer record --data tests/cases/record --build $folder/record

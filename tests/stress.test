@@ -39,9 +39,9 @@ proc sines {waves} {
 }
 
 # ---------------------------------------------------------------- devices
-test stress-1 {devices are found by model name through subcircuits} -body {
+test stress-1 {devices are found by model name through subcircuits, with their parameters} -body {
     tandem::stress::devices [read_text $cases/pair.sp]
-} -result {{xc1 mim sky130_fd_pr__cap_mim_m3_1 {a b}} {xu.xm1 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {c g a a}}}
+} -result {{xc1 mim sky130_fd_pr__cap_mim_m3_1 {a b} {w 11.03 l 11.03}} {xu.xm1 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {c g a a} {w 5 l 0.35}}}
 
 test stress-2 {a device of an unknown kind fails with one line} -body {
     failure {tandem::stress::devices [read_text $cases/unknown.sp]}

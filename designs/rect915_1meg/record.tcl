@@ -310,115 +310,122 @@ currents ff_hot   nmos_forward_100m  1.146e-06
 currents ff_hot   nmos_blocking_1v   1.607e-07
 
 divider A        drain              n2
-divider A        compensating       stack 2
-divider A        lower              stack 16 2
-divider A        segments           34
-divider A        predicted_tt       0.1545 0.2109 0.2242
-divider A        drift_mv_tt        69.72
-divider A        band_tt            -20 0.1545 0.07373 0.2271
-divider A        tau_us_tt          135.7
-divider A        predicted_ss_cold  0.1964 0.2881 0.2903
-divider A        drift_mv_ss_cold   95.12
-divider A        band_ss_cold       -18 0.2511 0.3299 0.4652
-divider A        tau_us_ss_cold     4.462e+04
-divider A        predicted_ff_hot   0.08243 0.116 0.1276
-divider A        drift_mv_ff_hot    45.15
-divider A        band_ff_hot        -20 0.08243 0 0.02963
-divider A        tau_us_ff_hot      15.84
+divider A        compensating       stack 3
+divider A        lower              long 2 2
+divider A        segments           35
+divider A        transistors        7
+divider A        predicted_tt       0.1509 0.2088 0.2227
+divider A        drift_mv_tt        71.79
+divider A        band_tt            -20 0.1509 0.07373 0.2271
+divider A        tau_us_tt          198.2
+divider A        predicted_ss_cold  0.2059 0.2973 0.2995
+divider A        drift_mv_ss_cold   94.84
+divider A        band_ss_cold       -18 0.2604 0.3299 0.4652
+divider A        tau_us_ss_cold     4.621e+04
+divider A        predicted_ff_hot   0.08017 0.1156 0.128
+divider A        drift_mv_ff_hot    47.81
+divider A        band_ff_hot        -20 0.08017 0 0.02963
+divider A        tau_us_ff_hot      22.08
 divider B        drain              n3
-divider B        compensating       stack 3
-divider B        lower              stack 16 3
-divider B        segments           51
-divider B        predicted_tt       0.1833 0.2489 0.2742
-divider B        drift_mv_tt        90.94
-divider B        band_tt            -20 0.1833 0.07373 0.2271
-divider B        tau_us_tt          89.58
-divider B        predicted_ss_cold  0.2268 0.3336 0.3484
-divider B        drift_mv_ss_cold   121.6
-divider B        band_ss_cold       -18 0.2888 0.3299 0.4652
-divider B        tau_us_ss_cold     1.322e+04
-divider B        predicted_ff_hot   0.1081 0.1501 0.1722
-divider B        drift_mv_ff_hot    64.1
-divider B        band_ff_hot        -20 0.1081 0 0.02963
-divider B        tau_us_ff_hot      15.77
+divider B        compensating       stack 6
+divider B        lower              long 3 3
+divider B        segments           78
+divider B        transistors        15
+divider B        predicted_tt       0.1771 0.2449 0.2716
+divider B        drift_mv_tt        94.5
+divider B        band_tt            -20 0.1771 0.07373 0.2271
+divider B        tau_us_tt          177.5
+divider B        predicted_ss_cold  0.2357 0.3422 0.357
+divider B        drift_mv_ss_cold   121.3
+divider B        band_ss_cold       -18 0.2975 0.3299 0.4652
+divider B        tau_us_ss_cold     1.843e+04
+divider B        predicted_ff_hot   0.1025 0.1465 0.17
+divider B        drift_mv_ff_hot    67.53
+divider B        band_ff_hot        -20 0.1025 0 0.02963
+divider B        tau_us_ff_hot      30.11
 divider C        drain              n4
-divider C        compensating       stack 2
-divider C        lower              stack 8 5
-divider C        segments           42
-divider C        predicted_tt       0.1643 0.2268 0.2555
-divider C        drift_mv_tt        91.22
-divider C        band_tt            -20 0.1643 0.07373 0.2271
-divider C        tau_us_tt          106.6
-divider C        predicted_ss_cold  0.2009 0.2979 0.3165
-divider C        drift_mv_ss_cold   115.6
-divider C        band_ss_cold       -18 0.2561 0.3299 0.4652
-divider C        tau_us_ss_cold     3.445e+04
-divider C        predicted_ff_hot   0.1022 0.1435 0.1689
-divider C        drift_mv_ff_hot    66.62
-divider C        band_ff_hot        -20 0.1022 0 0.02963
-divider C        tau_us_ff_hot      12.5
+divider C        compensating       stack 3
+divider C        lower              long 1 5
+divider C        segments           43
+divider C        transistors        8
+divider C        predicted_tt       0.1568 0.2207 0.2506
+divider C        drift_mv_tt        93.74
+divider C        band_tt            -20 0.1568 0.07373 0.2271
+divider C        tau_us_tt          170.7
+divider C        predicted_ss_cold  0.2109 0.3076 0.326
+divider C        drift_mv_ss_cold   115.1
+divider C        band_ss_cold       -18 0.2659 0.3299 0.4652
+divider C        tau_us_ss_cold     3.518e+04
+divider C        predicted_ff_hot   0.09403 0.1365 0.1632
+divider C        drift_mv_ff_hot    69.16
+divider C        band_ff_hot        -20 0.09403 0 0.02963
+divider C        tau_us_ff_hot      18.99
 divider D        drain              n5
-divider D        compensating       stack 2
-divider D        lower              stack 12 6
-divider D        segments           74
-divider D        predicted_tt       0.1641 0.2295 0.2616
-divider D        drift_mv_tt        97.45
-divider D        band_tt            -20 0.1641 0.07373 0.2271
-divider D        tau_us_tt          101.7
-divider D        predicted_ss_cold  0.2066 0.3115 0.3347
-divider D        drift_mv_ss_cold   128.1
-divider D        band_ss_cold       -18 0.2658 0.3299 0.4652
-divider D        tau_us_ss_cold     2.119e+04
-divider D        predicted_ff_hot   0.09211 0.1327 0.1593
-divider D        drift_mv_ff_hot    67.16
-divider D        band_ff_hot        -20 0.09211 0 0.02963
-divider D        tau_us_ff_hot      14.56
+divider D        compensating       par 1
+divider D        lower              long 1 6
+divider D        segments           49
+divider D        transistors        7
+divider D        predicted_tt       0.1384 0.2043 0.2366
+divider D        drift_mv_tt        98.25
+divider D        band_tt            -20 0.1384 0.07373 0.2271
+divider D        tau_us_tt          99.02
+divider D        predicted_ss_cold  0.2034 0.3077 0.3308
+divider D        drift_mv_ss_cold   127.4
+divider D        band_ss_cold       -18 0.2623 0.3299 0.4652
+divider D        tau_us_ss_cold     1.358e+04
+divider D        predicted_ff_hot   0.06078 0.09765 0.1227
+divider D        drift_mv_ff_hot    61.93
+divider D        band_ff_hot        -20 0.06078 0 0.02963
+divider D        tau_us_ff_hot      12.78
 divider E        drain              n6
-divider E        compensating       stack 2
-divider E        lower              stack 8 8
-divider E        segments           66
-divider E        predicted_tt       0.1618 0.2256 0.2591
-divider E        drift_mv_tt        97.35
-divider E        band_tt            -20 0.1618 0.07373 0.2271
-divider E        tau_us_tt          112.9
-divider E        predicted_ss_cold  0.1982 0.297 0.321
-divider E        drift_mv_ss_cold   122.8
-divider E        band_ss_cold       -18 0.2536 0.3299 0.4652
-divider E        tau_us_ss_cold     3.637e+04
-divider E        predicted_ff_hot   0.1003 0.1423 0.1715
-divider E        drift_mv_ff_hot    71.24
-divider E        band_ff_hot        -20 0.1003 0 0.02963
-divider E        tau_us_ff_hot      13.15
+divider E        compensating       stack 3
+divider E        lower              long 1 8
+divider E        segments           67
+divider E        transistors        11
+divider E        predicted_tt       0.1538 0.219 0.254
+divider E        drift_mv_tt        100.3
+divider E        band_tt            -20 0.1538 0.07373 0.2271
+divider E        tau_us_tt          182.6
+divider E        predicted_ss_cold  0.2089 0.3073 0.3312
+divider E        drift_mv_ss_cold   122.3
+divider E        band_ss_cold       -18 0.2641 0.3299 0.4652
+divider E        tau_us_ss_cold     3.634e+04
+divider E        predicted_ff_hot   0.09161 0.1349 0.1657
+divider E        drift_mv_ff_hot    74.07
+divider E        band_ff_hot        -20 0.09161 0 0.02963
+divider E        tau_us_ff_hot      20.1
 divider F        drain              n2
-divider F        compensating       stack 4
-divider F        lower              stack 12 2
-divider F        segments           28
-divider F        predicted_tt       0.1782 0.2369 0.251
-divider F        drift_mv_tt        72.85
-divider F        band_tt            -20 0.1782 0.1901 0.5147
-divider F        tau_us_tt          137.2
-divider F        predicted_ss_cold  0.2132 0.3051 0.3073
-divider F        drift_mv_ss_cold   95.29
-divider F        band_ss_cold       -18 0.268 0.2614 0.5816
-divider F        tau_us_ss_cold     4.549e+04
-divider F        predicted_ff_hot   0.1183 0.1586 0.1726
-divider F        drift_mv_ff_hot    54.25
-divider F        band_ff_hot        -20 0.1183 0.1913 0.4538
-divider F        tau_us_ff_hot      16.68
-divider tt       current_a          6.624e-10
-divider tt       least_current_a    9.113e-11
+divider F        compensating       long 1
+divider F        lower              long 1 2
+divider F        segments           24
+divider F        transistors        3
+divider F        predicted_tt       0.2057 0.2676 0.2828
+divider F        drift_mv_tt        77.07
+divider F        band_tt            -20 0.2057 0.1901 0.5147
+divider F        tau_us_tt          218.3
+divider F        predicted_ss_cold  0.2326 0.3246 0.3269
+divider F        drift_mv_ss_cold   95.5
+divider F        band_ss_cold       -18 0.2874 0.2614 0.5816
+divider F        tau_us_ss_cold     4.177e+04
+divider F        predicted_ff_hot   0.1641 0.2132 0.2305
+divider F        drift_mv_ff_hot    66.43
+divider F        band_ff_hot        -20 0.1641 0.1913 0.4538
+divider F        tau_us_ff_hot      26.3
+divider tt       current_a          4.118e-10
+divider tt       least_current_a    5.313e-11
 divider tt       gmin_abstol        1e-13 1e-12
-divider ss_cold  current_a          2.422e-13
-divider ss_cold  least_current_a    3.089e-14
+divider ss_cold  current_a          2.553e-13
+divider ss_cold  least_current_a    3.086e-14
 divider ss_cold  gmin_abstol        1e-16 1e-15
-divider ff_hot   current_a          2.074e-08
-divider ff_hot   least_current_a    2.842e-09
+divider ff_hot   current_a          1.331e-08
+divider ff_hot   least_current_a    1.533e-09
 divider ff_hot   gmin_abstol        1e-11 1e-10
-divider all      drift_floor_mv     128.1
-divider all      band_excess_mv     78.8
+divider all      drift_floor_mv     127.4
+divider all      band_excess_mv     72.83
 divider all      current_limit_a    2.08e-08
-divider all      segments           295
-divider all      area_um2           1124
+divider all      segments           296
+divider all      transistors        51
+divider all      area_um2           490.8
 divider all      tap_units          8
 
 match 1meg   candidate f3.0-06-06 corner grid power_dbm none rp_ohm 12140.0 cp_f 1.328e-13 shunt_h 8.507e-8 series_f 2.237e-13

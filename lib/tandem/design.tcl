@@ -17,7 +17,7 @@ namespace eval tandem::design {
     variable processes {tt ss ff sf fs}
     variable rescap {typical high low}
     variable unit_fields {w l}
-    variable cells {rect_stage_p rect_stage_n div_seg div_seg_stack mim_unit}
+    variable cells {rect_stage_p rect_stage_n div_seg div_seg_stack div_seg_long mim_unit}
 }
 
 proc tandem::design::check_value {where kind value} {

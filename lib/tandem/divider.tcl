@@ -1,11 +1,13 @@
 # ============================================================================
 # divider.tcl   divider sizing from equation (1) and its prediction
 # ============================================================================
-# An element is {par COUNT}, COUNT div_seg cells in parallel, or {stack
+# An element is {par COUNT}, COUNT div_seg cells in parallel, {stack
 # COUNT}, COUNT div_seg_stack cells in series on one gate, which is the
-# element's lower node. A divider is a list of elements from its drain node
-# to vss, and its compensating element is the first for A to E and the last
-# for F.
+# element's lower node, or {long COUNT}, COUNT div_seg_long cells in series
+# on one gate. A divider is a list of elements from its drain node to vss,
+# and its compensating element is the first for A to E and the last for F.
+# A segment is a channel of the div_seg length, so a div_seg_long cell
+# counts as as many segments as its length holds.
 
 namespace eval tandem::divider {
     variable names    {A B C D E F}
@@ -14,7 +16,13 @@ namespace eval tandem::divider {
     variable f_drains {n2 n4 n6}
     variable shapes {
         par   {1 2 3 4 6 8 12 16}
-        stack {2 3 4 6 8 12 16 24 32}
+        stack {2 3 4 6}
+        long  {1 2 3 4}
+    }
+    variable kinds {
+        par   {cell div_seg       flavour pfet}
+        stack {cell div_seg_stack flavour pfet}
+        long  {cell div_seg_long  flavour pfet_long}
     }
     variable lower_limit 64
     variable powers      {-20 -12.5 -5}
@@ -30,16 +38,31 @@ namespace eval tandem::divider {
 
 # ---------------------------------------------------------------- elements
 proc tandem::divider::check_element {element} {
-    variable shapes
-    if {[llength $element] != 2 || [lindex $element 0] ni [dict keys $shapes]
+    variable kinds
+    if {[llength $element] != 2 || [lindex $element 0] ni [dict keys $kinds]
         || ![tandem::number [lindex $element 1]] || [lindex $element 1] != round([lindex $element 1])
         || [lindex $element 1] < 1} {
-        tandem::fail "divider: '$element' is not an element (par N or stack N, N a whole number of at least 1)"
+        tandem::fail "divider: '$element' is not an element (par N, stack N or long N, N a whole number of at least 1)"
     }
 }
 
 proc tandem::divider::cells {element} {
     return [lindex $element 1]
+}
+
+# The segments of ELEMENT, with LENGTHS the segments of one cell by kind.
+proc tandem::divider::segments {lengths element} {
+    expr {[dict get $lengths [lindex $element 0]] * [lindex $element 1]}
+}
+
+# The fitted device of ELEMENT's cell among DEVICES, a dict by flavour.
+proc tandem::divider::device {devices element} {
+    variable kinds
+    set flavour [dict get $kinds [lindex $element 0] flavour]
+    if {![dict exists $devices $flavour]} {
+        tandem::fail "divider: no device fit of $flavour for the element '$element'"
+    }
+    return [dict get $devices $flavour]
 }
 
 # The root of an increasing F above LOW where F reaches TARGET, or Inf
@@ -110,15 +133,17 @@ proc tandem::divider::stacked {device temp below volts} {
     tandem::equation1::all_region $device $temp $volts [expr {$volts - $below}]
 }
 
-# The drop of ELEMENT carrying CURRENT.
-proc tandem::divider::drop {device temp element current} {
-    lindex [inside $device $temp $element $current] 0
+# The drop of ELEMENT carrying CURRENT, with DEVICES the fitted devices by
+# flavour.
+proc tandem::divider::drop {devices temp element current} {
+    lindex [inside $devices $temp $element $current] 0
 }
 
 # The voltage above the lower node of ELEMENT of its upper node and of each
 # node inside a stack, from the top down. A stack is solved from its lowest
 # segment up, each segment's gate on the element's lower node.
-proc tandem::divider::inside {device temp element current} {
+proc tandem::divider::inside {devices temp element current} {
+    set device [device $devices $element]
     lassign $element kind count
     if {$kind eq "par"} {
         return [list [root [list tandem::divider::diode $device $temp] [expr {$current / $count}] 0.0]]
@@ -135,7 +160,7 @@ proc tandem::divider::inside {device temp element current} {
 # ---------------------------------------------------------------- divider
 # The current and element drops of ELEMENTS across DRAIN volts, by
 # bisection in ln(I). Equal elements are solved once.
-proc tandem::divider::solve {device temp elements drain} {
+proc tandem::divider::solve {devices temp elements drain} {
     if {![tandem::number $drain] || $drain <= 0} {
         tandem::fail "divider: no operating point across a drain voltage of $drain V"
     }
@@ -144,12 +169,12 @@ proc tandem::divider::solve {device temp elements drain} {
     }
     set low [expr {-30 * log(10)}]
     set high [expr {-4 * log(10)}]
-    if {[total $device $temp $elements [expr {exp($high)}]] < $drain} {
+    if {[total $devices $temp $elements [expr {exp($high)}]] < $drain} {
         tandem::fail "divider: more than 0.1 mA across $drain V"
     }
     while {$high - $low > 1e-7} {
         set middle [expr {0.5 * ($low + $high)}]
-        if {[total $device $temp $elements [expr {exp($middle)}]] < $drain} {
+        if {[total $devices $temp $elements [expr {exp($middle)}]] < $drain} {
             set low $middle
         } else {
             set high $middle
@@ -160,19 +185,19 @@ proc tandem::divider::solve {device temp elements drain} {
     set seen [dict create]
     foreach element $elements {
         if {![dict exists $seen $element]} {
-            dict set seen $element [drop $device $temp $element $current]
+            dict set seen $element [drop $devices $temp $element $current]
         }
         lappend drops [dict get $seen $element]
     }
     return [dict create current $current drops $drops]
 }
 
-proc tandem::divider::total {device temp elements current} {
+proc tandem::divider::total {devices temp elements current} {
     set seen [dict create]
     set sum 0.0
     foreach element $elements {
         if {![dict exists $seen $element]} {
-            dict set seen $element [drop $device $temp $element $current]
+            dict set seen $element [drop $devices $temp $element $current]
         }
         set sum [expr {$sum + [dict get $seen $element]}]
     }
@@ -185,15 +210,15 @@ proc tandem::divider::compensating {name elements} {
 }
 
 # The predicted compensation of divider NAME across DRAIN volts.
-proc tandem::divider::predict {device temp name elements drain} {
-    set solution [solve $device $temp $elements $drain]
+proc tandem::divider::predict {devices temp name elements drain} {
+    set solution [solve $devices $temp $elements $drain]
     return [lindex [dict get $solution drops] [compensating $name $elements]]
 }
 
 # ---------------------------------------------------------------- tables
 # The drop of every element shape on a grid of ln(I), one corner, for the
 # search. The chosen dividers are solved again exactly.
-proc tandem::divider::curves {device temp} {
+proc tandem::divider::curves {devices temp} {
     variable shapes
     variable per_decade
     variable decades
@@ -208,7 +233,7 @@ proc tandem::divider::curves {device temp} {
             set values {}
             set element [list $kind $count]
             foreach level $grid {
-                lappend values [drop $device $temp $element [expr {exp($level)}]]
+                lappend values [drop $devices $temp $element [expr {exp($level)}]]
             }
             dict set curves $element $values
         }
@@ -246,13 +271,39 @@ proc tandem::divider::lookup {grid top lower count drains} {
 }
 
 # ---------------------------------------------------------------- inputs
-# The fitted pfet of each corner as the record keeps it, to four digits.
-proc tandem::divider::segment_device {fitted corner} {
-    set device [dict get $fitted $corner pfet]
-    foreach field {n vth mu cox w l} {
-        dict set device $field [tandem::sig4 [dict get $device $field]]
+# The fitted device of every segment cell at CORNER as the fit record keeps
+# it, to four digits, as a dict by flavour.
+proc tandem::divider::segment_devices {fitted corner} {
+    variable kinds
+    set devices [dict create]
+    foreach flavour [lsort -unique [lmap {kind data} $kinds {dict get $data flavour}]] {
+        if {![dict exists $fitted $corner $flavour]} {
+            tandem::fail "divider: the device fit at $corner has no $flavour"
+        }
+        set device [dict get $fitted $corner $flavour]
+        foreach field {n vth mu cox w l} {
+            dict set device $field [tandem::sig4 [dict get $device $field]]
+        }
+        dict set devices $flavour $device
     }
-    return $device
+    return $devices
+}
+
+# The segments of one cell of each kind: its length over that of a
+# div_seg, which must be a whole number.
+proc tandem::divider::lengths {devices} {
+    variable kinds
+    set unit [dict get $devices pfet l]
+    set lengths [dict create]
+    dict for {kind data} $kinds {
+        set length [dict get $devices [dict get $data flavour] l]
+        set ratio [expr {$length / double($unit)}]
+        if {abs($ratio - round($ratio)) > 1e-6 || round($ratio) < 1} {
+            tandem::fail "divider: the $kind cell's L of $length um is not a whole number of segments of $unit um"
+        }
+        dict set lengths $kind [expr {round($ratio)}]
+    }
+    return $lengths
 }
 
 # The node voltages with the limiter at each corner as a dict by power of
@@ -316,6 +367,7 @@ proc tandem::divider::search {setup name} {
     set options [expr {$name eq "F" ? $f_drains : [list [dict get $drains $name]]}]
     set band_name [expr {$name eq "F" ? "vcomp1_band" : "vcomp_band"}]
     set levels [dict get $setup levels]
+    set lengths [dict get $setup lengths]
     set elements {}
     dict for {kind sizes} $shapes {
         foreach size $sizes {
@@ -335,8 +387,8 @@ proc tandem::divider::search {setup name} {
         foreach top $elements {
             foreach lower $elements {
                 foreach count [counts] {
-                    set cells [expr {[cells $top] + $count * [cells $lower]}]
-                    if {$cells > [dict get $setup segments]} {
+                    set used [expr {[segments $lengths $top] + $count * [segments $lengths $lower]}]
+                    if {$used > [dict get $setup segments]} {
                         continue
                     }
                     set drift 0.0
@@ -367,8 +419,8 @@ proc tandem::divider::search {setup name} {
                     }
                     if {$ok && exp($least) >= [dict get $setup floor]} {
                         lappend found [dict create name $name drain $drain top $top lower $lower count $count \
-                                           cells $cells drift $drift excess $excess current $current \
-                                           least [expr {exp($least)}]]
+                                           segments $used transistors [expr {[cells $top] + $count * [cells $lower]}] \
+                                           drift $drift excess $excess current $current least [expr {exp($least)}]]
                     }
                 }
             }
@@ -397,7 +449,7 @@ proc tandem::divider::choose {setup found} {
     set fewest 0
     set least 0.0
     dict for {name candidates} $found {
-        incr fewest [tcl::mathfunc::min {*}[lmap c $candidates {dict get $c cells}]]
+        incr fewest [tcl::mathfunc::min {*}[lmap c $candidates {dict get $c segments}]]
         set least [expr {$least + [tcl::mathfunc::min {*}[lmap c $candidates {dict get $c current}]]}]
     }
     if {$fewest > $segments} {
@@ -450,15 +502,15 @@ proc tandem::divider::pick {found field bound segments current} {
             if {[dict get $c $field] > $bound} {
                 continue
             }
-            set cells [dict get $c cells]
-            if {![dict exists $best $cells] || [dict get $c current] < [dict get [dict get $best $cells] current]} {
-                dict set best $cells $c
+            set used [dict get $c segments]
+            if {![dict exists $best $used] || [dict get $c current] < [dict get [dict get $best $used] current]} {
+                dict set best $used $c
             }
         }
         set front {}
         set floor Inf
-        foreach cells [lsort -integer [dict keys $best]] {
-            set c [dict get $best $cells]
+        foreach used [lsort -integer [dict keys $best]] {
+            set c [dict get $best $used]
             if {[dict get $c current] < $floor} {
                 lappend front $c
                 set floor [dict get $c current]
@@ -468,7 +520,7 @@ proc tandem::divider::pick {found field bound segments current} {
         dict for {used state} $states {
             lassign $state total picks
             foreach c $front {
-                set count [expr {$used + [dict get $c cells]}]
+                set count [expr {$used + [dict get $c segments]}]
                 if {$count > $segments} {
                     break
                 }
@@ -511,8 +563,12 @@ proc tandem::divider::setup {design record fitted {limits {}}} {
     set levels [levels $design]
     set corners [dict create]
     set fast ""
+    set lengths ""
     dict for {corner settings} [dict get $design corners] {
-        set device [segment_device $fitted $corner]
+        set devices [segment_devices $fitted $corner]
+        if {$lengths eq ""} {
+            set lengths [lengths $devices]
+        }
         set temp [dict get $settings temp]
         set nodes [nodes $record $corner]
         foreach level $levels {
@@ -520,7 +576,7 @@ proc tandem::divider::setup {design record fitted {limits {}}} {
                 tandem::fail "divider: the record has no node voltages with the limiter at $corner $level dBm"
             }
         }
-        set data [dict create device $device temp $temp nodes $nodes curves [curves $device $temp] \
+        set data [dict create devices $devices temp $temp nodes $nodes curves [curves $devices $temp] \
                       band_level [band_level $design $record $corner]]
         foreach band {vcomp_band vcomp1_band} {
             dict set data $band [lrange [dict get $record study $corner $band] 0 1]
@@ -536,7 +592,7 @@ proc tandem::divider::setup {design record fitted {limits {}}} {
     set level [lindex $levels 0]
     set load [expr {[dict get $corners $fast nodes $level out] / [dict get $design rload_ohm]}]
     return [dict create corners $corners levels $levels current_corner $fast current_level $level \
-                segments [dict get $limits segments] share [dict get $limits share] \
+                lengths $lengths segments [dict get $limits segments] share [dict get $limits share] \
                 floor [dict get $limits floor] \
                 current_limit [expr {[dict get $limits share] * $load}]]
 }
@@ -567,7 +623,7 @@ proc tandem::divider::evaluate {setup chosen capacitance} {
     set levels [lsort -real -unique [concat [dict get $setup levels] $tandem::record::proof_levels $tau_level]]
     set figures [dict create]
     dict for {corner data} [dict get $setup corners] {
-        set device [dict get $data device]
+        set devices [dict get $data devices]
         set temp [dict get $data temp]
         set least Inf
         set highest 0.0
@@ -579,14 +635,14 @@ proc tandem::divider::evaluate {setup chosen capacitance} {
                     continue
                 }
                 set drain [dict get $data nodes $level [dict get $candidate drain]]
-                set solution [solve $device $temp $elements $drain]
+                set solution [solve $devices $temp $elements $drain]
                 set current [dict get $solution current]
                 dict set figures $corner $name $level [dict create \
                     comp [lindex [dict get $solution drops] $index] current $current drain $drain]
                 set least [expr {min($least, $current)}]
                 set highest [expr {max($highest, $drain)}]
                 if {$level == $tau_level} {
-                    dict set figures $corner $name tau [tau $device $temp $elements $index $current $capacitance]
+                    dict set figures $corner $name tau [tau $devices $temp $elements $index $current $capacitance]
                 }
             }
         }
@@ -601,15 +657,15 @@ proc tandem::divider::evaluate {setup chosen capacitance} {
 # The tap node's time constant: the tap capacitor over the small-signal
 # conductance of the compensating element and of the rest of the divider in
 # series.
-proc tandem::divider::tau {device temp elements index current capacitance} {
+proc tandem::divider::tau {devices temp elements index current capacitance} {
     set step 1e-3
     set resistance 0.0
     set own 0.0
     set seen [dict create]
     foreach element $elements k [lsearch -all [lrepeat [llength $elements] x] x] {
         if {![dict exists $seen $element]} {
-            set low [drop $device $temp $element $current]
-            set high [drop $device $temp $element [expr {$current * (1.0 + $step)}]]
+            set low [drop $devices $temp $element $current]
+            set high [drop $devices $temp $element [expr {$current * (1.0 + $step)}]]
             dict set seen $element [expr {($high - $low) / ($current * $step)}]
         }
         if {$k == $index} {
@@ -627,7 +683,9 @@ namespace eval tandem::divider {
 }
 
 proc tandem::divider::cell_name {element} {
-    expr {[lindex $element 0] eq "par" ? "div_seg" : "div_seg_stack"}
+    variable kinds
+    check_element $element
+    dict get $kinds [lindex $element 0] cell
 }
 
 # The area left to the dividers: the area row less the chain with its
@@ -691,14 +749,17 @@ proc tandem::divider::record_lines {design record fitted {limits {}}} {
     set lines [list ""]
     set floor 0.0
     set cells 0
+    set transistors 0
     set excess 0.0
     dict for {name candidate} [dict get $result chosen] {
         lassign [dict get $candidate lower] kind size
         lappend lines [format "divider %-8s %-18s %s" $name drain [dict get $candidate drain]]
         lappend lines [format "divider %-8s %-18s %s" $name compensating [dict get $candidate top]]
         lappend lines [format "divider %-8s %-18s %s %s %s" $name lower $kind $size [dict get $candidate count]]
-        lappend lines [format "divider %-8s %-18s %s" $name segments [dict get $candidate cells]]
-        incr cells [dict get $candidate cells]
+        lappend lines [format "divider %-8s %-18s %s" $name segments [dict get $candidate segments]]
+        lappend lines [format "divider %-8s %-18s %s" $name transistors [dict get $candidate transistors]]
+        incr cells [dict get $candidate segments]
+        incr transistors [dict get $candidate transistors]
         dict for {corner data} [dict get $setup corners] {
             set band_name [expr {$name eq "F" ? "vcomp1_band" : "vcomp_band"}]
             set comps [lmap level $powers {tandem::sig4 [dict get $figures $corner $name $level comp]}]
@@ -730,6 +791,7 @@ proc tandem::divider::record_lines {design record fitted {limits {}}} {
     lappend lines [format "divider %-8s %-18s %s" all band_excess_mv [tandem::sig4 [expr {1000 * $excess}]]]
     lappend lines [format "divider %-8s %-18s %s" all current_limit_a [tandem::sig4 [dict get $setup current_limit]]]
     lappend lines [format "divider %-8s %-18s %s" all segments $cells]
+    lappend lines [format "divider %-8s %-18s %s" all transistors $transistors]
     lappend lines [format "divider %-8s %-18s %s" all area_um2 [tandem::sig4 [dict get $result area]]]
     lappend lines [format "divider %-8s %-18s %s" all tap_units [dict get $result tap_units]]
     return $lines
@@ -746,6 +808,7 @@ proc tandem::divider::report {record} {
     puts "divider.drift_floor_mv = [lindex [dict get $all drift_floor_mv] 0]"
     puts "divider.band_excess_mv = [lindex [dict get $all band_excess_mv] 0]"
     puts "divider.segments = [lindex [dict get $all segments] 0]"
+    puts "divider.transistors = [lindex [dict get $all transistors] 0]"
     dict for {corner values} [dict get $record divider] {
         if {$corner in $names || $corner eq "all"} {
             continue

@@ -8,8 +8,9 @@
 
 namespace eval tandem::fit {
     variable flavours {
-        pfet {model sky130_fd_pr__pfet_01v8_lvt unit div_seg      sign -1}
-        nfet {model sky130_fd_pr__nfet_01v8_lvt unit rect_stage_n sign 1}
+        pfet      {model sky130_fd_pr__pfet_01v8_lvt unit div_seg      sign -1}
+        nfet      {model sky130_fd_pr__nfet_01v8_lvt unit rect_stage_n sign 1}
+        pfet_long {model sky130_fd_pr__pfet_01v8_lvt unit div_seg_long sign -1}
     }
     variable vds       0.2
     variable sweep     {-0.8 0.6 0.005}

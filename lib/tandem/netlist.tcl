@@ -48,21 +48,21 @@ proc tandem::netlist::inner {name k unit} {
 }
 
 # One element between UPPER and LOWER: parallel div_seg cells, or a stack
-# of div_seg_stack cells whose gates all sit on LOWER.
+# of div_seg_stack or div_seg_long cells whose gates all sit on LOWER.
 proc tandem::netlist::element {label element upper lower inner} {
-    tandem::divider::check_element $element
+    set cell [tandem::divider::cell_name $element]
     lassign $element kind count
     set lines {}
     if {$kind eq "par"} {
         for {set unit 1} {$unit <= $count} {incr unit} {
-            lappend lines "X${label}_$unit $upper $lower div_seg"
+            lappend lines "X${label}_$unit $upper $lower $cell"
         }
         return $lines
     }
     set top $upper
     for {set unit 1} {$unit <= $count} {incr unit} {
         set bottom [expr {$unit == $count ? $lower : "$inner$unit"}]
-        lappend lines "X${label}_$unit $top $bottom $lower div_seg_stack"
+        lappend lines "X${label}_$unit $top $bottom $lower $cell"
         set top $bottom
     }
     return $lines

@@ -174,7 +174,7 @@ proc tandem::proof::worst {rows} {
 # ---------------------------------------------------------------- start
 # The model's voltage of every node of every divider, by net name inside
 # the rectifier, at the drains of VOLTAGES (a dict by node).
-proc tandem::proof::profile {record device temp voltages} {
+proc tandem::proof::profile {record devices temp voltages} {
     set result [dict create]
     foreach name $tandem::divider::names {
         set data [dict get $record divider $name]
@@ -182,11 +182,11 @@ proc tandem::proof::profile {record device temp voltages} {
         set drain [lindex [dict get $data drain] 0]
         set gate [dict get $tandem::divider::gates $name]
         set volts [dict get $voltages $drain]
-        set current [dict get [tandem::divider::solve $device $temp $elements $volts] current]
+        set current [dict get [tandem::divider::solve $devices $temp $elements $volts] current]
         set k 0
         set upper $volts
         foreach element $elements ends [tandem::netlist::ends $name $elements $drain $gate] {
-            set inside [tandem::divider::inside $device $temp $element $current]
+            set inside [tandem::divider::inside $devices $temp $element $current]
             set lower [expr {$upper - [lindex $inside 0]}]
             set unit 0
             foreach value [lrange $inside 1 end] {
@@ -206,10 +206,10 @@ proc tandem::proof::profile {record device temp voltages} {
 # Starting voltages for every node of every divider from the model, so that
 # ngspice's first operating point at picoampere currents starts near its
 # answer. The answer does not depend on them.
-proc tandem::proof::nodesets {record device temp voltages} {
+proc tandem::proof::nodesets {record devices temp voltages} {
     variable instance
     set lines {}
-    dict for {net value} [profile $record $device $temp $voltages] {
+    dict for {net value} [profile $record $devices $temp $voltages] {
         lappend lines [format ".nodeset v(%s.%s)=%.6g" $instance $net $value]
     }
     return $lines

@@ -25,17 +25,20 @@ namespace eval tandem::rectifier {
 
 # ---------------------------------------------------------------- nets
 # Every divider segment among DEVICES (as tandem::stress::devices gives
-# them), as {top bottom gate} nets. A segment is a pfet_01v8_lvt of a
-# divider instance, xdut.xma0_1.xm1 and on.
+# them), as its {top bottom gate} nets and its channel length in um. A
+# segment is a pfet_01v8_lvt of a divider instance, xdut.xma0_1.xm1 and on.
 proc tandem::rectifier::segments {devices} {
     set segments {}
     foreach device $devices {
-        lassign $device name kind type nets
+        lassign $device name kind type nets params
         if {$type ne $tandem::rectifier::model || ![regexp "^$tandem::proof::instance\\.xm\[a-f\]\\d" $name]} {
             continue
         }
         lassign $nets drain gate source
-        lappend segments [list $source $drain $gate]
+        if {![dict exists $params l] || ![tandem::number [dict get $params l]]} {
+            tandem::fail "rectifier: the divider segment $name has no channel length as a number"
+        }
+        lappend segments [list $source $drain $gate [length [dict get $params l]]]
     }
     if {[llength $segments] == 0} {
         tandem::fail "rectifier: the netlist has no divider segment"
@@ -43,11 +46,16 @@ proc tandem::rectifier::segments {devices} {
     return $segments
 }
 
+# A channel length as the key of the segments' model constants.
+proc tandem::rectifier::length {value} {
+    format %.6g $value
+}
+
 # The nets of SEGMENTS that are not among KNOWN, in order of appearance.
 proc tandem::rectifier::inner {segments known} {
     set nets {}
     foreach segment $segments {
-        foreach net $segment {
+        foreach net [lrange $segment 0 2] {
             if {$net ni $known && $net ni $nets} {
                 lappend nets $net
             }
@@ -66,7 +74,7 @@ proc tandem::rectifier::groups {segments others} {
         incr next
     }
     foreach segment $segments {
-        set labels [lsort -unique [lmap net $segment {
+        set labels [lsort -unique [lmap net [lrange $segment 0 2] {
             expr {[dict exists $owner $net] ? [dict get $owner $net] : [continue]}}]]
         if {[llength $labels] < 2} {
             continue
@@ -86,7 +94,7 @@ proc tandem::rectifier::groups {segments others} {
     dict for {label nets} $members {
         set touching {}
         foreach segment $segments {
-            foreach net $segment {
+            foreach net [lrange $segment 0 2] {
                 if {$net in $nets} {
                     lappend touching $segment
                     break
@@ -365,14 +373,36 @@ proc tandem::rectifier::setup {design record corner header netlist fitted drive 
     if {![dict exists $record divider $corner gmin_abstol]} {
         tandem::fail "rectifier: the record has no gmin_abstol line at $corner"
     }
-    set device [tandem::divider::segment_device $fitted $corner]
+    set devices [tandem::divider::segment_devices $fitted $corner]
     set temp [dict get $design corners $corner temp]
+    set nets [nets $netlist]
     set setup [dict create design $design record $record corner $corner header $header \
-                   netlist $netlist device $device temp $temp \
-                   constants [tandem::equation1::constants $device $temp] \
-                   nets [nets $netlist] drive $drive rload $rload band [dict get $design band_hz] \
+                   netlist $netlist devices $devices temp $temp \
+                   constants [constants $devices $temp [dict get $nets segments]] \
+                   nets $nets drive $drive rload $rload band [dict get $design band_hz] \
                    tolerance [dict get $record divider $corner gmin_abstol] starts sources]
     return [reform $setup $form $tandem::steady::steps]
+}
+
+# The model constants of every segment length among SEGMENTS, from the
+# fitted device of that length among DEVICES (a dict by flavour).
+proc tandem::rectifier::constants {devices temp segments} {
+    set fitted [dict create]
+    dict for {flavour device} $devices {
+        dict set fitted [length [dict get $device l]] $device
+    }
+    set result [dict create]
+    foreach segment $segments {
+        set key [lindex $segment 3]
+        if {[dict exists $result $key]} {
+            continue
+        }
+        if {![dict exists $fitted $key]} {
+            tandem::fail "rectifier: no segment cell of the fit has the channel length $key um of a divider segment"
+        }
+        dict set result $key [tandem::equation1::constants [dict get $fitted $key] $temp]
+    }
+    return $result
 }
 
 # SETUP in the form KIND at STEPS a period, with its period.
@@ -452,7 +482,7 @@ proc tandem::rectifier::start {setup level} {
     foreach node $tandem::rectifier::chain_nodes value [lrange $values 0 7] {
         dict set voltages $node $value
     }
-    set profile [tandem::proof::profile $record $device $temp $voltages]
+    set profile [tandem::proof::profile $record $devices $temp $voltages]
     set levels [dict create]
     foreach net [concat [dict get $nets taps] [dict get $nets others]] {
         set local [tandem::proof::local $net]
@@ -592,7 +622,8 @@ proc tandem::rectifier::shifted {waves levels} {
 
 # The levels of the nets of GROUPS (as tandem::rectifier::groups gives
 # them) that balance the period-averaged current of every segment, from
-# START (a dict by net), with WAVES a dict by net of the samples of a period.
+# START (a dict by net), with WAVES a dict by net of the samples of a period
+# and CONSTANTS the model constants by channel length.
 proc tandem::rectifier::balance {constants groups waves start} {
     variable inner_steps
     variable inner_cap
@@ -601,7 +632,7 @@ proc tandem::rectifier::balance {constants groups waves start} {
     foreach group $groups {
         lassign $group unknowns touching
         foreach segment $touching {
-            foreach net $segment {
+            foreach net [lrange $segment 0 2] {
                 if {![dict exists $waves $net]} {
                     tandem::fail "rectifier: no waveform of $net"
                 }
@@ -624,8 +655,8 @@ proc tandem::rectifier::balance {constants groups waves start} {
             set value [lrepeat $size 0.0]
             set matrix [lrepeat $size [lrepeat $size 0.0]]
             foreach segment $touching {
-                lassign $segment top bottom gate
-                set slopes [lassign [segment $constants [dict get $local $top] \
+                lassign $segment top bottom gate length
+                set slopes [lassign [segment [dict get $constants $length] [dict get $local $top] \
                                          [dict get $local $bottom] [dict get $local $gate]] current]
                 # the current leaves the top net and enters the bottom one
                 foreach end [list $top $bottom] sign {-1 1} {
@@ -634,7 +665,7 @@ proc tandem::rectifier::balance {constants groups waves start} {
                     }
                     set row [dict get $index $end]
                     lset value $row [expr {[lindex $value $row] + $sign * $current}]
-                    foreach net $segment slope $slopes {
+                    foreach net [lrange $segment 0 2] slope $slopes {
                         if {[dict exists $index $net]} {
                             set column [dict get $index $net]
                             lset matrix $row $column [expr {[lindex $matrix $row $column] + $sign * $slope}]
@@ -667,11 +698,11 @@ proc tandem::rectifier::tap_currents {constants segments taps waves} {
         dict set currents $tap 0.0
     }
     foreach segment $segments {
-        lassign $segment top bottom gate
+        lassign $segment top bottom gate length
         if {![dict exists $currents $top] && ![dict exists $currents $bottom]} {
             continue
         }
-        set current [lindex [segment $constants [dict get $waves $top] [dict get $waves $bottom] \
+        set current [lindex [segment [dict get $constants $length] [dict get $waves $top] [dict get $waves $bottom] \
                                  [dict get $waves $gate]] 0]
         if {[dict exists $currents $top]} {
             dict set currents $top [expr {[dict get $currents $top] - $current}]

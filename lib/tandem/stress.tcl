@@ -38,8 +38,9 @@ proc tandem::stress::lines {text} {
     return $lines
 }
 
-# Every MOS transistor and MIM capacitor as {name kind model nets}, with
-# hierarchical net names as ngspice prints them.
+# Every MOS transistor and MIM capacitor as {name kind model nets params},
+# with hierarchical net names as ngspice prints them and the instance's
+# parameters as a dict, as written.
 proc tandem::stress::devices {text} {
     set subckts [dict create]
     set top {}
@@ -98,9 +99,13 @@ proc tandem::stress::expand {subckts lines mapping prefix foundName} {
             tandem::fail "stress: device $prefix$name is of a kind it does not know"
         }
         set fields {}
+        set params [dict create]
         foreach word [lrange $words 1 end] {
             if {[string first = $word] < 0} {
                 lappend fields $word
+            } else {
+                lassign [split $word =] key value
+                dict set params $key $value
             }
         }
         set target [lindex $fields end]
@@ -129,7 +134,7 @@ proc tandem::stress::expand {subckts lines mapping prefix foundName} {
         foreach node $nodes {
             lappend nets [net $node $mapping $prefix]
         }
-        lappend found [list $prefix$name $kind $target $nets]
+        lappend found [list $prefix$name $kind $target $nets $params]
     }
 }
 

@@ -20,7 +20,7 @@ divider B        compensating       stack 2
 divider B        lower              par 1 1
 divider C        drain              n4
 divider C        compensating       par 1
-divider C        lower              par 1 1
+divider C        lower              long 2 1
 divider D        drain              n5
 divider D        compensating       par 1
 divider D        lower              par 1 1

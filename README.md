@@ -32,7 +32,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` rebuilds the L-section to 50 ohm at 915 MHz that the committed sweep tables chose over the corners, from the rectifier's admittance at steady state at the corner and power it names or as a point of the grid of parts (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it on the schematic at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). Every transient through the L-section drives its source at the band times x/tan(x) with 30 steps of that period, so that the trapezoid rule gives every reactance its value at the band (`doc/steady_state.md`, section 2.3). The match was chosen again in that form. Through it ff_hot misses peak_pce (29.16 % against 30 %) and ss_cold misses pce15_range (11.04 dB against 12 dB) in the match sweep of `doc/sizer.md`, section 12.11, and those schematic items stand in `signoff/pending` with their figures. The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The eight leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` rebuilds the L-section to 50 ohm at 915 MHz that the committed sweep tables chose over the corners, from the rectifier's admittance at steady state at the corner and power it names or as a point of the grid of parts (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it on the schematic at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). Every transient through the L-section drives its source at the band times x/tan(x) with 30 steps of that period, so that the trapezoid rule gives every reactance its value at the band (`doc/steady_state.md`, section 2.3). The match was chosen again in that form. Through it ff_hot misses peak_pce (29.16 % against 30 %) and ss_cold misses pce15_range (11.04 dB against 12 dB) in the match sweep of `doc/sizer.md`, section 12.11, and those schematic items stand in `signoff/pending` with their figures. The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|
@@ -42,9 +42,10 @@ The seven leaf cells are drawn and pass DRC, LVS and extraction through signoff.
 | `rect_stage_n` | one rectifying nfet_01v8_lvt unit for M1, W 2.25 um, L 0.35 um, with a substrate tap |
 | `div_seg` | one diode-connected pfet_01v8_lvt divider segment, W 0.42 um, L 1 um, n-well tied to its source |
 | `div_seg_stack` | the same segment with its gate brought out, for shared-gate series stacks |
+| `div_seg_long` | the `div_seg_stack` segment at L 8 um, in place of eight of them in series on one gate |
 | `mim_unit` | one cap_mim_m3_1 unit of 11.03 um by 11.03 um (0.25 pF) |
 
-The unit sizes and the reasons for them are in `doc/cells.md`. The own row `stack_drift_ratio` holds a stack of four `div_seg_stack` segments to at most 1.5 times the drift of one `div_seg` from 1 to 100 nA, at every corner on the extracted cells, and the planted fault `stack_gate_on_drain` (`tests/faults/`) must fail it. `doc/design_review.rst` lists every design-review case with its fix and the test, run or pending row that covers it.
+The unit sizes and the reasons for them are in `doc/cells.md`. The own row `stack_drift_ratio` holds a stack of four `div_seg_stack` segments to at most 1.5 times the drift of one `div_seg` from 1 to 100 nA, at every corner on the extracted cells, and the planted fault `stack_gate_on_drain` (`tests/faults/`) must fail it. The own row `long_drift_ratio` holds one diode-connected `div_seg_long` to at most 2.0 times the drift of one `div_seg` from 1 to 100 nA, at every corner on the extracted cells. `doc/design_review.rst` lists every design-review case with its fix and the test, run or pending row that covers it.
 
 ## 4 Repository
 
@@ -55,7 +56,7 @@ The folders are listed below.
 | `bin/` | `tandem-sizer`, the sizer's command, and `need-tools` |
 | `lib/tandem/` | the sizer's Tcl package: design file, ngspice runs and pipes, equation (1) and its all-region form, device fit, Newton core, steady state, power, compensation study, chain netlist and sweep, tables, sizing record, stress measurement, limiter, divider sizing, rectifier netlist, the rectifier's steady state and its committed starting states, and the parts of the proof, power-step, pce and sens benches |
 | `designs/` | design files; `rect915_1meg.tcl` is the default, and `rect915_1meg/` holds its sweep tables, sizing record, match and, in `states/`, the committed steady states that the benches start from |
-| `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`, the two segments sharing `segment.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
+| `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`, the three segments sharing `segment.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
 | `netlists/` | `rectifier.spice`, the committed copy of the netlist that `tandem-sizer netlist` writes |
 | `benches/` | ngspice decks and command benches: `seg_drift.sp`, `proof.tcl`, `step.tcl`, `pce.tcl` and `sens.tcl` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases, and `steady/` for the checks of the steady-state method run outside CI |
 | `signoff/` | sign-off configuration, the locked specification copy and the pending list |

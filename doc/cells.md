@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The rectifier is tiled from seven hand-drawn leaf cells. Each rectifying device of the chain is a group of parallel stage units, each divider element is a series or parallel group of segments, and each capacitor is an array of MIM units. The unit sizes are listed below.
+The rectifier is tiled from eight hand-drawn leaf cells. Each rectifying device of the chain is a group of parallel stage units, each divider element is a series or parallel group of segments, and each capacitor is an array of MIM units. The unit sizes are listed below.
 
 | cell | device | W (um) | L (um) | tiled as |
 |---|---|---|---|---|
@@ -12,13 +12,14 @@ The rectifier is tiled from seven hand-drawn leaf cells. Each rectifying device 
 | rect_stage_n | sky130_fd_pr__nfet_01v8_lvt, one finger, drawn like rect_stage_p | 2.25 | 0.35 | parallel units for M1, two units for the paper's 4.5 um |
 | div_seg | diode-connected pfet_01v8_lvt, n-well tied to its source | 0.42 | 1 | series and parallel groups per divider element |
 | div_seg_stack | the div_seg device with its gate as a port | 0.42 | 1 | series stacks on one gate, acting as one long-channel device |
+| div_seg_long | the div_seg_stack device at eight times the length, n-well on its source, gate as a port | 0.42 | 8 | one cell as a diode (gate on its drain) for an element of 8 um, or stacks of two to four on one gate for 16 to 32 um, each cell in place of eight div_seg_stack segments |
 | mim_unit | sky130_fd_pr__cap_mim_m3_1 | 11.03 | 11.03 | 16 units for each 4 pF capacitor |
 
-The paper's widths and coupling capacitor (10 um PMOS, 4.5 um NMOS, 4 pF) are given in *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems*, section III. Its optimum compensation of about half the threshold voltage (200 mV for a 424 mV threshold) is given in section II. The pfet_01v8_lvt has no bin below L = 0.35 um in the kit, so the PMOS unit is at the shortest length that the models cover.
+The paper's widths and coupling capacitor (10 um PMOS, 4.5 um NMOS, 4 pF) are given in *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems*, section III. Its optimum compensation of about half the threshold voltage (200 mV for a 424 mV threshold) is given in section II. The pfet_01v8_lvt has no bin below L = 0.35 um in the kit, so the PMOS unit is at the shortest length that the models cover. The div_seg_long length of 8 um is an edge of the kit's model bins at W = 0.42 um (ngspice takes the bin from 8 to 20.2 um there), and of the lengths tried at such edges it gave the dividers the least drift floor and the fewest transistors (section 5.4).
 
 ## 2 Runs
 
-Every figure in this document comes from run unit_op or from a hand calculation marked as such. Run unit_op is the deck `benches/unit_op.sp`, run with ngspice-45 from the repository root as follows.
+Every figure in this document comes from run unit_op or from a hand calculation marked as such, except in section 5.4, which names its own runs. Run unit_op is the deck `benches/unit_op.sp`, run with ngspice-45 from the repository root as follows.
 
 ```
 mkdir -p build/runs/unit_op && cd build/runs/unit_op
@@ -28,7 +29,7 @@ NGSPICE_INPUT_DIR=$PDK_ROOT/sky130A/libs.tech/combined ngspice -b ../../../bench
 
 The deck loads the kit library as `.lib sky130.lib.spice tt`. ngspice expands no environment variable in a `.lib` line, so the library is found through `NGSPICE_INPUT_DIR`. The first two lines of the `.spiceinit` are those of the kit's own `spinit`. The run was made in a fresh folder with `PDK_ROOT=/opt/pdk`, took about 9 s on one thread, and printed no error or warning. Every figure is printed as a `name = value` line in SI units, and the tables below give that name.
 
-All figures are at tt and 27 C. The deck holds one operating point for the stage units and segments, a DC sweep for the constant-current thresholds and the NMOS gate match, and one AC point at 915 MHz for the MIM units. Its subcircuits carry the same device lines as `cells/*.spice`. The stage units add the source and drain areas of the drawn cells, which have 0.52 um of diffusion on each side of the gate (ad = as = 0.52 W, pd = ps = 2 W + 1.04). The segments carry no diffusion areas, as in their cell netlists.
+All figures outside section 5.4 are at tt and 27 C. The deck holds one operating point for the stage units and segments, a DC sweep for the constant-current thresholds and the NMOS gate match, and one AC point at 915 MHz for the MIM units. Its subcircuits carry the same device lines as `cells/*.spice`. The stage units add the source and drain areas of the drawn cells, which have 0.52 um of diffusion on each side of the gate (ad = as = 0.52 W, pd = ps = 2 W + 1.04). The segments carry no diffusion areas, as in their cell netlists.
 
 ## 3 Thresholds
 
@@ -167,7 +168,48 @@ Every element of a divider carries the same current, so the compensation voltage
 
 The names are div_seg_drop_*, series4_drop_* and stack4_drop_*, and the moves are div_seg_move_*, series4_move_* and stack4_move_*. Four diodes in series move 4.0 times as much as one segment, because each is its own diode at the same current. A stack of four moves only 1.12 times as much as one segment from 0.1 to 10 nA and 1.26 times from 1 to 100 nA, where its drop passes the threshold. A weaker top element can therefore be built from stacked segments without multiplying the drift of the compensation voltage, which is the reason for the second segment cell.
 
-### 5.4 Targets
+### 5.4 One long segment against a stack of eight
+
+One div_seg_long of L 8 um takes the place of a stack of eight div_seg_stack segments on one gate. The length was chosen from runs of the divider step (`tandem-sizer record`) outside the repository on the committed tables and fit, one with stacks of 1 um segments only and one with the long cell at each model-bin edge of 2, 4 and 8 um. L 8 um gave the least drift floor (127.4 mV, against 128.1 mV with 1 um segments only and 136.5 and 137.4 mV at 2 and 4 um) and the fewest divider transistors (51, against 295 with 1 um segments only), at a band excess of 72.83 mV, within 10 mV of the least (70.09 mV at 2 um), with the terms of `doc/sizer.md`, section 8.
+
+The long segment is compared below with the stack of eight, both with the gate on the bottom drain and the current forced from top to bottom. The drops at tt are from run unit_op (long_drop_* and stack8_drop_*), and the difference, long minus stack, is hand.
+
+| current | div_seg_long (V) | stack of eight (V) | difference (mV) |
+|---|---|---|---|
+| 0.1 nA | 0.2400 | 0.2211 | 18.9 |
+| 1 nA | 0.3537 | 0.3279 | 25.8 |
+| 10 nA | 0.4933 | 0.4658 | 27.5 |
+| 100 nA | 0.7358 | 0.6941 | 41.7 |
+
+The same two elements at the other corners are given below from runs unit_op_ss_cold and unit_op_ff_hot. These are copies of `benches/unit_op.sp` under `/tmp` with the `.lib` line set to ss and `.temp` to -40, or to ff and 85, run as run unit_op is, and they were run outside the committed bench. The ss_cold and ff_hot corners of signoff also set the resistors and capacitors high or low, which these runs leave nominal. The segments contain neither.
+
+| current | ss_cold long (V) | ss_cold stack (V) | ss_cold difference (mV) | ff_hot long (V) | ff_hot stack (V) | ff_hot difference (mV) |
+|---|---|---|---|---|---|---|
+| 0.1 nA | 0.4885 | 0.4915 | -3.1 | 0.03019 | 0.02338 | 6.8 |
+| 1 nA | 0.5920 | 0.5882 | 3.8 | 0.1341 | 0.1032 | 30.8 |
+| 10 nA | 0.7102 | 0.7094 | 0.8 | 0.2878 | 0.2490 | 38.8 |
+| 100 nA | 0.9110 | 0.9025 | 8.5 | 0.5642 | 0.5046 | 59.6 |
+
+The long segment drops more than the stack at every point but one, by 0.8 to 59.6 mV, and 3.1 mV less at ss_cold and 0.1 nA. The difference grows with the current and is largest at ff_hot. Part of it comes from the wells. Each stacked segment sits in its own n-well on its own source, while the long device has one well on its top. A stack of eight in one well on its top drops 8.0, 9.6, 13.4 and 24.8 mV more than the stack of own wells at tt at the four currents above (run long_well, outside the repository), and the rest lies in the model, which serves the long device from its bin of 8 to 20.2 um and the segments from the bin of 1 to 1.5 um. From 1 to 100 nA the long segment moves 1.544, 1.442 and 1.797 times as much as one div_seg at tt, ss_cold and ff_hot, and the stack of eight 1.479, 1.421 and 1.676 times (hand, from the div_seg_drop_* figures of the same runs).
+
+A div_seg_long is held to within 60 mV of the stack of eight at 0.1, 1, 10 and 100 nA and at tt, ss_cold and ff_hot. This tolerance is the largest difference measured above, 59.6 mV at ff_hot and 100 nA, rounded up to the next 10 mV.
+
+The kit gives each pfet_01v8_lvt a threshold shift of `sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)`, with l and w in um, in the delvto term of its subcircuit (`libs.tech/combined/continuous/models_fet.spice`). MC_MM_SWITCH is 1 in the tt_mm section of the library, mismatch_factor is 1, and the draw has a sigma of 1. The parameter sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt is 1.089e-2 V um (`continuous/models_global.spice`). The decks here and signoff load `libs.tech/combined`, so the parameters were read there. The sigma of the threshold is therefore 10.89 mV / sqrt(0.42 x 8) = 5.94 mV for div_seg_long and 10.89 mV / sqrt(0.42 x 1) = 16.80 mV for one div_seg_stack (hand). If each of eight independent segments moved the stack's drop by an eighth of its own shift, the drop would spread by 16.80 mV x sqrt(8) / 8 = 5.94 mV, the same as the long device with one-for-one weight, because both have 3.36 um2 of gate (hand).
+
+The weights were measured at tt and 1 nA by raising the delvto of one device at a time by 1 mV from its nominal value of zero (run long_sens, outside the repository). A rise of delvto by 1 mV lowers the magnitude of the threshold by 1 mV, and the drop falls by the weight. The spread was sampled over 30 mismatch draws of the tt_mm section at 1 nA with `.option seed=1` to `seed=30`, one draw a run (run long_mc, outside the repository). The results are given below.
+
+| figure at 1 nA, tt | stack of eight | div_seg_long | from |
+|---|---|---|---|
+| sigma of one device's threshold | 16.80 mV | 5.94 mV | hand, kit formula |
+| sigma of the drop, equal weights | 5.94 mV | 5.94 mV | hand |
+| drop change per threshold change | 0.102, 0.105, 0.107, 0.111, 0.115, 0.120, 0.130, 0.127 (top to bottom) | 0.912 | run long_sens |
+| sigma of the drop, measured weights | 5.47 mV | 5.42 mV | hand, from run long_sens |
+| sampled sigma of delvto | 17.34 mV (240 devices) | 7.11 mV (30 devices) | run long_mc |
+| sampled sigma of the drop | 6.10 mV | 6.48 mV | run long_mc |
+
+The long device and the stack of eight spread alike. A sigma sampled from 30 draws lies within 0.74 to 1.26 times the true one with 95 % confidence (hand, chi-square with 29 degrees of freedom). The sampled drop sigmas are 1.12 (stack) and 1.20 (long) times those from the measured weights, and the long device's 30 draws of delvto spread 1.20 times the kit's 5.94 mV, so its drop follows its draws. In every draw the stack drops 0.8 to 5.9 mV more than its weights predict from the drawn delvto values, a second-order term of the stack that the weights leave out, while the long device stays within 0.01 mV of its prediction (hand, from runs long_sens and long_mc).
+
+### 5.5 Targets
 
 The divider current target is below 1 % of the load current at -20 dBm into 1 Mohm. Table I of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section III) gives a PCE of 25.3 % at -20 dBm, which is 2.53 uW into 1 Mohm, 1.59 V and 1.59 uA (hand). The target for all five dividers is therefore 15.9 nA, or about 3.2 nA each (hand). This is close to the 1.5 V estimate that the target was first based on. The output of this design at -20 dBm is not known until the chain is sized.
 
@@ -206,4 +248,4 @@ The figures support the chosen units, with the points below.
 
 ## 8 Not run
 
-The figures are for tt at 27 C only. The ss and ff corners, mismatch, junction and gate capacitance of the stage units, the junction areas of the segments, the extracted cells, and any chain or PCE run were not run for this document. The NMOS gate of 0.39 V in section 4.5 is an equal-current figure, not an optimum, which is for the compensation study to find.
+The figures are for tt at 27 C only, except in section 5.4, where div_seg_long and the stack of eight were also run at ss_cold and ff_hot and with mismatch at tt. The ss and ff corners and mismatch of every other element, the junction and gate capacitance of the stage units, the junction areas of the segments, the extracted cells, and any chain or PCE run were not run for this document. The NMOS gate of 0.39 V in section 4.5 is an equal-current figure, not an optimum, which is for the compensation study to find.

@@ -196,20 +196,21 @@ The chain sweep's 6,191 warm points took a median of 294 and at most 2,940 timep
 
 ### 8.1 Element model
 
-A divider is a string of elements from its drain node to `vss`, and every element is a group of leaf cells. A parallel element is N `div_seg` cells side by side (a stronger element), and a stack element is N `div_seg_stack` cells in series whose gates all sit on the element's lower node, so that the stack acts as one long device (a weaker element). Each segment is a pfet_01v8_lvt of W 0.42 um and L 1 um with its own n-well on its source. Diode-connected cells in series are never used for one element.
+A divider is a string of elements from its drain node to `vss`, and every element is a group of leaf cells. A parallel element is N `div_seg` cells side by side (a stronger element), a stack element is N `div_seg_stack` cells in series whose gates all sit on the element's lower node, so that the stack acts as one long device (a weaker element), and a long element is N `div_seg_long` cells in series on one gate in the same way. `div_seg` and `div_seg_stack` are pfet_01v8_lvt of W 0.42 um and L 1 um, and `div_seg_long` is one of W 0.42 um and L 8 um, each with its own n-well on its source. Diode-connected cells in series are never used for one element. A segment is 1 um of channel, so one `div_seg_long` counts eight segments and one transistor.
 
-Every segment is modelled by the interpolation of the EKV model with the prefactor and the slope factor of equation (1) of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II), I = I0 (F(xf) - F(xr)), where I0 = 2 n mu Cox (W/L) Vt², F(x) = ln(1 + e^x)², xf = (|Vgs| - Vth) / (2 n Vt) and xr = xf - |Vds| / (2 Vt). In weak inversion F(x) becomes e^(2x), and the form becomes equation (1) times (1 - e^(-|Vds|/Vt)). n, Vth, mu and Cox are those of the fit at the corner (section 4), rounded to four digits as the fit file holds them. A parallel element shares its current evenly. A stack is solved from its lowest segment up, each segment's gate on the element's lower node, so the lowest segment is diode-connected and each one above runs at the gate voltage of all those below it. A divider's current is found by bisection in ln(I) until its element drops add up to the drain voltage.
+Every cell is modelled by the interpolation of the EKV model with the prefactor and the slope factor of equation (1) of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II), I = I0 (F(xf) - F(xr)), where I0 = 2 n mu Cox (W/L) Vt², F(x) = ln(1 + e^x)², xf = (|Vgs| - Vth) / (2 n Vt) and xr = xf - |Vds| / (2 Vt). In weak inversion F(x) becomes e^(2x), and the form becomes equation (1) times (1 - e^(-|Vds|/Vt)). n, Vth, mu and Cox are those of the fit at the corner (section 4) of the cell's own length, the flavour `pfet` for the 1 um cells and `pfet_long` for `div_seg_long`, rounded to four digits as the fit file holds them. A parallel element shares its current evenly. A stack is solved from its lowest segment up, each segment's gate on the element's lower node, so the lowest segment is diode-connected and each one above runs at the gate voltage of all those below it. A divider's current is found by bisection in ln(I) until its element drops add up to the drain voltage.
 
 The compensating element is the first element of dividers A to E, from the cathode of M2 to M6 to its tap, and the last of divider F, from M1's tap to `vss`. Divider F runs from n2, n4 or n6, whichever the search finds best.
 
 ### 8.2 Search and choice
 
-`tandem::divider::search` tries, for each divider, every compensating element of the shapes below with 1 to 64 equal lower elements of one shape (20 counts), within the segment limit. Its figures come from each shape's drop tabulated against ln(I) at 10 points a decade from 1e-24 to 1e-5 A at every corner, and the chosen dividers are solved again exactly for every figure of the record.
+`tandem::divider::search` tries, for each divider, every compensating element of the shapes below with 1 to 64 equal lower elements of one shape (20 counts), within the segment limit. A stack longer than six segments is drawn with `div_seg_long` cells, so the 1 um stacks stop at six. Its figures come from each shape's drop tabulated against ln(I) at 10 points a decade from 1e-24 to 1e-5 A at every corner, and the chosen dividers are solved again exactly for every figure of the record.
 
 | element | shapes |
 |---|---|
 | parallel `div_seg` | 1, 2, 3, 4, 6, 8, 12, 16 |
-| stack of `div_seg_stack` | 2, 3, 4, 6, 8, 12, 16, 24, 32 |
+| stack of `div_seg_stack` | 2, 3, 4, 6 |
+| stack of `div_seg_long` | 1, 2, 3, 4 (8, 16, 24 and 32 segments) |
 
 Each candidate is read at every whole dBm from -20 to -5 dBm over the chain node voltages with the limiter (the record's `limited` lines) at every corner. Its drift is the largest spread of its compensation over that range at any corner. The constraints are listed below.
 
@@ -227,35 +228,47 @@ The choice (`tandem::divider::choose`) keeps first the candidates of least band 
 
 ### 8.3 Chosen dividers
 
-The dividers below were chosen by `tandem-sizer size --step divider -j 3` (41 s), whose figures are those of the record that `make record` rebuilds. The tap capacitors take the coupling capacitors' count, 8 mim_unit cells (2 pF), and the tap time constant is that capacitor over the conductance at the tap at -10 dBm.
+The dividers below were chosen by `tandem-sizer size --step divider -j 3` (18 s), whose figures are those of the record that `make record` rebuilds. The tap capacitors take the coupling capacitors' count, 8 mim_unit cells (2 pF), and the tap time constant is that capacitor over the conductance at the tap at -10 dBm.
 
-| divider | drain | compensating element | lower elements | segments | tap time constant at tt, ss_cold, ff_hot (us) |
-|---|---|---|---|---|---|
-| A (M2) | n2 | stack of 2 | 2 stacks of 16 | 34 | 135.7, 44,620, 15.84 |
-| B (M3) | n3 | stack of 3 | 3 stacks of 16 | 51 | 89.58, 13,220, 15.77 |
-| C (M4) | n4 | stack of 2 | 5 stacks of 8 | 42 | 106.6, 34,450, 12.50 |
-| D (M5) | n5 | stack of 2 | 6 stacks of 12 | 74 | 101.7, 21,190, 14.56 |
-| E (M6) | n6 | stack of 2 | 8 stacks of 8 | 66 | 112.9, 36,370, 13.15 |
-| F (M1) | n2 | stack of 4, last | 2 stacks of 12 | 28 | 137.2, 45,490, 16.68 |
+| divider | drain | compensating element | lower elements | segments | transistors | tap time constant at tt, ss_cold, ff_hot (us) |
+|---|---|---|---|---|---|---|
+| A (M2) | n2 | stack of 3 | 2 stacks of 2 `div_seg_long` | 35 | 7 | 198.2, 46,210, 22.08 |
+| B (M3) | n3 | stack of 6 | 3 stacks of 3 `div_seg_long` | 78 | 15 | 177.5, 18,430, 30.11 |
+| C (M4) | n4 | stack of 3 | 5 `div_seg_long` | 43 | 8 | 170.7, 35,180, 18.99 |
+| D (M5) | n5 | one `div_seg` | 6 `div_seg_long` | 49 | 7 | 99.02, 13,580, 12.78 |
+| E (M6) | n6 | stack of 3 | 8 `div_seg_long` | 67 | 11 | 182.6, 36,340, 20.10 |
+| F (M1) | n2 | one `div_seg_long`, last | 2 `div_seg_long` | 24 | 3 | 218.3, 41,770, 26.30 |
 
-The dividers take 295 segments and 1,124 um2. At -20 dBm they draw 662 pA together at tt, 0.242 pA at ss_cold and 20.74 nA at ff_hot, against the 20.8 nA limit, and the least current of any divider at any power is 91 pA at tt, 31 fA at ss_cold and 2.84 nA at ff_hot. The tap time constant spans more than two decades over the corners, as the design review's T2 foresaw, and is printed but not held.
+The dividers take 296 segments in 51 transistors and 490.8 um2. At -20 dBm they draw 412 pA together at tt, 0.255 pA at ss_cold and 13.31 nA at ff_hot, against the 20.8 nA limit, and the least current of any divider at any power is 53 pA at tt, 31 fA at ss_cold and 1.53 nA at ff_hot. The tap time constant spans more than two decades over the corners, as the design review's T2 foresaw, and is printed but not held.
 
 The predicted compensation voltages and the drift over -20 to -5 dBm are given below, in V and mV.
 
 | divider | tt at -20, -12.5, -5 dBm | drift tt | ss_cold at -20, -12.5, -5 dBm | drift ss_cold | ff_hot at -20, -12.5, -5 dBm | drift ff_hot |
 |---|---|---|---|---|---|---|
-| A (M2) | 0.1545, 0.2109, 0.2242 | 69.7 | 0.1964, 0.2881, 0.2903 | 95.1 | 0.0824, 0.1160, 0.1276 | 45.2 |
-| B (M3) | 0.1833, 0.2489, 0.2742 | 90.9 | 0.2268, 0.3336, 0.3484 | 121.6 | 0.1081, 0.1501, 0.1722 | 64.1 |
-| C (M4) | 0.1643, 0.2268, 0.2555 | 91.2 | 0.2009, 0.2979, 0.3165 | 115.6 | 0.1022, 0.1435, 0.1689 | 66.6 |
-| D (M5) | 0.1641, 0.2295, 0.2616 | 97.5 | 0.2066, 0.3115, 0.3347 | 128.1 | 0.0921, 0.1327, 0.1593 | 67.2 |
-| E (M6) | 0.1618, 0.2256, 0.2591 | 97.4 | 0.1982, 0.2970, 0.3210 | 122.8 | 0.1003, 0.1423, 0.1715 | 71.2 |
-| F (M1) | 0.1782, 0.2369, 0.2510 | 72.9 | 0.2132, 0.3051, 0.3073 | 95.3 | 0.1183, 0.1586, 0.1726 | 54.3 |
+| A (M2) | 0.1509, 0.2088, 0.2227 | 71.8 | 0.2059, 0.2973, 0.2995 | 94.8 | 0.0802, 0.1156, 0.1280 | 47.8 |
+| B (M3) | 0.1771, 0.2449, 0.2716 | 94.5 | 0.2357, 0.3422, 0.3570 | 121.3 | 0.1025, 0.1465, 0.1700 | 67.5 |
+| C (M4) | 0.1568, 0.2207, 0.2506 | 93.7 | 0.2109, 0.3076, 0.3260 | 115.1 | 0.0940, 0.1365, 0.1632 | 69.2 |
+| D (M5) | 0.1384, 0.2043, 0.2366 | 98.3 | 0.2034, 0.3077, 0.3308 | 127.4 | 0.0608, 0.0977, 0.1227 | 61.9 |
+| E (M6) | 0.1538, 0.2190, 0.2540 | 100.3 | 0.2089, 0.3073, 0.3312 | 122.3 | 0.0916, 0.1349, 0.1657 | 74.1 |
+| F (M1) | 0.2057, 0.2676, 0.2828 | 77.1 | 0.2326, 0.3246, 0.3269 | 95.5 | 0.1641, 0.2132, 0.2305 | 66.4 |
 
-The drift floor that the model allows under these limits is 128.1 mV, set by divider D at ss_cold, above the 100 mV of the vcomp_drift row. The row is judged on the extracted rectifier and stays pending, and its attempts under the out-of-reach rule are design changes.
+The drift floor that the model allows under these limits is 127.4 mV, set by divider D at ss_cold, above the 100 mV of the vcomp_drift row. The row is judged on the extracted rectifier and stays pending, and its attempts under the out-of-reach rule are design changes.
+
+The dividers before the long cell, of stacks of 1 um segments only, are compared below with those of this section, from the record of commit 3f21993 and the record of this change.
+
+| figure | stacks of 1 um segments | with `div_seg_long` |
+|---|---|---|
+| divider transistors | 295 | 51 |
+| segments | 295 | 296 |
+| area (um2) | 1,124 | 490.8 |
+| drift floor (mV) | 128.1 (D at ss_cold) | 127.4 (D at ss_cold) |
+| band excess (mV) | 78.8 | 72.83 |
+| current at -20 dBm at tt, ss_cold, ff_hot | 662 pA, 0.242 pA, 20.74 nA | 412 pA, 0.255 pA, 13.31 nA |
+| least current at tt, ss_cold, ff_hot | 91 pA, 31 fA, 2.84 nA | 53 pA, 31 fA, 1.53 nA |
 
 ### 8.4 Bands
 
-No set of dividers within the limits holds every band. The least band excess is 78.8 mV, and the compensations at the band power stand as follows: 0.155 to 0.183 V at tt inside 0.074 to 0.227 V, 0.251 to 0.289 V at ss_cold below the 0.330 V that the band starts at, and 0.082 to 0.108 V at ff_hot above the 0.030 V that it ends at. M1 sits at 0.178 V at tt, 12 mV below its band, and inside it at the other corners. The own test divider-19 holds the excess to zero, fails, and is listed as `misses:divider-19`.
+No set of dividers within the limits holds every band. The least band excess is 72.83 mV, set by divider B at ff_hot, and the compensations at the band power stand as follows: 0.138 to 0.177 V at tt inside 0.074 to 0.227 V, 0.260 to 0.298 V at ss_cold below the 0.330 V that the band starts at, and 0.061 to 0.103 V at ff_hot above the 0.030 V that it ends at. M1 sits inside its band at tt (0.206 V) and ss_cold (0.287 V) and 27 mV below it at ff_hot (0.164 V). The own test divider-19 holds the excess to zero, fails, and is listed as `misses:divider-19`.
 
 The reason is the divider itself. In weak inversion every element of a string of one flavour drops Vth + n Vt ln(I / I0), so the threshold cancels between the compensating element and the rest, and the compensation follows the drain voltage, not the threshold. The bands ask for the opposite. From ff_hot to ss_cold the fitted Vth rises by 0.43 V, and the bands ask the compensation to rise by at least 0.30 V. Only lower elements driven into strong inversion, whose current depends far less on Vth, make the compensation track, and such elements carry more current at ff_hot than the 1 % limit and the 300 segments leave room for.
 
@@ -266,6 +279,21 @@ Every bench that contains a divider sets `gmin` and `abstol` from the record's `
 ### 8.6 Model against ngspice
 
 Test divider_sim-1 solves one divider of one `div_seg` over three stacks of sixteen at tt from 0.6 to 1.4 V of drain, by the model and by an ngspice DC sweep in 0.1 V steps. The model's compensation moves by 171.4 mV and ngspice's by 172.8 mV, within the 10 mV that the test allows. Test divider-1 holds the all-region form at one bias against a hand calculation, and divider-2 holds it within 1 % of equation (1) at 0.35 and 0.4 V below Vth, while divider-3 shows that it leaves equation (1) by more than 1 % at 0.25 V below Vth.
+
+Test divider_sim-9 forces 1 pA through one diode-connected `div_seg_long` at tt in ngspice and solves equation (1) with the drain term, I0 exp((V - Vth) / (n Vt)) (1 - exp(-V / Vt)), for its drop with the fitted n, Vth and I0 of `pfet_long`: 57.34 mV by the law and 58.59 mV in ngspice, within the 5.41 mV that the fit's 2 % in n allows at that distance from Vth. Test divider_sim-10 holds one `div_seg_long` within 60 mV of the stack of eight `div_seg_stack` that it replaces at 1 nA at every corner (doc/cells.md, section 5.4). The long cell drops 25.8 mV more at tt, 3.8 mV at ss_cold and 30.8 mV at ff_hot, so the two are not interchangeable, and the element model therefore fits each length on its own.
+
+### 8.7 Length of the long cell
+
+A rectifier timepoint costs about 10.8 us of one core for each divider transistor (section 12.8), so the lower elements, stacks of 8 to 16 segments of L 1 um, are drawn as cells of one longer channel. The kit's pfet_01v8_lvt has model bins at W 0.42 um with edges at L 1, 2, 4, 8 and 20 um, and a length on an edge was taken for each trial. The divider step was run on the committed tables with the long cell at each length, the fit of that length, the parallel shapes and 1 um stacks of 2, 3, 4 and 6 of section 8.2, and stacks of the long cell up to 32 um, by the procedures of `tandem::divider` from a script outside the repository on the code of this change. Its results are given below.
+
+| long cell | stacks of the long cell | divider transistors | drift floor (mV) | band excess (mV) |
+|---|---|---|---|---|
+| none, 1 um stacks of 2 to 32 | none | 295 | 128.1 | 78.8 |
+| L 2 um | 2, 3, 4, 5, 6, 8, 12, 16 | 156 | 136.5 | 70.09 |
+| L 4 um | 1, 2, 3, 4, 6, 8 | 85 | 137.4 | 80.49 |
+| L 8 um | 1, 2, 3, 4 | 51 | 127.4 | 72.83 |
+
+L 8 um gives the least drift floor and the fewest transistors, and is the cell's length. The long device drops more than a stack of the same length of 1 um segments (test divider_sim-10), by an amount that differs over the corners, so the choice of length moves the search's outcome by more than the count of cells alone would suggest.
 
 ## 9 Netlist and proof
 
