@@ -5,7 +5,7 @@ Design review table
 1 Cases
 =======
 
-Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, W1, W2, W3 and W5 from the sixth, which the match chosen over the corners, the trials without re-reading the circuit and the committed starting states answer, and X1 and X2 from the seventh, which the warped form of the source drive answers. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
+Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, W1, W2, W3 and W5 from the sixth, which the match chosen over the corners, the trials without re-reading the circuit and the committed starting states answer, and X1, X2 and X3 from the seventh, which the warped form of the source drive and the divider cell of longer L answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
 
 .. list-table:: Design-review cases
    :header-rows: 1
@@ -202,6 +202,11 @@ Every case of the design review of the plan is listed below with its failing cas
      - serious
      - The drive's pre-warp keeps 30 steps, and each committed state names the form it was solved in, so that states of another form are known stale.
      - State files carry a line ``form KIND STEPS`` (``lib/tandem/states.tcl``); a state of another form or of none is reported stale and costs iterations, never the answer (tests states-13 to states-15). The bench costs at 30 steps are the step study's timepoint columns (``doc/steady_state.md``, section 2.3).
+   * - X3
+     - The bench-cost cure, longer divider elements, came after the comp, Monte Carlo, stress, startup and repeat benches that need it; at 295 divider segments of L 1 um a timepoint cost about 5.8 ms in a 2-core CI, and those benches would have added about 80 core-minutes.
+     - serious
+     - The divider element's length is chosen for the bench cost before the tiler places the dividers and before those benches land.
+     - The cell ``div_seg_long`` (pfet_01v8_lvt W 0.42 um, L 8 um, a bin edge) with the own row ``long_drift_ratio`` and the fault ``long_gate_on_top``; the fit ``pfet_long`` at every corner; the divider step re-run by the same rule on stacks of it, 51 transistors in place of 295, drift floor 127.4 mV against 128.1 mV (``doc/sizer.md``, sections 8.3 and 8.7). ``benches/steady/timepoint.tcl`` runs the same 3,008-timepoint transient on both netlists: 2.538 ms a timepoint with 295 transistors and 0.927 ms with 51 (section 12.13). Tests divider-21 to divider-24, divider_sim-9 (the cell's drop against equation (1) with the fitted n and I0) and divider_sim-10 (against the stack of eight it replaces, within the 60 mV of ``doc/cells.md``, section 5.4).
 
 2 Runs of the second review
 ===========================
@@ -229,7 +234,7 @@ Worked by hand. At -5 dBm and 30 % PCE the output into 1 MOhm is 9.74 V, 1.22 V 
 
 Run ``div_drift.sp`` (operating points and one DC sweep) forces current through one div_seg, four div_seg in series and four div_seg_stack segments on one gate. From 1 to 100 nA their drops move by 247.5 mV, 990.1 mV (4.00 times) and 312.3 mV (1.26 times). A stand-in divider E with a 64-segment stack over 60 single segments drifts 143 mV from a drain of 1.3 V to 7.3 V, and over 120 single segments 98 mV. The 120-segment stand-in carries 3.97 pA at 4.3 V, which gives a tap time constant near 2.3 ms with a 0.25 pF capacitor.
 
-The row ``stack_drift_ratio`` holds the drop change of four shared-gate segments from 1 to 100 nA over that of one div_seg to at most 1.5 on the extracted cells. ``signoff sim signoff/rectifier.toml segdrift`` gave 1.262 at tt, 1.222 at ss_cold and 1.397 at ff_hot. The tt figure agrees with the 312.3 mV over 247.5 mV (1.262) of ``div_drift.sp`` on the schematic cells, a second simulation of the same measurement. The fault ``stack_gate_on_drain`` ties the poly of each segment to its drain in both views, which passes LVS and gives 4 at every corner.
+The row ``stack_drift_ratio`` holds the drop change of four shared-gate segments from 1 to 100 nA over that of one div_seg to at most 1.5 on the extracted cells. ``signoff sim signoff/rectifier.toml segdrift`` gave 1.262 at tt, 1.222 at ss_cold and 1.397 at ff_hot. The tt figure agrees with the 312.3 mV over 247.5 mV (1.262) of ``div_drift.sp`` on the schematic cells, a second simulation of the same measurement. The fault ``stack_gate_on_drain`` ties the poly of each segment to its drain in both views, which passes LVS and gives 4 at every corner. The row ``long_drift_ratio`` holds one diode-connected ``div_seg_long`` of L 8 um, which replaces a stack of eight, to at most 2.0 times the move of one div_seg on the extracted cell; the signoff run of ``make test`` on commit 38dcb07 gave 1.544 at tt, 1.442 at ss_cold and 1.797 at ff_hot, and the fault ``long_gate_on_top``, which ties the poly to the source in both views, gave 22,232 to 447,755.
 
 2.4 Budget (S4)
 ---------------

@@ -6,8 +6,8 @@
 # element's lower node, or {long COUNT}, COUNT div_seg_long cells in series
 # on one gate. A divider is a list of elements from its drain node to vss,
 # and its compensating element is the first for A to E and the last for F.
-# A segment is a channel of the div_seg length, so a div_seg_long cell
-# counts as as many segments as its length holds.
+# A segment is a channel of the div_seg length, and a div_seg_long cell
+# counts the segments that its length holds.
 
 namespace eval tandem::divider {
     variable names    {A B C D E F}

@@ -166,13 +166,7 @@ proc tandem::states::start {setup path load level} {
         tandem::fail "states: $shown is the state at [dict get $fields level_dbm] dBm, not $level"
     }
 
-    set cold [tandem::rectifier::start $setup $level]
-    set bench [tandem::rectifier::bench $setup 0 1.0 $cold]
-    set params [lmap spec [dict get $bench states] {dict get $spec param}]
-    set nodes [dict create]
-    foreach spec [dict get $bench states] {
-        dict set nodes [dict get $spec param] [dict get $spec node]
-    }
+    lassign [deck_nodes $setup $level] cold params
     set known [dict create {*}[concat {*}[dict get $fields states]]]
     dict for {param value} $known {
         if {$param ni $params} {
@@ -241,6 +235,32 @@ proc tandem::states::start {setup path load level} {
         lappend notes "$shown has no whole Jacobian, so the first point takes one"
     }
     return [list $start $jacobian $notes]
+}
+
+# The cold start at LEVEL and the parameter names of the deck's states.
+proc tandem::states::deck_nodes {setup level} {
+    set cold [tandem::rectifier::start $setup $level]
+    set bench [tandem::rectifier::bench $setup 0 1.0 $cold]
+    return [list $cold [lmap spec [dict get $bench states] {dict get $spec param}]]
+}
+
+# The states and levels of the file at PATH that the setup's deck has no
+# start source for, as a state of another netlist holds.
+proc tandem::states::foreign {setup path level} {
+    set fields [parse $path]
+    lassign [deck_nodes $setup $level] cold params
+    set result {}
+    foreach {param value} [concat {*}[dict get $fields states]] {
+        if {$param ni $params} {
+            lappend result $param
+        }
+    }
+    dict for {net value} [dict get $fields levels] {
+        if {![dict exists $cold levels $net]} {
+            lappend result $net
+        }
+    }
+    return $result
 }
 
 # The first point's start at LEVEL for LOAD: from the design's committed
@@ -352,7 +372,17 @@ proc tandem::states::walk {context data build keys command} {
             set committed [path $data $kind $corner $load $level]
             set bridge 0
             set from cold
-            if {[file exists $committed]} {
+            set usable [file exists $committed]
+            if {$usable} {
+                set others [foreign $setup $committed $level]
+                if {[llength $others]} {
+                    puts stderr "states: note: [tandem::shown $committed] holds [llength $others] nodes that the\
+                                 deck has no start source for ([lindex $others 0] first), a state of another\
+                                 netlist, so it is solved as if none were committed"
+                    set usable 0
+                }
+            }
+            if {$usable} {
                 lassign [start $setup $committed $load $level] start known notes
                 foreach note $notes {
                     puts stderr "states: note: $note"

@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up and checking.
 | `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, rebuilds the sizing record from the committed tables, the device fit at every corner and the divider sizing into `build/record/`, draws the plots into `build/plots/`, writes the rectifier netlist into `build/netlist/`, and rebuilds the input match of each load from the candidate that the committed sweep tables chose, from one point at its corner and power or as its grid point, into `build/match/` |
 | `make test` | the project's own tests and, beside them in a process of its own, `signoff run signoff/rectifier.toml` whole; then the tests' output, `signoff/pending` and the tests' summary |
 
-`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots, the rectifier netlist and the match over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of the match over the corners, which solves the delivered-form pce sweeps, screens every candidate L-section from them and confirms the best few by pce sweeps through the parts at every corner (`doc/sizer.md`, sections 12.10 and 12.11). `tclsh benches/steady/form.tcl 1meg CORNER` is the step study of the warped form against 240 steps (`doc/steady_state.md`, section 2.3), run outside CI. `make states` solves the steady state that each bench's first point starts from (the point each match is rebuilt from where it is not a grid point, the power step's points, and the pce and sens levels at every corner and load) from the committed states, or cold where none exists, and copies them to `designs/rect915_1meg/states/`; it runs after `make views` whenever the netlist or the match changes, because a stale state costs the benches iterations, never the answer (`doc/sizer.md`, section 12.7). Its run through the match of section 12.11 solved all 27 states, ss_cold's -6 and -3 dBm among them (section 12.11). None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record. `tclsh benches/steady/trials.tcl` is the benchmark of the rectifier's trials (section 12.7), run outside CI.
+`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots, the rectifier netlist and the match over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of the match over the corners, which solves the delivered-form pce sweeps, screens every candidate L-section from them and confirms the best few by pce sweeps through the parts at every corner (`doc/sizer.md`, sections 12.10 and 12.11). `tclsh benches/steady/form.tcl 1meg CORNER` is the step study of the warped form against 240 steps (`doc/steady_state.md`, section 2.3), run outside CI. `make states` solves the steady state that each bench's first point starts from (the point each match is rebuilt from where it is not a grid point, the power step's points, and the pce and sens levels at every corner and load) from the committed states, or cold where none exists, and copies them to `designs/rect915_1meg/states/`; it runs after `make views` whenever the netlist or the match changes, because a stale state costs the benches iterations, never the answer (`doc/sizer.md`, section 12.7), and a committed state that holds nodes the netlist no longer has is solved again as if none were committed, where a bench stops on it with one line. Its run on the dividers of `div_seg_long` cells solved all 27 states, ss_cold's -6 and -3 dBm among them, in 730,134 timepoints (`doc/sizer.md`, section 12.13). None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record. `tclsh benches/steady/trials.tcl` is the benchmark of the rectifier's trials (section 12.7), run outside CI.
 
 ## 2 Tools
 
@@ -32,7 +32,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The eight leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` rebuilds the L-section to 50 ohm at 915 MHz that the committed sweep tables chose over the corners, from the rectifier's admittance at steady state at the corner and power it names or as a point of the grid of parts (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it on the schematic at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). Every transient through the L-section drives its source at the band times x/tan(x) with 30 steps of that period, so that the trapezoid rule gives every reactance its value at the band (`doc/steady_state.md`, section 2.3). The match was chosen again in that form. Through it ff_hot misses peak_pce (29.16 % against 30 %) and ss_cold misses pce15_range (11.04 dB against 12 dB) in the match sweep of `doc/sizer.md`, section 12.11, and those schematic items stand in `signoff/pending` with their figures. The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The eight leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` rebuilds the L-section to 50 ohm at 915 MHz that the committed sweep tables chose over the corners, from the rectifier's admittance at steady state at the corner and power it names or as a point of the grid of parts (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it on the schematic at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). Every transient through the L-section drives its source at the band times x/tan(x) with 30 steps of that period, so that the trapezoid rule gives every reactance its value at the band (`doc/steady_state.md`, section 2.3). The match was chosen again in that form. The dividers' lower elements are `div_seg_long` cells of L 8 um, 51 transistors in place of 295 segments of L 1 um, which cut a rectifier timepoint to about a third (`doc/sizer.md`, sections 8.7 and 12.13). Through the match ff_hot misses peak_pce (29.93 % against 30 %) and ss_cold misses pce15_range (11.66 dB against 12 dB) in the signoff run of `doc/sizer.md`, section 12.13, and those schematic items stand in `signoff/pending` with their figures. The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|
@@ -45,7 +45,7 @@ The eight leaf cells are drawn and pass DRC, LVS and extraction through signoff.
 | `div_seg_long` | the `div_seg_stack` segment at L 8 um, in place of eight of them in series on one gate |
 | `mim_unit` | one cap_mim_m3_1 unit of 11.03 um by 11.03 um (0.25 pF) |
 
-The unit sizes and the reasons for them are in `doc/cells.md`. The own row `stack_drift_ratio` holds a stack of four `div_seg_stack` segments to at most 1.5 times the drift of one `div_seg` from 1 to 100 nA, at every corner on the extracted cells, and the planted fault `stack_gate_on_drain` (`tests/faults/`) must fail it. The own row `long_drift_ratio` holds one diode-connected `div_seg_long` to at most 2.0 times the drift of one `div_seg` from 1 to 100 nA, at every corner on the extracted cells. `doc/design_review.rst` lists every design-review case with its fix and the test, run or pending row that covers it.
+The unit sizes and the reasons for them are in `doc/cells.md`. The own row `stack_drift_ratio` holds a stack of four `div_seg_stack` segments to at most 1.5 times the drift of one `div_seg` from 1 to 100 nA, at every corner on the extracted cells, and the planted fault `stack_gate_on_drain` (`tests/faults/`) must fail it. The own row `long_drift_ratio` holds one diode-connected `div_seg_long` to at most 2.0 times the drift of one `div_seg` from 1 to 100 nA, at every corner on the extracted cells, and the planted fault `long_gate_on_top` must fail it. `doc/design_review.rst` lists every design-review case with its fix and the test, run or pending row that covers it.
 
 ## 4 Repository
 
@@ -58,7 +58,7 @@ The folders are listed below.
 | `designs/` | design files; `rect915_1meg.tcl` is the default, and `rect915_1meg/` holds its sweep tables, sizing record, match and, in `states/`, the committed steady states that the benches start from |
 | `cells/` | leaf cells: drawing scripts (`CELL.tcl`, painted by `cells/draw.tcl`, the three segments sharing `segment.tcl`), the `.mag` they write, and hand-written `.spice` subcircuits |
 | `netlists/` | `rectifier.spice`, the committed copy of the netlist that `tandem-sizer netlist` writes |
-| `benches/` | ngspice decks and command benches: `seg_drift.sp`, `proof.tcl`, `step.tcl`, `pce.tcl` and `sens.tcl` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases, and `steady/` for the checks of the steady-state method run outside CI |
+| `benches/` | ngspice decks and command benches: `seg_drift.sp`, `long_drift.sp`, `proof.tcl`, `step.tcl`, `pce.tcl` and `sens.tcl` for signoff, `unit_op.sp` behind the cell sizes, `review/` for the review cases, and `steady/` for the checks of the steady-state method run outside CI |
 | `signoff/` | sign-off configuration, the locked specification copy and the pending list |
 | `tests/` | tcltest suites run by `tests/all.tcl`, their inputs in `tests/cases/`, and planted faults in `tests/faults/` (stack_gate_on_drain, n_doubled, ma0_widened, m3_gate_on_drain) |
 | `doc/` | cell sizes, the sizer, the steady-state method, the limiter, the study and chain plots, and the design-review table `design_review.rst` |

@@ -170,7 +170,7 @@ The names are div_seg_drop_*, series4_drop_* and stack4_drop_*, and the moves ar
 
 ### 5.4 One long segment against a stack of eight
 
-One div_seg_long of L 8 um takes the place of a stack of eight div_seg_stack segments on one gate. The length was chosen from runs of the divider step (`tandem-sizer record`) outside the repository on the committed tables and fit, one with stacks of 1 um segments only and one with the long cell at each model-bin edge of 2, 4 and 8 um. L 8 um gave the least drift floor (127.4 mV, against 128.1 mV with 1 um segments only and 136.5 and 137.4 mV at 2 and 4 um) and the fewest divider transistors (51, against 295 with 1 um segments only), at a band excess of 72.83 mV, within 10 mV of the least (70.09 mV at 2 um), with the terms of `doc/sizer.md`, section 8.
+One div_seg_long of L 8 um takes the place of a stack of eight div_seg_stack segments on one gate. The length was chosen from runs of the divider step's procedures from a script outside the repository on the committed tables and fit (`doc/sizer.md`, section 8.7), one with stacks of 1 um segments only and one with the long cell at each model-bin edge of 2, 4 and 8 um. L 8 um gave the least drift floor (127.4 mV, against 128.1 mV with 1 um segments only and 136.5 and 137.4 mV at 2 and 4 um) and the fewest divider transistors (51, against 295 with 1 um segments only), at a band excess of 72.83 mV, within 10 mV of the least (70.09 mV at 2 um), with the terms of `doc/sizer.md`, section 8.
 
 The long segment is compared below with the stack of eight, both with the gate on the bottom drain and the current forced from top to bottom. The drops at tt are from run unit_op (long_drop_* and stack8_drop_*), and the difference, long minus stack, is hand.
 

@@ -48,7 +48,7 @@ Runs go in parallel up to `-j`, one process a folder. ngspice exits 0 after most
 
 ### 4.1 Method
 
-Each flavour is swept at its leaf cell unit size, pfet_01v8_lvt at the div_seg unit (0.42/1 um) and nfet_01v8_lvt at the rect_stage_n unit (2.25/0.35 um). The drain is held at |Vds| = 0.2 V, the bias of a divider's top element near half the threshold, with the bulk on the source. |Vgs| is swept from -0.8 to 0.6 V in 5 mV steps. The current is read at the source, so the drain junction's leakage, which flows to the bulk, is not taken for channel current. `gmin` and `abstol` are set to 1e-18, because ngspice's defaults (1e-12 S and 1 pA) exceed the weak-inversion currents at ss_cold.
+Each flavour is swept at its leaf cell unit size, pfet_01v8_lvt at the div_seg unit (0.42/1 um, flavour `pfet`) and at the div_seg_long unit (0.42/8 um, flavour `pfet_long`), and nfet_01v8_lvt at the rect_stage_n unit (2.25/0.35 um). The drain is held at |Vds| = 0.2 V, the bias of a divider's top element near half the threshold, with the bulk on the source. |Vgs| is swept from -0.8 to 0.6 V in 5 mV steps. The current is read at the source, so the drain junction's leakage, which flows to the bulk, is not taken for channel current. `gmin` and `abstol` are set to 1e-18, because ngspice's defaults (1e-12 S and 1 pA) exceed the weak-inversion currents at ss_cold.
 
 The local n of each point is 1/(Vt d ln(Id)/d|Vgs|) from central differences. The weak-inversion stretch is the run of points around the least local n whose local n stays within 2 % of it, and moderate inversion ends it where the local n rises. Currents below 10 fA are left out, because no divider runs there and the model's exponential goes on far below any current that matters. At least five points are needed. n is the slope of a least-squares line of ln(Id) on |Vgs| over the stretch, and Vth is the gate voltage at which that line meets the prefactor of equation (1), 2 n mu Cox (W/L) Vt².
 
@@ -66,8 +66,11 @@ The values below are those of the command `bin/tandem-sizer fit --corner all -j 
 | ss_cold | nfet | 1.394 | 0.6032 | 0.05924 | 0.008325 | 0.06 to 0.375 | 64 |
 | ff_hot | pfet | 1.415 | 0.09834 | 0.001707 | 0.008163 | -0.515 to -0.22 | 60 |
 | ff_hot | nfet | 1.395 | 0.4896 | 0.03122 | 0.008325 | -0.36 to 0.17 | 107 |
+| tt | pfet_long | 1.422 | 0.3278 | 0.002149 | 0.008163 | -0.11 to 0.03 | 29 |
+| ss_cold | pfet_long | 1.428 | 0.5334 | 0.002517 | 0.008163 | 0.205 to 0.275 | 15 |
+| ff_hot | pfet_long | 1.42 | 0.1294 | 0.001925 | 0.008163 | -0.4 to -0.21 | 39 |
 
-The pfet's Vth moves from 0.098 V at ff_hot to 0.529 V at ss_cold. At ff_hot its whole weak-inversion stretch lies below |Vgs| = 0, so a divider element biased near 0.2 V at ff_hot is in moderate inversion, and equation (1) alone would overstate its current there. The divider sizing therefore needs the all-region interpolation that reduces to equation (1) in weak inversion. The u0 of the 0.42/1 pfet bin is 17 cm2/Vs. This is a bin value of the kit's model and is taken as it stands.
+The pfet's Vth moves from 0.098 V at ff_hot to 0.529 V at ss_cold. At ff_hot its whole weak-inversion stretch lies below |Vgs| = 0, so a divider element biased near 0.2 V at ff_hot is in moderate inversion, and equation (1) alone would overstate its current there. The divider sizing therefore needs the all-region interpolation that reduces to equation (1) in weak inversion. The u0 of the 0.42/1 pfet bin is 17 cm2/Vs. This is a bin value of the kit's model and is taken as it stands. The 0.42/8 pfet lies in another model bin with its own u0, and its fitted Vth lies 4 to 31 mV above the 0.42/1 pfet's, so each cell is modelled with its own flavour.
 
 ### 4.3 Hand check
 
@@ -307,18 +310,18 @@ The command bench `proof` (`benches/proof.tcl`) serves the row vcomp_prediction.
 
 ### 9.3 Results
 
-The figures below come from `signoff run signoff/rectifier.toml` after `make views`, in `build/signoff/rectifier/spec/proof/`. `spec:vcomp_prediction/schematic` passes at every corner, with 3.147 % at tt, 5.105 % at ss_cold and 8.047 % at ff_hot against 15 %. The row itself stays pending until the extracted rectifier exists.
+The figures below come from `signoff run signoff/rectifier.toml` in `make test` on the tree of commit 38dcb07, in `build/signoff/rectifier/spec/proof/`. `spec:vcomp_prediction/schematic` passes at every corner, with 3.929 % at tt, 5.019 % at ss_cold and 10.29 % at ff_hot against 15 %, where the dividers of 1 um segments gave 3.147 %, 5.105 % and 8.047 % (section 8.3 compares the two sets). The row itself stays pending until the extracted rectifier exists.
 
 | device | tt predicted, simulated at -20 / -12.5 / -5 dBm (V) | ss_cold predicted, simulated (V) | ff_hot predicted, simulated (V) |
 |---|---|---|---|
-| M1 | 0.1782, 0.1761 / 0.2369, 0.2351 / 0.2510, 0.2495 | 0.2132, 0.2083 / 0.3051, 0.3024 / 0.3073, 0.3046 | 0.1183, 0.1217 / 0.1586, 0.1644 / 0.1726, 0.1793 |
-| M2 | 0.1545, 0.1502 / 0.2109, 0.2068 / 0.2242, 0.2205 | 0.1964, 0.1864 / 0.2881, 0.2821 / 0.2903, 0.2843 | 0.0824, 0.0873 / 0.1160, 0.1247 / 0.1276, 0.1377 |
-| M3 | 0.1833, 0.1797 / 0.2489, 0.2467 / 0.2742, 0.2737 | 0.2268, 0.2207 / 0.3336, 0.3286 / 0.3484, 0.3431 | 0.1081, 0.1142 / 0.1501, 0.1607 / 0.1722, 0.1851 |
-| M4 | 0.1643, 0.1600 / 0.2268, 0.2226 / 0.2555, 0.2522 | 0.2009, 0.1919 / 0.2979, 0.2919 / 0.3165, 0.3102 | 0.1022, 0.1061 / 0.1435, 0.1506 / 0.1689, 0.1779 |
-| M5 | 0.1641, 0.1589 / 0.2295, 0.2250 / 0.2616, 0.2588 | 0.2066, 0.1963 / 0.3115, 0.3041 / 0.3347, 0.3270 | 0.0921, 0.0974 / 0.1327, 0.1425 / 0.1593, 0.1721 |
-| M6 | 0.1618, 0.1573 / 0.2256, 0.2211 / 0.2591, 0.2557 | 0.1982, 0.1881 / 0.2970, 0.2906 / 0.3210, 0.3144 | 0.1003, 0.1042 / 0.1423, 0.1497 / 0.1715, 0.1812 |
+| M1 | 0.2057, 0.2057 / 0.2676, 0.2676 / 0.2828, 0.2828 | 0.2326, 0.2326 / 0.3246, 0.3246 / 0.3269, 0.3269 | 0.1641, 0.1641 / 0.2132, 0.2132 / 0.2305, 0.2305 |
+| M2 | 0.1509, 0.1529 / 0.2088, 0.2084 / 0.2227, 0.2218 | 0.2059, 0.2110 / 0.2973, 0.3007 / 0.2995, 0.3029 | 0.0802, 0.0852 / 0.1156, 0.1231 / 0.1280, 0.1365 |
+| M3 | 0.1771, 0.1808 / 0.2449, 0.2462 / 0.2716, 0.2728 | 0.2357, 0.2428 / 0.3422, 0.3468 / 0.3570, 0.3610 | 0.1025, 0.1088 / 0.1465, 0.1552 / 0.1700, 0.1800 |
+| M4 | 0.1568, 0.1595 / 0.2207, 0.2197 / 0.2506, 0.2485 | 0.2109, 0.2207 / 0.3076, 0.3140 / 0.3260, 0.3319 | 0.0940, 0.0982 / 0.1365, 0.1441 / 0.1632, 0.1730 |
+| M5 | 0.1384, 0.1348 / 0.2043, 0.1962 / 0.2366, 0.2284 | 0.2034, 0.2037 / 0.3077, 0.3045 / 0.3308, 0.3261 | 0.0608, 0.0656 / 0.0976, 0.1074 / 0.1227, 0.1353 |
+| M6 | 0.1538, 0.1568 / 0.2190, 0.2181 / 0.2540, 0.2518 | 0.2089, 0.2194 / 0.3073, 0.3142 / 0.3312, 0.3373 | 0.0916, 0.0958 / 0.1349, 0.1428 / 0.1657, 0.1762 |
 
-The model reads high by up to 5 % at ss_cold, where the segments' leakage adds current that it leaves out, and low by up to 8 % at ff_hot, where the lower stacks run in moderate inversion.
+Divider F is three equal `div_seg_long` cells from n2 to `vss`, so each drops a third of n2 in the model and in ngspice alike, and M1's prediction holds exactly. The model reads low by up to 10.3 % at ff_hot (M5 at -5 dBm), where the lower cells run in moderate inversion, and by up to 4.8 % at ss_cold (M4 and M6 at -20 dBm), where the segments' leakage adds current that it leaves out.
 
 ### 9.4 Faults
 
@@ -345,15 +348,15 @@ Until this issue the bench had a method of its own, the taps balanced with the i
 
 ### 10.2 Results
 
-The figures below come from the `step` bench in `signoff run signoff/rectifier.toml`, run by `.ci/run` on a clean clone of commit ac6c7a2 (`build/signoff/rectifier/spec/step/CORNER/command.log`), on the committed netlist and record.
+The figures below come from the `step` bench in `signoff run signoff/rectifier.toml` in `make test` on the tree of commit 38dcb07 (`build/signoff/rectifier/spec/step/CORNER/command.log`), on the committed netlist and record, beside those of the dividers of 1 um segments from the `.ci/run` of commit ac6c7a2.
 
-| corner | Newton iterations | timepoints | M2 (mV) | M3 (mV) | M4 (mV) | M5 (mV) | M6 (mV) |
+| corner | timepoints | M2 (mV) | M3 (mV) | M4 (mV) | M5 (mV) | M6 (mV) | least before (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 5 | 139,512 | 175.9 | 315.6 | 249.4 | 289.3 | 267.6 |
-| ss_cold | 6 | 141,276 | 255.0 | 440.5 | 304.8 | 384.7 | 313.5 |
-| ff_hot | 4 | 140,884 | 87.1 | 172.1 | 152.2 | 156.2 | 163.2 |
+| tt | 137,356 | 177.7 | 314.7 | 244.7 | 276.8 | 260.4 | 175.9 |
+| ss_cold | 137,356 | 265.2 | 438.5 | 313.1 | 413.9 | 324.9 | 255.0 |
+| ff_hot | 137,356 | 95.24 | 175.7 | 150.4 | 123.3 | 159.7 | 87.1 |
 
-The runs of `.ci/run` on clean clones of commit 1b8430c (two cores, `taskset -c 6,7`, with the operating-point limit of section 12.1) and of commit 613394c (with the limiter stack held, section 12.1) gave the same figures and timepoints at every corner. Every gate stays below its cathode at every corner, by at least 87.1 mV (M2 at ff_hot). With the old method of rounds the least margins were 157.1 mV at tt, 242.5 mV at ss_cold and 67.7 mV at ff_hot, so solving the taps as Newton states raised each corner's M2 margin by 12.5 to 19.4 mV. In `signoff run` the item `power_step/schematic` passes, and the row itself fails for want of a layout, as every row does before the extracted netlist exists; it stands in `signoff/pending` under the locked reason that the own power-step row waits for the rectifier's layout. Each corner's run is within the 145,000 timepoints that the budget counts for it; 137,250 of them are the 4,575 periods after the step.
+Every gate stays below its cathode at every corner, by at least 95.24 mV (M2 at ff_hot). The point before the step starts from its committed state and takes no Newton iteration and 98 timepoints, and the other 137,258 are the 4,575 periods after the step. With the old method of rounds the least margins were 157.1 mV at tt, 242.5 mV at ss_cold and 67.7 mV at ff_hot, and solving the taps as Newton states raised each corner's M2 margin by 12.5 to 19.4 mV (on the dividers of 1 um segments). In `signoff run` the item `power_step/schematic` passes, and the row itself fails for want of a layout, as every row does before the extracted netlist exists; it stands in `signoff/pending` under the locked reason that the own power-step row waits for the rectifier's layout. Each corner's run is within the 145,000 timepoints that the budget counts for it.
 
 ## 11 Tests
 
@@ -364,25 +367,25 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | design.test | the default design, its unit sizes against `cells/*.spice`, and every error line of the reader, with a bracketed command that must not run |
 | ngspice.test | run folders, parallel runs, values and tables, and each failure: an ngspice error, a failed measure, a garbled, missing or twice-printed value, a missing or garbled table, a library section without its end, a missing R and C file |
 | equation1.test | equation (1) and its inverse against a hand calculation at one bias, a round trip and bad currents |
-| divider.test | the all-region form against a hand calculation and against equation (1) in weak inversion, element drops, the divider solve, garbled elements and drains, the root finder from a current of zero and past 20 V, the search's curves against the exact solve, the choice with unequal candidates in both orders, just inside and just outside the current and segment limits, the band excess, each limit that stops the choice, and the record's band excess (listed miss) |
-| divider_sim.test | the model's drift of one divider against an ngspice DC sweep, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, a candidate just above and just below the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step |
-| netlist.test | the rectifier writer's instances, no m=, divider elements and stacks, divider F's last element, the tap capacitors, the limiter, a fractional element and a record without divider lines |
+| divider.test | the all-region form against a hand calculation and against equation (1) in weak inversion, element drops, the divider solve, garbled elements and drains, the root finder from a current of zero and past 20 V, the search's curves against the exact solve, the choice with unequal candidates in both orders, just inside and just outside the current and segment limits, the band excess, each limit that stops the choice, and the record's band excess (listed miss), the long element of one `div_seg_long` against one segment at eight times the current, the segments and transistors of each kind, a long cell of no whole number of segments and a fit without it, each failing, and the cell of each kind |
+| divider_sim.test | the model's drift of one divider against an ngspice DC sweep, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, a candidate just above and just below the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step, one `div_seg_long` at 1 pA against equation (1) with the fitted n and I0, and against the stack of eight `div_seg_stack` at 1 nA at every corner |
+| netlist.test | the rectifier writer's instances, no m=, divider elements and stacks, divider F's last element, the tap capacitors, the limiter, a fractional element and a record without divider lines, and a long element of two `div_seg_long` cells |
 | step.test | the least margin of two unequal devices in both orders, a gate above its cathode, a missing waveform and no device |
-| rectifier.test | the divider segments and inner nets of a small rectifier, a netlist without segments, the limiter stack's inner nodes and their shares of the output for two and three levels in both orders, a string that does not reach ground, a free net off the string and two levels below one net, each failing, parameter names, the balance of the other divider nodes without ripple against the divider solve and with ripple against a bisection, a missing waveform, the samples of a period, the fundamental of a sine with a phase and of a wave with DC and a harmonic against a hand calculation, the admittance of 5 kohm and 0.2 pF from their waveforms, the sense of B and G, too few samples and no voltage, and the record's match lines replaced twice |
+| rectifier.test | the divider segments and inner nets of a small rectifier, a netlist without segments, the limiter stack's inner nodes and their shares of the output for two and three levels in both orders, a string that does not reach ground, a free net off the string and two levels below one net, each failing, parameter names, the balance of the other divider nodes without ripple against the divider solve and with ripple against a bisection, a missing waveform, the samples of a period, the fundamental of a sine with a phase and of a wave with DC and a harmonic against a hand calculation, the admittance of 5 kohm and 0.2 pF from their waveforms, the sense of B and G, too few samples and no voltage, and the record's match lines replaced twice, the channel length of each segment, a segment without one, and the model constants by length with a length no fitted cell has |
 | rectifier_sim.test | the rectifier's steady state with its dividers at -20 dBm at ss_cold and ff_hot, cold from the record under an ideal drive, on the netlist of the build; one trial by start sources against one by `.ic` and `reset` from the same start, and a mismatch sample kept across trials (section 12.7) |
-| states.test | the committed starting states: a state written and read back, a garbled value, a line of no known kind, another corner, power or load, a file without its power, a missing file, a node that the deck has no start source for, a state lacking nodes, a point without a committed state, and the list of states the benches need |
+| states.test | the committed starting states: a state written and read back, a garbled value, a line of no known kind, another corner, power or load, a file without its power, a missing file, a node that the deck has no start source for, a state lacking nodes, a point without a committed state, and the list of states the benches need, and the nodes of a state of another netlist that the deck lacks |
 | limits.test | the locked specification's rows read as data, a lower and an upper bound, a missing file, a garbled line with its number, a value of another kind, a row without a bound, a row not there and a file without rows |
 | match.test | the L-section against a hand calculation and an ngspice AC run at 50 ohm within 1 %, Rp just above the source, bad inputs, the match file written and read back, each error line of the reader, a 75 ohm source, another band and a load the file lacks, SPICE values, the reflected share of the ff_hot admittance through the tt L-section by hand (15.54 %) and against the power balance of an ngspice AC run within 1 %, a matched admittance reflecting nothing, the admittance an L-section matches exactly inverting the L-section, a delivered point screened through a candidate by hand, an admittance under 50 ohm dropping its candidate with one line while the others go on, a sweep lacking a candidate power, the grid's ends and ratios, the fine grids closing on a stand-in screen's best point inside and beyond the span, the picks by least margin in both orders, within the spacing and among equals, the choice among candidates of three corners with unequal least margins in both orders and one just below another, delivered rows left out, a candidate that did not converge, garbled margins, the shortfall line, the least margin of each row just past its limit, a grid point's power, a corner the design lacks and no corner, a sweep process with a missing or garbled spec, and an unknown stage |
 | match_sim.test | the screen of the committed delivered table's tt point at -18 dBm through the committed match against the point through the same parts under the source drive, on the netlist of the build |
 | pce.test | the 3 dB grid, the window and peak of a tabulated curve in both row orders, a point at exactly 15 % and at 14.99 %, windows on either grid end and a peak on the end with their notes, the refinements, the printed lines, bad rows and counts, the sensitivity in both row orders, the benches without SIGNOFF_RLOAD, with a load the match file lacks, with a garbled load and with a match naming a corner the design lacks or no corner, each stopping with one line, the reflected share of a point by hand, the levels beyond a failed point that a match sweep may leave out just past each bound, and the grid levels a sweep left out, the start predicted from one and from two neighbours with a ratio just inside and just outside a quarter to four, a warm point that fails starting again cold under either drive with both attempts counted, or stopping where no folder is given, and a warm point that fails once the bench's count of timepoints is spent, which starts nothing cold, against one timepoint short of the count |
 | proof.test | the device finder on a small netlist, with the gates of M2 and M3 swapped, with a unit of M2 on another gate, with M4 missing and with an instance short of a node, the deck, the compensation of a PMOS and of M1, the worst error of unequal rows in both orders, a gate on its cathode (100 %), bad predictions and values, and the bench without signoff's variables |
 | fit.test | equation (1) samples in both sweep directions within 1 %, a curve into moderate inversion, the 2 % bound and the five-point least from both sides, the least n picked from either side, the 10 fA floor from both sides, bad samples, the model card, and the hand check of section 4.3 |
-| sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice |
+| sizer.test | the command at one corner and at all three in parallel, the divider step with its record, plots and printed figures, and its error lines, among them a missing ngspice, the fit printing the `pfet_long` flavour |
 | newton.test | the Newton core on residuals written in Tcl: a linear system, two time constants a thousand apart, each convergence limit from both sides, a relative tolerance with a floor of 1 mV just inside and just past the floor at 0.1 V, from above and below, and just past 0.2 % at 5 V, a residual with no root, a singular Jacobian, a failed trial taken as a step that did not help, a solve whose every tried step fails, a warm point given a Jacobian wrong in one column that takes that column alone and one whose count runs out, a Jacobian of the wrong size, the stall rule with unequal steps in both orders and after a capped move, and the whole-Jacobian rule |
 | steady.test | a slow node of 1 ms time constant from below and above, a point that does not converge, the study bench at 0 V against the uncompensated chain (design review R1), a settled point held for 1,000 periods, a dead ngspice process, a garbled value, an ngspice error and a last period off the grid, a point held to a count of timepoints one above its runs before the last (it ends) and at that count (it fails with the count named), and counts that are not whole numbers above zero; the slow node held by a start source against the same node by `.ic`, a state without its start source, the commands of both forms, and a trial's count as the rise of ngspice's count, with a count that falls or is missing |
 | power.test | available and delivered power of a resistive load on the 50 ohm source against a hand calculation |
 | study.test | the window on a tabulated curve in both sweep directions, the 15 % limit from both sides, grid ends, two pieces in both orders, the optimum pick with two unequal windows and with a tie in both orders, the band in both orders, bad tables, and the record reader |
-| stress.test | devices found by model name through subcircuits, an unknown kind, sines across a capacitor and a device against a hand reading, the larger of two unequal devices in both orders, a wiring capacitor at 5.5 V, no MIM capacitor |
+| stress.test | devices found by model name through subcircuits, an unknown kind, sines across a capacitor and a device against a hand reading, the larger of two unequal devices in both orders, a wiring capacitor at 5.5 V, no MIM capacitor, with each device's parameters |
 | limiter.test | the limiter netlist, bad counts, an onset just inside and just outside each bound, the onset, upper and lower bounds against hand calculations, the choice in both orders, validity, and the 90 % crossing of an RC step against a hand calculation |
 | chain.test | the netlist writer's instance counts, no m=, 0 and fractional units, the cell area against signoff's figure, the pick with two candidates within 1 point in both orders, 0.99 and 1.01 points below the best, a tie broken by peak, a table of another chain, the sensitivity, and the chain at the study's sizes against the study bench at -20 dBm (second simulation) |
 
@@ -785,3 +788,48 @@ The probes below ran in the warped form through the 1 MOhm match `f1.0-08-07`, o
 | ss_cold, -3 dBm, after | from -9 and -6 dBm, as a sweep starts it | 4,116 | 7 | 3.8166 V | 2.906 % | 52.96 % |
 
 A level started from one neighbour alone, by the square root of the power step, still fails at these two levels, because the output starts above the limiter's clamp (5.2 V at -3 dBm from -6 dBm); a sweep and the states' walk start them from two neighbours.
+
+### 12.13 Dividers of long cells
+
+The dividers of section 8.3 hold their lower elements in `div_seg_long` cells of L 8 um (section 8.7), 51 divider transistors where the dividers of 1 um segments held 295. The record, the netlist and the 27 committed states were rebuilt on them (`make views` and `make states` on six cores, 730,134 timepoints for the states, every walk from a cold or warm start because the states of the old netlist held divider nodes that the new one does not have). The match parts are grid points, so `make match` gives the same parts as before.
+
+The cost of one rectifier timepoint is measured by `tclsh benches/steady/timepoint.tcl`: one transient at tt at the record's drive of -18 dBm under the ideal source, 100 periods at 30 steps from the operating point (3,008 timepoints), in a process of its own on a machine that ran other work on two of its eight cores. Its results for both netlists are given below.
+
+| netlist | divider transistors | timepoints | ngspice analysis time (s) | time a timepoint (ms) |
+|---|---|---|---|---|
+| dividers of 1 um segments (commit 3f21993) | 295 | 3,008 | 7.64 | 2.538 |
+| dividers of `div_seg_long` cells (this change) | 51 | 3,008 | 2.79 | 0.927 |
+
+The difference gives 6.6 us a divider transistor and 0.59 ms for the chain and limiter on this machine (hand, from the two rows), where the plan counts 10.8 us and 1.1 ms on the machine of its measurement.
+
+The figures of the benches through the unchanged match, before and after, are given below. Before are those of the `.ci/run` of commit e942774 on four cores (pce) and of sections 9.3 and 10.2 (proof and power step) on the dividers of 1 um segments; after are those of the `.ci/run` of commit 38dcb07 on a clean clone with an empty HOME pinned to two cores (`taskset -c 0,1`), read from each bench's `command.log` under `build/signoff/rectifier/spec/`.
+
+| bench | load | corner | figure | before | after |
+|---|---|---|---|---|---|
+| pce | 1 MOhm | tt | peak PCE, window (15 %) | 44.46 %, 13.84 dB | 46.66 %, 14.11 dB |
+| pce | 1 MOhm | ss_cold | peak PCE, window | 39.56 %, 11.04 dB | 43.06 %, 11.66 dB |
+| pce | 1 MOhm | ff_hot | peak PCE, window | 29.21 %, 13.46 dB | 29.93 %, 12.79 dB |
+| pce | 500 kOhm | tt | peak PCE, window | 43.55 %, 16.67 dB | 43.70 %, 16.60 dB |
+| pce | 300 kOhm | tt | peak PCE, window | 42.55 %, 16.48 dB | 42.56 %, 16.45 dB |
+| sens | 1 MOhm | tt, ss_cold, ff_hot | output at -18 dBm | not given in that run's note | 2.617 V, 2.541 V, 2.059 V |
+| sens | 500 kOhm, 300 kOhm | tt | output at -18 dBm | not given in that run's note | 1.781 V, 1.202 V |
+| proof | 1 MOhm | tt, ss_cold, ff_hot | error_pct | 3.147, 5.105, 8.047 % | 3.929, 5.019, 10.29 % |
+| step | 1 MOhm | tt, ss_cold, ff_hot | least margin | 175.9, 255.0, 87.1 mV | 177.7, 265.2, 95.24 mV |
+
+Every row that passed before passes again (sensitivity_1v/schematic, vcomp_prediction/schematic and power_step/schematic at every corner, the stretch rows at 500 and 300 kOhm, stack_drift_ratio), and every fault is caught. Every corner's peak PCE rose. The dividers draw less at ff_hot (13.31 nA at -20 dBm against 20.74 nA), and their compensations at ss_cold sit nearer the study's band (section 8.4), but the share of each in the rise was not run apart. ff_hot's peak still misses peak_pce by 0.07 point and ss_cold's window misses pce15_range by 0.34 dB through the match chosen on the old dividers. The proof's largest error rose from 8.05 to 10.29 % at ff_hot, where the long cells run in moderate inversion at -5 dBm.
+
+The budget of the plan's section 8 is recounted below on the counts of every bench in the same two-core run. The run took 694 s (11.6 minutes) from start to end, with SIGNOFF OPEN, faults 7 of 7 and 397 own tests passed, where the two-core run of commit e942774 took 2,323 s. The main job up to the match took 27 s, the own tests 144 s on one core beside signoff, drc 66 s, and signoff's spec check 630 s. A bench's core-minutes are its command's wall time, each command on one core with two at a time.
+
+| part | plan's line, timepoints | plan's core-minutes | measured timepoints | measured core-minutes |
+|---|---|---|---|---|
+| record, L-section, netlist | 8,000 | 5 | no point: every load's match is a grid point | 0.5 |
+| drc, lvs, pex | | 6 | | 1.3 |
+| sens | 5 x 8,000 = 40,000 | 2 | 98 at each of the five runs (490) | 0.2 |
+| pce | 5 x 44,000 = 220,000 | 11 | tt 69,776; ff_hot 46,452; ss_cold 14,112; 500 kOhm 66,738; 300 kOhm 90,552: 287,630 | 11.4 |
+| power step | 3 x 145,000 = 435,000 | 22 | 137,356 at each corner: 412,068 | 7.2 |
+| proof | operating points only | 1 | operating points only | 0.1 |
+| unit tests | | 6 | | 2.4 |
+| faults | | 10 | | 0.6 |
+| comp, comp Monte Carlo, stress, startup, steady-state repeat | 978,000 | 50 | not built yet | |
+
+The pce runs cost 2.38 ms a timepoint of one core and the power step 1.05 ms (hand, from the table), against the 3 ms a timepoint that the plan counts, because every trial of a pce point also balances the other divider nodes in Tcl. At those costs the benches not yet built would take about 29 core-minutes (their 978,000 timepoints, the steady-state benches at the pce's cost and the startup and repeat at the power step's), so CI would take about 52 core-minutes, well inside its 120. The pce line is still passed in timepoints: tt, ff_hot and both stretch loads take more than 44,000 each, and the cost check that holds each bench to its line is not written yet (`unbuilt:sizer:steady_state`).
