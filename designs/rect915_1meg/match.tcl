@@ -14,6 +14,6 @@
 band_hz      915000000
 source_ohm   50
 
-load 1meg    candidate f3.0-06-06  corner grid       power_dbm none       rp_ohm 1.214e+04  cp_f 1.328e-13  shunt_h 8.507e-08  series_f 2.237e-13  timepoints 0
-load 500k    candidate f1.0-03-00  corner grid       power_dbm none       rp_ohm 1.606e+04  cp_f 1.323e-13  shunt_h 9.278e-08  series_f 1.944e-13  timepoints 0
-load 300k    candidate f1.0-05-01  corner grid       power_dbm none       rp_ohm 1.024e+04  cp_f 1.355e-13  shunt_h 8.003e-08  series_f 2.437e-13  timepoints 0
+load 1meg    candidate f3.0-02-01  corner grid       power_dbm none       rp_ohm 1.409e+04  cp_f 1.346e-13  shunt_h 8.862e-08  series_f 2.076e-13  timepoints 0
+load 500k    candidate f1.0-02-02  corner grid       power_dbm none       rp_ohm 1.576e+04  cp_f 1.351e-13  shunt_h 9.146e-08  series_f 1.963e-13  timepoints 0
+load 300k    candidate f1.0-05-01  corner grid       power_dbm none       rp_ohm 1.028e+04  cp_f 1.383e-13  shunt_h 7.955e-08  series_f 2.432e-13  timepoints 0

@@ -428,6 +428,6 @@ divider all      transistors        51
 divider all      area_um2           490.8
 divider all      tap_units          8
 
-match 1meg   candidate f3.0-06-06 corner grid power_dbm none rp_ohm 12140.0 cp_f 1.328e-13 shunt_h 8.507e-8 series_f 2.237e-13
-match 500k   candidate f1.0-03-00 corner grid power_dbm none rp_ohm 16060.0 cp_f 1.323e-13 shunt_h 9.278e-8 series_f 1.944e-13
-match 300k   candidate f1.0-05-01 corner grid power_dbm none rp_ohm 10240.0 cp_f 1.355e-13 shunt_h 8.003e-8 series_f 2.437e-13
+match 1meg   candidate f3.0-02-01 corner grid power_dbm none rp_ohm 14090.0 cp_f 1.346e-13 shunt_h 8.862e-8 series_f 2.076e-13
+match 500k   candidate f1.0-02-02 corner grid power_dbm none rp_ohm 15760.0 cp_f 1.351e-13 shunt_h 9.146e-8 series_f 1.963e-13
+match 300k   candidate f1.0-05-01 corner grid power_dbm none rp_ohm 10280.0 cp_f 1.383e-13 shunt_h 7.955e-8 series_f 2.432e-13
