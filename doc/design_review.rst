@@ -181,7 +181,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - Exact L-sections alone miss the compromise: the tt L-section reflects 15.0 % at ff_hot, while a shunt value between the two would put about a quarter of that on each.
      - serious
      - A grid of shunt and series values spanning the corners' L-sections joins the candidates, screened from every corner's admittance and output against delivered power, and the best few are confirmed by pce sweeps through the source.
-     - ``tandem-sizer match --sweep`` screens, besides the L-sections of every corner's admittance at -24, -21, -18 and -15 dBm, a coarse grid and three fine grids of parts (424 candidates for 1 MOhm) from the delivered-form sweeps at every corner, and confirms the best three by pce sweeps through the source at every corner (``doc/sizer.md``, section 12.10). The best exact L-section screened to a least margin of -2.12 (``tt-15``) and the best grid point to -0.858; of the confirmed candidates ``f1.0-08-07`` (88.48 nH and 0.2076 pF, matching 14.08 kohm and 0.135 pF exactly) had the largest least margin, -1.51, set by ff_hot's peak PCE of 28.49 %, where the tt L-section of the step before gave -2.40 at ff_hot (27.60 %) in the sweep of section 12.4. In the warped form of X1 the sweep chose ``f3.0-06-06`` (85.07 nH and 0.2237 pF), least margin -0.957, set by ss_cold's window of 11.04 dB (section 12.11). Tests match-22 and match-23 hold the reflected share against a hand calculation and ngspice's power balance, match-26 the screen of a point by hand, match-44 and match-45 the fine grids, match-30 to match-37 the picks and the choice, and match_sim-1 the screen against the point through the committed parts (a listed miss on its reflected share in the band form, passing in the warped form). No candidate meets every corner's rows, so ``rectifier:spec:peak_pce/schematic`` and ``rectifier:spec:pce15_range/schematic`` stay in ``signoff/pending`` with their figures.
+     - ``tandem-sizer match --sweep`` screens, besides the L-sections of every corner's admittance at -24, -21, -18 and -15 dBm, a coarse grid and three fine grids of parts (424 candidates for 1 MOhm) from the delivered-form sweeps at every corner, and confirms the best three by pce sweeps through the source at every corner (``doc/sizer.md``, section 12.10). The best exact L-section screened to a least margin of -2.12 (``tt-15``) and the best grid point to -0.858; of the confirmed candidates ``f1.0-08-07`` (88.48 nH and 0.2076 pF, matching 14.08 kohm and 0.135 pF exactly) had the largest least margin, -1.51, set by ff_hot's peak PCE of 28.49 %, where the tt L-section of the step before gave -2.40 at ff_hot (27.60 %) in the sweep of section 12.4. In the warped form of X1 the sweep chose ``f3.0-06-06`` (85.07 nH and 0.2237 pF), least margin -0.957, set by ss_cold's window of 11.04 dB (section 12.11). On the dividers of ``div_seg_long`` cells of X3 it chose ``f3.0-02-01`` (88.62 nH and 0.2076 pF), least margin -0.1053, set by ss_cold's window of 11.89 dB (section 12.14). Tests match-22 and match-23 hold the reflected share against a hand calculation and ngspice's power balance, match-26 the screen of a point by hand, match-44 and match-45 the fine grids, match-30 to match-37 the picks and the choice, and match_sim-1 the screen against the point through the committed parts (a listed miss on its reflected share in the band form, passing in the warped form). No candidate meets every corner's rows, so ``rectifier:spec:peak_pce/schematic`` and ``rectifier:spec:pce15_range/schematic`` stay in ``signoff/pending`` with their figures.
    * - W3
      - A trial of three periods through an L-section of Q near 16 would read its last period before the ring-up ends; the plan did not say that the L-section's own state is shot.
      - checked, plan only

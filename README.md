@@ -32,7 +32,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The eight leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` rebuilds the L-section to 50 ohm at 915 MHz that the committed sweep tables chose over the corners, from the rectifier's admittance at steady state at the corner and power it names or as a point of the grid of parts (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it on the schematic at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). Every transient through the L-section drives its source at the band times x/tan(x) with 30 steps of that period, so that the trapezoid rule gives every reactance its value at the band (`doc/steady_state.md`, section 2.3). The match was chosen again in that form. The dividers' lower elements are `div_seg_long` cells of L 8 um, 51 transistors in place of 295 segments of L 1 um, which cut a rectifier timepoint to about a third (`doc/sizer.md`, sections 8.7 and 12.13). Through the match ff_hot misses peak_pce (29.93 % against 30 %) and ss_cold misses pce15_range (11.66 dB against 12 dB) in the signoff run of `doc/sizer.md`, section 12.13, and those schematic items stand in `signoff/pending` with their figures. The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The eight leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` rebuilds the L-section to 50 ohm at 915 MHz that the committed sweep tables chose over the corners, from the rectifier's admittance at steady state at the corner and power it names or as a point of the grid of parts (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it on the schematic at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). Every transient through the L-section drives its source at the band times x/tan(x) with 30 steps of that period, so that the trapezoid rule gives every reactance its value at the band (`doc/steady_state.md`, section 2.3). The match was chosen again in that form. The dividers' lower elements are `div_seg_long` cells of L 8 um, 51 transistors in place of 295 segments of L 1 um, which cut a rectifier timepoint to about a third (`doc/sizer.md`, sections 8.7 and 12.13). The match was chosen again on those dividers. Through it ff_hot misses peak_pce (29.96 % against 30 %) and ss_cold misses pce15_range (11.90 dB against 12 dB) in the signoff run of `doc/sizer.md`, section 12.14, and those schematic items stand in `signoff/pending` with their figures. The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|

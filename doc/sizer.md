@@ -833,3 +833,29 @@ The budget of the plan's section 8 is recounted below on the counts of every ben
 | comp, comp Monte Carlo, stress, startup, steady-state repeat | 978,000 | 50 | not built yet | |
 
 The pce runs cost 2.38 ms a timepoint of one core and the power step 1.05 ms (hand, from the table), against the 3 ms a timepoint that the plan counts, because every trial of a pce point also balances the other divider nodes in Tcl. At those costs the benches not yet built would take about 29 core-minutes (their 978,000 timepoints, the steady-state benches at the pce's cost and the startup and repeat at the power step's), so CI would take about 52 core-minutes, well inside its 120. The pce line is still passed in timepoints: tt, ff_hot and both stretch loads take more than 44,000 each, and the cost check that holds each bench to its line is not written yet (`unbuilt:sizer:steady_state`).
+
+### 12.14 Match chosen again on the long cells
+
+The rectifier's admittance moved with the dividers, so the match was chosen again by the rule of section 12.10 in the warped form: `make match-sweep JOBS=6` on a worktree of commit 38dcb07 took 26 minutes 15 s on six cores (the delivered-form sweeps, the screen of 424 candidates for 1 MOhm and 416 for each stretch load, and the confirming sweeps of the best three of each). Its five tables are committed beside the design (commit b993fb5), and the chosen parts are given below with the least margin of their confirming sweeps.
+
+| load | candidate | shunt L (nH) | series C (pF) | matches Rp, Cp | least margin | set by |
+|---|---|---|---|---|---|---|
+| 1 MOhm | f3.0-02-01 | 88.62 | 0.2076 | 14.09 kohm, 0.1346 pF | -0.1053 | ss_cold's window, 11.89 dB |
+| 500 kOhm | f1.0-02-02 | 91.46 | 0.1963 | 15.76 kohm, 0.1351 pF | 3.646 | |
+| 300 kOhm | f1.0-05-01 | 79.55 | 0.2432 | 10.28 kohm, 0.1383 pF | 1.245 | |
+
+The grid is spanned by the L-sections of the new admittances, so a candidate's name gives its place on the new grid and 300 kOhm's f1.0-05-01 holds other parts than before. Through the 1 MOhm parts the confirming sweeps read a peak PCE of 46.11 % at tt, 41.40 % at ss_cold and 30.02 % at ff_hot, and a window of 14.49, 11.89 and 13.06 dB; the best confirmed match before the long cells fell 0.957 short (section 12.11), and f3.0-06-06 on the new dividers 0.34 dB short (section 12.13). The 27 states were rebuilt through the new parts (`make states` on eight cores, 235,176 timepoints from the states of the old match).
+
+The figures of the benches through the new parts are those of the signoff run of `make test` on commit b993fb5 on eight cores, read from each bench's `command.log`, and are given below.
+
+| bench | load | corner | figure | timepoints |
+|---|---|---|---|---|
+| pce | 1 MOhm | tt | 46.10 %, 14.49 dB | 55,370 |
+| pce | 1 MOhm | ss_cold | 41.39 %, 11.90 dB | 12,838 |
+| pce | 1 MOhm | ff_hot | 29.96 %, 13.06 dB | 50,568 |
+| pce | 500 kOhm | tt | 44.02 %, 16.55 dB | 63,798 |
+| pce | 300 kOhm | tt | 42.74 %, 16.41 dB | 100,548 |
+| sens | 1 MOhm | tt, ss_cold, ff_hot | 2.602 V, 2.497 V, 2.044 V at -18 dBm | 98 each |
+| sens | 500 kOhm, 300 kOhm | tt | 1.795 V, 1.210 V | 98 each |
+
+The proof and power-step figures are those of section 12.13, because neither runs through the match. ff_hot misses peak_pce by 0.04 point and ss_cold misses pce15_range by 0.10 dB, so both schematic items stay in `signoff/pending`. ff_hot's point at -21 dBm reads 1.542 V and 29.93 % from its committed state and 1.544 V and 30.02 % in the confirming sweep, within the steady state's tolerance of 0.2 % of the output, so peak_pce at ff_hot lies within that tolerance of its limit through these parts and is not claimed. The pce line of the budget is passed by 63,122 timepoints in this run (283,122 against 220,000).
