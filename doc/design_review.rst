@@ -206,7 +206,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - The bench-cost cure, longer divider elements, came after the comp, Monte Carlo, stress, startup and repeat benches that need it; at 295 divider segments of L 1 um a timepoint cost about 5.8 ms in a 2-core CI, and those benches would have added about 80 core-minutes.
      - serious
      - The divider element's length is chosen for the bench cost before the tiler places the dividers and before those benches land.
-     - The cell ``div_seg_long`` (pfet_01v8_lvt W 0.42 um, L 8 um, a bin edge) with the own row ``long_drift_ratio`` and the fault ``long_gate_on_top``; the fit ``pfet_long`` at every corner; the divider step re-run by the same rule on stacks of it, 51 transistors in place of 295, drift floor 127.4 mV against 128.1 mV (``doc/sizer.md``, sections 8.3 and 8.7). ``benches/steady/timepoint.tcl`` runs the same 3,008-timepoint transient on both netlists: 2.538 ms a timepoint with 295 transistors and 0.927 ms with 51 (section 12.13). Tests divider-21 to divider-24, divider_sim-9 (the cell's drop against equation (1) with the fitted n and I0) and divider_sim-10 (against the stack of eight it replaces, within the 60 mV of ``doc/cells.md``, section 5.4).
+     - The cell ``div_seg_long`` (pfet_01v8_lvt W 0.42 um, L 8 um, a bin edge) with the own row ``long_drift_ratio`` and the fault ``long_gate_on_top``; the fit ``pfet_long`` at every corner; the divider step re-run by the same rule on stacks of it, 51 transistors in place of 295, drift floor 127.4 mV against 128.1 mV (``doc/sizer.md``, sections 8.3 and 8.7). ``benches/steady/timepoint.tcl`` runs the same 3,008-timepoint transient on both netlists: 2.538 ms a timepoint with 295 transistors and 0.927 ms with 51 (section 12.13). Tests divider-21 to divider-24, divider_sim-9 (the cell's drop against equation (1) with the fitted n and I0) and divider_sim-10 (against the stack of eight it replaces from 0.1 to 100 nA at every corner, within the 60 mV of ``doc/cells.md``, section 5.4).
 
 2 Runs of the second review
 ===========================

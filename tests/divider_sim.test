@@ -91,9 +91,10 @@ test divider_sim-9 {one div_seg_long's drop against the subthreshold law with th
 # the stack of eight div_seg_stack that it replaces.
 set long_tolerance 0.060
 
-test divider_sim-10 {one div_seg_long against the stack of eight it replaces, at 1 nA at every corner} -body {
+test divider_sim-10 {one div_seg_long against the stack of eight it replaces, 0.1 to 100 nA at every corner} -body {
     global long_tolerance
     set result {}
+    set currents {100p 1n 10n 100n}
     foreach corner [dict keys [dict get $design corners]] {
         set settings [dict get $design corners $corner]
         set lines [list ".include [file normalize cells/div_seg_long.spice]" \
@@ -103,14 +104,25 @@ test divider_sim-10 {one div_seg_long against the stack of eight it replaces, at
             set bottom [expr {$k == 7 ? 0 : "s[expr {$k + 1}]"}]
             lappend lines "Xstack$k s$k $bottom 0 div_seg_stack"
         }
-        lappend lines ".control" "op" "let difference = v(long) - v(s0)" "print difference" ".endc"
+        lappend lines ".control"
+        foreach current $currents {
+            lappend lines "alter ilong $current" "alter istack $current" "op" \
+                "let difference_$current = v(long) - v(s0)" "print difference_$current"
+        }
+        lappend lines ".endc"
         set name long_stack_$corner
+        set names [lmap current $currents {format difference_%s $current}]
         set run [dict create name $name folder [file normalize [file join $folder $name]] title $name \
                      header [tandem::ngspice::header [dict get $design library] $settings] \
-                     temp [dict get $settings temp] values difference tables {} body [join $lines \n]]
-        set difference [dict get [tandem::ngspice::run_all [list $run] 1] $name values difference]
-        puts [format "divider_sim-10: %s, long less stack at 1 nA %.2f mV" $corner [expr {1000 * $difference}]]
-        lappend result [expr {abs($difference) <= $long_tolerance}]
+                     temp [dict get $settings temp] values $names tables {} body [join $lines \n]]
+        set values [dict get [tandem::ngspice::run_all [list $run] 1] $name values]
+        set worst 0.0
+        foreach key $names {
+            set worst [expr {max($worst, abs([dict get $values $key]))}]
+        }
+        puts [format "divider_sim-10: %s, largest difference of long and stack from 0.1 to 100 nA %.2f mV" \
+                  $corner [expr {1000 * $worst}]]
+        lappend result [expr {$worst <= $long_tolerance}]
     }
     set result
 } -result {1 1 1}

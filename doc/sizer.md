@@ -283,7 +283,7 @@ Every bench that contains a divider sets `gmin` and `abstol` from the record's `
 
 Test divider_sim-1 solves one divider of one `div_seg` over three stacks of sixteen at tt from 0.6 to 1.4 V of drain, by the model and by an ngspice DC sweep in 0.1 V steps. The model's compensation moves by 171.4 mV and ngspice's by 172.8 mV, within the 10 mV that the test allows. Test divider-1 holds the all-region form at one bias against a hand calculation, and divider-2 holds it within 1 % of equation (1) at 0.35 and 0.4 V below Vth, while divider-3 shows that it leaves equation (1) by more than 1 % at 0.25 V below Vth.
 
-Test divider_sim-9 forces 1 pA through one diode-connected `div_seg_long` at tt in ngspice and solves equation (1) with the drain term, I0 exp((V - Vth) / (n Vt)) (1 - exp(-V / Vt)), for its drop with the fitted n, Vth and I0 of `pfet_long`: 57.34 mV by the law and 58.59 mV in ngspice, within the 5.41 mV that the fit's 2 % in n allows at that distance from Vth. Test divider_sim-10 holds one `div_seg_long` within 60 mV of the stack of eight `div_seg_stack` that it replaces at 1 nA at every corner (doc/cells.md, section 5.4). The long cell drops 25.8 mV more at tt, 3.8 mV at ss_cold and 30.8 mV at ff_hot, so the two are not interchangeable, and the element model therefore fits each length on its own.
+Test divider_sim-9 forces 1 pA through one diode-connected `div_seg_long` at tt in ngspice and solves equation (1) with the drain term, I0 exp((V - Vth) / (n Vt)) (1 - exp(-V / Vt)), for its drop with the fitted n, Vth and I0 of `pfet_long`: 57.34 mV by the law and 58.59 mV in ngspice, within the 5.41 mV that the fit's 2 % in n allows at that distance from Vth. Test divider_sim-10 holds one `div_seg_long` within 60 mV of the stack of eight `div_seg_stack` that it replaces at 0.1, 1, 10 and 100 nA at every corner (doc/cells.md, section 5.4). The largest differences are 41.75 mV at tt, 8.50 mV at ss_cold and 59.64 mV at ff_hot, each at 100 nA, so the two are not interchangeable, and the element model therefore fits each length on its own.
 
 ### 8.7 Length of the long cell
 
@@ -368,7 +368,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | ngspice.test | run folders, parallel runs, values and tables, and each failure: an ngspice error, a failed measure, a garbled, missing or twice-printed value, a missing or garbled table, a library section without its end, a missing R and C file |
 | equation1.test | equation (1) and its inverse against a hand calculation at one bias, a round trip and bad currents |
 | divider.test | the all-region form against a hand calculation and against equation (1) in weak inversion, element drops, the divider solve, garbled elements and drains, the root finder from a current of zero and past 20 V, the search's curves against the exact solve, the choice with unequal candidates in both orders, just inside and just outside the current and segment limits, the band excess, each limit that stops the choice, and the record's band excess (listed miss), the long element of one `div_seg_long` against one segment at eight times the current, the segments and transistors of each kind, a long cell of no whole number of segments and a fit without it, each failing, and the cell of each kind |
-| divider_sim.test | the model's drift of one divider against an ngspice DC sweep, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, a candidate just above and just below the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step, one `div_seg_long` at 1 pA against equation (1) with the fitted n and I0, and against the stack of eight `div_seg_stack` at 1 nA at every corner |
+| divider_sim.test | the model's drift of one divider against an ngspice DC sweep, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, a candidate just above and just below the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step, one `div_seg_long` at 1 pA against equation (1) with the fitted n and I0, and against the stack of eight `div_seg_stack` from 0.1 to 100 nA at every corner |
 | netlist.test | the rectifier writer's instances, no m=, divider elements and stacks, divider F's last element, the tap capacitors, the limiter, a fractional element and a record without divider lines, and a long element of two `div_seg_long` cells |
 | step.test | the least margin of two unequal devices in both orders, a gate above its cathode, a missing waveform and no device |
 | rectifier.test | the divider segments and inner nets of a small rectifier, a netlist without segments, the limiter stack's inner nodes and their shares of the output for two and three levels in both orders, a string that does not reach ground, a free net off the string and two levels below one net, each failing, parameter names, the balance of the other divider nodes without ripple against the divider solve and with ripple against a bisection, a missing waveform, the samples of a period, the fundamental of a sine with a phase and of a wave with DC and a harmonic against a hand calculation, the admittance of 5 kohm and 0.2 pF from their waveforms, the sense of B and G, too few samples and no voltage, and the record's match lines replaced twice, the channel length of each segment, a segment without one, and the model constants by length with a length no fitted cell has |
