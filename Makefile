@@ -14,7 +14,7 @@ DATA    := designs/$(NAME)
 JOBS    ?= $(shell nproc)
 SIZER   := bin/tandem-sizer
 
-.PHONY: all cells fit study chain limiter divider record plots netlist match match-sweep states views test signoff clean
+.PHONY: all cells fit study chain limiter divider record plots netlist layout match match-sweep states views test signoff clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
@@ -51,6 +51,12 @@ divider:
 # The netlist is written from the record under build/, which must exist.
 netlist:
 	$(SIZER) netlist --design $(DESIGN)
+
+# The tiler's floorplan: every leaf cell instance of the netlist placed by
+# Magic into build/mag/rectifier.mag from the record under build/. It wires
+# no net yet.
+layout: cells record
+	$(SIZER) layout --design $(DESIGN)
 
 # The match sweep runs outside CI: the delivered-form sweeps, the screen of
 # every candidate over the corners, and the confirming sweeps through the

@@ -143,8 +143,15 @@ proc tandem::chain::cell_area {name} {
     set extra 0.0
     if {![file exists $path] && [regexp {^rect_stage_p_l(\d+)$} $name -> hundredths]} {
         set extra [expr {[scan $hundredths %d] / 100.0 - 0.35}]
-        set path [file join $tandem::root cells rect_stage_p.mag]
+        set name rect_stage_p
     }
+    lassign [cell_box $name] x1 y1 x2 y2
+    return [expr {(($x2 - $x1) * $scale + $extra) * ($y2 - $y1) * $scale}]
+}
+
+# The bounding box of a drawn cell's rectangles, in Magic's internal units.
+proc tandem::chain::cell_box {name} {
+    set path [file join $tandem::root cells $name.mag]
     if {![file exists $path]} {
         tandem::fail "chain: no drawn cell $name"
     }
@@ -163,8 +170,7 @@ proc tandem::chain::cell_area {name} {
     if {$box eq ""} {
         tandem::fail "chain: [tandem::shown $path] has no rectangles"
     }
-    lassign $box x1 y1 x2 y2
-    return [expr {(($x2 - $x1) * $scale + $extra) * ($y2 - $y1) * $scale}]
+    return $box
 }
 
 # The chain's layout area: seven PMOS devices, M1 and seven capacitors.

@@ -79,6 +79,9 @@ proc tandem::usage {} {
         "      device fit and the divider sizing"
         "  netlist ?--design FILE? ?--build DIR?"
         "      the rectifier netlist from the record under the build folder"
+        "  layout ?--design FILE? ?--build DIR?"
+        "      the floorplan of the rectifier's leaf cell instances from the record"
+        "      under the build folder, placed by Magic into build/mag/rectifier.mag"
         "  match ?--sweep ?--stage delivered|screen|confirm?? ?--design FILE? ?-j N?"
         "        ?--build DIR? ?--data DIR?"
         "      the L-section of each load rebuilt from the candidate that the"
@@ -187,6 +190,10 @@ proc tandem::main {argv} {
         netlist {
             lassign [common $words {}] design build
             netlist::main [design::read $design] $build
+        }
+        layout {
+            lassign [common $words {}] design build
+            layout::main [design::read $design] $build
         }
         match {
             set sweep [expr {"--sweep" in $words}]

@@ -1,0 +1,91 @@
+# ============================================================================
+# layout.test   floorplan of the rectifier's leaf cell instances
+# ============================================================================
+package require tcltest
+namespace import ::tcltest::*
+source tests/common.tcl
+lappend auto_path lib
+package require tandem
+
+set folder [scratch layout]
+set small [tandem::record::parse tests/cases/netlist/record.tcl]
+
+proc failure {script} {
+    list [catch {uplevel 1 $script} message] $message
+}
+
+proc small_instances {} {
+    tandem::layout::instances [tandem::netlist::rectifier $::small]
+}
+
+# ---------------------------------------------------------------- floorplan
+test layout-1 {every instance of the small record is placed once, and none overlaps} -body {
+    set instances [small_instances]
+    set placements [tandem::layout::floorplan $instances]
+    tandem::layout::check $placements
+    list [llength $instances] [llength $placements] \
+        [expr {[lsort [lmap p $placements {lindex $p 0}]] eq [lsort [lmap i $instances {lindex $i 0}]]}]
+} -result {60 60 1}
+
+# Two div_seg boxes (3.15 um by 1.21 um) a hair apart, abutted, and a
+# hair into each other, each pair in both orders.
+test layout-2 {boxes that overlap stop the tiler, boxes that abut do not, in both orders} -body {
+    set result {}
+    foreach x {3.151 3.150 3.149} {
+        set a [list XMA0_1 div_seg 0.0 0.0]
+        set b [list XMA0_2 div_seg $x 0.5]
+        lappend result [failure {tandem::layout::check [list $a $b]}] [failure {tandem::layout::check [list $b $a]}]
+    }
+    set result
+} -result {{0 {}} {0 {}} {0 {}} {0 {}} {1 {layout: the instances XMA0_1 and XMA0_2 overlap}} {1 {layout: the instances XMA0_1 and XMA0_2 overlap}}}
+
+# div_seg is 3.15 um by 1.21 um and mim_unit 12.31 um by 11.31 um (their
+# drawn boxes). With div_seg at the origin and mim_unit at (10, 5) the
+# extent runs from (0, 0) to (22.31, 16.31): 363.8761 um2.
+test layout-3 {the area figure against the bounding box by hand} -body {
+    lassign [tandem::layout::extent {{XMA0_1 div_seg 0 0} {XC1_1 mim_unit 10 5}}] box area
+    list [lmap v $box {format %.3f $v}] [format %.4f $area]
+} -result {{0.000 0.000 22.310 16.310} 363.8761}
+
+test layout-4 {an instance of no group the tiler places, a netlist without the rectifier and a line not an instance fail} -body {
+    list [failure {tandem::layout::groups {{XQ1_1 div_seg {a b}}}}] \
+        [failure {tandem::layout::instances ".subckt other a b\nX1 a b div_seg\n.ends other\n"}] \
+        [failure {tandem::layout::instances ".subckt rectifier rf out vss\nR1 rf out 1k\n.ends rectifier\n"}]
+} -result {{1 {layout: the instance XQ1_1 is of no group that the tiler places}} {1 {layout: the netlist has no instance in a subcircuit rectifier}} {1 {layout: 'R1 rf out 1k' is not an instance of a leaf cell}}}
+
+# ---------------------------------------------------------------- command
+proc small_build {name text} {
+    set build [file join $::folder $name]
+    file mkdir $build/record
+    tandem::write_file $build/record/rect915_1meg.tcl $text
+    return $build
+}
+
+# Magic places a cell by the lower-left corner of its drawn box, so the
+# transform of each use is the placement less that corner, in lambda.
+test layout-5 {the command writes every instance at its placement} -body {
+    set build [small_build command [tandem::read_file tests/cases/netlist/record.tcl]]
+    lassign [run [list [info nameofexecutable] bin/tandem-sizer layout --build $build]] code output
+    set text [tandem::read_file $build/mag/rectifier.mag]
+    set placements [tandem::layout::floorplan [small_instances]]
+    set wrong {}
+    foreach placement $placements {
+        lassign $placement name cell x y
+        lassign [tandem::layout::box $cell] x1 y1
+        set expected [list [expr {round(100 * ($x - $x1))}] [expr {round(100 * ($y - $y1))}]]
+        if {![regexp "use $cell +$name\[^\n\]*\ntimestamp \[0-9\]+\ntransform 1 0 (-?\\d+) 0 1 (-?\\d+)" $text -> tx ty]
+            || [list $tx $ty] ne $expected} {
+            lappend wrong $name
+        }
+    }
+    list $code [regexp -all -line {^use } $text] $wrong [regexp -line {^layout.area_um2 = \d+\.\d$} $output]
+} -result {0 60 {} 1}
+
+test layout-6 {a record with a garbled element stops the command with one line} -body {
+    set text [string map {"divider C        lower              long 2 1" "divider C        lower              long two 1"} \
+                  [tandem::read_file tests/cases/netlist/record.tcl]]
+    set build [small_build garbled $text]
+    run [list [info nameofexecutable] bin/tandem-sizer layout --build $build]
+} -result {1 {tandem-sizer: divider: 'long two' is not an element (par N, stack N or long N, N a whole number of at least 1)}}
+
+cleanupTests
