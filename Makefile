@@ -52,9 +52,8 @@ divider:
 netlist:
 	$(SIZER) netlist --design $(DESIGN)
 
-# The tiler's floorplan: every leaf cell instance of the netlist placed by
-# Magic into build/mag/rectifier.mag from the record under build/. It wires
-# no net yet.
+# The tiler: every leaf cell instance of the record's netlist placed and
+# wired by Magic into build/mag/rectifier.mag from the record under build/.
 layout: cells record
 	$(SIZER) layout --design $(DESIGN)
 

@@ -62,17 +62,22 @@ proc small_build {name text} {
 }
 
 # Magic places a cell by the lower-left corner of its drawn box, so the
-# transform of each use is the placement less that corner, in lambda.
+# transform of each use is the placement less that corner, in the file's
+# units: 0.01 um times the ratio of its magscale line.
 test layout-5 {the command writes every instance at its placement} -body {
     set build [small_build command [tandem::read_file tests/cases/netlist/record.tcl]]
     lassign [run [list [info nameofexecutable] bin/tandem-sizer layout --build $build]] code output
     set text [tandem::read_file $build/mag/rectifier.mag]
+    set unit 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        set unit [expr {0.01 * $numerator / double($denominator)}]
+    }
     set placements [tandem::layout::floorplan [small_instances]]
     set wrong {}
     foreach placement $placements {
         lassign $placement name cell x y
         lassign [tandem::layout::box $cell] x1 y1
-        set expected [list [expr {round(100 * ($x - $x1))}] [expr {round(100 * ($y - $y1))}]]
+        set expected [list [expr {round(($x - $x1) / $unit)}] [expr {round(($y - $y1) / $unit)}]]
         if {![regexp "use $cell +$name\[^\n\]*\ntimestamp \[0-9\]+\ntransform 1 0 (-?\\d+) 0 1 (-?\\d+)" $text -> tx ty]
             || [list $tx $ty] ne $expected} {
             lappend wrong $name

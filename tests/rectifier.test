@@ -31,6 +31,19 @@ test rectifier-1 {every divider segment with its top, bottom and gate nets and i
         [lsearch -all -inline -index 3 $segments 8]
 } -result {23 {xdut.n2 xdut.g2 xdut.g2 1} {xdut.g2 xdut.a1_1 xdut.a2 1} {{xdut.g4 xdut.c1_1 0 8} {xdut.c1_1 0 0 8}}}
 
+# An extracted netlist is flat and numbers its devices, so the nets tell a
+# divider segment from a chain unit: M2, M7 and M8 run between neighbouring
+# chain nodes, the limiter is no lvt device, and only X1 is a segment.
+test rectifier-23 {divider segments of a flat netlist found by their nets, not their names} -body {
+    tandem::rectifier::segments {
+        {xdut.X0 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {xdut.n2 xdut.g2 xdut.n1 xdut.n2} {w 5 l 0.5}}
+        {xdut.X1 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {xdut.g2 xdut.g2 xdut.n2 xdut.n2} {w 0.42 l 1}}
+        {xdut.X2 fet_1v8 sky130_fd_pr__pfet_01v8 {xdut.l1 xdut.l1 out out} {w 5 l 0.5}}
+        {xdut.X3 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {xdut.n7 xdut.n7 xdut.n6 xdut.n7} {w 5 l 0.5}}
+        {xdut.X4 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {out out xdut.n7 out} {w 5 l 0.5}}
+    }
+} -result {{xdut.n2 xdut.g2 xdut.g2 1}}
+
 test rectifier-21 {a divider segment without a length as a number fails} -body {
     failure {tandem::rectifier::segments {{xdut.xma0_1.xm1 fet_1v8 sky130_fd_pr__pfet_01v8_lvt {xdut.g2 xdut.g2 xdut.n2 xdut.n2} {w 0.42 l 4u}}}}
 } -result {1 {rectifier: the divider segment xdut.xma0_1.xm1 has no channel length as a number}}

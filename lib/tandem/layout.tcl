@@ -1,23 +1,26 @@
 # ============================================================================
-# layout.tcl   floorplan of the rectifier from the sizing record
+# layout.tcl   tiler of the rectifier from the sizing record
 # ============================================================================
 # Every instance of the netlist that the record writes is placed as an
 # instance of its leaf cell, by the lower-left corner of the cell's drawn
-# bounding box, in um. The bands from the bottom up: the MIM capacitors, one
-# column of units a capacitor; the dividers, one block each; the chain and
-# the limiter in one row, the units of a device side by side.
+# bounding box, in um, and wired in the top cell. The bands from the bottom
+# up: the MIM capacitors, a column of units each; the lower channel; two
+# rows of dividers; the upper channel; the chain and the limiter in one row.
+# Buses inside a band are metal2, drops into a channel metal3 and channel
+# tracks metal4. A net in both channels takes a metal3 trunk at the right.
 
 namespace eval tandem::layout {
-    variable grid 0.005
-    variable mim_gap     1.2
-    variable channel     12.0
-    variable device_gap  4.0
-    variable divider_gap 1.5
-    variable divider_row 2.6
-    variable block_width 26.0
-    variable block_gap   3.0
-    variable cap_order   {1 F 2 A 3 B 4 C 5 D 6 E 7}
-    variable divider_order {F A B C D E}
+    variable grid          0.005
+    variable mim_gap       1.2
+    variable device_gap    4.0
+    variable cell_gap      1.3
+    variable block_gap     3.0
+    variable row_gap       3.0
+    variable track_pitch   0.8
+    variable track_width   0.4
+    variable margin        1.5
+    variable cap_order     {1 F 2 A 3 B 4 C 5 D 6 E 7}
+    variable ports         {rf out vss}
 }
 
 # ---------------------------------------------------------------- inputs
@@ -56,6 +59,16 @@ proc tandem::layout::box {cell} {
     return [list [expr {$x1 * $grid}] [expr {$y1 * $grid}] [expr {$x2 * $grid}] [expr {$y2 * $grid}]]
 }
 
+proc tandem::layout::width {cell} {
+    lassign [box $cell] x1 y1 x2 y2
+    expr {$x2 - $x1}
+}
+
+proc tandem::layout::height {cell} {
+    lassign [box $cell] x1 y1 x2 y2
+    expr {$y2 - $y1}
+}
+
 # The instances by group: the chain devices by their number, the limiter
 # levels, the dividers and the capacitors by their letter or number.
 proc tandem::layout::groups {instances} {
@@ -73,8 +86,8 @@ proc tandem::layout::groups {instances} {
         } else {
             tandem::fail "layout: the instance $name is of no group that the tiler places"
         }
-        dict set groups $kind $key [concat [expr {[dict exists $groups $kind $key] ? [dict get $groups $kind $key] : {}}] \
-                                         [list $instance]]
+        set members [expr {[dict exists $groups $kind $key] ? [dict get $groups $kind $key] : {}}]
+        dict set groups $kind $key [concat $members [list $instance]]
     }
     return $groups
 }
@@ -83,32 +96,94 @@ proc tandem::layout::groups {instances} {
 # A placement is {name cell x y}: the lower-left corner of the cell's box at
 # x and y, in um.
 proc tandem::layout::place {instance x y} {
-    lassign [box [lindex $instance 1]] x1 y1
     return [list [lindex $instance 0] [lindex $instance 1] [format %.3f $x] [format %.3f $y]]
 }
 
-proc tandem::layout::width {cell} {
-    lassign [box $cell] x1 y1 x2 y2
-    expr {$x2 - $x1}
+# The origin of a placed cell in um, {x y}.
+proc tandem::layout::origin {placement} {
+    lassign $placement name cell x y
+    lassign [box $cell] x1 y1
+    list [expr {$x - $x1}] [expr {$y - $y1}]
 }
 
-proc tandem::layout::height {cell} {
-    lassign [box $cell] x1 y1 x2 y2
-    expr {$y2 - $y1}
+# The nets of the instances of GROUP that other groups or the ports share.
+proc tandem::layout::outer_nets {group all} {
+    variable ports
+    set own [dict create]
+    foreach instance $group {
+        foreach net [lindex $instance 2] {
+            dict set own $net 1
+        }
+    }
+    set result {}
+    dict for {net -} $own {
+        set elsewhere [expr {$net in $ports}]
+        foreach instance $all {
+            if {$instance ni $group && $net in [lindex $instance 2]} {
+                set elsewhere 1
+                break
+            }
+        }
+        if {$elsewhere} {
+            lappend result $net
+        }
+    }
+    return [lsort -dictionary $result]
 }
 
-# Every instance placed, as a list of placements.
-proc tandem::layout::floorplan {instances} {
+# The width of a divider's row of cells.
+proc tandem::layout::divider_width {group} {
+    variable cell_gap
+    set sum 0.0
+    foreach instance $group {
+        set sum [expr {$sum + [width [lindex $instance 1]] + $cell_gap}]
+    }
+    expr {$sum - $cell_gap}
+}
+
+# The dividers shared between two rows, the widest first into the row that
+# is shorter so far. Returns {upper lower}, each a list of divider keys.
+proc tandem::layout::rows {groups} {
+    set keys [dict keys [dict get $groups divider]]
+    set order [lsort -real -decreasing -index 1 [lmap key $keys {
+        list $key [divider_width [dict get $groups divider $key]]}]]
+    set rows {{} {}}
+    set widths {0.0 0.0}
+    foreach item $order {
+        lassign $item key wide
+        set row [expr {[lindex $widths 1] < [lindex $widths 0] ? 1 : 0}]
+        lset rows $row [concat [lindex $rows $row] [list $key]]
+        lset widths $row [expr {[lindex $widths $row] + $wide}]
+    }
+    return $rows
+}
+
+# The whole plan: every placement, the divider rows and the nets of each
+# channel. Only the placements depend on nothing else.
+proc tandem::layout::plan {instances} {
     variable mim_gap
-    variable channel
     variable device_gap
-    variable divider_gap
-    variable divider_row
-    variable block_width
+    variable cell_gap
     variable block_gap
+    variable row_gap
+    variable track_pitch
+    variable margin
     variable cap_order
-    variable divider_order
     set groups [groups $instances]
+    lassign [rows $groups] upper_row lower_row
+
+    # nets of each channel
+    set chain [concat {*}[dict values [dict get $groups chain]] {*}[dict values [dict get $groups limiter]]]
+    set caps [concat {*}[dict values [dict get $groups cap]]]
+    set upper [outer_nets $chain $instances]
+    set lower [outer_nets $caps $instances]
+    foreach {row channel} [list $upper_row upper $lower_row lower] {
+        foreach key $row {
+            set nets [outer_nets [dict get $groups divider $key] $instances]
+            set $channel [lsort -dictionary -unique [concat [set $channel] $nets]]
+        }
+    }
+    set both [lmap net $upper {expr {$net in $lower ? $net : [continue]}}]
     set placements {}
 
     # capacitors, a column of units each
@@ -126,50 +201,565 @@ proc tandem::layout::floorplan {instances} {
             set y [expr {$y + [height $cell] + $mim_gap}]
             set wide [expr {max($wide, [width $cell])}]
         }
-        set top [expr {max($top, $y)}]
+        set top [expr {max($top, $y + 1.5)}]
         set x [expr {$x + $wide + $mim_gap}]
     }
+    set lower_base [expr {$top + $margin}]
+    set lower_top [expr {$lower_base + [llength $lower] * $track_pitch + $margin}]
 
-    # dividers, a block each, filled row by row
-    set base [expr {$top + $channel}]
-    set x 0.0
-    set top $base
-    foreach key $divider_order {
-        if {![dict exists $groups divider $key]} {
-            continue
-        }
-        set left $x
-        set column $x
-        set y $base
-        set wide 0.0
-        foreach instance [dict get $groups divider $key] {
-            set cell [lindex $instance 1]
-            set step [expr {[width $cell] + $divider_gap}]
-            if {$column > $left && $column + [width $cell] > $left + $block_width} {
-                set column $left
-                set y [expr {$y + $divider_row}]
+    # dividers, the lower row above the lower channel, the upper row above it
+    set row_base [dict create]
+    set y [expr {$lower_top + 1.5}]
+    foreach row [list $lower_row $upper_row] {
+        set x 0.0
+        foreach key $row {
+            foreach instance [dict get $groups divider $key] {
+                set cell [lindex $instance 1]
+                lassign [box $cell] x1 y1
+                lappend placements [place $instance $x [expr {$y + $y1}]]
+                set x [expr {$x + [width $cell] + $cell_gap}]
             }
-            lappend placements [place $instance $column $y]
-            set wide [expr {max($wide, $column + [width $cell] - $left)}]
-            set column [expr {$column + $step}]
+            set x [expr {$x - $cell_gap + $block_gap}]
         }
-        set top [expr {max($top, $y + $divider_row)}]
-        set x [expr {$left + $wide + $block_gap}]
+        dict set row_base $row $y
+        set y [expr {$y + 1.0 + $row_gap + 1.0}]
     }
+    set upper_base [expr {$y - 1.0 - $row_gap + 1.0 + 1.5}]
+    set upper_top [expr {$upper_base + [llength $upper] * $track_pitch + $margin}]
 
     # chain and limiter in one row, the units of a device abutted
-    set base [expr {$top + $channel}]
-    set x 0.0
+    set chain_y [expr {$upper_top + 1.5}]
+    set x $device_gap
     foreach kind {chain limiter} {
         foreach key [lsort -dictionary [dict keys [dict get $groups $kind]]] {
             foreach instance [dict get $groups $kind $key] {
-                lappend placements [place $instance $x $base]
-                set x [expr {$x + [width [lindex $instance 1]]}]
+                set cell [lindex $instance 1]
+                lassign [box $cell] x1 y1
+                lappend placements [place $instance $x [expr {$chain_y + 1.03 + $y1}]]
+                set x [expr {$x + [width $cell]}]
             }
             set x [expr {$x + $device_gap}]
         }
     }
-    return $placements
+    return [dict create placements $placements groups $groups rows [list $upper_row $lower_row] \
+                upper $upper lower $lower both $both \
+                channels [dict create lower [list $lower_base $lower_top] upper [list $upper_base $upper_top]]]
+}
+
+proc tandem::layout::floorplan {instances} {
+    dict get [plan $instances] placements
+}
+
+# ---------------------------------------------------------------- wires
+# The metal1 strips and pads of the chain's cells in the cell's own um and
+# the heights of their buses. The tiler wires the cells as drawn.
+namespace eval tandem::layout {
+    variable stages {
+        rect_stage_p_l050 {anode {0.14 0.37} cathode {1.17 1.40} strip {0.04 4.96} gate {0.595 0.945 5.34 5.63}
+                           well {-0.775 -0.485} buses {anode 3.5 cathode 1.5}}
+        rect_stage_p      {anode {0.14 0.37} cathode {1.17 1.40} strip {0.04 4.96} gate {0.595 0.945 5.34 5.63}
+                           well {-0.775 -0.485} buses {anode 3.5 cathode 1.5}}
+        lim_stage_p       {anode {0.14 0.37} cathode {1.17 1.40} strip {0.04 4.96} gate {0.595 0.945 5.34 5.63}
+                           well {-0.775 -0.485} buses {anode 3.5 cathode 1.5}}
+        rect_stage_n      {anode {0.14 0.37} cathode {1.02 1.25} strip {0.04 2.21} gate {0.52 0.87 2.59 2.88}
+                           well {-0.775 -0.485} buses {anode 1.7 cathode 0.6}}
+    }
+    variable segments {
+        div_seg       {top 0.26 bottom 1.78}
+        div_seg_stack {top 0.26 bottom 1.78 gate 1.02}
+        div_seg_long  {top 0.26 bottom 8.78 gate 4.52}
+    }
+    variable low      0.21
+    variable high     0.835
+    variable foot    -0.6
+    variable via1     0.26
+    variable via2     0.28
+    variable via3     0.32
+    variable m2_wide  0.32
+    variable m3_wide  0.34
+    variable m3_space 0.3
+}
+
+# A square of SIZE centred on X and Y, as {x1 y1 x2 y2}.
+proc tandem::layout::square {x y size} {
+    set half [expr {$size / 2.0}]
+    list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A via from metal1 to metal2 on a metal1 strip narrower than the via: the
+# cut and a metal1 pad 0.03 um wider each side across the strip.
+proc tandem::layout::via1_on_strip {x y} {
+    variable via1
+    lassign [square $x $y $via1] x1 y1 x2 y2
+    list [list m2contact $x1 $y1 $x2 $y2] [list metal1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2]
+}
+
+# A metal2 line on Y from X1 to X2, wide enough for a via at either end.
+proc tandem::layout::m2_line {x1 x2 y} {
+    variable m2_wide
+    set half [expr {$m2_wide / 2.0}]
+    list metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.2}] [expr {$y + $half}]
+}
+
+# The wiring state: rects {layer x1 y1 x2 y2}, labels {net layer box},
+# metal3 verticals {net x y1 y2} and the channel taps {net channel x}.
+proc tandem::layout::wiring {} {
+    dict create rects {} labels {} verticals {} taps {}
+}
+
+# Whether a metal3 vertical of NET at X from Y1 to Y2 keeps its distance
+# from every vertical of another net in WIRES.
+proc tandem::layout::free {wires net x y1 y2} {
+    variable m3_wide
+    variable m3_space
+    set reach [expr {$m3_wide + $m3_space}]
+    foreach vertical [dict get $wires verticals] {
+        lassign $vertical other ox oy1 oy2
+        if {$other eq $net} {
+            continue
+        }
+        if {abs($ox - $x) < $reach && $y1 < $oy2 + $m3_space && $y2 > $oy1 - $m3_space} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The first of CANDIDATES (x values) at which a vertical of NET from Y1 to
+# Y2 is free; fails with one line when none is.
+proc tandem::layout::pick {wires net candidates y1 y2 what} {
+    foreach x $candidates {
+        if {[free $wires $net $x $y1 $y2]} {
+            return $x
+        }
+    }
+    tandem::fail "layout: no room for the metal3 drop of $net from $what"
+}
+
+# X values from CENTRE outward in steps of 0.1 um, within LOW and HIGH.
+proc tandem::layout::around {centre low high} {
+    set result [list $centre]
+    for {set k 1} {$k < 400} {incr k} {
+        foreach x [list [expr {$centre + 0.1 * $k}] [expr {$centre - 0.1 * $k}]] {
+            if {$x >= $low && $x <= $high} {
+                lappend result $x
+            }
+        }
+    }
+    return $result
+}
+
+# A metal3 drop of NET at X from Y1 to Y2 that meets a metal2 line at
+# FROM_Y by a via, and taps its channel.
+proc tandem::layout::drop {wiresName net x from_y y1 y2 channel} {
+    variable via2
+    variable m3_wide
+    upvar 1 $wiresName wires
+    dict lappend wires rects [concat m3contact [square $x $from_y $via2]] \
+        [list metal3 [expr {$x - $m3_wide / 2.0}] $y1 [expr {$x + $m3_wide / 2.0}] $y2]
+    dict lappend wires verticals [list $net $x $y1 $y2]
+    dict lappend wires taps [list $net $channel $x]
+}
+
+# ---------------------------------------------------------------- chain
+# The devices of the chain band in order, each a dict of name, cell, nets,
+# the x of every unit's origin and the origin's y.
+proc tandem::layout::devices {placements instances} {
+    set nets [dict create]
+    foreach instance $instances {
+        dict set nets [lindex $instance 0] [lindex $instance 2]
+    }
+    set devices {}
+    set key ""
+    foreach placement $placements {
+        set name [lindex $placement 0]
+        if {![regexp {^X(M[1-8]|L\d+)_\d+$} $name -> device]} {
+            continue
+        }
+        lassign [origin $placement] x y
+        if {$device ne $key} {
+            lappend devices [dict create name $device cell [lindex $placement 1] nets [dict get $nets $name] \
+                                 units {} y $y]
+            set key $device
+        }
+        set last [lindex $devices end]
+        dict lappend last units $x
+        lset devices end $last
+    }
+    return $devices
+}
+
+# The chain band: every device's anode, cathode and gate buses, its well
+# tie and, where its gate is its cathode, a gate tie in every unit; then a
+# drop at each boundary between devices for the nets that meet there and
+# one for each gate bus, each down to the upper channel where the net
+# leaves the band, or joining the buses alone where it does not.
+proc tandem::layout::chain_wires {wiresName devices outer heights} {
+    variable stages
+    variable device_gap
+    upvar 1 $wiresName wires
+    set buses {}
+    foreach device $devices {
+        set cell [dict get $device cell]
+        if {![dict exists $stages $cell]} {
+            tandem::fail "layout: the chain cell $cell has no wiring in the tiler"
+        }
+        set stage [dict get $stages $cell]
+        lassign [dict get $device nets] anode cathode gate well
+        set y0 [dict get $device y]
+        set units [dict get $device units]
+        set ends [dict create]
+        foreach role {anode cathode} {
+            lassign [dict get $stage $role] s1 s2
+            set y [expr {$y0 + [dict get $stage buses $role]}]
+            foreach x0 $units {
+                dict lappend wires rects {*}[via1_on_strip [expr {$x0 + ($s1 + $s2) / 2.0}] $y]
+            }
+            dict set ends $role [list [expr {[lindex $units 0] + ($s1 + $s2) / 2.0}] \
+                                     [expr {[lindex $units end] + ($s1 + $s2) / 2.0}] $y]
+        }
+        lassign [dict get $stage gate] g1 g2 g3 g4
+        lassign [dict get $stage strip] t1 t2
+        lassign [dict get $stage well] w1 w2
+
+        # the well or substrate tied to the anode or cathode strip
+        if {$well eq $cathode} {
+            set tie [dict get $stage cathode]
+        } elseif {$well eq $anode} {
+            set tie [dict get $stage anode]
+        } else {
+            tandem::fail "layout: the well of [dict get $device name] is on $well, neither its anode nor its cathode"
+        }
+        foreach x0 $units {
+            dict lappend wires rects [list metal1 [expr {$x0 + [lindex $tie 0]}] [expr {$y0 + $w2 - 0.015}] \
+                                          [expr {$x0 + [lindex $tie 1]}] [expr {$y0 + $t1 + 0.01}]]
+        }
+        if {$gate eq $cathode} {
+            lassign [dict get $stage cathode] c1 c2
+            foreach x0 $units {
+                dict lappend wires rects \
+                    [list metal1 [expr {$x0 + $g2}] [expr {$y0 + $g3}] [expr {$x0 + $c2}] [expr {$y0 + $g4}]] \
+                    [list metal1 [expr {$x0 + $c1}] [expr {$y0 + $t2 - 0.01}] [expr {$x0 + $c2}] [expr {$y0 + $g3 + 0.01}]]
+            }
+        } else {
+            set y [expr {$y0 + ($g3 + $g4) / 2.0}]
+            foreach x0 $units {
+                dict lappend wires rects [concat m2contact [square [expr {$x0 + ($g1 + $g2) / 2.0}] $y 0.26]]
+            }
+            set first [expr {[lindex $units 0] + ($g1 + $g2) / 2.0}]
+            set last [expr {[lindex $units end] + ($g1 + $g2) / 2.0}]
+            dict set ends gate [list $first $last $y]
+            lappend buses [list $gate [list gate $ends] [around [expr {($first + $last) / 2.0}] $first $last]]
+        }
+        set left [expr {[lindex $units 0] - $device_gap / 2.0}]
+        set right [expr {[lindex $units end] + [width $cell] + $device_gap / 2.0}]
+        lappend buses [list $anode [list anode $ends] [around $left [expr {$left - 1.6}] [expr {$left + 1.6}]]]
+        lappend buses [list $cathode [list cathode $ends] [around $right [expr {$right - 1.6}] [expr {$right + 1.6}]]]
+    }
+
+    # one drop a net at each boundary, the buses of that net joined by it
+    set joined [dict create]
+    foreach bus $buses {
+        lassign $bus net member candidates
+        dict lappend joined [list $net [format %.3f [lindex $candidates 0]]] [list $member $candidates]
+    }
+    dict for {key members} $joined {
+        lassign $key net
+        set candidates [lindex $members 0 1]
+        set top -Inf
+        set bottom Inf
+        foreach member $members {
+            lassign [lindex $member 0] role ends
+            set y [lindex [dict get $ends $role] 2]
+            set top [expr {max($top, $y)}]
+            set bottom [expr {min($bottom, $y)}]
+        }
+        set leaves [expr {$net in $outer}]
+        set low [expr {$leaves ? [track_end $heights upper $net above] : $bottom}]
+        set x [pick $wires $net $candidates $low [expr {$top + 0.17}] "the chain"]
+        foreach member $members {
+            lassign [lindex $member 0] role ends
+            lassign [dict get $ends $role] from to y
+            set line [m2_line [expr {min($from, $x)}] [expr {max($to, $x)}] $y]
+            dict lappend wires rects $line
+            dict lappend wires labels [concat $net [lrange $line 0 end]]
+            dict lappend wires rects [concat m3contact [square $x $y 0.28]]
+        }
+        set end [expr {$leaves ? $low : $bottom - 0.17}]
+        dict lappend wires rects [list metal3 [expr {$x - 0.17}] $end [expr {$x + 0.17}] [expr {$top + 0.17}]]
+        dict lappend wires verticals [list $net $x $end [expr {$top + 0.17}]]
+        if {$leaves} {
+            dict lappend wires taps [list $net upper $x]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- dividers
+# One divider's row of cells from its drain to vss: a cell's bottom is the
+# next cell's top, joined on the low lane, except inside a parallel element,
+# whose tops join on the high lane and bottoms on the foot lane below the
+# row; the gates of a stack element, on the high lane, join its last cell's
+# bottom. Each net that leaves the divider drops from its metal2 to CHANNEL,
+# up or down.
+proc tandem::layout::divider_wires {wiresName placements group outer channel heights} {
+    variable segments
+    variable low
+    variable high
+    variable foot
+    upvar 1 $wiresName wires
+    set cells {}
+    foreach instance $group {
+        set name [lindex $instance 0]
+        set placement [lsearch -inline -index 0 $placements $name]
+        set cell [lindex $instance 1]
+        if {![dict exists $segments $cell]} {
+            tandem::fail "layout: the divider cell $cell has no wiring in the tiler"
+        }
+        lassign [origin $placement] x0 y0
+        lassign [lindex $instance 2] top bottom gate
+        if {![regexp {^XM[A-F](\d+)_\d+$} $name -> element]} {
+            tandem::fail "layout: the divider instance $name names no element"
+        }
+        lappend cells [dict create name $name cell $cell x $x0 y $y0 top $top bottom $bottom gate $gate \
+                           element $element]
+    }
+
+    # the pins' vias, and the low lane between neighbours
+    set sites [dict create]
+    set count [llength $cells]
+    for {set k 0} {$k < $count} {incr k} {
+        set c [lindex $cells $k]
+        set pins [dict get $segments [dict get $c cell]]
+        set x0 [dict get $c x]
+        set y0 [dict get $c y]
+        foreach role {top bottom} {
+            dict lappend wires rects {*}[via1_on_strip [expr {$x0 + [dict get $pins $role]}] [expr {$y0 + $low}]]
+        }
+        if {$k > 0 && [dict get [lindex $cells [expr {$k - 1}]] element] eq [dict get $c element]
+            && [dict get $c cell] eq "div_seg"} {
+            continue
+        }
+        if {$k > 0} {
+            set previous [lindex $cells [expr {$k - 1}]]
+            if {[dict get $previous bottom] ne [dict get $c top]} {
+                tandem::fail "layout: [dict get $previous name] and [dict get $c name] are neighbours on\
+                              different nets, which the tiler does not wire"
+            }
+            set from [expr {[dict get $previous x] + [dict get $segments [dict get $previous cell] bottom]}]
+            set to [expr {$x0 + [dict get $pins top]}]
+            set line [m2_line $from $to [expr {$y0 + $low}]]
+            dict lappend wires rects $line
+            dict lappend wires labels [concat [dict get $c top] $line]
+            dict lappend sites [dict get $c top] [list $from $to [expr {$y0 + $low}]]
+        }
+    }
+
+    # gates of each stack element on the high lane, to its last bottom
+    set elements [dict create]
+    foreach c $cells {
+        dict lappend elements [dict get $c element] $c
+    }
+    dict for {element members} $elements {
+        set first [lindex $members 0]
+        set last [lindex $members end]
+        if {[dict get $first cell] eq "div_seg"} {
+            if {[llength $members] == 1} {
+                continue
+            }
+            foreach role {top bottom} lane [list $high $foot] {
+                set xs {}
+                foreach c $members {
+                    set x [expr {[dict get $c x] + [dict get $segments div_seg $role]}]
+                    set y [expr {[dict get $c y] + $low}]
+                    set y_lane [expr {[dict get $c y] + $lane}]
+                    dict lappend wires rects [list metal2 [expr {$x - 0.16}] [expr {min($y, $y_lane) - 0.16}] \
+                                                  [expr {$x + 0.16}] [expr {max($y, $y_lane) + 0.16}]]
+                    lappend xs $x
+                }
+                set line [m2_line [lindex $xs 0] [lindex $xs end] $y_lane]
+                dict lappend wires rects $line
+                dict lappend wires labels [concat [dict get $first $role] $line]
+            }
+            continue
+        }
+        set y [expr {[dict get $first y] + $high}]
+        foreach c $members {
+            if {[dict get $c gate] ne [dict get $last bottom]} {
+                tandem::fail "layout: the gate of [dict get $c name] is not its element's lower node"
+            }
+            set gx [expr {[dict get $c x] + [dict get $segments [dict get $c cell] gate]}]
+            dict lappend wires rects [concat m2contact [square $gx $y 0.26]]
+        }
+        set start [expr {[dict get $first x] + [dict get $segments [dict get $first cell] gate]}]
+        set end [expr {[dict get $last x] + [dict get $segments [dict get $last cell] bottom]}]
+        set line [m2_line $start $end $y]
+        dict lappend wires rects $line [list metal2 [expr {$end - 0.16}] [expr {[dict get $last y] + $low}] \
+                                            [expr {$end + 0.16}] $y]
+        dict lappend wires labels [concat [dict get $last bottom] $line]
+    }
+
+    # the ends of the row
+    set first [lindex $cells 0]
+    set last [lindex $cells end]
+    set x_top [expr {[dict get $first x] + [dict get $segments [dict get $first cell] top]}]
+    set x_bottom [expr {[dict get $last x] + [dict get $segments [dict get $last cell] bottom]}]
+    dict lappend sites [dict get $first top] [list [expr {$x_top - 1.2}] $x_top [expr {[dict get $first y] + $low}]]
+    dict lappend sites [dict get $last bottom] [list $x_bottom [expr {$x_bottom + 1.2}] [expr {[dict get $last y] + $low}]]
+
+    # each net that leaves the divider drops from one of its sites
+    set side [expr {$channel eq "lower" ? "above" : "below"}]
+    foreach net $outer {
+        set target [track_end $heights $channel $net $side]
+        if {![dict exists $sites $net]} {
+            tandem::fail "layout: the divider net $net has no place on its row to leave from"
+        }
+        set done 0
+        foreach site [dict get $sites $net] {
+            lassign $site from to y
+            set candidates [around [expr {($from + $to) / 2.0}] [expr {min($from, $to)}] [expr {max($from, $to)}]]
+            set y1 [expr {$target < $y ? $target : $y - 0.17}]
+            set y2 [expr {$target < $y ? $y + 0.17 : $target}]
+            foreach x $candidates {
+                if {[free $wires $net $x $y1 $y2]} {
+                    dict lappend wires rects [m2_line [expr {min($from, $to, $x)}] [expr {max($from, $to, $x)}] $y]
+                    drop wires $net $x $y $y1 $y2 $channel
+                    set done 1
+                    break
+                }
+            }
+            if {$done} {
+                break
+            }
+        }
+        if {!$done} {
+            tandem::fail "layout: no room for the metal3 drop of $net from its divider"
+        }
+    }
+}
+
+# ---------------------------------------------------------------- capacitors
+# One capacitor's column: the top plates joined by a metal4 strap and
+# taken down to metal3 above the column, the bottom plates by a metal3
+# strap along their tabs, both up to the lower channel.
+proc tandem::layout::cap_wires {wiresName placements group heights} {
+    variable via3
+    variable m3_wide
+    upvar 1 $wiresName wires
+    set origins [lmap instance $group {origin [lsearch -inline -index 0 $placements [lindex $instance 0]]}]
+    lassign [lindex $group 0 2] top bottom
+    lassign [lindex $origins 0] x0 y_first
+    set y_last [lindex $origins end 1]
+    set xt [expr {$x0 + 5.515}]
+    set xb [expr {$x0 + 11.2}]
+    # the metal3 under the via keeps 1.34 um from the plates' MIM layer
+    set via_y [expr {$y_last + 11.03 + 1.6}]
+    set top_end [track_end $heights lower $top below]
+    set bottom_end [track_end $heights lower $bottom below]
+    dict lappend wires rects [list metal4 [expr {$xt - 0.2}] [expr {$y_first + 5.0}] [expr {$xt + 0.2}] [expr {$via_y + 0.2}]] \
+        [concat via3 [square $xt $via_y $via3]] \
+        [list metal3 [expr {$xt - $m3_wide / 2.0}] [expr {$via_y - 0.19}] [expr {$xt + $m3_wide / 2.0}] $top_end] \
+        [list metal3 [expr {$xb - 0.3}] [expr {$y_first + 4.5}] [expr {$xb + 0.3}] $bottom_end]
+    dict lappend wires verticals [list $top $xt [expr {$via_y - 0.19}] $top_end] \
+        [list $bottom [expr {$xb - 0.03}] [expr {$y_first + 4.5}] $bottom_end]
+    dict lappend wires taps [list $top lower $xt] [list $bottom lower $xb]
+}
+
+# ---------------------------------------------------------------- channels
+# The height of every net's track in each channel, by channel and net.
+proc tandem::layout::heights {plan} {
+    variable track_pitch
+    variable margin
+    set heights [dict create]
+    foreach channel {lower upper} {
+        lassign [dict get $plan channels $channel] base
+        set k 0
+        foreach net [dict get $plan $channel] {
+            dict set heights $channel $net [expr {$base + $margin + $k * $track_pitch}]
+            incr k
+        }
+    }
+    return $heights
+}
+
+# The end of a drop of NET into CHANNEL from above or below: 0.19 um past
+# its track, so that the via's cut has its overlap.
+proc tandem::layout::track_end {heights channel net side} {
+    if {![dict exists $heights $channel $net]} {
+        tandem::fail "layout: $net drops into the $channel channel, which has no track for it"
+    }
+    set y [dict get $heights $channel $net]
+    expr {$side eq "above" ? $y - 0.19 : $y + 0.19}
+}
+
+# The tracks of each channel, one a net on metal4 from its leftmost to its
+# rightmost tap, a via at each tap, and a metal3 trunk at the right for each
+# net of both channels.
+proc tandem::layout::channel_wires {wiresName plan heights right} {
+    variable track_width
+    variable via3
+    variable m3_wide
+    upvar 1 $wiresName wires
+
+    # trunks at the right, one lane a net of both channels
+    set lane [expr {$right + 2.0}]
+    foreach net [dict get $plan both] {
+        set y1 [expr {[dict get $heights lower $net] - 0.19}]
+        set y2 [expr {[dict get $heights upper $net] + 0.19}]
+        dict lappend wires rects [list metal3 [expr {$lane - $m3_wide / 2.0}] $y1 [expr {$lane + $m3_wide / 2.0}] $y2]
+        dict lappend wires verticals [list $net $lane $y1 $y2]
+        dict lappend wires taps [list $net lower $lane] [list $net upper $lane]
+        set lane [expr {$lane + 1.0}]
+    }
+
+    # tracks and their vias
+    set spans [dict create]
+    foreach tap [dict get $wires taps] {
+        lassign $tap net channel x
+        if {![dict exists $heights $channel $net]} {
+            tandem::fail "layout: $net taps the $channel channel, which has no track for it"
+        }
+        set y [dict get $heights $channel $net]
+        dict lappend wires rects [concat via3 [square $x $y $via3]]
+        dict lappend spans [list $channel $net] $x
+    }
+    dict for {key xs} $spans {
+        lassign $key channel net
+        set y [dict get $heights $channel $net]
+        set rect [list metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - $track_width / 2.0}] \
+                      [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + $track_width / 2.0}]]
+        dict lappend wires rects $rect
+        dict lappend wires labels [concat $net $rect]
+    }
+}
+
+# Every wire of the plan: {rects labels}.
+proc tandem::layout::wire {plan instances} {
+    set wires [wiring]
+    set placements [dict get $plan placements]
+    set groups [dict get $plan groups]
+    set heights [heights $plan]
+
+    # capacitors first, whose drops have no choice of place
+    dict for {key group} [dict get $groups cap] {
+        cap_wires wires $placements $group $heights
+    }
+    set chain [concat {*}[dict values [dict get $groups chain]] {*}[dict values [dict get $groups limiter]]]
+    chain_wires wires [devices $placements $instances] [outer_nets $chain $instances] $heights
+    lassign [dict get $plan rows] upper_row lower_row
+    foreach key $lower_row {
+        set group [dict get $groups divider $key]
+        divider_wires wires $placements $group [outer_nets $group $instances] lower $heights
+    }
+    foreach key $upper_row {
+        set group [dict get $groups divider $key]
+        divider_wires wires $placements $group [outer_nets $group $instances] upper $heights
+    }
+    set right 0.0
+    foreach placement $placements {
+        set right [expr {max($right, [lindex [placed_box $placement] 2])}]
+    }
+    channel_wires wires $plan $heights $right
+    return [list [dict get $wires rects] [dict get $wires labels]]
 }
 
 # ---------------------------------------------------------------- checks
@@ -202,32 +792,59 @@ proc tandem::layout::check {placements} {
     }
 }
 
-# The bounding box of every placement, {x1 y1 x2 y2}, and its area in um2.
-proc tandem::layout::extent {placements} {
+# The bounding box of every placement and rect, {x1 y1 x2 y2}, and its area
+# in um2.
+proc tandem::layout::extent {placements {rects {}}} {
     if {[llength $placements] == 0} {
         tandem::fail "layout: nothing is placed"
     }
-    set extent [placed_box [lindex $placements 0]]
-    foreach placement $placements {
-        lassign [placed_box $placement] x1 y1 x2 y2
-        lassign $extent a b c d
-        set extent [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+    set boxes [concat [lmap placement $placements {placed_box $placement}] [lmap rect $rects {lrange $rect 1 4}]]
+    set extent [lindex $boxes 0]
+    foreach b $boxes {
+        lassign $b x1 y1 x2 y2
+        lassign $extent a c d e
+        set extent [list [expr {min($a, $x1)}] [expr {min($c, $y1)}] [expr {max($d, $x2)}] [expr {max($e, $y2)}]]
     }
     lassign $extent x1 y1 x2 y2
     return [list $extent [expr {($x2 - $x1) * ($y2 - $y1)}]]
 }
 
 # ---------------------------------------------------------------- magic
-# The Magic Tcl script that places every instance in the top cell and saves
-# it to PATH. The timestamp is fixed so that a rerun gives the same file.
-proc tandem::layout::script {placements cells path} {
+# The Magic Tcl script that places every instance in the top cell, paints
+# the wires, labels every net and the ports, and saves it to PATH.
+proc tandem::layout::script {placements cells path {rects {}} {labels {}}} {
+    variable ports
     set lines [list "drc off" "units microns" "snap internal" "addpath $cells" "load rectifier" \
                    "select top cell" "erase *"]
     foreach placement $placements {
         lassign $placement name cell x y
         lappend lines "box ${x}um ${y}um ${x}um ${y}um" "getcell $cell" "identify $name"
     }
-    lappend lines "select clear" "save $path" "quit -noprompt"
+    lappend lines "select clear"
+    foreach rect $rects {
+        lassign $rect layer x1 y1 x2 y2
+        lappend lines [format "box %.3fum %.3fum %.3fum %.3fum" $x1 $y1 $x2 $y2] "paint $layer"
+    }
+    set done {}
+    foreach label $labels {
+        lassign $label net layer x1 y1 x2 y2
+        if {$net in $ports} {
+            if {$net in $done} {
+                continue
+            }
+            lappend done $net
+        }
+        lappend lines [format "box %.3fum %.3fum %.3fum %.3fum" $x1 $y1 $x2 $y2] "label $net c $layer"
+        if {$net in $ports} {
+            lappend lines "port make [expr {[lsearch $ports $net] + 1}]"
+        }
+    }
+
+    # Magic's full rules on the top cell, as the leaf cells' drawing runs them
+    lappend lines "select clear" "drc style drc(full)" "drc on" "select top cell" "drc check" "drc catchup" \
+        {puts "tiler: drc [drc list count total]"} \
+        {foreach {why boxes} [drc listall why] {puts "tiler: [llength $boxes] x $why at [lindex $boxes 0]"}} \
+        "select clear" "save $path" "quit -noprompt"
     return [join $lines \n]\n
 }
 
@@ -237,15 +854,18 @@ proc tandem::layout::main {design build} {
     if {![dict exists $record divider]} {
         tandem::fail "layout: [tandem::shown $path] has no divider lines"
     }
-    set placements [floorplan [instances [tandem::netlist::rectifier $record]]]
+    set instances [instances [tandem::netlist::rectifier $record]]
+    set plan [plan $instances]
+    set placements [dict get $plan placements]
     check $placements
-    lassign [extent $placements] box area
+    lassign [wire $plan $instances] rects labels
+    lassign [extent $placements $rects] box area
     set folder [file normalize [file join $build mag]]
     file mkdir $folder
     set output [file join $folder rectifier.mag]
     file delete $output
     set tiler [file join $folder tiler.tcl]
-    tandem::write_file $tiler [script $placements [file join $tandem::root cells] $output]
+    tandem::write_file $tiler [script $placements [file join $tandem::root cells] $output $rects $labels]
     set rc [file join $::env(PDK_ROOT) [dict get $design kit] libs.tech magic [dict get $design kit].magicrc]
     set here [pwd]
     cd $folder

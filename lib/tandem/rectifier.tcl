@@ -26,15 +26,23 @@ namespace eval tandem::rectifier {
 # ---------------------------------------------------------------- nets
 # Every divider segment among DEVICES (as tandem::stress::devices gives
 # them), as its {top bottom gate} nets and its channel length in um. A
-# segment is a pfet_01v8_lvt of a divider instance, xdut.xma0_1.xm1 and on.
+# segment is a pfet_01v8_lvt whose drain and source are not two neighbours
+# of the chain's nodes, as every chain unit's are. The nets decide, not the
+# names, because an extracted netlist is flat and numbers its devices.
 proc tandem::rectifier::segments {devices} {
+    variable chain_nodes
+    set pairs {}
+    set nodes [lmap node $chain_nodes {tandem::proof::net $node}]
+    foreach a [lrange $nodes 0 end-1] b [lrange $nodes 1 end] {
+        lappend pairs [lsort [list $a $b]]
+    }
     set segments {}
     foreach device $devices {
         lassign $device name kind type nets params
-        if {$type ne $tandem::rectifier::model || ![regexp "^$tandem::proof::instance\\.xm\[a-f\]\\d" $name]} {
+        lassign $nets drain gate source
+        if {$type ne $tandem::rectifier::model || [lsort [list $drain $source]] in $pairs} {
             continue
         }
-        lassign $nets drain gate source
         if {![dict exists $params l] || ![tandem::number [dict get $params l]]} {
             tandem::fail "rectifier: the divider segment $name has no channel length as a number"
         }

@@ -2,31 +2,58 @@
 
 ## 1 Design
 
-The rectifier is tiled in Magic from its leaf cells by `tandem-sizer layout` (`make layout`), which reads the sizing record under `build/`, writes the netlist of the record in memory and places one instance of the named leaf cell for every instance of that netlist, with the same instance name. The tiler draws no device. It writes the Magic Tcl script `build/mag/tiler.tcl` and runs it, and Magic saves the top cell as `build/mag/rectifier.mag`, which is not committed.
+The rectifier is tiled in Magic from its leaf cells by `tandem-sizer layout` (`make layout`), which reads the sizing record under `build/`, writes the netlist of the record in memory, and places one instance of the named leaf cell for every instance of that netlist, with the same instance name. It then paints the wires, labels every net with its name in that netlist and makes `rf`, `out` and `vss` the ports, in the subcircuit's order. The tiler draws no device. It writes the Magic Tcl script `build/mag/tiler.tcl` and runs it, and Magic checks the top cell with its full rules, as the leaf cells' drawing does, and saves it as `build/mag/rectifier.mag`, which is not committed.
 
-Each instance is placed by the lower-left corner of its cell's drawn bounding box. The floorplan has three bands, from the bottom up, as listed below.
+Each instance is placed by the lower-left corner of its cell's drawn bounding box. The floorplan has five bands, from the bottom up, as listed below.
 
 | band | contents | arrangement |
 |---|---|---|
 | capacitors | C1 to C7 and the tap capacitors of dividers A to F, 8 `mim_unit` each | one column of units a capacitor, in the order C1, CF, C2, CA, C3, CB, C4, CC, C5, CD, C6, CE, C7, 1.2 um between units |
-| dividers | dividers F, A, B, C, D and E | one block each, filled row by row to 26 um, 1.5 um between cells and 2.6 um a row, 3 um between blocks |
-| chain | M1 to M8 and the limiter's three levels | one row, the units of a device side by side with their n-wells abutted, 4 um between devices and levels |
+| lower channel | one metal4 track a net | 0.8 um a track |
+| dividers | two rows, each divider a run of its cells from drain to `vss` | the widest divider first into the shorter row, 1.3 um between cells, 3 um between dividers |
+| upper channel | one metal4 track a net | 0.8 um a track |
+| chain | M1 to M8 and the limiter's three levels in one row | the units of a device side by side with their n-wells abutted, 4 um between devices and levels |
 
-A channel of 12 um is left between the bands for the wiring. Two instances whose boxes share any area stop the tiler with one line that names both (test layout-2).
+Two instances whose boxes share any area stop the tiler with one line that names both (test layout-2).
 
-## 2 Figures
+## 2 Wiring
 
-The placement of the record of `make record` on the design `rect915_1meg` gives the figures below, from `make layout` on the tree of this change. Magic's full rules find no error in the placed top cell with its 274 instances (a run of `drc check` on the top cell outside the tests).
+The wires use three layers, as listed below.
+
+| layer | use |
+|---|---|
+| metal1 | the well tie of every chain and limiter unit to its cathode or anode strip (the substrate tap of M1 to its anode, `vss`), and the gate tie of every unit whose gate is its cathode (M7, M8 and the limiter) |
+| metal2 | the anode, cathode and gate buses of each chain device over its units, and inside each divider the low lane between neighbouring cells, the high lane that joins a stack element's gates to its lower node, and the high and foot lanes that join the tops and the bottoms of a parallel element |
+| metal3 | one drop a net at each boundary between chain devices and from each gate bus, one from each net that leaves a divider, two from each capacitor column (the top plates, taken down from a metal4 strap above the column, and the bottom plates' strap), and a trunk at the right for each net of both channels |
+| metal4 | the channel tracks, from a net's leftmost to its rightmost drop, and each capacitor column's top-plate strap |
+
+The chain band and the upper row of dividers drop into the upper channel, and the lower row of dividers and the capacitors into the lower one. A drop is placed at the first free place along its net's metal2, 0.1 um a step, that keeps 0.3 um from every drop of another net, and the tiler stops with one line naming the net where none is free. The metal3 under the via above a capacitor column keeps 1.34 um from the column's MIM layer. The odd coupling capacitors have their bottom plates on `rf` and the even ones on `vss`, as the netlist writes them, so the bottom plate's capacitance to the substrate loads the input and ground and not the chain's nodes.
+
+## 3 Figures
+
+The tiler on the record of `make record` for the design `rect915_1meg` gives the figures below, from `make layout` on the tree of this change.
 
 | figure | value |
 |---|---|
 | instances | 274 |
-| width | 265.59 um |
-| height | 146.36 um |
-| area of the bounding box | 38,871.8 um2 |
+| width by height | 285.10 um by 148.27 um |
+| area of the bounding box | 42,270.4 um2 |
+| errors in Magic's full rules in the tiler's run | 0 |
 
-The area row allows 60,000 um2. The wiring of the nets, the labels of every net, the substrate tie and the fill that the kit's density rules ask for are not drawn yet, so the figures above are those of the placement alone and signoff does not judge the layout yet (`unbuilt:rectifier:layout` in `signoff/pending`).
+The layout was judged by `signoff run` on a copy of `signoff/rectifier.toml` under `build/` whose cell `rectifier` takes `build/mag/rectifier.mag` (with `mag_path = ["cells"]` and `density = true`), with `--only drc,lvs,pex`. It passed drc (Magic's full rules, the kit's KLayout deck and its density rules, none missed), lvs (274 devices and 3 ports match) and pex (2,557 fF of wiring), and signoff gave `rectifier.area_um2` as 42,274.6 um2 against the area row's 60,000 um2. The extracted wiring capacitance of the largest nets is given below, summed from the extracted netlist's capacitors by hand.
 
-## 3 Tests
+| net | wiring (fF) |
+|---|---|
+| vss | 1,028.1 |
+| rf | 482.9 |
+| n2 to n6 | 347.8 to 385.9 |
+| n1, n7 | 224.9, 201.0 |
+| g1 to g6 | 177.4 to 216.4 |
+| out | 51.4 |
+| inner divider nodes | 3.9 to 9.4 |
 
-The tests are in `tests/layout.test`. Test layout-1 places every instance of the small record of `tests/cases/netlist/record.tcl` once, without overlap. Test layout-2 holds two `div_seg` boxes 1 nm apart, abutted and 1 nm into each other, in both orders, and only the last pair stops the tiler. Test layout-3 holds the area figure of two placed cells against their bounding box by hand (363.8761 um2). Test layout-4 stops the tiler on an instance of no group, a netlist without the rectifier and a line that is not an instance. Test layout-5 runs the command on the small record and reads back the transform of every instance in the written cell against its placement, and test layout-6 stops the command with one line on a record with a garbled element.
+Most of the capacitance at `rf`, against the 30 fF that the plan assumed, is the substrate capacitance of the bottom plates of C1, C3, C5 and C7. Through the schematic match the sens bench on the extracted netlist at tt did not converge at 1 MOhm and 500 kOhm and gave 4.2 uV at 300 kOhm with all the power reflected (`signoff sim` of the copy at tt), so the benches on the extracted netlist wait for the match chosen from it (design review R3) and for states solved on it. The proof bench on the extracted netlist at tt gave 3.929 %, as on the schematic. Until then signoff does not judge the layout (`unbuilt:rectifier:layout` in `signoff/pending`).
+
+## 4 Tests
+
+The tests are in `tests/layout.test`. Test layout-1 places every instance of the small record of `tests/cases/netlist/record.tcl` once, without overlap. Test layout-2 holds two `div_seg` boxes 1 nm apart, abutted and 1 nm into each other, in both orders, and only the last pair stops the tiler. Test layout-3 holds the area figure of two placed cells against their bounding box by hand (363.8761 um2). Test layout-4 stops the tiler on an instance of no group, a netlist without the rectifier and a line that is not an instance. Test layout-5 runs the command on the small record, whose dividers hold parallel elements of two and three cells, and reads back the transform of every instance in the written cell against its placement, and test layout-6 stops the command with one line on a record with a garbled element. Test rectifier-23 finds the divider segments of a flat netlist, as Magic extracts it, by their nets.

@@ -371,7 +371,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | divider_sim.test | the model's drift of one divider against an ngspice DC sweep, the one-decade tolerance test at ss_cold, the record's tolerances, a segment's leakage at ss_cold against the least current, a candidate just above and just below the least current, and the segment limit, the least current and a record without node voltages with the limiter, each stopping the step, one `div_seg_long` at 1 pA against equation (1) with the fitted n and I0, and against the stack of eight `div_seg_stack` from 0.1 to 100 nA at every corner |
 | netlist.test | the rectifier writer's instances, no m=, divider elements and stacks, divider F's last element, the tap capacitors, the limiter, a fractional element and a record without divider lines, and a long element of two `div_seg_long` cells |
 | step.test | the least margin of two unequal devices in both orders, a gate above its cathode, a missing waveform and no device |
-| rectifier.test | the divider segments and inner nets of a small rectifier, a netlist without segments, the limiter stack's inner nodes and their shares of the output for two and three levels in both orders, a string that does not reach ground, a free net off the string and two levels below one net, each failing, parameter names, the balance of the other divider nodes without ripple against the divider solve and with ripple against a bisection, a missing waveform, the samples of a period, the fundamental of a sine with a phase and of a wave with DC and a harmonic against a hand calculation, the admittance of 5 kohm and 0.2 pF from their waveforms, the sense of B and G, too few samples and no voltage, and the record's match lines replaced twice, the channel length of each segment, a segment without one, and the model constants by length with a length no fitted cell has |
+| rectifier.test | the divider segments and inner nets of a small rectifier, a netlist without segments, the limiter stack's inner nodes and their shares of the output for two and three levels in both orders, a string that does not reach ground, a free net off the string and two levels below one net, each failing, parameter names, the balance of the other divider nodes without ripple against the divider solve and with ripple against a bisection, a missing waveform, the samples of a period, the fundamental of a sine with a phase and of a wave with DC and a harmonic against a hand calculation, the admittance of 5 kohm and 0.2 pF from their waveforms, the sense of B and G, too few samples and no voltage, and the record's match lines replaced twice, the channel length of each segment, a segment without one, the model constants by length with a length no fitted cell has, and the segments of a flat netlist found by their nets |
 | rectifier_sim.test | the rectifier's steady state with its dividers at -20 dBm at ss_cold and ff_hot, cold from the record under an ideal drive, on the netlist of the build; one trial by start sources against one by `.ic` and `reset` from the same start, and a mismatch sample kept across trials (section 12.7) |
 | states.test | the committed starting states: a state written and read back, a garbled value, a line of no known kind, another corner, power or load, a file without its power, a missing file, a node that the deck has no start source for, a state lacking nodes, a point without a committed state, and the list of states the benches need, and the nodes of a state of another netlist that the deck lacks |
 | limits.test | the locked specification's rows read as data, a lower and an upper bound, a missing file, a garbled line with its number, a value of another kind, a row without a bound, a row not there and a file without rows |
@@ -388,7 +388,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | stress.test | devices found by model name through subcircuits, an unknown kind, sines across a capacitor and a device against a hand reading, the larger of two unequal devices in both orders, a wiring capacitor at 5.5 V, no MIM capacitor, with each device's parameters |
 | limiter.test | the limiter netlist, bad counts, an onset just inside and just outside each bound, the onset, upper and lower bounds against hand calculations, the choice in both orders, validity, and the 90 % crossing of an RC step against a hand calculation |
 | chain.test | the netlist writer's instance counts, no m=, 0 and fractional units, the cell area against signoff's figure, the pick with two candidates within 1 point in both orders, 0.99 and 1.01 points below the best, a tie broken by peak, a table of another chain, the sensitivity, and the chain at the study's sizes against the study bench at -20 dBm (second simulation) |
-| layout.test | the floorplan of the small record (every instance once, no overlap), two boxes a hair apart, abutted and overlapping in both orders, the area of two placed cells against their box by hand, an instance of no group, a netlist without the rectifier and a line that is not an instance, the command's placements read back from the written cell, and a record with a garbled element |
+| layout.test | the floorplan of the small record (every instance once, no overlap), two boxes a hair apart, abutted and overlapping in both orders, the area of two placed cells against their box by hand, an instance of no group, a netlist without the rectifier and a line that is not an instance, the command's placements read back from the written cell on a record with parallel elements, and a record with a garbled element |
 
 ## 12 Match and the pce and sens benches
 
