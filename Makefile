@@ -20,6 +20,7 @@ SIZER   := bin/tandem-sizer
 # ---------------------------------------------------------------- main job
 all: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory match
 
 # ---------------------------------------------------------------- sizer steps
@@ -53,8 +54,10 @@ netlist:
 	$(SIZER) netlist --design $(DESIGN)
 
 # The tiler: every leaf cell instance of the record's netlist placed and
-# wired by Magic into build/mag/rectifier.mag from the record under build/.
-layout: cells record
+# wired by Magic into build/mag/rectifier.mag from the record under build/,
+# with the floorplan drawn from it into build/plots/floorplan.svg. The
+# record under build/ and the drawn cells must exist.
+layout:
 	$(SIZER) layout --design $(DESIGN)
 
 # The match sweep runs outside CI: the delivered-form sweeps, the screen of
@@ -100,6 +103,7 @@ build/cells/%.mag: cells/%.tcl cells/draw.tcl
 
 views: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory match
 	cp $(DRAWN) cells/
 	cp build/match/$(NAME).tcl $(DATA)/match.tcl
@@ -113,6 +117,7 @@ views: cells record plots
 # and the tests' output is printed after signoff's.
 test: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory match
 	@mkdir -p build/tests; status=0; \
 	tclsh tests/all.tcl -summary build/tests/summary.txt >build/tests/all.out 2>&1 & tests=$$!; \
@@ -128,6 +133,7 @@ test: cells record plots
 
 signoff: cells record plots
 	@$(MAKE) --no-print-directory netlist
+	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory match
 	signoff run signoff/rectifier.toml
 

@@ -5,7 +5,7 @@ Design review table
 1 Cases
 =======
 
-Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, W1, W2, W3 and W5 from the sixth, which the match chosen over the corners, the trials without re-reading the circuit and the committed starting states answer, and X1, X2 and X3 from the seventh, which the warped form of the source drive and the divider cell of longer L answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
+Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, W1 to W5 from the sixth, which the match chosen over the corners, the trials without re-reading the circuit, the committed starting states and the tiler's labels answer, and X1, X2 and X3 from the seventh, which the warped form of the source drive and the divider cell of longer L answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
 
 .. list-table:: Design-review cases
    :header-rows: 1
@@ -187,6 +187,11 @@ Every case of the design review of the plan is listed below with its failing cas
      - checked, plan only
      - The voltage at ``rf`` and the shunt inductor's current at t = 0 are Newton states under the source drive; the inductor's current is set by a current source across it that conducts only at t = 0.
      - ``tandem::rectifier`` holds both as states (``doc/sizer.md``, section 12.1). Since section 12.7 the voltage is set by a behavioural voltage source in the inductor's branch and the current by a behavioural current source across the inductor, each conducting only at t = 0 and fed by a DC source that a trial changes by ``alter`` (``tandem::rectifier::drive_lines``). Every pce and sens run of signoff solves through them; the benchmark ``benches/steady/trials.tcl`` compares the pce sweep at tt through the match with the earlier pwl form (section 12.7).
+   * - W4
+     - About 283 of the 297 forced nodes were inner divider nodes, which the plan did not label; Magic names an unlabelled net by its position, so a bench on the extracted netlist could not force them, and under a layout fault only labelled nets can be probed.
+     - serious
+     - The tiler labels every inner divider node with its netlist name from the record.
+     - ``tandem-sizer layout`` labels every net of the record's netlist on its wires (``doc/layout.md``, section 2), and in a signoff run of a copy of the configuration with the layout set, all 57 nets of the netlist appeared by name in the extracted netlist (section 3). The label test on the extracted netlist of ``signoff run``, with one label left out by a patch, waits for the configuration to take the layout: ``unbuilt:rectifier:layout``.
    * - W5
      - At the measured pce counts the pce line rises from 11 to about 20 core-minutes and the total past 120, and about 55 cold points remain in CI; cheaper trials do not make them fewer.
      - serious

@@ -93,4 +93,21 @@ test layout-6 {a record with a garbled element stops the command with one line} 
     run [list [info nameofexecutable] bin/tandem-sizer layout --build $build]
 } -result {1 {tandem-sizer: divider: 'long two' is not an element (par N, stack N or long N, N a whole number of at least 1)}}
 
+# ---------------------------------------------------------------- picture
+# tests/cases/layout/two.mag holds div_seg at (0, 0) to (3.15, 1.21) um,
+# mim_unit at (10, 5) to (22.31, 16.31) um and a metal4 rect at (0, -1) to
+# (5, -0.6) um: the extent is 22.31 um by 17.31 um, 386.1861 um2.
+test layout-7 {the picture of a cell: a rectangle a shape and its extent by hand} -body {
+    set text [tandem::layout::svg tests/cases/layout/two.mag]
+    list [regexp -all {<rect } $text] [regexp -inline {rectifier [^<(]*} $text] \
+        [regexp -all {fill="#31a354"|fill="#a1d99b"} $text] [regexp -all {fill="#9ecae1"} $text]
+} -result {4 {{rectifier 22.31 um by 17.31 um, 386.2 um2 }} 1 1}
+
+test layout-8 {a rotated instance, a cell with nothing to draw and a missing cell fail} -body {
+    set empty [file join $folder empty.mag]
+    tandem::write_file $empty "magic\ntech sky130A\n<< end >>\n"
+    list [failure {tandem::layout::svg tests/cases/layout/rotated.mag}] [failure {tandem::layout::svg $empty}] \
+        [lindex [failure {tandem::layout::svg tests/cases/layout/nosuch.mag}] 0]
+} -result [list {1 {layout: tests/cases/layout/rotated.mag holds a rotated or mirrored instance, which the picture does not draw}} [list 1 "layout: $folder/empty.mag has nothing to draw"] 1]
+
 cleanupTests

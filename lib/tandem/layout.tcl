@@ -848,6 +848,92 @@ proc tandem::layout::script {placements cells path {rects {}} {labels {}}} {
     return [join $lines \n]\n
 }
 
+# ---------------------------------------------------------------- picture
+# The floorplan drawn from the written cell at MAG as an SVG: every
+# instance's box coloured by its cell and the top cell's metal3 and metal4.
+namespace eval tandem::layout {
+    variable colours {
+        mim_unit #9ecae1 rect_stage_p #fdae6b rect_stage_p_l050 #fdae6b rect_stage_n #fd8d3c
+        lim_stage_p #e6550d div_seg #a1d99b div_seg_stack #74c476 div_seg_long #31a354
+    }
+    variable wire_colours {metal3 #756bb1 metal4 #de2d26}
+    variable pixels 3.0
+}
+
+proc tandem::layout::svg {mag} {
+    variable colours
+    variable wire_colours
+    variable pixels
+    set text [tandem::read_file $mag]
+    set unit 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        set unit [expr {0.01 * $numerator / double($denominator)}]
+    }
+    set shapes {}
+    set layer ""
+    set cell ""
+    set offset {0 0}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^use (\S+)} $line -> cell]} {
+            set layer ""
+            continue
+        }
+        if {[regexp {^transform 1 0 (-?\d+) 0 1 (-?\d+)$} $line -> dx dy]} {
+            set offset [list $dx $dy]
+            continue
+        }
+        if {[regexp {^transform } $line]} {
+            tandem::fail "layout: [tandem::shown $mag] holds a rotated or mirrored instance, which the picture does not draw"
+        }
+        if {$cell ne "" && [regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lassign $offset dx dy
+            set colour [expr {[dict exists $colours $cell] ? [dict get $colours $cell] : "#bdbdbd"}]
+            lappend shapes [list $colour [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+            set cell ""
+            continue
+        }
+        if {[dict exists $wire_colours $layer] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lappend shapes [list [dict get $wire_colours $layer] $x1 $y1 $x2 $y2]
+        }
+    }
+    if {[llength $shapes] == 0} {
+        tandem::fail "layout: [tandem::shown $mag] has nothing to draw"
+    }
+    set left Inf
+    set bottom Inf
+    set right -Inf
+    set top -Inf
+    foreach shape $shapes {
+        lassign $shape colour x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    set scale [expr {$unit * $pixels}]
+    set width [expr {($right - $left) * $scale}]
+    set height [expr {($top - $bottom) * $scale}]
+    set lines [list {<?xml version="1.0" encoding="UTF-8"?>} \
+        "<!-- floorplan.svg   written by tandem-sizer layout from build/mag/rectifier.mag -->" \
+        [format {<svg xmlns="http://www.w3.org/2000/svg" width="%.0f" height="%.0f" viewBox="0 0 %.1f %.1f">} \
+             $width [expr {$height + 24}] $width [expr {$height + 24}]] \
+        [format {<rect x="0" y="0" width="%.1f" height="%.1f" fill="white"/>} $width [expr {$height + 24}]]]
+    foreach shape $shapes {
+        lassign $shape colour x1 y1 x2 y2
+        lappend lines [format {<rect x="%.2f" y="%.2f" width="%.2f" height="%.2f" fill="%s"/>} \
+                           [expr {($x1 - $left) * $scale}] [expr {($top - $y2) * $scale}] \
+                           [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}] $colour]
+    }
+    set extent_x [expr {($right - $left) * $unit}]
+    set extent_y [expr {($top - $bottom) * $unit}]
+    lappend lines [format {<text x="4" y="%.1f" font-family="sans-serif" font-size="14">rectifier %.2f um by %.2f um, %.1f um2 (cells and metal3, metal4 of the top cell)</text>} \
+                       [expr {$height + 18}] $extent_x $extent_y [expr {$extent_x * $extent_y}]] "</svg>"
+    return [join $lines \n]\n
+}
+
 proc tandem::layout::main {design build} {
     set path [file join $build record [dict get $design name].tcl]
     set record [tandem::record::parse $path]
@@ -874,7 +960,9 @@ proc tandem::layout::main {design build} {
     if {$code || ![file exists $output]} {
         tandem::fail "layout: magic did not write [tandem::shown $output] ([tandem::shown $folder]/tiler.log)"
     }
-    puts stderr "layout: [tandem::shown $output], [llength $placements] instances"
+    set picture [file join $build plots floorplan.svg]
+    tandem::write_file $picture [svg $output]
+    puts stderr "layout: [tandem::shown $output], [llength $placements] instances, [tandem::shown $picture]"
     lassign $box x1 y1 x2 y2
     puts [format "layout.width_um = %.2f" [expr {$x2 - $x1}]]
     puts [format "layout.height_um = %.2f" [expr {$y2 - $y1}]]

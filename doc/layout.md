@@ -31,6 +31,10 @@ The chain band and the upper row of dividers drop into the upper channel, and th
 
 ## 3 Figures
 
+The floorplan below is drawn by `tandem-sizer layout` from the written cell, every instance's box coloured by its cell (capacitors blue, chain units orange, limiter red, divider cells green) with the top cell's metal3 (purple) and metal4 (red), into `build/plots/floorplan.svg`. `make views` copies it to `doc/floorplan.svg`, and signoff's rebuilt check holds the committed copy to the built one.
+
+![Floorplan of the rectifier](floorplan.svg)
+
 The tiler on the record of `make record` for the design `rect915_1meg` gives the figures below, from `make layout` on the tree of this change.
 
 | figure | value |
@@ -52,8 +56,10 @@ The layout was judged by `signoff run` on a copy of `signoff/rectifier.toml` und
 | out | 51.4 |
 | inner divider nodes | 3.9 to 9.4 |
 
-Most of the capacitance at `rf`, against the 30 fF that the plan assumed, is the substrate capacitance of the bottom plates of C1, C3, C5 and C7. Through the schematic match the sens bench on the extracted netlist at tt did not converge at 1 MOhm and 500 kOhm and gave 4.2 uV at 300 kOhm with all the power reflected (`signoff sim` of the copy at tt), so the benches on the extracted netlist wait for the match chosen from it (design review R3) and for states solved on it. The proof bench on the extracted netlist at tt gave 3.929 %, as on the schematic. Until then signoff does not judge the layout (`unbuilt:rectifier:layout` in `signoff/pending`).
+Most of the capacitance at `rf`, against the 30 fF that the plan assumed, is the substrate capacitance of the bottom plates of C1, C3, C5 and C7. Through the schematic match the sens bench on the extracted netlist at tt did not converge at 1 MOhm and 500 kOhm and gave 4.2 uV at 300 kOhm with all the power reflected (`signoff sim` of the copy at tt), so the benches on the extracted netlist wait for the match chosen from it (design review R3) and for states solved on it. The proof bench on the extracted netlist at tt gave 3.929 %, as on the schematic. Until then signoff does not judge the layout (`unbuilt:rectifier:layout` in `signoff/pending`). The capacitor band is 175 um wide under a chain of 285 um, so about 11,000 um2 to the right of the capacitors holds only the trunks, room that a later floorplan can give back.
+
+Every net of the record's netlist, the 39 inner divider nodes among them, appears by its name in the extracted netlist of that run (57 nets in each, compared by a script outside the repository), so the benches can force and probe every divider node by name (design review W4).
 
 ## 4 Tests
 
-The tests are in `tests/layout.test`. Test layout-1 places every instance of the small record of `tests/cases/netlist/record.tcl` once, without overlap. Test layout-2 holds two `div_seg` boxes 1 nm apart, abutted and 1 nm into each other, in both orders, and only the last pair stops the tiler. Test layout-3 holds the area figure of two placed cells against their bounding box by hand (363.8761 um2). Test layout-4 stops the tiler on an instance of no group, a netlist without the rectifier and a line that is not an instance. Test layout-5 runs the command on the small record, whose dividers hold parallel elements of two and three cells, and reads back the transform of every instance in the written cell against its placement, and test layout-6 stops the command with one line on a record with a garbled element. Test rectifier-23 finds the divider segments of a flat netlist, as Magic extracts it, by their nets.
+The tests are in `tests/layout.test`. Test layout-1 places every instance of the small record of `tests/cases/netlist/record.tcl` once, without overlap. Test layout-2 holds two `div_seg` boxes 1 nm apart, abutted and 1 nm into each other, in both orders, and only the last pair stops the tiler. Test layout-3 holds the area figure of two placed cells against their bounding box by hand (363.8761 um2). Test layout-4 stops the tiler on an instance of no group, a netlist without the rectifier and a line that is not an instance. Test layout-5 runs the command on the small record, whose dividers hold parallel elements of two and three cells, and reads back the transform of every instance in the written cell against its placement, and test layout-6 stops the command with one line on a record with a garbled element. Test layout-7 draws a hand-written cell of two instances and a metal4 rectangle and holds its extent against a hand calculation (22.31 um by 17.31 um, 386.2 um2), and test layout-8 stops the picture on a rotated instance, a cell with nothing to draw and a missing cell. Test rectifier-23 finds the divider segments of a flat netlist, as Magic extracts it, by their nets.
