@@ -58,6 +58,20 @@ The layout was judged by `signoff run` on a copy of `signoff/rectifier.toml` und
 
 Most of the capacitance at `rf`, against the 30 fF that the plan assumed, is the substrate capacitance of the bottom plates of C1, C3, C5 and C7. Through the schematic match the sens bench on the extracted netlist at tt did not converge at 1 MOhm and 500 kOhm and gave 4.2 uV at 300 kOhm with all the power reflected (`signoff sim` of the copy at tt), so the benches on the extracted netlist wait for the match chosen from it (design review R3) and for states solved on it. The proof bench on the extracted netlist at tt gave 3.929 %, as on the schematic. Until then signoff does not judge the layout (`unbuilt:rectifier:layout` in `signoff/pending`). The capacitor band is 175 um wide under a chain of 285 um, so about 11,000 um2 to the right of the capacitors holds only the trunks, room that a later floorplan can give back.
 
+A whole `make test` was run on a worktree of commit e217390 whose `signoff/rectifier.toml` took the layout (with `density = true` and the cells' `mag_path`), on six cores, to see what the configuration change will meet. It took 14 min 10 s and ended in SIGNOFF FAIL. Its results are listed below, each read from the bench's `command.log` or from signoff's report.
+
+| item | on the extracted netlist |
+|---|---|
+| drc, lvs, pex | pass; drc took 276 s with the density rules of the finished tile |
+| area | 42,274.6 um2, met |
+| vcomp_prediction | 3.929 % at tt, 3.822 % at ss_cold, 10.29 % at ff_hot, met |
+| power_step | least margins 224.0, 305.6 and 118.5 mV at tt, ss_cold and ff_hot (9, 11 and 8 Newton iterations from the schematic's states), met |
+| pce | every run through the schematic match spent its count of 150,000 timepoints without a figure, the warm points from the schematic's states failing and starting again cold |
+| sens | 0.1146 mV at ff_hot after 163,154 timepoints and 4.2 uV at 300 kOhm, the others without convergence |
+| faults n_doubled, ma0_widened, m3_gate_on_drain | not caught, because they name `spec:vcomp_prediction/schematic`, which a laid-out cell no longer has, and their build does not run the tiler |
+
+The spec check took 798 s of it on six cores, so on two cores CI would pass its hour. The configuration therefore takes the layout together with the match chosen from the extracted netlist and the states solved on it, and the three faults then name `spec:vcomp_prediction` and rebuild the layout.
+
 Every net of the record's netlist, the 39 inner divider nodes among them, appears by its name in the extracted netlist of that run (57 nets in each, compared by a script outside the repository), so the benches can force and probe every divider node by name (design review W4).
 
 ## 4 Tests
