@@ -93,6 +93,49 @@ test layout-6 {a record with a garbled element stops the command with one line} 
     run [list [info nameofexecutable] bin/tandem-sizer layout --build $build]
 } -result {1 {tandem-sizer: divider: 'long two' is not an element (par N, stack N or long N, N a whole number of at least 1)}}
 
+# ---------------------------------------------------------------- lvs
+# The tiler's layout of RECORD judged by signoff's lvs against the netlist
+# of the same record, in a configuration of this test's own; returns the
+# status and text of the rectifier's item.
+proc lvs_of {name record} {
+    package require json
+    set build [small_build $name [tandem::read_file $record]]
+    lassign [run [list [info nameofexecutable] bin/tandem-sizer layout --build $build]] code output
+    if {$code} {
+        return [list layout $output]
+    }
+    tandem::write_file $build/rectifier.spice \
+        "* rectifier  netlist of $record\n[tandem::netlist::rectifier [tandem::record::parse $record]]"
+    tandem::write_file $build/$name.toml [join [list \
+        {include = "signoff/rectifier.limits.toml"} "name = \"layout_$name\"" "" "\[library\]" \
+        {cells     = ["rect_stage_p_l050", "lim_stage_p", "rect_stage_n", "div_seg", "div_seg_stack", "div_seg_long", "mim_unit"]} \
+        {layout    = "cells/{cell}.mag"} {schematic = "cells/{cell}.spice"} {mag_path  = ["cells"]} "" \
+        "\[\[cell\]\]" {name      = "rectifier"} "layout    = \"$build/mag/rectifier.mag\"" \
+        "schematic = \"$build/rectifier.spice\""] \n]\n
+    lassign [run [list signoff run $build/$name.toml --only lvs -j 1]] code output
+    set report build/signoff/layout_$name/report.json
+    if {![file exists $report]} {
+        return [list signoff [last_line $output]]
+    }
+    set handle [open $report r]
+    set data [json::json2dict [read $handle]]
+    close $handle
+    foreach item [dict get $data checks lvs items] {
+        if {[dict get $item name] eq "rectifier"} {
+            return [list [dict get $item status] [dict get $item text]]
+        }
+    }
+    return [list signoff "no lvs item for the rectifier"]
+}
+
+test layout-9 {the layout of one unit a device and one segment a divider element passes lvs} -body {
+    lvs_of unit tests/cases/layout/unit_record.tcl
+} -result {pass {35 devices and 3 ports match}}
+
+test layout-10 {the layout of dividers with parallel elements of two and three cells passes lvs} -body {
+    lvs_of small tests/cases/netlist/record.tcl
+} -result {pass {60 devices and 3 ports match}}
+
 # ---------------------------------------------------------------- picture
 # tests/cases/layout/two.mag holds div_seg at (0, 0) to (3.15, 1.21) um,
 # mim_unit at (10, 5) to (22.31, 16.31) um and a metal4 rect at (0, -1) to

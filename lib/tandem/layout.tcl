@@ -307,17 +307,21 @@ proc tandem::layout::wiring {} {
     dict create rects {} labels {} verticals {} taps {}
 }
 
-# Whether a metal3 vertical of NET at X from Y1 to Y2 keeps its distance
-# from every vertical of another net in WIRES.
+# Whether a metal3 vertical of NET at X from Y1 to Y2, of the drops' width,
+# keeps its distance from every vertical of another net in WIRES. A
+# vertical is {net x y1 y2 ?half?}, half its width defaulting to a drop's.
 proc tandem::layout::free {wires net x y1 y2} {
     variable m3_wide
     variable m3_space
-    set reach [expr {$m3_wide + $m3_space}]
     foreach vertical [dict get $wires verticals] {
-        lassign $vertical other ox oy1 oy2
+        lassign $vertical other ox oy1 oy2 half
         if {$other eq $net} {
             continue
         }
+        if {$half eq ""} {
+            set half [expr {$m3_wide / 2.0}]
+        }
+        set reach [expr {$m3_wide / 2.0 + $half + $m3_space}]
         if {abs($ox - $x) < $reach && $y1 < $oy2 + $m3_space && $y2 > $oy1 - $m3_space} {
             return 0
         }
@@ -603,8 +607,8 @@ proc tandem::layout::divider_wires {wiresName placements group outer channel hei
     set last [lindex $cells end]
     set x_top [expr {[dict get $first x] + [dict get $segments [dict get $first cell] top]}]
     set x_bottom [expr {[dict get $last x] + [dict get $segments [dict get $last cell] bottom]}]
-    dict lappend sites [dict get $first top] [list [expr {$x_top - 1.2}] $x_top [expr {[dict get $first y] + $low}]]
-    dict lappend sites [dict get $last bottom] [list $x_bottom [expr {$x_bottom + 1.2}] [expr {[dict get $last y] + $low}]]
+    dict lappend sites [dict get $first top] [list [expr {max($x_top - 1.8, 0.2)}] $x_top [expr {[dict get $first y] + $low}]]
+    dict lappend sites [dict get $last bottom] [list $x_bottom [expr {$x_bottom + 1.8}] [expr {[dict get $last y] + $low}]]
 
     # each net that leaves the divider drops from one of its sites
     set side [expr {$channel eq "lower" ? "above" : "below"}]
@@ -660,7 +664,7 @@ proc tandem::layout::cap_wires {wiresName placements group heights} {
         [list metal3 [expr {$xt - $m3_wide / 2.0}] [expr {$via_y - 0.19}] [expr {$xt + $m3_wide / 2.0}] $top_end] \
         [list metal3 [expr {$xb - 0.3}] [expr {$y_first + 4.5}] [expr {$xb + 0.3}] $bottom_end]
     dict lappend wires verticals [list $top $xt [expr {$via_y - 0.19}] $top_end] \
-        [list $bottom [expr {$xb - 0.03}] [expr {$y_first + 4.5}] $bottom_end]
+        [list $bottom $xb [expr {$y_first + 4.5}] $bottom_end 0.3]
     dict lappend wires taps [list $top lower $xt] [list $bottom lower $xb]
 }
 

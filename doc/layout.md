@@ -40,17 +40,17 @@ The tiler on the record of `make record` for the design `rect915_1meg` gives the
 | figure | value |
 |---|---|
 | instances | 274 |
-| width by height | 285.10 um by 148.27 um |
-| area of the bounding box | 42,270.4 um2 |
+| width by height | 284.89 um by 148.27 um |
+| area of the bounding box | 42,239.2 um2 |
 | errors in Magic's full rules in the tiler's run | 0 |
 
-The layout was judged by `signoff run` on a copy of `signoff/rectifier.toml` under `build/` whose cell `rectifier` takes `build/mag/rectifier.mag` (with `mag_path = ["cells"]` and `density = true`), with `--only drc,lvs,pex`. It passed drc (Magic's full rules, the kit's KLayout deck and its density rules, none missed), lvs (274 devices and 3 ports match) and pex (2,557 fF of wiring), and signoff gave `rectifier.area_um2` as 42,274.6 um2 against the area row's 60,000 um2. The extracted wiring capacitance of the largest nets is given below, summed from the extracted netlist's capacitors by hand.
+The layout was judged by `signoff run` on a copy of `signoff/rectifier.toml` under `build/` whose cell `rectifier` takes `build/mag/rectifier.mag` (with `mag_path = ["cells"]` and `density = true`), with `--only drc,lvs,pex`. It passed drc (Magic's full rules, the kit's KLayout deck and its density rules, none missed), lvs (274 devices and 3 ports match) and pex (2,557 fF of wiring), and signoff gave `rectifier.area_um2` as 42,243.5 um2 against the area row's 60,000 um2. The extracted wiring capacitance of the largest nets is given below, summed from the extracted netlist's capacitors by hand.
 
 | net | wiring (fF) |
 |---|---|
-| vss | 1,028.1 |
+| vss | 1,028.0 |
 | rf | 482.9 |
-| n2 to n6 | 347.8 to 385.9 |
+| n2 to n6 | 348.0 to 386.1 |
 | n1, n7 | 224.9, 201.0 |
 | g1 to g6 | 177.4 to 216.4 |
 | out | 51.4 |
@@ -76,4 +76,4 @@ Every net of the record's netlist, the 39 inner divider nodes among them, appear
 
 ## 4 Tests
 
-The tests are in `tests/layout.test`. Test layout-1 places every instance of the small record of `tests/cases/netlist/record.tcl` once, without overlap. Test layout-2 holds two `div_seg` boxes 1 nm apart, abutted and 1 nm into each other, in both orders, and only the last pair stops the tiler. Test layout-3 holds the area figure of two placed cells against their bounding box by hand (363.8761 um2). Test layout-4 stops the tiler on an instance of no group, a netlist without the rectifier and a line that is not an instance. Test layout-5 runs the command on the small record, whose dividers hold parallel elements of two and three cells, and reads back the transform of every instance in the written cell against its placement, and test layout-6 stops the command with one line on a record with a garbled element. Test layout-7 draws a hand-written cell of two instances and a metal4 rectangle and holds its extent against a hand calculation (22.31 um by 17.31 um, 386.2 um2), and test layout-8 stops the picture on a rotated instance, a cell with nothing to draw and a missing cell. Test rectifier-23 finds the divider segments of a flat netlist, as Magic extracts it, by their nets.
+The tests are in `tests/layout.test`. Test layout-1 places every instance of the small record of `tests/cases/netlist/record.tcl` once, without overlap. Test layout-2 holds two `div_seg` boxes 1 nm apart, abutted and 1 nm into each other, in both orders, and only the last pair stops the tiler. Test layout-3 holds the area figure of two placed cells against their bounding box by hand (363.8761 um2). Test layout-4 stops the tiler on an instance of no group, a netlist without the rectifier and a line that is not an instance. Test layout-5 runs the command on the small record, whose dividers hold parallel elements of two and three cells, and reads back the transform of every instance in the written cell against its placement, and test layout-6 stops the command with one line on a record with a garbled element. Tests layout-9 and layout-10 tile the record of `tests/cases/layout/unit_record.tcl`, one unit a device and one segment a divider element, and the small record, and judge each layout by signoff's lvs against the netlist of the same record in a configuration of the test's own (35 and 60 devices and 3 ports match). Test layout-7 draws a hand-written cell of two instances and a metal4 rectangle and holds its extent against a hand calculation (22.31 um by 17.31 um, 386.2 um2), and test layout-8 stops the picture on a rotated instance, a cell with nothing to draw and a missing cell. Test rectifier-23 finds the divider segments of a flat netlist, as Magic extracts it, by their nets.

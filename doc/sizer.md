@@ -388,7 +388,7 @@ The sizer's tests are tcltest files under `tests/` run by `make test`. Their inp
 | stress.test | devices found by model name through subcircuits, an unknown kind, sines across a capacitor and a device against a hand reading, the larger of two unequal devices in both orders, a wiring capacitor at 5.5 V, no MIM capacitor, with each device's parameters |
 | limiter.test | the limiter netlist, bad counts, an onset just inside and just outside each bound, the onset, upper and lower bounds against hand calculations, the choice in both orders, validity, and the 90 % crossing of an RC step against a hand calculation |
 | chain.test | the netlist writer's instance counts, no m=, 0 and fractional units, the cell area against signoff's figure, the pick with two candidates within 1 point in both orders, 0.99 and 1.01 points below the best, a tie broken by peak, a table of another chain, the sensitivity, and the chain at the study's sizes against the study bench at -20 dBm (second simulation) |
-| layout.test | the floorplan of the small record (every instance once, no overlap), two boxes a hair apart, abutted and overlapping in both orders, the area of two placed cells against their box by hand, an instance of no group, a netlist without the rectifier and a line that is not an instance, the command's placements read back from the written cell on a record with parallel elements, a record with a garbled element, and the floorplan picture of a hand-written cell against its extent by hand, with a rotated instance, an empty cell and a missing one |
+| layout.test | the floorplan of the small record (every instance once, no overlap), two boxes a hair apart, abutted and overlapping in both orders, the area of two placed cells against their box by hand, an instance of no group, a netlist without the rectifier and a line that is not an instance, the command's placements read back from the written cell on a record with parallel elements, a record with a garbled element, the layouts of one unit a device and of the small record judged by signoff's lvs, and the floorplan picture of a hand-written cell against its extent by hand, with a rotated instance, an empty cell and a missing one |
 
 ## 12 Match and the pce and sens benches
 
