@@ -56,7 +56,7 @@ The layout was judged by `signoff run` on a copy of `signoff/rectifier.toml` und
 | out | 51.4 |
 | inner divider nodes | 3.9 to 9.4 |
 
-Most of the capacitance at `rf`, against the 30 fF that the plan assumed, is the substrate capacitance of the bottom plates of C1, C3, C5 and C7. Through the schematic match the sens bench on the extracted netlist at tt did not converge at 1 MOhm and 500 kOhm and gave 4.2 uV at 300 kOhm with all the power reflected (`signoff sim` of the copy at tt), so the benches on the extracted netlist wait for the match chosen from it (design review R3) and for states solved on it. The proof bench on the extracted netlist at tt gave 3.929 %, as on the schematic. Until then signoff does not judge the layout (`unbuilt:rectifier:layout` in `signoff/pending`). The capacitor band is 175 um wide under a chain of 285 um, so about 11,000 um2 to the right of the capacitors holds only the trunks, room that a later floorplan can give back.
+Most of the capacitance at `rf`, against the 30 fF that the plan assumed, is the substrate capacitance of the bottom plates of C1, C3, C5 and C7. A delivered-form point at tt and -18 dBm under the ideal drive, solved by the rectifier's steady state on each netlist from a script outside the repository, gave an input of 12.54 kohm parallel to 129.6 fF with 2.628 V of output on the schematic, and 17.48 kohm parallel to 1,062 fF with 2.569 V on the extracted netlist of that run. The extracted rectifier converts nearly as the schematic does, and its input capacitance is eight times the schematic's, which the match chosen from the extracted netlist must absorb in its shunt inductor, or a floorplan with the odd capacitors' top plates on `rf` must remove at the cost of capacitance at the odd chain nodes. Through the schematic match the sens bench on the extracted netlist at tt did not converge at 1 MOhm and 500 kOhm and gave 4.2 uV at 300 kOhm with all the power reflected (`signoff sim` of the copy at tt), so the benches on the extracted netlist wait for the match chosen from it (design review R3) and for states solved on it. The proof bench on the extracted netlist at tt gave 3.929 %, as on the schematic. Until then signoff does not judge the layout (`unbuilt:rectifier:layout` in `signoff/pending`). The capacitor band is 175 um wide under a chain of 285 um, so about 11,000 um2 to the right of the capacitors holds only the trunks, room that a later floorplan can give back.
 
 A whole `make test` was run on a worktree of commit e217390 whose `signoff/rectifier.toml` took the layout (with `density = true` and the cells' `mag_path`), on six cores, to see what the configuration change will meet. It took 14 min 10 s and ended in SIGNOFF FAIL. Its results are listed below, each read from the bench's `command.log` or from signoff's report.
 
