@@ -27,7 +27,7 @@ The wires use three layers, as listed below.
 | metal3 | one drop a net at each boundary between chain devices and from each gate bus, one from each net that leaves a divider, two from each capacitor column (the top plates, taken down from a metal4 strap above the column, and the bottom plates' strap), and a trunk at the right for each net of both channels |
 | metal4 | the channel tracks, from a net's leftmost to its rightmost drop, and each capacitor column's top-plate strap |
 
-The chain band and the upper row of dividers drop into the upper channel, and the lower row of dividers and the capacitors into the lower one. A drop is placed at the first free place along its net's metal2, 0.1 um a step, that keeps 0.3 um from every drop of another net, and the tiler stops with one line naming the net where none is free. The metal3 under the via above a capacitor column keeps 1.34 um from the column's MIM layer. The odd coupling capacitors have their bottom plates on `rf` and the even ones on `vss`, as the netlist writes them, so the bottom plate's capacitance to the substrate loads the input and ground and not the chain's nodes.
+The chain band and the upper row of dividers drop into the upper channel, and the lower row of dividers and the capacitors into the lower one. A drop is placed at the first free place along its net's metal2, 0.1 um a step, that keeps 0.3 um from every drop of another net, and the tiler stops with one line naming the net where none is free. The metal3 under the via above a capacitor column keeps 1.34 um from the column's MIM layer. The odd coupling capacitors have their bottom plates on `rf` and the even ones on `vss`, as the netlist writes them.
 
 ## 3 Figures
 
@@ -56,7 +56,7 @@ The layout was judged by `signoff run` on a copy of `signoff/rectifier.toml` und
 | out | 51.4 |
 | inner divider nodes | 3.9 to 9.4 |
 
-Most of the capacitance at `rf`, against the 30 fF that the plan assumed, is the substrate capacitance of the bottom plates of C1, C3, C5 and C7. A delivered-form point at tt and -18 dBm under the ideal drive, solved by the rectifier's steady state on each netlist from a script outside the repository, gave an input of 12.54 kohm parallel to 129.6 fF with 2.628 V of output on the schematic, and 17.48 kohm parallel to 1,062 fF with 2.569 V on the extracted netlist of that run. The extracted rectifier converts nearly as the schematic does, and its input capacitance is eight times the schematic's, which the match chosen from the extracted netlist must absorb in its shunt inductor, or a floorplan with the odd capacitors' top plates on `rf` must remove at the cost of capacitance at the odd chain nodes. Through the schematic match the sens bench on the extracted netlist at tt did not converge at 1 MOhm and 500 kOhm and gave 4.2 uV at 300 kOhm with all the power reflected (`signoff sim` of the copy at tt), so the benches on the extracted netlist wait for the match chosen from it (design review R3) and for states solved on it. The proof bench on the extracted netlist at tt gave 3.929 %, as on the schematic. Until then signoff does not judge the layout (`unbuilt:rectifier:layout` in `signoff/pending`). The capacitor band is 175 um wide under a chain of 285 um, so about 11,000 um2 to the right of the capacitors holds only the trunks, room that a later floorplan can give back.
+Of the 482.9 fF at `rf`, 103.5 fF lie to `vss` and 87.7 to 90.8 fF to each of n1, n3, n5 and n7, mostly where the top-plate strap of a coupling capacitor runs over its bottom plates, so that this part only adds to the coupling capacitors. The chain's nodes carry 56 to 68 fF to each neighbouring node (across each rectifying device, from the neighbouring capacitor columns, channel tracks and trunks) and 58 to 144 fF to `vss`, as the extracted netlist's capacitors summed by hand give. A delivered-form point at tt and -18 dBm under the ideal drive, solved by the rectifier's steady state on each netlist from a script outside the repository, gave an input of 12.54 kohm parallel to 129.6 fF with 2.628 V of output on the schematic, and 17.48 kohm parallel to 1,062 fF with 2.569 V on the extracted netlist of that run. The extracted rectifier converts nearly as the schematic does, and its input capacitance is eight times the schematic's, which the match chosen from the extracted netlist must absorb in its shunt inductor. Reasoned from the sums above, not separated by a run, most of the rise is the nodes' capacitance to ground and to their neighbours seen through the coupling capacitors. The same probe on a layout with the odd capacitors' plates swapped, `rf` on the top plates, gave 17.72 kohm and 1,047 fF with 2.569 V, so the plates' order is not the cause; shorter parallel runs between the nodes' wires are the floorplan's lever. Through the schematic match the sens bench on the extracted netlist at tt did not converge at 1 MOhm and 500 kOhm and gave 4.2 uV at 300 kOhm with all the power reflected (`signoff sim` of the copy at tt), so the benches on the extracted netlist wait for the match chosen from it (design review R3) and for states solved on it. The proof bench on the extracted netlist at tt gave 3.929 %, as on the schematic. Until then signoff does not judge the layout (`unbuilt:rectifier:layout` in `signoff/pending`). The capacitor band is 175 um wide under a chain of 285 um, so about 11,000 um2 to the right of the capacitors holds only the trunks, room that a later floorplan can give back.
 
 A whole `make test` was run on a worktree of commit e217390 whose `signoff/rectifier.toml` took the layout (with `density = true` and the cells' `mag_path`), on six cores, to see what the configuration change will meet. It took 14 min 10 s and ended in SIGNOFF FAIL. Its results are listed below, each read from the bench's `command.log` or from signoff's report.
 
