@@ -100,7 +100,7 @@ test states-8 {a state of a node that the deck has no start source for stops the
 test states-16 {the nodes of a state that the deck has no start source for, states and levels alike} -body {
     list [tandem::states::foreign $setup [case unknown_node] -15] [tandem::states::foreign $setup [case other_netlist] -15] \
         [tandem::states::foreign $setup [case partial] -15] [failure {tandem::states::foreign $setup [case garbled] -15}]
-} -result {vnosuch xdut.a1_9 {} {states: tests/cases/states/garbled.txt line 6 is garbled: state vn1 0.1x}}
+} -result {{{state vnosuch}} {{level xdut.a1_9}} {} {states: tests/cases/states/garbled.txt line 6 is garbled: state vn1 0.1x}}
 
 # ---------------------------------------------------------------- stale states
 test states-9 {a state lacking nodes of the deck starts them cold and leaves its Jacobian out} -body {

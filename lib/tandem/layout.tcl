@@ -288,6 +288,16 @@ proc tandem::layout::square {x y size} {
 
 # A via from metal1 to metal2 on a metal1 strip narrower than the via: the
 # cut and a metal1 pad 0.03 um wider each side across the strip.
+# The cut of a via at X and Y: m2contact from metal1 to metal2, m3contact
+# from metal2 to metal3 or via3 from metal3 to metal4, each of its least size.
+proc tandem::layout::via_at {layer x y} {
+    variable via1
+    variable via2
+    variable via3
+    set size [dict get [dict create m2contact $via1 m3contact $via2 via3 $via3] $layer]
+    concat $layer [square $x $y $size]
+}
+
 proc tandem::layout::via1_on_strip {x y} {
     variable via1
     lassign [square $x $y $via1] x1 y1 x2 y2
@@ -330,14 +340,14 @@ proc tandem::layout::free {wires net x y1 y2} {
 }
 
 # The first of CANDIDATES (x values) at which a vertical of NET from Y1 to
-# Y2 is free; fails with one line when none is.
-proc tandem::layout::pick {wires net candidates y1 y2 what} {
+# Y2 is free, or empty when none is.
+proc tandem::layout::pick {wires net candidates y1 y2} {
     foreach x $candidates {
         if {[free $wires $net $x $y1 $y2]} {
             return $x
         }
     }
-    tandem::fail "layout: no room for the metal3 drop of $net from $what"
+    return ""
 }
 
 # X values from CENTRE outward in steps of 0.1 um, within LOW and HIGH.
@@ -353,16 +363,19 @@ proc tandem::layout::around {centre low high} {
     return $result
 }
 
-# A metal3 drop of NET at X from Y1 to Y2 that meets a metal2 line at
-# FROM_Y by a via, and taps its channel.
-proc tandem::layout::drop {wiresName net x from_y y1 y2 channel} {
-    variable via2
+# A metal3 drop of NET at X from Y1 to Y2 that meets a metal2 line at each
+# of HEIGHTS by a via, and taps CHANNEL unless it is empty.
+proc tandem::layout::drop {wiresName net x heights y1 y2 channel} {
     variable m3_wide
     upvar 1 $wiresName wires
-    dict lappend wires rects [concat m3contact [square $x $from_y $via2]] \
-        [list metal3 [expr {$x - $m3_wide / 2.0}] $y1 [expr {$x + $m3_wide / 2.0}] $y2]
+    foreach y $heights {
+        dict lappend wires rects [via_at m3contact $x $y]
+    }
+    dict lappend wires rects [list metal3 [expr {$x - $m3_wide / 2.0}] $y1 [expr {$x + $m3_wide / 2.0}] $y2]
     dict lappend wires verticals [list $net $x $y1 $y2]
-    dict lappend wires taps [list $net $channel $x]
+    if {$channel ne ""} {
+        dict lappend wires taps [list $net $channel $x]
+    }
 }
 
 # ---------------------------------------------------------------- chain
@@ -448,7 +461,7 @@ proc tandem::layout::chain_wires {wiresName devices outer heights} {
         } else {
             set y [expr {$y0 + ($g3 + $g4) / 2.0}]
             foreach x0 $units {
-                dict lappend wires rects [concat m2contact [square [expr {$x0 + ($g1 + $g2) / 2.0}] $y 0.26]]
+                dict lappend wires rects [via_at m2contact [expr {$x0 + ($g1 + $g2) / 2.0}] $y]
             }
             set first [expr {[lindex $units 0] + ($g1 + $g2) / 2.0}]
             set last [expr {[lindex $units end] + ($g1 + $g2) / 2.0}]
@@ -480,21 +493,21 @@ proc tandem::layout::chain_wires {wiresName devices outer heights} {
         }
         set leaves [expr {$net in $outer}]
         set low [expr {$leaves ? [track_end $heights upper $net above] : $bottom}]
-        set x [pick $wires $net $candidates $low [expr {$top + 0.17}] "the chain"]
+        set x [pick $wires $net $candidates $low [expr {$top + 0.17}]]
+        if {$x eq ""} {
+            tandem::fail "layout: no room for the metal3 drop of $net from the chain"
+        }
+        set levels {}
         foreach member $members {
             lassign [lindex $member 0] role ends
             lassign [dict get $ends $role] from to y
             set line [m2_line [expr {min($from, $x)}] [expr {max($to, $x)}] $y]
             dict lappend wires rects $line
-            dict lappend wires labels [concat $net [lrange $line 0 end]]
-            dict lappend wires rects [concat m3contact [square $x $y 0.28]]
+            dict lappend wires labels [concat $net $line]
+            lappend levels $y
         }
         set end [expr {$leaves ? $low : $bottom - 0.17}]
-        dict lappend wires rects [list metal3 [expr {$x - 0.17}] $end [expr {$x + 0.17}] [expr {$top + 0.17}]]
-        dict lappend wires verticals [list $net $x $end [expr {$top + 0.17}]]
-        if {$leaves} {
-            dict lappend wires taps [list $net upper $x]
-        }
+        drop wires $net $x $levels $end [expr {$top + 0.17}] [expr {$leaves ? "upper" : ""}]
     }
 }
 
@@ -592,7 +605,7 @@ proc tandem::layout::divider_wires {wiresName placements group outer channel hei
                 tandem::fail "layout: the gate of [dict get $c name] is not its element's lower node"
             }
             set gx [expr {[dict get $c x] + [dict get $segments [dict get $c cell] gate]}]
-            dict lappend wires rects [concat m2contact [square $gx $y 0.26]]
+            dict lappend wires rects [via_at m2contact $gx $y]
         }
         set start [expr {[dict get $first x] + [dict get $segments [dict get $first cell] gate]}]
         set end [expr {[dict get $last x] + [dict get $segments [dict get $last cell] bottom]}]
@@ -617,25 +630,20 @@ proc tandem::layout::divider_wires {wiresName placements group outer channel hei
         if {![dict exists $sites $net]} {
             tandem::fail "layout: the divider net $net has no place on its row to leave from"
         }
-        set done 0
+        set x ""
         foreach site [dict get $sites $net] {
             lassign $site from to y
             set candidates [around [expr {($from + $to) / 2.0}] [expr {min($from, $to)}] [expr {max($from, $to)}]]
             set y1 [expr {$target < $y ? $target : $y - 0.17}]
             set y2 [expr {$target < $y ? $y + 0.17 : $target}]
-            foreach x $candidates {
-                if {[free $wires $net $x $y1 $y2]} {
-                    dict lappend wires rects [m2_line [expr {min($from, $to, $x)}] [expr {max($from, $to, $x)}] $y]
-                    drop wires $net $x $y $y1 $y2 $channel
-                    set done 1
-                    break
-                }
-            }
-            if {$done} {
+            set x [pick $wires $net $candidates $y1 $y2]
+            if {$x ne ""} {
+                dict lappend wires rects [m2_line [expr {min($from, $to, $x)}] [expr {max($from, $to, $x)}] $y]
+                drop wires $net $x [list $y] $y1 $y2 $channel
                 break
             }
         }
-        if {!$done} {
+        if {$x eq ""} {
             tandem::fail "layout: no room for the metal3 drop of $net from its divider"
         }
     }
@@ -646,7 +654,6 @@ proc tandem::layout::divider_wires {wiresName placements group outer channel hei
 # taken down to metal3 above the column, the bottom plates by a metal3
 # strap along their tabs, both up to the lower channel.
 proc tandem::layout::cap_wires {wiresName placements group heights} {
-    variable via3
     variable m3_wide
     upvar 1 $wiresName wires
     set origins [lmap instance $group {origin [lsearch -inline -index 0 $placements [lindex $instance 0]]}]
@@ -660,7 +667,7 @@ proc tandem::layout::cap_wires {wiresName placements group heights} {
     set top_end [track_end $heights lower $top below]
     set bottom_end [track_end $heights lower $bottom below]
     dict lappend wires rects [list metal4 [expr {$xt - 0.2}] [expr {$y_first + 5.0}] [expr {$xt + 0.2}] [expr {$via_y + 0.2}]] \
-        [concat via3 [square $xt $via_y $via3]] \
+        [via_at via3 $xt $via_y] \
         [list metal3 [expr {$xt - $m3_wide / 2.0}] [expr {$via_y - 0.19}] [expr {$xt + $m3_wide / 2.0}] $top_end] \
         [list metal3 [expr {$xb - 0.3}] [expr {$y_first + 4.5}] [expr {$xb + 0.3}] $bottom_end]
     dict lappend wires verticals [list $top $xt [expr {$via_y - 0.19}] $top_end] \
@@ -700,7 +707,6 @@ proc tandem::layout::track_end {heights channel net side} {
 # net of both channels.
 proc tandem::layout::channel_wires {wiresName plan heights right} {
     variable track_width
-    variable via3
     variable m3_wide
     upvar 1 $wiresName wires
 
@@ -723,7 +729,7 @@ proc tandem::layout::channel_wires {wiresName plan heights right} {
             tandem::fail "layout: $net taps the $channel channel, which has no track for it"
         }
         set y [dict get $heights $channel $net]
-        dict lappend wires rects [concat via3 [square $x $y $via3]]
+        dict lappend wires rects [via_at via3 $x $y]
         dict lappend spans [list $channel $net] $x
     }
     dict for {key xs} $spans {

@@ -167,17 +167,15 @@ proc tandem::states::start {setup path load level} {
     }
 
     lassign [deck_nodes $setup $level] cold params
+    set others [foreign $setup $path $level]
+    if {[llength $others]} {
+        lassign [lindex $others 0] kind name
+        if {$kind eq "state"} {
+            tandem::fail "states: $shown holds the state $name, which the deck has no start source vic_$name for"
+        }
+        tandem::fail "states: $shown holds the level of $name, which the deck has no start source for"
+    }
     set known [dict create {*}[concat {*}[dict get $fields states]]]
-    dict for {param value} $known {
-        if {$param ni $params} {
-            tandem::fail "states: $shown holds the state $param, which the deck has no start source vic_$param for"
-        }
-    }
-    dict for {net value} [dict get $fields levels] {
-        if {![dict exists $cold levels $net]} {
-            tandem::fail "states: $shown holds the level of $net, which the deck has no start source for"
-        }
-    }
 
     set notes {}
     set missing 0
@@ -245,19 +243,20 @@ proc tandem::states::deck_nodes {setup level} {
 }
 
 # The states and levels of the file at PATH that the setup's deck has no
-# start source for, as a state of another netlist holds.
+# start source for, as a state of another netlist holds: {state PARAM} or
+# {level NET} each.
 proc tandem::states::foreign {setup path level} {
     set fields [parse $path]
     lassign [deck_nodes $setup $level] cold params
     set result {}
     foreach {param value} [concat {*}[dict get $fields states]] {
         if {$param ni $params} {
-            lappend result $param
+            lappend result [list state $param]
         }
     }
     dict for {net value} [dict get $fields levels] {
         if {![dict exists $cold levels $net]} {
-            lappend result $net
+            lappend result [list level $net]
         }
     }
     return $result
@@ -377,7 +376,7 @@ proc tandem::states::walk {context data build keys command} {
                 set others [foreign $setup $committed $level]
                 if {[llength $others]} {
                     puts stderr "states: note: [tandem::shown $committed] holds [llength $others] nodes that the\
-                                 deck has no start source for ([lindex $others 0] first), a state of another\
+                                 deck has no start source for ([lindex $others 0 1] first), a state of another\
                                  netlist, so it is solved as if none were committed"
                     set usable 0
                 }
