@@ -231,7 +231,7 @@ The choice (`tandem::divider::choose`) keeps first the candidates of least band 
 
 ### 8.3 Chosen dividers
 
-The dividers below were chosen by `tandem-sizer size --step divider -j 3` (18 s), whose figures are those of the record that `make record` rebuilds. The tap capacitors take the coupling capacitors' count, 8 mim_unit cells (2 pF), and the tap time constant is that capacitor over the conductance at the tap at -10 dBm.
+The dividers below were chosen by the divider step of `tandem-sizer record -j 6` (17.6 s with the fit, on the tree of commit 38dcb07), whose figures are those of the record that `make record` rebuilds. The tap capacitors take the coupling capacitors' count, 8 mim_unit cells (2 pF), and the tap time constant is that capacitor over the conductance at the tap at -10 dBm.
 
 | divider | drain | compensating element | lower elements | segments | transistors | tap time constant at tt, ss_cold, ff_hot (us) |
 |---|---|---|---|---|---|---|
