@@ -53,6 +53,52 @@ test layout-4 {an instance of no group the tiler places, a netlist without the r
         [failure {tandem::layout::instances ".subckt rectifier rf out vss\nR1 rf out 1k\n.ends rectifier\n"}]
 } -result {{1 {layout: the instance XQ1_1 is of no group that the tiler places}} {1 {layout: the netlist has no instance in a subcircuit rectifier}} {1 {layout: 'R1 rf out 1k' is not an instance of a leaf cell}}}
 
+# ---------------------------------------------------------------- swinging nets
+# a joins rf through a capacitor and b joins a, so both swing; c joins
+# vss and d joins rf through a transistor only, so neither does; vss
+# never swings, though a capacitor joins it to rf.
+test layout-11 {the nets that swing with rf are those joined to it through capacitors} -body {
+    set caps {{XC1 mim_unit {a rf}} {XC2 mim_unit {b a}} {XC3 mim_unit {vss c}}
+              {XM1 div_seg {rf d}} {XC4 mim_unit {rf vss}}}
+    list [tandem::layout::swinging $caps] [tandem::layout::swinging [lreverse $caps]]
+} -result {{a b rf} {a b rf}}
+
+test layout-12 {a channel's tracks: the swinging nets first, each part in the channel's order} -body {
+    list [tandem::layout::track_order {g1 n1 n2 rf vss} {n1 rf}] \
+        [tandem::layout::track_order {g1 n1 n2 rf vss} {rf n1}] \
+        [tandem::layout::track_order {vss n2 n1} {n1}] \
+        [tandem::layout::track_order {g1 n2} {n1 rf}]
+} -result {{n1 rf g1 n2 vss} {n1 rf g1 n2 vss} {n1 vss n2} {g1 n2}}
+
+# In the small record's plan each channel changes from swinging nets to
+# quiet ones once, and every column of a capacitor whose plates both
+# swing lies right of every other column.
+test layout-13 {the small record's channels and capacitor columns by swing} -body {
+    set instances [small_instances]
+    set plan [tandem::layout::plan $instances]
+    set swing [tandem::layout::swinging $instances]
+    set changes {}
+    foreach channel {lower upper} {
+        set flags [lmap net [dict get $plan $channel] {expr {$net in $swing}}]
+        lappend changes [regexp -all {10} [join $flags ""]] [regexp -all {01} [join $flags ""]]
+    }
+    set quiet_right 0.0
+    set swung_left 1e9
+    foreach placement [dict get $plan placements] {
+        lassign $placement name cell x
+        if {$cell ne "mim_unit"} {
+            continue
+        }
+        set nets [lindex [lsearch -index 0 -inline $instances $name] 2]
+        if {[lindex $nets 0] in $swing && [lindex $nets 1] in $swing} {
+            set swung_left [expr {min($swung_left, $x)}]
+        } else {
+            set quiet_right [expr {max($quiet_right, $x)}]
+        }
+    }
+    list $swing $changes [expr {$quiet_right < $swung_left}]
+} -result {{g3 g5 n1 n3 n5 n7 rf} {1 0 1 0} 1}
+
 # ---------------------------------------------------------------- command
 proc small_build {name text} {
     set build [file join $::folder $name]

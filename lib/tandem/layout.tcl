@@ -131,6 +131,42 @@ proc tandem::layout::outer_nets {group all} {
     return [lsort -dictionary $result]
 }
 
+# The nets that swing with `rf`: those joined to it through capacitors
+# (mim_unit instances), as the odd chain nodes and their taps are. The
+# others are held at RF by the capacitors to `vss`, or carry only DC.
+proc tandem::layout::swinging {instances} {
+    set result [list rf]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach instance $instances {
+            lassign $instance name cell nets
+            if {$cell ne "mim_unit"} {
+                continue
+            }
+            lassign $nets a b
+            foreach {x y} [list $a $b $b $a] {
+                if {$x in $result && $y ni $result && $y ne "vss"} {
+                    lappend result $y
+                    set grown 1
+                }
+            }
+        }
+    }
+    return [lsort -dictionary $result]
+}
+
+# The tracks of a channel in order: the nets that swing with `rf` side by
+# side, then the others, so that each channel has one boundary between a
+# swinging net and a quiet one. A swinging net's capacitance to a quiet
+# one loads `rf` through its coupling capacitor; to another swinging net
+# it costs almost nothing, as both move together.
+proc tandem::layout::track_order {nets swing} {
+    set first [lmap net $nets {expr {$net in $swing ? $net : [continue]}}]
+    set then [lmap net $nets {expr {$net ni $swing ? $net : [continue]}}]
+    concat $first $then
+}
+
 # The width of a divider's row of cells.
 proc tandem::layout::divider_width {group} {
     variable cell_gap
@@ -183,16 +219,32 @@ proc tandem::layout::plan {instances} {
             set $channel [lsort -dictionary -unique [concat [set $channel] $nets]]
         }
     }
+    set swing [swinging $instances]
+    set upper [track_order $upper $swing]
+    set lower [track_order $lower $swing]
     set both [lmap net $upper {expr {$net in $lower ? $net : [continue]}}]
     set placements {}
 
-    # capacitors, a column of units each
-    set x 0.0
-    set top 0.0
+    # capacitors, a column of units each: the quiet ones, then those whose
+    # plates both swing with rf, at the right beside the trunks, so that the
+    # swinging nets' tracks in the lower channel are short and only one
+    # pair of columns has a swinging plate beside a quiet one
+    set quiet {}
+    set swung {}
     foreach key $cap_order {
         if {![dict exists $groups cap $key]} {
             continue
         }
+        set nets [lindex [dict get $groups cap $key] 0 2]
+        if {[lindex $nets 0] in $swing && [lindex $nets 1] in $swing} {
+            lappend swung $key
+        } else {
+            lappend quiet $key
+        }
+    }
+    set x 0.0
+    set top 0.0
+    foreach key [concat $quiet $swung] {
         set y 0.0
         set wide 0.0
         foreach instance [dict get $groups cap $key] {

@@ -8,7 +8,7 @@ Each instance is placed by the lower-left corner of its cell's drawn bounding bo
 
 | band | contents | arrangement |
 |---|---|---|
-| capacitors | C1 to C7 and the tap capacitors of dividers A to F, 8 `mim_unit` each | one column of units a capacitor, in the order C1, CF, C2, CA, C3, CB, C4, CC, C5, CD, C6, CE, C7, 1.2 um between units |
+| capacitors | C1 to C7 and the tap capacitors of dividers A to F, 8 `mim_unit` each | one column of units a capacitor, the quiet ones first and those whose plates both swing with `rf` at the right: CF, C2, CA, C4, CC, C6, CE, C1, C3, CB, C5, CD, C7, 1.2 um between units |
 | lower channel | one metal4 track a net | 0.8 um a track |
 | dividers | two rows, each divider a run of its cells from drain to `vss` | the widest divider first into the shorter row, 1.3 um between cells, 3 um between dividers |
 | upper channel | one metal4 track a net | 0.8 um a track |
@@ -27,6 +27,8 @@ The wires use three layers, as listed below.
 | metal3 | one drop a net at each boundary between chain devices and from each gate bus, one from each net that leaves a divider, two from each capacitor column (the top plates, taken down from a metal4 strap above the column, and the bottom plates' strap), and a trunk at the right for each net of both channels |
 | metal4 | the channel tracks, from a net's leftmost to its rightmost drop, and each capacitor column's top-plate strap |
 
+A net swings with `rf` when capacitors join it to `rf`: the odd chain nodes n1, n3, n5 and n7 and the taps g3 and g5, whose tap capacitors sit on n3 and n5. The other nets are held at RF by capacitors to `vss` or carry only DC. Each channel holds the swinging nets' tracks side by side, then the others, each part in dictionary order, and the trunks at the right follow the upper channel's order, so that each channel and the trunks have one swinging track beside a quiet one. A swinging net's capacitance to a quiet one loads `rf` through its coupling capacitor, while two swinging nets move together (tandem::layout::swinging and track_order, tests layout-11 to layout-13).
+
 The chain band and the upper row of dividers drop into the upper channel, and the lower row of dividers and the capacitors into the lower one. A drop is placed at the first free place along its net's metal2, 0.1 um a step, that keeps 0.3 um from every drop of another net, and the tiler stops with one line naming the net where none is free. The metal3 under the via above a capacitor column keeps 1.34 um from the column's MIM layer. The odd coupling capacitors have their bottom plates on `rf` and the even ones on `vss`, as the netlist writes them.
 
 ## 3 Figures
@@ -44,19 +46,32 @@ The tiler on the record of `make record` for the design `rect915_1meg` gives the
 | area of the bounding box | 42,239.2 um2 |
 | errors in Magic's full rules in the tiler's run | 0 |
 
-The layout was judged by `signoff run` on a copy of `signoff/rectifier.toml` under `build/` whose cell `rectifier` takes `build/mag/rectifier.mag` (with `mag_path = ["cells"]` and `density = true`), with `--only drc,lvs,pex`. It passed drc (Magic's full rules, the kit's KLayout deck and its density rules, none missed), lvs (274 devices and 3 ports match) and pex (2,557 fF of wiring), and signoff gave `rectifier.area_um2` as 42,243.5 um2 against the area row's 60,000 um2. The extracted wiring capacitance of the largest nets is given below, summed from the extracted netlist's capacitors by hand.
+The layout was judged by `signoff run` on a copy of `signoff/rectifier.toml` under `build/` whose cell `rectifier` takes `build/mag/rectifier.mag` (with `mag_path = ["cells"]` and `density = true`), with `--only drc,lvs,pex`, on the tree of this change. It passed drc (Magic's full rules, the kit's KLayout deck and its density rules, none missed), lvs (274 devices and 3 ports match) and pex (2,530 fF of wiring), and signoff gave `rectifier.area_um2` as 42,243 um2 against the area row's 60,000 um2. The extracted wiring capacitance of the largest nets is given below, summed from the extracted netlist's capacitors by an awk line outside the repository.
 
 | net | wiring (fF) |
 |---|---|
-| vss | 1,028.0 |
-| rf | 482.9 |
-| n2 to n6 | 348.0 to 386.1 |
-| n1, n7 | 224.9, 201.0 |
-| g1 to g6 | 177.4 to 216.4 |
+| vss | 1,027.4 |
+| rf | 458.7 |
+| n2 to n6 | 342.0 to 380.5 |
+| n1, n7 | 209.1, 201.2 |
+| g1 to g6 | 172.7 to 216.7 |
 | out | 51.4 |
 | inner divider nodes | 3.9 to 9.4 |
 
-Of the 482.9 fF at `rf`, 103.5 fF lie to `vss` and 87.7 to 90.8 fF to each of n1, n3, n5 and n7, mostly where the top-plate strap of a coupling capacitor runs over its bottom plates, so that this part only adds to the coupling capacitors. The chain's nodes carry 56 to 68 fF to each neighbouring node (across each rectifying device, from the neighbouring capacitor columns, channel tracks and trunks) and 58 to 144 fF to `vss`, as the extracted netlist's capacitors summed by hand give. A delivered-form point at tt and -18 dBm under the ideal drive, solved by the rectifier's steady state on each netlist from a script outside the repository, gave an input of 12.54 kohm parallel to 129.6 fF with 2.628 V of output on the schematic, and 17.48 kohm parallel to 1,062 fF with 2.569 V on the extracted netlist of that run. The extracted rectifier converts nearly as the schematic does, and its input capacitance is eight times the schematic's, which the match chosen from the extracted netlist must absorb in its shunt inductor. Reasoned from the sums above, not separated by a run, most of the rise is the nodes' capacitance to ground and to their neighbours seen through the coupling capacitors. The same probe on a layout with the odd capacitors' plates swapped, `rf` on the top plates, gave 17.72 kohm and 1,047 fF with 2.569 V, so the plates' order is not the cause; shorter parallel runs between the nodes' wires are the floorplan's lever. Through the schematic match the sens bench on the extracted netlist at tt did not converge at 1 MOhm and 500 kOhm and gave 4.2 uV at 300 kOhm with all the power reflected (`signoff sim` of the copy at tt), so the benches on the extracted netlist wait for the match chosen from it (design review R3) and for states solved on it. The proof bench on the extracted netlist at tt gave 3.929 %, as on the schematic. Until then signoff does not judge the layout (`unbuilt:rectifier:layout` in `signoff/pending`). The capacitor band is 175 um wide under a chain of 285 um, so about 11,000 um2 to the right of the capacitors holds only the trunks, room that a later floorplan can give back.
+Of the 458.7 fF at `rf`, 79.9 fF lie to `vss`, most of it the odd coupling capacitors' bottom plates over the substrate, and 87.8 to 97.4 fF to each of n1, n3, n5 and n7, mostly where the top-plate strap of a coupling capacitor runs over its bottom plates, so that this part only adds to the coupling capacitors. The swinging nets (section 2) carry 472.8 fF in all to quiet ones: 79.9 fF from `rf` to `vss`, 33.5 to 51.0 fF from each of n3, n5 and n7 to `vss` (for n3 and n5 with the bottom plates of the tap capacitors CB and CD), 19.1 to 22.0 fF across each rectifying device from an odd node to its even neighbour or `out`, and the rest a few fF a pair.
+
+The first tiling ordered every channel's tracks by name alone, so that n1 lay beside n2, n2 beside n3 and so on along tracks of up to 283 um, and put the capacitor columns in the order C1, CF, C2, CA and on. Its extracted netlist (commit f49fa6c) held 910.7 fF from the swinging nets to quiet ones: 56 to 68 fF between neighbouring chain nodes and 58 to 144 fF from the nodes to `vss`. The order of section 2 brings this to 472.8 fF at the same area, the first step of it (the tracks alone) to 528.2 fF.
+
+A delivered-form point at tt and -18 dBm under the ideal drive, solved by `tandem::match::part` on each netlist from a script outside the repository that gives it that netlist in place of the schematic, gave the inputs below. Output is the rectifier's at that point.
+
+| netlist | Rp (kohm) | Cp (fF) | output (V) |
+|---|---|---|---|
+| schematic (`netlists/rectifier.spice`) | 12.54 | 129.6 | 2.628 |
+| schematic with each leaf cell's diffusion areas and perimeters as Magic extracts them | 13.72 | 363.5 | not read |
+| extracted, tracks by name (commit f49fa6c) | 17.48 | 1,062 | 2.569 |
+| extracted, tracks by swing (this change) | 15.04 | 774.9 | not read |
+
+Of the 645 fF that the extracted input adds to the schematic's, 234 fF come from the diffusion junctions: the hand-written leaf cells give their transistors no `ad`, `as`, `pd` and `ps`, so the schematic has no source and drain junction capacitance, while each extracted chain unit has 2.6 um2 and 11.04 um of each; in each PMOS unit the anode's diffusion lies in the cathode's n-well, one junction from an odd node to an even one. The other 411 fF are wiring, the MIM bottom plates among them. The same probe on the first tiling with the odd capacitors' plates swapped, `rf` on the top plates, gave 17.72 kohm and 1,047 fF, so the plates' order is not the lever. Reasoned from the L-section's equations and not run: the match absorbs a fixed capacitance in its shunt inductor, its loaded Q is set by the ratio of Rp to 50 ohm, not by Cp, and what the corners cost through a fixed match is the spread of the corners' admittances, which a capacitance common to all corners does not widen. Through the schematic match the sens bench on the extracted netlist of the first tiling at tt did not converge at 1 MOhm and 500 kOhm and gave 4.2 uV at 300 kOhm with all the power reflected (`signoff sim` of the copy at tt), so the benches on the extracted netlist wait for the match chosen from it (design review R3) and for states solved on it. The proof bench on that extracted netlist at tt gave 3.929 %, as on the schematic. Until then signoff does not judge the layout (`unbuilt:rectifier:layout` in `signoff/pending`). The capacitor band is 175 um wide under a chain of 285 um, so about 11,000 um2 to the right of the capacitors holds only the trunks, room that a later floorplan can give back.
 
 A whole `make test` was run on a worktree of commit e217390 whose `signoff/rectifier.toml` took the layout (with `density = true` and the cells' `mag_path`), on six cores, to see what the configuration change will meet. It took 14 min 10 s and ended in SIGNOFF FAIL. Its results are listed below, each read from the bench's `command.log` or from signoff's report.
 
@@ -76,4 +91,4 @@ Every net of the record's netlist, the 39 inner divider nodes among them, appear
 
 ## 4 Tests
 
-The tests are in `tests/layout.test`. Test layout-1 places every instance of the small record of `tests/cases/netlist/record.tcl` once, without overlap. Test layout-2 holds two `div_seg` boxes 1 nm apart, abutted and 1 nm into each other, in both orders, and only the last pair stops the tiler. Test layout-3 holds the area figure of two placed cells against their bounding box by hand (363.8761 um2). Test layout-4 stops the tiler on an instance of no group, a netlist without the rectifier and a line that is not an instance. Test layout-5 runs the command on the small record, whose dividers hold parallel elements of two and three cells, and reads back the transform of every instance in the written cell against its placement, and test layout-6 stops the command with one line on a record with a garbled element. Tests layout-9 and layout-10 tile the record of `tests/cases/layout/unit_record.tcl`, one unit a device and one segment a divider element, and the small record, and judge each layout by signoff's lvs against the netlist of the same record in a configuration of the test's own (35 and 60 devices and 3 ports match). Test layout-7 draws a hand-written cell of two instances and a metal4 rectangle and holds its extent against a hand calculation (22.31 um by 17.31 um, 386.2 um2), and test layout-8 stops the picture on a rotated instance, a cell with nothing to draw and a missing cell. Test rectifier-23 finds the divider segments of a flat netlist, as Magic extracts it, by their nets.
+The tests are in `tests/layout.test`. Test layout-1 places every instance of the small record of `tests/cases/netlist/record.tcl` once, without overlap. Test layout-2 holds two `div_seg` boxes 1 nm apart, abutted and 1 nm into each other, in both orders, and only the last pair stops the tiler. Test layout-3 holds the area figure of two placed cells against their bounding box by hand (363.8761 um2). Test layout-4 stops the tiler on an instance of no group, a netlist without the rectifier and a line that is not an instance. Test layout-5 runs the command on the small record, whose dividers hold parallel elements of two and three cells, and reads back the transform of every instance in the written cell against its placement, and test layout-6 stops the command with one line on a record with a garbled element. Tests layout-9 and layout-10 tile the record of `tests/cases/layout/unit_record.tcl`, one unit a device and one segment a divider element, and the small record, and judge each layout by signoff's lvs against the netlist of the same record in a configuration of the test's own (35 and 60 devices and 3 ports match). Test layout-7 draws a hand-written cell of two instances and a metal4 rectangle and holds its extent against a hand calculation (22.31 um by 17.31 um, 386.2 um2), and test layout-8 stops the picture on a rotated instance, a cell with nothing to draw and a missing cell. Test layout-11 finds the nets that swing with `rf` through chains of capacitors, in both orders of the instances, and keeps `vss` and a net reached through a transistor out; test layout-12 orders a channel's tracks, swinging nets first, for two orders of the swinging set; test layout-13 holds the small record's plan to one change from swinging to quiet tracks in each channel and its swinging capacitor columns right of the others. Test rectifier-23 finds the divider segments of a flat netlist, as Magic extracts it, by their nets.
