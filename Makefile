@@ -13,14 +13,17 @@ NAME    := $(basename $(notdir $(DESIGN)))
 DATA    := designs/$(NAME)
 JOBS    ?= $(shell nproc)
 SIZER   := bin/tandem-sizer
+VIEW    ?= schematic
+TABLES  := $(if $(filter extracted,$(VIEW)),$(DATA)/extracted,$(DATA))
 
-.PHONY: all cells fit study chain limiter divider record plots netlist layout match match-sweep states views test signoff clean
+.PHONY: all cells fit study chain limiter divider record plots netlist layout extract match match-sweep states views test signoff clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
 all: cells record plots
 	@$(MAKE) --no-print-directory netlist
 	@$(MAKE) --no-print-directory layout
+	@$(MAKE) --no-print-directory extract
 	@$(MAKE) --no-print-directory match
 
 # ---------------------------------------------------------------- sizer steps
@@ -60,16 +63,28 @@ netlist:
 layout:
 	$(SIZER) layout --design $(DESIGN)
 
+# The layout's netlist as signoff extracts it, which the extracted view of
+# the match and its states are built on.
+extract:
+	signoff extract signoff/rectifier.toml rectifier --to build/extracted --out build/signoff/extract
+
 # The match sweep runs outside CI: the delivered-form sweeps, the screen of
 # every candidate over the corners, and the confirming sweeps through the
-# best; its five tables are committed beside the design. The match itself
-# is rebuilt from the candidate those tables chose, from one point at its
-# corner and power or as its grid point, and adds its lines to the record
-# under build/.
+# best; its five tables are committed beside the design, those of the
+# extracted view (VIEW=extracted, after extract) under its extracted
+# folder. The match itself is rebuilt for both views from the candidates
+# those tables chose, from one point at its corner and power on the view's
+# netlist or as its grid point, and adds the schematic's lines to the
+# record under build/.
 match-sweep:
-	$(SIZER) match --sweep --design $(DESIGN) -j $(JOBS)
+	$(SIZER) match --sweep --view $(VIEW) --design $(DESIGN) -j $(JOBS)
+	mkdir -p $(TABLES)
 	for table in delivered candidates screen rows points; do \
-	    cp build/match/$(NAME)/$$table.tsv $(DATA)/match_$$table.tsv || exit 1; done
+	    cp build/match/$(NAME)/$(if $(filter extracted,$(VIEW)),extracted/)$$table.tsv $(TABLES)/match_$$table.tsv \
+	    || exit 1; done
+	$(if $(filter extracted,$(VIEW)),{ echo "# Written by make match-sweep VIEW=extracted: the commit whose tiler and"; \
+	    echo "# record gave the extracted netlist that the tables beside it were swept on."; \
+	    echo "layout $$(git rev-parse --short HEAD)"; } > $(TABLES)/layout.txt)
 
 match:
 	$(SIZER) match --design $(DESIGN) -j $(JOBS)
@@ -81,9 +96,11 @@ match:
 # target then still fails with the sizer's line naming the point.
 states: cells record
 	@$(MAKE) --no-print-directory netlist
-	@status=0; $(SIZER) states --design $(DESIGN) -j $(JOBS) || status=$$?; \
-	mkdir -p $(DATA)/states; \
-	cp build/states/$(NAME)/*.txt $(DATA)/states/ || status=1; \
+	@$(MAKE) --no-print-directory layout
+	@$(MAKE) --no-print-directory extract
+	@status=0; $(SIZER) states --view $(VIEW) --design $(DESIGN) -j $(JOBS) || status=$$?; \
+	mkdir -p $(TABLES)/states; \
+	cp build/states/$(NAME)/$(if $(filter extracted,$(VIEW)),extracted/)*.txt $(TABLES)/states/ || status=1; \
 	exit $$status
 
 plots: record
@@ -104,6 +121,7 @@ build/cells/%.mag: cells/%.tcl cells/draw.tcl
 views: cells record plots
 	@$(MAKE) --no-print-directory netlist
 	@$(MAKE) --no-print-directory layout
+	@$(MAKE) --no-print-directory extract
 	@$(MAKE) --no-print-directory match
 	cp $(DRAWN) cells/
 	cp build/match/$(NAME).tcl $(DATA)/match.tcl
@@ -118,6 +136,7 @@ views: cells record plots
 test: cells record plots
 	@$(MAKE) --no-print-directory netlist
 	@$(MAKE) --no-print-directory layout
+	@$(MAKE) --no-print-directory extract
 	@$(MAKE) --no-print-directory match
 	@mkdir -p build/tests; status=0; \
 	tclsh tests/all.tcl -summary build/tests/summary.txt >build/tests/all.out 2>&1 & tests=$$!; \
@@ -134,6 +153,7 @@ test: cells record plots
 signoff: cells record plots
 	@$(MAKE) --no-print-directory netlist
 	@$(MAKE) --no-print-directory layout
+	@$(MAKE) --no-print-directory extract
 	@$(MAKE) --no-print-directory match
 	signoff run signoff/rectifier.toml
 

@@ -14,8 +14,8 @@ proc main {argv} {
     set rows [tandem::pce::sweep $setup [file join $folder pce]]
     lassign [tandem::pce::curves $rows] pce outputs timepoints
     set figures [tandem::pce::figures $pce]
-    puts [format "pce: load %s, match %s, window %s to %s dBm, peak at %s dBm" \
-              $load [dict get $match candidate] [tandem::sig4 [dict get $figures low_dbm]] \
+    puts [format "pce: load %s, match %s of the %s view, window %s to %s dBm, peak at %s dBm" \
+              $load [dict get $match candidate] [dict get $match view] [tandem::sig4 [dict get $figures low_dbm]] \
               [tandem::sig4 [dict get $figures high_dbm]] [tandem::sig4 [dict get $figures peak_dbm]]]
     # the share of the available power that the rectifier and L-section
     # send back, at each point

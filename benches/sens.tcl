@@ -16,8 +16,8 @@ proc main {argv} {
     }
     set level $env(SIGNOFF_PIN_DBM)
     lassign [tandem::pce::single $setup [file join $folder sens] $level] vout timepoints iterations
-    puts "sens: load $load at $level dBm through the match [dict get $match candidate],\
-          $iterations iterations"
+    puts "sens: load $load at $level dBm through the match [dict get $match candidate]\
+          of the [dict get $match view] view, $iterations iterations"
     puts [format "vout_v = %.4g" $vout]
     puts "timepoints = $timepoints"
 }

@@ -5,7 +5,7 @@ Design review table
 1 Cases
 =======
 
-Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, W1 to W5 from the sixth, which the match chosen over the corners, the trials without re-reading the circuit, the committed starting states and the tiler's labels answer, and X1, X2 and X3 from the seventh, which the warped form of the source drive and the divider cell of longer L answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
+Every case of the design review of the plan is listed below with its failing case, its severity, the fix made to the plan and what covers it in the project. R1 to R17 come from the first review, S1 to S4 from the second, T1 to T6 from the third, U2, U5, V2 and V3 from the fourth and fifth, the cases of those two reviews that the match and the pce and sens benches answer, W1 to W5 from the sixth, which the match chosen over the corners, the trials without re-reading the circuit, the committed starting states and the tiler's labels answer, and X1 to X4 from the seventh, which the warped form of the source drive, the divider cell of longer L and the match rebuilt from the extracted netlist answer. A case marked serious needs a test or run in the project. Where the part is not built yet, the last column names the row of ``signoff/pending`` that holds the case open.
 
 .. list-table:: Design-review cases
    :header-rows: 1
@@ -30,12 +30,12 @@ Every case of the design review of the plan is listed below with its failing cas
      - A match tuned on the schematic loses 16 % of the power to 30 fF of wiring at ``rf``, so the PCE rows would read low for a reason outside the rectifier.
      - serious
      - The sign-off match comes from the extracted netlist at tt and is committed with the design.
-     - The schematic match is committed as ``designs/rect915_1meg/match.tcl`` and rebuilt in CI (``doc/sizer.md``, section 12.2). The match from the extracted netlist waits for the layout, and with it the rows ``rectifier:spec:peak_pce``, ``pce15_range`` and ``sensitivity_1v`` in ``signoff/pending``.
+     - The match is chosen again on the netlist that ``signoff extract`` writes from the tiled layout, by the rule of W1 and W2 in the warped form (``make match-sweep VIEW=extracted``, outside CI), and its tables are committed in ``designs/rect915_1meg/extracted/`` with the layout's commit (``doc/sizer.md``, section 12.15). ``designs/rect915_1meg/match.tcl`` holds both matches, each load's line naming its view, and the pce and sens benches take the one of their netlist's view (tests match-46, match-47 and pce-40). Through the extracted match the 1 MOhm rows miss by up to 4.821 points, so ``rectifier:spec:peak_pce``, ``pce15_range`` and ``sensitivity_1v`` stay in ``signoff/pending`` with their figures.
    * - R4
      - The fault m3_gate_on_drain patches both views, so LVS passes, and divider B is untouched. A proof that reads V(n3) minus V(tap) is unchanged by it.
      - serious
      - The proof bench finds each main device by its anode and cathode nets and reads its gate net.
-     - Fault m3_gate_on_drain in ``signoff/rectifier.toml`` fails ``spec:vcomp_prediction/schematic`` with 100 % at every corner (``doc/sizer.md``, section 9.4), and test proof-2 finds the gates of M2 and M3 swapped. The tiler's half of the patch comes with the tiler (``unbuilt:rectifier:layout``).
+     - Fault m3_gate_on_drain in ``signoff/rectifier.toml`` failed ``spec:vcomp_prediction/schematic`` with 100 % at every corner (``doc/sizer.md``, section 9.4), and test proof-2 finds the gates of M2 and M3 swapped. Since the configuration takes the layout, the fault's build runs the tiler after the netlist writer, so the patch reaches both views through the netlist that the tiler places, and the fault names ``spec:vcomp_prediction`` on the extracted netlist.
    * - R5
      - The fault n_doubled changed the sizer's prediction but nothing that signoff reads.
      - serious
@@ -55,7 +55,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - n_doubled aimed at a row that fails for lack of a layout cannot turn a passing item into a failing one, and Release 1 could not be cut.
      - serious
      - Each fault is aimed at an item that passes when it lands and is moved later. Releases 1 and 2 are milestones cut by ``signoff run --release``.
-     - ``signoff/pending``: the ``rectifier:faults:`` rows are dropped until their faults exist, and the ``unbuilt:rectifier:fault_*`` rows hold the patches open. n_doubled, ma0_widened and m3_gate_on_drain are aimed at ``spec:vcomp_prediction/schematic``, which passes on the schematic, and are caught there.
+     - ``signoff/pending``: the ``rectifier:faults:`` rows are dropped until their faults exist, and the ``unbuilt:rectifier:fault_*`` rows hold the patches open. n_doubled, ma0_widened and m3_gate_on_drain were aimed at ``spec:vcomp_prediction/schematic``, which passed on the schematic, and were caught there; since the configuration takes the layout they are aimed at ``spec:vcomp_prediction`` on the extracted netlist, which passes, and the layout faults cap_shorted and stage_opened at lvs (``doc/layout.md``, section 2).
    * - R9
      - Counted bench by bench, the specification line alone took at least 94 core-minutes against 50, and the pce sweep had no bound.
      - serious
@@ -176,7 +176,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - With the ff_hot L-section chosen, CI would still rebuild the match from one tt point, so the rebuilt check would fail on every run, and the extracted match and the divider search would again use a tt match.
      - serious
      - The match file names the corner and power (or grid point) of its candidate, CI and the extracted match rebuild it from the same, and the divider search ranks its sets through a match chosen by the same rule.
-     - The match file names each load's candidate with the corner and power of the admittance it was built from, or corner ``grid`` and power ``none`` for a point of the grid (tests match-7, match-40 and match-41). ``tandem-sizer match``, which ``make``, ``make test`` and ``make views`` run, rebuilds the parts from the same: from one point at that corner and power under the ideal drive from its committed state, or the grid point as ``designs/rect915_1meg/match_candidates.tsv`` holds it (``doc/sizer.md``, sections 12.2 and 12.10), and signoff's ``rebuilt`` check holds ``designs/rect915_1meg/match.tcl`` to it in every run. The committed states follow the corner the match file names (test states-11), and the pce and sens benches stop with one line on a match naming a corner the design lacks, or none (tests pce-35 and pce-36). The match from the extracted netlist waits for the layout (``unbuilt:rectifier:layout``), and the divider search that ranks its sets through the same procedures is issue 17's (the ``vcomp_drift`` rows of ``signoff/pending``).
+     - The match file names each load's candidate with the corner and power of the admittance it was built from, or corner ``grid`` and power ``none`` for a point of the grid (tests match-7, match-40 and match-41). ``tandem-sizer match``, which ``make``, ``make test`` and ``make views`` run, rebuilds the parts from the same: from one point at that corner and power under the ideal drive from its committed state, or the grid point as ``designs/rect915_1meg/match_candidates.tsv`` holds it (``doc/sizer.md``, sections 12.2 and 12.10), and signoff's ``rebuilt`` check holds ``designs/rect915_1meg/match.tcl`` to it in every run. The committed states follow the corner the match file names (test states-11), and the pce and sens benches stop with one line on a match naming a corner the design lacks, or none (tests pce-35 and pce-36). The match from the extracted netlist is chosen by the same rule and rebuilt the same way from its own tables (``doc/sizer.md``, section 12.15), and the divider search that ranks its sets through the same procedures is issue 17's (the ``vcomp_drift`` rows of ``signoff/pending``).
    * - W2
      - Exact L-sections alone miss the compromise: the tt L-section reflects 15.0 % at ff_hot, while a shunt value between the two would put about a quarter of that on each.
      - serious
@@ -191,7 +191,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - About 283 of the 297 forced nodes were inner divider nodes, which the plan did not label; Magic names an unlabelled net by its position, so a bench on the extracted netlist could not force them, and under a layout fault only labelled nets can be probed.
      - serious
      - The tiler labels every inner divider node with its netlist name from the record.
-     - ``tandem-sizer layout`` labels every net of the record's netlist on its wires (``doc/layout.md``, section 2), and in a signoff run of a copy of the configuration with the layout set, all 57 nets of the netlist appeared by name in the extracted netlist (section 3). The label test on the extracted netlist of ``signoff run``, with one label left out by a patch, waits for the configuration to take the layout: ``unbuilt:rectifier:layout``.
+     - ``tandem-sizer layout`` labels every net of the record's netlist on its wires (``doc/layout.md``, section 2). Test layout-14 tiles the default record and finds all 57 nets of its netlist, and no other, by name in Magic's own flat extraction of the written cell (tandem::layout::check_labels), and test layout-15 tiles it with a copy of the tiler that ``tests/faults/label_dropped.patch`` changes to leave out the label of the divider node ``b3_2``, which the check names. That layout still passes lvs, because signoff's extraction names every net after the schematic net that lvs pairs it with, so the check reads Magic's extraction and not signoff's (section 4).
    * - W5
      - At the measured pce counts the pce line rises from 11 to about 20 core-minutes and the total past 120, and about 55 cold points remain in CI; cheaper trials do not make them fewer.
      - serious
@@ -212,6 +212,11 @@ Every case of the design review of the plan is listed below with its failing cas
      - serious
      - The divider element's length is chosen for the bench cost before the tiler places the dividers and before those benches land.
      - The cell ``div_seg_long`` (pfet_01v8_lvt W 0.42 um, L 8 um, a bin edge) with the own row ``long_drift_ratio`` and the fault ``long_gate_on_top``; the fit ``pfet_long`` at every corner; the divider step re-run by the same rule on stacks of it, 51 transistors in place of 295, drift floor 127.4 mV against 128.1 mV (``doc/sizer.md``, sections 8.3 and 8.7). ``benches/steady/timepoint.tcl`` runs the same 3,008-timepoint transient on both netlists: 2.538 ms a timepoint with 295 transistors and 0.927 ms with 51 (section 12.13). Tests divider-21 to divider-24, divider_sim-9 (the cell's drop against equation (1) with the fitted n and I0) and divider_sim-10 (against the stack of eight it replaces from 0.1 to 100 nA at every corner, within the 60 mV of ``doc/cells.md``, section 5.4).
+   * - X4
+     - The match ran before the layout it must be built from, and CI rebuilt an exact L-section from one point of the schematic, so an extracted match would fail the rebuilt check on every run.
+     - serious
+     - The match follows the netlist, the layout and its extraction, the match file names the netlist view each match was built from, and CI rebuilds each from the same view.
+     - ``make``, ``make test`` and ``make views`` run the netlist, the layout, ``make extract`` (``signoff extract``) and then ``tandem-sizer match``, which rebuilds the schematic match from ``build/netlist/rectifier.spice`` and the extracted one from ``build/extracted/rectifier.spice``, and writes the view on each load's line; signoff's ``rebuilt`` check holds ``designs/rect915_1meg/match.tcl`` to it (``doc/sizer.md``, section 12.15). The same run solves the extracted admittance at every corner's match point and holds it within 2 % in G and B of the committed tables, which name the layout's commit (tests match-48 to match-50).
 
 2 Runs of the second review
 ===========================

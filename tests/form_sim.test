@@ -23,7 +23,7 @@ set data designs/rect915_1meg
 # state where START is empty: {pce reflected timepoints next} with NEXT the
 # start {start jacobian} of the solution at the same phase.
 proc through_match {corner level kind steps {start ""} {jacobian ""}} {
-    set match [tandem::match::for_load [tandem::match::parse $::data/match.tcl] 1meg \
+    set match [tandem::match::for_load [tandem::match::parse $::data/match.tcl] schematic 1meg \
                    [dict get $::design band_hz]]
     dict set match source_ohm $tandem::power::source_ohm
     set setup [tandem::match::setup $::context $corner [tandem::rectifier::source $match] 1meg]

@@ -199,4 +199,109 @@ test layout-8 {a rotated instance, a cell with nothing to draw and a missing cel
         [lindex [failure {tandem::layout::svg tests/cases/layout/nosuch.mag}] 0]
 } -result [list {1 {layout: tests/cases/layout/rotated.mag holds a rotated or mirrored instance, which the picture does not draw}} [list 1 "layout: $folder/empty.mag has nothing to draw"] 1]
 
+# ---------------------------------------------------------------- labels
+set default_record designs/rect915_1meg/record.tcl
+set default_netlist [tandem::netlist::rectifier [tandem::record::parse $default_record]]
+
+# Tiles the default record under a build of NAME, with the product's tiler
+# or with a copy of layout.tcl sourced over it; returns the build.
+proc tiled {name {copy ""}} {
+    set build [small_build $name [tandem::read_file $::default_record]]
+    set command [list [info nameofexecutable] bin/tandem-sizer layout --build $build]
+    if {$copy ne ""} {
+        tandem::write_file $build/tile.tcl [join [list "lappend auto_path lib" "package require tandem" \
+            {source [lindex $argv 0]} {tandem::main [lrange $argv 1 end]}] \n]\n
+        set command [list [info nameofexecutable] $build/tile.tcl $copy layout --build $build]
+    }
+    lassign [run $command] code output
+    if {$code} {
+        error "tiler: [last_line $output]"
+    }
+    return $build
+}
+
+# The tiled layout of BUILD extracted flat by Magic from the written cell.
+# Its nets keep the layout's labels, and a net without one takes the name
+# of a leaf cell's pin or its position.
+proc magic_netlist {build} {
+    set folder [file normalize $build/magic]
+    file mkdir $folder
+    set kit [dict get [tandem::design::read designs/rect915_1meg.tcl] kit]
+    set rc [file join $::env(PDK_ROOT) $kit libs.tech magic $kit.magicrc]
+    tandem::write_file $folder/extract.tcl [join [list "drc off" "locking disable" \
+        "addpath [file normalize cells]" "load [file normalize $build/mag/rectifier]" "select top cell" \
+        "extract path $folder" "extract all" "ext2spice lvs" "ext2spice hierarchy off" \
+        "ext2spice subcircuit top on" "ext2spice -p $folder -o $folder/rectifier.spice" "quit -noprompt"] \n]\n
+    lassign [run [list magic -dnull -noconsole -rcfile $rc $folder/extract.tcl]] code output
+    if {$code || ![file exists $folder/rectifier.spice]} {
+        error "magic: [last_line $output]"
+    }
+    tandem::read_file $folder/rectifier.spice
+}
+
+# The tiled layout of BUILD as `signoff extract` writes it, in a
+# configuration of this test's own whose schematic is the netlist of the
+# default record. Signoff names every net as the schematic does, once
+# the layout matches it.
+proc signoff_netlist {build} {
+    tandem::write_file $build/rectifier.spice "* rectifier  netlist of $::default_record\n$::default_netlist"
+    tandem::write_file $build/labels.toml [join [list \
+        {include = "signoff/rectifier.limits.toml"} {name = "layout_labels"} "" "\[library\]" \
+        {cells     = ["rect_stage_p_l050", "lim_stage_p", "rect_stage_n", "div_seg", "div_seg_stack", "div_seg_long", "mim_unit"]} \
+        {layout    = "cells/{cell}.mag"} {schematic = "cells/{cell}.spice"} {mag_path  = ["cells"]} "" \
+        "\[\[cell\]\]" {name      = "rectifier"} "layout    = \"$build/mag/rectifier.mag\"" \
+        "schematic = \"$build/rectifier.spice\""] \n]\n
+    lassign [run [list signoff extract $build/labels.toml rectifier --to $build/extracted --out $build/signoff -j 1]] \
+        code output
+    if {$code || ![file exists $build/extracted/rectifier.spice]} {
+        error "signoff: [last_line $output]"
+    }
+    tandem::read_file $build/extracted/rectifier.spice
+}
+
+test layout-14 {every net of the default record's netlist is named in its tiled layout's extraction} -body {
+    set build [tiled labels]
+    list [failure {tandem::layout::check_labels [signoff_netlist $build] $default_netlist}] \
+        [failure {tandem::layout::check_labels [magic_netlist $build] $default_netlist}]
+} -result {{0 57} {0 57}}
+
+# tests/faults/label_dropped.patch leaves the label of b3_2, between
+# XMB3_2 and XMB3_3, out of a copy of layout.tcl in the scratch folder.
+test layout-15 {a layout without the label of the divider node b3_2 fails the label check} -body {
+    set copy [file join $folder layout_dropped.tcl]
+    file copy -force lib/tandem/layout.tcl $copy
+    lassign [run [list patch -s $copy tests/faults/label_dropped.patch]] code output
+    if {$code} {
+        error "patch: [last_line $output]"
+    }
+    set build [tiled dropped $copy]
+    failure {tandem::layout::check_labels [magic_netlist $build] $default_netlist}
+} -result {1 {layout: the extracted netlist lacks the net b3_2, which the record's netlist names}}
+
+# Five nets, each named in the extracted text below.
+set hand_record [join {
+    {.subckt rectifier rf out vss}
+    {XM1_1 vss n1 g1 vss rect_stage_n}
+    {XM8_1 n1 out out out rect_stage_p}
+    {XC1_1 n1 rf mim_unit}
+    {.ends rectifier}
+} \n]
+set hand_extracted [join {
+    {* rectifier, extracted by Magic}
+    {.subckt rectifier rf out vss}
+    {X0 vss g1 n1 vss sky130_fd_pr__nfet_01v8 ad=2.6 pd=11.04 as=2.6 ps=11.04 w=5 l=0.5}
+    {X1 out out n1 out sky130_fd_pr__pfet_01v8_lvt ad=2.6 pd=11.04 as=2.6 ps=11.04 w=5 l=0.5}
+    {X2 n1 rf sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03}
+    {Cw0 g1 vss 1.42e-18}
+    {.ends rectifier}
+} \n]
+
+test layout-16 {a missing net, a net named by its position, no subcircuit and a garbled line fail the label check} -body {
+    set cases [list $hand_extracted [string map {g1 n1} $hand_extracted] \
+                   [string map {".ends" "Cw1 a_1203_n88# vss 2.1e-18\n.ends"} $hand_extracted] \
+                   [string map {"subckt rectifier" "subckt flat"} $hand_extracted] \
+                   [string map {"Cw0 g1 vss 1.42e-18" "Cw0 g1 vss"} $hand_extracted]]
+    lmap text $cases {failure {tandem::layout::check_labels $text $hand_record}}
+} -result {{0 5} {1 {layout: the extracted netlist lacks the net g1, which the record's netlist names}} {1 {layout: the extracted netlist has the net a_1203_n88#, which the record's netlist lacks}} {1 {layout: the extracted netlist has no subcircuit rectifier}} {1 {layout: the extracted netlist holds 'Cw0 g1 vss', which is not an element line of the subcircuit rectifier}}}
+
 cleanupTests

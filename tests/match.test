@@ -33,6 +33,7 @@ proc example {} {
 proc with_run {match power timepoints} {
     dict set match candidate tt$power
     dict set match corner tt
+    dict set match view schematic
     dict set match power_dbm $power
     dict set match timepoints $timepoints
     return $match
@@ -115,17 +116,17 @@ test match-7 {a match file reads back as written, to four digits} -body {
     foreach pair [two_loads] {
         lassign $pair load values
         foreach field {power_dbm rp_ohm cp_f shunt_h series_f timepoints} {
-            if {[dict get $match loads $load $field] != [tandem::sig4 [dict get $values $field]]} {
+            if {[dict get $match loads schematic $load $field] != [tandem::sig4 [dict get $values $field]]} {
                 set same 0
             }
         }
-        foreach field {candidate corner} {
-            if {[dict get $match loads $load $field] ne [dict get $values $field]} {
+        foreach field {view candidate corner} {
+            if {[dict get $match loads schematic $load $field] ne [dict get $values $field]} {
                 set same 0
             }
         }
     }
-    list [dict get $match band_hz] [dict get $match source_ohm] [dict keys [dict get $match loads]] $same \
+    list [dict get $match band_hz] [dict get $match source_ohm] [dict keys [dict get $match loads schematic]] $same \
         [regexp -line {^# Written by tandem-sizer match -j 2\.$} [tandem::read_file $path]]
 } -result {915000000 50 {1meg 500k} 1 1}
 
@@ -133,7 +134,7 @@ test match-8 {the four-digit parts still match within 1 %} -body {
     set match [tandem::match::parse $folder/round_trip.tcl]
     set results {}
     foreach load {1meg 500k} {
-        lassign [tandem::match::input_impedance [tandem::match::for_load $match $load $band] $band] R X
+        lassign [tandem::match::input_impedance [tandem::match::for_load $match schematic $load $band] $band] R X
         lappend results [near [expr {hypot($R, $X)}] 50 0.01] [expr {abs($X) <= 0.5}]
     }
     set results
@@ -173,31 +174,31 @@ test match-14 {a key given twice, a load given twice and an Rp of zero fail} -bo
         lappend results [failure {tandem::match::parse $folder/changed.tcl}]
     }
     set results
-} -result {{build/tests/match/changed.tcl:16: key source_ohm: given twice} {build/tests/match/changed.tcl:18: key load 1meg: given twice} {build/tests/match/changed.tcl:17: key load 1meg rp_ohm: 0 is not above zero} {build/tests/match/changed.tcl: key band_hz is missing}}
+} -result {{build/tests/match/changed.tcl:18: key source_ohm: given twice} {build/tests/match/changed.tcl:20: key load 1meg: given twice in view schematic} {build/tests/match/changed.tcl:19: key load 1meg rp_ohm: 0 is not above zero} {build/tests/match/changed.tcl: key band_hz is missing}}
 
 # ---------------------------------------------------------------- one load
 test match-15 {a load is found by its value} -body {
     set match [tandem::match::parse $folder/round_trip.tcl]
-    list [dict get [tandem::match::for_load $match 1e6 $band] shunt_h] \
-        [dict get [tandem::match::for_load $match 500K $band] shunt_h]
+    list [dict get [tandem::match::for_load $match schematic 1e6 $band] shunt_h] \
+        [dict get [tandem::match::for_load $match schematic 500K $band] shunt_h]
 } -result {5.54e-08 8.747e-08}
 
 test match-16 {a 75 ohm source fails} -body {
-    failure {tandem::match::for_load [tandem::match::parse $cases/source_75.tcl] 1meg $band}
+    failure {tandem::match::for_load [tandem::match::parse $cases/source_75.tcl] schematic 1meg $band}
 } -result {tests/cases/match/source_75.tcl: key source_ohm: the match is for a 75 ohm source, but the specification's PCE is for a 50 ohm source}
 
 test match-17 {a load the file lacks fails and names those it has} -body {
-    failure {tandem::match::for_load [tandem::match::parse $folder/round_trip.tcl] 300k $band}
-} -result {build/tests/match/round_trip.tcl: no load 300k (1meg, 500k)}
+    failure {tandem::match::for_load [tandem::match::parse $folder/round_trip.tcl] schematic 300k $band}
+} -result {build/tests/match/round_trip.tcl: no load 300k in view schematic (1meg, 500k)}
 
 test match-18 {a file for another band fails} -body {
-    failure {tandem::match::for_load [tandem::match::parse $folder/round_trip.tcl] 1meg 868e6}
+    failure {tandem::match::for_load [tandem::match::parse $folder/round_trip.tcl] schematic 1meg 868e6}
 } -result {build/tests/match/round_trip.tcl: key band_hz: the match is for 915000000 Hz, not the band 868e6 Hz}
 
 test match-19 {a band 1 ppm away still holds} -body {
     set match [tandem::match::parse $folder/round_trip.tcl]
-    list [dict get [tandem::match::for_load $match 1meg [expr {$band * (1 + 0.9e-6)}]] rp_ohm] \
-        [failure {tandem::match::for_load $match 1meg [expr {$band * (1 + 1.1e-6)}]}]
+    list [dict get [tandem::match::for_load $match schematic 1meg [expr {$band * (1 + 0.9e-6)}]] rp_ohm] \
+        [failure {tandem::match::for_load $match schematic 1meg [expr {$band * (1 + 1.1e-6)}]}]
 } -result {5000 {build/tests/match/round_trip.tcl: key band_hz: the match is for 915000000 Hz, not the band 915001006.5 Hz}}
 
 # ---------------------------------------------------------------- SPICE values
@@ -453,16 +454,91 @@ test match-40 {a grid point reads with power none, and a grid point with a power
     tandem::write_file $folder/grid.tcl [string map {"corner tt         power_dbm -18 " "corner grid       power_dbm none "} $text]
     tandem::write_file $folder/grid_power.tcl [string map {"corner tt         power_dbm -18 " "corner grid       power_dbm -18 "} $text]
     set match [tandem::match::parse $folder/grid.tcl]
-    list [dict get $match loads 1meg corner] [dict get $match loads 1meg power_dbm] \
+    list [dict get $match loads schematic 1meg corner] [dict get $match loads schematic 1meg power_dbm] \
         [failure {tandem::match::parse $folder/grid_power.tcl}]
-} -result {grid none {build/tests/match/grid_power.tcl:17: key load 1meg power_dbm: a grid point has power none, not -18}}
+} -result {grid none {build/tests/match/grid_power.tcl:19: key load 1meg power_dbm: a grid point has power none, not -18}}
 
 test match-41 {a match naming a corner the design lacks, or no corner, fails with one line} -body {
     set design [tandem::design::read designs/rect915_1meg.tcl]
-    list [failure {tandem::match::corner_of [tandem::match::parse $cases/corner_nokit.tcl] 1meg $design}] \
-        [failure {tandem::match::corner_of [tandem::match::parse $cases/no_corner.tcl] 1meg $design}] \
-        [dict get [tandem::match::corner_of [tandem::match::parse $cases/corner_nokit.tcl] 500k $design] corner]
-} -result {{tests/cases/match/corner_nokit.tcl: load 1meg: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid} {tests/cases/match/no_corner.tcl:7: key load 1meg: field corner is missing} tt}
+    list [failure {tandem::match::corner_of [tandem::match::parse $cases/corner_nokit.tcl] schematic 1meg $design}] \
+        [failure {tandem::match::corner_of [tandem::match::parse $cases/no_corner.tcl] schematic 1meg $design}] \
+        [dict get [tandem::match::corner_of [tandem::match::parse $cases/corner_nokit.tcl] schematic 500k $design] corner]
+} -result {{tests/cases/match/corner_nokit.tcl: load 1meg in view schematic: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid} {tests/cases/match/no_corner.tcl:7: key load 1meg: field corner is missing} tt}
+
+# ---------------------------------------------------------------- views
+# The round trip's 500k line is given again in the extracted view with
+# another shunt inductor: each view keeps its own, in both orders of the
+# lines. A view the file lacks and a view of another name fail.
+test match-46 {one load in two views reads as two matches, and an unknown or absent view fails} -body {
+    set text [tandem::read_file $folder/round_trip.tcl]
+    set line [lsearch -inline -regexp [split $text \n] {^load 500k}]
+    set other [string map {"view schematic" "view extracted" "shunt_h 8.747e-08" "shunt_h 7.1e-08"} $line]
+    tandem::write_file $folder/views.tcl "$text$other\n"
+    tandem::write_file $folder/views_first.tcl [string map [list $line "$other\n$line"] $text]
+    tandem::write_file $folder/view_bad.tcl [string map {"view schematic" "view layout"} $text]
+    set results {}
+    foreach path [list $folder/views.tcl $folder/views_first.tcl] {
+        set match [tandem::match::parse $path]
+        lappend results [dict get [tandem::match::for_load $match schematic 500k $band] shunt_h] \
+            [dict get [tandem::match::for_load $match extracted 500k $band] shunt_h] \
+            [failure {tandem::match::for_load $match extracted 1meg $band}]
+    }
+    lappend results [failure {tandem::match::parse $folder/view_bad.tcl}] \
+        [failure {tandem::match::for_load [tandem::match::parse $folder/round_trip.tcl] extracted 1meg $band}]
+} -result {8.747e-08 7.1e-08 {build/tests/match/views.tcl: no load 1meg in view extracted (500k)} 8.747e-08 7.1e-08 {build/tests/match/views_first.tcl: no load 1meg in view extracted (500k)} {build/tests/match/view_bad.tcl:19: key load 1meg view: 'layout' is not one of schematic, extracted} {build/tests/match/round_trip.tcl: no load in view extracted (schematic only)}}
+
+# A netlist that places leaf cells is the schematic, one of kit devices
+# only is extracted; both kinds in one rectifier, none, and a missing file
+# fail.
+test match-47 {the view of a rectifier netlist} -body {
+    set schematic ".subckt rectifier rf out vss\nXC1_1 n1 rf mim_unit\nXM1_1 vss g1 n1 vss rect_stage_n\n.ends rectifier\n"
+    set extracted "* rectifier, extracted by Magic\n.subckt rectifier rf out vss\nX0 n3 g3 n2 n3 sky130_fd_pr__pfet_01v8_lvt ad=2.6 w=5 l=0.5\nX1 n1 rf sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03\nC0 n1 vss 1e-15\n.ends\n"
+    set mixed ".subckt rectifier rf out vss\nX0 n3 g3 n2 n3 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5\nXC1_1 n1 rf mim_unit\n.ends\n"
+    set other ".subckt mim_unit top bottom\nXC top bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11\n.ends\n"
+    set results {}
+    foreach {name text} [list schematic $schematic extracted "$other$extracted" mixed $mixed other $other] {
+        tandem::write_file $folder/view_$name.spice $text
+        lappend results [list [catch {tandem::match::view_of $folder/view_$name.spice} message] $message]
+    }
+    lappend results [list [catch {tandem::match::view_of $folder/view_none.spice} message] $message]
+} -result {{0 schematic} {0 extracted} {1 {match: build/tests/match/view_mixed.spice: the rectifier places both leaf cells and kit devices, so its view is unknown}} {1 {match: build/tests/match/view_other.spice: no instance in a subcircuit rectifier, so its view is unknown}} {1 {match: build/tests/match/view_none.spice: cannot read the netlist}}}
+
+# ---------------------------------------------------------------- staleness
+# The committed schematic tables as a fixture: every choice is a grid
+# point, so each corner takes the delivered level nearest its confirmed
+# peak (tt -19.34 dBm between -19.91 and -18, 500k -16.24 between -18 and
+# -16.03), with the delivered table's G and B there.
+test match-48 {the staleness check's points from the tables} -body {
+    tandem::match::stale_points [tandem::design::read designs/rect915_1meg.tcl] designs/rect915_1meg
+} -result {{1meg tt -19.91 6.081e-05 0.0007455} {1meg ss_cold -17.95 5.667e-05 0.0007267} {1meg ff_hot -21 9.653e-05 0.0008118} {500k tt -16.03 0.0001204 0.000769} {300k tt -13.5 0.0001891 0.0007977}}
+
+test match-49 {a solved admittance 1.9 % off the table holds and 2.1 % off fails, in G and B and both signs} -body {
+    set results {}
+    foreach share {0.019 -0.019 0.021 -0.021} {
+        foreach which {0 1} {
+            set solved [list 1e-4 8e-4]
+            lset solved $which [expr {[lindex $solved $which] * (1.0 + $share)}]
+            lappend results [failure {tandem::match::stale_judge 1meg tt -18 {1e-4 8e-4} $solved}]
+        }
+    }
+    lappend results [failure {tandem::match::stale_judge 1meg tt -18 {1e-4 8e-4} {none 8e-4}}]
+} -result {{no failure} {no failure} {no failure} {no failure} {match: at tt the extracted G of 1meg at -18 dBm is +2.10 % off the committed table, past 2 %, so the layout has moved since the extracted match sweep: rerun it (make extract, then make match-sweep VIEW=extracted)} {match: at tt the extracted B of 1meg at -18 dBm is +2.10 % off the committed table, past 2 %, so the layout has moved since the extracted match sweep: rerun it (make extract, then make match-sweep VIEW=extracted)} {match: at tt the extracted G of 1meg at -18 dBm is -2.10 % off the committed table, past 2 %, so the layout has moved since the extracted match sweep: rerun it (make extract, then make match-sweep VIEW=extracted)} {match: at tt the extracted B of 1meg at -18 dBm is -2.10 % off the committed table, past 2 %, so the layout has moved since the extracted match sweep: rerun it (make extract, then make match-sweep VIEW=extracted)} {match: the G of 1meg at tt and -18 dBm is 'none' against '1e-4', not two numbers}}
+
+test match-50 {the layout commit of the extracted tables: named, missing, absent and garbled} -body {
+    set results {}
+    foreach {name text} {
+        named    "# the layout the tables were swept on\nlayout 98b7c50\n"
+        absent   "# no commit\n"
+        garbled  "layout 98b7c50 and more\n"
+        twice    "layout 98b7c50\nlayout 1234567\n"
+    } {
+        file mkdir $folder/layout_$name
+        tandem::write_file $folder/layout_$name/layout.txt $text
+        lappend results [failure {tandem::match::layout_commit $folder/layout_$name}]
+    }
+    lappend results [failure {tandem::match::layout_commit $folder/layout_none}] \
+        [tandem::match::layout_commit $folder/layout_named]
+} -result {{no failure} {match: build/tests/match/layout_absent/layout.txt names no layout commit} {match: build/tests/match/layout_garbled/layout.txt:1: not one line 'layout COMMIT'} {match: build/tests/match/layout_twice/layout.txt:2: not one line 'layout COMMIT'} {match: build/tests/match/layout_none/layout.txt is missing, so the extracted tables name no layout} 98b7c50}
 
 # ---------------------------------------------------------------- sweep process
 test match-42 {a sweep process with a missing or garbled spec stops with one line} -body {

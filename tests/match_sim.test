@@ -25,7 +25,7 @@ set data designs/rect915_1meg
 proc screened {} {
     set delivered [tandem::match::delivered_points \
                        [tandem::match::read_points $::data/match_delivered.tsv]]
-    set match [tandem::match::for_load [tandem::match::parse $::data/match.tcl] 1meg $::band]
+    set match [tandem::match::for_load [tandem::match::parse $::data/match.tcl] schematic 1meg $::band]
     set point [lsearch -inline -real -index 0 [dict get $delivered 1meg tt] -18]
     if {$point eq ""} {
         tandem::fail "match_sim: the delivered table has no tt point at -18 dBm"
@@ -34,7 +34,7 @@ proc screened {} {
 }
 
 proc through_parts {level} {
-    set match [tandem::match::for_load [tandem::match::parse $::data/match.tcl] 1meg $::band]
+    set match [tandem::match::for_load [tandem::match::parse $::data/match.tcl] schematic 1meg $::band]
     dict set match source_ohm $tandem::power::source_ohm
     set setup [tandem::match::setup $::context tt [tandem::rectifier::source $match] 1meg]
     lassign [tandem::states::start $setup [tandem::states::path $::data source tt 1meg -18] 1meg -18] \

@@ -181,7 +181,7 @@ test pce-23 {a garbled output row fails} -body {
 # The benches read the load and its match before the device fit runs, and
 # stop with one line on stderr.
 set bench_env [list SIGNOFF_CORNER tt SIGNOFF_DIR [file normalize build/tests/pce_bench] \
-                   SIGNOFF_NETLIST /nonexistent SIGNOFF_HEADER /nonexistent]
+                   SIGNOFF_NETLIST [file normalize netlists/rectifier.spice] SIGNOFF_HEADER /nonexistent]
 
 test pce-24 {the pce bench without SIGNOFF_RLOAD stops with one line} -body {
     run {tclsh benches/pce.tcl designs/rect915_1meg.tcl} [concat $bench_env SIGNOFF_RLOAD {{}}]
@@ -189,7 +189,7 @@ test pce-24 {the pce bench without SIGNOFF_RLOAD stops with one line} -body {
 
 test pce-25 {a load the match file lacks stops the pce bench with one line} -body {
     run {tclsh benches/pce.tcl designs/rect915_1meg.tcl} [concat $bench_env SIGNOFF_RLOAD 2meg]
-} -result {1 {designs/rect915_1meg/match.tcl: no load 2meg (1meg, 500k, 300k)}}
+} -result {1 {designs/rect915_1meg/match.tcl: no load 2meg in view schematic (1meg, 500k, 300k)}}
 
 # The benches run from a scratch project whose match file names a corner
 # the design lacks, or no corner; the design file is the default's.
@@ -212,7 +212,7 @@ test pce-35 {a match naming a corner the design lacks stops the pce and sens ben
     } finally {
         cd $here
     }
-} -result {{1 {build/tests/pce_nokit/designs/rect915_1meg/match.tcl: load 1meg: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid}} {1 {build/tests/pce_nokit/designs/rect915_1meg/match.tcl: load 1meg: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid}}}
+} -result {{1 {build/tests/pce_nokit/designs/rect915_1meg/match.tcl: load 1meg in view schematic: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid}} {1 {build/tests/pce_nokit/designs/rect915_1meg/match.tcl: load 1meg in view schematic: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid}}}
 
 test pce-36 {a match naming no corner stops the pce bench with one line} -body {
     set root [scratch_project no_corner no_corner]
@@ -224,6 +224,35 @@ test pce-36 {a match naming no corner stops the pce bench with one line} -body {
         cd $here
     }
 } -result {1 {build/tests/pce_no_corner/designs/rect915_1meg/match.tcl:7: key load 1meg: field corner is missing}}
+
+# One view's match names a corner the design lacks and the other's is
+# sound: the bench must stop on the view of the netlist it is given, in
+# both orders, so it never takes one view's match for the other's.
+test pce-40 {the pce bench takes the match of its netlist's view} -body {
+    set here [pwd]
+    set extracted [file normalize build/tests/pce_views/rectifier.spice]
+    tandem::write_file $extracted "* rectifier, extracted by Magic\n.subckt rectifier rf out vss\nX0 n1 rf sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03\n.ends\n"
+    set text [tandem::read_file tests/cases/match/corner_nokit.tcl]
+    set line [lsearch -inline -regexp [split $text \n] {^load 1meg}]
+    set sound [string map {"nokit-18" "tt-18" "corner nokit" "corner tt   "} $line]
+    set results {}
+    foreach {name bad good netlist} [list ext_bad extracted schematic $extracted \
+                                          sch_bad schematic extracted [file normalize netlists/rectifier.spice]] {
+        set root [scratch_project $name corner_nokit]
+        set lines [list [string map [list "view schematic" "view $bad"] $line] \
+                       [string map [list "view schematic" "view $good"] $sound]]
+        tandem::write_file $root/designs/rect915_1meg/match.tcl \
+            [string map [list $line [join $lines \n]] $text]
+        cd $root
+        try {
+            lappend results [run [list tclsh $here/benches/pce.tcl designs/rect915_1meg.tcl] \
+                                 [concat [lreplace $bench_env 5 5 $netlist] SIGNOFF_RLOAD 1meg]]
+        } finally {
+            cd $here
+        }
+    }
+    set results
+} -result {{1 {build/tests/pce_ext_bad/designs/rect915_1meg/match.tcl: load 1meg in view extracted: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid}} {1 {build/tests/pce_sch_bad/designs/rect915_1meg/match.tcl: load 1meg in view schematic: corner nokit is not a corner of the design (tt, ss_cold, ff_hot) nor grid}}}
 
 # -20 dBm is 10 uW available: a point taking 8.4457 uW leaves 15.543 % of
 # it reflected, one taking all of it none.

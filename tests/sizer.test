@@ -74,6 +74,16 @@ test sizer-12 {size without a step, and with an unknown one, stops the sizer} -b
     list [sizer size] [sizer size --step match]
 } -result {{1 {tandem-sizer: size needs --step chain, limiter or divider}} {1 {tandem-sizer: size: unknown step match (chain, limiter, divider)}}}
 
+# The build folder is taken whole, so that ngspice, which runs in a run
+# folder of its own, finds the files a relative --build names.
+test sizer-13 {a view without a sweep, an unknown view and a relative build folder} -body {
+    file mkdir $folder/view/netlist
+    list [sizer match --view extracted] [sizer states --view layout --build $folder/view] \
+        [sizer match --sweep --view extracted --build $folder/view]
+} -result [list {1 {tandem-sizer: match: --view needs --sweep}} \
+               {1 {tandem-sizer: match: unknown view 'layout' (schematic, extracted)}} \
+               [list 1 "tandem-sizer: match: $folder/view/extracted/rectifier.spice is missing, run make layout and signoff extract first"]]
+
 # ---------------------------------------------------------------- record
 test sizer-10 {the divider step rebuilds the record and its plot scripts and prints its figures} -body {
     lassign [sizer size --step divider -j 3 --build $folder/record] code output

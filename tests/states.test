@@ -132,6 +132,20 @@ test states-11 {every bench's first point has a state: the match, power step, pc
     source_1meg_tt_-15 source_1meg_tt_-18 source_1meg_tt_-21 source_300k_tt_-15 source_300k_tt_-18\
     source_300k_tt_-21 source_500k_tt_-15 source_500k_tt_-18 source_500k_tt_-21}
 
+# The extracted view adds an ideal state at each point of the staleness
+# check, here those of the committed schematic tables as a fixture (match-48),
+# and takes the match of its own view, which this case holds only as
+# schematic, so its lines are given again as extracted.
+test states-17 {the extracted view's states add the staleness check's points} -body {
+    set text [tandem::read_file tests/cases/match/corners.tcl]
+    tandem::write_file $folder/views.tcl "$text[string map {"view schematic" "view extracted"} \
+        [join [lsearch -all -inline -regexp [split $text \n] {^load}] \n]]\n"
+    set match [tandem::match::parse $folder/views.tcl]
+    set keys [tandem::states::wanted $design $match signoff/rectifier.limits.toml extracted designs/rect915_1meg]
+    set plain [tandem::states::wanted $design $match signoff/rectifier.limits.toml]
+    list [lmap key $keys {expr {$key in $plain ? [continue] : [join $key _]}}] [expr {[llength $keys] - [llength $plain]}]
+} -result {{ideal_1meg_ff_hot_-21 ideal_1meg_ss_cold_-17.95 ideal_1meg_tt_-19.91 ideal_300k_tt_-13.5 ideal_500k_tt_-16.03} 5}
+
 test states-12 {the walks run up from the pce bench's first level and, seeded by it, down; ideal keys alone} -body {
     tandem::states::walks {{source 1meg tt -21} {ideal 1meg tt -5} {source 1meg tt -15} {source 1meg tt -18}
         {source 1meg tt -24} {ideal 1meg tt -15} {source 500k tt -15}}

@@ -22,7 +22,7 @@ set levels [lassign $argv corner]
 set design [tandem::design::read designs/rect915_1meg.tcl]
 set build [file normalize build]
 set context [tandem::match::context $design $build 1]
-set match [tandem::match::for_load [tandem::match::parse designs/rect915_1meg/match.tcl] 1meg \
+set match [tandem::match::for_load [tandem::match::parse designs/rect915_1meg/match.tcl] schematic 1meg \
                [dict get $design band_hz]]
 dict set match source_ohm $tandem::power::source_ohm
 set setup [tandem::match::setup $context $corner [tandem::rectifier::source $match] 1meg]

@@ -111,7 +111,7 @@ if {$load eq "delivered"} {
 }
 
 # the levels of the committed candidate's confirming sweep at the corner
-set match [tandem::match::for_load [tandem::match::parse [file join $data match.tcl]] $load \
+set match [tandem::match::for_load [tandem::match::parse [file join $data match.tcl]] schematic $load \
                [dict get $design band_hz]]
 set candidate [dict get $match candidate]
 set found ""

@@ -102,7 +102,7 @@ proc trials::context {} {
 }
 
 proc trials::source_setup {context design corner} {
-    set match [tandem::match::for_load [tandem::match::parse designs/rect915_1meg/match.tcl] 1meg \
+    set match [tandem::match::for_load [tandem::match::parse designs/rect915_1meg/match.tcl] schematic 1meg \
                    [dict get $design band_hz]]
     dict set match source_ohm $tandem::power::source_ohm
     return [tandem::match::setup $context $corner [tandem::rectifier::source $match] 1meg]

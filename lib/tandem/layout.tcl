@@ -996,6 +996,95 @@ proc tandem::layout::svg {mag} {
     return [join $lines \n]\n
 }
 
+# ---------------------------------------------------------------- labels
+# The nets of the subcircuit rectifier in the netlist TEXT, in the order
+# they first appear, WHAT naming the text in a failure. The subcircuit
+# holds X lines (nets, a cell or model, then parameters) and C and R lines
+# (two nets and a value). Other subcircuits are passed over.
+proc tandem::layout::subcircuit_nets {text what} {
+    set state outside
+    set found 0
+    set nets [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq "" || [string index $first 0] eq "*"} {
+            continue
+        }
+        if {$state eq "outside" && $first eq ".subckt" && [llength $words] >= 2} {
+            set state [expr {[lindex $words 1] eq "rectifier" ? "rectifier" : "other"}]
+            if {$state eq "rectifier"} {
+                if {$found} {
+                    tandem::fail "layout: $what has two subcircuits rectifier"
+                }
+                set found 1
+                foreach net [lrange $words 2 end] {
+                    dict set nets $net 1
+                }
+            }
+            continue
+        }
+        if {$state ne "outside" && $first eq ".ends"} {
+            set state outside
+            continue
+        }
+        if {$state eq "other" || ($state eq "outside" && $first eq ".end")} {
+            continue
+        }
+
+        # an element line of the rectifier, its parameters last
+        set split [lsearch -glob $words *=*]
+        if {$split < 0} {
+            set split [llength $words]
+        }
+        set head [lrange $words 0 [expr {$split - 1}]]
+        set loose [lsearch -not -regexp [lrange $words $split end] {^[^=]+=[^=]+$}]
+        set kind [string index $first 0]
+        set terminals {}
+        if {$state eq "rectifier" && $loose < 0} {
+            if {$kind eq "x" && [llength $head] >= 3} {
+                set terminals [lrange $head 1 end-1]
+            } elseif {$kind in {c r} && [llength $head] == 4
+                      && [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$} [lindex $head 3]]} {
+                set terminals [lrange $head 1 2]
+            }
+        }
+        if {[llength $terminals] == 0} {
+            tandem::fail "layout: $what holds '[join $words]', which is not an element line of the subcircuit rectifier"
+        }
+        foreach net $terminals {
+            dict set nets $net 1
+        }
+    }
+    if {!$found} {
+        tandem::fail "layout: $what has no subcircuit rectifier"
+    }
+    if {$state eq "rectifier"} {
+        tandem::fail "layout: $what has no .ends to its subcircuit rectifier"
+    }
+    dict keys $nets
+}
+
+# The labels of a tiled layout: every net of the record's netlist EXPECTED
+# must appear by name in the extracted netlist EXTRACTED, and no other net
+# may, because Magic names a net without a label after a leaf cell's pin or
+# by its position. Returns the count of nets compared.
+proc tandem::layout::check_labels {extracted expected} {
+    set found [subcircuit_nets $extracted "the extracted netlist"]
+    set named [subcircuit_nets $expected "the record's netlist"]
+    foreach net $named {
+        if {$net ni $found} {
+            tandem::fail "layout: the extracted netlist lacks the net $net, which the record's netlist names"
+        }
+    }
+    foreach net $found {
+        if {$net ni $named} {
+            tandem::fail "layout: the extracted netlist has the net $net, which the record's netlist lacks"
+        }
+    }
+    llength $named
+}
+
 proc tandem::layout::main {design build} {
     set path [file join $build record [dict get $design name].tcl]
     set record [tandem::record::parse $path]

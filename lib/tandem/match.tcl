@@ -3,8 +3,9 @@
 # ============================================================================
 
 namespace eval tandem::match {
-    variable load_fields {candidate corner power_dbm rp_ohm cp_f shunt_h series_f timepoints}
-    variable words       {candidate corner}
+    variable load_fields {view candidate corner power_dbm rp_ohm cp_f shunt_h series_f timepoints}
+    variable words       {view candidate corner}
+    variable views       {schematic extracted}
     variable positive    {rp_ohm shunt_h series_f}
     variable scales      {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 mil 25.4e-6 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
@@ -106,9 +107,11 @@ proc tandem::match::text {name band source_ohm loads generator} {
         "# sweep's tables with the largest least row margin over the load's" \
         "# corners. Corner and power name the rectifier's admittance that the" \
         "# parts were rebuilt from, or corner grid and power none a point of the" \
-        "# grid, whose Rp and Cp are those its parts match exactly. Power in dBm," \
-        "# Rp in ohm, Cp and the series capacitor in F, the shunt inductor in H." \
-        "# Timepoints count those of the run that gave Rp and Cp." \
+        "# grid, whose Rp and Cp are those its parts match exactly. View names" \
+        "# the netlist the admittances came from: schematic, the netlist of the" \
+        "# record, or extracted, the layout's as signoff extracts it. Power in" \
+        "# dBm, Rp in ohm, Cp and the series capacitor in F, the shunt inductor" \
+        "# in H. Timepoints count those of the run that gave Rp and Cp." \
         "" \
         [format "%-12s %s" band_hz [format %.10g $band]] \
         [format "%-12s %s" source_ohm [format %.10g $source_ohm]] \
@@ -177,10 +180,12 @@ proc tandem::match::parse {path} {
                     tandem::fail "$where: '$load' is not a SPICE value"
                 }
                 set where "$where $load"
-                if {[dict exists $match loads $load]} {
-                    tandem::fail "$where: given twice"
+                set fields [load_fields $where [lrange $words 1 end]]
+                set view [dict get $fields view]
+                if {[dict exists $match loads $view $load]} {
+                    tandem::fail "$where: given twice in view $view"
                 }
-                dict set match loads $load [load_fields $where [lrange $words 1 end]]
+                dict set match loads $view $load $fields
             }
             default {
                 tandem::fail "$shown:$number: unknown key $key"
@@ -205,6 +210,7 @@ proc tandem::match::load_fields {where given} {
     variable load_fields
     variable positive
     variable words
+    variable views
     if {[llength $given] % 2} {
         tandem::fail "$where: fields come in pairs ([join $load_fields {, }])"
     }
@@ -224,6 +230,9 @@ proc tandem::match::load_fields {where given} {
         }
     }
     dict for {field value} $result {
+        if {$field eq "view" && $value ni $views} {
+            tandem::fail "$where view: '$value' is not one of [join $views {, }]"
+        }
         if {$field in $words} {
             if {![regexp {^[A-Za-z0-9_.+-]+$} $value]} {
                 tandem::fail "$where $field: '$value' is not a name"
@@ -249,26 +258,30 @@ proc tandem::match::load_fields {where given} {
     return $result
 }
 
-# The match of LOAD in MATCH checked against DESIGN: its corner is one of
-# the design's corners or grid.
-proc tandem::match::corner_of {match load design} {
-    set parts [for_load $match $load [dict get $design band_hz]]
+# The match of LOAD in VIEW of MATCH checked against DESIGN: its corner is
+# one of the design's corners or grid.
+proc tandem::match::corner_of {match view load design} {
+    set parts [for_load $match $view $load [dict get $design band_hz]]
     set corner [dict get $parts corner]
     set corners [dict keys [dict get $design corners]]
     if {$corner ne "grid" && $corner ni $corners} {
-        tandem::fail "[dict get $match path]: load $load: corner $corner is not a corner of the design\
+        tandem::fail "[dict get $match path]: load $load in view $view: corner $corner is not a corner of the design\
                       ([join $corners {, }]) nor grid"
     }
     return $parts
 }
 
-# The parts for LOAD, which is found by its value, so 1meg and 1e6 are one load.
-proc tandem::match::for_load {match load band} {
+# The parts for LOAD in VIEW, the load found by its value, so 1meg and 1e6
+# are one load.
+proc tandem::match::for_load {match view load band} {
     if {![tandem::number $band] || $band <= 0} {
         tandem::fail "match: the band '$band' is not a frequency above zero"
     }
     set shown [dict get $match path]
-    set loads [dict get $match loads]
+    if {![dict exists $match loads $view]} {
+        tandem::fail "$shown: no load in view $view ([join [dict keys [dict get $match loads]] {, }] only)"
+    }
+    set loads [dict get $match loads $view]
     set wanted [ohms $load]
     set found ""
     foreach name [dict keys $loads] {
@@ -278,7 +291,7 @@ proc tandem::match::for_load {match load band} {
         }
     }
     if {$found eq ""} {
-        tandem::fail "$shown: no load $load ([join [dict keys $loads] {, }])"
+        tandem::fail "$shown: no load $load in view $view ([join [dict keys $loads] {, }])"
     }
     set held [dict get $match band_hz]
     if {abs($held / $band - 1.0) > 1e-6} {
@@ -342,16 +355,76 @@ proc tandem::match::loads {design} {
     return $loads
 }
 
+# ---------------------------------------------------------------- views
+# The rectifier's netlist of VIEW under BUILD: the record's, or the
+# layout's as `signoff extract` writes it.
+proc tandem::match::netlist_of {build view} {
+    switch -- $view {
+        schematic { return [file join $build netlist rectifier.spice] }
+        extracted { return [file join $build extracted rectifier.spice] }
+    }
+    tandem::fail "match: unknown view '$view' (schematic, extracted)"
+}
+
+# The netlist of VIEW under BUILD, which must exist.
+proc tandem::match::netlist_file {build view} {
+    set netlist [netlist_of $build $view]
+    if {![file isfile $netlist]} {
+        tandem::fail "match: [tandem::shown $netlist] is missing, run\
+                      [expr {$view eq "schematic" ? "tandem-sizer netlist" : "make layout and signoff extract"}] first"
+    }
+    return $netlist
+}
+
+# The folder of VIEW's committed tables and states under the design's
+# folder DATA.
+proc tandem::match::data_of {data view} {
+    netlist_of "" $view
+    expr {$view eq "schematic" ? $data : [file join $data $view]}
+}
+
+# The view of the rectifier netlist in PATH: schematic where its rectifier
+# subcircuit places the leaf cells, extracted where it holds the kit's
+# devices only, as Magic writes it flat.
+proc tandem::match::view_of {path} {
+    set shown [tandem::shown $path]
+    if {![file isfile $path] || ![file readable $path]} {
+        tandem::fail "match: $shown: cannot read the netlist"
+    }
+    set inside 0
+    set kinds {}
+    foreach line [split [tandem::read_file $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "rectifier"}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match x* $first]} {
+            continue
+        }
+        set cells [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+        lappend kinds [expr {[string match sky130_fd_pr__* [lindex $cells end]] ? "extracted" : "schematic"}]
+    }
+    set kinds [lsort -unique $kinds]
+    if {[llength $kinds] != 1} {
+        tandem::fail "match: $shown: [expr {[llength $kinds] ? "the rectifier places both leaf cells and kit devices" \
+                                              : "no instance in a subcircuit rectifier"}], so its view is unknown"
+    }
+    return [lindex $kinds 0]
+}
+
 # What a rectifier point needs at CORNER outside signoff: the kit header
-# with the temperature, and the leaf cells with the netlist of the build.
-proc tandem::match::circuit {design build corner} {
+# with the temperature, and the leaf cells with the netlist of VIEW.
+proc tandem::match::circuit {design build corner {view schematic}} {
     set root $tandem::root
     set name [dict get $design name]
-    set netlist [file join $build netlist rectifier.spice]
-    if {![file isfile $netlist]} {
-        tandem::fail "match: [tandem::shown $netlist] is missing, run tandem-sizer netlist first"
-    }
-    set folder [file join $build match $name circuit]
+    set netlist [netlist_file $build $view]
+    set folder [file join [folder $design $build $view] circuit]
     set settings [dict get $design corners $corner]
     set header [file join $folder $corner.spice]
     tandem::write_file $header "[tandem::ngspice::header [dict get $design library] $settings]\n.temp [dict get $settings temp]\n"
@@ -366,8 +439,8 @@ proc tandem::match::circuit {design build corner} {
 }
 
 # The context of the step: the design, the record of the build, the fit at
-# every corner and each corner's circuit files.
-proc tandem::match::context {design build jobs} {
+# every corner and each corner's circuit files with the netlist of VIEW.
+proc tandem::match::context {design build jobs {view schematic}} {
     set name [dict get $design name]
     set record [tandem::record::parse [file join $build record $name.tcl]]
     if {![dict exists $record divider]} {
@@ -377,9 +450,10 @@ proc tandem::match::context {design build jobs} {
     set fitted [tandem::fit::devices $design $corners $build $jobs]
     set circuits [dict create]
     foreach corner $corners {
-        dict set circuits $corner [circuit $design $build $corner]
+        dict set circuits $corner [circuit $design $build $corner $view]
     }
-    return [dict create design $design build $build record $record fitted $fitted circuits $circuits]
+    return [dict create design $design build $build record $record fitted $fitted circuits $circuits \
+                view $view]
 }
 
 proc tandem::match::setup {context corner drive load {form warped}} {
@@ -699,7 +773,7 @@ proc tandem::match::best {candidates rows} {
 proc tandem::match::part {context load corner level {data ""}} {
     set setup [setup $context $corner [tandem::rectifier::ideal] $load]
     puts stderr "match: $load $corner $level dBm: [tandem::rectifier::form_text [dict get $setup form]]"
-    set folder [file join [dict get $context build] runs match part_${load}_${corner}_$level]
+    set folder [file join [dict get $context build] runs match part_[dict get $context view]_${load}_${corner}_$level]
     set start [tandem::rectifier::start $setup $level]
     set jacobian ""
     if {$data ne ""} {
@@ -797,15 +871,15 @@ proc tandem::match::sweep_row {context limits load corner candidate} {
 # own that holds a copy of the record and netlist of BUILD. SPEC is {load
 # corner candidate}, the candidate empty for the delivered form. Returns
 # {row points} as tandem::match::sweep_row does.
-proc tandem::match::child {design build spec} {
+proc tandem::match::child {design build spec {view schematic}} {
     lassign $spec load corner candidate
     set name [dict get $design name]
     set label [expr {$candidate eq "" ? "delivered" : [dict get $candidate candidate]}]
-    set folder [file join $build match $name rows ${label}_${load}_$corner]
+    set folder [file join [folder $design $build $view] rows ${label}_${load}_$corner]
     file delete -force $folder
     file mkdir [file join $folder record] [file join $folder netlist]
     file copy [file join $build record $name.tcl] [file join $folder record $name.tcl]
-    file copy [file join $build netlist rectifier.spice] [file join $folder netlist rectifier.spice]
+    file copy [netlist_of $build $view] [file join $folder netlist rectifier.spice]
     tandem::write_file [file join $folder row.tcl] "[list $spec]\n"
 
     set command [list [info nameofexecutable] [file join $tandem::root bin tandem-sizer] match \
@@ -863,18 +937,18 @@ proc tandem::match::row_main {design build path} {
 # ss_cold first because its sweeps are the longest: in one Tcl process the
 # element model of eight sweeps kept that process busy while the ngspice
 # processes waited. Returns {rows points}.
-proc tandem::match::children {design build jobs specs} {
+proc tandem::match::children {design build jobs specs {view schematic}} {
     set jobs_list {}
     foreach corner {ss_cold ff_hot tt} {
         foreach {label spec} $specs {
             if {[lindex $spec 1] eq $corner} {
-                lappend jobs_list [list $label [list tandem::match::child $design $build $spec]]
+                lappend jobs_list [list $label [list tandem::match::child $design $build $spec $view]]
             }
         }
     }
     foreach {label spec} $specs {
         if {[lindex $spec 1] ni {ss_cold ff_hot tt}} {
-            lappend jobs_list [list $label [list tandem::match::child $design $build $spec]]
+            lappend jobs_list [list $label [list tandem::match::child $design $build $spec $view]]
         }
     }
     set rows {}
@@ -933,8 +1007,9 @@ proc tandem::match::choose {rows} {
 }
 
 # ---------------------------------------------------------------- tables
-proc tandem::match::folder {design build} {
-    return [file join $build match [dict get $design name]]
+proc tandem::match::folder {design build {view schematic}} {
+    set folder [file join $build match [dict get $design name]]
+    expr {$view eq "schematic" ? $folder : [file join $folder $view]}
 }
 
 # The delivered points of a point table as a dict by load and corner of
@@ -988,7 +1063,7 @@ proc tandem::match::read_rows {path} {
 # The delivered form: a pce sweep of every load at each of its corners
 # under the ideal drive, whose points hold the admittance and output at
 # each power the rectifier takes. Written as delivered.tsv.
-proc tandem::match::delivered {design build jobs command} {
+proc tandem::match::delivered {design build jobs command {view schematic}} {
     variable point_fields
     set specs {}
     foreach {load corners} [loads $design] {
@@ -996,14 +1071,14 @@ proc tandem::match::delivered {design build jobs command} {
             lappend specs "delivered $load $corner" [list $load $corner ""]
         }
     }
-    lassign [children $design $build $jobs $specs] rows points
+    lassign [children $design $build $jobs $specs $view] rows points
     foreach row $rows {
         if {[lindex $row 10] eq "none"} {
             tandem::fail "match: the delivered sweep of [lindex $row 0] at [lindex $row 2] did not converge"
         }
     }
     set points [lsort -index 0 [lsort -index 2 [lsort -real -index 4 $points]]]
-    tandem::table::write [file join [folder $design $build] delivered.tsv] \
+    tandem::table::write [file join [folder $design $build $view] delivered.tsv] \
         "delivered-form points of every load and corner" $command \
         [list "The pce sweep under an ideal drive: at each power the rectifier takes (level)," \
              "its output, PCE over that power, and the admittance G and B at the fundamental" \
@@ -1014,11 +1089,11 @@ proc tandem::match::delivered {design build jobs command} {
 # The screen: every candidate of every load from the delivered points,
 # with its margins at each corner. Written as candidates.tsv and
 # screen.tsv; prints the candidates the confirmation takes.
-proc tandem::match::screen_all {design build command} {
+proc tandem::match::screen_all {design build command {view schematic}} {
     variable candidate_fields
     variable screen_fields
     variable limits
-    set folder [folder $design $build]
+    set folder [folder $design $build $view]
     set delivered [delivered_points [read_points [file join $folder delivered.tsv]]]
     set limit_rows [tandem::limits::rows [file join $tandem::root $limits]]
     set band [dict get $design band_hz]
@@ -1077,11 +1152,11 @@ proc tandem::match::picks {candidates screen load} {
 # The confirmation: the picked candidates of every load swept through the
 # source at each of its corners. Written as rows.tsv, with the delivered
 # form's rows from the delivered points, and points.tsv; prints the choice.
-proc tandem::match::confirm {design build jobs command} {
+proc tandem::match::confirm {design build jobs command {view schematic}} {
     variable row_fields
     variable point_fields
     variable limits
-    set folder [folder $design $build]
+    set folder [folder $design $build $view]
     set delivered [delivered_points [read_points [file join $folder delivered.tsv]]]
     set candidates [read_candidates [file join $folder candidates.tsv]]
     set screen [read_screen [file join $folder screen.tsv]]
@@ -1101,7 +1176,7 @@ proc tandem::match::confirm {design build jobs command} {
                               [list [llength [dict get $delivered $load $corner]] 0 -]]
         }
     }
-    lassign [children $design $build $jobs $specs] found points
+    lassign [children $design $build $jobs $specs $view] found points
     set rows [lsort -index 0 [lsort -index 2 [lsort -index 1 [lsort -index 3 [concat $rows $found]]]]]
     set points [lsort -index 0 [lsort -index 2 [lsort -index 1 [lsort -real -index 4 $points]]]]
     set chosen [lmap line [split [report [choose $rows]] \n] {regsub {^match: } $line {Chosen: }}]
@@ -1135,62 +1210,205 @@ proc tandem::match::report {chosen} {
 
 # The whole sweep, or one STAGE of it (delivered, screen or confirm), each
 # reading the tables of the stages before it from the build folder.
-proc tandem::match::sweep {design build jobs command {stage all}} {
+proc tandem::match::sweep {design build jobs command {stage all} {view schematic}} {
+    if {$stage ni {all delivered screen confirm}} {
+        tandem::fail "match: unknown stage $stage (delivered, screen, confirm)"
+    }
+    netlist_file $build $view
     switch -- $stage {
         all {
-            delivered $design $build $jobs $command
-            screen_all $design $build $command
-            confirm $design $build $jobs $command
+            delivered $design $build $jobs $command $view
+            screen_all $design $build $command $view
+            confirm $design $build $jobs $command $view
         }
-        delivered { delivered $design $build $jobs $command }
-        screen    { screen_all $design $build $command }
-        confirm   { confirm $design $build $jobs $command }
+        delivered { delivered $design $build $jobs $command $view }
+        screen    { screen_all $design $build $command $view }
+        confirm   { confirm $design $build $jobs $command $view }
         default {
             tandem::fail "match: unknown stage $stage (delivered, screen, confirm)"
         }
     }
 }
 
-# ---------------------------------------------------------------- rebuild
-# The match file from the committed tables: each load's candidate chosen
-# by the row table, rebuilt from one point at its corner and power under
-# the ideal drive, or a grid point's parts as the candidate table holds
-# them. The record of the build gains its match lines.
-proc tandem::match::main {design build data jobs command} {
-    set name [dict get $design name]
-    set chosen [choose [read_rows [file join $data match_rows.tsv]]]
-    set candidates [read_candidates [file join $data match_candidates.tsv]]
-    set context [context $design $build $jobs]
-    set jobs_list {}
-    set found [dict create]
+# ---------------------------------------------------------------- staleness
+# The extracted view's tables were swept on the layout of one commit, which
+# layout.txt beside them names. A later layout that moves the rectifier's
+# admittance by more than STALE in G or B at any corner leaves the chosen
+# match tuned to a layout that is gone.
+namespace eval tandem::match {
+    variable stale 0.02
+}
+
+# The commit that TABLES' layout.txt names.
+proc tandem::match::layout_commit {tables} {
+    set path [file join $tables layout.txt]
+    set shown [tandem::shown $path]
+    if {![file isfile $path]} {
+        tandem::fail "match: $shown is missing, so the extracted tables name no layout"
+    }
+    set commit ""
+    set number 0
+    foreach line [split [tandem::read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^layout ([0-9a-f]{7,40})$} [string trim $line] -> found] || $commit ne ""} {
+            tandem::fail "match: $shown:$number: not one line 'layout COMMIT'"
+        }
+        set commit $found
+    }
+    if {$commit eq ""} {
+        tandem::fail "match: $shown names no layout commit"
+    }
+    return $commit
+}
+
+# The points the staleness check solves from TABLES, each {load corner
+# level g b}: at every corner of each load, the level of the chosen
+# candidate's point where it is an exact L-section, else the delivered
+# level nearest the peak of the candidate's confirming sweep at that
+# corner, with the delivered table's admittance at that level.
+proc tandem::match::stale_points {design tables} {
+    set rows [read_rows [file join $tables match_rows.tsv]]
+    set chosen [choose $rows]
+    set candidates [read_candidates [file join $tables match_candidates.tsv]]
+    set delivered [delivered_points [read_points [file join $tables match_delivered.tsv]]]
+    set points {}
     foreach {load corners} [loads $design] {
         if {![dict exists $chosen $load]} {
-            tandem::fail "match: the row table has no candidate of load $load"
+            tandem::fail "match: the extracted row table has no candidate of load $load"
         }
-        set wanted [lindex [dict get $chosen $load] 0]
-        set candidate [named $candidates $load $wanted]
+        set name [lindex [dict get $chosen $load] 0]
+        set candidate [named $candidates $load $name]
         if {$candidate eq ""} {
-            tandem::fail "match: the candidate table has no $wanted of load $load"
+            tandem::fail "match: the extracted candidate table has no $name of load $load"
         }
-        set corner [dict get $candidate corner]
-        if {$corner eq "grid"} {
-            dict set candidate timepoints 0
-            dict set found $load $candidate
-        } elseif {![dict exists $design corners $corner]} {
-            tandem::fail "match: the candidate $wanted of load $load names corner $corner,\
-                          which the design lacks"
-        } else {
-            lappend jobs_list [list "part $load $wanted" \
-                                   [list tandem::match::part $context $load $corner \
-                                        [dict get $candidate power_dbm] $data]]
+        foreach corner $corners {
+            if {[dict get $candidate corner] ne "grid"} {
+                set level [dict get $candidate power_dbm]
+            } else {
+                set row [lsearch -inline -regexp $rows "^$load $name $corner available "]
+                if {$row eq ""} {
+                    tandem::fail "match: the extracted row table has no sweep of $name for $load at $corner"
+                }
+                set level [lindex $row 5]
+                if {![tandem::number $level]} {
+                    tandem::fail "match: the sweep of $name for $load at $corner has no peak"
+                }
+            }
+            if {![dict exists $delivered $load $corner]} {
+                tandem::fail "match: the extracted delivered table has no sweep of $load at $corner"
+            }
+            set nearest ""
+            foreach point [dict get $delivered $load $corner] {
+                if {$nearest eq "" || abs([lindex $point 0] - $level) < abs([lindex $nearest 0] - $level)} {
+                    set nearest $point
+                }
+            }
+            lassign $nearest at - - g b
+            lappend points [list $load $corner $at $g $b]
         }
     }
+    return $points
+}
+
+# The admittance SOLVED {g b} of LOAD at CORNER and LEVEL against the
+# committed {g b}: each within STALE of its committed value, else one line
+# that names the corner and asks for the sweep.
+proc tandem::match::stale_judge {load corner level committed solved} {
+    variable stale
+    foreach {name old new} [list G [lindex $committed 0] [lindex $solved 0] B [lindex $committed 1] [lindex $solved 1]] {
+        if {![tandem::number $old] || ![tandem::number $new] || $old == 0} {
+            tandem::fail "match: the $name of $load at $corner and $level dBm is '$new' against '$old', not two numbers"
+        }
+        set change [expr {$new / $old - 1.0}]
+        if {abs($change) > $stale} {
+            tandem::fail [format "match: at %s the extracted %s of %s at %s dBm is %+.2f %% off the committed table,\
+                                  past %g %%, so the layout has moved since the extracted match sweep: rerun it\
+                                  (make extract, then make match-sweep VIEW=extracted)" \
+                              $corner $name $load $level [expr {100.0 * $change}] [expr {100.0 * $stale}]]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- rebuild
+# The match file from the committed tables of each view: each load's
+# candidate chosen by the row table, rebuilt from one point at its corner
+# and power under the ideal drive on the view's netlist, or a grid point's
+# parts as the candidate table holds them. The record of the build gains
+# the schematic view's match lines.
+proc tandem::match::main {design build data jobs command} {
+    variable views
+    set name [dict get $design name]
+    set jobs_list {}
+    set found [dict create]
+    foreach view $views {
+        set tables [data_of $data $view]
+        set chosen [choose [read_rows [file join $tables match_rows.tsv]]]
+        set candidates [read_candidates [file join $tables match_candidates.tsv]]
+        set context ""
+        foreach {load corners} [loads $design] {
+            if {![dict exists $chosen $load]} {
+                tandem::fail "match: the $view row table has no candidate of load $load"
+            }
+            set wanted [lindex [dict get $chosen $load] 0]
+            set candidate [named $candidates $load $wanted]
+            if {$candidate eq ""} {
+                tandem::fail "match: the $view candidate table has no $wanted of load $load"
+            }
+            set corner [dict get $candidate corner]
+            if {$corner eq "grid"} {
+                dict set candidate timepoints 0
+                dict set candidate view $view
+                dict set found $view $load $candidate
+            } elseif {![dict exists $design corners $corner]} {
+                tandem::fail "match: the $view candidate $wanted of load $load names corner $corner,\
+                              which the design lacks"
+            } else {
+                if {$context eq ""} {
+                    set context [context $design $build $jobs $view]
+                }
+                lappend jobs_list [list "part $view $load $wanted" \
+                                       [list tandem::match::part $context $load $corner \
+                                            [dict get $candidate power_dbm] $tables]]
+            }
+        }
+    }
+    # the staleness check of the extracted tables, in the same pool
+    set tables [data_of $data extracted]
+    layout_commit $tables
+    set band_omega [omega [dict get $design band_hz]]
+    set context [context $design $build $jobs extracted]
+    foreach point [stale_points $design $tables] {
+        lassign $point load corner level
+        lappend jobs_list [list "stale extracted $load $corner" \
+                               [list tandem::match::part $context $load $corner $level $tables]]
+    }
+    set stales [dict create]
     dict for {label candidate} [tandem::spice::pool $jobs_list $jobs point] {
-        dict set found [dict get $candidate load] $candidate
+        set view [lindex $label 1]
+        if {[lindex $label 0] eq "stale"} {
+            dict set stales [lrange $label 2 3] $candidate
+            continue
+        }
+        dict set candidate view $view
+        dict set found $view [dict get $candidate load] $candidate
+    }
+    foreach point [stale_points $design $tables] {
+        lassign $point load corner level g b
+        set solved [dict get $stales [list $load $corner]]
+        stale_judge $load $corner $level [list $g $b] \
+            [list [expr {1.0 / [dict get $solved rp_ohm]}] [expr {$band_omega * [dict get $solved cp_f]}]]
+        puts stderr [format "match: stale check of %s at %s, %s dBm: G %+.2f %%, B %+.2f %%, %d timepoints" \
+                         $load $corner $level [expr {100.0 * ($g > 0 ? 1.0 / [dict get $solved rp_ohm] / $g - 1.0 : 0)}] \
+                         [expr {100.0 * ($band_omega * [dict get $solved cp_f] / $b - 1.0)}] [dict get $solved timepoints]]
     }
     set loads {}
-    foreach {load corners} [loads $design] {
-        lappend loads [list $load [dict get $found $load]]
+    foreach view $views {
+        foreach {load corners} [loads $design] {
+            lappend loads [list $load [dict get $found $view $load]]
+        }
     }
     set path [file join $build match $name.tcl]
     tandem::write_file $path [text $name [dict get $design band_hz] $tandem::power::source_ohm $loads $command]
@@ -1198,15 +1416,19 @@ proc tandem::match::main {design build data jobs command} {
     tandem::record::replace [file join $build record $name.tcl] match \
         [lmap pair $loads {
             lassign $pair load match
+            if {[dict get $match view] ne "schematic"} {
+                continue
+            }
             format "match %-6s %s" $load [join [lmap field {candidate corner power_dbm rp_ohm cp_f shunt_h series_f} {
                 set value [dict get $match $field]
                 list $field [expr {[tandem::number $value] ? [tandem::sig4 $value] : $value}]}]]
         }]
     foreach pair $loads {
         lassign $pair load match
-        puts "$load.candidate = [dict get $match candidate]"
+        set prefix $load.[dict get $match view]
+        puts "$prefix.candidate = [dict get $match candidate]"
         foreach field {shunt_h series_f} {
-            puts "$load.$field = [tandem::sig4 [dict get $match $field]]"
+            puts "$prefix.$field = [tandem::sig4 [dict get $match $field]]"
         }
     }
 }

@@ -474,18 +474,22 @@ proc tandem::pce::inputs {argv bench} {
     if {[llength $argv] != 1} {
         tandem::fail "usage: tclsh benches/$bench.tcl DESIGN"
     }
-    # the match is read before the device fit runs
+    if {![info exists env(SIGNOFF_NETLIST)]} {
+        tandem::fail "SIGNOFF_NETLIST is not set"
+    }
+    # the match of the netlist's view is read before the device fit runs
     set load $env(SIGNOFF_RLOAD)
     set ohms [tandem::match::ohms $load]
     set design [tandem::design::read [lindex $argv 0]]
-    set path [file join designs [dict get $design name] match.tcl]
-    set match [tandem::match::corner_of [tandem::match::parse $path] $load $design]
+    set view [tandem::match::view_of $env(SIGNOFF_NETLIST)]
+    set data [file join designs [dict get $design name]]
+    set match [tandem::match::corner_of [tandem::match::parse [file join $data match.tcl]] $view $load $design]
     dict set match source_ohm $tandem::power::source_ohm
 
     set inputs [tandem::proof::inputs $argv $bench]
     dict with inputs {}
     set setup [tandem::rectifier::setup $design $record $corner $header $netlist $fitted \
                    [tandem::rectifier::source $match] $ohms]
-    dict set setup states [list [file join designs [dict get $design name]] $load]
-    return [dict merge $inputs [dict create load $load match $match setup $setup]]
+    dict set setup states [list [tandem::match::data_of $data $view] $load]
+    return [dict merge $inputs [dict create load $load match $match setup $setup view $view]]
 }

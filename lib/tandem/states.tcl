@@ -292,7 +292,7 @@ namespace eval tandem::states {
     variable every_level {ss_cold}
 }
 
-proc tandem::states::wanted {design match limits} {
+proc tandem::states::wanted {design match limits {view schematic} {tables ""}} {
     # the pce bench's first level and a grid step either side of it, so
     # that the first warm point of each direction has two neighbours
     set cold $tandem::pce::cold
@@ -306,10 +306,17 @@ proc tandem::states::wanted {design match limits} {
         }
     }
     set wanted {}
+    # the points of the extracted tables' staleness check
+    if {$view eq "extracted"} {
+        foreach point [tandem::match::stale_points $design $tables] {
+            lassign $point load corner level
+            lappend wanted [list ideal $load $corner [format %g $level]]
+        }
+    }
     set own [tandem::match::spice_value [dict get $design rload_ohm]]
     foreach {load corners} [tandem::match::loads $design] {
         # the point the match is rebuilt from, where it is not a grid point
-        set parts [tandem::match::corner_of $match $load $design]
+        set parts [tandem::match::corner_of $match $view $load $design]
         if {[dict get $parts corner] ne "grid"} {
             lappend wanted [list ideal $load [dict get $parts corner] [format %g [dict get $parts power_dbm]]]
         }
@@ -349,7 +356,7 @@ proc tandem::states::walk {context data build keys command} {
     if {$kind eq "ideal"} {
         set drive [tandem::rectifier::ideal]
     } else {
-        set match [tandem::match::for_load [tandem::match::parse [file join $data match.tcl]] $load \
+        set match [tandem::match::for_load [dict get $context match] [dict get $context view] $load \
                        [dict get $design band_hz]]
         dict set match source_ohm $tandem::power::source_ohm
         set drive [tandem::rectifier::source $match]
@@ -419,7 +426,7 @@ proc tandem::states::walk {context data build keys command} {
             if {$seed eq "seed"} {
                 continue
             }
-            set path [file join $build states [dict get $design name] $name.txt]
+            set path [file join [folder $design $build [dict get $context view]] $name.txt]
             tandem::write_file $path [text $setup $point $load $level $command]
             puts stderr [format "states: %s from its %s start, output %.4g V, %d timepoints, %d iterations" \
                              $name $from [dict get $point vout] [dict get $point timepoints] \
@@ -472,13 +479,24 @@ proc tandem::states::walks {keys} {
     return $walks
 }
 
-proc tandem::states::main {design build data limits jobs command} {
+# The folder under BUILD that the states of VIEW are written to.
+proc tandem::states::folder {design build view} {
+    set folder [file join $build states [dict get $design name]]
+    expr {$view eq "schematic" ? $folder : [file join $folder $view]}
+}
+
+# Every state of VIEW, each walk starting from the states committed in the
+# view's folder of the design's folder DATA, through the match of VIEW in
+# DATA's match file.
+proc tandem::states::main {design build data limits jobs command {view schematic}} {
     set match [tandem::match::parse [file join $data match.tcl]]
-    set context [tandem::match::context $design $build $jobs]
+    set context [tandem::match::context $design $build $jobs $view]
+    dict set context match $match
+    set committed [tandem::match::data_of $data $view]
     set list {}
-    foreach walk [walks [wanted $design $match $limits]] {
+    foreach walk [walks [wanted $design $match $limits $view $committed]] {
         lappend list [list [join [lindex $walk end] _] \
-                          [list tandem::states::walk $context $data $build $walk $command]]
+                          [list tandem::states::walk $context $committed $build $walk $command]]
     }
     set results [tandem::spice::pool $list $jobs walk]
     set total 0
@@ -489,6 +507,6 @@ proc tandem::states::main {design build data limits jobs command} {
             incr count
         }
     }
-    puts "states: $count states under [tandem::shown [file join $build states [dict get $design name]]],\
+    puts "states: $count states of the $view under [tandem::shown [folder $design $build $view]],\
           $total timepoints"
 }

@@ -71,8 +71,8 @@ proc tandem::step::run {design record corner header netlist folder fitted} {
     # the steady state before the step from the committed state of the
     # corner, or cold from the record where none is committed
     set load [tandem::match::spice_value [dict get $design rload_ohm]]
-    lassign [tandem::states::first $setup [file join designs [dict get $design name]] $folder \
-                 $load $from] start jacobian bridge notes
+    set data [tandem::match::data_of [file join designs [dict get $design name]] [tandem::match::view_of $netlist]]
+    lassign [tandem::states::first $setup $data $folder $load $from] start jacobian bridge notes
     foreach note $notes {
         puts stderr "step: note: $note"
     }

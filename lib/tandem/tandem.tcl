@@ -82,13 +82,13 @@ proc tandem::usage {} {
         "  layout ?--design FILE? ?--build DIR?"
         "      the floorplan of the rectifier's leaf cell instances from the record"
         "      under the build folder, placed by Magic into build/mag/rectifier.mag"
-        "  match ?--sweep ?--stage delivered|screen|confirm?? ?--design FILE? ?-j N?"
+        "  match ?--sweep ?--stage delivered|screen|confirm? ?--view schematic|extracted?? ?--design FILE? ?-j N?"
         "        ?--build DIR? ?--data DIR?"
         "      the L-section of each load rebuilt from the candidate that the"
         "      committed row table chose, or with --sweep the delivered-form"
         "      sweeps, the screen of every candidate over the corners and the"
         "      confirming sweeps through the best, written as tables"
-        "  states ?--design FILE? ?-j N? ?--build DIR? ?--data DIR? ?--limits FILE?"
+        "  states ?--design FILE? ?-j N? ?--build DIR? ?--data DIR? ?--limits FILE? ?--view schematic|extracted?"
         "      the steady state that each bench's first point starts from, solved"
         "      from the committed one or cold, written under the build folder"
         "  help"
@@ -131,7 +131,7 @@ proc tandem::common {words extra} {
         set value [lindex $values end]
         switch -- $name {
             --design { set design $value }
-            --build  { set build $value }
+            --build  { set build [file normalize $value] }
             -j       { set jobs [job_count $value] }
             default  { dict set others $name $values }
         }
@@ -198,7 +198,7 @@ proc tandem::main {argv} {
         match {
             set sweep [expr {"--sweep" in $words}]
             set words [lsearch -all -inline -not -exact $words --sweep]
-            lassign [common $words {--data --row --stage}] design build jobs extra
+            lassign [common $words {--data --row --stage --view}] design build jobs extra
             if {[dict exists $extra --row]} {
                 match::row_main [design::read $design] $build [lindex [dict get $extra --row] end]
                 return
@@ -209,21 +209,27 @@ proc tandem::main {argv} {
                 set data [lindex [dict get $extra --data] end]
             }
             set command "tandem-sizer match [join [lrange $argv 1 end]]"
-            if {[dict exists $extra --stage] && !$sweep} {
-                fail "match: --stage needs --sweep"
+            foreach option {--stage --view} {
+                if {[dict exists $extra $option] && !$sweep} {
+                    fail "match: $option needs --sweep"
+                }
             }
             if {$sweep} {
                 set stage all
                 if {[dict exists $extra --stage]} {
                     set stage [lindex [dict get $extra --stage] end]
                 }
-                match::sweep $design $build $jobs $command $stage
+                set view schematic
+                if {[dict exists $extra --view]} {
+                    set view [lindex [dict get $extra --view] end]
+                }
+                match::sweep $design $build $jobs $command $stage $view
             } else {
                 match::main $design $build $data $jobs "tandem-sizer match"
             }
         }
         states {
-            lassign [common $words {--data --limits}] design build jobs extra
+            lassign [common $words {--data --limits --view}] design build jobs extra
             set design [design::read $design]
             set data [file join $root designs [dict get $design name]]
             set limits [file join $root signoff rectifier.limits.toml]
@@ -233,7 +239,12 @@ proc tandem::main {argv} {
             if {[dict exists $extra --limits]} {
                 set limits [lindex [dict get $extra --limits] end]
             }
-            states::main $design $build $data $limits $jobs "tandem-sizer states"
+            set view schematic
+            if {[dict exists $extra --view]} {
+                set view [lindex [dict get $extra --view] end]
+            }
+            tandem::match::netlist_of $build $view
+            states::main $design $build $data $limits $jobs "tandem-sizer states" $view
         }
         help - "" {
             puts [usage]

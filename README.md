@@ -8,10 +8,10 @@ On a fresh machine two commands do all the set-up and checking.
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, rebuilds the sizing record from the committed tables, the device fit at every corner and the divider sizing into `build/record/`, draws the plots into `build/plots/`, writes the rectifier netlist into `build/netlist/`, and rebuilds the input match of each load from the candidate that the committed sweep tables chose, from one point at its corner and power or as its grid point, into `build/match/` |
+| `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, rebuilds the sizing record from the committed tables, the device fit at every corner and the divider sizing into `build/record/`, draws the plots into `build/plots/`, writes the rectifier netlist into `build/netlist/`, tiles the layout into `build/mag/`, extracts it into `build/extracted/`, and rebuilds the input match of each load and netlist view from the candidate that the committed sweep tables of that view chose, from one point at its corner and power or as its grid point, into `build/match/` |
 | `make test` | the project's own tests and, beside them in a process of its own, `signoff run signoff/rectifier.toml` whole; then the tests' output, `signoff/pending` and the tests' summary |
 
-`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots, the rectifier netlist and the match over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of the match over the corners, which solves the delivered-form pce sweeps, screens every candidate L-section from them and confirms the best few by pce sweeps through the parts at every corner (`doc/sizer.md`, sections 12.10 and 12.11). `tclsh benches/steady/form.tcl 1meg CORNER` is the step study of the warped form against 240 steps (`doc/steady_state.md`, section 2.3), run outside CI. `make states` solves the steady state that each bench's first point starts from (the point each match is rebuilt from where it is not a grid point, the power step's points, and the pce and sens levels at every corner and load) from the committed states, or cold where none exists, and copies them to `designs/rect915_1meg/states/`; it runs after `make views` whenever the netlist or the match changes, because a stale state costs the benches iterations, never the answer (`doc/sizer.md`, section 12.7), and a committed state that holds nodes the netlist no longer has is solved again as if none were committed, where a bench stops on it with one line. Its run on the dividers of `div_seg_long` cells solved all 27 states, ss_cold's -6 and -3 dBm among them, in 730,134 timepoints (`doc/sizer.md`, section 12.13). None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record. `tclsh benches/steady/trials.tcl` is the benchmark of the rectifier's trials (section 12.7), run outside CI. `make layout` places and wires every leaf cell instance of the record's netlist into `build/mag/rectifier.mag` and draws `doc/floorplan.svg` from it (`doc/layout.md`); `make`, `make test` and `make views` run it, and signoff does not judge the layout yet.
+`make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots, the rectifier netlist and the match over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of the match over the corners, which solves the delivered-form pce sweeps, screens every candidate L-section from them and confirms the best few by pce sweeps through the parts at every corner (`doc/sizer.md`, sections 12.10 and 12.11). `tclsh benches/steady/form.tcl 1meg CORNER` is the step study of the warped form against 240 steps (`doc/steady_state.md`, section 2.3), run outside CI. `make states` solves the steady state that each bench's first point starts from (the point each match is rebuilt from where it is not a grid point, the power step's points, and the pce and sens levels at every corner and load) from the committed states, or cold where none exists, and copies them to `designs/rect915_1meg/states/`; it runs after `make views` whenever the netlist or the match changes, because a stale state costs the benches iterations, never the answer (`doc/sizer.md`, section 12.7), and a committed state that holds nodes the netlist no longer has is solved again as if none were committed, where a bench stops on it with one line. Its run on the dividers of `div_seg_long` cells solved all 27 states, ss_cold's -6 and -3 dBm among them, in 730,134 timepoints (`doc/sizer.md`, section 12.13). None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record. `tclsh benches/steady/trials.tcl` is the benchmark of the rectifier's trials (section 12.7), run outside CI. `make layout` places and wires every leaf cell instance of the record's netlist into `build/mag/rectifier.mag` and draws `doc/floorplan.svg` from it (`doc/layout.md`), and `make extract` writes the layout's netlist as signoff extracts it into `build/extracted/`; `make`, `make test` and `make views` run both, and signoff judges the layout and runs every bench on its extracted netlist. After a change to the layout or the record, the extracted match is chosen again with `make extract`, `make match-sweep VIEW=extracted JOBS=6` (about 33 minutes on six cores), `make views` and `make states VIEW=extracted JOBS=6`, and the new tables, `layout.txt`, match and states are committed; `make match` stops with one line naming the corner when the layout has moved the extracted admittance more than 2 % from the committed tables (`doc/sizer.md`, section 12.15).
 
 ## 2 Tools
 
@@ -32,7 +32,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The eight leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` rebuilds the L-section to 50 ohm at 915 MHz that the committed sweep tables chose over the corners, from the rectifier's admittance at steady state at the corner and power it names or as a point of the grid of parts (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it on the schematic at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). Every transient through the L-section drives its source at the band times x/tan(x) with 30 steps of that period, so that the trapezoid rule gives every reactance its value at the band (`doc/steady_state.md`, section 2.3). The match was chosen again in that form. The dividers' lower elements are `div_seg_long` cells of L 8 um, 51 transistors in place of 295 segments of L 1 um, which cut a rectifier timepoint to about a third (`doc/sizer.md`, sections 8.7 and 12.13). The match was chosen again on those dividers. Through it ff_hot misses peak_pce (29.96 % against 30 %) and ss_cold misses pce15_range (11.90 dB against 12 dB) in the signoff run of `doc/sizer.md`, section 12.14, and those schematic items stand in `signoff/pending` with their figures. The top-level layout and the comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The eight leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` rebuilds the L-section to 50 ohm at 915 MHz that the committed sweep tables chose over the corners, from the rectifier's admittance at steady state at the corner and power it names or as a point of the grid of parts (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). The match file holds a match for each netlist view, the schematic and the layout's extracted netlist, and the benches take the one of the netlist that signoff gives them (section 12.15). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). Every transient through the L-section drives its source at the band times x/tan(x) with 30 steps of that period, so that the trapezoid rule gives every reactance its value at the band (`doc/steady_state.md`, section 2.3). The match was chosen again in that form. The dividers' lower elements are `div_seg_long` cells of L 8 um, 51 transistors in place of 295 segments of L 1 um, which cut a rectifier timepoint to about a third (`doc/sizer.md`, sections 8.7 and 12.13). The match was chosen again on those dividers. `tandem-sizer layout` tiles the rectifier from the record and the leaf cells (`doc/layout.md`), signoff judges the layout in DRC with its density rules, LVS and extraction, and every bench runs on its extracted netlist through the match chosen from that netlist. The extracted rectifier misses the 1 MOhm PCE rows by up to 4.8 points, and those rows stand in `signoff/pending` with their figures. The comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|

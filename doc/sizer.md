@@ -334,7 +334,7 @@ The faults below are `[[fault]]` entries of `signoff/rectifier.toml`, each a pat
 | ma0_widened | the netlist writer puts ten copies of MA0 side by side | spec:vcomp_prediction/schematic | 41.43 to 70.31 % at every corner |
 | m3_gate_on_drain | the netlist writer ties the gate of every unit of M3 to n3 | spec:vcomp_prediction/schematic | 100 % at every corner |
 
-The layout halves of ma0_widened and m3_gate_on_drain (the tiler's patches) come with the tiler.
+Since `signoff/rectifier.toml` takes the layout, the three faults name `spec:vcomp_prediction` on the extracted netlist, and the builds of ma0_widened and m3_gate_on_drain run the tiler after the netlist writer, so that each patch reaches both views (`doc/layout.md`, section 2). In the signoff run of section 12.15 all three were caught on the extracted netlist: n_doubled with 27.36 to 154.7 %, ma0_widened with 19 to 70.11 % and m3_gate_on_drain with 100 % at every corner.
 
 ## 10 Power step
 
@@ -860,3 +860,49 @@ The figures of the benches through the new parts are those of the signoff run of
 | sens | 500 kOhm, 300 kOhm | tt | 1.795 V, 1.210 V | 98 each |
 
 The proof and power-step figures are those of section 12.13, because neither runs through the match. ff_hot misses peak_pce by 0.04 point and ss_cold misses pce15_range by 0.10 dB, so both schematic items stay in `signoff/pending`. ff_hot's point at -21 dBm reads 1.542 V and 29.93 % from its committed state and 1.544 V and 30.02 % in the confirming sweep, within the steady state's tolerance of 0.2 % of the output, so peak_pce at ff_hot lies within that tolerance of its limit through these parts and is not claimed. The pce line of the budget is passed by 63,122 timepoints in this run (283,122 against 220,000).
+
+### 12.15 Match chosen from the extracted netlist
+
+The match of sections 12.10 and 12.14 was chosen from the schematic, whose leaf cells carry no diffusion areas and no wiring. The layout's netlist, as `signoff extract` writes it from the tiled rectifier, takes 774.9 fF at `rf` against the schematic's 129.6 fF at tt and -18 dBm (`doc/layout.md`, section 3), so a schematic match reflects nearly all the power from it. The match is therefore chosen again by the rule of section 12.10, in the warped form, on the extracted netlist (design review R3), and the match file holds both, each load's line naming its view. The benches take the match of the view of the netlist that signoff gives them (tandem::match::view_of, a netlist that places the leaf cells being the schematic and one of the kit's devices only the extracted one), and each view's states lie in its own folder, `designs/rect915_1meg/states/` and `designs/rect915_1meg/extracted/states/`.
+
+The extracted sweep ran `tandem-sizer match --sweep` with a build folder whose netlist was the extracted netlist of the layout of commit 98b7c50, on six cores, from 08:18:22 to 08:50:59 (32 minutes 37 s): 294,098 timepoints in the delivered-form sweeps and 2,220,894 in the confirming sweeps, 852,814 of them in the ss_cold sweep through f3.0-07-04. Its five tables are committed in `designs/rect915_1meg/extracted/`, with `layout.txt` naming that commit; `make match-sweep VIEW=extracted` writes the same after `make extract`. The two matches are given below, each with the least margin of its confirming sweeps over the load's corners.
+
+| load | view | candidate | shunt L (nH) | series C (pF) | matches Rp, Cp | least margin |
+|---|---|---|---|---|---|---|
+| 1 MOhm | schematic | f3.0-02-01 | 88.62 | 0.2076 | 14.09 kohm, 0.1346 pF | -0.1053 |
+| 1 MOhm | extracted | f3.0-07-04 | 29.04 | 0.2581 | 9.130 kohm, 0.7853 pF | -4.821 |
+| 500 kOhm | schematic | f1.0-02-02 | 91.46 | 0.1963 | 15.76 kohm, 0.1351 pF | 3.646 |
+| 500 kOhm | extracted | f2.0-00-02 | 30.90 | 0.1831 | 18.10 kohm, 0.7966 pF | 3.14 |
+| 300 kOhm | schematic | f1.0-05-01 | 79.55 | 0.2432 | 10.28 kohm, 0.1383 pF | 1.245 |
+| 300 kOhm | extracted | f1.0-04-04 | 29.60 | 0.2232 | 12.19 kohm, 0.7997 pF | 1.1 |
+
+The 1 MOhm figures of the confirming sweeps through each match are given below, with the share of the available power reflected at the peak and at the window's edges, read from the nearest point of each sweep in `match_points.tsv`. The extracted rectifier's delivered form already reads 45.96 %, 45.45 % and 29.96 % at the peak at tt, ss_cold and ff_hot, against 48.34 %, 47.34 % and 32.26 % on the schematic.
+
+| view | corner | peak | window | sensitivity | reflected at peak, low edge, high edge |
+|---|---|---|---|---|---|
+| schematic | tt | 46.11 % at -19.34 dBm | 14.49 dB | -24.19 dBm | 5.3, 29.3, 19.5 % |
+| schematic | ss_cold | 41.40 % at -17.33 dBm | 11.89 dB | -22.38 dBm | 13.1, 29.0, 18.6 % |
+| schematic | ff_hot | 30.02 % at -21 dBm | 13.06 dB | -24.01 dBm | 6.5, 19.6, 25.5 % |
+| extracted | tt | 37.66 % at -18.24 dBm | 10.65 dB | -22.36 dBm | 17.6, 46.4, 6.6 % |
+| extracted | ss_cold | 34.25 % at -15.1 dBm | 7.47 dB | -18.42 dBm | 5.2, 38.1, 4.7 % |
+| extracted | ff_hot | 25.18 % at -21 dBm | 13.06 dB | -23.59 dBm | 15.0, 15.0, 14.5 % |
+
+Through the extracted match the 1 MOhm rows miss by up to 4.821 points (ff_hot's peak, 25.18 % against 30 %), and the windows at tt and ss_cold shrink to 10.65 and 7.47 dB. The reflected shares show that the extracted admittance moves further with power than the schematic's through a fixed shunt inductor. The likely cause, reasoned and not separated by a run, is that about a third of the added capacitance is the chain's diffusion junctions, whose capacitance follows the node voltages and so the power. The rows that the extracted rectifier misses stay in `signoff/pending` with these figures.
+
+CI rebuilds both matches (`make match`), the extracted one from `build/extracted/rectifier.spice`, and holds the extracted tables to the layout of the same run: at every corner of each load the admittance is solved once in the delivered form at the level of the chosen candidate's point, or for a grid point at the delivered level nearest the peak of its confirming sweep, and each of G and B must lie within 2 % of the committed delivered table there (tandem::match::stale_points and stale_judge, tests match-48 to match-50). In `make match` on the tree of this change the five points lay within 0.04 % in G and 0.01 % in B, at 5,782 to 12,152 timepoints each. A layout change that moves one further stops `make match` with one line naming the corner and asking for `make extract` and `make match-sweep VIEW=extracted`.
+
+The figures of the benches on the extracted netlist through the extracted match are those of the signoff run of `make test` on a worktree of the tree of this change, on eight cores, read from each bench's `command.log`, and are given below. The 27 extracted states were solved by `make states VIEW=extracted JOBS=6` from copies of the schematic's states (693,286 timepoints); the down walk of ss_cold failed at -24 dBm from its copied state and again cold, so ss_cold has no state below -21 dBm.
+
+| bench | load | corner | figure | timepoints |
+|---|---|---|---|---|
+| pce | 1 MOhm | tt | 37.65 %, 10.65 dB | 126,714 |
+| pce | 1 MOhm | ss_cold | none, the count spent at -24 dBm | 150,022 |
+| pce | 1 MOhm | ff_hot | 25.2 %, 13.07 dB | 80,066 |
+| pce | 500 kOhm | tt | 34.26 %, 15.14 dB | 128,870 |
+| pce | 300 kOhm | tt | 37.69 %, 15.78 dB | 77,518 |
+| sens | 1 MOhm | tt, ss_cold, ff_hot | 2.435 V, 1.821 V, 1.934 V at -18 dBm | 98 each |
+| sens | 500 kOhm, 300 kOhm | tt | 1.642 V, 1.188 V | 98 each |
+| step | 1 MOhm | tt, ss_cold, ff_hot | 214.1, 304.5, 115.8 mV | 137,356 each |
+| proof | 1 MOhm | tt, ss_cold, ff_hot | 3.929, 3.83, 10.29 % | operating points |
+
+The pce runs took 563,190 timepoints against the plan's line of 220,000, most of them at levels below the window where the match reflects 65 to 93 % of the power and no committed state exists. sensitivity_1v, vcomp_prediction and power_step are met on the extracted netlist, and the schematic items of the rows are no longer judged, because the cell has a layout.
