@@ -30,7 +30,7 @@ Every case of the design review of the plan is listed below with its failing cas
      - A match tuned on the schematic loses 16 % of the power to 30 fF of wiring at ``rf``, so the PCE rows would read low for a reason outside the rectifier.
      - serious
      - The sign-off match comes from the extracted netlist at tt and is committed with the design.
-     - The match is chosen again on the netlist that ``signoff extract`` writes from the tiled layout, by the rule of W1 and W2 in the warped form (``make match-sweep VIEW=extracted``, outside CI), and its tables are committed in ``designs/rect915_1meg/extracted/`` with the layout's commit (``doc/sizer.md``, section 12.15). ``designs/rect915_1meg/match.tcl`` holds both matches, each load's line naming its view, and the pce and sens benches take the one of their netlist's view (tests match-46, match-47 and pce-40). Through the extracted match the 1 MOhm rows miss by up to 4.821 points, so ``rectifier:spec:peak_pce``, ``pce15_range`` and ``sensitivity_1v`` stay in ``signoff/pending`` with their figures.
+     - The match is chosen again on the netlist that ``signoff extract`` writes from the tiled layout, by the rule of W1 and W2 in the warped form (``make match-sweep VIEW=extracted``, outside CI), and its tables are committed in ``designs/rect915_1meg/extracted/`` with the layout's commit (``doc/sizer.md``, section 12.15). ``designs/rect915_1meg/match.tcl`` holds both matches, each load's line naming its view, and the pce and sens benches take the one of their netlist's view (tests match-46, match-47 and pce-40, and the fault ``match_view_ignored``, whose patch makes the benches take the schematic's match on any netlist, fails pce-40). Test match_sim-2 puts the extracted netlist's capacitors into the schematic and holds the susceptance they add at ``rf`` at tt and -18 dBm (437.3 fF) against the sum of the capacitors from nets that swing with ``rf`` to quiet ones (472.8 fF) within 10 %. Through the extracted match the 1 MOhm rows miss by up to 4.821 points, so ``rectifier:spec:peak_pce``, ``pce15_range`` and ``sensitivity_1v`` stay in ``signoff/pending`` with their figures.
    * - R4
      - The fault m3_gate_on_drain patches both views, so LVS passes, and divider B is untouched. A proof that reads V(n3) minus V(tap) is unchanged by it.
      - serious

@@ -540,6 +540,26 @@ test match-50 {the layout commit of the extracted tables: named, missing, absent
         [tandem::match::layout_commit $folder/layout_named]
 } -result {{no failure} {match: build/tests/match/layout_absent/layout.txt names no layout commit} {match: build/tests/match/layout_garbled/layout.txt:1: not one line 'layout COMMIT'} {match: build/tests/match/layout_twice/layout.txt:2: not one line 'layout COMMIT'} {match: build/tests/match/layout_none/layout.txt is missing, so the extracted tables name no layout} 98b7c50}
 
+# The committed schematic tables copied without the delivered table, and
+# with a garbled G in it.
+test match-51 {the staleness check's points from a missing or garbled delivered table fail with one line} -body {
+    set design [tandem::design::read designs/rect915_1meg.tcl]
+    set results {}
+    foreach name {missing garbled} {
+        file mkdir $folder/stale_$name
+        foreach table {rows candidates delivered} {
+            file copy -force designs/rect915_1meg/match_$table.tsv $folder/stale_$name/match_$table.tsv
+        }
+    }
+    file delete $folder/stale_missing/match_delivered.tsv
+    set text [tandem::read_file $folder/stale_garbled/match_delivered.tsv]
+    tandem::write_file $folder/stale_garbled/match_delivered.tsv [string map {"\t4.017e-05\t" "\t4.0l7e-05\t"} $text]
+    foreach name {missing garbled} {
+        lappend results [failure {tandem::match::stale_points $design $folder/stale_$name}]
+    }
+    set results
+} -result {{build/tests/match/stale_missing/match_delivered.tsv: cannot read the match point table} {build/tests/match/stale_garbled/match_delivered.tsv:9: g_s '4.0l7e-05' is not a number}}
+
 # ---------------------------------------------------------------- sweep process
 test match-42 {a sweep process with a missing or garbled spec stops with one line} -body {
     set folder [scratch match_row]

@@ -80,4 +80,45 @@ test match_sim-1 {the screened PCE of a delivered point against the point throug
         [expr {abs($bench_lost - $lost) < 3.0}]
 } -result {1 1 1}
 
+# ---------------------------------------------------------------- wiring at rf
+# The capacitors of the layout's extracted netlist (a fixture that
+# `signoff extract` wrote from the layout of commit 000aa9a) are put into
+# the schematic rectifier, whose nets they name. A capacitor from a net
+# that swings with rf to a quiet one loads rf nearly whole, through the
+# coupling capacitors of 2 pF, and one between two nets that swing
+# together costs nothing, so the susceptance they add at tt and -18 dBm
+# must be omega times the sum of the first kind within 10 %: 472.8 fF,
+# summed from the fixture by tandem::layout::swinging's sets. The
+# diffusion junctions that the extraction adds are left out here.
+test match_sim-2 {the susceptance the extracted wiring adds at rf against its swinging capacitance} -body {
+    set wired [file normalize build/tests/match_sim/wiring]
+    file delete -force $wired
+    file mkdir $wired/netlist $wired/record
+    file copy build/record/rect915_1meg.tcl $wired/record/
+    file copy build/fit $wired/fit
+    set caps [lsearch -all -inline -regexp [split [tandem::read_file tests/fixtures/rectifier_extracted.spice] \n] {^C}]
+    set text [tandem::read_file netlists/rectifier.spice]
+    set at [string first "\n.ends rectifier" $text]
+    tandem::write_file $wired/netlist/rectifier.spice \
+        "[string range $text 0 $at][join $caps \n][string range $text $at end]"
+
+    set swing [tandem::layout::swinging [tandem::layout::instances $text]]
+    set added 0.0
+    foreach line $caps {
+        lassign $line name a b value
+        if {($a in $swing) != ($b in $swing)} {
+            set added [expr {$added + $value}]
+        }
+    }
+    set cp {}
+    foreach build [list [file normalize build] $wired] {
+        set part [tandem::match::part [tandem::match::context $::design $build 1] 1meg tt -18]
+        lappend cp [dict get $part cp_f]
+    }
+    set delta [expr {[lindex $cp 1] - [lindex $cp 0]}]
+    puts stderr [format "match_sim: wiring adds %.1f fF at rf against %.1f fF by hand" [expr {$delta * 1e15}] \
+                     [expr {$added * 1e15}]]
+    list [llength $caps] [format %.1f [expr {$added * 1e15}]] [expr {abs($delta / $added - 1.0) <= 0.10}]
+} -result {415 472.8 1}
+
 cleanupTests

@@ -889,7 +889,7 @@ The 1 MOhm figures of the confirming sweeps through each match are given below, 
 
 Through the extracted match the 1 MOhm rows miss by up to 4.821 points (ff_hot's peak, 25.18 % against 30 %), and the windows at tt and ss_cold shrink to 10.65 and 7.47 dB. The reflected shares show that the extracted admittance moves further with power than the schematic's through a fixed shunt inductor. The likely cause, reasoned and not separated by a run, is that about a third of the added capacitance is the chain's diffusion junctions, whose capacitance follows the node voltages and so the power. The rows that the extracted rectifier misses stay in `signoff/pending` with these figures.
 
-CI rebuilds both matches (`make match`), the extracted one from `build/extracted/rectifier.spice`, and holds the extracted tables to the layout of the same run: at every corner of each load the admittance is solved once in the delivered form at the level of the chosen candidate's point, or for a grid point at the delivered level nearest the peak of its confirming sweep, and each of G and B must lie within 2 % of the committed delivered table there (tandem::match::stale_points and stale_judge, tests match-48 to match-50). In `make match` on the tree of this change the five points lay within 0.04 % in G and 0.01 % in B, at 5,782 to 12,152 timepoints each. A layout change that moves one further stops `make match` with one line naming the corner and asking for `make extract` and `make match-sweep VIEW=extracted`.
+CI rebuilds both matches (`make match`), the extracted one from `build/extracted/rectifier.spice`, and holds the extracted tables to the layout of the same run: at every corner of each load the admittance is solved once in the delivered form at the level of the chosen candidate's point, or for a grid point at the delivered level nearest the peak of its confirming sweep, and each of G and B must lie within 2 % of the committed delivered table there (tandem::match::stale_points and stale_judge, tests match-48 to match-50). In `make match` on the tree of this change the five points lay within 0.04 % in G and 0.01 % in B, at 5,782 to 12,152 timepoints each. A layout change that moves one further stops `make match` with one line naming the corner and asking for `make extract` and `make match-sweep VIEW=extracted`. Test match_sim-2 checks the susceptance against a hand sum: the extracted netlist's 415 capacitors, put into the schematic rectifier, add 437.3 fF at `rf` at tt and -18 dBm, against 472.8 fF summed over the capacitors from a net that swings with `rf` to a quiet one, within its 10 %. The pce and sens benches print the match they take with its view, and the fault `match_view_ignored`, whose patch makes them take the schematic's match on any netlist, fails test pce-40.
 
 The figures of the benches on the extracted netlist through the extracted match are those of the signoff run of `make test` on a worktree of the tree of this change, on eight cores, read from each bench's `command.log`, and are given below. The 27 extracted states were solved by `make states VIEW=extracted JOBS=6` from copies of the schematic's states (693,286 timepoints); the down walk of ss_cold failed at -24 dBm from its copied state and again cold, so ss_cold has no state below -21 dBm.
 
@@ -905,4 +905,4 @@ The figures of the benches on the extracted netlist through the extracted match 
 | step | 1 MOhm | tt, ss_cold, ff_hot | 214.1, 304.5, 115.8 mV | 137,356 each |
 | proof | 1 MOhm | tt, ss_cold, ff_hot | 3.929, 3.83, 10.29 % | operating points |
 
-The pce runs took 563,190 timepoints against the plan's line of 220,000, most of them at levels below the window where the match reflects 65 to 93 % of the power and no committed state exists. sensitivity_1v, vcomp_prediction and power_step are met on the extracted netlist, and the schematic items of the rows are no longer judged, because the cell has a layout.
+The pce runs took 563,190 timepoints against the plan's line of 220,000, most of them at levels below the window where the match reflects 65 to 93 % of the power and no committed state exists. sensitivity_1v, vcomp_prediction and power_step are met on the extracted netlist, and the schematic items of the rows are no longer judged, because the cell has a layout. `.ci/run` on a clean clone of commit 000aa9a with an empty HOME, pinned to two cores, passed in 1,094 s (18.2 minutes): drc 321 s with the density rules, spec 968 s, faults 87 s, and the 423 own tests beside signoff, with the same bench figures and timepoints as the eight-core run above.
