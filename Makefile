@@ -16,7 +16,7 @@ SIZER   := bin/tandem-sizer
 VIEW    ?= schematic
 TABLES  := $(if $(filter extracted,$(VIEW)),$(DATA)/extracted,$(DATA))
 
-.PHONY: all cells fit study chain limiter divider record plots netlist layout extract match match-sweep states views test signoff clean
+.PHONY: all cells fit study chain limiter divider record plots netlist layout extract match match-sweep states flow views test signoff clean
 .DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------- main job
@@ -88,6 +88,11 @@ match-sweep:
 
 match:
 	$(SIZER) match --design $(DESIGN) -j $(JOBS)
+
+# Every sizing step of a design from no tables, in the order of
+# lib/tandem/flow.tcl, into build/flow/NAME/; FROM=STEP reruns from a step.
+flow: cells
+	$(SIZER) flow --design $(DESIGN) -j $(JOBS) $(if $(FROM),--from $(FROM))
 
 # The steady states that the benches' first points start from run outside
 # CI like the sweeps, after match and match-sweep; they are committed beside

@@ -4,12 +4,6 @@
 
 namespace eval tandem::chain {
     variable fields {pmos_units pmos_l nmos_units mim_units}
-    variable grid {
-        pmos_units {1 2 3 4 6 8 10 12 16 20 24}
-        pmos_l     {0.35 0.5}
-        nmos_units {1 2 4}
-        mim_units  {8 16 24}
-    }
     variable margin 1.0
     variable scale  0.005
 }
@@ -279,13 +273,13 @@ proc tandem::chain::describe {sizes} {
 }
 
 # ---------------------------------------------------------------- sweeps
-proc tandem::chain::candidates {} {
-    variable grid
+# Every chain of the design's grids.
+proc tandem::chain::candidates {design} {
     set result {}
-    foreach pmos [dict get $grid pmos_units] {
-        foreach length [dict get $grid pmos_l] {
-            foreach nmos [dict get $grid nmos_units] {
-                foreach mim [dict get $grid mim_units] {
+    foreach pmos [tandem::design::grid $design chain_pmos_units] {
+        foreach length [tandem::design::grid $design chain_pmos_l] {
+            foreach nmos [tandem::design::grid $design chain_nmos_units] {
+                foreach mim [tandem::design::grid $design chain_mim_units] {
                     lappend result [dict create pmos_units $pmos pmos_l $length \
                                         nmos_units $nmos mim_units $mim]
                 }
@@ -304,7 +298,7 @@ proc tandem::chain::label {sizes} {
 # a job.
 proc tandem::chain::sweep {design build jobs optimum {limiter ""}} {
     set work {}
-    foreach sizes [candidates] {
+    foreach sizes [candidates $design] {
         set name [label $sizes]
         lappend work [list $name [list tandem::study::column $design \
             [deck $design tt $sizes $limiter] [file join $build runs chain $name] \
@@ -440,14 +434,18 @@ proc tandem::chain::read_chosen {path fields label sizes} {
 }
 
 # ---------------------------------------------------------------- step
-proc tandem::chain::main {design build jobs command} {
+# The study table is DATA's and the limiter RECORD's, the committed ones
+# by default.
+proc tandem::chain::main {design build jobs command {data ""} {record ""}} {
     variable sweep_fields
     variable node_fields
     variable current_fields
     variable counts
     variable fields
     set name [dict get $design name]
-    set data [file join $tandem::root designs $name]
+    if {$data eq ""} {
+        set data [file join $tandem::root designs $name]
+    }
     set study [tandem::study::read_table [file join $data study.tsv]]
     set optimum [dict create]
     foreach corner [dict keys [dict get $design corners]] {
@@ -456,7 +454,7 @@ proc tandem::chain::main {design build jobs command} {
     set folder [file join $build chain $name]
 
     # sweep at tt
-    set limiter [tandem::record::stack $design]
+    set limiter [tandem::record::stack $design $record]
     set rows {}
     foreach candidate [sweep $design $build $jobs $optimum $limiter] {
         lassign $candidate sizes points

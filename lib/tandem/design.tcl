@@ -18,6 +18,73 @@ namespace eval tandem::design {
     variable rescap {typical high low}
     variable unit_fields {w l}
     variable cells {rect_stage_p rect_stage_n div_seg div_seg_stack div_seg_long mim_unit}
+
+    # The grids of the sweeps, each a key of its own with its kind and the
+    # value a design file takes when it leaves the key out. The study's
+    # powers are whole dBm a step apart: it starts at start, rises to top,
+    # and falls from below start to bottom and on to floor until PCE drops
+    # below the window's threshold. Coarse and fine are its compensation
+    # steps in V.
+    variable grids {
+        study_start_dbm   {level     -14}
+        study_top_dbm     {level     -2}
+        study_bottom_dbm  {level     -26}
+        study_floor_dbm   {level     -40}
+        study_step_db     {step      1}
+        study_coarse_v    {positive  0.05}
+        study_fine_v      {positive  0.0125}
+        chain_pmos_units  {counts    {1 2 3 4 6 8 10 12 16 20 24}}
+        chain_pmos_l      {lengths   {0.35 0.5}}
+        chain_nmos_units  {counts    {1 2 4}}
+        chain_mim_units   {counts    {8 16 24}}
+    }
+}
+
+# The value of grid KEY of DESIGN.
+proc tandem::design::grid {design key} {
+    if {![dict exists $design grids $key]} {
+        tandem::fail "[dict get $design path]: no grid $key"
+    }
+    dict get $design grids $key
+}
+
+# A grid line's values of KIND: one whole dBm level, one positive number,
+# or a list of unit counts or of lengths in um, each above zero and rising.
+proc tandem::design::grid_value {where kind words} {
+    switch -- $kind {
+        level - step {
+            set value [lindex $words 0]
+            if {[llength $words] != 1 || ![string is integer -strict $value] || ($kind eq "step" && $value < 1)} {
+                tandem::fail "$where: needs one whole number of dB[expr {$kind eq "step" ? " of at least 1" : "m"}],\
+                              not '[join $words]'"
+            }
+            return $value
+        }
+        positive {
+            if {[llength $words] != 1} {
+                tandem::fail "$where: needs one value"
+            }
+            check_value $where positive [lindex $words 0]
+            return [lindex $words 0]
+        }
+        counts - lengths {
+            if {[llength $words] == 0} {
+                tandem::fail "$where: needs at least one value"
+            }
+            set previous ""
+            foreach value $words {
+                if {$kind eq "counts" && (![string is integer -strict $value] || $value < 1)} {
+                    tandem::fail "$where: $value is not a whole count of at least 1"
+                }
+                check_value $where positive $value
+                if {$previous ne "" && $value <= $previous} {
+                    tandem::fail "$where: $value does not rise from $previous"
+                }
+                set previous $value
+            }
+            return $words
+        }
+    }
 }
 
 proc tandem::design::check_value {where kind value} {
@@ -69,6 +136,7 @@ proc tandem::design::fields {where words names kinds} {
 }
 
 proc tandem::design::read {path} {
+    variable grids
     variable scalars
     variable corner_fields
     variable processes
@@ -82,7 +150,7 @@ proc tandem::design::read {path} {
         tandem::fail "$path: cannot read the design file"
     }
     set design [dict create path $path name [file rootname [file tail $path]] \
-                    corners [dict create] units [dict create]]
+                    corners [dict create] units [dict create] grids [dict create]]
 
     set number 0
     foreach line [split [tandem::read_file $file] \n] {
@@ -129,6 +197,18 @@ proc tandem::design::read {path} {
                 }
                 dict set design corners $name $corner
             }
+            grid {
+                set name [lindex $words 0]
+                if {![dict exists $grids $name]} {
+                    tandem::fail "$where: $name is not a grid ([join [dict keys $grids] {, }])"
+                }
+                set where "$where $name"
+                if {[dict exists $design grids $name]} {
+                    tandem::fail "$where: given twice"
+                }
+                dict set design grids $name [grid_value $where [lindex [dict get $grids $name] 0] \
+                                                 [lrange $words 1 end]]
+            }
             unit {
                 set name [lindex $words 0]
                 if {$name ni $cells} {
@@ -160,6 +240,17 @@ proc tandem::design::read {path} {
         if {![dict exists $design units $cell]} {
             tandem::fail "$path: key unit $cell is missing"
         }
+    }
+    dict for {name spec} $grids {
+        if {![dict exists $design grids $name]} {
+            dict set design grids $name [lindex $spec 1]
+        }
+    }
+    set order [lmap key {study_floor_dbm study_bottom_dbm study_start_dbm study_top_dbm} {
+        dict get $design grids $key}]
+    if {$order ne [lsort -integer $order] || [llength [lsort -unique $order]] != 4} {
+        tandem::fail "$path: key grid: the study's floor, bottom, start and top must rise,\
+                      not [join $order {, }] dBm"
     }
     if {[dict get $design pin_low_dbm] >= [dict get $design pin_high_dbm]} {
         tandem::fail "$path: key pin_low_dbm: [dict get $design pin_low_dbm] is not below\

@@ -222,8 +222,11 @@ namespace eval tandem::limiter {
 }
 
 # The record's study, chain and node lines, which the limiter is sized from.
-proc tandem::limiter::inputs {design} {
-    set record [tandem::record::parse [file join $tandem::root designs [dict get $design name] record.tcl]]
+proc tandem::limiter::inputs {design {path ""}} {
+    if {$path eq ""} {
+        set path [file join $tandem::root designs [dict get $design name] record.tcl]
+    }
+    set record [tandem::record::parse $path]
     set chain [dict get $record chain]
     set sizes [dict create]
     foreach field $tandem::chain::fields {
@@ -327,7 +330,9 @@ proc tandem::limiter::choose {candidates bounds} {
     return [lrange $best 2 3]
 }
 
-proc tandem::limiter::main {design build jobs command} {
+# The chain and study are those of the record in RECORD, the committed
+# record by default.
+proc tandem::limiter::main {design build jobs command {record ""}} {
     variable grid
     variable stress_levels
     variable top
@@ -341,7 +346,7 @@ proc tandem::limiter::main {design build jobs command} {
     set folder [file join $build limiter $name]
     set rload [dict get $design rload_ohm]
     set corners [dict keys [dict get $design corners]]
-    set in [inputs $design]
+    set in [inputs $design $record]
     set sizes [dict get $in sizes]
     set compensation [dict create]
     foreach corner $corners {

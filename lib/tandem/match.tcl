@@ -1333,13 +1333,16 @@ proc tandem::match::stale_judge {load corner level committed solved} {
 }
 
 # ---------------------------------------------------------------- rebuild
-# The match file from the committed tables of each view: each load's
+# The match file from the committed tables of each of VIEWS (both by
+# default): each load's
 # candidate chosen by the row table, rebuilt from one point at its corner
 # and power under the ideal drive on the view's netlist, or a grid point's
 # parts as the candidate table holds them. The record of the build gains
 # the schematic view's match lines.
-proc tandem::match::main {design build data jobs command} {
-    variable views
+proc tandem::match::main {design build data jobs command {views ""}} {
+    if {$views eq ""} {
+        set views $tandem::match::views
+    }
     set name [dict get $design name]
     set jobs_list {}
     set found [dict create]
@@ -1376,14 +1379,18 @@ proc tandem::match::main {design build data jobs command} {
         }
     }
     # the staleness check of the extracted tables, in the same pool
-    set tables [data_of $data extracted]
-    layout_commit $tables
-    set band_omega [omega [dict get $design band_hz]]
-    set context [context $design $build $jobs extracted]
-    foreach point [stale_points $design $tables] {
-        lassign $point load corner level
-        lappend jobs_list [list "stale extracted $load $corner" \
-                               [list tandem::match::part $context $load $corner $level $tables]]
+    set stale_list {}
+    if {"extracted" in $views} {
+        set tables [data_of $data extracted]
+        layout_commit $tables
+        set band_omega [omega [dict get $design band_hz]]
+        set context [context $design $build $jobs extracted]
+        set stale_list [stale_points $design $tables]
+        foreach point $stale_list {
+            lassign $point load corner level
+            lappend jobs_list [list "stale extracted $load $corner" \
+                                   [list tandem::match::part $context $load $corner $level $tables]]
+        }
     }
     set stales [dict create]
     dict for {label candidate} [tandem::spice::pool $jobs_list $jobs point] {
@@ -1395,7 +1402,7 @@ proc tandem::match::main {design build data jobs command} {
         dict set candidate view $view
         dict set found $view [dict get $candidate load] $candidate
     }
-    foreach point [stale_points $design $tables] {
+    foreach point $stale_list {
         lassign $point load corner level g b
         set solved [dict get $stales [list $load $corner]]
         stale_judge $load $corner $level [list $g $b] \

@@ -471,8 +471,8 @@ proc tandem::pce::inputs {argv bench} {
     if {![info exists env(SIGNOFF_RLOAD)]} {
         tandem::fail "SIGNOFF_RLOAD is not set"
     }
-    if {[llength $argv] != 1} {
-        tandem::fail "usage: tclsh benches/$bench.tcl DESIGN"
+    if {[llength $argv] ni {1 2}} {
+        tandem::fail "usage: tclsh benches/$bench.tcl DESIGN ?RECORD?"
     }
     if {![info exists env(SIGNOFF_NETLIST)]} {
         tandem::fail "SIGNOFF_NETLIST is not set"

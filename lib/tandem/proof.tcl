@@ -17,14 +17,15 @@ namespace eval tandem::proof {
 }
 
 # ---------------------------------------------------------------- inputs
-# What a command bench of the rectifier reads: its one argument, the design
-# file, signoff's variables, the design's record with its limited and
-# divider lines at the corner, and the device fit at the corner as the
-# sizer makes it. BENCH names the bench's script in the usage line.
+# What a command bench of the rectifier reads: its arguments, the design
+# file and a record other than the design's committed one, signoff's
+# variables, the record with its limited and divider lines at the corner,
+# and the device fit at the corner as the sizer makes it. BENCH names the
+# bench's script in the usage line.
 proc tandem::proof::inputs {argv bench} {
     global env
-    if {[llength $argv] != 1} {
-        tandem::fail "usage: tclsh benches/$bench.tcl DESIGN"
+    if {[llength $argv] ni {1 2}} {
+        tandem::fail "usage: tclsh benches/$bench.tcl DESIGN ?RECORD?"
     }
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
         if {![info exists env($name)]} {
@@ -37,7 +38,11 @@ proc tandem::proof::inputs {argv bench} {
         tandem::fail "the design has no corner $corner"
     }
     set folder $env(SIGNOFF_DIR)
-    set record [tandem::record::parse [file join designs [dict get $design name] record.tcl]]
+    set path [file join designs [dict get $design name] record.tcl]
+    if {[llength $argv] == 2} {
+        set path [lindex $argv 1]
+    }
+    set record [tandem::record::parse $path]
     foreach section {limited divider} {
         if {![dict exists $record $section $corner]} {
             tandem::fail "the record has no $section lines at $corner"

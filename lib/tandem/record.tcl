@@ -7,8 +7,9 @@ namespace eval tandem::record {
     variable proof_levels {-20 -12.5 -5}
 }
 
-# The record's lines from the tables in DATA.
-proc tandem::record::tables {design data} {
+# The record's lines from the tables in DATA. A PARTIAL record holds the
+# study and the chain only, which is what the limiter step reads.
+proc tandem::record::tables {design data {partial 0}} {
     set name [dict get $design name]
     set lines [list "# [string repeat = 76]" "# record.tcl   sizing record of $name" \
         "# [string repeat = 76]" \
@@ -63,8 +64,10 @@ proc tandem::record::tables {design data} {
         lappend lines [format "nodes %-8s %-4s %s" [lindex $row 0] [lindex $row 7] [lrange $row 8 16]]
     }
 
-    lappend lines {*}[limiter $design $data]
-    lappend lines {*}[limited $design $data]
+    if {!$partial} {
+        lappend lines {*}[limiter $design $data]
+        lappend lines {*}[limited $design $data]
+    }
 
     # currents
     lappend lines ""
@@ -248,8 +251,16 @@ proc tandem::record::parse_path {path} {
 
 # The limiter stack {levels units} of the design's committed record, or an
 # empty list when the record has none yet.
-proc tandem::record::stack {design} {
-    set path [file join $tandem::root designs [dict get $design name] record.tcl]
+# The limiter of the record in PATH as {levels units}, empty where the
+# record holds none or does not exist, or for the PATH none; the committed
+# record by default.
+proc tandem::record::stack {design {path ""}} {
+    if {$path eq "none"} {
+        return {}
+    }
+    if {$path eq ""} {
+        set path [file join $tandem::root designs [dict get $design name] record.tcl]
+    }
     if {![file isfile $path]} {
         return {}
     }

@@ -105,13 +105,7 @@ proc tandem::study::estimate {design target} {
 
 # ---------------------------------------------------------------- grid
 namespace eval tandem::study {
-    variable start     -14
-    variable bottom    -26
-    variable top       -2
-    variable floor     -40
     variable threshold 15.0
-    variable coarse    0.05
-    variable fine      0.0125
     variable margin    2.0
     variable reach     4
 }
@@ -132,11 +126,11 @@ proc tandem::study::value {number} {
 # through its two neighbours in dB, or from the one neighbour scaled by the
 # square root of the power step.
 proc tandem::study::column {design deck folder vcomp vcomp1} {
-    variable start
-    variable bottom
-    variable top
-    variable floor
     variable threshold
+    foreach {name key} {start study_start_dbm bottom study_bottom_dbm top study_top_dbm floor study_floor_dbm
+                        step study_step_db} {
+        set $name [tandem::design::grid $design $key]
+    }
     set id [tandem::spice::start $folder $deck]
     try {
         tandem::spice::exchange $id "alterparam vcomp=$vcomp\nalterparam vcomp1=$vcomp1"
@@ -148,14 +142,14 @@ proc tandem::study::column {design deck folder vcomp vcomp1} {
             set before ""
             if {$direction > 0} {
                 set levels {}
-                for {set level $start} {$level <= $top} {incr level} {
+                for {set level $start} {$level <= $top} {incr level $step} {
                     lappend levels $level
                 }
             } else {
                 lassign $anchor state jacobian previous
                 set before ""
                 set levels {}
-                for {set level [expr {$start - 1}]} {$level >= $floor} {incr level -1} {
+                for {set level [expr {$start - $step}]} {$level >= $floor} {incr level -$step} {
                     lappend levels $level
                 }
             }
@@ -358,9 +352,9 @@ proc tandem::study::around {center step count} {
 }
 
 proc tandem::study::sweep {design build jobs {limiter ""}} {
-    variable coarse
-    variable fine
     variable reach
+    set coarse [tandem::design::grid $design study_coarse_v]
+    set fine [tandem::design::grid $design study_fine_v]
     set corners [dict keys [dict get $design corners]]
     set fitted [tandem::fit::devices $design $corners $build $jobs]
     set table [dict create]
@@ -592,8 +586,10 @@ proc tandem::study::plot {table corner data output} {
 }
 
 # ---------------------------------------------------------------- step
-proc tandem::study::main {design build jobs command} {
-    set limiter [tandem::record::stack $design]
+# With RECORD, the limiter is that record's, none where it holds none;
+# without, the committed record's.
+proc tandem::study::main {design build jobs command {record ""}} {
+    set limiter [tandem::record::stack $design $record]
     set table [sweep $design $build $jobs $limiter]
     set path [file join $build study [dict get $design name] study.tsv]
     write_table $path $design $table $command $limiter

@@ -91,6 +91,10 @@ proc tandem::usage {} {
         "  states ?--design FILE? ?-j N? ?--build DIR? ?--data DIR? ?--limits FILE? ?--view schematic|extracted?"
         "      the steady state that each bench's first point starts from, solved"
         "      from the committed one or cold, written under the build folder"
+        "  flow ?--design FILE? ?-j N? ?--build DIR? ?--from STEP? ?--to STEP?"
+        "      every sizing step of the design in one fixed order, from no tables"
+        "      to the netlist and the match, in the build's flow folder; a step"
+        "      runs when its tables are missing or older than its inputs"
         "  help"
     } \n]
 }
@@ -227,6 +231,16 @@ proc tandem::main {argv} {
             } else {
                 match::main $design $build $data $jobs "tandem-sizer match"
             }
+        }
+        flow {
+            lassign [common $words {--from --to}] design build jobs extra
+            foreach option {from to} {
+                set $option ""
+                if {[dict exists $extra --$option]} {
+                    set $option [lindex [dict get $extra --$option] end]
+                }
+            }
+            flow::main [design::read $design] $build $jobs $from $to
         }
         states {
             lassign [common $words {--data --limits --view}] design build jobs extra

@@ -906,3 +906,36 @@ The figures of the benches on the extracted netlist through the extracted match 
 | proof | 1 MOhm | tt, ss_cold, ff_hot | 3.929, 3.83, 10.29 % | operating points |
 
 The pce runs took 563,190 timepoints against the plan's line of 220,000, most of them at levels below the window where the match reflects 65 to 93 % of the power and no committed state exists. sensitivity_1v, vcomp_prediction and power_step are met on the extracted netlist, and the schematic items of the rows are no longer judged, because the cell has a layout. `.ci/run` on a clean clone of commit 000aa9a with an empty HOME, pinned to two cores, passed in 1,094 s (18.2 minutes): drc 321 s with the density rules, spec 968 s, faults 87 s, and the 423 own tests beside signoff, with the same bench figures and timepoints as the eight-core run above.
+
+## 13 Flow
+
+`tandem-sizer flow --design FILE` (`make flow DESIGN=FILE`) sizes a design from its design file alone, in one order written in `lib/tandem/flow.tcl`, into the flow's own build folder `build/flow/NAME/`. Each step reads only the tables that the steps before it wrote in that folder, never a committed file, and its own tables are its checkpoint. The steps are listed below.
+
+| step | reads | writes |
+|---|---|---|
+| fit | the design | the device fit at every corner |
+| study_open | the fit | `tables/open/study.tsv`, the study without a limiter |
+| chain_open | the open study | `tables/open/chain.tsv`, `nodes.tsv`, `currents.tsv` |
+| record_open | the open study and chain | `tables/open/record.tcl`, the partial record of study and chain |
+| limiter | the partial record | the five limiter tables |
+| record_limited | the open tables and the limiter's | `tables/open/limited.tcl`, the record with the limiter |
+| study | the limited record | `tables/study.tsv`, the study with the limiter |
+| chain | that study and the limited record | `tables/chain.tsv`, `nodes.tsv`, `currents.tsv` |
+| divider | the fit and every table | the record with the dividers |
+| netlist | that record | `netlist/rectifier.spice` |
+| match_sweep | the netlist | the five match tables of the schematic view |
+| match | the record and the match tables | the match file and the full record |
+
+A run takes every step from the first one whose outputs are missing or older than one of its inputs, so a step that runs again makes every later step run again, and `--from STEP` reruns from a given step, `--to STEP` stops after one. A step whose inputs are missing stops the run with one line naming the step that writes them. Each step prints a line as it starts and one as it ends with its time, the rows of its tables and the sum of their timepoints columns, and the run ends with the chosen chain, limiter, dividers and match and each corner's study figures, read from the record. `tandem-sizer study`, `size --step chain`, `size --step limiter` and `record` still read the committed tables and record, as `make study`, `make chain`, `make limiter` and `make` use them.
+
+The grids of the sweeps are design-file keys, each `grid NAME VALUES` line replacing today's value, given below. A grid line with a value of the wrong kind, an unknown name or a second line of one name stops the sizer with one line naming the file, line and key (test design-19).
+
+| key | default | meaning |
+|---|---|---|
+| study_start_dbm, study_top_dbm | -14, -2 | the study's first power and the top it rises to |
+| study_bottom_dbm, study_floor_dbm | -26, -40 | the power it falls to, and on below until PCE drops under 15 %, at most to the floor |
+| study_step_db | 1 | the power step, whole dB |
+| study_coarse_v, study_fine_v | 0.05, 0.0125 | the compensation steps of the coarse and fine searches |
+| chain_pmos_units, chain_pmos_l, chain_nmos_units, chain_mim_units | 1 to 24, 0.35 and 0.5, 1 to 4, 8 to 24 | the chain's candidate lists, 198 chains |
+
+Tests flow-1 to flow-9 run the flow with a stand-in for each step that writes its outputs: from no tables every step runs once in order, a complete folder runs nothing, a removed table reruns its step and those after it, a table older than its input reruns from its step, `--from` and `--to`, a step without its inputs and an unknown step, a step that leaves out an output, the counts of a step's tables and a garbled count, and the progress lines.
