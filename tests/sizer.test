@@ -84,6 +84,16 @@ test sizer-13 {a view without a sweep, an unknown view and a relative build fold
                {1 {tandem-sizer: match: unknown view 'layout' (schematic, extracted)}} \
                [list 1 "tandem-sizer: match: $folder/view/extracted/rectifier.spice is missing, run make layout and signoff extract first"]]
 
+# A design with no tables of its own: each step stops on the first input
+# it lacks, naming the step that writes it.
+test sizer-14 {the chain, limiter and record of a design without tables stop with one line} -body {
+    file mkdir $folder/fresh
+    file copy -force designs/rect915_1meg.tcl $folder/fresh/fresh.tcl
+    list [sizer size --step chain --design $folder/fresh/fresh.tcl --build $folder/fresh/build] \
+        [sizer size --step limiter --design $folder/fresh/fresh.tcl --build $folder/fresh/build] \
+        [sizer record --design $folder/fresh/fresh.tcl --build $folder/fresh/build]
+} -result {{1 {tandem-sizer: chain: designs/fresh/study.tsv is missing, which the step study writes; run it first, or tandem-sizer flow}} {1 {tandem-sizer: limiter: designs/fresh/record.tcl is missing, which the step record (the study and the chain) writes; run it first, or tandem-sizer flow}} {1 {tandem-sizer: record: designs/fresh/study.tsv is missing, which the step study writes; run it first, or tandem-sizer flow}}}
+
 # ---------------------------------------------------------------- record
 test sizer-10 {the divider step rebuilds the record and its plot scripts and prints its figures} -body {
     lassign [sizer size --step divider -j 3 --build $folder/record] code output

@@ -446,6 +446,7 @@ proc tandem::chain::main {design build jobs command {data ""} {record ""}} {
     if {$data eq ""} {
         set data [file join $tandem::root designs $name]
     }
+    tandem::needs chain [file join $data study.tsv] study
     set study [tandem::study::read_table [file join $data study.tsv]]
     set optimum [dict create]
     foreach corner [dict keys [dict get $design corners]] {

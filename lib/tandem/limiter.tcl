@@ -346,6 +346,10 @@ proc tandem::limiter::main {design build jobs command {record ""}} {
     set folder [file join $build limiter $name]
     set rload [dict get $design rload_ohm]
     set corners [dict keys [dict get $design corners]]
+    if {$record eq ""} {
+        set record [file join $tandem::root designs [dict get $design name] record.tcl]
+    }
+    tandem::needs limiter $record "record (the study and the chain)"
     set in [inputs $design $record]
     set sizes [dict get $in sizes]
     set compensation [dict create]

@@ -20,10 +20,14 @@ proc tandem::record::tables {design data {partial 0}} {
         "# line holds n1 to n7, out and the drive amplitude, in V, and those at" \
         "# -12.5 dBm are interpolated in dB from -13 and -12 dBm." \
         "# The divider lines come from the device fit and the divider sizing."]
+    tandem::needs record [file join $data study.tsv] study
     set study [tandem::study::read_table [file join $data study.tsv]]
     lappend lines {*}[tandem::study::record $design $study]
 
     # chain
+    foreach table {chain nodes currents} {
+        tandem::needs record [file join $data $table.tsv] chain
+    }
     set choice [tandem::chain::pick [tandem::chain::read_sweep [file join $data chain.tsv]]]
     set chosen [dict get $choice chosen]
     set sizes [dict get $chosen sizes]
@@ -98,6 +102,9 @@ proc tandem::record::performance {section width corner curve outputs} {
 # The limiter lines: the stack chosen from the stack and bound tables, and
 # its figures at every corner from the stress, node and startup tables.
 proc tandem::record::limiter {design data} {
+    foreach table {limiter_bounds limiter_stack limiter_stress limiter_nodes} {
+        tandem::needs record [file join $data $table.tsv] limiter
+    }
     set rload [dict get $design rload_ohm]
     set bounds [dict create]
     foreach row [tandem::table::read [file join $data limiter_bounds.tsv] \

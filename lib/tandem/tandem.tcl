@@ -22,6 +22,14 @@ proc tandem::shown {path} {
     return $path
 }
 
+# Stops STEP with one line when its input PATH, which the step WRITER
+# writes, does not exist.
+proc tandem::needs {step path writer} {
+    if {![file exists $path]} {
+        fail "$step: [shown $path] is missing, which the step $writer writes; run it first, or tandem-sizer flow"
+    }
+}
+
 proc tandem::write_file {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]

@@ -926,7 +926,7 @@ The pce runs took 563,190 timepoints against the plan's line of 220,000, most of
 | match_sweep | the netlist | the five match tables of the schematic view |
 | match | the record and the match tables | the match file and the full record |
 
-A run takes every step from the first one whose outputs are missing or older than one of its inputs, so a step that runs again makes every later step run again, and `--from STEP` reruns from a given step, `--to STEP` stops after one. A step whose inputs are missing stops the run with one line naming the step that writes them. Each step prints a line as it starts and one as it ends with its time, the rows of its tables and the sum of their timepoints columns, and the run ends with the chosen chain, limiter, dividers and match and each corner's study figures, read from the record. `tandem-sizer study`, `size --step chain`, `size --step limiter` and `record` still read the committed tables and record, as `make study`, `make chain`, `make limiter` and `make` use them.
+A run takes every step from the first one whose outputs are missing or older than one of its inputs, so a step that runs again makes every later step run again, and `--from STEP` reruns from a given step, `--to STEP` stops after one. A step whose inputs are missing stops the run with one line naming the step that writes them. Each step prints a line as it starts and one as it ends with its time, the rows of its tables and the sum of their timepoints columns, and the run ends with the chosen chain, limiter, dividers and match and each corner's study figures, read from the record. `tandem-sizer study`, `size --step chain`, `size --step limiter` and `record` still read the committed tables and record, as `make study`, `make chain`, `make limiter` and `make` use them, and each stops with one line naming the missing file and the step that writes it when run on a design that has no tables, such as the limiter of a design without a record (test sizer-14).
 
 The grids of the sweeps are design-file keys, each `grid NAME VALUES` line replacing today's value, given below. A grid line with a value of the wrong kind, an unknown name or a second line of one name stops the sizer with one line naming the file, line and key (test design-19).
 
