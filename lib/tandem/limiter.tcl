@@ -423,12 +423,15 @@ proc tandem::limiter::main {design build jobs command {record ""}} {
     set limiter [choose [evaluate $stack $limits $rload] $limits]
     puts stderr "limiter: [tandem::shown $folder]/limiter_bounds.tsv, limiter_stack.tsv"
 
-    # the chain with the chosen limiter
+    # the chain with the chosen limiter, its nodes on a 1 dB grid whatever
+    # the study's step, because the divider step reads them at any whole dBm
+    set stepped $design
+    dict set stepped grids study_step_db 1
     set work {}
     foreach corner $corners {
         lappend work [list limited/$corner/$top [list tandem::limiter::stress_job $design $corner \
             $sizes $limiter $build $top [dict get $compensation $corner]]]
-        lappend work [list sweep/$corner [list tandem::study::column $design \
+        lappend work [list sweep/$corner [list tandem::study::column $stepped \
             [tandem::chain::deck $design $corner $sizes $limiter] \
             [file join $build runs limiter sweep $corner] {*}[dict get $compensation $corner]]]
         lappend work [list startup/$corner [list tandem::limiter::startup_job $design $corner \

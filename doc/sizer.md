@@ -939,3 +939,20 @@ The grids of the sweeps are design-file keys, each `grid NAME VALUES` line repla
 | chain_pmos_units, chain_pmos_l, chain_nmos_units, chain_mim_units | 1 to 24, 0.35 and 0.5, 1 to 4, 8 to 24 | the chain's candidate lists, 198 chains |
 
 Tests flow-1 to flow-9 run the flow with a stand-in for each step that writes its outputs: from no tables every step runs once in order, a complete folder runs nothing, a removed table reruns its step and those after it, a table older than its input reruns from its step, `--from` and `--to`, a step without its inputs and an unknown step, a step that leaves out an output, the counts of a step's tables and a garbled count, and the progress lines.
+
+The limiter solves the chain's node voltages with its chosen limiter on a 1 dB grid whatever the study's step, because the divider step reads them at any whole dBm of the study's bands; on a 4 dB grid the divider step stopped at tt and -19 dBm.
+
+The short design `tests/cases/flow/short.tcl` is the default design on coarse grids: powers from -29 to -5 dBm in 4 dB steps, compensation steps of 0.1 and 0.05 V, and two chains (8 and 16 PMOS units of L 0.5 um, 2 NMOS units, 16 MIM units). Its flow to the netlist ran outside CI on two cores, under other runs on the same machine, with the steps' counts given below (the limiter, study and chain from a second run with `--from limiter`, after the 1 dB grid of the paragraph above).
+
+| step | time (s) | points | timepoints |
+|---|---|---|---|
+| study_open | 154.8 | 307 | 790,762 |
+| chain_open | 91.4 | 38 | 92,120 |
+| limiter | 242.3 | 153 | 233,231 |
+| study | 322.2 | 311 | 853,188 |
+| chain | 69.5 | 38 | 99,372 |
+| divider | 15.1 | | |
+
+The 2,068,673 timepoints put the short flow far past the few core-minutes a CI test may take, so it is not a test yet (`unbuilt:sizer:flow` in `signoff/pending`). It chose a limiter of 4 levels of 6 units, and through `signoff sim` of a configuration outside the repository its netlist gave vcomp_prediction/schematic 4.767 % at tt, 9.186 % at ss_cold and 50.62 % at ff_hot, which misses the row's 15 %.
+
+The default design's flow was run on a worktree on six cores. Its study with the limiter differs from the committed `study.tsv` in the third digit (PCE 13.49 % against 13.41 % at ff_hot, -33 dBm and the first M1 setting) and holds one row fewer, and its limiter bounds differ by up to 0.044 V (ff_hot's lower bound 1.458 against 1.502 V), while it chose the same limiter, 3 levels of 2 units. The committed tables were made by the single steps of earlier commits, so the flow does not reproduce them yet.
