@@ -1,0 +1,37 @@
+# ============================================================================
+# band868.tcl   868 MHz into 500 kOhm on the short grids
+# ============================================================================
+# Read as data by tandem-sizer, one key and its values a line.
+
+# ---------------------------------------------------------------- band and load
+kit           sky130A
+band_hz       868e6
+rload_ohm     500e3
+pin_low_dbm   -20
+pin_high_dbm  -5
+
+# ---------------------------------------------------------------- corners
+corner  tt       process tt  temp 27   res typical  cap typical
+corner  ss_cold  process ss  temp -40  res high     cap high
+corner  ff_hot   process ff  temp 85   res low      cap low
+
+# ---------------------------------------------------------------- leaf cell units
+unit  rect_stage_p   w 5      l 0.35
+unit  rect_stage_n   w 2.25   l 0.35
+unit  div_seg        w 0.42   l 1
+unit  div_seg_stack  w 0.42   l 1
+unit  div_seg_long   w 0.42   l 8
+unit  mim_unit       w 11.03  l 11.03
+
+# ---------------------------------------------------------------- grids
+grid study_start_dbm   -13
+grid study_top_dbm     -5
+grid study_bottom_dbm  -21
+grid study_floor_dbm   -29
+grid study_step_db     4
+grid study_coarse_v    0.1
+grid study_fine_v      0.05
+grid chain_pmos_units  8 16
+grid chain_pmos_l      0.5
+grid chain_nmos_units  2
+grid chain_mim_units   16
