@@ -957,4 +957,16 @@ The 2,068,673 timepoints put the short flow far past the few core-minutes a CI t
 
 The design `tests/cases/flow/band868.tcl` is the short design at 868 MHz into 500 kOhm. Its flow to the netlist ran outside CI on two cores in 749.5 s (1,807,006 timepoints) and chose a record of its own: the chain of 16 PMOS units, a limiter of 3 levels of 2 units and 164 divider transistors, against 8 PMOS units, 4 levels of 6 units and 59 transistors for the short design at 915 MHz into 1 MOhm. Through `signoff sim` its netlist gave vcomp_prediction/schematic 11.44 % at tt, 91.32 % at ss_cold and 60.76 % at ff_hot. Neither design's match was swept, so the flow's match steps have run on no design yet, and the divider sizing that the flow reaches on coarse grids misses the proof at the extreme corners, which the divider search of section 9 of the plan must answer.
 
-The default design's flow was run on a worktree on six cores. Its study with the limiter differs from the committed `study.tsv` in the third digit (PCE 13.49 % against 13.41 % at ff_hot, -33 dBm and the first M1 setting) and holds one row fewer, and its limiter bounds differ by up to 0.044 V (ff_hot's lower bound 1.458 against 1.502 V), while it chose the same limiter, 3 levels of 2 units. The committed tables were made by the single steps of earlier commits, so the flow does not reproduce them yet.
+The default design's flow was run on a worktree on six cores. Its study with the limiter differs from the committed `study.tsv` in the third digit (PCE 13.49 % against 13.41 % at ff_hot, -33 dBm and the first M1 setting) and holds one row fewer, and its limiter bounds differ by up to 0.044 V (ff_hot's lower bound 1.458 against 1.502 V), while it chose the same limiter, 3 levels of 2 units. The committed tables were made by the single steps of earlier commits, so the flow does not reproduce them yet. Its steps to the netlist took the times given below, on six cores with other runs on the machine.
+
+| step | time (s) | points | timepoints |
+|---|---|---|---|
+| fit | 0.5 | | |
+| study_open | 123.9 | 2,067 | 1,676,290 |
+| chain_open | 1,343.9 | 6,493 | 4,563,762 |
+| limiter | 85.1 | 177 | 213,265 |
+| study | 139.8 | 2,068 | 1,501,164 |
+| chain | 1,425.2 | 6,490 | 4,497,220 |
+| divider | 17.2 | | |
+
+The two chain sweeps of 198 candidates take nine tenths of the 3,136 s to the netlist, so the plan's 30 minutes on eight cores asks for the coarse-to-fine chain search, which is not built. The flow chose the committed chain (16 PMOS units of L 0.5 um, 1 NMOS unit, 8 MIM units, window 23.05 against 23.04 dB in the sweep) and limiter, but other dividers: in the record's words divider A's compensating element `stack 4` in place of `stack 3`, B's elements `par 4` and `long 1 3` in place of `stack 6` and `long 3 3`, and D's `stack 4` and `long 2 6` in place of `par 1` and `long 1 6`, 53 transistors and a drift floor of 131.5 mV against 51 and 127.4 mV. The divider search moves with the study's bands in their third digit.
