@@ -1239,6 +1239,20 @@ namespace eval tandem::match {
     variable stale 0.02
 }
 
+# The candidate of LOAD that the row table of VIEW chose (CHOSEN, as
+# tandem::match::choose gives it), from that view's CANDIDATES.
+proc tandem::match::chosen_candidate {chosen candidates load view} {
+    if {![dict exists $chosen $load]} {
+        tandem::fail "match: the $view row table has no candidate of load $load"
+    }
+    set name [lindex [dict get $chosen $load] 0]
+    set candidate [named $candidates $load $name]
+    if {$candidate eq ""} {
+        tandem::fail "match: the $view candidate table has no $name of load $load"
+    }
+    return $candidate
+}
+
 # The commit that TABLES' layout.txt names.
 proc tandem::match::layout_commit {tables} {
     set path [file join $tables layout.txt]
@@ -1276,14 +1290,8 @@ proc tandem::match::stale_points {design tables} {
     set delivered [delivered_points [read_points [file join $tables match_delivered.tsv]]]
     set points {}
     foreach {load corners} [loads $design] {
-        if {![dict exists $chosen $load]} {
-            tandem::fail "match: the extracted row table has no candidate of load $load"
-        }
-        set name [lindex [dict get $chosen $load] 0]
-        set candidate [named $candidates $load $name]
-        if {$candidate eq ""} {
-            tandem::fail "match: the extracted candidate table has no $name of load $load"
-        }
+        set candidate [chosen_candidate $chosen $candidates $load extracted]
+        set name [dict get $candidate candidate]
         foreach corner $corners {
             if {[dict get $candidate corner] ne "grid"} {
                 set level [dict get $candidate power_dbm]
@@ -1352,14 +1360,8 @@ proc tandem::match::main {design build data jobs command {views ""}} {
         set candidates [read_candidates [file join $tables match_candidates.tsv]]
         set context ""
         foreach {load corners} [loads $design] {
-            if {![dict exists $chosen $load]} {
-                tandem::fail "match: the $view row table has no candidate of load $load"
-            }
-            set wanted [lindex [dict get $chosen $load] 0]
-            set candidate [named $candidates $load $wanted]
-            if {$candidate eq ""} {
-                tandem::fail "match: the $view candidate table has no $wanted of load $load"
-            }
+            set candidate [chosen_candidate $chosen $candidates $load $view]
+            set wanted [dict get $candidate candidate]
             set corner [dict get $candidate corner]
             if {$corner eq "grid"} {
                 dict set candidate timepoints 0
