@@ -90,9 +90,10 @@ match:
 	$(SIZER) match --design $(DESIGN) -j $(JOBS)
 
 # Every sizing step of a design from no tables, in the order of
-# lib/tandem/flow.tcl, into build/flow/NAME/; FROM=STEP reruns from a step.
+# lib/tandem/flow.tcl, into build/flow/NAME/; FROM=STEP reruns from a step
+# and TO=STEP stops after one.
 flow: cells
-	$(SIZER) flow --design $(DESIGN) -j $(JOBS) $(if $(FROM),--from $(FROM))
+	$(SIZER) flow --design $(DESIGN) -j $(JOBS) $(if $(FROM),--from $(FROM)) $(if $(TO),--to $(TO))
 
 # The steady states that the benches' first points start from run outside
 # CI like the sweeps, after match and match-sweep; they are committed beside
