@@ -968,5 +968,8 @@ The default design's flow was run on a worktree on six cores. Its study with the
 | study | 139.8 | 2,068 | 1,501,164 |
 | chain | 1,425.2 | 6,490 | 4,497,220 |
 | divider | 17.2 | | |
+| netlist | 0.0 | | |
+| match_sweep | 1,314.7 | 4,321 | 4,945,582 |
+| match | 0.0 | | |
 
-The two chain sweeps of 198 candidates take nine tenths of the 3,136 s to the netlist, so the plan's 30 minutes on eight cores asks for the coarse-to-fine chain search, which is not built. The flow chose the committed chain (16 PMOS units of L 0.5 um, 1 NMOS unit, 8 MIM units, window 23.05 against 23.04 dB in the sweep) and limiter, but other dividers: in the record's words divider A's compensating element `stack 4` in place of `stack 3`, B's elements `par 4` and `long 1 3` in place of `stack 6` and `long 3 3`, and D's `stack 4` and `long 2 6` in place of `par 1` and `long 1 6`, 53 transistors and a drift floor of 131.5 mV against 51 and 127.4 mV. The divider search moves with the study's bands in their third digit.
+The whole flow took 4,451.5 s. The two chain sweeps of 198 candidates take nine tenths of the 3,136 s to the netlist, so the plan's 30 minutes on eight cores asks for the coarse-to-fine chain search, which is not built. The flow chose the committed chain (16 PMOS units of L 0.5 um, 1 NMOS unit, 8 MIM units, window 23.05 against 23.04 dB in the sweep) and limiter, but other dividers: in the record's words divider A's compensating element `stack 4` in place of `stack 3`, B's elements `par 4` and `long 1 3` in place of `stack 6` and `long 3 3`, and D's `stack 4` and `long 2 6` in place of `par 1` and `long 1 6`, 53 transistors and a drift floor of 131.5 mV against 51 and 127.4 mV. The divider search moves with the study's bands in their third digit. The flow's match sweep on its own netlist chose f3.0-07-08 for 1 MOhm (89.98 nH and 0.2030 pF) with a least margin of +0.1534 over the corners in its confirming sweeps on the schematic, where the committed schematic match f3.0-02-01 had -0.1053 on the committed dividers, and f1.0-03-02 and f1.0-05-00 for 500 and 300 kOhm.
