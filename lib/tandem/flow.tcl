@@ -146,19 +146,10 @@ proc tandem::flow::tally {paths} {
         if {[file extension $path] ne ".tsv" || ![file isfile $path]} {
             continue
         }
-        set header ""
-        set number 0
-        foreach line [split [tandem::read_file $path] \n] {
-            incr number
-            if {$line eq "" || [string index $line 0] eq "#"} {
-                continue
-            }
-            set cells [split $line \t]
-            if {$header eq ""} {
-                set header $cells
-                set column [lsearch -exact $header timepoints]
-                continue
-            }
+        set lines [tandem::table::lines $path table]
+        set column [lsearch -exact [lindex $lines 0 1] timepoints]
+        foreach line [lrange $lines 1 end] {
+            lassign $line number cells
             incr points
             if {$column < 0} {
                 continue

@@ -356,14 +356,25 @@ proc tandem::match::loads {design} {
 }
 
 # ---------------------------------------------------------------- views
+proc tandem::match::check_view {view} {
+    variable views
+    if {$view ni $views} {
+        tandem::fail "match: unknown view '$view' ([join $views {, }])"
+    }
+}
+
+# FOLDER itself for the schematic, its subfolder named after another VIEW:
+# where a view keeps its tables, states and runs.
+proc tandem::match::view_folder {folder view} {
+    check_view $view
+    expr {$view eq "schematic" ? $folder : [file join $folder $view]}
+}
+
 # The rectifier's netlist of VIEW under BUILD: the record's, or the
 # layout's as `signoff extract` writes it.
 proc tandem::match::netlist_of {build view} {
-    switch -- $view {
-        schematic { return [file join $build netlist rectifier.spice] }
-        extracted { return [file join $build extracted rectifier.spice] }
-    }
-    tandem::fail "match: unknown view '$view' (schematic, extracted)"
+    check_view $view
+    file join $build [expr {$view eq "schematic" ? "netlist" : $view}] rectifier.spice
 }
 
 # The netlist of VIEW under BUILD, which must exist.
@@ -379,8 +390,7 @@ proc tandem::match::netlist_file {build view} {
 # The folder of VIEW's committed tables and states under the design's
 # folder DATA.
 proc tandem::match::data_of {data view} {
-    netlist_of "" $view
-    expr {$view eq "schematic" ? $data : [file join $data $view]}
+    view_folder $data $view
 }
 
 # The view of the rectifier netlist in PATH: schematic where its rectifier
@@ -1008,8 +1018,7 @@ proc tandem::match::choose {rows} {
 
 # ---------------------------------------------------------------- tables
 proc tandem::match::folder {design build {view schematic}} {
-    set folder [file join $build match [dict get $design name]]
-    expr {$view eq "schematic" ? $folder : [file join $folder $view]}
+    view_folder [file join $build match [dict get $design name]] $view
 }
 
 # The delivered points of a point table as a dict by load and corner of
@@ -1224,9 +1233,6 @@ proc tandem::match::sweep {design build jobs command {stage all} {view schematic
         delivered { delivered $design $build $jobs $command $view }
         screen    { screen_all $design $build $command $view }
         confirm   { confirm $design $build $jobs $command $view }
-        default {
-            tandem::fail "match: unknown stage $stage (delivered, screen, confirm)"
-        }
     }
 }
 
@@ -1323,14 +1329,17 @@ proc tandem::match::stale_points {design tables} {
 
 # The admittance SOLVED {g b} of LOAD at CORNER and LEVEL against the
 # committed {g b}: each within STALE of its committed value, else one line
-# that names the corner and asks for the sweep.
+# that names the corner and asks for the sweep. Returns the two changes as
+# shares of the committed values.
 proc tandem::match::stale_judge {load corner level committed solved} {
     variable stale
+    set changes {}
     foreach {name old new} [list G [lindex $committed 0] [lindex $solved 0] B [lindex $committed 1] [lindex $solved 1]] {
         if {![tandem::number $old] || ![tandem::number $new] || $old == 0} {
             tandem::fail "match: the $name of $load at $corner and $level dBm is '$new' against '$old', not two numbers"
         }
         set change [expr {$new / $old - 1.0}]
+        lappend changes $change
         if {abs($change) > $stale} {
             tandem::fail [format "match: at %s the extracted %s of %s at %s dBm is %+.2f %% off the committed table,\
                                   past %g %%, so the layout has moved since the extracted match sweep: rerun it\
@@ -1338,15 +1347,15 @@ proc tandem::match::stale_judge {load corner level committed solved} {
                               $corner $name $load $level [expr {100.0 * $change}] [expr {100.0 * $stale}]]
         }
     }
+    return $changes
 }
 
 # ---------------------------------------------------------------- rebuild
 # The match file from the committed tables of each of VIEWS (both by
-# default): each load's
-# candidate chosen by the row table, rebuilt from one point at its corner
-# and power under the ideal drive on the view's netlist, or a grid point's
-# parts as the candidate table holds them. The record of the build gains
-# the schematic view's match lines.
+# default): each load's candidate chosen by the row table, rebuilt from one
+# point at its corner and power under the ideal drive on the view's
+# netlist, or a grid point's parts as the candidate table holds them. The
+# record of the build gains the schematic view's match lines.
 proc tandem::match::main {design build data jobs command {views ""}} {
     if {$views eq ""} {
         set views $tandem::match::views
@@ -1354,11 +1363,11 @@ proc tandem::match::main {design build data jobs command {views ""}} {
     set name [dict get $design name]
     set jobs_list {}
     set found [dict create]
+    set contexts [dict create]
     foreach view $views {
         set tables [data_of $data $view]
         set chosen [choose [read_rows [file join $tables match_rows.tsv]]]
         set candidates [read_candidates [file join $tables match_candidates.tsv]]
-        set context ""
         foreach {load corners} [loads $design] {
             set candidate [chosen_candidate $chosen $candidates $load $view]
             set wanted [dict get $candidate candidate]
@@ -1371,11 +1380,11 @@ proc tandem::match::main {design build data jobs command {views ""}} {
                 tandem::fail "match: the $view candidate $wanted of load $load names corner $corner,\
                               which the design lacks"
             } else {
-                if {$context eq ""} {
-                    set context [context $design $build $jobs $view]
+                if {![dict exists $contexts $view]} {
+                    dict set contexts $view [context $design $build $jobs $view]
                 }
                 lappend jobs_list [list "part $view $load $wanted" \
-                                       [list tandem::match::part $context $load $corner \
+                                       [list tandem::match::part [dict get $contexts $view] $load $corner \
                                             [dict get $candidate power_dbm] $tables]]
             }
         }
@@ -1386,12 +1395,15 @@ proc tandem::match::main {design build data jobs command {views ""}} {
         set tables [data_of $data extracted]
         layout_commit $tables
         set band_omega [omega [dict get $design band_hz]]
-        set context [context $design $build $jobs extracted]
+        if {![dict exists $contexts extracted]} {
+            dict set contexts extracted [context $design $build $jobs extracted]
+        }
         set stale_list [stale_points $design $tables]
         foreach point $stale_list {
             lassign $point load corner level
             lappend jobs_list [list "stale extracted $load $corner" \
-                                   [list tandem::match::part $context $load $corner $level $tables]]
+                                   [list tandem::match::part [dict get $contexts extracted] $load $corner \
+                                        $level $tables]]
         }
     }
     set stales [dict create]
@@ -1407,11 +1419,12 @@ proc tandem::match::main {design build data jobs command {views ""}} {
     foreach point $stale_list {
         lassign $point load corner level g b
         set solved [dict get $stales [list $load $corner]]
-        stale_judge $load $corner $level [list $g $b] \
-            [list [expr {1.0 / [dict get $solved rp_ohm]}] [expr {$band_omega * [dict get $solved cp_f]}]]
+        lassign [stale_judge $load $corner $level [list $g $b] \
+                     [list [expr {1.0 / [dict get $solved rp_ohm]}] [expr {$band_omega * [dict get $solved cp_f]}]]] \
+            g_change b_change
         puts stderr [format "match: stale check of %s at %s, %s dBm: G %+.2f %%, B %+.2f %%, %d timepoints" \
-                         $load $corner $level [expr {100.0 * ($g > 0 ? 1.0 / [dict get $solved rp_ohm] / $g - 1.0 : 0)}] \
-                         [expr {100.0 * ($band_omega * [dict get $solved cp_f] / $b - 1.0)}] [dict get $solved timepoints]]
+                         $load $corner $level [expr {100.0 * $g_change}] [expr {100.0 * $b_change}] \
+                         [dict get $solved timepoints]]
     }
     set loads {}
     foreach view $views {

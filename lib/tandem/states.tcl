@@ -481,8 +481,7 @@ proc tandem::states::walks {keys} {
 
 # The folder under BUILD that the states of VIEW are written to.
 proc tandem::states::folder {design build view} {
-    set folder [file join $build states [dict get $design name]]
-    expr {$view eq "schematic" ? $folder : [file join $folder $view]}
+    tandem::match::view_folder [file join $build states [dict get $design name]] $view
 }
 
 # Every state of VIEW, each walk starting from the states committed in the

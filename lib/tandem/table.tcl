@@ -29,23 +29,33 @@ proc tandem::table::write {path title command notes fields rows {text 0} {counts
     tandem::write_file $path [join $lines \n]\n
 }
 
+# The lines of the table in PATH that are neither empty nor comments, each
+# {number cells} with its line number, the header first. LABEL names the
+# table where the file cannot be read.
+proc tandem::table::lines {path label} {
+    if {![file isfile $path]} {
+        tandem::fail "[tandem::shown $path]: cannot read the $label"
+    }
+    set result {}
+    set number 0
+    foreach line [split [tandem::read_file $path] \n] {
+        incr number
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend result [list $number [split $line \t]]
+        }
+    }
+    return $result
+}
+
 # The rows of a table whose header is FIELDS, each a list of words. The
 # first TEXT fields and those named in WORDS are words, and the others must
 # be numbers.
 proc tandem::table::read {path fields text label {words {}}} {
     set shown [tandem::shown $path]
-    if {![file isfile $path]} {
-        tandem::fail "$shown: cannot read the $label"
-    }
     set rows {}
     set header 0
-    set number 0
-    foreach line [split [tandem::read_file $path] \n] {
-        incr number
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set cells [split $line \t]
+    foreach line [lines $path $label] {
+        lassign $line number cells
         if {!$header} {
             if {$cells ne [list {*}$fields]} {
                 tandem::fail "$shown:$number: the header is not [join $fields {, }]"

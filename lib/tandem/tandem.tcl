@@ -151,6 +151,12 @@ proc tandem::common {words extra} {
     return [list $design $build $jobs $others]
 }
 
+# The last value of option NAME among EXTRA, as tandem::common returns
+# them, or DEFAULT where it is not given.
+proc tandem::given {extra name default} {
+    expr {[dict exists $extra $name] ? [lindex [dict get $extra $name] end] : $default}
+}
+
 proc tandem::main {argv} {
     variable root
     set command [lindex $argv 0]
@@ -193,10 +199,7 @@ proc tandem::main {argv} {
         record {
             lassign [common $words {--data}] design build jobs extra
             set design [design::read $design]
-            set data [file join $root designs [dict get $design name]]
-            if {[dict exists $extra --data]} {
-                set data [lindex [dict get $extra --data] end]
-            }
+            set data [given $extra --data [file join $root designs [dict get $design name]]]
             record::main $design $build $data $jobs
         }
         netlist {
@@ -216,10 +219,7 @@ proc tandem::main {argv} {
                 return
             }
             set design [design::read $design]
-            set data [file join $root designs [dict get $design name]]
-            if {[dict exists $extra --data]} {
-                set data [lindex [dict get $extra --data] end]
-            }
+            set data [given $extra --data [file join $root designs [dict get $design name]]]
             set command "tandem-sizer match [join [lrange $argv 1 end]]"
             foreach option {--stage --view} {
                 if {[dict exists $extra $option] && !$sweep} {
@@ -227,45 +227,23 @@ proc tandem::main {argv} {
                 }
             }
             if {$sweep} {
-                set stage all
-                if {[dict exists $extra --stage]} {
-                    set stage [lindex [dict get $extra --stage] end]
-                }
-                set view schematic
-                if {[dict exists $extra --view]} {
-                    set view [lindex [dict get $extra --view] end]
-                }
-                match::sweep $design $build $jobs $command $stage $view
+                match::sweep $design $build $jobs $command [given $extra --stage all] \
+                    [given $extra --view schematic]
             } else {
                 match::main $design $build $data $jobs "tandem-sizer match"
             }
         }
         flow {
             lassign [common $words {--from --to}] design build jobs extra
-            foreach option {from to} {
-                set $option ""
-                if {[dict exists $extra --$option]} {
-                    set $option [lindex [dict get $extra --$option] end]
-                }
-            }
-            flow::main [design::read $design] $build $jobs $from $to
+            flow::main [design::read $design] $build $jobs [given $extra --from ""] [given $extra --to ""]
         }
         states {
             lassign [common $words {--data --limits --view}] design build jobs extra
             set design [design::read $design]
-            set data [file join $root designs [dict get $design name]]
-            set limits [file join $root signoff rectifier.limits.toml]
-            if {[dict exists $extra --data]} {
-                set data [lindex [dict get $extra --data] end]
-            }
-            if {[dict exists $extra --limits]} {
-                set limits [lindex [dict get $extra --limits] end]
-            }
-            set view schematic
-            if {[dict exists $extra --view]} {
-                set view [lindex [dict get $extra --view] end]
-            }
-            tandem::match::netlist_of $build $view
+            set data [given $extra --data [file join $root designs [dict get $design name]]]
+            set limits [given $extra --limits [file join $root signoff rectifier.limits.toml]]
+            set view [given $extra --view schematic]
+            match::check_view $view
             states::main $design $build $data $limits $jobs "tandem-sizer states" $view
         }
         help - "" {
