@@ -953,7 +953,7 @@ The short design `tests/cases/flow/short.tcl` is the default design on coarse gr
 | chain | 69.5 | 38 | 99,372 |
 | divider | 15.1 | | |
 
-The 2,068,673 timepoints put the short flow far past the few core-minutes a CI test may take, so it is not a test yet (`unbuilt:sizer:flow` in `signoff/pending`). It chose a limiter of 4 levels of 6 units, and through `signoff sim` of a configuration outside the repository its netlist gave vcomp_prediction/schematic 4.767 % at tt, 9.186 % at ss_cold and 50.62 % at ff_hot, which misses the row's 15 %.
+The 2,068,673 timepoints put the short flow far past the few core-minutes a CI test may take, so it is not a test. The locked open-items list has no row for the flow, so its open parts are held by own test cases listed under `misses:` in `signoff/pending` as each is written. It chose a limiter of 4 levels of 6 units, and through `signoff sim` of a configuration outside the repository its netlist gave vcomp_prediction/schematic 4.767 % at tt, 9.186 % at ss_cold and 50.62 % at ff_hot, which misses the row's 15 %.
 
 The design `tests/cases/flow/band868.tcl` is the short design at 868 MHz into 500 kOhm. Its flow to the netlist ran outside CI on two cores in 749.5 s (1,807,006 timepoints) and chose a record of its own: the chain of 16 PMOS units, a limiter of 3 levels of 2 units and 164 divider transistors, against 8 PMOS units, 4 levels of 6 units and 59 transistors for the short design at 915 MHz into 1 MOhm. Through `signoff sim` its netlist gave vcomp_prediction/schematic 11.44 % at tt, 91.32 % at ss_cold and 60.76 % at ff_hot. Neither short design's match was swept (the match steps ran on the default design, below), and the divider sizing that the flow reaches on coarse grids misses the proof at the extreme corners, which the divider search of section 9 of the plan must answer.
 
