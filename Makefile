@@ -91,9 +91,13 @@ match:
 
 # Every sizing step of a design from no tables, in the order of
 # lib/tandem/flow.tcl, into build/flow/NAME/; FROM=STEP reruns from a step
-# and TO=STEP stops after one.
+# and TO=STEP stops after one. The tables of its final pass are then
+# copied beside the design, where record, netlist, match and views read
+# them, as the single steps' targets above copy theirs.
 flow: cells
 	$(SIZER) flow --design $(DESIGN) -j $(JOBS) $(if $(FROM),--from $(FROM)) $(if $(TO),--to $(TO))
+	mkdir -p $(DATA)
+	for table in build/flow/$(NAME)/tables/*.tsv; do cp $$table $(DATA)/ || exit 1; done
 
 # The steady states that the benches' first points start from run outside
 # CI like the sweeps, after match and match-sweep; they are committed beside

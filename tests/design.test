@@ -137,12 +137,13 @@ test design-18 {the grids of the sweeps: defaults and lines that replace them} -
     set default_design [tandem::design::read $default]
     set text [read_text $default]
     set path $folder/grids.tcl
-    tandem::write_file $path "$text\ngrid study_start_dbm -12\ngrid chain_pmos_units 2 8 16\ngrid chain_pmos_l 0.5\n"
+    tandem::write_file $path "$text\ngrid study_start_dbm -12\ngrid chain_pmos_units 2 8 16\ngrid chain_pmos_l 0.5\ngrid study_m1_reach 1\n"
     set short [tandem::design::read $path]
     list [tandem::design::grid $default_design study_start_dbm] [tandem::design::grid $default_design chain_pmos_units] \
         [tandem::design::grid $short study_start_dbm] [tandem::design::grid $short chain_pmos_units] \
-        [llength [tandem::chain::candidates $default_design]] [llength [tandem::chain::candidates $short]]
-} -result {-14 {1 2 3 4 6 8 10 12 16 20 24} -12 {2 8 16} 198 27}
+        [llength [tandem::chain::candidates $default_design]] [llength [tandem::chain::candidates $short]] \
+        [tandem::design::grid $default_design study_m1_reach] [tandem::design::grid $short study_m1_reach]
+} -result {-14 {1 2 3 4 6 8 10 12 16 20 24} -12 {2 8 16} 198 27 4 1}
 
 test design-19 {a garbled grid line stops the sizer with its line and key} -body {
     list [variant grid_level "pin_high_dbm  -5" "pin_high_dbm  -5\ngrid study_top_dbm -2.5"] \
@@ -151,14 +152,18 @@ test design-19 {a garbled grid line stops the sizer with its line and key} -body
         [variant grid_name "pin_high_dbm  -5" "pin_high_dbm  -5\ngrid chain_width 1"] \
         [variant grid_twice "pin_high_dbm  -5" "pin_high_dbm  -5\ngrid study_fine_v 0.01\ngrid study_fine_v 0.02"] \
         [variant grid_order "pin_high_dbm  -5" "pin_high_dbm  -5\ngrid study_bottom_dbm -10"] \
-        [variant grid_step "pin_high_dbm  -5" "pin_high_dbm  -5\ngrid study_step_db 0"]
+        [variant grid_step "pin_high_dbm  -5" "pin_high_dbm  -5\ngrid study_step_db 0"] \
+        [variant grid_reach "pin_high_dbm  -5" "pin_high_dbm  -5\ngrid study_m1_reach 0"] \
+        [variant grid_reach_two "pin_high_dbm  -5" "pin_high_dbm  -5\ngrid study_m1_reach 1 2"]
 } -result [list \
     [list 1 "[reason grid_level]:12: key grid study_top_dbm: needs one whole number of dBm, not '-2.5'"] \
     [list 1 "[reason grid_counts]:12: key grid chain_mim_units: x is not a whole count of at least 1"] \
     [list 1 "[reason grid_falling]:12: key grid chain_nmos_units: 2 does not rise from 4"] \
-    [list 1 "[reason grid_name]:12: key grid: chain_width is not a grid (study_start_dbm, study_top_dbm, study_bottom_dbm, study_floor_dbm, study_step_db, study_coarse_v, study_fine_v, chain_pmos_units, chain_pmos_l, chain_nmos_units, chain_mim_units)"] \
+    [list 1 "[reason grid_name]:12: key grid: chain_width is not a grid (study_start_dbm, study_top_dbm, study_bottom_dbm, study_floor_dbm, study_step_db, study_coarse_v, study_fine_v, study_m1_reach, chain_pmos_units, chain_pmos_l, chain_nmos_units, chain_mim_units)"] \
     [list 1 "[reason grid_twice]:13: key grid study_fine_v: given twice"] \
     [list 1 "[reason grid_order]: key grid: the study's floor, bottom, start and top must rise, not -40, -10, -14, -2 dBm"] \
-    [list 1 "[reason grid_step]:12: key grid study_step_db: needs one whole number of dB of at least 1, not '0'"]]
+    [list 1 "[reason grid_step]:12: key grid study_step_db: needs one whole number of dB of at least 1, not '0'"] \
+    [list 1 "[reason grid_reach]:12: key grid study_m1_reach: needs one whole count of at least 1, not '0'"] \
+    [list 1 "[reason grid_reach_two]:12: key grid study_m1_reach: needs one whole count of at least 1, not '1 2'"]]
 
 cleanupTests

@@ -153,4 +153,26 @@ test study-20 {a record line without a value fails with its line} -body {
     failure {tandem::record::parse $cases/record_short.tcl}
 } -result "$cases/record_short.tcl:1: not a record line"
 
+# Two nodes and the drive, solved at -13 dBm and the step before. Down 4 dB
+# from drives of 0.3 and 0.2 V the line through the two holds (drive 0.1 V);
+# down 8 dB from 0.5 and 0.2 V it gives -0.1 V, and the start is the solved
+# state scaled by the square root of the power ratio, 10^(-8/20) = 0.3981.
+test study-21 {the next point's start is the line through two points while its drive stays above zero} -body {
+    set line [tandem::study::guess {1.0 2.0 0.2} {1.5 2.5 0.3} 1 2]
+    set scaled [tandem::study::guess {1.0 2.0 0.2} {1.5 2.5 0.5} [expr {10 ** (-2.1)}] [expr {10 ** (-1.3)}]]
+    list [lmap item $line {format %.4f $item}] [lmap item $scaled {format %.4f $item}]
+} -result {{0.5000 1.5000 0.1000} {0.3981 0.7962 0.0796}}
+
+# A line that brings the drive to zero is not above it and takes the scaled
+# start (power ratio 0.25, scale 0.5); one that leaves 1 mV holds.
+test study-22 {a line that brings the drive to zero or just above it} -body {
+    set zero [tandem::study::guess {1.0 2.0 0.2} {1.5 2.5 0.4} 0.25 1.0]
+    set above [tandem::study::guess {1.0 2.0 0.2} {1.5 2.5 0.399} 0.25 1.0]
+    list [lmap item $zero {format %.4f $item}] [lmap item $above {format %.4f $item}]
+} -result {{0.5000 1.0000 0.1000} {0.5000 1.5000 0.0010}}
+
+test study-23 {a start from states of unequal length fails} -body {
+    failure {tandem::study::guess {1.0 2.0 0.2} {1.5 0.4} 1 2}
+} -result {study: a start from states of 3 and 2 values}
+
 cleanupTests

@@ -24,7 +24,8 @@ namespace eval tandem::design {
     # powers are whole dBm a step apart: it starts at start, rises to top,
     # and falls from below start to bottom and on to floor until PCE drops
     # below the window's threshold. Coarse and fine are its compensation
-    # steps in V.
+    # steps in V, and M1's coarse search takes reach coarse steps each side
+    # of its tracked value.
     variable grids {
         study_start_dbm   {level     -14}
         study_top_dbm     {level     -2}
@@ -33,6 +34,7 @@ namespace eval tandem::design {
         study_step_db     {step      1}
         study_coarse_v    {positive  0.05}
         study_fine_v      {positive  0.0125}
+        study_m1_reach    {count     4}
         chain_pmos_units  {counts    {1 2 3 4 6 8 10 12 16 20 24}}
         chain_pmos_l      {lengths   {0.35 0.5}}
         chain_nmos_units  {counts    {1 2 4}}
@@ -49,9 +51,17 @@ proc tandem::design::grid {design key} {
 }
 
 # A grid line's values of KIND: one whole dBm level, one positive number,
-# or a list of unit counts or of lengths in um, each above zero and rising.
+# one whole count, or a list of unit counts or of lengths in um, each above
+# zero and rising.
 proc tandem::design::grid_value {where kind words} {
     switch -- $kind {
+        count {
+            set value [lindex $words 0]
+            if {[llength $words] != 1 || ![string is integer -strict $value] || $value < 1} {
+                tandem::fail "$where: needs one whole count of at least 1, not '[join $words]'"
+            }
+            return $value
+        }
         level - step {
             set value [lindex $words 0]
             if {[llength $words] != 1 || ![string is integer -strict $value] || ($kind eq "step" && $value < 1)} {

@@ -107,7 +107,6 @@ proc tandem::study::estimate {design target} {
 namespace eval tandem::study {
     variable threshold 15.0
     variable margin    2.0
-    variable reach     4
 }
 
 proc tandem::study::value {number} {
@@ -124,7 +123,7 @@ proc tandem::study::value {number} {
 # PCE drops below the threshold, because on these devices the lower edge of
 # the window lies below BOTTOM. Each point starts from a straight line
 # through its two neighbours in dB, or from the one neighbour scaled by the
-# square root of the power step.
+# square root of the power step (tandem::study::guess).
 proc tandem::study::column {design deck folder vcomp vcomp1} {
     variable threshold
     foreach {name key} {start study_start_dbm bottom study_bottom_dbm top study_top_dbm floor study_floor_dbm
@@ -158,11 +157,8 @@ proc tandem::study::column {design deck folder vcomp vcomp1} {
                 set solved $state
                 if {$state eq ""} {
                     set state [estimate $design $target]
-                } elseif {$before eq ""} {
-                    set scale [expr {sqrt($target / $previous)}]
-                    set state [lmap item $state {expr {$item * $scale}}]
                 } else {
-                    set state [lmap item $state old $before {expr {2.0 * $item - $old}}]
+                    set state [guess $state $before $target $previous]
                 }
                 set before $solved
                 set point [tandem::steady::point $id [bench $design $target] $state $jacobian]
@@ -185,6 +181,26 @@ proc tandem::study::column {design deck folder vcomp vcomp1} {
         tandem::spice::stop $id
     }
     return [lsort -real -index 0 $rows]
+}
+
+# The start of the next point from STATE, solved at PREVIOUS watts, and
+# BEFORE, the state solved a step before it, or empty: the straight line
+# through the two, or STATE scaled by the square root of the power ratio.
+# The drive's amplitude, the last state, must stay above zero: on a grid of
+# 6 dB or more the line falls through zero on the way down (at 8 dB it
+# gives minus half the amplitude), so the scaled start is taken there.
+proc tandem::study::guess {state before target previous} {
+    if {$before ne ""} {
+        if {[llength $before] != [llength $state]} {
+            tandem::fail "study: a start from states of [llength $state] and [llength $before] values"
+        }
+        set line [lmap item $state old $before {expr {2.0 * $item - $old}}]
+        if {[lindex $line end] > 0.0} {
+            return $line
+        }
+    }
+    set scale [expr {sqrt($target / $previous)}]
+    return [lmap item $state {expr {$item * $scale}}]
 }
 
 # ---------------------------------------------------------------- window
@@ -352,7 +368,7 @@ proc tandem::study::around {center step count} {
 }
 
 proc tandem::study::sweep {design build jobs {limiter ""}} {
-    variable reach
+    set reach [tandem::design::grid $design study_m1_reach]
     set coarse [tandem::design::grid $design study_coarse_v]
     set fine [tandem::design::grid $design study_fine_v]
     set corners [dict keys [dict get $design corners]]
