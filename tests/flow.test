@@ -136,4 +136,99 @@ test flow-7 {the points and timepoints of a step's tables, and a garbled count} 
         [failure {tandem::flow::tally [list $folder/garbled.tsv]}]
 } -result {{5 35} {1 {flow: build/tests/flow/garbled.tsv:3: timepoints 'many' is not a count}}}
 
+# The committed record and row table of the default design in a flow's
+# folder: the largest predicted drift of any divider at each corner (E at
+# tt, 100.3 mV; D at ss_cold, 127.4 mV; E at ff_hot, 74.07 mV, doc/sizer.md
+# section 8.3) and the confirming sweep's rows through the chosen 1 MOhm
+# candidate f3.0-02-01 (46.11 %, 14.49 dB and -24.19 dBm at tt).
+test flow-12 {the run ends with each corner's predicted rows} -body {
+    file delete -force $folder/summary
+    file mkdir $folder/summary/record $folder/summary/tables
+    file copy designs/rect915_1meg/record.tcl $folder/summary/record/rect915_1meg.tcl
+    file copy designs/rect915_1meg/match_rows.tsv $folder/summary/tables/match_rows.tsv
+    set lines [tandem::flow::summary $design $folder/summary]
+    list [lsearch -all -inline $lines *vcomp_drift_mv*] [lsearch -all -inline $lines 1meg.tt.predicted.*] \
+        [llength [lsearch -all $lines 1meg.*.predicted.*]] [llength [lsearch -all $lines 500k.*.predicted.*]]
+} -result {{{tt.predicted.vcomp_drift_mv = 100.3} {ss_cold.predicted.vcomp_drift_mv = 127.4} {ff_hot.predicted.vcomp_drift_mv = 74.07}} {{1meg.tt.predicted.peak_pce_pct = 46.11} {1meg.tt.predicted.pce15_range_db = 14.49} {1meg.tt.predicted.sensitivity_1v_dbm = -24.19}} 9 3}
+
+# ---------------------------------------------------------------- short flows
+# DESIGN sized by the sizer's own flow command from no tables to its
+# netlist in build/tests/flow_NAME, one job; returns {code last_line}.
+proc sized {name design} {
+    set build [file normalize build/tests/flow_$name]
+    file delete -force $build
+    file mkdir $build
+    lassign [run [list [info nameofexecutable] bin/tandem-sizer flow --design $design -j 1 \
+                      --build $build --to netlist]] code output
+    tandem::write_file $build/flow.out $output\n
+    return [list $code [last_line $output]]
+}
+
+# The netlist and record that the flow of DESIGN wrote under
+# build/tests/flow_NAME run through `signoff sim` with the proof bench of
+# vcomp_prediction, in a configuration of this test's own; returns
+# signoff's line of the row and the figure of each corner.
+proc proved {name design} {
+    set build [file normalize build/tests/flow_$name]
+    set stem [file rootname [file tail $design]]
+    tandem::write_file $build/$name.toml [join [list \
+        {include = "signoff/rectifier.limits.toml"} "name = \"flow_$name\"" "" "\[library\]" \
+        {cells     = ["rect_stage_p", "rect_stage_p_l050", "lim_stage_p", "rect_stage_n", "div_seg", "div_seg_stack", "div_seg_long", "mim_unit"]} \
+        {layout    = "cells/{cell}.mag"} {schematic = "cells/{cell}.spice"} "" \
+        "\[\[cell\]\]" {name      = "rectifier"} {layout    = ""} \
+        "schematic = \"$build/flow/$stem/netlist/rectifier.spice\"" "" \
+        "\[\[bench\]\]" {name    = "proof"} \
+        "command = \"tclsh benches/proof.tcl $design $build/flow/$stem/record/$stem.divider.tcl\"" \
+        {cell    = "rectifier"}] \n]\n
+    lassign [run [list signoff sim $build/$name.toml proof]] code output
+    tandem::write_file $build/sim.out $output\n
+    set row [lsearch -inline -regexp [split $output \n] {^row vcomp_prediction}]
+    if {$code || $row eq ""} {
+        return [list signoff $code [last_line $output]]
+    }
+    set figures [lmap line [lsearch -all -inline -regexp [split $output \n] {^proof .*error_pct=}] {
+        regsub {^proof (\S+) \S+: error_pct=(\S+)$} $line {\1 \2}
+    }]
+    return [list [lindex [regexp -inline {^row vcomp_prediction, (\S+)} $row] 1] $figures]
+}
+
+# The short design (5 dB power steps from -20 to -5 dBm, compensation steps
+# of 0.2 and 0.1 V, one coarse step each side for M1, two chains) from no
+# tables to a netlist, whose dividers must meet vcomp_prediction/schematic
+# at every corner through signoff sim.
+test flow-10 {the short design from no tables to a netlist that meets vcomp_prediction through signoff sim} -body {
+    set flow [sized short tests/cases/flow/short.tcl]
+    if {[lindex $flow 0]} {
+        return $flow
+    }
+    lindex [proved short tests/cases/flow/short.tcl] 0
+} -result {met}
+
+# The sections of the records at PATHS that differ, of the study, chain,
+# limiter and divider lines.
+proc differing {one two} {
+    set first [tandem::record::parse $one]
+    set second [tandem::record::parse $two]
+    set result {}
+    foreach section {study chain limiter divider} {
+        if {[dict get $first $section] ne [dict get $second $section]} {
+            lappend result $section
+        }
+    }
+    return $result
+}
+
+# The short design at 868 MHz into 500 kOhm through the same short flow
+# to its netlist: its record differs from that of the short design at
+# 915 MHz into 1 MOhm (flow-10) in the study and the dividers.
+test flow-11 {a design at another band and load through the short flow has a record of its own} -body {
+    set flow [sized band868 tests/cases/flow/band868.tcl]
+    if {[lindex $flow 0]} {
+        return $flow
+    }
+    set sections [differing build/tests/flow_short/flow/short/record/short.divider.tcl \
+                      build/tests/flow_band868/flow/band868/record/band868.divider.tcl]
+    list [expr {"study" in $sections}] [expr {"divider" in $sections}]
+} -result {1 1}
+
 cleanupTests

@@ -303,6 +303,36 @@ proc tandem::flow::summary {design folder} {
         foreach field {vcomp vcomp1 peak_pct window_db} {
             lappend lines "$corner.$field = [lindex [dict get $record study $corner $field] 0]"
         }
+        set drift 0.0
+        dict for {divider fields} [dict get $record divider] {
+            if {[dict exists $fields drift_mv_$corner]} {
+                set drift [expr {max($drift, [lindex [dict get $fields drift_mv_$corner] 0])}]
+            }
+        }
+        lappend lines "$corner.predicted.vcomp_drift_mv = [tandem::sig4 $drift]"
+    }
+    lappend lines {*}[predicted $folder $record]
+    return $lines
+}
+
+# The rows that the match sweep's confirming sweep predicts through each
+# load's chosen candidate, a line a corner and row, where the flow has
+# swept the match.
+proc tandem::flow::predicted {folder record} {
+    set path [file join $folder tables match_rows.tsv]
+    if {![file exists $path] || ![dict exists $record match]} {
+        return {}
+    }
+    set lines {}
+    foreach row [tandem::match::read_rows $path] {
+        lassign $row load candidate corner form peak peak_dbm range low high sensitivity
+        if {$form ne "available" || ![dict exists $record match $load]
+            || [dict get $record match $load candidate] ne $candidate} {
+            continue
+        }
+        lappend lines "$load.$corner.predicted.peak_pce_pct = $peak" \
+            "$load.$corner.predicted.pce15_range_db = $range" \
+            "$load.$corner.predicted.sensitivity_1v_dbm = $sensitivity"
     }
     return $lines
 }

@@ -10,7 +10,7 @@ On a fresh machine two commands do all the set-up and checking.
 |---|---|
 | `make` | the main job on the default design; at present it draws the leaf cells into `build/cells/`, rebuilds the sizing record from the committed tables, the device fit at every corner and the divider sizing into `build/record/`, draws the plots into `build/plots/`, writes the rectifier netlist into `build/netlist/`, tiles the layout into `build/mag/`, extracts it into `build/extracted/`, and rebuilds the input match of each load and netlist view from the candidate that the committed sweep tables of that view chose, from one point at its corner and power or as its grid point, into `build/match/` |
 | `make test` | the project's own tests and, beside them in a process of its own, `signoff run signoff/rectifier.toml` whole; then the tests' output, `signoff/pending` and the tests' summary |
-| `make flow DESIGN=designs/NAME.tcl JOBS=N` | every sizing step of a design file with no tables, in the order of `lib/tandem/flow.tcl`, into `build/flow/NAME/`: the fit, the study and chain without a limiter, the limiter, the study and chain with it, the dividers and the record, the netlist and the match; a stopped run resumes from the first step whose tables are missing or older than its inputs, `FROM=STEP` reruns from a step and `TO=STEP` stops after one (`doc/sizer.md`, section 13). Not run by CI |
+| `make flow DESIGN=designs/NAME.tcl JOBS=N` | every sizing step of a design file with no tables, in the order of `lib/tandem/flow.tcl`, into `build/flow/NAME/`: the fit, the study and chain without a limiter, the limiter, the study and chain with it, the dividers and the record, the netlist and the match; a stopped run resumes from the first step whose tables are missing or older than its inputs, `FROM=STEP` reruns from a step and `TO=STEP` stops after one; the tables of its final pass are then copied into `designs/NAME/`, where `make`, `make record` and `make views` read them (`doc/sizer.md`, section 13). Not run by CI, which runs the short flow of `tests/cases/flow/` in `make test` |
 
 `make test` fails when an own test fails or when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR. `.ci/run` installs the Debian packages it uses, stops with one line for each tool that cannot be installed, and calls `make test`. `make views` copies the freshly drawn cells, the sizing record, the plots, the rectifier netlist and the match over their committed copies after a generator has changed. `make study` reruns the compensation study, `make chain` the chain sweep, `make limiter` the limiter step and `make match-sweep` the choice of the match over the corners, which solves the delivered-form pce sweeps, screens every candidate L-section from them and confirms the best few by pce sweeps through the parts at every corner (`doc/sizer.md`, sections 12.10 and 12.11). `tclsh benches/steady/form.tcl 1meg CORNER` is the step study of the warped form against 240 steps (`doc/steady_state.md`, section 2.3), run outside CI. `make states` solves the steady state that each bench's first point starts from (the point each match is rebuilt from where it is not a grid point, the power step's points, and the pce and sens levels at every corner and load) from the committed states, or cold where none exists, and copies them to `designs/rect915_1meg/states/`; it runs after `make views` whenever the netlist or the match changes, because a stale state costs the benches iterations, never the answer (`doc/sizer.md`, section 12.7), and a committed state that holds nodes the netlist no longer has is solved again as if none were committed, where a bench stops on it with one line. Its run on the dividers of `div_seg_long` cells solved all 27 states, ss_cold's -6 and -3 dBm among them, in 730,134 timepoints (`doc/sizer.md`, section 12.13). None is run by CI. Each copies its tables to `designs/rect915_1meg/`, from which `make` and CI rebuild the sizing record. `tclsh benches/steady/trials.tcl` is the benchmark of the rectifier's trials (section 12.7), run outside CI. `make layout` places and wires every leaf cell instance of the record's netlist into `build/mag/rectifier.mag` and draws `doc/floorplan.svg` from it (`doc/layout.md`), and `make extract` writes the layout's netlist as signoff extracts it into `build/extracted/`; `make`, `make test` and `make views` run both, and signoff judges the layout and runs every bench on its extracted netlist. After a change to the layout or the record, the extracted match is chosen again with `make extract`, `make match-sweep VIEW=extracted JOBS=6` (about 33 minutes on six cores), `make views` and `make states VIEW=extracted JOBS=6`, and the new tables, `layout.txt`, match and states are committed; `make match` stops with one line naming the corner when the layout has moved the extracted admittance more than 2 % from the committed tables (`doc/sizer.md`, section 12.15).
 
