@@ -153,12 +153,13 @@ test flow-12 {the run ends with each corner's predicted rows} -body {
 
 # ---------------------------------------------------------------- short flows
 # DESIGN sized by the sizer's own flow command from no tables to its
-# netlist in build/tests/flow_NAME, one job; returns {code last_line}.
+# netlist in build/tests/flow_NAME, two jobs (the cores of CI, which signoff
+# shares); returns {code last_line}.
 proc sized {name design} {
     set build [file normalize build/tests/flow_$name]
     file delete -force $build
     file mkdir $build
-    lassign [run [list [info nameofexecutable] bin/tandem-sizer flow --design $design -j 1 \
+    lassign [run [list [info nameofexecutable] bin/tandem-sizer flow --design $design -j 2 \
                       --build $build --to netlist]] code output
     tandem::write_file $build/flow.out $output\n
     return [list $code [last_line $output]]
