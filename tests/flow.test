@@ -137,10 +137,11 @@ test flow-7 {the points and timepoints of a step's tables, and a garbled count} 
 } -result {{5 35} {1 {flow: build/tests/flow/garbled.tsv:3: timepoints 'many' is not a count}}}
 
 # The committed record and row table of the default design in a flow's
-# folder: the largest predicted drift of any divider at each corner (E at
-# tt, 100.3 mV; D at ss_cold, 127.4 mV; E at ff_hot, 74.07 mV, doc/sizer.md
-# section 8.3) and the confirming sweep's rows through the chosen 1 MOhm
-# candidate f3.0-02-01 (46.11 %, 14.49 dB and -24.19 dBm at tt).
+# folder: the largest predicted drift of any divider at each corner (D at
+# tt, 105.7 mV over E's 102.5; B at ss_cold, 131.5 mV over D's 131.4; F at
+# ff_hot, 93.53 mV, each read from the record's drift_mv lines) and the
+# confirming sweep's rows through the chosen 1 MOhm candidate f3.0-07-08
+# (46.91 %, 14.73 dB and -24.29 dBm at tt, from match_rows.tsv).
 test flow-12 {the run ends with each corner's predicted rows} -body {
     file delete -force $folder/summary
     file mkdir $folder/summary/record $folder/summary/tables
@@ -149,19 +150,35 @@ test flow-12 {the run ends with each corner's predicted rows} -body {
     set lines [tandem::flow::summary $design $folder/summary]
     list [lsearch -all -inline $lines *vcomp_drift_mv*] [lsearch -all -inline $lines 1meg.tt.predicted.*] \
         [llength [lsearch -all $lines 1meg.*.predicted.*]] [llength [lsearch -all $lines 500k.*.predicted.*]]
-} -result {{{tt.predicted.vcomp_drift_mv = 100.3} {ss_cold.predicted.vcomp_drift_mv = 127.4} {ff_hot.predicted.vcomp_drift_mv = 74.07}} {{1meg.tt.predicted.peak_pce_pct = 46.11} {1meg.tt.predicted.pce15_range_db = 14.49} {1meg.tt.predicted.sensitivity_1v_dbm = -24.19}} 9 3}
+} -result {{{tt.predicted.vcomp_drift_mv = 105.7} {ss_cold.predicted.vcomp_drift_mv = 131.5} {ff_hot.predicted.vcomp_drift_mv = 93.53}} {{1meg.tt.predicted.peak_pce_pct = 46.91} {1meg.tt.predicted.pce15_range_db = 14.73} {1meg.tt.predicted.sensitivity_1v_dbm = -24.29}} 9 3}
 
 # ---------------------------------------------------------------- short flows
 # DESIGN sized by the sizer's own flow command from no tables to its
-# netlist in build/tests/flow_NAME, two jobs (the cores of CI, which signoff
-# shares); returns {code last_line}.
-proc sized {name design} {
+# netlist in build/tests/flow_NAME, one job, started in the background so
+# that two flows share CI's two cores with signoff; its output goes to
+# flow.out there and its channel returns the exit code.
+proc sizing {name design} {
+    if {[info exists ::sizing($name)]} {
+        return
+    }
     set build [file normalize build/tests/flow_$name]
     file delete -force $build
     file mkdir $build
-    lassign [run [list [info nameofexecutable] bin/tandem-sizer flow --design $design -j 2 \
-                      --build $build --to netlist]] code output
-    tandem::write_file $build/flow.out $output\n
+    set command [list [info nameofexecutable] bin/tandem-sizer flow --design $design -j 1 \
+                     --build $build --to netlist]
+    set ::sizing($name) [open |[list sh -c {"$@" >"$0" 2>&1 </dev/null; echo "$?"} $build/flow.out {*}$command] r]
+}
+
+# The flow of NAME, started if it was not, run to its end; returns {code
+# last_line} of its output.
+proc sized {name design} {
+    sizing $name $design
+    set code [string trim [read $::sizing($name)]]
+    close $::sizing($name)
+    set output [string trim [tandem::read_file build/tests/flow_$name/flow.out]]
+    if {![string is integer -strict $code]} {
+        return [list -1 "no exit code from the flow of $name"]
+    }
     return [list $code [last_line $output]]
 }
 
@@ -198,6 +215,8 @@ proc proved {name design} {
 # tables to a netlist, whose dividers must meet vcomp_prediction/schematic
 # at every corner through signoff sim.
 test flow-10 {the short design from no tables to a netlist that meets vcomp_prediction through signoff sim} -body {
+    sizing short tests/cases/flow/short.tcl
+    sizing band868 tests/cases/flow/band868.tcl
     set flow [sized short tests/cases/flow/short.tcl]
     if {[lindex $flow 0]} {
         return $flow
@@ -231,5 +250,12 @@ test flow-11 {a design at another band and load through the short flow has a rec
                       build/tests/flow_band868/flow/band868/record/band868.divider.tcl]
     list [expr {"study" in $sections}] [expr {"divider" in $sections}]
 } -result {1 1}
+
+# The netlist of flow-11's 868 MHz design through the same proof. Outside
+# CI it missed the row at ff_hot (52.87 %, with 14.34 % at tt and 7.456 %
+# at ss_cold), so this case is listed in signoff/pending.
+test flow-13 {the 868 MHz design's netlist meets vcomp_prediction through signoff sim} -body {
+    lindex [proved band868 tests/cases/flow/band868.tcl] 0
+} -result {met}
 
 cleanupTests

@@ -348,9 +348,13 @@ proc tandem::match::spice_value {ohms} {
 # Every load with the corners it is judged at.
 proc tandem::match::loads {design} {
     variable stretch
-    set loads [list [spice_value [dict get $design rload_ohm]] [dict keys [dict get $design corners]]]
+    set own [spice_value [dict get $design rload_ohm]]
+    set loads [list $own [dict keys [dict get $design corners]]]
+    # a stretch load that is the design's own is judged at its corners
     foreach load $stretch {
-        lappend loads $load tt
+        if {$load ne $own} {
+            lappend loads $load tt
+        }
     }
     return $loads
 }

@@ -26,15 +26,15 @@ unit  mim_unit       w 11.03  l 11.03
 # ---------------------------------------------------------------- grids
 # 5 dB power steps from -15 dBm up to -5 and down to -30 (on to -35 while
 # PCE holds 15 %), low enough for the limiter's lower bound to find the
-# chain's PCE crossing 35 %; compensation steps of 0.2 V with no finer
-# search; one coarse step each side of M1's tracked value; two chains.
+# chain's PCE crossing 35 %; compensation steps of 0.2 and 0.1 V; one
+# coarse step each side of M1's tracked value; two chains.
 grid study_start_dbm   -15
 grid study_top_dbm     -5
 grid study_bottom_dbm  -30
 grid study_floor_dbm   -35
 grid study_step_db     5
 grid study_coarse_v    0.2
-grid study_fine_v      0.2
+grid study_fine_v      0.1
 grid study_m1_reach    1
 grid chain_pmos_units  8 16
 grid chain_pmos_l      0.5

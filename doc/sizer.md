@@ -1,5 +1,7 @@
 # Sizer
 
+The default design's committed tables are, since commit 63c1ad2, those of its whole flow (section 13.2). Sections 4 to 12 give the figures of the tables that the single steps made up to commit 08955a0, each naming its run; the chain and limiter are the same, while the dividers, the match and the figures through them moved, as section 13.2 gives.
+
 ## 1 Design
 
 tandem-sizer is a Tcl 8.6 package under `lib/tandem/` with the command `bin/tandem-sizer`. It reads one design file, runs ngspice in folders of its own under `build/runs/`, and writes each step's result under `build/`. The device fit is the first step. It gives the subthreshold slope factor n and the threshold Vth of each device flavour at each corner, which equation (1) of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II) needs for the divider sizing. The last steps size the dividers from equation (1), write the rectifier netlist from the sizing record, and hold the prediction against the dividers' operating points in signoff.
@@ -889,7 +891,7 @@ The 1 MOhm figures of the confirming sweeps through each match are given below, 
 
 Through the extracted match the 1 MOhm rows miss by up to 4.821 points (ff_hot's peak, 25.18 % against 30 %), and the windows at tt and ss_cold shrink to 10.65 and 7.47 dB. The reflected shares show that the extracted admittance moves further with power than the schematic's through a fixed shunt inductor. The likely cause, reasoned and not separated by a run, is that about a third of the added capacitance is the chain's diffusion junctions, whose capacitance follows the node voltages and so the power. The rows that the extracted rectifier misses stay in `signoff/pending` with these figures.
 
-CI rebuilds both matches (`make match`), the extracted one from `build/extracted/rectifier.spice`, and holds the extracted tables to the layout of the same run: at every corner of each load the admittance is solved once in the delivered form at the level of the chosen candidate's point, or for a grid point at the delivered level nearest the peak of its confirming sweep, and each of G and B must lie within 2 % of the committed delivered table there (tandem::match::stale_points and stale_judge, tests match-48 to match-50). In `make match` on the tree of this change the five points lay within 0.04 % in G and 0.01 % in B, at 5,782 to 12,152 timepoints each. A layout change that moves one further stops `make match` with one line naming the corner and asking for `make extract` and `make match-sweep VIEW=extracted`. Test match_sim-2 checks the susceptance against a hand sum: the extracted netlist's 415 capacitors, put into the schematic rectifier, add 437.3 fF at `rf` at tt and -18 dBm, against 472.8 fF summed over the capacitors from a net that swings with `rf` to a quiet one, within its 10 %. The pce and sens benches print the match they take with its view, and the fault `match_view_ignored`, whose patch makes them take the schematic's match on any netlist, fails test pce-40.
+CI rebuilds both matches (`make match`), the extracted one from `build/extracted/rectifier.spice`, and holds the extracted tables to the layout of the same run: at every corner of each load the admittance is solved once in the delivered form at the level of the chosen candidate's point, or for a grid point at the delivered level nearest the peak of its confirming sweep, and each of G and B must lie within 2 % of the committed delivered table there (tandem::match::stale_points and stale_judge, tests match-48 to match-50). In `make match` on the tree of this change the five points lay within 0.04 % in G and 0.01 % in B, at 5,782 to 12,152 timepoints each. A layout change that moves one further stops `make match` with one line naming the corner and asking for `make extract` and `make match-sweep VIEW=extracted`. Test match_sim-2 checks the susceptance against a hand sum: the extracted netlist's 415 capacitors, put into the schematic rectifier, add 437.3 fF at `rf` at tt and -18 dBm, against 472.8 fF summed over the capacitors from a net that swings with `rf` to a quiet one, within its 10 %. On the layout of the flow's dividers (commit 63c1ad2, the fixture since) the netlist's 398 capacitors add 441.6 fF against 478.1 fF by hand. The pce and sens benches print the match they take with its view, and the fault `match_view_ignored`, whose patch makes them take the schematic's match on any netlist, fails test pce-40.
 
 The figures of the benches on the extracted netlist through the extracted match are those of the signoff run of `make test` on a worktree of the tree of this change, on eight cores, read from each bench's `command.log`, and are given below. The 27 extracted states were solved by `make states VIEW=extracted JOBS=6` from copies of the schematic's states (693,286 timepoints); the down walk of ss_cold failed at -24 dBm from its copied state and again cold, so ss_cold has no state below -21 dBm.
 
@@ -909,7 +911,7 @@ The pce runs took 563,190 timepoints against the plan's line of 220,000, most of
 
 ## 13 Flow
 
-`tandem-sizer flow --design FILE` (`make flow DESIGN=FILE`) sizes a design from its design file alone, in one order written in `lib/tandem/flow.tcl`, into the flow's own build folder `build/flow/NAME/`. Each step reads only the tables that the steps before it wrote in that folder, never a committed file, and its own tables are its checkpoint. The steps are listed below.
+`tandem-sizer flow --design FILE` (`make flow DESIGN=FILE`) sizes a design from its design file alone, in one order written in `lib/tandem/flow.tcl`, into the flow's own build folder `build/flow/NAME/`. Each step reads only the tables that the steps before it wrote in that folder, never a committed file, and its own tables are its checkpoint. `make flow` then copies the tables of the final pass (`build/flow/NAME/tables/*.tsv`) into `designs/NAME/`, where `make record`, `make`, `make match` and `make views` read a design's tables. The steps are listed below.
 
 | step | reads | writes |
 |---|---|---|
@@ -936,40 +938,85 @@ The grids of the sweeps are design-file keys, each `grid NAME VALUES` line repla
 | study_bottom_dbm, study_floor_dbm | -26, -40 | the power it falls to, and on below until PCE drops under 15 %, at most to the floor |
 | study_step_db | 1 | the power step, whole dB |
 | study_coarse_v, study_fine_v | 0.05, 0.0125 | the compensation steps of the coarse and fine searches |
+| study_m1_reach | 4 | the coarse steps each side of M1's tracked value in its coarse search |
 | chain_pmos_units, chain_pmos_l, chain_nmos_units, chain_mim_units | 1 to 24, 0.35 and 0.5, 1 to 4, 8 to 24 | the chain's candidate lists, 198 chains |
 
-Tests flow-1 to flow-9 run the flow with a stand-in for each step that writes its outputs: from no tables every step runs once in order, a complete folder runs nothing, a removed table reruns its step and those after it, a table older than its input reruns from its step, `--from` and `--to`, a step without its inputs and an unknown step, a step that leaves out an output, the counts of a step's tables and a garbled count, and the progress lines.
+Tests flow-1 to flow-9 run the flow with a stand-in for each step that writes its outputs: from no tables every step runs once in order, a complete folder runs nothing, a removed table reruns its step and those after it, a table older than its input reruns from its step, `--from` and `--to`, a step without its inputs and an unknown step, a step that leaves out an output, the counts of a step's tables and a garbled count, and the progress lines. The run ends with the chosen chain, limiter, dividers and match, each corner's study figures, the largest predicted drift of any divider at each corner, and, where the match was swept, each load's rows at each corner as the confirming sweep through its chosen candidate read them (peak PCE, 15 % window and 1 V sensitivity); test flow-12 reads them from the committed record and row table of the default design.
 
 The limiter solves the chain's node voltages with its chosen limiter on a 1 dB grid whatever the study's step, because the divider step reads them at any whole dBm of the study's bands; on a 4 dB grid the divider step stopped at tt and -19 dBm.
 
-The short design `tests/cases/flow/short.tcl` is the default design on coarse grids: powers from -29 to -5 dBm in 4 dB steps, compensation steps of 0.1 and 0.05 V, and two chains (8 and 16 PMOS units of L 0.5 um, 2 NMOS units, 16 MIM units). Its flow to the netlist ran outside CI on two cores, under other runs on the same machine, with the steps' counts given below (the limiter, study and chain from a second run with `--from limiter`, after the 1 dB grid of the paragraph above).
+### 13.1 Short designs in CI
 
-| step | time (s) | points | timepoints |
+The short design `tests/cases/flow/short.tcl` is the default design on coarse grids: powers in 5 dB steps from -15 dBm up to -5 dBm and down to -30 dBm (on to -35 dBm while PCE holds 15 %), compensation steps of 0.2 and 0.1 V, one coarse step each side of M1's tracked value (`study_m1_reach 1`, a grid key whose default of 4 is the study's former constant), and two chains (8 and 16 PMOS units of L 0.5 um, one NMOS unit, 8 MIM units). `tests/cases/flow/band868.tcl` is the same design at 868 MHz into 500 kOhm.
+
+The grids were set by the following runs:
+
+- The study must reach -30 dBm, because the limiter's lower bound needs the chain's PCE to cross 35 % on the study's grid. With the study stopped at -21 dBm (`study_bottom_dbm -20`, `study_floor_dbm -21`) the limiter stopped with `limiter: the chain's PCE never reaches 35.0 % on its grid`, because the chain already gave 45 to 50 % at -20 dBm.
+- A study point starts from the straight line through its two solved neighbours in dB. On the way down an 8 dB step put the drive at minus half its amplitude (2 - 10^(8/20) = -0.51 of it), and the shooting stopped on a negative cap (`newton: the cap '-0.00544584975283986' is not a step above zero`). Where that line leaves the drive at or below zero, the start is now the neighbour scaled by the square root of the power ratio (`tandem::study::guess`, tests study-21 to study-23). On a 1 dB grid the line keeps the drive above zero (2 - 10^(1/20) = 0.88), so the default design's starts do not change. A line in the drive's amplitude carries a state proportional to the amplitude exactly, and it was tried on the short grid. With it a column at ss_cold with 0.8 V of compensation, where the chain is nearly off below -15 dBm, failed at one point within its 30 iterations, so the line in dB stays.
+- With a fine step equal to the coarse one (0.2 V), the fine search took columns two coarse steps past the best, 0.8 V at ss_cold. The 868 MHz design's study with the limiter then stopped at that column (`newton: no convergence in 30 iterations, the last step 3.88 times its tolerance`, at an amplitude of 0.065 V) after three fall-backs, and one failed point stops the whole study. The fine step is 0.1 V, so the columns stay within 0.1 V of the coarse best.
+
+The flows of both designs to the netlist were run outside CI on one job each, under other runs on the machine, on the code of this change. Their steps are given below.
+
+| step | short: time (s) | points | timepoints | band868: time (s) | points | timepoints |
+|---|---|---|---|---|---|---|
+| study_open | 190.0 | 168 | 603,762 | 155.0 | 158 | 483,728 |
+| chain_open | 141.4 | 38 | 94,766 | 128.8 | 37 | 84,966 |
+| limiter | 360.8 | 167 | 203,361 | 298.3 | 160 | 172,213 |
+| study | 229.8 | 168 | 565,150 | 209.9 | 158 | 491,078 |
+| chain | 148.9 | 38 | 97,510 | 132.6 | 37 | 86,926 |
+| divider | 16.9 | | | 14.8 | | |
+| all | 1,089.5 | | 1,564,549 | 941.0 | | 1,318,911 |
+
+Both chose the chain of 16 PMOS units and a limiter of 3 levels of 2 units. The short design sized 48 divider transistors and the 868 MHz design 64, with their own study optima (PMOS 0.1 V and M1 0.3401 V at tt for the short design, 0.2 V and 0.4401 V for the 868 MHz one) and windows.
+
+The tests in `tests/flow.test` are listed below.
+
+- flow-10 starts both flows in the background on one job each, so that they share CI's two cores with signoff, and waits for the short design's. It writes a signoff configuration of its own with the flow's netlist as the rectifier's schematic and the proof bench reading the flow's record, runs `signoff sim` of that bench at every corner, and holds signoff's line for the row to `met`. Outside CI the short design's netlist met vcomp_prediction/schematic with 3.841 % at tt, 3.493 % at ss_cold and 11.14 % at ff_hot (at most 15 %).
+- flow-11 waits for the 868 MHz design's flow and holds its record's study and divider lines to differ from the short design's.
+- flow-13 runs the same proof on the 868 MHz design's netlist. Outside CI it missed the row at ff_hot with 52.87 % (14.34 % at tt, 7.456 % at ss_cold), worst at M5 at -12.5 dBm (0.0633 V predicted, 0.0967 V simulated). At ff_hot the element model reads 15 to 53 % low on dividers A to E, most on D and E, whose predicted compensations lie between 0.015 and 0.082 V. The case is listed as `misses:flow-13`. The divider step has no floor on the predicted compensation yet; the plan's constraint of at least the model's absolute error over 0.15 (section 3.4 of the plan) belongs to the divider model and search of its steps 11 and 12.
+
+Each short flow costs about 1.3 to 1.6 million timepoints and 16 to 18 minutes of one core, far past the few core-minutes that issue 18 asks of the test. The study's two passes take three quarters of the timepoints: each of about 25 compensation columns starts cold, and a 5 dB step costs a point about 3,500 timepoints, against 811 on the default design's 1 dB grid. The cost stands as measured, and no cheaper short flow is built.
+
+The 868 MHz design's match was swept outside CI (its flow resumed from match_sweep, two jobs), because the match sweep on a netlist with its dividers costs more than the rest of the short flow. BAND868MATCH
+
+The first short design of issue 18 is replaced, and was not a test case, because its 2,068,673 timepoints could not run in CI. Its grids were powers from -29 to -5 dBm in 4 dB steps, compensation steps of 0.1 and 0.05 V, M1's reach of 4 coarse steps and chains of 2 NMOS and 16 MIM units. Outside CI on the code of commit 7f72a58 its netlist missed vcomp_prediction/schematic at ff_hot with 50.62 % (4.767 % at tt, 9.186 % at ss_cold). The worst point was M4 at -5 dBm, 0.0417 V predicted and 0.0628 V simulated, because the divider step put divider C's compensation near zero at ff_hot, where an error of about 20 mV is a large part of a small value. The same design at 868 MHz into 500 kOhm missed the row with 91.32 % at ss_cold and 60.76 % at ff_hot. Those two runs are named here, and their weakness is the one that `misses:flow-13` holds.
+
+### 13.2 The default design from its flow
+
+`make flow DESIGN=designs/rect915_1meg.tcl JOBS=5` ran on a worktree of commit 08955a0, whose steps give the same tables as this change's on the default design's 1 dB grid, from no tables to the match in 4,596.7 s, on five jobs with other runs on the machine. Every step's points and timepoints were the same as in the run of the same flow on six jobs of commit 6c85455, whose times the table gives beside.
+
+| step | time (s), five jobs | time (s), six jobs | points | timepoints | share of the five-job run |
+|---|---|---|---|---|---|
+| fit | 0.6 | 0.5 | | | 0.0 % |
+| study_open | 152.2 | 123.9 | 2,067 | 1,676,290 | 3.3 % |
+| chain_open | 1,315.5 | 1,343.9 | 6,493 | 4,563,762 | 28.6 % |
+| limiter | 120.5 | 85.1 | 177 | 213,265 | 2.6 % |
+| study | 185.2 | 139.8 | 2,068 | 1,501,164 | 4.0 % |
+| chain | 1,451.5 | 1,425.2 | 6,490 | 4,497,220 | 31.6 % |
+| divider | 17.5 | 17.2 | | | 0.4 % |
+| netlist | 0.0 | 0.0 | | | 0.0 % |
+| match_sweep | 1,352.4 | 1,314.7 | 4,321 | 4,945,582 | 29.4 % |
+| match | 0.0 | 0.0 | | | 0.0 % |
+
+The two chain sweeps of 198 candidates take 60 % of the run and the match sweep 29 %. The plan's goal of a new design sized within 30 minutes on eight cores is not met: the run took 77 minutes on five jobs. A coarse-to-fine chain search, which issue 18 allows where it reaches the same choice, is not built.
+
+The flow's tables of the final pass are the default design's committed tables since commits 63c1ad2 (study, chain, nodes, currents and the limiter's five) and 6549217 (the five match tables of the schematic view). `make flow` copies them beside the design (the Makefile's flow target), so a rerun of the flow writes them again. The record that `make record` builds from the committed tables is the flow's own record line for line, comments aside (`diff` of `build/record/rect915_1meg.tcl` against the flow's `record/rect915_1meg.divider.tcl`).
+
+What the flow's tables changed against those of the single steps:
+
+- The study with the limiter moved in the third digit (PCE 13.49 % against 13.41 % at ff_hot, -33 dBm and the first M1 setting) and holds one row fewer, because the single steps read the limiter of an earlier record where the flow reads the limiter it sized on the open study and chain.
+- The limiter bounds moved by up to 0.044 V (ff_hot's lower bound 1.458 against 1.502 V), and the limiter is the same, 3 levels of 2 units.
+- The chain is the same, 16 PMOS units of L 0.5 um, one NMOS unit, 8 MIM units (window 23.05 against 23.04 dB in the sweep).
+- The dividers moved with the study's bands, as given below in the record's words.
+
+| divider | compensating element | lower elements | transistors |
 |---|---|---|---|
-| study_open | 154.8 | 307 | 790,762 |
-| chain_open | 91.4 | 38 | 92,120 |
-| limiter | 242.3 | 153 | 233,231 |
-| study | 322.2 | 311 | 853,188 |
-| chain | 69.5 | 38 | 99,372 |
-| divider | 15.1 | | |
+| A (M2) | `stack 4` (was `stack 3`) | `long 2 2` | 8 (was 7) |
+| B (M3) | `par 4` (was `stack 6`) | `long 1 3` (was `long 3 3`) | 7 (was 15) |
+| C (M4) | `stack 3` | `long 1 5` | 8 |
+| D (M5) | `stack 4` (was `par 1`) | `long 2 6` (was `long 1 6`) | 16 (was 7) |
+| E (M6) | `stack 3` | `long 1 8` | 11 |
+| F (M1) | `long 1`, last | `long 1 2` | 3 |
 
-The 2,068,673 timepoints put the short flow far past the few core-minutes a CI test may take, so it is not a test. The locked open-items list has no row for the flow, so its open parts are held by own test cases listed under `misses:` in `signoff/pending` as each is written. It chose a limiter of 4 levels of 6 units, and through `signoff sim` of a configuration outside the repository its netlist gave vcomp_prediction/schematic 4.767 % at tt, 9.186 % at ss_cold and 50.62 % at ff_hot, which misses the row's 15 %.
-
-The design `tests/cases/flow/band868.tcl` is the short design at 868 MHz into 500 kOhm. Its flow to the netlist ran outside CI on two cores in 749.5 s (1,807,006 timepoints) and chose a record of its own: the chain of 16 PMOS units, a limiter of 3 levels of 2 units and 164 divider transistors, against 8 PMOS units, 4 levels of 6 units and 59 transistors for the short design at 915 MHz into 1 MOhm. Through `signoff sim` its netlist gave vcomp_prediction/schematic 11.44 % at tt, 91.32 % at ss_cold and 60.76 % at ff_hot. Neither short design's match was swept (the match steps ran on the default design, below), and the divider sizing that the flow reaches on coarse grids misses the proof at the extreme corners, which the divider search of section 9 of the plan must answer.
-
-The default design's flow was run on a worktree on six cores. Its study with the limiter differs from the committed `study.tsv` in the third digit (PCE 13.49 % against 13.41 % at ff_hot, -33 dBm and the first M1 setting) and holds one row fewer, and its limiter bounds differ by up to 0.044 V (ff_hot's lower bound 1.458 against 1.502 V), while it chose the same limiter, 3 levels of 2 units. The committed tables were made by the single steps of earlier commits, so the flow does not reproduce them yet. Its steps to the netlist took the times given below, on six cores with other runs on the machine.
-
-| step | time (s) | points | timepoints |
-|---|---|---|---|
-| fit | 0.5 | | |
-| study_open | 123.9 | 2,067 | 1,676,290 |
-| chain_open | 1,343.9 | 6,493 | 4,563,762 |
-| limiter | 85.1 | 177 | 213,265 |
-| study | 139.8 | 2,068 | 1,501,164 |
-| chain | 1,425.2 | 6,490 | 4,497,220 |
-| divider | 17.2 | | |
-| netlist | 0.0 | | |
-| match_sweep | 1,314.7 | 4,321 | 4,945,582 |
-| match | 0.0 | | |
-
-The whole flow took 4,451.5 s. The two chain sweeps of 198 candidates take nine tenths of the 3,136 s to the netlist, so the plan's 30 minutes on eight cores asks for the coarse-to-fine chain search, which is not built. The flow chose the committed chain (16 PMOS units of L 0.5 um, 1 NMOS unit, 8 MIM units, window 23.05 against 23.04 dB in the sweep) and limiter, but other dividers: in the record's words divider A's compensating element `stack 4` in place of `stack 3`, B's elements `par 4` and `long 1 3` in place of `stack 6` and `long 3 3`, and D's `stack 4` and `long 2 6` in place of `par 1` and `long 1 6`, 53 transistors and a drift floor of 131.5 mV against 51 and 127.4 mV. The divider search moves with the study's bands in their third digit. The flow's match sweep on its own netlist chose f3.0-07-08 for 1 MOhm (89.98 nH and 0.2030 pF) with a least margin of +0.1534 over the corners in its confirming sweeps on the schematic, where the committed schematic match f3.0-02-01 had -0.1053 on the committed dividers, and f1.0-03-02 and f1.0-05-00 for 500 and 300 kOhm.
+The dividers take 53 transistors (51 before), 298 segments and 498.5 um2, with a drift floor of 131.5 mV (127.4 mV before) and a least band excess of 69.55 mV (72.83 mV before), so `misses:divider-19` stands with the new excess. The layout holds 276 instances, 42,239.2 um2 as before, because the divider rows fit the same floorplan.
+- The flow's match sweep on its netlist chose f3.0-07-08 for 1 MOhm (89.98 nH and 0.2030 pF) with a least margin of +0.1534 over the corners in its confirming sweeps on the schematic, where f3.0-02-01 had -0.1053 on the former dividers, and f1.0-03-02 and f1.0-05-00 for 500 and 300 kOhm.
