@@ -137,11 +137,11 @@ test flow-7 {the points and timepoints of a step's tables, and a garbled count} 
 } -result {{5 35} {1 {flow: build/tests/flow/garbled.tsv:3: timepoints 'many' is not a count}}}
 
 # The committed record and row table of the default design in a flow's
-# folder: the largest predicted drift of any divider at each corner (D at
-# tt, 105.7 mV over E's 102.5; B at ss_cold, 131.5 mV over D's 131.4; F at
-# ff_hot, 93.53 mV, each read from the record's drift_mv lines) and the
-# confirming sweep's rows through the chosen 1 MOhm candidate f3.0-07-08
-# (46.91 %, 14.73 dB and -24.29 dBm at tt, from match_rows.tsv).
+# folder: the largest predicted drift of any divider at each corner (E at
+# tt, 100.3 mV over D's 98.3; D at ss_cold, 127.4 mV over E's 122.3; E at
+# ff_hot, 74.07 mV over C's 69.2, doc/sizer.md section 8.3) and the
+# confirming sweep's rows through the chosen 1 MOhm candidate f3.0-02-01
+# (46.11 %, 14.49 dB and -24.19 dBm at tt, from match_rows.tsv).
 test flow-12 {the run ends with each corner's predicted rows} -body {
     file delete -force $folder/summary
     file mkdir $folder/summary/record $folder/summary/tables
@@ -150,7 +150,7 @@ test flow-12 {the run ends with each corner's predicted rows} -body {
     set lines [tandem::flow::summary $design $folder/summary]
     list [lsearch -all -inline $lines *vcomp_drift_mv*] [lsearch -all -inline $lines 1meg.tt.predicted.*] \
         [llength [lsearch -all $lines 1meg.*.predicted.*]] [llength [lsearch -all $lines 500k.*.predicted.*]]
-} -result {{{tt.predicted.vcomp_drift_mv = 105.7} {ss_cold.predicted.vcomp_drift_mv = 131.5} {ff_hot.predicted.vcomp_drift_mv = 93.53}} {{1meg.tt.predicted.peak_pce_pct = 46.91} {1meg.tt.predicted.pce15_range_db = 14.73} {1meg.tt.predicted.sensitivity_1v_dbm = -24.29}} 9 3}
+} -result {{{tt.predicted.vcomp_drift_mv = 100.3} {ss_cold.predicted.vcomp_drift_mv = 127.4} {ff_hot.predicted.vcomp_drift_mv = 74.07}} {{1meg.tt.predicted.peak_pce_pct = 46.11} {1meg.tt.predicted.pce15_range_db = 14.49} {1meg.tt.predicted.sensitivity_1v_dbm = -24.19}} 9 3}
 
 # ---------------------------------------------------------------- short flows
 # DESIGN sized by the sizer's own flow command from no tables to its

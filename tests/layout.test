@@ -263,11 +263,11 @@ test layout-14 {every net of the default record's netlist is named in its tiled 
     set build [tiled labels]
     list [failure {tandem::layout::check_labels [signoff_netlist $build] $default_netlist}] \
         [failure {tandem::layout::check_labels [magic_netlist $build] $default_netlist}]
-} -result {{0 56} {0 56}}
+} -result {{0 57} {0 57}}
 
-# tests/faults/label_dropped.patch leaves the label of d3_1, between
-# XMD3_1 and XMD3_2, out of a copy of layout.tcl in the scratch folder.
-test layout-15 {a layout without the label of the divider node d3_1 fails the label check} -body {
+# tests/faults/label_dropped.patch leaves the label of b3_2, between
+# XMB3_2 and XMB3_3, out of a copy of layout.tcl in the scratch folder.
+test layout-15 {a layout without the label of the divider node b3_2 fails the label check} -body {
     set copy [file join $folder layout_dropped.tcl]
     file copy -force lib/tandem/layout.tcl $copy
     lassign [run [list patch -s $copy tests/faults/label_dropped.patch]] code output
@@ -276,7 +276,7 @@ test layout-15 {a layout without the label of the divider node d3_1 fails the la
     }
     set build [tiled dropped $copy]
     failure {tandem::layout::check_labels [magic_netlist $build] $default_netlist}
-} -result {1 {layout: the extracted netlist lacks the net d3_1, which the record's netlist names}}
+} -result {1 {layout: the extracted netlist lacks the net b3_2, which the record's netlist names}}
 
 # Five nets, each named in the extracted text below.
 set hand_record [join {

@@ -506,11 +506,11 @@ test match-47 {the view of a rectifier netlist} -body {
 # ---------------------------------------------------------------- staleness
 # The committed schematic tables as a fixture: every choice is a grid
 # point, so each corner takes the delivered level nearest its confirmed
-# peak (tt -19.43 dBm between -19.83 and -18, 500k -16.19 between -18 and
-# -16), with the delivered table's G and B there.
+# peak (tt -19.34 dBm between -19.91 and -18, 500k -16.24 between -18 and
+# -16.03), with the delivered table's G and B there.
 test match-48 {the staleness check's points from the tables} -body {
     tandem::match::stale_points [tandem::design::read designs/rect915_1meg.tcl] designs/rect915_1meg
-} -result {{1meg tt -19.83 6.095e-05 0.0007451} {1meg ss_cold -17.95 5.695e-05 0.0007268} {1meg ff_hot -21 9.498e-05 0.0008097} {500k tt -16 0.00012 0.0007686} {300k tt -13.48 0.0001888 0.0007971}}
+} -result {{1meg tt -19.91 6.081e-05 0.0007455} {1meg ss_cold -17.95 5.667e-05 0.0007267} {1meg ff_hot -21 9.653e-05 0.0008118} {500k tt -16.03 0.0001204 0.000769} {300k tt -13.5 0.0001891 0.0007977}}
 
 test match-49 {a solved admittance 1.9 % off the table holds and 2.1 % off fails, in G and B and both signs} -body {
     set results {}
@@ -553,12 +553,12 @@ test match-51 {the staleness check's points from a missing or garbled delivered 
     }
     file delete $folder/stale_missing/match_delivered.tsv
     set text [tandem::read_file $folder/stale_garbled/match_delivered.tsv]
-    tandem::write_file $folder/stale_garbled/match_delivered.tsv [string map {"\t4.028e-05\t" "\t4.0l8e-05\t"} $text]
+    tandem::write_file $folder/stale_garbled/match_delivered.tsv [string map {"\t4.017e-05\t" "\t4.0l7e-05\t"} $text]
     foreach name {missing garbled} {
         lappend results [failure {tandem::match::stale_points $design $folder/stale_$name}]
     }
     set results
-} -result {{build/tests/match/stale_missing/match_delivered.tsv: cannot read the match point table} {build/tests/match/stale_garbled/match_delivered.tsv:9: g_s '4.0l8e-05' is not a number}}
+} -result {{build/tests/match/stale_missing/match_delivered.tsv: cannot read the match point table} {build/tests/match/stale_garbled/match_delivered.tsv:9: g_s '4.0l7e-05' is not a number}}
 
 # ---------------------------------------------------------------- sweep process
 test match-42 {a sweep process with a missing or garbled spec stops with one line} -body {

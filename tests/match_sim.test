@@ -82,12 +82,12 @@ test match_sim-1 {the screened PCE of a delivered point against the point throug
 
 # ---------------------------------------------------------------- wiring at rf
 # The capacitors of the layout's extracted netlist (a fixture that
-# `signoff extract` wrote from the layout of commit 63c1ad2) are put into
+# `signoff extract` wrote from the layout of commit 000aa9a) are put into
 # the schematic rectifier, whose nets they name. A capacitor from a net
 # that swings with rf to a quiet one loads rf nearly whole, through the
 # coupling capacitors of 2 pF, and one between two nets that swing
 # together costs nothing, so the susceptance they add at tt and -18 dBm
-# must be omega times the sum of the first kind within 10 %: 478.1 fF,
+# must be omega times the sum of the first kind within 10 %: 472.8 fF,
 # summed from the fixture by tandem::layout::swinging's sets. The
 # diffusion junctions that the extraction adds are left out here.
 test match_sim-2 {the susceptance the extracted wiring adds at rf against its swinging capacitance} -body {
@@ -119,6 +119,6 @@ test match_sim-2 {the susceptance the extracted wiring adds at rf against its sw
     puts stderr [format "match_sim: wiring adds %.1f fF at rf against %.1f fF by hand" [expr {$delta * 1e15}] \
                      [expr {$added * 1e15}]]
     list [llength $caps] [format %.1f [expr {$added * 1e15}]] [expr {abs($delta / $added - 1.0) <= 0.10}]
-} -result {398 478.1 1}
+} -result {415 472.8 1}
 
 cleanupTests

@@ -144,7 +144,7 @@ test states-17 {the extracted view's states add the staleness check's points} -b
     set keys [tandem::states::wanted $design $match signoff/rectifier.limits.toml extracted designs/rect915_1meg]
     set plain [tandem::states::wanted $design $match signoff/rectifier.limits.toml]
     list [lmap key $keys {expr {$key in $plain ? [continue] : [join $key _]}}] [expr {[llength $keys] - [llength $plain]}]
-} -result {{ideal_1meg_ff_hot_-21 ideal_1meg_ss_cold_-17.95 ideal_1meg_tt_-19.83 ideal_300k_tt_-13.48 ideal_500k_tt_-16} 5}
+} -result {{ideal_1meg_ff_hot_-21 ideal_1meg_ss_cold_-17.95 ideal_1meg_tt_-19.91 ideal_300k_tt_-13.5 ideal_500k_tt_-16.03} 5}
 
 test states-12 {the walks run up from the pce bench's first level and, seeded by it, down; ideal keys alone} -body {
     tandem::states::walks {{source 1meg tt -21} {ideal 1meg tt -5} {source 1meg tt -15} {source 1meg tt -18}

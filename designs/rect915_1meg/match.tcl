@@ -16,9 +16,9 @@
 band_hz      915000000
 source_ohm   50
 
-load 1meg    view schematic  candidate f3.0-07-08  corner grid       power_dbm none       rp_ohm 1.473e+04  cp_f 1.339e-13  shunt_h 8.998e-08  series_f 2.03e-13   timepoints 0
-load 500k    view schematic  candidate f1.0-03-02  corner grid       power_dbm none       rp_ohm 1.619e+04  cp_f 1.351e-13  shunt_h 9.221e-08  series_f 1.936e-13  timepoints 0
-load 300k    view schematic  candidate f1.0-05-00  corner grid       power_dbm none       rp_ohm 1.031e+04  cp_f 1.383e-13  shunt_h 7.963e-08  series_f 2.428e-13  timepoints 0
-load 1meg    view extracted  candidate f1.0-08-05  corner grid       power_dbm none       rp_ohm 1.028e+04  cp_f 7.897e-13  shunt_h 2.932e-08  series_f 2.433e-13  timepoints 0
-load 500k    view extracted  candidate f2.0-00-01  corner grid       power_dbm none       rp_ohm 1.823e+04  cp_f 8.005e-13  shunt_h 3.08e-08   series_f 1.824e-13  timepoints 0
-load 300k    view extracted  candidate f1.0-04-04  corner grid       power_dbm none       rp_ohm 1.225e+04  cp_f 8.037e-13  shunt_h 2.95e-08   series_f 2.227e-13  timepoints 0
+load 1meg    view schematic  candidate f3.0-02-01  corner grid       power_dbm none       rp_ohm 1.409e+04  cp_f 1.346e-13  shunt_h 8.862e-08  series_f 2.076e-13  timepoints 0
+load 500k    view schematic  candidate f1.0-02-02  corner grid       power_dbm none       rp_ohm 1.576e+04  cp_f 1.351e-13  shunt_h 9.146e-08  series_f 1.963e-13  timepoints 0
+load 300k    view schematic  candidate f1.0-05-01  corner grid       power_dbm none       rp_ohm 1.028e+04  cp_f 1.383e-13  shunt_h 7.955e-08  series_f 2.432e-13  timepoints 0
+load 1meg    view extracted  candidate f3.0-07-04  corner grid       power_dbm none       rp_ohm 9130       cp_f 7.853e-13  shunt_h 2.904e-08  series_f 2.581e-13  timepoints 0
+load 500k    view extracted  candidate f2.0-00-02  corner grid       power_dbm none       rp_ohm 1.81e+04   cp_f 7.966e-13  shunt_h 3.09e-08   series_f 1.831e-13  timepoints 0
+load 300k    view extracted  candidate f1.0-04-04  corner grid       power_dbm none       rp_ohm 1.219e+04  cp_f 7.997e-13  shunt_h 2.96e-08   series_f 2.232e-13  timepoints 0

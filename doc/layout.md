@@ -1,7 +1,5 @@
 # Layout
 
-The figures below are those of the layout of the dividers of commit 08955a0 and before (51 divider transistors). The dividers of the default design's flow, committed since commit 63c1ad2, hold 53; their layout's figures are in `doc/sizer.md`, section 13.2.
-
 ## 1 Design
 
 The rectifier is tiled in Magic from its leaf cells by `tandem-sizer layout` (`make layout`), which reads the sizing record under `build/`, writes the netlist of the record in memory, and places one instance of the named leaf cell for every instance of that netlist, with the same instance name. It then paints the wires, labels every net with its name in that netlist and makes `rf`, `out` and `vss` the ports, in the subcircuit's order. The tiler draws no device. It writes the Magic Tcl script `build/mag/tiler.tcl` and runs it, and Magic checks the top cell with its full rules, as the leaf cells' drawing does, and saves it as `build/mag/rectifier.mag`, which is not committed.
@@ -101,4 +99,4 @@ Every net of the record's netlist, the 39 inner divider nodes among them, is lab
 
 ## 4 Tests
 
-The tests are in `tests/layout.test`. Test layout-1 places every instance of the small record of `tests/cases/netlist/record.tcl` once, without overlap. Test layout-2 holds two `div_seg` boxes 1 nm apart, abutted and 1 nm into each other, in both orders, and only the last pair stops the tiler. Test layout-3 holds the area figure of two placed cells against their bounding box by hand (363.8761 um2). Test layout-4 stops the tiler on an instance of no group, a netlist without the rectifier and a line that is not an instance. Test layout-5 runs the command on the small record, whose dividers hold parallel elements of two and three cells, and reads back the transform of every instance in the written cell against its placement, and test layout-6 stops the command with one line on a record with a garbled element. Tests layout-9 and layout-10 tile the record of `tests/cases/layout/unit_record.tcl`, one unit a device and one segment a divider element, and the small record, and judge each layout by signoff's lvs against the netlist of the same record in a configuration of the test's own (35 and 60 devices and 3 ports match). Test layout-7 draws a hand-written cell of two instances and a metal4 rectangle and holds its extent against a hand calculation (22.31 um by 17.31 um, 386.2 um2), and test layout-8 stops the picture on a rotated instance, a cell with nothing to draw and a missing cell. Test layout-11 finds the nets that swing with `rf` through chains of capacitors, in both orders of the instances, and keeps `vss` and a net reached through a transistor out; test layout-12 orders a channel's tracks, swinging nets first, for two orders of the swinging set; test layout-13 holds the small record's plan to one change from swinging to quiet tracks in each channel and its swinging capacitor columns right of the others. Test layout-14 tiles the default record (`designs/rect915_1meg/record.tcl`) and compares the nets of its netlist, 56 of them since the flow's dividers (57 before), with those of the layout's flat netlist as `signoff extract` writes it, in a configuration of the test's own, and as Magic extracts it from the written cell (tandem::layout::check_labels). Signoff names every net after the schematic's net that its match pairs it with, so only Magic's own extraction shows the layout's labels, and a net without one there takes the name of a leaf cell's pin or of its position. Test layout-15 tiles the default record with a copy of the tiler that `tests/faults/label_dropped.patch` changes to leave out the label of a divider node, and the check on Magic's extraction stops with one line naming it. On the dividers before the flow's the node was `b3_2`, which Magic called `XMB3_3/top`, and that layout still passed lvs (274 devices and 3 ports match) and the check on signoff's extraction of it. Divider B of the flow's dividers has no `b3_2`, so the patch now leaves out `d3_1`, the inner node of divider D's third lower element, between XMD3_1 and XMD3_2. Test layout-16 stops the check with one line on small netlist texts written in the test with a missing net, an extra net named by its position, no rectifier subcircuit and a line that is no element, and passes the same text unchanged with its 5 nets. Test rectifier-23 finds the divider segments of a flat netlist, as Magic extracts it, by their nets.
+The tests are in `tests/layout.test`. Test layout-1 places every instance of the small record of `tests/cases/netlist/record.tcl` once, without overlap. Test layout-2 holds two `div_seg` boxes 1 nm apart, abutted and 1 nm into each other, in both orders, and only the last pair stops the tiler. Test layout-3 holds the area figure of two placed cells against their bounding box by hand (363.8761 um2). Test layout-4 stops the tiler on an instance of no group, a netlist without the rectifier and a line that is not an instance. Test layout-5 runs the command on the small record, whose dividers hold parallel elements of two and three cells, and reads back the transform of every instance in the written cell against its placement, and test layout-6 stops the command with one line on a record with a garbled element. Tests layout-9 and layout-10 tile the record of `tests/cases/layout/unit_record.tcl`, one unit a device and one segment a divider element, and the small record, and judge each layout by signoff's lvs against the netlist of the same record in a configuration of the test's own (35 and 60 devices and 3 ports match). Test layout-7 draws a hand-written cell of two instances and a metal4 rectangle and holds its extent against a hand calculation (22.31 um by 17.31 um, 386.2 um2), and test layout-8 stops the picture on a rotated instance, a cell with nothing to draw and a missing cell. Test layout-11 finds the nets that swing with `rf` through chains of capacitors, in both orders of the instances, and keeps `vss` and a net reached through a transistor out; test layout-12 orders a channel's tracks, swinging nets first, for two orders of the swinging set; test layout-13 holds the small record's plan to one change from swinging to quiet tracks in each channel and its swinging capacitor columns right of the others. Test layout-14 tiles the default record (`designs/rect915_1meg/record.tcl`) and compares the nets of its netlist, 57 of them, with those of the layout's flat netlist as `signoff extract` writes it, in a configuration of the test's own, and as Magic extracts it from the written cell (tandem::layout::check_labels). Signoff names every net after the schematic's net that its match pairs it with, so only Magic's own extraction shows the layout's labels, and a net without one there takes the name of a leaf cell's pin or of its position. Test layout-15 tiles the default record with a copy of the tiler that `tests/faults/label_dropped.patch` changes to leave out the label of the divider node `b3_2`, and the check on Magic's extraction stops with one line naming `b3_2`, which Magic calls `XMB3_3/top`. That layout still passes lvs (274 devices and 3 ports match), and the check on signoff's extraction of it passes too. Test layout-16 stops the check with one line on small netlist texts written in the test with a missing net, an extra net named by its position, no rectifier subcircuit and a line that is no element, and passes the same text unchanged with its 5 nets. Test rectifier-23 finds the divider segments of a flat netlist, as Magic extracts it, by their nets.

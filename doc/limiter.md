@@ -1,7 +1,5 @@
 # Limiter
 
-The figures below are those of the limiter tables that the single step made up to commit 08955a0. Since commit 63c1ad2 the default design's limiter tables are those of its flow, which chose the same limiter, 3 levels of 2 units, with bounds that differ by up to 0.044 V (`doc/sizer.md`, section 13.2).
-
 ## 1 Design
 
 The output limiter is a shunt from `out` to `vss` that conducts once the output rises past its onset, so that the top of the input power range holds every device of the chain inside its rating. It is a stack of three levels of diode-connected pfet_01v8 (standard threshold), each level two `lim_stage_p` cells in parallel (W 5 um and L 0.5 um each). Every level sits in the n-wells of its own cells, tied to the level's source, so no terminal pair of any transistor sees more than one level's drop. The limiter uses only 1.8 V transistors, so it adds no rating row of its own, and it has no ideal element.

@@ -1,7 +1,5 @@
 # Sizer
 
-The default design's committed tables are, since commit 63c1ad2, those of its whole flow (section 13.2). Sections 4 to 12 give the figures of the tables that the single steps made up to commit 08955a0, each naming its run; the chain and limiter are the same, while the dividers, the match and the figures through them moved, as section 13.2 gives.
-
 ## 1 Design
 
 tandem-sizer is a Tcl 8.6 package under `lib/tandem/` with the command `bin/tandem-sizer`. It reads one design file, runs ngspice in folders of its own under `build/runs/`, and writes each step's result under `build/`. The device fit is the first step. It gives the subthreshold slope factor n and the threshold Vth of each device flavour at each corner, which equation (1) of *A Wide-Range Highly Power Efficient RF-to-DC Rectifier for RF Energy Harvesting Systems* (section II) needs for the divider sizing. The last steps size the dividers from equation (1), write the rectifier netlist from the sizing record, and hold the prediction against the dividers' operating points in signoff.
@@ -891,7 +889,7 @@ The 1 MOhm figures of the confirming sweeps through each match are given below, 
 
 Through the extracted match the 1 MOhm rows miss by up to 4.821 points (ff_hot's peak, 25.18 % against 30 %), and the windows at tt and ss_cold shrink to 10.65 and 7.47 dB. The reflected shares show that the extracted admittance moves further with power than the schematic's through a fixed shunt inductor. The likely cause, reasoned and not separated by a run, is that about a third of the added capacitance is the chain's diffusion junctions, whose capacitance follows the node voltages and so the power. The rows that the extracted rectifier misses stay in `signoff/pending` with these figures.
 
-CI rebuilds both matches (`make match`), the extracted one from `build/extracted/rectifier.spice`, and holds the extracted tables to the layout of the same run: at every corner of each load the admittance is solved once in the delivered form at the level of the chosen candidate's point, or for a grid point at the delivered level nearest the peak of its confirming sweep, and each of G and B must lie within 2 % of the committed delivered table there (tandem::match::stale_points and stale_judge, tests match-48 to match-50). In `make match` on the tree of this change the five points lay within 0.04 % in G and 0.01 % in B, at 5,782 to 12,152 timepoints each. A layout change that moves one further stops `make match` with one line naming the corner and asking for `make extract` and `make match-sweep VIEW=extracted`. Test match_sim-2 checks the susceptance against a hand sum: the extracted netlist's 415 capacitors, put into the schematic rectifier, add 437.3 fF at `rf` at tt and -18 dBm, against 472.8 fF summed over the capacitors from a net that swings with `rf` to a quiet one, within its 10 %. On the layout of the flow's dividers (commit 63c1ad2, the fixture since) the netlist's 398 capacitors add 441.6 fF against 478.1 fF by hand. The pce and sens benches print the match they take with its view, and the fault `match_view_ignored`, whose patch makes them take the schematic's match on any netlist, fails test pce-40.
+CI rebuilds both matches (`make match`), the extracted one from `build/extracted/rectifier.spice`, and holds the extracted tables to the layout of the same run: at every corner of each load the admittance is solved once in the delivered form at the level of the chosen candidate's point, or for a grid point at the delivered level nearest the peak of its confirming sweep, and each of G and B must lie within 2 % of the committed delivered table there (tandem::match::stale_points and stale_judge, tests match-48 to match-50). In `make match` on the tree of this change the five points lay within 0.04 % in G and 0.01 % in B, at 5,782 to 12,152 timepoints each. A layout change that moves one further stops `make match` with one line naming the corner and asking for `make extract` and `make match-sweep VIEW=extracted`. Test match_sim-2 checks the susceptance against a hand sum: the extracted netlist's 415 capacitors, put into the schematic rectifier, add 437.3 fF at `rf` at tt and -18 dBm, against 472.8 fF summed over the capacitors from a net that swings with `rf` to a quiet one, within its 10 %. The pce and sens benches print the match they take with its view, and the fault `match_view_ignored`, whose patch makes them take the schematic's match on any netlist, fails test pce-40.
 
 The figures of the benches on the extracted netlist through the extracted match are those of the signoff run of `make test` on a worktree of the tree of this change, on eight cores, read from each bench's `command.log`, and are given below. The 27 extracted states were solved by `make states VIEW=extracted JOBS=6` from copies of the schematic's states (693,286 timepoints); the down walk of ss_cold failed at -24 dBm from its copied state and again cold, so ss_cold has no state below -21 dBm.
 
@@ -983,7 +981,7 @@ The first short design of issue 18 is replaced, and was not a test case, because
 
 ### 13.2 The default design from its flow
 
-`make flow DESIGN=designs/rect915_1meg.tcl JOBS=5` ran on a worktree of commit 08955a0, whose steps give the same tables as this change's on the default design's 1 dB grid, from no tables to the match in 4,596.7 s, on five jobs with other runs on the machine. Every step's points and timepoints were the same as in the run of the same flow on six jobs of commit 6c85455, whose times the table gives beside.
+`make flow DESIGN=designs/rect915_1meg.tcl JOBS=5` ran on a worktree of commit 08955a0 from no tables to the match in 4,596.7 s, on five jobs with other runs on the machine. Every step's points and timepoints were the same as in the run of the same flow on six jobs of commit 6c85455, whose times the table gives beside. This change's edits to the steps leave the default design's tables as they were, by reading: the study's start falls back to the scaled neighbour only where the line would bring the drive to zero, which a 1 dB step never does, and M1's reach keeps its value of 4.
 
 | step | time (s), five jobs | time (s), six jobs | points | timepoints | share of the five-job run |
 |---|---|---|---|---|---|
@@ -1000,23 +998,22 @@ The first short design of issue 18 is replaced, and was not a test case, because
 
 The two chain sweeps of 198 candidates take 60 % of the run and the match sweep 29 %. The plan's goal of a new design sized within 30 minutes on eight cores is not met: the run took 77 minutes on five jobs. A coarse-to-fine chain search, which issue 18 allows where it reaches the same choice, is not built.
 
-The flow's tables of the final pass are the default design's committed tables since commits 63c1ad2 (study, chain, nodes, currents and the limiter's five) and 6549217 (the five match tables of the schematic view). `make flow` copies them beside the design (the Makefile's flow target), so a rerun of the flow writes them again. The record that `make record` builds from the committed tables is the flow's own record line for line, comments aside (`diff` of `build/record/rect915_1meg.tcl` against the flow's `record/rect915_1meg.divider.tcl`).
-
-What the flow's tables changed against those of the single steps:
+The flow's tables differ from the committed ones, which the single steps of earlier commits made, as listed below.
 
 - The study with the limiter moved in the third digit (PCE 13.49 % against 13.41 % at ff_hot, -33 dBm and the first M1 setting) and holds one row fewer, because the single steps read the limiter of an earlier record where the flow reads the limiter it sized on the open study and chain.
-- The limiter bounds moved by up to 0.044 V (ff_hot's lower bound 1.458 against 1.502 V), and the limiter is the same, 3 levels of 2 units.
+- The limiter bounds moved by up to 0.044 V (ff_hot's lower bound 1.458 against 1.502 V). The limiter is the same, 3 levels of 2 units.
 - The chain is the same, 16 PMOS units of L 0.5 um, one NMOS unit, 8 MIM units (window 23.05 against 23.04 dB in the sweep).
 - The dividers moved with the study's bands, as given below in the record's words.
 
 | divider | compensating element | lower elements | transistors |
 |---|---|---|---|
-| A (M2) | `stack 4` (was `stack 3`) | `long 2 2` | 8 (was 7) |
-| B (M3) | `par 4` (was `stack 6`) | `long 1 3` (was `long 3 3`) | 7 (was 15) |
+| A (M2) | `stack 4` (committed: `stack 3`) | `long 2 2` | 8 (7) |
+| B (M3) | `par 4` (committed: `stack 6`) | `long 1 3` (committed: `long 3 3`) | 7 (15) |
 | C (M4) | `stack 3` | `long 1 5` | 8 |
-| D (M5) | `stack 4` (was `par 1`) | `long 2 6` (was `long 1 6`) | 16 (was 7) |
+| D (M5) | `stack 4` (committed: `par 1`) | `long 2 6` (committed: `long 1 6`) | 16 (7) |
 | E (M6) | `stack 3` | `long 1 8` | 11 |
 | F (M1) | `long 1`, last | `long 1 2` | 3 |
 
-The dividers take 53 transistors (51 before), 298 segments and 498.5 um2, with a drift floor of 131.5 mV (127.4 mV before) and a least band excess of 69.55 mV (72.83 mV before), so `misses:divider-19` stands with the new excess. The layout holds 276 instances, 42,239.2 um2 as before, because the divider rows fit the same floorplan.
-- The flow's match sweep on its netlist chose f3.0-07-08 for 1 MOhm (89.98 nH and 0.2030 pF) with a least margin of +0.1534 over the corners in its confirming sweeps on the schematic, where f3.0-02-01 had -0.1053 on the former dividers, and f1.0-03-02 and f1.0-05-00 for 500 and 300 kOhm.
+The flow's dividers take 53 transistors (51 committed), 298 segments and 498.5 um2, with a drift floor of 131.5 mV (127.4 mV) and a least band excess of 69.55 mV (72.83 mV). Its match sweep on its netlist chose f3.0-07-08 for 1 MOhm (89.98 nH and 0.2030 pF), with a least margin of +0.1534 over the corners in its confirming sweeps on the schematic, where the committed f3.0-02-01 has -0.1053 on the committed dividers. For 500 and 300 kOhm it chose f1.0-03-02 and f1.0-05-00.
+
+The flow's tables were put in place of the committed ones and the rest was rebuilt on them, in commits that were then reverted. The record that `make record` built from them was the flow's own record line for line, comments aside. Then followed `make netlist layout extract` (276 instances, 42,239.2 um2, lvs clean), `make match-sweep VIEW=extracted JOBS=3` on the layout (44 min 13 s; 1 MOhm chose f1.0-08-05 with a least margin of -4.869), `make match`, `make views`, `make states` for both views (844,876 timepoints for the schematic's 27 states; the extracted view's ss_cold walk again failed below -21 dBm), and `make test`. That signoff run met power_step, sensitivity_1v and the stretch rows at 500 and 300 kOhm. It missed vcomp_prediction at ff_hot with 24.68 % (3.763 % at its best corner) on the extracted netlist, where the committed dividers give 10.29 %. The worst point is M3 at -5 dBm, 0.0781 V predicted and 0.0974 V simulated: the flow's divider B, four parallel `div_seg` over three `long 1` elements, holds M3's compensation at ff_hot to 0.033 to 0.078 V, where the element model's error of 6 to 19 mV is a large part of the value. The faults n_doubled, m3_gate_on_drain and ma0_widened could then catch nothing, because the row they are caught by failed without them. A row once met may not be missed, so the committed tables stay those of the single steps, and `make flow` on the default design does not reproduce them. This is the weakness that `misses:flow-13` holds for the 868 MHz design: the divider step has no floor on the predicted compensation. The plan's constraint of at least the model's absolute error over 0.15 at every corner and power (section 3.4 of the plan, design review U4) would keep B's `par 4` out at ff_hot. It belongs to the divider search of the plan's steps 11 and 12, and with it the flow's dividers, their layout, the extracted match and the states must be rebuilt before the flow can reproduce the default design. The runs of this trial are named here and in the closing note of the change.
