@@ -973,9 +973,9 @@ The tests in `tests/flow.test` are listed below.
 - flow-11 waits for the 868 MHz design's flow and holds its record's study and divider lines to differ from the short design's.
 - flow-13 runs the same proof on the 868 MHz design's netlist. Outside CI it missed the row at ff_hot with 52.87 % (14.34 % at tt, 7.456 % at ss_cold), worst at M5 at -12.5 dBm (0.0633 V predicted, 0.0967 V simulated). At ff_hot the element model reads 15 to 53 % low on dividers A to E, most on D and E, whose predicted compensations lie between 0.015 and 0.082 V. The case is listed as `misses:flow-13`. The divider step has no floor on the predicted compensation yet; the plan's constraint of at least the model's absolute error over 0.15 (section 3.4 of the plan) belongs to the divider model and search of its steps 11 and 12.
 
-Each short flow costs about 1.3 to 1.6 million timepoints and 16 to 18 minutes of one core, far past the few core-minutes that issue 18 asks of the test. The study's two passes take three quarters of the timepoints: each of about 25 compensation columns starts cold, and a 5 dB step costs a point about 3,500 timepoints, against 811 on the default design's 1 dB grid. The cost stands as measured, and no cheaper short flow is built.
+Each short flow costs about 1.3 to 1.6 million timepoints and 16 to 18 minutes of one core, far past the few core-minutes that issue 18 asks of the test. In the `.ci/run` of commit b82c40b on a clean clone with an empty HOME pinned to two cores (`taskset -c 0,1`), the two flows ran beside signoff and took 2,160.1 s (short) and 1,996.6 s (868 MHz) of their own clocks, the spec group took 1,934 s, and the whole run ended in 39 min 35 s with 444 own tests passed, `misses:flow-13` failing as listed, and SIGNOFF OPEN. The two flows' 34 or so core-minutes lie outside the plan's budget table (section 8 of the plan), whose line for the unit tests counts 6 core-minutes; the run stays within the 60 minutes, and the overrun is written here. The study's two passes take three quarters of the timepoints: each of about 25 compensation columns starts cold, and a 5 dB step costs a point about 3,500 timepoints, against 811 on the default design's 1 dB grid. The cost stands as measured, and no cheaper short flow is built.
 
-The 868 MHz design's match was swept outside CI (its flow resumed from match_sweep, two jobs), because the match sweep on a netlist with its dividers costs more than the rest of the short flow. BAND868MATCH
+The 868 MHz design's match was swept outside CI, because the match sweep on a netlist with its dividers costs more than the rest of the short flow. Its flow resumed from match_sweep on three jobs on the code of this change and took 2,563.2 s (2,784 points, 6,163,734 timepoints). It chose f3.0-03-01 for its own 500 kOhm load at every corner (95.94 nH and 0.2138 pF at 868 MHz, least margin 2.171 over the corners) and f1.0-02-02 for 300 kOhm at tt (84.51 nH and 0.2576 pF, least margin 1.269). The default design's committed match holds 88.62 nH and 0.2076 pF for 1 MOhm at 915 MHz. Through its 500 kOhm parts the confirming sweeps read a peak PCE of 43.37 % at tt, 44.77 % at ss_cold and 32.62 % at ff_hot, and windows of 16.36, 14.17 and 14.66 dB; the drift that the divider step predicts is 214.3, 260.1 and 174 mV. An earlier start of this sweep listed the 500 kOhm load twice, once as the design's own load and once as a stretch load of the specification, so it swept that load twice at tt; it was stopped, `tandem::match::loads` now judges a stretch load that is the design's own once at its corners (test match-52), and the sweep ran again.
 
 The first short design of issue 18 is replaced, and was not a test case, because its 2,068,673 timepoints could not run in CI. Its grids were powers from -29 to -5 dBm in 4 dB steps, compensation steps of 0.1 and 0.05 V, M1's reach of 4 coarse steps and chains of 2 NMOS and 16 MIM units. Outside CI on the code of commit 7f72a58 its netlist missed vcomp_prediction/schematic at ff_hot with 50.62 % (4.767 % at tt, 9.186 % at ss_cold). The worst point was M4 at -5 dBm, 0.0417 V predicted and 0.0628 V simulated, because the divider step put divider C's compensation near zero at ff_hot, where an error of about 20 mV is a large part of a small value. The same design at 868 MHz into 500 kOhm missed the row with 91.32 % at ss_cold and 60.76 % at ff_hot. Those two runs are named here, and their weakness is the one that `misses:flow-13` holds.
 
