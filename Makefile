@@ -93,11 +93,12 @@ match:
 # lib/tandem/flow.tcl, into build/flow/NAME/; FROM=STEP reruns from a step
 # and TO=STEP stops after one. The tables of its final pass are then
 # copied beside the design, where record, netlist, match and views read
-# them, as the single steps' targets above copy theirs.
+# them, as the single steps' targets above copy theirs. A run stopped by TO
+# copies those of its tables that it has written, none before the limiter.
 flow: cells
 	$(SIZER) flow --design $(DESIGN) -j $(JOBS) $(if $(FROM),--from $(FROM)) $(if $(TO),--to $(TO))
 	mkdir -p $(DATA)
-	for table in build/flow/$(NAME)/tables/*.tsv; do cp $$table $(DATA)/ || exit 1; done
+	for table in build/flow/$(NAME)/tables/*.tsv; do [ -e "$$table" ] || continue; cp "$$table" $(DATA)/ || exit 1; done
 
 # The steady states that the benches' first points start from run outside
 # CI like the sweeps, after match and match-sweep; they are committed beside

@@ -152,6 +152,28 @@ test flow-12 {the run ends with each corner's predicted rows} -body {
         [llength [lsearch -all $lines 1meg.*.predicted.*]] [llength [lsearch -all $lines 500k.*.predicted.*]]
 } -result {{{tt.predicted.vcomp_drift_mv = 100.3} {ss_cold.predicted.vcomp_drift_mv = 127.4} {ff_hot.predicted.vcomp_drift_mv = 74.07}} {{1meg.tt.predicted.peak_pce_pct = 46.11} {1meg.tt.predicted.pce15_range_db = 14.49} {1meg.tt.predicted.sensitivity_1v_dbm = -24.19}} 9 3}
 
+# The same folder with no divider's drift at ff_hot in the record, and with
+# a row table whose 1 MOhm rows name another candidate than the chosen one:
+# each stops the summary with one line rather than print a zero or nothing.
+test flow-14 {a record without a corner's drift and a row table without the chosen candidate fail} -body {
+    set results {}
+    foreach name {nodrift norows} {
+        file delete -force $folder/$name
+        file mkdir $folder/$name/record $folder/$name/tables
+        set record [tandem::read_file designs/rect915_1meg/record.tcl]
+        set rows [tandem::read_file designs/rect915_1meg/match_rows.tsv]
+        if {$name eq "nodrift"} {
+            set record [join [lsearch -all -inline -not -regexp [split $record \n] {drift_mv_ff_hot}] \n]
+        } else {
+            set rows [string map {"1meg\tf3.0-02-01\t" "1meg\tf3.0-02-02\t"} $rows]
+        }
+        tandem::write_file $folder/$name/record/rect915_1meg.tcl $record
+        tandem::write_file $folder/$name/tables/match_rows.tsv $rows
+        lappend results [failure {tandem::flow::summary $design $folder/$name}]
+    }
+    set results
+} -result {{1 {flow: build/tests/flow/nodrift/record/rect915_1meg.tcl gives no divider's drift at ff_hot}} {1 {flow: build/tests/flow/norows/tables/match_rows.tsv holds no confirming sweep of load 1meg through its chosen f3.0-02-01}}}
+
 # ---------------------------------------------------------------- short flows
 # DESIGN sized by the sizer's own flow command from no tables to its
 # netlist in build/tests/flow_NAME, one job, started in the background so

@@ -303,13 +303,16 @@ proc tandem::flow::summary {design folder} {
         foreach field {vcomp vcomp1 peak_pct window_db} {
             lappend lines "$corner.$field = [lindex [dict get $record study $corner $field] 0]"
         }
-        set drift 0.0
+        set drifts {}
         dict for {divider fields} [dict get $record divider] {
             if {[dict exists $fields drift_mv_$corner]} {
-                set drift [expr {max($drift, [lindex [dict get $fields drift_mv_$corner] 0])}]
+                lappend drifts [lindex [dict get $fields drift_mv_$corner] 0]
             }
         }
-        lappend lines "$corner.predicted.vcomp_drift_mv = [tandem::sig4 $drift]"
+        if {[llength $drifts] == 0} {
+            tandem::fail "flow: [tandem::shown $path] gives no divider's drift at $corner"
+        }
+        lappend lines "$corner.predicted.vcomp_drift_mv = [tandem::sig4 [tcl::mathfunc::max {*}$drifts]]"
     }
     lappend lines {*}[predicted $folder $record]
     return $lines
@@ -324,15 +327,23 @@ proc tandem::flow::predicted {folder record} {
         return {}
     }
     set lines {}
-    foreach row [tandem::match::read_rows $path] {
-        lassign $row load candidate corner form peak peak_dbm range low high sensitivity
-        if {$form ne "available" || ![dict exists $record match $load]
-            || [dict get $record match $load candidate] ne $candidate} {
-            continue
+    set rows [tandem::match::read_rows $path]
+    dict for {load fields} [dict get $record match] {
+        set chosen [dict get $fields candidate]
+        set found 0
+        foreach row $rows {
+            lassign $row other candidate corner form peak peak_dbm range low high sensitivity
+            if {$other ne $load || $candidate ne $chosen || $form ne "available"} {
+                continue
+            }
+            incr found
+            lappend lines "$load.$corner.predicted.peak_pce_pct = $peak" \
+                "$load.$corner.predicted.pce15_range_db = $range" \
+                "$load.$corner.predicted.sensitivity_1v_dbm = $sensitivity"
         }
-        lappend lines "$load.$corner.predicted.peak_pce_pct = $peak" \
-            "$load.$corner.predicted.pce15_range_db = $range" \
-            "$load.$corner.predicted.sensitivity_1v_dbm = $sensitivity"
+        if {!$found} {
+            tandem::fail "flow: [tandem::shown $path] holds no confirming sweep of load $load through its chosen $chosen"
+        }
     }
     return $lines
 }

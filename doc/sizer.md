@@ -947,13 +947,13 @@ The limiter solves the chain's node voltages with its chosen limiter on a 1 dB g
 
 The short design `tests/cases/flow/short.tcl` is the default design on coarse grids: powers in 5 dB steps from -15 dBm up to -5 dBm and down to -30 dBm (on to -35 dBm while PCE holds 15 %), compensation steps of 0.2 and 0.1 V, one coarse step each side of M1's tracked value (`study_m1_reach 1`, a grid key whose default of 4 is the study's former constant), and two chains (8 and 16 PMOS units of L 0.5 um, one NMOS unit, 8 MIM units). `tests/cases/flow/band868.tcl` is the same design at 868 MHz into 500 kOhm.
 
-The grids were set by the following runs:
+The grids were set by the following runs, outside CI on the code of commits ba63f5e and 4f940c8:
 
 - The study must reach -30 dBm, because the limiter's lower bound needs the chain's PCE to cross 35 % on the study's grid. With the study stopped at -21 dBm (`study_bottom_dbm -20`, `study_floor_dbm -21`) the limiter stopped with `limiter: the chain's PCE never reaches 35.0 % on its grid`, because the chain already gave 45 to 50 % at -20 dBm.
 - A study point starts from the straight line through its two solved neighbours in dB. On the way down an 8 dB step put the drive at minus half its amplitude (2 - 10^(8/20) = -0.51 of it), and the shooting stopped on a negative cap (`newton: the cap '-0.00544584975283986' is not a step above zero`). Where that line leaves the drive at or below zero, the start is now the neighbour scaled by the square root of the power ratio (`tandem::study::guess`, tests study-21 to study-23). On a 1 dB grid the line keeps the drive above zero (2 - 10^(1/20) = 0.88), so the default design's starts do not change. A line in the drive's amplitude carries a state proportional to the amplitude exactly, and it was tried on the short grid. With it a column at ss_cold with 0.8 V of compensation, where the chain is nearly off below -15 dBm, failed at one point within its 30 iterations, so the line in dB stays.
 - With a fine step equal to the coarse one (0.2 V), the fine search took columns two coarse steps past the best, 0.8 V at ss_cold. The 868 MHz design's study with the limiter then stopped at that column (`newton: no convergence in 30 iterations, the last step 3.88 times its tolerance`, at an amplitude of 0.065 V) after three fall-backs, and one failed point stops the whole study. The fine step is 0.1 V, so the columns stay within 0.1 V of the coarse best.
 
-The flows of both designs to the netlist were run outside CI on one job each, under other runs on the machine, on the code of this change. Their steps are given below.
+The flows of both designs to the netlist were run outside CI on one job each, under other runs on the machine, on the code of commit 4f940c8 with the grids that the case files hold since commit 05bdb90. Their steps are given below.
 
 | step | short: time (s) | points | timepoints | band868: time (s) | points | timepoints |
 |---|---|---|---|---|---|---|
@@ -969,13 +969,13 @@ Both chose the chain of 16 PMOS units and a limiter of 3 levels of 2 units. The 
 
 The tests in `tests/flow.test` are listed below.
 
-- flow-10 starts both flows in the background on one job each, so that they share CI's two cores with signoff, and waits for the short design's. It writes a signoff configuration of its own with the flow's netlist as the rectifier's schematic and the proof bench reading the flow's record, runs `signoff sim` of that bench at every corner, and holds signoff's line for the row to `met`. Outside CI the short design's netlist met vcomp_prediction/schematic with 3.841 % at tt, 3.493 % at ss_cold and 11.14 % at ff_hot (at most 15 %).
+- flow-10 starts both flows in the background on one job each, so that they share CI's two cores with signoff, and waits for the short design's. It writes a signoff configuration of its own with the flow's netlist as the rectifier's schematic and the proof bench reading the flow's record, runs `signoff sim` of that bench at every corner, and holds signoff's line for the row to `met`. On the netlist of the run above, `signoff sim` of a configuration of the same form, outside CI, met vcomp_prediction/schematic with 3.841 % at tt, 3.493 % at ss_cold and 11.14 % at ff_hot (at most 15 %).
 - flow-11 waits for the 868 MHz design's flow and holds its record's study and divider lines to differ from the short design's.
-- flow-13 runs the same proof on the 868 MHz design's netlist. Outside CI it missed the row at ff_hot with 52.87 % (14.34 % at tt, 7.456 % at ss_cold), worst at M5 at -12.5 dBm (0.0633 V predicted, 0.0967 V simulated). At ff_hot the element model reads 15 to 53 % low on dividers A to E, most on D and E, whose predicted compensations lie between 0.015 and 0.082 V. The case is listed as `misses:flow-13`. The divider step has no floor on the predicted compensation yet; the plan's constraint of at least the model's absolute error over 0.15 (section 3.4 of the plan) belongs to the divider model and search of its steps 11 and 12.
+- flow-13 runs the same proof on the 868 MHz design's netlist. On the netlist of the run above, outside CI, it missed the row at ff_hot with 52.87 % (14.34 % at tt, 7.456 % at ss_cold), worst at M5 at -12.5 dBm (0.0633 V predicted, 0.0967 V simulated). At ff_hot the element model reads 15 to 53 % low on dividers A to E, most on D and E, whose predicted compensations lie between 0.015 and 0.082 V. The case is listed as `misses:flow-13`. The divider step has no floor on the predicted compensation yet; the plan's constraint of at least the model's absolute error over 0.15 (section 3.4 of the plan) belongs to the divider model and search of its steps 11 and 12.
 
 Each short flow costs about 1.3 to 1.6 million timepoints and 16 to 18 minutes of one core, far past the few core-minutes that issue 18 asks of the test. In the `.ci/run` of commit b82c40b on a clean clone with an empty HOME pinned to two cores (`taskset -c 0,1`), the two flows ran beside signoff and took 2,160.1 s (short) and 1,996.6 s (868 MHz) of their own clocks, the spec group took 1,934 s, and the whole run ended in 39 min 35 s with 444 own tests passed, `misses:flow-13` failing as listed, and SIGNOFF OPEN. The two flows' 34 or so core-minutes lie outside the plan's budget table (section 8 of the plan), whose line for the unit tests counts 6 core-minutes; the run stays within the 60 minutes, and the overrun is written here. The study's two passes take three quarters of the timepoints: each of about 25 compensation columns starts cold, and a 5 dB step costs a point about 3,500 timepoints, against 811 on the default design's 1 dB grid. The cost stands as measured, and no cheaper short flow is built.
 
-The 868 MHz design's match was swept outside CI, because the match sweep on a netlist with its dividers costs more than the rest of the short flow. Its flow resumed from match_sweep on three jobs on the code of this change and took 2,563.2 s (2,784 points, 6,163,734 timepoints). It chose f3.0-03-01 for its own 500 kOhm load at every corner (95.94 nH and 0.2138 pF at 868 MHz, least margin 2.171 over the corners) and f1.0-02-02 for 300 kOhm at tt (84.51 nH and 0.2576 pF, least margin 1.269). The default design's committed match holds 88.62 nH and 0.2076 pF for 1 MOhm at 915 MHz. Through its 500 kOhm parts the confirming sweeps read a peak PCE of 43.37 % at tt, 44.77 % at ss_cold and 32.62 % at ff_hot, and windows of 16.36, 14.17 and 14.66 dB; the drift that the divider step predicts is 214.3, 260.1 and 174 mV. An earlier start of this sweep listed the 500 kOhm load twice, once as the design's own load and once as a stretch load of the specification, so it swept that load twice at tt; it was stopped, `tandem::match::loads` now judges a stretch load that is the design's own once at its corners (test match-52), and the sweep ran again.
+The 868 MHz design's match was swept outside CI, because the match sweep on a netlist with its dividers costs more than the rest of the short flow. Its flow resumed from match_sweep on three jobs, on the code that commit 05bdb90 holds with the fix of `tandem::match::loads` below, before that commit, and took 2,563.2 s (2,784 points, 6,163,734 timepoints). It chose f3.0-03-01 for its own 500 kOhm load at every corner (95.94 nH and 0.2138 pF at 868 MHz, least margin 2.171 over the corners) and f1.0-02-02 for 300 kOhm at tt (84.51 nH and 0.2576 pF, least margin 1.269). The default design's committed match holds 88.62 nH and 0.2076 pF for 1 MOhm at 915 MHz. Through its 500 kOhm parts the confirming sweeps read a peak PCE of 43.37 % at tt, 44.77 % at ss_cold and 32.62 % at ff_hot, and windows of 16.36, 14.17 and 14.66 dB; the drift that the divider step predicts is 214.3, 260.1 and 174 mV. An earlier start of this sweep listed the 500 kOhm load twice, once as the design's own load and once as a stretch load of the specification, so it swept that load twice at tt; it was stopped, `tandem::match::loads` now judges a stretch load that is the design's own once at its corners (test match-52), and the sweep ran again.
 
 The first short design of issue 18 is replaced, and was not a test case, because its 2,068,673 timepoints could not run in CI. Its grids were powers from -29 to -5 dBm in 4 dB steps, compensation steps of 0.1 and 0.05 V, M1's reach of 4 coarse steps and chains of 2 NMOS and 16 MIM units. Outside CI on the code of commit 7f72a58 its netlist missed vcomp_prediction/schematic at ff_hot with 50.62 % (4.767 % at tt, 9.186 % at ss_cold). The worst point was M4 at -5 dBm, 0.0417 V predicted and 0.0628 V simulated, because the divider step put divider C's compensation near zero at ff_hot, where an error of about 20 mV is a large part of a small value. The same design at 868 MHz into 500 kOhm missed the row with 91.32 % at ss_cold and 60.76 % at ff_hot. Those two runs are named here, and their weakness is the one that `misses:flow-13` holds.
 
@@ -1016,4 +1016,4 @@ The flow's tables differ from the committed ones, which the single steps of earl
 
 The flow's dividers take 53 transistors (51 committed), 298 segments and 498.5 um2, with a drift floor of 131.5 mV (127.4 mV) and a least band excess of 69.55 mV (72.83 mV). Its match sweep on its netlist chose f3.0-07-08 for 1 MOhm (89.98 nH and 0.2030 pF), with a least margin of +0.1534 over the corners in its confirming sweeps on the schematic, where the committed f3.0-02-01 has -0.1053 on the committed dividers. For 500 and 300 kOhm it chose f1.0-03-02 and f1.0-05-00.
 
-The flow's tables were put in place of the committed ones and the rest was rebuilt on them, in commits that were then reverted. The record that `make record` built from them was the flow's own record line for line, comments aside. Then followed `make netlist layout extract` (276 instances, 42,239.2 um2, lvs clean), `make match-sweep VIEW=extracted JOBS=3` on the layout (44 min 13 s; 1 MOhm chose f1.0-08-05 with a least margin of -4.869), `make match`, `make views`, `make states` for both views (844,876 timepoints for the schematic's 27 states; the extracted view's ss_cold walk again failed below -21 dBm), and `make test`. That signoff run met power_step, sensitivity_1v and the stretch rows at 500 and 300 kOhm. It missed vcomp_prediction at ff_hot with 24.68 % (3.763 % at its best corner) on the extracted netlist, where the committed dividers give 10.29 %. The worst point is M3 at -5 dBm, 0.0781 V predicted and 0.0974 V simulated: the flow's divider B, four parallel `div_seg` over three `long 1` elements, holds M3's compensation at ff_hot to 0.033 to 0.078 V, where the element model's error of 6 to 19 mV is a large part of the value. The faults n_doubled, m3_gate_on_drain and ma0_widened could then catch nothing, because the row they are caught by failed without them. A row once met may not be missed, so the committed tables stay those of the single steps, and `make flow` on the default design does not reproduce them. This is the weakness that `misses:flow-13` holds for the 868 MHz design: the divider step has no floor on the predicted compensation. The plan's constraint of at least the model's absolute error over 0.15 at every corner and power (section 3.4 of the plan, design review U4) would keep B's `par 4` out at ff_hot. It belongs to the divider search of the plan's steps 11 and 12, and with it the flow's dividers, their layout, the extracted match and the states must be rebuilt before the flow can reproduce the default design. The runs of this trial are named here and in the closing note of the change.
+The flow's tables were put in place of the committed ones and the rest was rebuilt on them, in commits that were then reverted. The record that `make record` built from them was the flow's own record line for line, comments aside. Then followed `make netlist layout extract` (276 instances, 42,239.2 um2, lvs clean), `make match-sweep VIEW=extracted JOBS=3` on the layout (44 min 13 s; 1 MOhm chose f1.0-08-05 with a least margin of -4.869), `make match`, `make views`, `make states` for both views (844,876 timepoints for the schematic's 27 states; the extracted view's ss_cold walk again failed below -21 dBm), and `make test` on the tree of commit 8b84d21. That signoff run met power_step, sensitivity_1v and the stretch rows at 500 and 300 kOhm. It missed vcomp_prediction at ff_hot with 24.68 % (3.763 % at its best corner) on the extracted netlist, where the committed dividers give 10.29 %. The worst point is M3 at -5 dBm, 0.0781 V predicted and 0.0974 V simulated: the flow's divider B, four parallel `div_seg` over three `long 1` elements, holds M3's compensation at ff_hot to 0.033 to 0.078 V, where the element model's error of 6 to 19 mV is a large part of the value. The faults n_doubled, m3_gate_on_drain and ma0_widened could then catch nothing, because the row they are caught by failed without them. A row once met may not be missed, so the committed tables stay those of the single steps, and `make flow` on the default design does not reproduce them. This is the weakness that `misses:flow-13` holds for the 868 MHz design: the divider step has no floor on the predicted compensation. The plan's constraint of at least the model's absolute error over 0.15 at every corner and power (section 3.4 of the plan, design review U4) would keep B's `par 4` out at ff_hot. It belongs to the divider search of the plan's steps 11 and 12, and with it the flow's dividers, their layout, the extracted match and the states must be rebuilt before the flow can reproduce the default design. The runs of this trial are named here and in the closing note of the change.
