@@ -33,7 +33,7 @@ The project needs the tools below. The Debian packages are installed by `.ci/run
 
 ## 3 State
 
-The eight leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` rebuilds the L-section to 50 ohm at 915 MHz that the committed sweep tables chose over the corners, from the rectifier's admittance at steady state at the corner and power it names or as a point of the grid of parts (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). The match file holds a match for each netlist view, the schematic and the layout's extracted netlist, and the benches take the one of the netlist that signoff gives them (section 12.15). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). Every transient through the L-section drives its source at the band times x/tan(x) with 30 steps of that period, so that the trapezoid rule gives every reactance its value at the band (`doc/steady_state.md`, section 2.3). The match was chosen again in that form. The dividers' lower elements are `div_seg_long` cells of L 8 um, 51 transistors in place of 295 segments of L 1 um, which cut a rectifier timepoint to about a third (`doc/sizer.md`, sections 8.7 and 12.13). The match was chosen again on those dividers. `tandem-sizer layout` tiles the rectifier from the record and the leaf cells (`doc/layout.md`), signoff judges the layout in DRC with its density rules, LVS and extraction, and every bench runs on its extracted netlist through the match chosen from that netlist. The extracted rectifier misses the 1 MOhm PCE rows by up to 4.8 points, and those rows stand in `signoff/pending` with their figures. The comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
+The eight leaf cells are drawn and pass DRC, LVS and extraction through signoff. The sizer has its core (design file, ngspice runs), the device fit, the steady-state method by shooting, the compensation study, the chain sizing, the output limiter and the divider sizing from equation (1), described in `doc/sizer.md`, `doc/steady_state.md` and `doc/limiter.md`. `tandem-sizer netlist` writes the rectifier netlist from the sizing record (committed as `netlists/rectifier.spice`), the command bench `proof` holds the predicted compensation voltages against the dividers' operating points in the row vcomp_prediction, and the command bench `step` holds the own row power_step, both passing on the schematic at every corner. `tandem-sizer match` rebuilds the L-section to 50 ohm at 915 MHz that the committed sweep tables chose over the corners, from the rectifier's admittance at steady state at the corner and power it names or as a point of the grid of parts (`designs/rect915_1meg/match.tcl`), and the command benches `pce` and `sens` measure the rows peak_pce, pce15_range and sensitivity_1v through it at every corner, and their stretch rows at tt (`doc/sizer.md`, section 12). The match file holds a match for each netlist view, the schematic and the layout's extracted netlist, and the benches take the one of the netlist that signoff gives them (section 12.15). Every bench's first point starts from a committed steady state (`designs/rect915_1meg/states/`), and a trial changes its start by `alter` of start sources without re-reading the circuit (`doc/sizer.md`, section 12.7). Every transient through the L-section drives its source at the band times x/tan(x) with 30 steps of that period, so that the trapezoid rule gives every reactance its value at the band (`doc/steady_state.md`, section 2.3). The match was chosen again in that form. The dividers' lower elements are `div_seg_long` cells of L 8 um, 51 transistors in place of 295 segments of L 1 um, which cut a rectifier timepoint to about a third (`doc/sizer.md`, sections 8.7 and 12.13). The match was chosen again on those dividers. `tandem-sizer layout` tiles the rectifier from the record and the leaf cells (`doc/layout.md`), signoff judges the layout in DRC with its density rules, LVS and extraction, and every bench runs on its extracted netlist through the match chosen from that netlist. The extracted rectifier misses the 1 MOhm PCE rows by up to 4.8 points, and sensitivity_1v at -18 dBm at the corner crossings ff, -40 C and ss, 85 C, which were run once outside CI through the fixed match. Those rows stand in `signoff/pending`, the PCE rows with their figures and the crossings under `unbuilt:rectifier:crossings`. The comp, stress and startup benches are not built yet. `signoff/pending` is the one list of what is open, and `make test` prints it on every run.
 
 | cell | contents |
 |---|---|
